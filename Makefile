@@ -1,0 +1,62 @@
+# usher-tables build
+
+export PDK := ihp-sg13g2
+PYTHON ?= .venv/bin/python
+USHER = $(PYTHON) -m usher_tables.cli
+BUILD = build
+
+# Cells of the plan, and the ones built here
+KIT_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_inv_1
+CELLS ?= sg13g2_dfrbp_1
+CORNER ?= typ
+
+MEASURE_SOURCES = usher_tables/measure.py usher_tables/logic.py usher_tables/kit.py usher_tables/grids.toml \
+	$(wildcard usher_tables/decks/*.py usher_tables/decks/templates/*.sp)
+WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher_tables/liberty/*.lark)
+
+LIBRARY = $(BUILD)/lib/$(CORNER)/usher_$(CORNER).lib
+CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
+
+.PHONY: all check venv rewrite remeasure signoff clean
+.DELETE_ON_ERROR:
+
+all: $(LIBRARY)
+
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e .
+	touch $@
+
+$(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/corners.toml
+	$(USHER) kit --corner $(CORNER) --cells $(KIT_CELLS)
+
+$(BUILD)/tables/$(CORNER)/%/sides.json: $(BUILD)/kit/$(CORNER).json $(MEASURE_SOURCES)
+	$(USHER) measure --corner $(CORNER) --cell $*
+
+$(BUILD)/lib/$(CORNER)/cells/%.lib: $(BUILD)/tables/$(CORNER)/%/sides.json $(WRITE_SOURCES)
+	$(USHER) write --corner $(CORNER) --cell $*
+
+$(LIBRARY): $(CELL_FILES)
+	$(USHER) merge --corner $(CORNER) --output $@ $^
+
+# Rewrite every cell file from the stored tables
+rewrite: $(BUILD)/kit/$(CORNER).json
+	for cell in $(CELLS); do $(USHER) write --corner $(CORNER) --cell $$cell || exit 1; done
+	$(USHER) merge --corner $(CORNER) --output $(LIBRARY) $(CELL_FILES)
+
+# Measure the cells again, then rewrite
+remeasure: $(BUILD)/kit/$(CORNER).json
+	for cell in $(CELLS); do $(USHER) measure --corner $(CORNER) --cell $$cell || exit 1; done
+	$(MAKE) rewrite
+
+check: .venv/installed
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(LIBRARY)
+	signoff run signoff/usher.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,5 @@
+* Continuation line with nothing to continue
++ l=130.00n
+.subckt case_inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n
+.ends

@@ -1,0 +1,4 @@
+* Subcircuit without .ends
+
+.subckt case_open Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n

@@ -1,0 +1,7 @@
+library (cases_stray) {
+  time_unit : "1ns";
+  cell (cases_stray) {
+    area : 1;
+    @
+  }
+}

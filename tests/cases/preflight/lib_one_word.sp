@@ -1,0 +1,13 @@
+* lib_one_word: .lib without its section name
+.lib cornerMOSlv.lib
+Vd d 0 1.2
+Vg g 0 1.2
+XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.control
+pre_osdi ./psp103.osdi
+pre_osdi ./psp103_nqs.osdi
+set num_threads=1
+op
+.endc
+.end

@@ -1,0 +1,2 @@
+* loop: includes itself
+.include loop.lib

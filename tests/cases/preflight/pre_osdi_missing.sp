@@ -1,0 +1,13 @@
+* pre_osdi_missing: the named file is not in the run folder
+.model nch psp103va type=1
+Vd d 0 1.2
+Vg g 0 1.2
+Nm1 d g 0 0 nch w=1u l=0.13u
+
+.control
+pre_osdi ./psp103.osdi
+pre_osdi ./r3_cmc.osdi
+set num_threads=1
+op
+.endc
+.end

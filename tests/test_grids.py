@@ -1,0 +1,79 @@
+"""Grids and the arc bound"""
+
+import pytest
+
+from usher_tables import grids
+
+
+@pytest.fixture
+def bound():
+    return grids.Bound(0.05, 2e-12)
+
+
+def test_bound_percentage_regime(bound):
+    # 100 ps reference: 5 ps allowed
+    assert not bound.misses(104.9e-12, 100e-12)
+    assert bound.misses(105.1e-12, 100e-12)
+    assert bound.misses(94.9e-12, 100e-12)
+
+
+def test_bound_floor_regime(bound):
+    # 20 ps reference: 1 ps by percentage, so the 2 ps floor applies
+    assert not bound.misses(21.9e-12, 20e-12)
+    assert bound.misses(22.1e-12, 20e-12)
+    assert bound.misses(17.9e-12, 20e-12)
+
+
+def test_bound_from_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[limits]\narc_error_pct = 5\narc_error_ps = 2\n")
+    bound = grids.Bound.from_limits(limits)
+    assert bound.fraction == pytest.approx(0.05)
+    assert bound.floor_s == pytest.approx(2e-12)
+    limits.write_text("[limits]\narc_error_pct = 5\n")
+    with pytest.raises(grids.GridError, match="arc_error_ps"):
+        grids.Bound.from_limits(limits)
+    with pytest.raises(grids.GridError, match="cannot read"):
+        grids.Bound.from_limits(tmp_path / "missing.toml")
+
+
+def test_between_points_count():
+    points = grids.between_points([1, 2, 4], [10, 20, 30, 40])
+    # 2 slew midpoints by 4 loads, 3 slews by 3 load midpoints, 2 by 3 centres
+    assert len(points) == 8 + 9 + 6
+    assert (1.5, 10) in points and (4, 35) in points and (3, 35) in points
+
+
+def test_refine_adds_only_failed_intervals():
+    slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(3, 10), (1, 25)])
+    assert slews == [1, 2, 3, 4]
+    assert loads == [10, 20, 25, 30]
+    slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15)])
+    assert slews == [1, 1.5, 2, 4] and loads == [10, 15, 20, 30]
+
+
+def test_grids_file(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text(grids.format_grids({"cell_a": ([0.1, 0.2], [1.0, 2.0, 3.0])}, "test grid"))
+    assert grids.load_grids(path) == {"cell_a": ([0.1, 0.2], [1.0, 2.0, 3.0])}
+    assert grids.grid_of("cell_a", path)[1] == [1.0, 2.0, 3.0]
+    with pytest.raises(grids.GridError, match="no grid for cell_b"):
+        grids.grid_of("cell_b", path)
+
+
+@pytest.mark.parametrize("text", [
+    "[c]\ninput_transition = [0.2, 0.1]\nload = [1, 2]\n",
+    "[c]\ninput_transition = [0.1]\nload = [1, 2]\n",
+    "[c]\ninput_transition = [0.1, 0.2]\n",
+    "[c]\ninput_transition = [0.1, 0.2]\nload = [1, 2]\nextra = 1\n",
+    "[c\n",
+])
+def test_garbled_grids_fail(tmp_path, text):
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    with pytest.raises(grids.GridError):
+        grids.load_grids(path)
+
+
+def test_project_grid_file_reads():
+    assert "sg13g2_dfrbp_1" in grids.load_grids()

@@ -1,0 +1,232 @@
+"""Measurement methods against hand calculations"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from usher_tables import kit, measure, write
+
+CASES = Path(__file__).parent / "cases" / "measure"
+
+
+@pytest.fixture(scope="module")
+def facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_dfrbp_1"])
+
+
+@pytest.fixture(scope="module")
+def conditions(facts):
+    return measure.Conditions.from_facts(facts["header"], "mos_tt")
+
+
+@pytest.fixture(scope="module")
+def dff(facts):
+    return measure.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+
+
+def stand_in(name, inputs, outputs=None):
+    """A cell object with the attributes the deck writer reads, for plain-device netlists."""
+    idle = {pin: 0 for pin in inputs}
+    return SimpleNamespace(name=name, inputs=list(inputs), outputs=dict(outputs or {}), idle=dict(idle), cleared=dict(idle))
+
+
+def stand_in_job(tmp_path, cell, ports, netlist, conditions):
+    job = measure.CellJob(cell, ports, conditions, [0.0186, 2.5074], [0.001, 0.3], tmp_path / "run",
+                          (CASES / netlist).read_text())
+    job.prepare(kit.Kit.from_env("ihp-sg13g2").root)
+    return job
+
+
+# Conditions and logic
+
+
+def test_ramp_from_thresholds(conditions):
+    # 20 to 80 % thresholds, derate 1: a 0.6 ns transition is a 1 ns ramp
+    span = conditions.slew_upper_rise - conditions.slew_lower_rise
+    assert conditions.ramp(0.6e-9, "rise") == pytest.approx(0.6e-9 / conditions.derate / span)
+    assert conditions.ramp(0.6e-9, "rise") == pytest.approx(1e-9)
+
+
+def test_dfrbp_arcs_and_states(dff):
+    assert dff.clock == "CLK" and dff.clock_edge == "rise"
+    assert dff.asynchronous == {"RESET_B": (0, 0)}
+    assert dff.outputs == {"Q": 1, "Q_N": -1}
+    assert dff.data_for(1) == {"D": 1} and dff.data_for(0) == {"D": 0}
+    arcs = {(related, output, timing_type) for related, output, timing_type, _ in dff.arcs()}
+    assert arcs == {("CLK", "Q", "rising_edge"), ("RESET_B", "Q", "clear"),
+                    ("CLK", "Q_N", "rising_edge"), ("RESET_B", "Q_N", "preset")}
+    states = measure.leakage_states(dff)
+    assert len(states) == 12
+    assert all(stored == 0 for inputs, stored in states if inputs["RESET_B"] == 0)
+
+
+def test_slowest_states_in_both_orders():
+    assert measure.slowest_states([[1.0, 5.0], [2.0, 4.0]]) == [0, 1]
+    assert measure.slowest_states([[2.0, 4.0], [1.0, 5.0]]) == [0, 1]
+    assert measure.slowest_states([[1.0, 2.0], [3.0, 4.0]]) == [1]
+    assert measure.slowest_states([[3.0, 4.0], [1.0, 2.0]]) == [0]
+    with pytest.raises(measure.MeasureError):
+        measure.slowest_states([])
+
+
+def test_slowest_states_tolerance():
+    # The second state is slower at the second corner by less than 0.2 %, so it is not run
+    assert measure.slowest_states([[5.0, 10.0], [4.0, 10.01]]) == [0]
+    assert measure.slowest_states([[4.0, 10.01], [5.0, 10.0]]) == [1]
+    # By more than 0.2 % it is
+    assert measure.slowest_states([[5.0, 10.0], [4.0, 10.03]]) == [0, 1]
+
+
+def test_windows_interpolate_between_corners():
+    windows = measure.Windows((1.0, 3.0), (10.0, 30.0), ((1.0, 2.0), (3.0, 5.0)), ((0.1, 0.2), (0.3, 0.6)))
+    # halfway in both: mean of the four corners
+    assert windows.delay(2.0, 20.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert windows.transition(3.0, 20.0) == pytest.approx(0.45)
+    assert windows.delay(1.0, 30.0) == pytest.approx(2.0)
+    assert windows.delay(5.0, 40.0) == pytest.approx(5.0)
+
+
+# Limits of the level checks
+
+
+def run_with_one_edge(vdd):
+    step = measure.Step(0.0, 1e-10, 1e-9, {"A": 1}, ("A", "rise", {"Y": ("combinational", "rise")}, ""), True)
+    names = {"b0o0": ("level_before", 0, 0, "Y", step), "a0o0": ("level_after", 0, 0, "Y", step),
+             "d0o0": ("delay", 0, 0, "Y", step), "t0o0": ("transition", 0, 0, "Y", step)}
+    return measure.Run("x", "", names)
+
+
+@pytest.mark.parametrize("before, passes", [(0.049, True), (0.051, False)])
+def test_settled_level_limit(conditions, before, passes):
+    vdd = conditions.vdd
+    values = {"b0o0": before * vdd, "a0o0": vdd, "d0o0": 1e-10, "t0o0": 2e-11}
+    run = run_with_one_edge(vdd)
+    if passes:
+        assert measure.edges_of_run(run, values, conditions, "A at point 1")[0]["delay"] == 1e-10
+    else:
+        with pytest.raises(measure.MeasureError, match="A at point 1: Y not settled"):
+            measure.edges_of_run(run, values, conditions, "A at point 1")
+
+
+def test_output_that_never_crosses_names_arc(conditions):
+    values = {"b0o0": 0.0, "a0o0": 0.0}
+    with pytest.raises(measure.MeasureError, match=r"A at point 1: A to Y combinational \(rise\): output never crosses"):
+        measure.edges_of_run(run_with_one_edge(conditions.vdd), values, conditions, "A at point 1")
+
+
+def test_failed_meas_names_arc(conditions):
+    values = {"b0o0": 0.0, "a0o0": conditions.vdd, "t0o0": 2e-11}
+    with pytest.raises(measure.MeasureError, match=r"A at point 1: A to Y combinational \(rise\): measurement failed"):
+        measure.edges_of_run(run_with_one_edge(conditions.vdd), values, conditions, "A at point 1")
+
+
+@pytest.mark.parametrize("level, passes", [(0.89, False), (0.91, True)])
+def test_leakage_rail_limit(conditions, dff, level, passes):
+    states = [({"CLK": 0, "D": 0, "RESET_B": 1}, 1)]
+    runs = [measure.Run("state:0", "", {}, "leakage state 0")]
+    vdd = conditions.vdd
+    results = {"state:0": {"current": -1e-9, "o0": level * vdd, "o1": 0.0, "c0": 0.0, "c1": 0.0, "c2": 0.0}}
+    if passes:
+        found = measure.leakage_values(runs, results, states, dff, conditions)
+        assert found[0]["when"] == "!CLK&!D&RESET_B&Q&!Q_N"
+        assert found[0]["power"] == pytest.approx(1e-9 * vdd)
+    else:
+        with pytest.raises(measure.MeasureError, match="state not reached, Q is at"):
+            measure.leakage_values(runs, results, states, dff, conditions)
+
+
+def test_leakage_missing_current_fails(conditions, dff):
+    states = [({"CLK": 0, "D": 0, "RESET_B": 0}, 0)]
+    runs = [measure.Run("state:0", "", {}, "leakage state 0")]
+    with pytest.raises(measure.MeasureError, match="supply current not measured"):
+        measure.leakage_values(runs, {"state:0": {}}, states, dff, conditions)
+
+
+def test_parse_results_keeps_only_numbers():
+    runs = [measure.Run("p:0", "", {}), measure.Run("p:1", "", {})]
+    text = "USHER p:0 d0=1.5E-10 t0= a0=nan\nUSHER p:1 d0=2e-10\nUSHER p:9 d0=1\n"
+    assert measure.parse_results(text, runs) == {"p:0": {"d0": 1.5e-10}, "p:1": {"d0": 2e-10}}
+    with pytest.raises(measure.MeasureError, match="aborted"):
+        measure.parse_results("doAnalyses: TRAN:  Timestep too small\nUSHER p:0 d0=1\n", runs)
+
+
+# Methods on plain devices, in ngspice
+
+
+@pytest.mark.slow
+def test_delay_and_transition_on_known_ramps(tmp_path, conditions):
+    cell = stand_in("delay_lines", ["A"], {"Y": 1})
+    job = stand_in_job(tmp_path, cell, ["Y", "A", "VDD", "VSS"], "delay_lines.sp", conditions)
+    transition = 50e-12
+    sequence = measure.Sequence(conditions.vdd, {"A": 0}, 0.2e-9)
+    for level, edge in ((1, "rise"), (0, "fall")):
+        ramp = conditions.ramp(transition, edge)
+        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, ""),
+                      moves_output=True, marks=(0.5e-9, 1e-12))
+    run = measure.timing_run("known", cell, conditions, sequence, 1e-15, measure.TIMING_STEP_S)
+    text = measure.deck_text(cell, job.ports, conditions, [run], "* known ramps")
+    results = measure.run_deck(job.run_dir, "known.sp", text, [run])
+    edges = {edge["output_edge"]: edge for edge in measure.edges_of_run(run, results["known"], conditions, "known")}
+
+    # The delay lines give 100 ps rising and 150 ps falling, and copy the ramp
+    assert abs(edges["rise"]["delay"] - 100e-12) < 0.2e-12
+    assert abs(edges["fall"]["delay"] - 150e-12) < 0.2e-12
+    assert abs(edges["rise"]["transition"] - transition) < 0.2e-12
+    assert abs(edges["fall"]["transition"] - transition) < 0.2e-12
+
+
+@pytest.mark.slow
+def test_capacitance_on_a_plain_capacitor(tmp_path, conditions):
+    cell = stand_in("plain_cap", ["A"])
+    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], "plain_cap.sp", conditions)
+    run = measure.capacitance_run(job, "A")
+    text = measure.deck_text(cell, job.ports, conditions, [run], "* plain capacitor")
+    results = measure.run_deck(job.run_dir, "capacitance.sp", text, [run])
+    found = measure.capacitance_values(run, results[run.label], conditions, "plain_cap")
+    assert {row["edge"] for row in found} == {"rise", "fall"}
+    for row in found:
+        assert abs(row["capacitance"] - 2e-15) < 0.01e-15
+
+    # Written value in the library's capacitance unit: 2 fF is 0.002 pF
+    measure.write_static(tmp_path / "tables", found, [{"when": "!A", "power": 1e-9}], conditions)
+    pin = write.input_pin("A", {"name": "A"}, write.read_capacitance(tmp_path / "tables" / "capacitance.csv"), [0.0186, 2.5074])
+    written = float(pin.attribute("capacitance")) * conditions.capacitance_unit
+    assert abs(written - 2e-15) < 0.01e-15
+    assert abs(float(pin.attribute("rise_capacitance")) * conditions.capacitance_unit - 2e-15) < 0.01e-15
+    assert abs(float(pin.attribute("fall_capacitance")) * conditions.capacitance_unit - 2e-15) < 0.01e-15
+
+
+@pytest.mark.slow
+def test_leakage_on_plain_resistors(tmp_path, conditions):
+    cell = stand_in("plain_res", ["A"])
+    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], "plain_res.sp", conditions)
+    states = [({"A": 0}, 0), ({"A": 1}, 0)]
+    sequence = measure.Run("sequence", "", {})
+    deck, runs = measure.leakage_deck(job, states, sequence, {})
+    results = measure.run_deck(job.run_dir, "leakage.sp", deck, runs)
+    found = measure.leakage_values(runs, results, states, cell, conditions)
+
+    # V^2 / 1 Gohm from the supply, and V^2 / 2 Gohm more from A when it is held high
+    vdd = conditions.vdd
+    assert abs(found[0]["power"] - vdd ** 2 / 1e9) < 0.005 * vdd ** 2 / 1e9
+    assert abs(found[1]["power"] - 1.5 * vdd ** 2 / 1e9) < 0.005 * 1.5 * vdd ** 2 / 1e9
+
+    # Written value in the library's leakage unit
+    measure.write_static(tmp_path / "tables", [], found, conditions)
+    rows = write.read_leakage(tmp_path / "tables" / "leakage.csv")
+    assert rows[0][0] == "!A"
+    assert abs(rows[0][1] * conditions.leakage_unit - vdd ** 2 / 1e9) < 0.005 * vdd ** 2 / 1e9
+
+
+@pytest.mark.slow
+def test_stuck_output_stops_the_cell(tmp_path, facts, conditions):
+    logic = dict(facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+    cell = measure.FlipFlop.from_logic("stuck_dff", logic)
+    job = measure.CellJob(cell, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], conditions,
+                          [0.0186, 0.0966], [0.001, 0.0234], tmp_path / "run", (CASES / "stuck_dff.sp").read_text())
+    tables = tmp_path / "tables"
+    with pytest.raises(measure.MeasureError, match=r"stuck_dff probe, side state 0, at input transition 0\.0186, load 0\.001: "
+                                                   r"CLK to Q rising_edge \(rise\): output never crosses"):
+        measure.measure_cell(job, kit.Kit.from_env("ihp-sg13g2").root, tables)
+    assert not tables.exists()

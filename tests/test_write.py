@@ -1,0 +1,179 @@
+"""Liberty writer, sense guard and merge"""
+
+import csv
+
+import numpy as np
+import pytest
+
+from usher_tables import cli, kit, measure, write
+from usher_tables.liberty import Table, parse, parse_file
+from usher_tables.liberty import write as write_liberty
+
+
+@pytest.fixture(scope="module")
+def facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_dfrbp_1"])
+
+
+@pytest.fixture(scope="module")
+def dff(facts):
+    return measure.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+
+
+# Senses
+
+
+@pytest.mark.parametrize("edges, sense", [
+    ({("rise", "rise")}, "positive_unate"),
+    ({("fall", "fall")}, "positive_unate"),
+    ({("fall", "rise")}, "negative_unate"),
+    ({("rise", "rise"), ("rise", "fall")}, "non_unate"),
+    ({("rise", "fall"), ("rise", "rise")}, "non_unate"),
+])
+def test_measured_sense(edges, sense):
+    assert write.measured_sense(edges) == sense
+
+
+def test_measured_sense_needs_edges():
+    with pytest.raises(write.WriteError):
+        write.measured_sense(set())
+
+
+def test_guard_accepts_senses_of_the_logic(dff):
+    assert write.guarded_sense(dff, "RESET_B", "Q", "clear", {("fall", "fall")}) == "positive_unate"
+    assert write.guarded_sense(dff, "RESET_B", "Q_N", "preset", {("fall", "rise")}) == "negative_unate"
+    assert write.guarded_sense(dff, "CLK", "Q", "rising_edge", {("rise", "rise"), ("rise", "fall")}) == "non_unate"
+
+
+def test_guard_stops_a_flipped_sense(dff):
+    with pytest.raises(write.WriteError, match="measures negative_unate, but the logic implies positive_unate"):
+        write.guarded_sense(dff, "RESET_B", "Q", "clear", {("fall", "rise")})
+    with pytest.raises(write.WriteError, match="measures positive_unate, but the logic implies negative_unate"):
+        write.guarded_sense(dff, "RESET_B", "Q_N", "preset", {("fall", "fall")})
+
+
+# A whole cell file from made-up tables
+
+
+def fake_tables(directory, dff, slews, loads):
+    """Tables whose values all differ, in the files that usher measure writes."""
+    directory.mkdir(parents=True, exist_ok=True)
+    for index, (related, output, timing_type, edges) in enumerate(dff.arcs()):
+        columns = [name for name in measure.TABLE_COLUMNS if name.split("_")[-1] in edges or name.split("_")[0] in edges]
+        with (directory / measure.table_file_name(related, output, timing_type)).open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["input_transition", "load", *columns, "edges", "side_state"])
+            pairs = " ".join(f"{'rise' if related == 'CLK' else 'fall'}>{edge}" for edge in edges)
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    values = [0.1 + index + 0.01 * row + 0.001 * column + 0.0001 * number for number in range(len(columns))]
+                    writer.writerow([slew, load, *values, pairs, ""])
+    with (directory / "capacitance.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pin", "edge", "state", "capacitance"])
+        for pin in dff.inputs:
+            writer.writerow([pin, "rise", "x", 0.002])
+            writer.writerow([pin, "rise", "y", 0.003])
+            writer.writerow([pin, "fall", "x", 0.0025])
+    with (directory / "leakage.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["when", "power"])
+        writer.writerow(["!CLK&!D&!RESET_B&!Q&Q_N", 400])
+        writer.writerow(["CLK&D&RESET_B&Q&!Q_N", 600])
+
+
+def test_cell_file_is_complete_and_small(tmp_path, facts, dff):
+    slews = list(np.geomspace(0.0186, 2.5074, 13))
+    loads = list(np.geomspace(0.001, 0.3, 11))
+    fake_tables(tmp_path / "tables", dff, slews, loads)
+    library = write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
+    size = write.write_cell_file(tmp_path / "cell.lib", library)
+
+    # A 13 by 11 grid, larger than any grid in use, still fits the limit
+    assert size < write.FILE_LIMIT_BYTES
+    reread = parse_file(tmp_path / "cell.lib")
+    cell = reread.find("cell", "sg13g2_dfrbp_1")
+    assert cell.value("area") == f"{facts['cells']['sg13g2_dfrbp_1']['area']:.6g}"
+    assert float(cell.value("cell_leakage_power")) == pytest.approx(500)
+    clock = cell.find("pin", "CLK")
+    assert clock.value("clock") == "true"
+    assert float(clock.value("rise_capacitance")) == pytest.approx(0.003)
+    assert float(clock.value("fall_capacitance")) == pytest.approx(0.0025)
+    assert float(clock.value("capacitance")) == pytest.approx(0.003)
+    q = cell.find("pin", "Q")
+    timings = {(group.value("related_pin"), group.value("timing_type")): group for group in q.groups("timing")}
+    assert set(timings) == {("CLK", "rising_edge"), ("RESET_B", "clear")}
+    clear = timings[("RESET_B", "clear")]
+    assert clear.value("timing_sense") == "positive_unate"
+    assert clear.find("cell_rise") is None
+    rise = Table.from_group(timings[("CLK", "rising_edge")].find("cell_rise"))
+    assert rise.values[2, 3] == pytest.approx(0.1 + 0.02 + 0.003)
+
+    # Each header fact in the written file is the kit's
+    header = facts["header"]
+    for name, value in header["thresholds"].items():
+        assert float(reread.value(name)) == value
+    assert reread.value("time_unit") == header["units"]["time_unit"]
+
+
+def test_cell_file_over_the_limit_fails(tmp_path, facts, dff):
+    slews = list(np.geomspace(0.0186, 2.5074, 40))
+    loads = list(np.geomspace(0.001, 0.3, 40))
+    fake_tables(tmp_path / "tables", dff, slews, loads)
+    library = write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
+    with pytest.raises(write.WriteError, match="over the 50000 byte limit"):
+        write.write_cell_file(tmp_path / "cell.lib", library)
+
+
+def test_missing_or_short_table_fails(tmp_path, facts, dff):
+    slews, loads = [0.0186, 0.1, 1.0], [0.001, 0.01, 0.1]
+    fake_tables(tmp_path / "tables", dff, slews, loads)
+    path = tmp_path / "tables" / measure.table_file_name("CLK", "Q", "rising_edge")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing grid point"):
+        write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
+    path.unlink()
+    with pytest.raises(measure.MeasureError, match="missing arc table"):
+        write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
+
+
+def test_table_on_another_grid_fails(tmp_path, facts, dff):
+    fake_tables(tmp_path / "tables", dff, [0.0186, 0.1, 1.0], [0.001, 0.01, 0.1])
+    with pytest.raises(write.WriteError, match="grid differs"):
+        write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", [0.0186, 0.2, 1.0], [0.001, 0.01, 0.1])
+
+
+def test_garbled_leakage_fails(tmp_path, facts, dff):
+    fake_tables(tmp_path / "tables", dff, [0.0186, 1.0], [0.001, 0.1])
+    (tmp_path / "tables" / "leakage.csv").write_text("when,power\n!CLK,abc\n")
+    with pytest.raises(write.WriteError, match="unreadable row"):
+        write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", [0.0186, 1.0], [0.001, 0.1])
+
+
+def test_merge_joins_cell_files(tmp_path, facts, dff, monkeypatch):
+    slews, loads = [0.0186, 1.0], [0.001, 0.1]
+    fake_tables(tmp_path / "tables", dff, slews, loads)
+    library = write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
+    write.write_cell_file(tmp_path / "a.lib", library)
+
+    # A second cell of another name, as a second per-cell file
+    text = (tmp_path / "a.lib").read_text().replace("cell (sg13g2_dfrbp_1)", "cell (sg13g2_dfrbp_1_copy)")
+    (tmp_path / "b.lib").write_text(text)
+    assert cli.main(["merge", "--corner", "typ", "--output", str(tmp_path / "merged.lib"),
+                     str(tmp_path / "a.lib"), str(tmp_path / "b.lib")]) == 0
+    merged = parse_file(tmp_path / "merged.lib")
+    assert [group.args[0] for group in merged.groups("cell")] == ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1_copy"]
+    assert len(merged.groups("lu_table_template")) == 1
+    assert merged.args == ["usher_typ"]
+
+    # The same cell twice is refused
+    assert cli.main(["merge", "--corner", "typ", "--output", str(tmp_path / "twice.lib"),
+                     str(tmp_path / "a.lib"), str(tmp_path / "a.lib")]) == 1
+
+
+def test_header_is_built_from_kit_facts(facts):
+    header = write.header_group(facts, "typ")
+    text = parse(write_liberty(header))
+    assert text.value("slew_derate_from_library") == f"{facts['header']['slew_derate_from_library']:.6g}"
+    assert text.complex("capacitive_load_unit") == facts["header"]["units"]["capacitive_load_unit"]

@@ -1,0 +1,1 @@
+"""usher-tables: Liberty for the IHP SG13G2 sequential cells."""

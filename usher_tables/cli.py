@@ -1,0 +1,206 @@
+"""The usher command"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import grids, kit, measure, write
+from .decks.preflight import PreflightError
+from .decks.rundir import RenderError, SimulationError
+from .liberty import LibertyError, Table, cells_of, header_of, join, parse_file
+from .liberty import write as write_liberty
+
+BUILD = Path("build")
+LIMITS = Path("signoff/usher.limits.toml")
+
+
+class UsherError(RuntimeError):
+    pass
+
+
+def facts_path(corner):
+    return BUILD / "kit" / f"{corner}.json"
+
+
+def direct_corner(name):
+    item = kit.corner(name)
+    if item.scaled:
+        raise UsherError(f"corner {name} is scaled from {item.reference}; usher scale is not built yet")
+    return item
+
+
+def job_for(corner, cell, slews=None, loads=None, run_dir=None):
+    item = direct_corner(corner)
+    facts = kit.read_kit_facts(facts_path(corner))
+    if slews is None:
+        slews, loads = grids.grid_of(cell)
+    netlist = kit.cell_netlist(kit.Kit.from_env(), cell)
+    run_dir = run_dir or BUILD / "runs" / corner / cell
+    return facts, measure.make_job(facts, cell, item.process, slews, loads, run_dir, netlist)
+
+
+# Commands
+
+
+def command_kit(arguments):
+    facts = kit.kit_facts(kit.Kit.from_env(), arguments.corner, arguments.cells)
+    kit.write_kit_facts(arguments.output or facts_path(arguments.corner), facts)
+    print(f"usher kit: {arguments.corner}, {len(arguments.cells)} cells")
+
+
+def command_measure(arguments):
+    _, job = job_for(arguments.corner, arguments.cell)
+    tables_dir = BUILD / "tables" / arguments.corner / arguments.cell
+    print(f"usher measure: {arguments.cell} at {arguments.corner}, {len(job.slews)} by {len(job.loads)} points", flush=True)
+    measure.measure_cell(job, kit.Kit.from_env().root, tables_dir)
+    print(f"usher measure: tables in {tables_dir}")
+
+
+def command_write(arguments):
+    facts = kit.read_kit_facts(facts_path(arguments.corner))
+    slews, loads = grids.grid_of(arguments.cell)
+    tables_dir = BUILD / "tables" / arguments.corner / arguments.cell
+    library = write.cell_library(facts, arguments.corner, arguments.cell, tables_dir, slews, loads)
+    path = BUILD / "lib" / arguments.corner / "cells" / f"{arguments.cell}.lib"
+    size = write.write_cell_file(path, library)
+    print(f"usher write: {path} ({size} bytes)")
+
+
+def command_merge(arguments):
+    if not arguments.cells:
+        raise UsherError("usher merge: no cell files given")
+    libraries = [parse_file(path) for path in arguments.cells]
+    header = header_of(libraries[0])
+    header.args = [f"{write.LIBRARY_PREFIX}_{arguments.corner}"]
+    merged = join(header, libraries)
+    cells = cells_of(merged)
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("/* Written by usher-tables (usher merge) from the per-cell files. */\n" + write_liberty(merged))
+    print(f"usher merge: {output}, {len(cells)} cells")
+
+
+def command_grid(arguments):
+    """Grid points are added where a table misses the bound halfway between points."""
+    bound = grids.Bound.from_limits(arguments.limits)
+    facts = kit.read_kit_facts(facts_path(arguments.corner))
+    template = facts["delay_template"]
+    slews, loads = list(template["index_1"]), list(template["index_2"])
+    workers = max(1, arguments.jobs)
+    base = BUILD / "grid" / arguments.corner / arguments.cell
+    _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")
+    job.prepare(kit.Kit.from_env().root)
+    probe_runs = measure.probe(job)
+    runs = [run for *_, run in probe_runs]
+    text = measure.deck_text(job.cell, job.ports, job.conditions, runs, job.title("probe"))
+    results = measure.run_deck(job.run_dir, "probe.sp", text, runs)
+    chosen, windows = measure.probe_results(job, probe_runs, results)
+
+    cache = {}
+    for round_number in range(1, arguments.rounds + 1):
+        wanted = [(slew, load) for slew in slews for load in loads] + grids.between_points(slews, loads)
+        missing = [point for point in wanted if point not in cache]
+        print(f"usher grid: round {round_number}, {len(slews)} by {len(loads)}, {len(missing)} points to run", flush=True)
+        chunks = [missing[index::workers] for index in range(workers)]
+
+        def run_chunk(index):
+            _, worker = job_for(arguments.corner, arguments.cell, slews, loads, base / f"worker{index}")
+            worker.prepare(kit.Kit.from_env().root)
+            return measure.timing_points(worker, chunks[index], chosen, windows)
+
+        with ThreadPoolExecutor(workers) as pool:
+            for edges in pool.map(run_chunk, [index for index, chunk in enumerate(chunks) if chunk]):
+                for edge in edges:
+                    cache.setdefault((edge["slew"], edge["load"]), []).append(edge)
+
+        failures, worst = grid_misses(job, cache, slews, loads, bound)
+        print(f"usher grid: worst between points {worst:.2f} of the bound, {len(failures)} points miss", flush=True)
+        if not failures:
+            break
+        slews, loads = grids.refine(slews, loads, failures)
+    else:
+        raise UsherError(f"usher grid: {arguments.cell} still misses after {arguments.rounds} rounds")
+
+    existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
+    existing[arguments.cell] = (slews, loads)
+    comment = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
+               "Written by usher grid: the kit's delay template, with a midpoint added to every interval\n"
+               "where a table misses the arc limits of signoff/usher.limits.toml halfway between points.")
+    grids.GRIDS_FILE.write_text(grids.format_grids(existing, comment))
+    print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
+
+
+def grid_misses(job, cache, slews, loads, bound):
+    """Between points where bilinear interpolation of the grid table misses the bound."""
+    time_unit = job.conditions.time_unit
+    keys = {}
+    for point, edges in cache.items():
+        for edge in edges:
+            for quantity, value in (("cell_" + edge["output_edge"], edge["delay"]),
+                                    (edge["output_edge"] + "_transition", edge["transition"])):
+                keys.setdefault((edge["related"], edge["output"], edge["timing_type"], quantity), {})[point] = value
+    failures = set()
+    worst = 0.0
+    between = grids.between_points(slews, loads)
+    for key, values in keys.items():
+        grid = np.array([[values[(slew, load)] for load in loads] for slew in slews]) / time_unit
+        table = Table(list(slews), list(loads), grid)
+        for point in between:
+            reference = values[point]
+            model = table.lookup(*point) * time_unit
+            ratio = abs(model - reference) / bound.allowed(reference)
+            worst = max(worst, ratio)
+            if bound.misses(model, reference):
+                failures.add(point)
+    return sorted(failures), worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="usher", description="Liberty for the IHP SG13G2 sequential cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    item = commands.add_parser("kit", help="kit facts of a corner")
+    item.add_argument("--corner", required=True)
+    item.add_argument("--cells", nargs="+", required=True)
+    item.add_argument("--output")
+    item.set_defaults(handler=command_kit)
+
+    item = commands.add_parser("measure", help="arc tables of one cell")
+    item.add_argument("--corner", required=True)
+    item.add_argument("--cell", required=True)
+    item.set_defaults(handler=command_measure)
+
+    item = commands.add_parser("write", help="Liberty of one cell")
+    item.add_argument("--corner", required=True)
+    item.add_argument("--cell", required=True)
+    item.set_defaults(handler=command_write)
+
+    item = commands.add_parser("merge", help="one library from per-cell files")
+    item.add_argument("--corner", required=True)
+    item.add_argument("--output", required=True)
+    item.add_argument("cells", nargs="*")
+    item.set_defaults(handler=command_merge)
+
+    item = commands.add_parser("grid", help="refine the grid of one cell")
+    item.add_argument("--corner", required=True)
+    item.add_argument("--cell", required=True)
+    item.add_argument("--jobs", type=int, default=1)
+    item.add_argument("--rounds", type=int, default=4)
+    item.add_argument("--limits", default=str(LIMITS))
+    item.set_defaults(handler=command_grid)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
+            PreflightError, RenderError, SimulationError, FileNotFoundError) as error:
+        print(f"usher: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

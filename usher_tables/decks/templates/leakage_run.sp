@@ -1,0 +1,5 @@
+* {{label}}
+{{alterparams}}
+reset
+op
+echo "USHER {{label}} current=$&i(VVDD) {{levels}}"

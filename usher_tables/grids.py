@@ -1,0 +1,103 @@
+"""Characterisation grids per cell"""
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+GRIDS_FILE = Path(__file__).with_name("grids.toml")
+
+
+class GridError(ValueError):
+    pass
+
+
+def load_grids(path=GRIDS_FILE):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise GridError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise GridError(f"{path}: {error}") from None
+    grids = {}
+    for cell, entry in table.items():
+        unknown = set(entry) - {"input_transition", "load"}
+        if unknown or len(entry) != 2:
+            raise GridError(f"{path}: [{cell}] must hold input_transition and load only")
+        slews = [float(value) for value in entry["input_transition"]]
+        loads = [float(value) for value in entry["load"]]
+        for name, axis in (("input_transition", slews), ("load", loads)):
+            if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+                raise GridError(f"{path}: [{cell}] {name} must hold two or more rising positive values")
+        grids[cell] = (slews, loads)
+    return grids
+
+
+def grid_of(cell, path=GRIDS_FILE):
+    grids = load_grids(path)
+    if cell not in grids:
+        raise GridError(f"{path}: no grid for {cell}; run usher grid for it first")
+    return grids[cell]
+
+
+def format_grids(grids, comment):
+    lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
+    for cell in sorted(grids):
+        slews, loads = grids[cell]
+        lines += ["", f"[{cell}]"]
+        lines.append("input_transition = [" + ", ".join(f"{value:.6g}" for value in slews) + "]")
+        lines.append("load = [" + ", ".join(f"{value:.6g}" for value in loads) + "]")
+    return "\n".join(lines) + "\n"
+
+
+class Bound:
+    """|model - ngspice| may be a fraction of ngspice or the floor, whichever is larger."""
+
+    def __init__(self, fraction, floor_s):
+        if not 0 < fraction < 1 or floor_s < 0:
+            raise GridError(f"bound of {fraction} and {floor_s} s is not a usable limit")
+        self.fraction = fraction
+        self.floor_s = floor_s
+
+    @classmethod
+    def from_limits(cls, path):
+        path = Path(path)
+        try:
+            limits = tomllib.loads(path.read_text())["limits"]
+            return cls(float(limits["arc_error_pct"]) / 100, float(limits["arc_error_ps"]) * 1e-12)
+        except OSError as error:
+            raise GridError(f"{path}: cannot read ({error.strerror})") from None
+        except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: no arc_error_pct and arc_error_ps in [limits] ({error})") from None
+
+    def allowed(self, reference_s):
+        return max(self.fraction * abs(reference_s), self.floor_s)
+
+    def misses(self, model_s, reference_s):
+        return abs(model_s - reference_s) > self.allowed(reference_s)
+
+
+def midpoints(axis):
+    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+
+
+def between_points(slews, loads):
+    """Points halfway between grid points along either axis or both."""
+    slew_mid, load_mid = midpoints(slews), midpoints(loads)
+    points = [(slew, load) for slew in slew_mid for load in loads]
+    points += [(slew, load) for slew in slews for load in load_mid]
+    points += [(slew, load) for slew in slew_mid for load in load_mid]
+    return points
+
+
+def refine(slews, loads, failures):
+    """Axes with the midpoint of every interval that holds a failed point added."""
+    slew_mid, load_mid = midpoints(slews), midpoints(loads)
+    new_slews, new_loads = set(slews), set(loads)
+    for slew, load in failures:
+        if any(np.isclose(slew, value, rtol=1e-9) for value in slew_mid):
+            new_slews.add(slew)
+        if any(np.isclose(load, value, rtol=1e-9) for value in load_mid):
+            new_loads.add(load)
+    return sorted(new_slews), sorted(new_loads)

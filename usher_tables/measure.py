@@ -1,0 +1,981 @@
+"""Cell measurement with ngspice"""
+
+import csv
+import json
+import math
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .decks.rundir import prepare_run_dir, render, run_ngspice
+from .logic import Expression, assignments, when_text
+
+TEMPLATES = Path(__file__).parent / "decks" / "templates"
+RESULT_LINE = re.compile(r"^USHER (\S+)(.*)$")
+GROUND_PORT = "VSS"
+SETTLED_FRACTION = 0.05
+RAIL_FRACTION = 0.10
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def template(name):
+    return (TEMPLATES / name).read_text()
+
+
+def measure_blocks():
+    blocks = {}
+    current = None
+    for line in template("measures.sp").splitlines():
+        if line.startswith("*@ "):
+            current = line[3:].strip()
+            blocks[current] = []
+        elif current and line.strip():
+            blocks[current].append(line)
+    return {name: "\n".join(lines) for name, lines in blocks.items()}
+
+
+# Conditions from the kit header
+
+
+@dataclass
+class Conditions:
+    vdd: float
+    temp: float
+    process: str
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    derate: float
+    time_unit: float
+    capacitance_unit: float
+    leakage_unit: float
+
+    @classmethod
+    def from_facts(cls, header, process, vdd=None, temp=None):
+        thresholds = header["thresholds"]
+        units = header["si"]
+        return cls(
+            vdd=header["nom_voltage"] if vdd is None else vdd,
+            temp=header["nom_temperature"] if temp is None else temp,
+            process=process,
+            input_rise=thresholds["input_threshold_pct_rise"] / 100,
+            input_fall=thresholds["input_threshold_pct_fall"] / 100,
+            output_rise=thresholds["output_threshold_pct_rise"] / 100,
+            output_fall=thresholds["output_threshold_pct_fall"] / 100,
+            slew_lower_rise=thresholds["slew_lower_threshold_pct_rise"] / 100,
+            slew_upper_rise=thresholds["slew_upper_threshold_pct_rise"] / 100,
+            slew_lower_fall=thresholds["slew_lower_threshold_pct_fall"] / 100,
+            slew_upper_fall=thresholds["slew_upper_threshold_pct_fall"] / 100,
+            derate=header["slew_derate_from_library"],
+            time_unit=units["time_unit"],
+            capacitance_unit=units["capacitive_load_unit"],
+            leakage_unit=units["leakage_power_unit"],
+        )
+
+    def ramp(self, transition, edge):
+        """Full 0 to 100 % ramp time in seconds for a library transition in seconds."""
+        if edge == "rise":
+            span = self.slew_upper_rise - self.slew_lower_rise
+        else:
+            span = self.slew_upper_fall - self.slew_lower_fall
+        return transition / self.derate / span
+
+    def slew_levels(self, edge):
+        if edge == "rise":
+            return self.slew_lower_rise * self.vdd, self.slew_upper_rise * self.vdd
+        return self.slew_upper_fall * self.vdd, self.slew_lower_fall * self.vdd
+
+
+# Sequential logic of a cell
+
+
+@dataclass
+class FlipFlop:
+    """A cell built around one ff group."""
+
+    name: str
+    inputs: list
+    outputs: dict  # pin -> +1 (follows the state) or -1 (inverts it)
+    clock: str
+    clock_edge: str
+    next_state: Expression
+    asynchronous: dict  # pin -> (active level, state value it forces)
+
+    @classmethod
+    def from_logic(cls, name, logic):
+        ff = logic.get("ff")
+        if not ff:
+            raise MeasureError(f"{name}: only cells with an ff group are characterised yet")
+        state, inverted = ff["names"]
+        pins = logic["pins"]
+        inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
+        outputs = {}
+        for pin in pins:
+            if pin["direction"] != "output":
+                continue
+            function = (pin.get("function") or "").strip()
+            if function == state:
+                outputs[pin["name"]] = 1
+            elif function == inverted:
+                outputs[pin["name"]] = -1
+            else:
+                raise MeasureError(f"{name}: output {pin['name']} has function {function!r}, not {state} or {inverted}")
+        clocked_on = Expression(ff["clocked_on"])
+        clock_pins = clocked_on.variables()
+        if len(clock_pins) != 1:
+            raise MeasureError(f"{name}: clocked_on {ff['clocked_on']!r} is not a single pin")
+        clock = clock_pins[0]
+        sense = clocked_on.unateness(clock)
+        clock_edge = {"positive": "rise", "negative": "fall"}.get(sense)
+        if clock_edge is None:
+            raise MeasureError(f"{name}: clocked_on {ff['clocked_on']!r} has no single active edge")
+        asynchronous = {}
+        for kind, forced in (("clear", 0), ("preset", 1)):
+            if not ff.get(kind):
+                continue
+            expression = Expression(ff[kind])
+            for pin in expression.variables():
+                active = {"positive": 1, "negative": 0}.get(expression.unateness(pin))
+                if active is None:
+                    raise MeasureError(f"{name}: {kind} {ff[kind]!r} is not unate in {pin}")
+                asynchronous[pin] = (active, forced)
+        return cls(name, inputs, outputs, clock, clock_edge, Expression(ff["next_state"]), asynchronous)
+
+    @property
+    def data_pins(self):
+        return [pin for pin in self.next_state.variables() if pin in self.inputs]
+
+    @property
+    def idle(self):
+        """Inputs that leave the state alone: clock inactive, asynchronous pins released, data low."""
+        levels = {pin: 0 for pin in self.inputs}
+        levels[self.clock] = 0 if self.clock_edge == "rise" else 1
+        for pin, (active, _) in self.asynchronous.items():
+            levels[pin] = 1 - active
+        return levels
+
+    @property
+    def clock_on(self):
+        return 1 if self.clock_edge == "rise" else 0
+
+    @property
+    def cleared(self):
+        """Idle inputs with the first clear asserted, so the state starts known."""
+        levels = self.idle
+        for pin, (active, forced) in self.asynchronous.items():
+            if forced == 0:
+                levels[pin] = active
+                break
+        return levels
+
+    def data_for(self, value):
+        """First data assignment whose next state is the value."""
+        for values in assignments(self.data_pins):
+            if self.next_state.evaluate({**self.idle, **values}) == bool(value):
+                return values
+        raise MeasureError(f"{self.name}: no data input stores {value}")
+
+    def side_pins(self, pin):
+        """Inputs free to take either level while an asynchronous pin is measured."""
+        return [other for other in self.inputs if other != pin and other not in self.asynchronous]
+
+    def arcs(self):
+        """Arcs of every output: (related pin, output, timing type, output edges)."""
+        arcs = []
+        for output, polarity in self.outputs.items():
+            arcs.append((self.clock, output, f"{'rising' if self.clock_edge == 'rise' else 'falling'}_edge", ("rise", "fall")))
+            for pin, (_, forced) in self.asynchronous.items():
+                value = forced if polarity > 0 else 1 - forced
+                timing_type = "preset" if value else "clear"
+                arcs.append((pin, output, timing_type, ("rise" if value else "fall",)))
+        return arcs
+
+
+# Stimulus sequence
+
+
+@dataclass
+class Step:
+    start: float
+    ramp: float
+    end: float
+    changes: dict
+    measured: tuple = None  # (related pin, timing type, input edge, expected output edge, side state)
+    moves_output: bool = False
+    marks: tuple = None  # (length after the input's midpoint, spacing) of the finely stepped span
+
+
+@dataclass
+class Sequence:
+    vdd: float
+    levels: dict
+    time: float
+    steps: list = field(default_factory=list)
+    points: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.points = {pin: [(0.0, level * self.vdd)] for pin, level in self.levels.items()}
+
+    def step(self, changes, ramp, settle, measured=None, moves_output=False, marks=None):
+        changes = {pin: value for pin, value in changes.items() if self.levels[pin] != value}
+        start = self.time
+        for pin, value in changes.items():
+            self.points[pin].append((start, self.levels[pin] * self.vdd))
+            self.points[pin].append((start + ramp, value * self.vdd))
+            self.levels[pin] = value
+        step = Step(start, ramp, start + ramp + settle, changes, measured, moves_output, marks)
+        self.steps.append(step)
+        self.time = step.end
+        return step
+
+    def pwl(self, pin):
+        if len(self.points[pin]) > PWL_POINTS:
+            raise MeasureError(f"input {pin} has {len(self.points[pin])} points, more than ngspice's alter takes")
+        return " ".join(f"{time:.6e} {value:.6g}" for time, value in self.points[pin])
+
+    def marks(self):
+        """Time points every spacing across each measured output edge, one flat PWL an edge."""
+        pwls = []
+        for step in self.steps:
+            if not step.marks:
+                continue
+            length, spacing = step.marks
+            spacing = max(spacing, length / MARK_POINTS)
+            middle = step.start + step.ramp / 2
+            times = [middle + index * spacing for index in range(int(length / spacing) + 1)]
+            pwls.append(" ".join(f"{time:.6e} 0" for time in [0.0, *times]))
+        return pwls
+
+
+@dataclass
+class Windows:
+    """Settling time after an edge that moves the output, sized from the grid point.
+
+    Delay and transition are interpolated between the four grid corners that the
+    probe ran, and the settling time keeps a wide margin over them, because every
+    level after an edge is checked in the transient anyway."""
+
+    slews: tuple  # smallest and largest input transition, s
+    loads: tuple  # smallest and largest load, F
+    delays: tuple  # ((smallest slew: smallest load, largest load), (largest slew: ...)), s
+    transitions: tuple
+
+    def _interpolate(self, corners, slew, load):
+        x = min(1.0, max(0.0, (slew - self.slews[0]) / (self.slews[1] - self.slews[0])))
+        y = min(1.0, max(0.0, (load - self.loads[0]) / (self.loads[1] - self.loads[0])))
+        low = corners[0][0] + (corners[0][1] - corners[0][0]) * y
+        high = corners[1][0] + (corners[1][1] - corners[1][0]) * y
+        return low + (high - low) * x
+
+    def delay(self, slew, load):
+        return self._interpolate(self.delays, slew, load)
+
+    def transition(self, slew, load):
+        return self._interpolate(self.transitions, slew, load)
+
+    def settle(self, slew, load):
+        return 2 * self.delay(slew, load) + 5 * self.transition(slew, load) + 50e-12
+
+    def marks(self, slew, load):
+        transition = self.transition(slew, load)
+        return 2 * self.delay(slew, load) + 4 * transition, max(MARK_MIN_S, transition / MARKS_PER_TRANSITION)
+
+
+class ProbeWindows:
+    """Generous settling for the probe, which runs before any delay is known."""
+
+    def settle(self, slew, load):
+        return PROBE_SETTLE_S + PROBE_SETTLE_S_PER_F * load
+
+    def marks(self, slew, load):
+        transition = PROBE_TRANSITION_S + PROBE_TRANSITION_S_PER_F * load
+        return self.settle(slew, load), max(MARK_MIN_S, transition / MARKS_PER_TRANSITION)
+
+
+PROBE_TRANSITION_S = 5e-12
+PROBE_TRANSITION_S_PER_F = 3e3
+PROBE_SETTLE_S = 2e-9
+PROBE_SETTLE_S_PER_F = 3e4
+QUIET_S = 0.5e-9
+SIDE_STATE_TOLERANCE = 0.002
+
+
+MARKS_PER_TRANSITION = 12
+
+# ngspice's alter takes fewer than 1000 values, so a PWL holds 400 points at most
+MARK_POINTS = 400
+PWL_POINTS = 400
+MARK_SOURCES = 8
+MARK_MIN_S = 0.5e-12
+TIMING_STEP_S = 20e-12
+
+
+def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
+    """Every edge of every output in one transient: clock edges both ways, then each asynchronous edge."""
+    sequence = Sequence(conditions.vdd, cell.cleared, QUIET_S)
+    fast_ramp = conditions.ramp(fast, "rise")
+    quiet = fast_ramp + QUIET_S
+    output_settle = windows.settle(fast, load)
+    marks = windows.marks(slew, load)
+    clock_on = cell.clock_on
+    clock_type = f"{'rising' if cell.clock_edge == 'rise' else 'falling'}_edge"
+
+    def edges(timing_type, state):
+        """Edge of each output when the state becomes the value."""
+        return {output: (timing_type, "rise" if (state if polarity > 0 else 1 - state) else "fall")
+                for output, polarity in cell.outputs.items()}
+
+    def clock_pulse(measured=None, ramp=fast_ramp, edge_settle=output_settle):
+        sequence.step({cell.clock: clock_on}, ramp, edge_settle, measured=measured, moves_output=True,
+                      marks=marks if measured else None)
+        sequence.step({cell.clock: 1 - clock_on}, fast_ramp, quiet)
+
+    # Clear, then store the value opposite to the first measured edge
+    sequence.step(cell.idle, fast_ramp, output_settle)
+    sequence.step(cell.data_for(0), fast_ramp, quiet)
+    clock_pulse()
+
+    # Clock edges: the state rises, then falls
+    for state in (1, 0):
+        sequence.step(cell.data_for(state), fast_ramp, quiet)
+        ramp = conditions.ramp(slew, cell.clock_edge)
+        clock_pulse((cell.clock, cell.clock_edge, edges(clock_type, state), ""), ramp, ramp + windows.settle(slew, load))
+
+    # Asynchronous edges, each from the opposite stored value, once in every candidate side state
+    for pin, (active, forced) in cell.asynchronous.items():
+        input_edge = "rise" if active else "fall"
+        expected = {output: ("preset" if edge == "rise" else "clear", edge) for output, (_, edge) in edges("", forced).items()}
+        for side in sides.get(pin, [{}]):
+            sequence.step(cell.data_for(1 - forced), fast_ramp, quiet)
+            clock_pulse()
+            if side.get(cell.clock) == clock_on:
+                sequence.step({cell.clock: clock_on}, fast_ramp, quiet)
+            sequence.step({name: level for name, level in side.items() if name != cell.clock}, fast_ramp, quiet)
+            ramp = conditions.ramp(slew, input_edge)
+            sequence.step({pin: active}, ramp, ramp + windows.settle(slew, load),
+                          measured=(pin, input_edge, expected, side_text(side)), moves_output=True, marks=marks)
+            sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
+            sequence.step(cell.idle, fast_ramp, quiet)
+    return sequence
+
+
+def side_text(side):
+    return " ".join(f"{name}={level}" for name, level in side.items())
+
+
+# Deck assembly
+
+
+@dataclass
+class Run:
+    label: str
+    text: str
+    names: dict  # measurement name -> meaning
+    where: str = ""
+
+
+def timing_run(label, cell, conditions, sequence, load, tmax):
+    """One transient with every output loaded by the grid point's load."""
+    blocks = measure_blocks()
+    alters = [f"alter @V{pin}[pwl] = [ {sequence.pwl(pin)} ]" for pin in cell.inputs]
+    marks = sequence.marks()
+    if len(marks) > MARK_SOURCES:
+        raise MeasureError(f"{label}: {len(marks)} measured edges in one transient, more than {MARK_SOURCES}")
+    marks += ["0 0"] * (MARK_SOURCES - len(marks))
+    alters += [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+    alters += [f"alter CLOAD_{output} = {load:.6e}" for output in cell.outputs]
+    measures = []
+    names = {}
+    index = 0
+    for step in sequence.steps:
+        if not step.moves_output:
+            continue
+        for number, output in enumerate(cell.outputs):
+            before, after = f"b{index}o{number}", f"a{index}o{number}"
+            measures.append(render(blocks["level"], {"name": before, "node": output, "time": f"{step.start:.6e}"}))
+            measures.append(render(blocks["level"], {"name": after, "node": output, "time": f"{step.end:.6e}"}))
+            names[before] = ("level_before", index, number, output, step)
+            names[after] = ("level_after", index, number, output, step)
+            if not step.measured:
+                continue
+            related, input_edge, expected, _ = step.measured
+            output_edge = expected[output][1]
+            input_level = conditions.vdd * (conditions.input_rise if input_edge == "rise" else conditions.input_fall)
+            output_level = conditions.vdd * (conditions.output_rise if output_edge == "rise" else conditions.output_fall)
+            first, second = conditions.slew_levels(output_edge)
+            delay, transition = f"d{index}o{number}", f"t{index}o{number}"
+            measures.append(render(blocks["delay"], {
+                "name": delay, "input": related, "input_level": f"{input_level:.6g}", "input_edge": input_edge,
+                "start": f"{step.start:.6e}", "output": output, "output_level": f"{output_level:.6g}",
+                "output_edge": output_edge}))
+            measures.append(render(blocks["transition"], {
+                "name": transition, "output": output, "first_level": f"{first:.6g}",
+                "second_level": f"{second:.6g}", "output_edge": output_edge, "start": f"{step.start:.6e}"}))
+            names[delay] = ("delay", index, number, output, step)
+            names[transition] = ("transition", index, number, output, step)
+        index += 1
+    text = render(template("run.sp"), {
+        "label": label,
+        "alters": "\n".join(alters),
+        "tstep": f"{tmax:.3e}",
+        "tstop": f"{sequence.time + QUIET_S:.6e}",
+        "tmax": f"{tmax:.3e}",
+        "measures": "\n".join(measures),
+        "echoes": " ".join(f"{name}=$&{name}" for name in names),
+    })
+    return Run(label, text, names)
+
+
+def deck_text(cell, ports, conditions, runs, title):
+    sources = "\n".join(f"V{pin} {pin} 0 PWL(0 0)" for pin in cell.inputs)
+    loads = "\n".join(f"CLOAD_{output} {output} 0 0" for output in cell.outputs)
+    marks = "\n".join(f"VSTEP{index} usher_step{index} 0 PWL(0 0)\nRSTEP{index} usher_step{index} 0 1meg"
+                      for index in range(MARK_SOURCES))
+    return render(template("cell.sp"), {
+        "marks": marks,
+        "title": title,
+        "process": conditions.process,
+        "temp": f"{conditions.temp:g}",
+        "vdd": f"{conditions.vdd:g}",
+        "sources": sources,
+        "ports": " ".join("0" if port == GROUND_PORT else port for port in ports),
+        "cell": cell.name,
+        "loads": loads,
+        "runs": "\n\n".join(run.text for run in runs),
+    })
+
+
+def parse_results(text, runs):
+    """Values of each run, by measurement name; a missing or empty value stays out."""
+    wanted = {run.label: run.where or run.label for run in runs}
+    results = {}
+    aborted = False
+    for line in text.splitlines():
+        if "simulation(s) aborted" in line or "Timestep too small" in line:
+            aborted = True
+        match = RESULT_LINE.match(line.strip())
+        if not match or match.group(1) not in wanted:
+            continue
+        if aborted:
+            raise MeasureError(f"{wanted[match.group(1)]}: transient aborted by ngspice (timestep too small)")
+        values = {}
+        for item in match.group(2).split():
+            name, _, value = item.partition("=")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                continue
+            if not math.isfinite(values[name]):
+                del values[name]
+        results[match.group(1)] = values
+    return results
+
+
+def run_deck(run_dir, deck_name, text, runs):
+    (Path(run_dir) / deck_name).write_text(text)
+    output = run_ngspice(run_dir, deck_name, measures_may_fail=True)
+    return parse_results(output, runs)
+
+
+# Timing tables
+
+
+def rail(value, vdd):
+    if value is None:
+        return None
+    if abs(value) <= SETTLED_FRACTION * vdd:
+        return 0
+    if abs(value - vdd) <= SETTLED_FRACTION * vdd:
+        return 1
+    return None
+
+
+def edges_of_run(run, values, conditions, where):
+    """Delay and transition of each measured edge of each output, with the edge seen in the levels."""
+    found = []
+    for name, (kind, index, number, output, step) in run.names.items():
+        if kind != "level_before":
+            continue
+        suffix = f"{index}o{number}"
+        before = rail(values.get(f"b{suffix}"), conditions.vdd)
+        after = rail(values.get(f"a{suffix}"), conditions.vdd)
+        label = f"{step.measured[0]} {step.measured[1]}" if step.measured else "an unmeasured edge"
+        if before is None or after is None:
+            raise MeasureError(f"{where}: {output} not settled around {label} "
+                               f"(levels {values.get(f'b{suffix}')}, {values.get(f'a{suffix}')})")
+        if not step.measured:
+            continue
+        related, input_edge, expected, side = step.measured
+        timing_type, expected_edge = expected[output]
+        arc = f"{related} to {output} {timing_type} ({input_edge})"
+        if before == after:
+            raise MeasureError(f"{where}: {arc}: output never crosses (stays at {before})")
+        seen = "rise" if after > before else "fall"
+        delay = values.get(f"d{suffix}")
+        transition = values.get(f"t{suffix}")
+        if seen != expected_edge or delay is None or transition is None:
+            raise MeasureError(f"{where}: {arc}: measurement failed (edge {seen}, delay {delay}, transition {transition})")
+        found.append({
+            "related": related, "output": output, "timing_type": timing_type, "input_edge": input_edge,
+            "output_edge": seen, "delay": delay, "transition": transition * conditions.derate, "side": side,
+        })
+    return found
+
+
+def tmax_for(transition):
+    """Largest time step: a tenth of the output transition, within 1 ps and 20 ps."""
+    return min(20e-12, max(1e-12, transition / 10))
+
+
+@dataclass
+class CellJob:
+    cell: FlipFlop
+    ports: list
+    conditions: Conditions
+    slews: list  # library time units
+    loads: list  # library capacitance units
+    run_dir: Path
+    netlist: str
+
+    def si_slew(self, slew):
+        return slew * self.conditions.time_unit
+
+    def si_load(self, load):
+        return load * self.conditions.capacitance_unit
+
+    def prepare(self, kit_root):
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        prepare_run_dir(self.run_dir, kit_root)
+        (self.run_dir / "cell.sp").write_text(self.netlist)
+
+    def title(self, what):
+        return f"* {self.cell.name} {what} at {self.conditions.process}, {self.conditions.vdd:g} V, {self.conditions.temp:g} C"
+
+
+def side_states(cell):
+    """Every side state of each asynchronous pin, as a list of dicts."""
+    return {pin: list(assignments(cell.side_pins(pin))) for pin in cell.asynchronous}
+
+
+def slowest_states(delays_by_state, tolerance=SIDE_STATE_TOLERANCE):
+    """Indices of the side states that are slowest at one or more grid corners.
+
+    A state joins only where no state already chosen comes within the tolerance
+    of the slowest at that corner, so states that tie are run once."""
+    if not delays_by_state or not delays_by_state[0]:
+        raise MeasureError("no side state was measured")
+    chosen = []
+    for corner in range(len(delays_by_state[0])):
+        column = [delays[corner] for delays in delays_by_state]
+        slowest = max(column)
+        if any(column[index] >= slowest * (1 - tolerance) for index in chosen):
+            continue
+        chosen.append(max(range(len(column)), key=lambda index: (column[index], -index)))
+    return sorted(chosen)
+
+
+def grid_corners(job):
+    return [(job.slews[0], job.loads[0]), (job.slews[0], job.loads[-1]),
+            (job.slews[-1], job.loads[0]), (job.slews[-1], job.loads[-1])]
+
+
+def probe(job):
+    """Runs at the four grid corners in every side state of the asynchronous arcs."""
+    conditions = job.conditions
+    states = side_states(job.cell)
+    count = max((len(options) for options in states.values()), default=1)
+    runs = []
+    for state_index in range(count):
+        sides = {pin: [options[state_index % len(options)]] for pin, options in states.items()}
+        for corner_index, (slew, load) in enumerate(grid_corners(job)):
+            slew_s, load_s = job.si_slew(slew), job.si_load(load)
+            sequence = cell_sequence(job.cell, conditions, slew_s, load_s, job.si_slew(job.slews[0]), sides, ProbeWindows())
+            run = timing_run(f"probe:{state_index}:{corner_index}", job.cell, conditions, sequence, load_s, TIMING_STEP_S)
+            run.where = f"{job.cell.name} probe, side state {state_index}, at input transition {slew:g}, load {load:g}"
+            runs.append((state_index, corner_index, run))
+    return runs
+
+
+def probe_results(job, runs, results):
+    """Side states slowest at any grid corner for each asynchronous pin, and window sizes."""
+    conditions = job.conditions
+    corners = grid_corners(job)
+    states = side_states(job.cell)
+    count = max((len(options) for options in states.values()), default=1)
+    edges = {}
+    for state_index, corner_index, run in runs:
+        if run.label not in results:
+            raise MeasureError(f"{run.where}: no results")
+        edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], conditions, run.where)
+
+    # Candidate side states of each asynchronous pin, over all outputs
+    chosen = {}
+    for pin in states:
+        indices = set()
+        for output in job.cell.outputs:
+            delays = [[max(edge["delay"] for edge in edges[(state_index, corner_index)]
+                           if edge["related"] == pin and edge["output"] == output)
+                       for corner_index in range(len(corners))] for state_index in range(count)]
+            indices.update(slowest_states(delays))
+        chosen[pin] = [states[pin][index % len(states[pin])] for index in sorted(indices)]
+
+    # Window sizes from the slowest edge of any output at each grid corner
+    delays, transitions = [], []
+    for corner_index in range(len(corners)):
+        found = [edge for (_, corner), seen in edges.items() if corner == corner_index for edge in seen]
+        delays.append(max(edge["delay"] for edge in found))
+        transitions.append(max(edge["transition"] for edge in found))
+    windows = Windows(
+        (job.si_slew(job.slews[0]), job.si_slew(job.slews[-1])), (job.si_load(job.loads[0]), job.si_load(job.loads[-1])),
+        ((delays[0], delays[1]), (delays[2], delays[3])), ((transitions[0], transitions[1]), (transitions[2], transitions[3])))
+    return chosen, windows
+
+
+def timing_points(job, points, chosen, windows, deck_name="timing.sp"):
+    """Every edge of every output at each (slew, load) point, one transient a point."""
+    conditions = job.conditions
+    runs = []
+    for point_index, (slew, load) in enumerate(points):
+        slew_s, load_s = job.si_slew(slew), job.si_load(load)
+        sequence = cell_sequence(job.cell, conditions, slew_s, load_s, job.si_slew(job.slews[0]), chosen, windows)
+        run = timing_run(f"point:{point_index}", job.cell, conditions, sequence, load_s, TIMING_STEP_S)
+        run.where = f"{job.cell.name} at input transition {slew:g}, load {load:g}"
+        runs.append((point_index, run))
+    text = deck_text(job.cell, job.ports, conditions, [run for _, run in runs], job.title("timing"))
+    results = run_deck(job.run_dir, deck_name, text, [run for _, run in runs])
+    measured = []
+    for point_index, run in runs:
+        slew, load = points[point_index]
+        if run.label not in results:
+            raise MeasureError(f"{run.where}: no results")
+        for edge in edges_of_run(run, results[run.label], conditions, run.where):
+            measured.append({"slew": slew, "load": load, **edge})
+    return measured
+
+
+def arc_tables(cell, measured, conditions):
+    """One table an arc: rows of input transition, load and the four quantities in library units."""
+    tables = {}
+    for related, output, timing_type, edges in cell.arcs():
+        rows = {}
+        for edge in measured:
+            if edge["related"] != related or edge["output"] != output or edge["timing_type"] != timing_type:
+                continue
+            row = rows.setdefault((edge["slew"], edge["load"]), {"output_edges": set(), "sides": {}})
+            delay = "cell_" + edge["output_edge"]
+            row["output_edges"].add((edge["input_edge"], edge["output_edge"]))
+
+            # The slowest candidate side state sets both delay and transition
+            if delay in row and row[delay] >= edge["delay"] / conditions.time_unit:
+                continue
+            row[delay] = edge["delay"] / conditions.time_unit
+            row[edge["output_edge"] + "_transition"] = edge["transition"] / conditions.time_unit
+            row["sides"][edge["output_edge"]] = edge["side"]
+        tables[(related, output, timing_type)] = rows
+    return tables
+
+
+TABLE_COLUMNS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def table_file_name(related, output, timing_type):
+    return f"{related}-{output}.{timing_type}.csv"
+
+
+def write_tables(directory, cell, tables, chosen):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    for (related, output, timing_type), rows in tables.items():
+        columns = [name for name in TABLE_COLUMNS if any(name in row for row in rows.values())]
+        path = directory / table_file_name(related, output, timing_type)
+        with path.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["input_transition", "load", *columns, "edges", "side_state"])
+            for (slew, load), row in sorted(rows.items()):
+                edges = " ".join(f"{a}>{b}" for a, b in sorted(row["output_edges"]))
+                sides = "; ".join(f"{edge}: {side}" for edge, side in sorted(row["sides"].items()) if side)
+                writer.writerow([f"{slew:.6g}", f"{load:.6g}", *(f"{row[name]:.6g}" for name in columns), edges, sides])
+    sides = {pin: states for pin, states in chosen.items()}
+    (directory / "sides.json").write_text(json.dumps(sides, indent=2, sort_keys=True) + "\n")
+
+
+def read_table(path):
+    """Rows of an arc table, checked for a full grid and no empty value."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"missing arc table {path}")
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        rows = list(reader)
+        columns = [name for name in reader.fieldnames or [] if name in TABLE_COLUMNS]
+    if not rows or not columns:
+        raise MeasureError(f"{path}: no rows or no table columns")
+    table = {}
+    edges = set()
+    for number, row in enumerate(rows, start=2):
+        try:
+            key = (float(row["input_transition"]), float(row["load"]))
+            table[key] = {name: float(row[name]) for name in columns}
+        except (TypeError, ValueError, KeyError) as error:
+            raise MeasureError(f"{path}:{number}: unreadable row ({error})") from None
+        for item in (row.get("edges") or "").split():
+            first, _, second = item.partition(">")
+            edges.add((first, second))
+    slews = sorted({key[0] for key in table})
+    loads = sorted({key[1] for key in table})
+    missing = [(slew, load) for slew in slews for load in loads if (slew, load) not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing grid point {missing[0]}")
+    return slews, loads, table, columns, edges
+
+
+# Pin capacitance and leakage
+
+CAPACITANCE_SETTLE_S = 1e-9
+CAPACITANCE_STEPS_PER_RAMP = 100
+LEAKAGE_SETTLE_S = 20e-9
+LEAKAGE_STEP_S = 50e-12
+
+
+def capacitance_run(job, pin):
+    """Charge drawn from one input's source on each edge, in every state of the other inputs."""
+    cell = job.cell
+    conditions = job.conditions
+    fast_ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
+    settle = CAPACITANCE_SETTLE_S
+    sequence = Sequence(conditions.vdd, cell.cleared, QUIET_S)
+    sequence.step(cell.idle, fast_ramp, settle)
+    blocks = measure_blocks()
+    measures, names = [], {}
+    others = [other for other in cell.inputs if other != pin]
+    for state_index, state in enumerate(assignments(others)):
+        sequence.step({**state, pin: 0}, fast_ramp, settle)
+        for edge, level in (("rise", 1), ("fall", 0)):
+            ramp = conditions.ramp(job.si_slew(job.slews[0]), edge)
+            step = sequence.step({pin: level}, ramp, ramp + settle)
+            name = f"q{state_index}{edge[0]}"
+            measures.append(render(blocks["charge"], {"name": name, "source": f"V{pin}", "start": f"{step.start:.6e}", "stop": f"{step.end:.6e}"}))
+            names[name] = (pin, edge, state)
+    alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
+    alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
+    alters += [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(MARK_SOURCES)]
+    tmax = fast_ramp / CAPACITANCE_STEPS_PER_RAMP
+    text = render(template("run.sp"), {
+        "label": f"capacitance:{pin}", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
+        "tstop": f"{sequence.time + QUIET_S:.6e}", "tmax": f"{tmax:.3e}", "measures": "\n".join(measures),
+        "echoes": " ".join(f"{name}=$&{name}" for name in names)})
+    return Run(f"capacitance:{pin}", text, names)
+
+
+def capacitance_values(run, values, conditions, where):
+    """Charge over swing of each edge and state, in farads."""
+    found = []
+    for name, (pin, edge, state) in run.names.items():
+        if name not in values:
+            raise MeasureError(f"{where}: {pin} {edge} charge not measured in state {state}")
+        found.append({"pin": pin, "edge": edge, "state": state, "capacitance": abs(values[name]) / conditions.vdd})
+    return found
+
+
+def leakage_states(cell):
+    """Reachable states: every input assignment with each stored value it allows."""
+    states = []
+    for inputs in assignments(cell.inputs):
+        forced = None
+        for pin, (active, value) in cell.asynchronous.items():
+            if inputs[pin] == active:
+                forced = value if forced in (None, value) else "both"
+        if forced == "both":
+            continue
+        for stored in ((forced,) if forced is not None else (0, 1)):
+            states.append((inputs, stored))
+    return states
+
+
+def internal_nodes(netlist, ports):
+    """Nodes of the cell's devices that are not its ports, in order of appearance."""
+    nodes = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or not words[0][0].upper() in "XMN" or words[0].startswith("."):
+            continue
+        for word in [word for word in words[1:] if "=" not in word][:-1]:
+            if word not in ports and word != "0" and word not in nodes:
+                nodes.append(word)
+    return nodes
+
+
+def leakage_run(job, states):
+    """Each state set by the timing decks' sequence; every node's level at its end."""
+    cell = job.cell
+    conditions = job.conditions
+    fast_ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
+    quiet = fast_ramp + QUIET_S
+    blocks = measure_blocks()
+    sequence = Sequence(conditions.vdd, cell.cleared, QUIET_S)
+    nodes = [*cell.outputs, *(f"XDUT.{node}" for node in internal_nodes(job.netlist, job.ports))]
+    measures, names = [], {}
+    for index, (inputs, stored) in enumerate(states):
+        sequence.step(cell.idle, fast_ramp, quiet)
+        sequence.step(cell.data_for(stored), fast_ramp, quiet)
+        sequence.step({cell.clock: cell.clock_on}, fast_ramp, quiet)
+        sequence.step({cell.clock: inputs[cell.clock]}, fast_ramp, quiet)
+        step = sequence.step({name: level for name, level in inputs.items() if name != cell.clock}, fast_ramp, LEAKAGE_SETTLE_S)
+        for number, node in enumerate(nodes):
+            name = f"l{index}n{number}"
+            measures.append(render(blocks["level"], {"name": name, "node": node, "time": f"{step.end:.6e}"}))
+            names[name] = (index, node)
+    alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
+    alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
+    alters += [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(MARK_SOURCES)]
+    tmax = LEAKAGE_STEP_S
+    text = render(template("run.sp"), {
+        "label": "sequence", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
+        "tstop": f"{sequence.time + QUIET_S:.6e}", "tmax": f"{tmax:.3e}", "measures": "\n".join(measures),
+        "echoes": " ".join(f"{name}=$&{name}" for name in names)})
+    return Run("sequence", text, names, f"{cell.name} leakage sequence")
+
+
+def state_when(cell, inputs, stored):
+    outputs = {output: stored if polarity > 0 else 1 - stored for output, polarity in cell.outputs.items()}
+    return outputs, when_text({**inputs, **outputs}, [*cell.inputs, *cell.outputs])
+
+
+def leakage_deck(job, states, run, values):
+    """Operating point of each state, every node started where the sequence left it."""
+    cell = job.cell
+    conditions = job.conditions
+    nodes = sorted({node for index, node in run.names.values()}, key=str)
+    node_parameter = {node: f"n{number}" for number, node in enumerate(nodes)}
+    input_parameter = {pin: f"v{number}" for number, pin in enumerate(cell.inputs)}
+    runs = []
+    for index, (inputs, stored) in enumerate(states):
+        _, when = state_when(cell, inputs, stored)
+        assigned = [f"alterparam {input_parameter[pin]}={inputs[pin] * conditions.vdd:g}" for pin in cell.inputs]
+        for name, (state_index, node) in run.names.items():
+            if state_index != index:
+                continue
+            if name not in values:
+                raise MeasureError(f"{cell.name} leakage: level of {node} not measured for {when}")
+            assigned.append(f"alterparam {node_parameter[node]}={values[name]:.6g}")
+        label = f"state:{index}"
+        levels = " ".join(f"o{number}=$&v({output})" for number, output in enumerate(cell.outputs))
+        levels += " " + " ".join(f"c{number}=$&i(V{pin})" for number, pin in enumerate(cell.inputs))
+        text = render(template("leakage_run.sp"), {"label": label, "alterparams": "\n".join(assigned), "levels": levels})
+        runs.append(Run(label, text, {}, f"{cell.name} leakage {when}"))
+    parameters = [f"{name}=0" for name in input_parameter.values()] + [f"{name}=0" for name in node_parameter.values()]
+    deck = render(template("leakage.sp"), {
+        "title": job.title("leakage"),
+        "process": conditions.process,
+        "temp": f"{conditions.temp:g}",
+        "parameters": " ".join(parameters),
+        "vdd": f"{conditions.vdd:g}",
+        "sources": "\n".join(f"V{pin} {pin} 0 {{{input_parameter[pin]}}}" for pin in cell.inputs),
+        "ports": " ".join("0" if port == GROUND_PORT else port for port in job.ports),
+        "cell": cell.name,
+        "nodesets": (".nodeset " + " ".join(f"v({node})={{{parameter}}}" for node, parameter in node_parameter.items())
+                     if node_parameter else ""),
+        "runs": "\n\n".join(item.text for item in runs),
+    })
+    return deck, runs
+
+
+def leakage_values(runs, results, states, cell, conditions):
+    """Leakage power of each state in watts, with the outputs checked against its when."""
+    found = []
+    for index, (inputs, stored) in enumerate(states):
+        outputs, when = state_when(cell, inputs, stored)
+        run = runs[index]
+        values = results.get(run.label, {})
+        current = values.get("current")
+        if current is None:
+            raise MeasureError(f"{run.where}: supply current not measured")
+        for number, (output, expected) in enumerate(outputs.items()):
+            level = values.get(f"o{number}")
+            if level is None or abs(level - expected * conditions.vdd) > RAIL_FRACTION * conditions.vdd:
+                raise MeasureError(f"{run.where}: state not reached, {output} is at {level} V")
+        power = -current * conditions.vdd
+
+        # Inputs held high supply their gate leakage too
+        for number, pin in enumerate(cell.inputs):
+            source = values.get(f"c{number}")
+            if source is None:
+                raise MeasureError(f"{run.where}: current of input {pin} not measured")
+            power -= source * inputs[pin] * conditions.vdd
+        found.append({"when": when, "power": power})
+    return found
+
+
+def characteristics(job):
+    """Side states, windows, pin capacitance and leakage: the runs before the grid."""
+    probe_runs = probe(job)
+    states = leakage_states(job.cell)
+    capacitance_runs = [capacitance_run(job, pin) for pin in job.cell.inputs]
+    sequence_run = leakage_run(job, states)
+    runs = [*(run for _, _, run in probe_runs), *capacitance_runs, sequence_run]
+    text = deck_text(job.cell, job.ports, job.conditions, runs, job.title("probe, capacitance and leakage states"))
+    results = run_deck(job.run_dir, "prepare.sp", text, runs)
+    chosen, windows = probe_results(job, probe_runs, results)
+    capacitances = []
+    for run in capacitance_runs:
+        if run.label not in results:
+            raise MeasureError(f"{job.cell.name} {run.label}: no results")
+        capacitances += capacitance_values(run, results[run.label], job.conditions, f"{job.cell.name} {run.label}")
+    if sequence_run.label not in results:
+        raise MeasureError(f"{sequence_run.where}: no results")
+    deck, leakage_runs = leakage_deck(job, states, sequence_run, results[sequence_run.label])
+    results = run_deck(job.run_dir, "leakage.sp", deck, leakage_runs)
+    leakage = leakage_values(leakage_runs, results, states, job.cell, job.conditions)
+    return chosen, windows, capacitances, leakage
+
+
+def write_static(directory, capacitances, leakage, conditions):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    with (directory / "capacitance.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pin", "edge", "state", "capacitance"])
+        for row in capacitances:
+            state = " ".join(f"{name}={level}" for name, level in row["state"].items())
+            writer.writerow([row["pin"], row["edge"], state, f"{row['capacitance'] / conditions.capacitance_unit:.6g}"])
+    with (directory / "leakage.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["when", "power"])
+        for row in leakage:
+            writer.writerow([row["when"], f"{row['power'] / conditions.leakage_unit:.6g}"])
+
+
+# One cell at one corner
+
+
+def make_job(facts, cell_name, process, slews, loads, run_dir, netlist):
+    if cell_name not in facts["cells"]:
+        raise MeasureError(f"{cell_name} is not in the kit facts")
+    entry = facts["cells"][cell_name]
+    cell = FlipFlop.from_logic(cell_name, entry["logic"])
+    conditions = Conditions.from_facts(facts["header"], process)
+    return CellJob(cell, entry["ports"], conditions, list(slews), list(loads), Path(run_dir), netlist)
+
+
+def measure_cell(job, kit_root, tables_dir):
+    """Every table of one cell; nothing is written when any point fails."""
+    tables_dir = Path(tables_dir)
+    if tables_dir.exists():
+        shutil.rmtree(tables_dir)
+    job.prepare(kit_root)
+    chosen, windows, capacitances, leakage = characteristics(job)
+    points = [(slew, load) for slew in job.slews for load in job.loads]
+    measured = timing_points(job, points, chosen, windows)
+    tables = arc_tables(job.cell, measured, job.conditions)
+    write_static(tables_dir, capacitances, leakage, job.conditions)
+    write_tables(tables_dir, job.cell, tables, chosen)
+    return tables, chosen, windows

@@ -1,0 +1,245 @@
+"""Liberty of one characterised cell"""
+
+import csv
+import json
+from pathlib import Path
+
+import numpy as np
+
+from .liberty import Attribute, ComplexAttribute, Group, Table, write
+from .logic import Expression
+from .measure import TABLE_COLUMNS, FlipFlop, read_table, table_file_name
+
+FILE_LIMIT_BYTES = 50_000
+LIBRARY_PREFIX = "usher"
+
+
+class WriteError(RuntimeError):
+    pass
+
+
+def quoted(text):
+    return f'"{text}"'
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# Senses
+
+
+def measured_sense(edges):
+    """timing_sense from the (input edge, output edge) pairs seen in ngspice."""
+    if not edges:
+        raise WriteError("no measured edge to derive a sense from")
+    same = {input_edge == output_edge for input_edge, output_edge in edges}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def logic_sense(cell, related, output, timing_type):
+    """timing_sense that the ff group implies for one arc."""
+    if timing_type.endswith("_edge"):
+        return "non_unate"
+    if related not in cell.asynchronous:
+        raise WriteError(f"{cell.name}: {related} is not an asynchronous pin of the ff group")
+    active, forced = cell.asynchronous[related]
+    value = forced if cell.outputs[output] > 0 else 1 - forced
+    return "positive_unate" if active == value else "negative_unate"
+
+
+def guarded_sense(cell, related, output, timing_type, edges):
+    measured = measured_sense(edges)
+    implied = logic_sense(cell, related, output, timing_type)
+    if measured != implied:
+        raise WriteError(
+            f"{cell.name}: {related} to {output} ({timing_type}) measures {measured}, "
+            f"but the logic implies {implied}")
+    return measured
+
+
+# Header
+
+
+def header_group(facts, corner):
+    header = facts["header"]
+    units = header["units"]
+    thresholds = header["thresholds"]
+    operating = header["operating_conditions"]
+    library = Group("library", [f"{LIBRARY_PREFIX}_{corner}"], [])
+    library.append(Attribute("comment", quoted(
+        f"usher-tables {corner}: tables from ngspice runs on the kit netlists; "
+        f"header facts from {header['library']}")))
+    library.append(Attribute("delay_model", header["delay_model"]))
+    for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        library.append(Attribute(name, quoted(units[name])))
+    library.append(ComplexAttribute("capacitive_load_unit", list(units["capacitive_load_unit"])))
+    for name in sorted(thresholds):
+        library.append(Attribute(name, number(thresholds[name])))
+    library.append(Attribute("slew_derate_from_library", number(header["slew_derate_from_library"])))
+    for name in ("nom_process", "nom_temperature", "nom_voltage"):
+        library.append(Attribute(name, number(header[name])))
+    conditions = Group("operating_conditions", [operating["name"]], [
+        Attribute("process", number(operating["process"])),
+        Attribute("temperature", number(operating["temperature"])),
+        Attribute("voltage", number(operating["voltage"])),
+    ])
+    library.append(conditions)
+    library.append(Attribute("default_operating_conditions", operating["name"]))
+    return library
+
+
+def template_name(cell_name, slews, loads):
+    return f"delay_{cell_name}_{len(slews)}x{len(loads)}"
+
+
+def template_group(name, slews, loads):
+    return Group("lu_table_template", [name], [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        ComplexAttribute("index_1", [quoted(", ".join(number(value) for value in slews))]),
+        ComplexAttribute("index_2", [quoted(", ".join(number(value) for value in loads))]),
+    ])
+
+
+# Cell
+
+
+def read_capacitance(path):
+    path = Path(path)
+    if not path.exists():
+        raise WriteError(f"missing {path}")
+    found = {}
+    with path.open() as handle:
+        for number_, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                found.setdefault((row["pin"], row["edge"]), []).append(float(row["capacitance"]))
+            except (KeyError, TypeError, ValueError):
+                raise WriteError(f"{path}:{number_}: unreadable row") from None
+    if not found:
+        raise WriteError(f"{path}: no rows")
+    return found
+
+
+def read_leakage(path):
+    path = Path(path)
+    if not path.exists():
+        raise WriteError(f"missing {path}")
+    rows = []
+    with path.open() as handle:
+        for number_, row in enumerate(csv.DictReader(handle), start=2):
+            try:
+                rows.append((row["when"], float(row["power"])))
+            except (KeyError, TypeError, ValueError):
+                raise WriteError(f"{path}:{number_}: unreadable row") from None
+    if not rows:
+        raise WriteError(f"{path}: no rows")
+    return rows
+
+
+def input_pin(pin, logic_pin, capacitance, slews):
+    group = Group("pin", [pin], [Attribute("direction", "input")])
+    if logic_pin.get("clock"):
+        group.append(Attribute("clock", "true"))
+    rises = capacitance.get((pin, "rise"))
+    falls = capacitance.get((pin, "fall"))
+    if not rises or not falls:
+        raise WriteError(f"pin {pin} has no measured rise and fall capacitance")
+    group.append(Attribute("capacitance", number(max(max(rises), max(falls)))))
+    group.append(Attribute("rise_capacitance", number(max(rises))))
+    group.append(ComplexAttribute("rise_capacitance_range", [number(min(rises)), number(max(rises))]))
+    group.append(Attribute("fall_capacitance", number(max(falls))))
+    group.append(ComplexAttribute("fall_capacitance_range", [number(min(falls)), number(max(falls))]))
+    group.append(Attribute("max_transition", number(slews[-1])))
+    return group
+
+
+def timing_group(cell, related, output, timing_type, tables_dir, template, slews, loads):
+    path = Path(tables_dir) / table_file_name(related, output, timing_type)
+    table_slews, table_loads, rows, columns, edges = read_table(path)
+    if not np.allclose(table_slews, slews, rtol=1e-6) or not np.allclose(table_loads, loads, rtol=1e-6):
+        raise WriteError(f"{path}: grid differs from the cell's grid in grids.toml")
+    sense = guarded_sense(cell, related, output, timing_type, edges)
+    group = Group("timing", [], [Attribute("related_pin", quoted(related))])
+    group.append(Attribute("timing_sense", sense))
+    group.append(Attribute("timing_type", timing_type))
+    for column in TABLE_COLUMNS:
+        if column not in columns:
+            continue
+        values = np.array([[rows[(slew, load)][column] for load in table_loads] for slew in table_slews])
+        group.append(Table(list(slews), list(loads), values).to_group(column, template))
+    return group
+
+
+def cell_group(facts, cell_name, tables_dir, slews, loads):
+    entry = facts["cells"][cell_name]
+    logic = entry["logic"]
+    cell = FlipFlop.from_logic(cell_name, logic)
+    tables_dir = Path(tables_dir)
+    template = template_name(cell_name, slews, loads)
+    capacitance = read_capacitance(tables_dir / "capacitance.csv")
+    leakage = read_leakage(tables_dir / "leakage.csv")
+
+    group = Group("cell", [cell_name], [Attribute("area", number(entry["area"]))])
+    group.append(Attribute("cell_leakage_power", number(sum(power for _, power in leakage) / len(leakage))))
+    for when, power in leakage:
+        group.append(Group("leakage_power", [], [Attribute("value", number(power)), Attribute("when", quoted(when))]))
+
+    arcs = cell.arcs()
+    for logic_pin in logic["pins"]:
+        pin = logic_pin["name"]
+        if logic_pin["direction"] == "output":
+            pin_group = Group("pin", [pin], [
+                Attribute("direction", "output"),
+                Attribute("function", quoted(logic_pin["function"])),
+                Attribute("max_capacitance", number(loads[-1])),
+            ])
+            for related, output, timing_type, _ in arcs:
+                if output == pin:
+                    pin_group.append(timing_group(cell, related, output, timing_type, tables_dir, template, slews, loads))
+            group.append(pin_group)
+        elif logic_pin["direction"] == "input":
+            group.append(input_pin(pin, logic_pin, capacitance, slews))
+        else:
+            raise WriteError(f"{cell_name}: pin {pin} has direction {logic_pin['direction']}, which is not written yet")
+
+    ff = logic["ff"]
+    state = Group("ff", list(ff["names"]), [])
+    for name in ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"):
+        if ff.get(name) is not None:
+            Expression(ff[name])
+            state.append(Attribute(name, quoted(ff[name])))
+    group.append(state)
+    return group, template_group(template, slews, loads)
+
+
+def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
+    """A library holding the header and one cell, as written to cells/CELL.lib."""
+    library = header_group(facts, corner)
+    cell, template = cell_group(facts, cell_name, tables_dir, slews, loads)
+    library.append(template)
+    library.append(cell)
+    return library
+
+
+def write_cell_file(path, library):
+    text = write(library)
+    size = len(text.encode())
+    if size >= FILE_LIMIT_BYTES:
+        raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    banner = "/* Written by usher-tables (usher write) from its own ngspice tables. */\n"
+    path.write_text(banner + text)
+    return size
+
+
+def sides_of(tables_dir):
+    path = Path(tables_dir) / "sides.json"
+    if not path.exists():
+        raise WriteError(f"missing {path}")
+    return json.loads(path.read_text())

@@ -1,0 +1,58 @@
+# Characterisation method
+
+usher-tables measures each cell at one corner in a run folder of its own, `build/runs/CORNER/CELL/`. The folder holds the decks, a copy of the kit's `.spiceinit`, copies of `psp103.osdi` and `psp103_nqs.osdi`, and the cell's netlist `cell.sp` as extracted from the kit's `sg13g2_stdcell.spice`. Every deck loads the models with `pre_osdi ./psp103.osdi` and `pre_osdi ./psp103_nqs.osdi` inside `.control`, reads `cornerMOSlv.lib` at the corner's section, sets `.temp`, and runs with `set num_threads=1`. The deck templates are in `usher_tables/decks/templates/`.
+
+## Preflight
+
+Every deck passes the preflight before ngspice starts, and a rejected deck is never run. The rules follow "OpenVAF + ngspice: Compile and Simulate Verilog-A Models", section 3 (Netlist Rules for OSDI Models).
+
+| Rule | Rejected case in `tests/cases/preflight/` |
+|---|---|
+| the kit's `.spiceinit` lies beside the deck, byte for byte | `no_spiceinit/` |
+| every `pre_osdi` is inside `.control`, comes first there, and names `./FILE` present in the folder | `osdi_absolute.sp`, `osdi_outside_control.sp` |
+| instances of compiled devices start with N | `instance_m.sp` |
+| each `.model` type is a module exported by an `.osdi` file that the deck loads | `model_misnamed.sp` |
+
+Module names are read from the `OSDI_DESCRIPTORS` table of each file through `ctypes`. The kit's files are OSDI 0.4 and export `PSP103VA` and `PSPNQS103VA`. The preflight follows `.lib` and `.include` through the source path that `.spiceinit` sets, so the kit's model files are checked too.
+
+## Decks
+
+A cell is measured by three ngspice runs, one after the other.
+
+| Deck | Contents |
+|---|---|
+| `prepare.sp` | the probe at the four grid corners in every side state, pin capacitance, and the sequence that sets each leakage state |
+| `leakage.sp` | an operating point for each leakage state |
+| `timing.sp` | one transient for each grid point, looped with `alter` on the input sources and load capacitors |
+
+The thresholds, slew derate and units come from the kit's `typ` header through `build/kit/typ.json`. The input is a straight ramp whose span between the slew thresholds equals the index value divided by the derate, so a 20 to 80 % library has a full ramp of 1/0.6 times the index value.
+
+## Timing transient
+
+One transient measures every edge of every output at one grid point. It clears the cell, stores 0 with one clock edge, then clocks in 1 and 0, so each output makes both edges on the measured clock edge. For each asynchronous pin it then stores the value opposite to the one the pin forces, sets the side inputs, and asserts the pin with the measured ramp. Edges that are not measured use the fastest index value.
+
+Every output carries the grid point's load. The plan asked for the other outputs to be left open, but signoff's arcs check loads them, and the open output changes the answer: at 18.6 ps and 39 fF, CLK to Q rise of `sg13g2_dfrbp_1` is 290.2 ps with Q_N open and 280.1 ps with Q_N loaded (standalone deck of this session), because the slow edge of a loaded Q_N lowers the Miller load on the slave node. signoff's arcs check gave 280.1 ps at that point.
+
+Each edge starts after the previous edge and the outputs have settled. The settling time is sized from the grid point: the probe's delay and transition at the four grid corners are interpolated to the point, and the window is twice the delay plus five transitions. The levels of every output are read before and after each edge that can move an output, and an output more than 5 % of VDD from a rail there stops the cell with an error naming the point. The output edge direction is taken from these levels, and the sense of each arc is derived from it.
+
+The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. On the kit netlist this gave slews within 0.01 ps of a run with a 0.2 ps step, in a third of the time of a 2 ps step.
+
+A `meas` that fails, an output that never crosses, or a transient that ngspice aborts stops the cell with an error that names the arc and the grid point, and nothing is written for that cell.
+
+## Side states
+
+The delay of an asynchronous arc depends on the clock and data levels. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured two corners and kept one state; at 18.6 ps and 180 fF the state chosen that way was 2.9 % faster than the slowest, which signoff's arcs check reported.
+
+## Capacitance and leakage
+
+Pin capacitance is the charge drawn from the pin's source over one edge, divided by VDD, in every state of the other inputs. `rise_capacitance` and `fall_capacitance` are the largest over those states, the `_range` attributes hold the least and the largest, and `capacitance` is the larger of the two.
+
+Leakage is measured in two steps, because a storing cell is bistable and a plain operating point may settle in either state. The transient in `prepare.sp` sets each state with the same sequence as the timing decks and reads the level of every node of the cell at its end. `leakage.sp` then solves an operating point for each state with those levels as `.nodeset`, and Q and Q_N must lie within 10 % of the rails that the state's `when` names. The leakage power is the power drawn from all sources (the supply, and the inputs held high), and `cell_leakage_power` is the mean over the states. An average of the supply current over a quiet window after the sequence was tried first, and it had not settled after 10 µs: floating stack nodes drift with time constants near a millisecond.
+
+## Grid
+
+`usher grid` starts from the kit's 7 by 7 delay template, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`. The midpoints that refine the grid are not a test of unseen points; that gate is not built yet and is listed in `signoff/pending`.
+
+## Liberty
+
+`usher write` writes one cell per file, `build/lib/CORNER/cells/CELL.lib`, with a header built from the kit facts, a table template of the cell's grid, the leakage states, the pin capacitances and the timing groups. A file of 50 KB or more is refused. The `timing_sense` of each arc is the one measured, and it must equal the sense that the `ff` group implies, or the cell is stopped. `make` joins the cell files under one header into `build/lib/CORNER/usher_CORNER.lib`.
