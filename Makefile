@@ -2,6 +2,8 @@
 
 export PDK := ihp-sg13g2
 PYTHON ?= .venv/bin/python
+# The checkout itself comes first on the path, so a patched copy runs its own code
+export PYTHONPATH := $(CURDIR)
 USHER = $(PYTHON) -m usher_tables.cli
 BUILD = build
 
@@ -19,6 +21,7 @@ CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
 
 .PHONY: all check venv rewrite remeasure signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: $(LIBRARY)
 

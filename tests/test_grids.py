@@ -52,6 +52,15 @@ def test_refine_adds_only_failed_intervals():
     assert slews == [1, 1.5, 2, 4] and loads == [10, 15, 20, 30]
 
 
+def test_refine_centre_follows_its_edges():
+    # The load midpoint beside the centre fails too: only the load axis grows
+    slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15), (1, 15)])
+    assert slews == [1, 2, 4] and loads == [10, 15, 20, 30]
+    # The slew midpoint beside it fails: only the slew axis grows
+    slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15), (1.5, 20)])
+    assert slews == [1, 1.5, 2, 4] and loads == [10, 20, 30]
+
+
 def test_grids_file(tmp_path):
     path = tmp_path / "grids.toml"
     path.write_text(grids.format_grids({"cell_a": ([0.1, 0.2], [1.0, 2.0, 3.0])}, "test grid"))

@@ -163,7 +163,7 @@ def test_delay_and_transition_on_known_ramps(tmp_path, conditions):
     for level, edge in ((1, "rise"), (0, "fall")):
         ramp = conditions.ramp(transition, edge)
         sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, ""),
-                      moves_output=True, marks=(0.5e-9, 1e-12))
+                      moves_output=True, marks=(ramp / 2, 0.5e-9, 1e-12))
     run = measure.timing_run("known", cell, conditions, sequence, 1e-15, measure.TIMING_STEP_S)
     text = measure.deck_text(cell, job.ports, conditions, [run], "* known ramps")
     results = measure.run_deck(job.run_dir, "known.sp", text, [run])

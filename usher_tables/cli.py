@@ -114,10 +114,11 @@ def command_grid(arguments):
         with ThreadPoolExecutor(workers) as pool:
             for edges in pool.map(run_chunk, [index for index, chunk in enumerate(chunks) if chunk]):
                 for edge in edges:
-                    cache.setdefault((edge["slew"], edge["load"]), []).append(edge)
+                    cache.setdefault((edge.pop("slew"), edge.pop("load")), []).append(edge)
 
-        failures, worst = grid_misses(job, cache, slews, loads, bound)
-        print(f"usher grid: worst between points {worst:.2f} of the bound, {len(failures)} points miss", flush=True)
+        failures, (ratio, key, point) = grid_misses(job, cache, slews, loads, bound)
+        print(f"usher grid: worst between points {ratio:.2f} of the bound ({' '.join(key)} at {point[0]:g}, {point[1]:g}), "
+              f"{len(failures)} points miss", flush=True)
         if not failures:
             break
         slews, loads = grids.refine(slews, loads, failures)
@@ -127,8 +128,9 @@ def command_grid(arguments):
     existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
     existing[arguments.cell] = (slews, loads)
     comment = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
-               "Written by usher grid: the kit's delay template, with a midpoint added to every interval\n"
-               "where a table misses the arc limits of signoff/usher.limits.toml halfway between points.")
+               "Written by usher grid (usher grid --corner CORNER --cell CELL): the kit's delay template, with a\n"
+               "midpoint added to every interval where a table misses the arc limits of\n"
+               "signoff/usher.limits.toml halfway between points.")
     grids.GRIDS_FILE.write_text(grids.format_grids(existing, comment))
     print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
 
@@ -136,25 +138,24 @@ def command_grid(arguments):
 def grid_misses(job, cache, slews, loads, bound):
     """Between points where bilinear interpolation of the grid table misses the bound."""
     time_unit = job.conditions.time_unit
-    keys = {}
-    for point, edges in cache.items():
-        for edge in edges:
-            for quantity, value in (("cell_" + edge["output_edge"], edge["delay"]),
-                                    (edge["output_edge"] + "_transition", edge["transition"])):
-                keys.setdefault((edge["related"], edge["output"], edge["timing_type"], quantity), {})[point] = value
+    measured = [{"slew": point[0], "load": point[1], **edge} for point, edges in cache.items() for edge in edges]
+    tables = measure.arc_tables(job.cell, measured, job.conditions)
     failures = set()
-    worst = 0.0
+    worst = (0.0, None, None)
     between = grids.between_points(slews, loads)
-    for key, values in keys.items():
-        grid = np.array([[values[(slew, load)] for load in loads] for slew in slews]) / time_unit
-        table = Table(list(slews), list(loads), grid)
-        for point in between:
-            reference = values[point]
-            model = table.lookup(*point) * time_unit
-            ratio = abs(model - reference) / bound.allowed(reference)
-            worst = max(worst, ratio)
-            if bound.misses(model, reference):
-                failures.add(point)
+    for (related, output, timing_type), rows in tables.items():
+        for column in measure.TABLE_COLUMNS:
+            if column not in rows[(slews[0], loads[0])]:
+                continue
+            grid = np.array([[rows[(slew, load)][column] for load in loads] for slew in slews])
+            table = Table(list(slews), list(loads), grid)
+            for point in between:
+                reference = rows[point][column] * time_unit
+                model = table.lookup(*point) * time_unit
+                ratio = abs(model - reference) / bound.allowed(reference)
+                worst = max(worst, (ratio, (related, output, timing_type, column), point), key=lambda item: item[0])
+                if bound.misses(model, reference):
+                    failures.add(point)
     return sorted(failures), worst
 
 

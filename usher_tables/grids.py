@@ -92,12 +92,30 @@ def between_points(slews, loads):
 
 
 def refine(slews, loads, failures):
-    """Axes with the midpoint of every interval that holds a failed point added."""
+    """Axes with the midpoint of each interval that holds a failed point added.
+
+    A failed point halfway in both axes adds only the axis whose edge midpoints
+    beside it fail too, and both axes when neither does."""
     slew_mid, load_mid = midpoints(slews), midpoints(loads)
+    failed = set(failures)
+
+    def on(axis, value):
+        return any(np.isclose(value, item, rtol=1e-9) for item in axis)
+
     new_slews, new_loads = set(slews), set(loads)
-    for slew, load in failures:
-        if any(np.isclose(slew, value, rtol=1e-9) for value in slew_mid):
+    for slew, load in failed:
+        slew_between, load_between = on(slew_mid, slew), on(load_mid, load)
+        if slew_between and load_between:
+            slew_index = [index for index, value in enumerate(slew_mid) if np.isclose(value, slew, rtol=1e-9)][0]
+            load_index = [index for index, value in enumerate(load_mid) if np.isclose(value, load, rtol=1e-9)][0]
+            slew_edges = any((slew, value) in failed for value in loads[load_index:load_index + 2])
+            load_edges = any((value, load) in failed for value in slews[slew_index:slew_index + 2])
+            if slew_edges or not load_edges:
+                new_slews.add(slew)
+            if load_edges or not slew_edges:
+                new_loads.add(load)
+        elif slew_between:
             new_slews.add(slew)
-        if any(np.isclose(load, value, rtol=1e-9) for value in load_mid):
+        elif load_between:
             new_loads.add(load)
     return sorted(new_slews), sorted(new_loads)

@@ -5,6 +5,7 @@ import json
 import math
 import re
 import shutil
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -211,7 +212,7 @@ class Step:
     changes: dict
     measured: tuple = None  # (related pin, timing type, input edge, expected output edge, side state)
     moves_output: bool = False
-    marks: tuple = None  # (length after the input's midpoint, spacing) of the finely stepped span
+    marks: tuple = None  # (start after the step's start, length, spacing) of the finely stepped span
 
 
 @dataclass
@@ -248,10 +249,9 @@ class Sequence:
         for step in self.steps:
             if not step.marks:
                 continue
-            length, spacing = step.marks
+            offset, length, spacing = step.marks
             spacing = max(spacing, length / MARK_POINTS)
-            middle = step.start + step.ramp / 2
-            times = [middle + index * spacing for index in range(int(length / spacing) + 1)]
+            times = [step.start + offset + index * spacing for index in range(int(length / spacing) + 1)]
             pwls.append(" ".join(f"{time:.6e} 0" for time in [0.0, *times]))
         return pwls
 
@@ -336,7 +336,7 @@ def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
 
     def clock_pulse(measured=None, ramp=fast_ramp, edge_settle=output_settle):
         sequence.step({cell.clock: clock_on}, ramp, edge_settle, measured=measured, moves_output=True,
-                      marks=marks if measured else None)
+                      marks=(ramp / 2, *marks) if measured else None)
         sequence.step({cell.clock: 1 - clock_on}, fast_ramp, quiet)
 
     # Clear, then store the value opposite to the first measured edge
@@ -362,7 +362,8 @@ def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
             sequence.step({name: level for name, level in side.items() if name != cell.clock}, fast_ramp, quiet)
             ramp = conditions.ramp(slew, input_edge)
             sequence.step({pin: active}, ramp, ramp + windows.settle(slew, load),
-                          measured=(pin, input_edge, expected, side_text(side)), moves_output=True, marks=marks)
+                          measured=(pin, input_edge, expected, side_text(side)), moves_output=True,
+                          marks=(ramp / 2, *marks))
             sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
             sequence.step(cell.idle, fast_ramp, quiet)
     return sequence
@@ -482,7 +483,10 @@ def parse_results(text, runs):
 
 def run_deck(run_dir, deck_name, text, runs):
     (Path(run_dir) / deck_name).write_text(text)
+    start = time.monotonic()
     output = run_ngspice(run_dir, deck_name, measures_may_fail=True)
+    seconds = time.monotonic() - start
+    print(f"  {Path(run_dir).name}/{deck_name}: {len(runs)} analyses in {seconds:.1f} s", flush=True)
     return parse_results(output, runs)
 
 
@@ -672,13 +676,15 @@ def arc_tables(cell, measured, conditions):
                 continue
             row = rows.setdefault((edge["slew"], edge["load"]), {"output_edges": set(), "sides": {}})
             delay = "cell_" + edge["output_edge"]
+            transition = edge["output_edge"] + "_transition"
             row["output_edges"].add((edge["input_edge"], edge["output_edge"]))
 
-            # The slowest candidate side state sets both delay and transition
+            # The largest over the candidate side states, each quantity on its own, so
+            # that a table has no step where two states cross
+            row[transition] = max(row.get(transition, 0.0), edge["transition"] / conditions.time_unit)
             if delay in row and row[delay] >= edge["delay"] / conditions.time_unit:
                 continue
             row[delay] = edge["delay"] / conditions.time_unit
-            row[edge["output_edge"] + "_transition"] = edge["transition"] / conditions.time_unit
             row["sides"][edge["output_edge"]] = edge["side"]
         tables[(related, output, timing_type)] = rows
     return tables
@@ -742,6 +748,7 @@ def read_table(path):
 
 CAPACITANCE_SETTLE_S = 1e-9
 CAPACITANCE_STEPS_PER_RAMP = 100
+CAPACITANCE_MARKED_RAMPS = 3
 LEAKAGE_SETTLE_S = 20e-9
 LEAKAGE_STEP_S = 50e-12
 
@@ -761,14 +768,19 @@ def capacitance_run(job, pin):
         sequence.step({**state, pin: 0}, fast_ramp, settle)
         for edge, level in (("rise", 1), ("fall", 0)):
             ramp = conditions.ramp(job.si_slew(job.slews[0]), edge)
-            step = sequence.step({pin: level}, ramp, ramp + settle)
+            step = sequence.step({pin: level}, ramp, ramp + settle,
+                                 marks=(0.0, CAPACITANCE_MARKED_RAMPS * ramp, ramp / CAPACITANCE_STEPS_PER_RAMP))
             name = f"q{state_index}{edge[0]}"
             measures.append(render(blocks["charge"], {"name": name, "source": f"V{pin}", "start": f"{step.start:.6e}", "stop": f"{step.end:.6e}"}))
             names[name] = (pin, edge, state)
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
-    alters += [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(MARK_SOURCES)]
-    tmax = fast_ramp / CAPACITANCE_STEPS_PER_RAMP
+    marks = sequence.marks()
+    if len(marks) > MARK_SOURCES:
+        raise MeasureError(f"capacitance of {pin}: {len(marks)} edges in one transient, more than {MARK_SOURCES}")
+    marks += ["0 0"] * (MARK_SOURCES - len(marks))
+    alters += [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+    tmax = TIMING_STEP_S
     text = render(template("run.sp"), {
         "label": f"capacitance:{pin}", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
         "tstop": f"{sequence.time + QUIET_S:.6e}", "tmax": f"{tmax:.3e}", "measures": "\n".join(measures),
