@@ -154,10 +154,18 @@ def test_parse_results_keeps_only_numbers():
 # Methods on plain devices, in ngspice
 
 
+def within(value, expected, tolerance):
+    return abs(value - expected) <= tolerance
+
+
+# Each method runs on a netlist that meets the hand calculation and on one just past its tolerance
+
+
 @pytest.mark.slow
-def test_delay_and_transition_on_known_ramps(tmp_path, conditions):
+@pytest.mark.parametrize("netlist, meets", [("delay_lines.sp", True), ("delay_lines_past.sp", False)])
+def test_delay_and_transition_on_known_ramps(tmp_path, conditions, netlist, meets):
     cell = stand_in("delay_lines", ["A"], {"Y": 1})
-    job = stand_in_job(tmp_path, cell, ["Y", "A", "VDD", "VSS"], "delay_lines.sp", conditions)
+    job = stand_in_job(tmp_path, cell, ["Y", "A", "VDD", "VSS"], netlist, conditions)
     transition = 50e-12
     sequence = measure.Sequence(conditions.vdd, {"A": 0}, 0.2e-9)
     for level, edge in ((1, "rise"), (0, "fall")):
@@ -170,37 +178,37 @@ def test_delay_and_transition_on_known_ramps(tmp_path, conditions):
     edges = {edge["output_edge"]: edge for edge in measure.edges_of_run(run, results["known"], conditions, "known")}
 
     # The delay lines give 100 ps rising and 150 ps falling, and copy the ramp
-    assert abs(edges["rise"]["delay"] - 100e-12) < 0.2e-12
-    assert abs(edges["fall"]["delay"] - 150e-12) < 0.2e-12
-    assert abs(edges["rise"]["transition"] - transition) < 0.2e-12
-    assert abs(edges["fall"]["transition"] - transition) < 0.2e-12
+    assert within(edges["rise"]["delay"], 100e-12, 0.2e-12) is meets
+    assert within(edges["fall"]["delay"], 150e-12, 0.2e-12) is meets
+    assert within(edges["rise"]["transition"], transition, 0.2e-12)
+    assert within(edges["fall"]["transition"], transition, 0.2e-12)
 
 
 @pytest.mark.slow
-def test_capacitance_on_a_plain_capacitor(tmp_path, conditions):
+@pytest.mark.parametrize("netlist, meets", [("plain_cap.sp", True), ("plain_cap_past.sp", False)])
+def test_capacitance_on_a_plain_capacitor(tmp_path, conditions, netlist, meets):
     cell = stand_in("plain_cap", ["A"])
-    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], "plain_cap.sp", conditions)
+    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], netlist, conditions)
     run = measure.capacitance_run(job, "A")
     text = measure.deck_text(cell, job.ports, conditions, [run], "* plain capacitor")
     results = measure.run_deck(job.run_dir, "capacitance.sp", text, [run])
     found = measure.capacitance_values(run, results[run.label], conditions, "plain_cap")
     assert {row["edge"] for row in found} == {"rise", "fall"}
     for row in found:
-        assert abs(row["capacitance"] - 2e-15) < 0.01e-15
+        assert within(row["capacitance"], 2e-15, 0.01e-15) is meets
 
     # Written value in the library's capacitance unit: 2 fF is 0.002 pF
     measure.write_static(tmp_path / "tables", found, [{"when": "!A", "power": 1e-9}], conditions)
     pin = write.input_pin("A", {"name": "A"}, write.read_capacitance(tmp_path / "tables" / "capacitance.csv"), [0.0186, 2.5074])
-    written = float(pin.attribute("capacitance")) * conditions.capacitance_unit
-    assert abs(written - 2e-15) < 0.01e-15
-    assert abs(float(pin.attribute("rise_capacitance")) * conditions.capacitance_unit - 2e-15) < 0.01e-15
-    assert abs(float(pin.attribute("fall_capacitance")) * conditions.capacitance_unit - 2e-15) < 0.01e-15
+    for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert within(float(pin.attribute(name)) * conditions.capacitance_unit, 2e-15, 0.01e-15) is meets
 
 
 @pytest.mark.slow
-def test_leakage_on_plain_resistors(tmp_path, conditions):
+@pytest.mark.parametrize("netlist, meets", [("plain_res.sp", True), ("plain_res_past.sp", False)])
+def test_leakage_on_plain_resistors(tmp_path, conditions, netlist, meets):
     cell = stand_in("plain_res", ["A"])
-    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], "plain_res.sp", conditions)
+    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], netlist, conditions)
     states = [({"A": 0}, 0), ({"A": 1}, 0)]
     sequence = measure.Run("sequence", "", {})
     deck, runs = measure.leakage_deck(job, states, sequence, {})
@@ -209,14 +217,15 @@ def test_leakage_on_plain_resistors(tmp_path, conditions):
 
     # V^2 / 1 Gohm from the supply, and V^2 / 2 Gohm more from A when it is held high
     vdd = conditions.vdd
-    assert abs(found[0]["power"] - vdd ** 2 / 1e9) < 0.005 * vdd ** 2 / 1e9
-    assert abs(found[1]["power"] - 1.5 * vdd ** 2 / 1e9) < 0.005 * 1.5 * vdd ** 2 / 1e9
+    supply = vdd ** 2 / 1e9
+    assert within(found[0]["power"], supply, 0.005 * supply) is meets
+    assert within(found[1]["power"], 1.5 * supply, 0.005 * 1.5 * supply) is meets
 
     # Written value in the library's leakage unit
     measure.write_static(tmp_path / "tables", [], found, conditions)
     rows = write.read_leakage(tmp_path / "tables" / "leakage.csv")
     assert rows[0][0] == "!A"
-    assert abs(rows[0][1] * conditions.leakage_unit - vdd ** 2 / 1e9) < 0.005 * vdd ** 2 / 1e9
+    assert within(rows[0][1] * conditions.leakage_unit, supply, 0.005 * supply) is meets
 
 
 @pytest.mark.slow
