@@ -354,7 +354,7 @@ def test_header_typ(typ_library, typ_path):
         given = facts[name] if name in facts else facts["units"][name]
         assert given == kit_value(text, name), name
 
-    # capacitance unit and SI values by hand
+    # capacitance unit and SI values, against a table of prefixes in the test
     number, unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", text).groups()
     assert facts["units"]["capacitive_load_unit"] == [number, unit]
     scale = {"pf": 1e-12, "ff": 1e-15}[unit.lower()]

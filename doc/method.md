@@ -17,7 +17,7 @@ Module names are read from the `OSDI_DESCRIPTORS` table of each file through `ct
 
 ## Decks
 
-A cell is measured by three ngspice runs, one after the other.
+A cell is measured by three ngspice runs, one after the other. `usher measure` writes each deck just before it runs it, because the timing deck's windows come from the probe's results, so the plan's separate `usher deck` step is part of `usher measure`.
 
 | Deck | Contents |
 |---|---|
@@ -45,7 +45,7 @@ The delay of an asynchronous arc depends on the clock and data levels. The probe
 
 ## Capacitance and leakage
 
-Pin capacitance is the charge drawn from the pin's source over one edge, divided by VDD, in every state of the other inputs. `rise_capacitance` and `fall_capacitance` are the largest over those states, the `_range` attributes hold the least and the largest, and `capacitance` is the larger of the two.
+Pin capacitance is the charge drawn from the pin's source over one edge, divided by VDD, in every state of the other inputs. The edge is the fastest index value, and marks hold the time step at a hundredth of the ramp across it, which brought a plain 2 fF capacitor from 1 % low to within 0.5 %. `rise_capacitance` and `fall_capacitance` are the largest over those states, the `_range` attributes hold the least and the largest, and `capacitance` is the larger of the two.
 
 Leakage is measured in two steps, because a storing cell is bistable and a plain operating point may settle in either state. The transient in `prepare.sp` sets each state with the same sequence as the timing decks and reads the level of every node of the cell at its end. `leakage.sp` then solves an operating point for each state with those levels as `.nodeset`, and Q and Q_N must lie within 10 % of the rails that the state's `when` names. The leakage power is the power drawn from all sources (the supply, and the inputs held high), and `cell_leakage_power` is the mean over the states. An average of the supply current over a quiet window after the sequence was tried first, and it had not settled after 10 µs: floating stack nodes drift with time constants near a millisecond.
 
@@ -56,3 +56,14 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 ## Liberty
 
 `usher write` writes one cell per file, `build/lib/CORNER/cells/CELL.lib`, with a header built from the kit facts, a table template of the cell's grid, the leakage states, the pin capacitances and the timing groups. A file of 50 KB or more is refused. The `timing_sense` of each arc is the one measured, and it must equal the sense that the `ff` group implies, or the cell is stopped. `make` joins the cell files under one header into `build/lib/CORNER/usher_CORNER.lib`.
+
+## Planted faults
+
+`signoff/usher.toml` plants two faults, each a patch in `tests/faults/` applied to a copy of the project.
+
+| Fault | Build | Caught on |
+|---|---|---|
+| `swap_rise_fall.patch`: the writer swaps `cell_rise` and `cell_fall` on CLK to Q of `sg13g2_dfrbp_1` | `make rewrite` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
+| `dfrbp_master_length.patch`: the netlist extraction doubles the length of XP8 of `sg13g2_dfrbp_1` | `make remeasure` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
+
+XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. In a standalone ngspice run of this session, a doubled XN8 moved CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moved CLK to Q rise at 18.6 ps and 39 fF by +11 %. The patch therefore doubles XP8.
