@@ -86,3 +86,26 @@ def test_garbled_grids_fail(tmp_path, text):
 
 def test_project_grid_file_reads():
     assert "sg13g2_dfrbp_1" in grids.load_grids()
+
+
+def test_grid_misses_finds_the_point_off_the_plane():
+    from types import SimpleNamespace
+
+    from usher_tables import cli
+
+    # Delay is a plane in slew and load except at one between point, 10 % high
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    points = [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads)
+    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",))])
+    job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
+    cache = {}
+    for slew, load in points:
+        delay = (100 + 200 * slew + 1000 * load) * 1e-12
+        if (slew, load) == (0.2, 0.02):
+            delay *= 1.10
+        cache[(slew, load)] = [{"related": "A", "output": "Y", "timing_type": "combinational", "input_edge": "rise",
+                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": ""}]
+    failures, (ratio, key, point) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12))
+    assert failures == [(0.2, 0.02)]
+    assert key == ("A", "Y", "combinational", "cell_rise") and point == (0.2, 0.02)
+    assert 1.5 < ratio < 2.5

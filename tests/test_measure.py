@@ -239,3 +239,24 @@ def test_stuck_output_stops_the_cell(tmp_path, facts, conditions):
                                                    r"CLK to Q rising_edge \(rise\): output never crosses"):
         measure.measure_cell(job, kit.Kit.from_env("ihp-sg13g2").root, tables)
     assert not tables.exists()
+
+
+# Picks of the largest value
+
+
+def edge(related, output, timing_type, input_edge, output_edge, delay, transition, side):
+    return {"slew": 0.1, "load": 0.01, "related": related, "output": output, "timing_type": timing_type,
+            "input_edge": input_edge, "output_edge": output_edge, "delay": delay, "transition": transition, "side": side}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arc_tables_take_the_largest_over_side_states(conditions, dff, order):
+    # The slower state has the shorter transition: each quantity takes its own largest
+    measured = [edge("RESET_B", "Q", "clear", "fall", "fall", 400e-12, 30e-12, "CLK=0 D=1"),
+                edge("RESET_B", "Q", "clear", "fall", "fall", 380e-12, 45e-12, "CLK=1 D=1")][::order]
+    tables = measure.arc_tables(dff, measured, conditions)
+    row = tables[("RESET_B", "Q", "clear")][(0.1, 0.01)]
+    assert row["cell_fall"] == pytest.approx(400e-12 / conditions.time_unit)
+    assert row["fall_transition"] == pytest.approx(45e-12 / conditions.time_unit)
+    assert row["sides"]["fall"] == "CLK=0 D=1"
+    assert row["output_edges"] == {("fall", "fall")}

@@ -177,3 +177,24 @@ def test_header_is_built_from_kit_facts(facts):
     text = parse(write_liberty(header))
     assert text.value("slew_derate_from_library") == f"{facts['header']['slew_derate_from_library']:.6g}"
     assert text.complex("capacitive_load_unit") == facts["header"]["units"]["capacitive_load_unit"]
+
+
+@pytest.mark.parametrize("rises", [[0.002, 0.003], [0.003, 0.002]])
+def test_pin_capacitance_is_the_largest_state(rises):
+    capacitance = {("A", "rise"): rises, ("A", "fall"): [0.0025, 0.001]}
+    pin = write.input_pin("A", {"name": "A"}, capacitance, [0.0186, 2.5074])
+    assert float(pin.value("rise_capacitance")) == pytest.approx(0.003)
+    assert pin.complex("rise_capacitance_range") == ["0.002", "0.003"]
+    assert float(pin.value("fall_capacitance")) == pytest.approx(0.0025)
+    assert float(pin.value("capacitance")) == pytest.approx(0.003)
+
+
+def test_pin_without_both_edges_fails():
+    with pytest.raises(write.WriteError, match="no measured rise and fall capacitance"):
+        write.input_pin("A", {"name": "A"}, {("A", "rise"): [0.002]}, [0.0186, 2.5074])
+
+
+def test_scaled_corner_is_refused(capsys):
+    assert cli.main(["measure", "--corner", "ro_ss", "--cell", "sg13g2_dfrbp_1"]) == 1
+    assert "scaled from typ; usher scale is not built yet" in capsys.readouterr().err
+    assert cli.main(["measure", "--corner", "nocorner", "--cell", "sg13g2_dfrbp_1"]) == 1

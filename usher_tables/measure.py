@@ -535,11 +535,6 @@ def edges_of_run(run, values, conditions, where):
     return found
 
 
-def tmax_for(transition):
-    """Largest time step: a tenth of the output transition, within 1 ps and 20 ps."""
-    return min(20e-12, max(1e-12, transition / 10))
-
-
 @dataclass
 class CellJob:
     cell: FlipFlop

@@ -1,7 +1,6 @@
 """Liberty of one characterised cell"""
 
 import csv
-import json
 from pathlib import Path
 
 import numpy as np
@@ -236,10 +235,3 @@ def write_cell_file(path, library):
     banner = "/* Written by usher-tables (usher write) from its own ngspice tables. */\n"
     path.write_text(banner + text)
     return size
-
-
-def sides_of(tables_dir):
-    path = Path(tables_dir) / "sides.json"
-    if not path.exists():
-        raise WriteError(f"missing {path}")
-    return json.loads(path.read_text())
