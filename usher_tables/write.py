@@ -114,11 +114,11 @@ def read_capacitance(path):
         raise WriteError(f"missing {path}")
     found = {}
     with path.open() as handle:
-        for number_, row in enumerate(csv.DictReader(handle), start=2):
+        for line, row in enumerate(csv.DictReader(handle), start=2):
             try:
                 found.setdefault((row["pin"], row["edge"]), []).append(float(row["capacitance"]))
             except (KeyError, TypeError, ValueError):
-                raise WriteError(f"{path}:{number_}: unreadable row") from None
+                raise WriteError(f"{path}:{line}: unreadable row") from None
     if not found:
         raise WriteError(f"{path}: no rows")
     return found
@@ -130,11 +130,11 @@ def read_leakage(path):
         raise WriteError(f"missing {path}")
     rows = []
     with path.open() as handle:
-        for number_, row in enumerate(csv.DictReader(handle), start=2):
+        for line, row in enumerate(csv.DictReader(handle), start=2):
             try:
                 rows.append((row["when"], float(row["power"])))
             except (KeyError, TypeError, ValueError):
-                raise WriteError(f"{path}:{number_}: unreadable row") from None
+                raise WriteError(f"{path}:{line}: unreadable row") from None
     if not rows:
         raise WriteError(f"{path}: no rows")
     return rows
@@ -210,6 +210,7 @@ def cell_group(facts, cell_name, tables_dir, slews, loads):
     state = Group("ff", list(ff["names"]), [])
     for name in ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"):
         if ff.get(name) is not None:
+            # Parse the function, so a garbled one stops the cell here
             Expression(ff[name])
             state.append(Attribute(name, quoted(ff[name])))
     group.append(state)
@@ -226,12 +227,11 @@ def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
 
 
 def write_cell_file(path, library):
-    text = write(library)
+    text = "/* Written by usher-tables (usher write) from its own ngspice tables. */\n" + write(library)
     size = len(text.encode())
     if size >= FILE_LIMIT_BYTES:
         raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    banner = "/* Written by usher-tables (usher write) from its own ngspice tables. */\n"
-    path.write_text(banner + text)
+    path.write_text(text)
     return size
