@@ -384,15 +384,20 @@ class Run:
     where: str = ""
 
 
+def mark_alters(sequence, label):
+    """One mark source for each finely stepped edge; the sources left over get none."""
+    marks = sequence.marks()
+    if len(marks) > MARK_SOURCES:
+        raise MeasureError(f"{label}: {len(marks)} finely stepped edges in one transient, more than {MARK_SOURCES}")
+    marks += ["0 0"] * (MARK_SOURCES - len(marks))
+    return [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+
+
 def timing_run(label, cell, conditions, sequence, load, tmax):
     """One transient with every output loaded by the grid point's load."""
     blocks = measure_blocks()
     alters = [f"alter @V{pin}[pwl] = [ {sequence.pwl(pin)} ]" for pin in cell.inputs]
-    marks = sequence.marks()
-    if len(marks) > MARK_SOURCES:
-        raise MeasureError(f"{label}: {len(marks)} measured edges in one transient, more than {MARK_SOURCES}")
-    marks += ["0 0"] * (MARK_SOURCES - len(marks))
-    alters += [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+    alters += mark_alters(sequence, label)
     alters += [f"alter CLOAD_{output} = {load:.6e}" for output in cell.outputs]
     measures = []
     names = {}
@@ -770,11 +775,7 @@ def capacitance_run(job, pin):
             names[name] = (pin, edge, state)
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
-    marks = sequence.marks()
-    if len(marks) > MARK_SOURCES:
-        raise MeasureError(f"capacitance of {pin}: {len(marks)} edges in one transient, more than {MARK_SOURCES}")
-    marks += ["0 0"] * (MARK_SOURCES - len(marks))
-    alters += [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+    alters += mark_alters(sequence, f"capacitance of {pin}")
     tmax = TIMING_STEP_S
     text = render(template("run.sp"), {
         "label": f"capacitance:{pin}", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
