@@ -17,11 +17,7 @@ def main():
     # Probe once, shared by both ways
     _, job = cli.job_for(CORNER, CELL, run_dir=build / "probe")
     job.prepare(root)
-    probe_runs = measure.probe(job)
-    runs = [run for *_, run in probe_runs]
-    text = measure.deck_text(job.cell, job.ports, job.conditions, runs, job.title("probe"))
-    results = measure.run_deck(job.run_dir, "probe.sp", text, runs)
-    chosen, windows = measure.probe_results(job, probe_runs, results)
+    chosen, windows = measure.probe_alone(job)
     points = [(slew, load) for slew in job.slews for load in job.loads]
     print(f"session cost: {CELL}, {len(points)} grid points", flush=True)
 

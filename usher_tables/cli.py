@@ -93,11 +93,7 @@ def command_grid(arguments):
     base = BUILD / "grid" / arguments.corner / arguments.cell
     _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")
     job.prepare(kit.Kit.from_env().root)
-    probe_runs = measure.probe(job)
-    runs = [run for *_, run in probe_runs]
-    text = measure.deck_text(job.cell, job.ports, job.conditions, runs, job.title("probe"))
-    results = measure.run_deck(job.run_dir, "probe.sp", text, runs)
-    chosen, windows = measure.probe_results(job, probe_runs, results)
+    chosen, windows = measure.probe_alone(job)
 
     cache = {}
     for round_number in range(1, arguments.rounds + 1):

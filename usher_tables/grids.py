@@ -91,6 +91,14 @@ def between_points(slews, loads):
     return points
 
 
+def position(axis, value):
+    """Index of the value in the axis, or None."""
+    for index, item in enumerate(axis):
+        if np.isclose(value, item, rtol=1e-9):
+            return index
+    return None
+
+
 def refine(slews, loads, failures):
     """Axes with the midpoint of each interval that holds a failed point added.
 
@@ -98,24 +106,18 @@ def refine(slews, loads, failures):
     beside it fail too, and both axes when neither does."""
     slew_mid, load_mid = midpoints(slews), midpoints(loads)
     failed = set(failures)
-
-    def on(axis, value):
-        return any(np.isclose(value, item, rtol=1e-9) for item in axis)
-
     new_slews, new_loads = set(slews), set(loads)
     for slew, load in failed:
-        slew_between, load_between = on(slew_mid, slew), on(load_mid, load)
-        if slew_between and load_between:
-            slew_index = [index for index, value in enumerate(slew_mid) if np.isclose(value, slew, rtol=1e-9)][0]
-            load_index = [index for index, value in enumerate(load_mid) if np.isclose(value, load, rtol=1e-9)][0]
+        slew_index, load_index = position(slew_mid, slew), position(load_mid, load)
+        if slew_index is not None and load_index is not None:
             slew_edges = any((slew, value) in failed for value in loads[load_index:load_index + 2])
             load_edges = any((value, load) in failed for value in slews[slew_index:slew_index + 2])
             if slew_edges or not load_edges:
                 new_slews.add(slew)
             if load_edges or not slew_edges:
                 new_loads.add(load)
-        elif slew_between:
+        elif slew_index is not None:
             new_slews.add(slew)
-        elif load_between:
+        elif load_index is not None:
             new_loads.add(load)
     return sorted(new_slews), sorted(new_loads)

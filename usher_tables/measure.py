@@ -210,7 +210,7 @@ class Step:
     ramp: float
     end: float
     changes: dict
-    measured: tuple = None  # (related pin, timing type, input edge, expected output edge, side state)
+    measured: tuple = None  # (related pin, input edge, {output: (timing type, edge)}, side state)
     moves_output: bool = False
     marks: tuple = None  # (start after the step's start, length, spacing) of the finely stepped span
 
@@ -393,6 +393,19 @@ def mark_alters(sequence, label):
     return [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
 
 
+def run_text(label, alters, sequence, tmax, measures, names):
+    """One transient of a deck's loop: its sources, the analysis, its measures and their echo."""
+    return render(template("run.sp"), {
+        "label": label,
+        "alters": "\n".join(alters),
+        "tstep": f"{tmax:.3e}",
+        "tstop": f"{sequence.time + QUIET_S:.6e}",
+        "tmax": f"{tmax:.3e}",
+        "measures": "\n".join(measures),
+        "echoes": " ".join(f"{name}=$&{name}" for name in names),
+    })
+
+
 def timing_run(label, cell, conditions, sequence, load, tmax):
     """One transient with every output loaded by the grid point's load."""
     blocks = measure_blocks()
@@ -429,16 +442,7 @@ def timing_run(label, cell, conditions, sequence, load, tmax):
             names[delay] = ("delay", index, number, output, step)
             names[transition] = ("transition", index, number, output, step)
         index += 1
-    text = render(template("run.sp"), {
-        "label": label,
-        "alters": "\n".join(alters),
-        "tstep": f"{tmax:.3e}",
-        "tstop": f"{sequence.time + QUIET_S:.6e}",
-        "tmax": f"{tmax:.3e}",
-        "measures": "\n".join(measures),
-        "echoes": " ".join(f"{name}=$&{name}" for name in names),
-    })
-    return Run(label, text, names)
+    return Run(label, run_text(label, alters, sequence, tmax, measures, names), names)
 
 
 def deck_text(cell, ports, conditions, runs, title):
@@ -609,6 +613,14 @@ def probe(job):
     return runs
 
 
+def probe_alone(job):
+    """Side states and windows from a deck that holds the probe and nothing else."""
+    runs = probe(job)
+    analyses = [run for _, _, run in runs]
+    text = deck_text(job.cell, job.ports, job.conditions, analyses, job.title("probe"))
+    return probe_results(job, runs, run_deck(job.run_dir, "probe.sp", text, analyses))
+
+
 def probe_results(job, runs, results):
     """Side states slowest at any grid corner for each asynchronous pin, and window sizes."""
     conditions = job.conditions
@@ -776,12 +788,8 @@ def capacitance_run(job, pin):
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
     alters += mark_alters(sequence, f"capacitance of {pin}")
-    tmax = TIMING_STEP_S
-    text = render(template("run.sp"), {
-        "label": f"capacitance:{pin}", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
-        "tstop": f"{sequence.time + QUIET_S:.6e}", "tmax": f"{tmax:.3e}", "measures": "\n".join(measures),
-        "echoes": " ".join(f"{name}=$&{name}" for name in names)})
-    return Run(f"capacitance:{pin}", text, names)
+    label = f"capacitance:{pin}"
+    return Run(label, run_text(label, alters, sequence, TIMING_STEP_S, measures, names), names)
 
 
 def capacitance_values(run, values, conditions, where):
@@ -845,11 +853,7 @@ def leakage_run(job, states):
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
     alters += [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(MARK_SOURCES)]
-    tmax = LEAKAGE_STEP_S
-    text = render(template("run.sp"), {
-        "label": "sequence", "alters": "\n".join(alters), "tstep": f"{tmax:.3e}",
-        "tstop": f"{sequence.time + QUIET_S:.6e}", "tmax": f"{tmax:.3e}", "measures": "\n".join(measures),
-        "echoes": " ".join(f"{name}=$&{name}" for name in names)})
+    text = run_text("sequence", alters, sequence, LEAKAGE_STEP_S, measures, names)
     return Run("sequence", text, names, f"{cell.name} leakage sequence")
 
 
