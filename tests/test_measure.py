@@ -8,6 +8,7 @@ import pytest
 from usher_tables import kit, measure, write
 
 CASES = Path(__file__).parent / "cases" / "measure"
+HEADER = Path(__file__).parent / "cases" / "kit" / "header.lib"
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +47,27 @@ def test_ramp_from_thresholds(conditions):
     span = conditions.slew_upper_rise - conditions.slew_lower_rise
     assert conditions.ramp(0.6e-9, "rise") == pytest.approx(0.6e-9 / conditions.derate / span)
     assert conditions.ramp(0.6e-9, "rise") == pytest.approx(1e-9)
+
+
+@pytest.fixture(scope="module")
+def derated():
+    """Conditions of the case header: derate 0.5, slews 10 to 90 % rising and 30 to 70 % falling."""
+    header = kit.header_facts(kit.read_liberty(HEADER), HEADER)
+    return measure.Conditions.from_facts(header, "mos_tt", vdd=1.2, temp=25)
+
+
+def test_ramp_with_derate(derated):
+    # 40 ps of library transition is 80 ps between the slew thresholds
+    assert derated.derate == 0.5
+    assert derated.ramp(40e-12, "rise") == pytest.approx(80e-12 / 0.8)
+    assert derated.ramp(40e-12, "fall") == pytest.approx(80e-12 / 0.4)
+
+
+def test_written_transition_with_derate(derated):
+    # 80 ps between the thresholds is written as 40 ps
+    values = {"b0o0": 0.0, "a0o0": derated.vdd, "d0o0": 1e-10, "t0o0": 80e-12}
+    found = measure.edges_of_run(run_with_one_edge(derated.vdd), values, derated, "A at point 1")
+    assert found[0]["transition"] == pytest.approx(40e-12)
 
 
 def test_dfrbp_arcs_and_states(dff):
@@ -90,8 +112,9 @@ def test_windows_interpolate_between_corners():
 # Limits of the level checks
 
 
-def run_with_one_edge(vdd):
-    step = measure.Step(0.0, 1e-10, 1e-9, {"A": 1}, ("A", "rise", {"Y": ("combinational", "rise")}, ""), True)
+def run_with_one_edge(vdd, edge="rise"):
+    step = measure.Step(0.0, 1e-10, 1e-9, {"A": 1 if edge == "rise" else 0},
+                        ("A", edge, {"Y": ("combinational", edge)}, ""), True)
     names = {"b0o0": ("level_before", 0, 0, "Y", step), "a0o0": ("level_after", 0, 0, "Y", step),
              "d0o0": ("delay", 0, 0, "Y", step), "t0o0": ("transition", 0, 0, "Y", step)}
     return measure.Run("x", "", names)
@@ -106,6 +129,25 @@ def test_settled_level_limit(conditions, before, passes):
         assert measure.edges_of_run(run, values, conditions, "A at point 1")[0]["delay"] == 1e-10
     else:
         with pytest.raises(measure.MeasureError, match="A at point 1: Y not settled"):
+            measure.edges_of_run(run, values, conditions, "A at point 1")
+
+
+# Each rail, before and after the edge, just inside and just past 5 % of VDD
+@pytest.mark.parametrize("edge, level, share, passes", [
+    ("fall", "before", 0.951, True), ("fall", "before", 0.949, False),
+    ("rise", "after", 0.951, True), ("rise", "after", 0.949, False),
+    ("fall", "after", 0.049, True), ("fall", "after", 0.051, False),
+])
+def test_settled_level_limit_on_each_rail(conditions, edge, level, share, passes):
+    vdd = conditions.vdd
+    levels = {"rise": (0.0, vdd), "fall": (vdd, 0.0)}[edge]
+    before, after = (share * vdd, levels[1]) if level == "before" else (levels[0], share * vdd)
+    values = {"b0o0": before, "a0o0": after, "d0o0": 1e-10, "t0o0": 2e-11}
+    run = run_with_one_edge(vdd, edge)
+    if passes:
+        assert measure.edges_of_run(run, values, conditions, "A at point 1")[0]["output_edge"] == edge
+    else:
+        with pytest.raises(measure.MeasureError, match="A at point 1: "):
             measure.edges_of_run(run, values, conditions, "A at point 1")
 
 
@@ -133,6 +175,38 @@ def test_leakage_rail_limit(conditions, dff, level, passes):
         assert found[0]["power"] == pytest.approx(1e-9 * vdd)
     else:
         with pytest.raises(measure.MeasureError, match="state not reached, Q is at"):
+            measure.leakage_values(runs, results, states, dff, conditions)
+
+
+# Q low and Q_N high: each output just inside and just past 10 % of VDD from its rail
+@pytest.mark.parametrize("q, q_n, passes, output", [
+    (0.09, 1.0, True, None), (0.11, 1.0, False, "Q"),
+    (0.0, 0.91, True, None), (0.0, 0.89, False, "Q_N"),
+])
+def test_leakage_rail_limit_with_q_low(conditions, dff, q, q_n, passes, output):
+    states = [({"CLK": 0, "D": 1, "RESET_B": 1}, 0)]
+    runs = [measure.Run("state:0", "", {}, "leakage state 0")]
+    vdd = conditions.vdd
+    results = {"state:0": {"current": -2e-9, "o0": q * vdd, "o1": q_n * vdd, "c0": 0.0, "c1": 0.0, "c2": 0.0}}
+    if passes:
+        found = measure.leakage_values(runs, results, states, dff, conditions)
+        assert found[0]["when"] == "!CLK&D&RESET_B&!Q&Q_N"
+        assert found[0]["power"] == pytest.approx(2e-9 * vdd)
+    else:
+        with pytest.raises(measure.MeasureError, match=f"state not reached, {output} is at"):
+            measure.leakage_values(runs, results, states, dff, conditions)
+
+
+@pytest.mark.parametrize("q_n", [0.09, 0.11])
+def test_leakage_rail_limit_on_q_n_with_q_high(conditions, dff, q_n):
+    states = [({"CLK": 0, "D": 0, "RESET_B": 1}, 1)]
+    runs = [measure.Run("state:0", "", {}, "leakage state 0")]
+    vdd = conditions.vdd
+    results = {"state:0": {"current": -1e-9, "o0": vdd, "o1": q_n * vdd, "c0": 0.0, "c1": 0.0, "c2": 0.0}}
+    if q_n < 0.1:
+        assert measure.leakage_values(runs, results, states, dff, conditions)[0]["when"] == "!CLK&!D&RESET_B&Q&!Q_N"
+    else:
+        with pytest.raises(measure.MeasureError, match="state not reached, Q_N is at"):
             measure.leakage_values(runs, results, states, dff, conditions)
 
 
@@ -185,6 +259,29 @@ def test_delay_and_transition_on_known_ramps(tmp_path, conditions, netlist, meet
 
 
 @pytest.mark.slow
+def test_delay_and_transition_with_derate(tmp_path, derated):
+    cell = stand_in("delay_lines", ["A"], {"Y": 1})
+    job = stand_in_job(tmp_path, cell, ["Y", "A", "VDD", "VSS"], "delay_lines.sp", derated)
+    transition = 40e-12
+    sequence = measure.Sequence(derated.vdd, {"A": 0}, 0.2e-9)
+    for level, edge in ((1, "rise"), (0, "fall")):
+        ramp = derated.ramp(transition, edge)
+        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, ""),
+                      moves_output=True, marks=(ramp / 2, 0.5e-9, 1e-12))
+    run = measure.timing_run("derated", cell, derated, sequence, 1e-15, measure.TIMING_STEP_S)
+    text = measure.deck_text(cell, job.ports, derated, [run], "* derated ramps")
+    results = measure.run_deck(job.run_dir, "derated.sp", text, [run])
+    edges = {edge["output_edge"]: edge for edge in measure.edges_of_run(run, results["derated"], derated, "derated")}
+
+    # Ramps of 100 ps rising and 200 ps falling; the delay runs from 55 % of the input to 60 %
+    # of the output rising, and from 45 % to 40 % falling
+    assert within(edges["rise"]["delay"], 100e-12 + 0.05 * 100e-12, 0.2e-12)
+    assert within(edges["fall"]["delay"], 150e-12 + 0.05 * 200e-12, 0.2e-12)
+    assert within(edges["rise"]["transition"], transition, 0.2e-12)
+    assert within(edges["fall"]["transition"], transition, 0.2e-12)
+
+
+@pytest.mark.slow
 @pytest.mark.parametrize("netlist, meets", [("plain_cap.sp", True), ("plain_cap_past.sp", False)])
 def test_capacitance_on_a_plain_capacitor(tmp_path, conditions, netlist, meets):
     cell = stand_in("plain_cap", ["A"])
@@ -202,6 +299,34 @@ def test_capacitance_on_a_plain_capacitor(tmp_path, conditions, netlist, meets):
     pin = write.input_pin("A", {"name": "A"}, write.read_capacitance(tmp_path / "tables" / "capacitance.csv"), [0.0186, 2.5074])
     for name in ("capacitance", "rise_capacitance", "fall_capacitance"):
         assert within(float(pin.attribute(name)) * conditions.capacitance_unit, 2e-15, 0.01e-15) is meets
+
+
+@pytest.mark.slow
+def test_capacitance_of_each_edge(tmp_path, conditions):
+    cell = stand_in("cap_and_res", ["A"])
+    job = stand_in_job(tmp_path, cell, ["A", "VDD", "VSS"], "cap_and_res.sp", conditions)
+    run = measure.capacitance_run(job, "A")
+    text = measure.deck_text(cell, job.ports, conditions, [run], "* capacitor and resistor")
+    results = measure.run_deck(job.run_dir, "capacitance.sp", text, [run])
+    found = {row["edge"]: row["capacitance"] for row in measure.capacitance_values(run, results[run.label], conditions, "cap_and_res")}
+
+    # The window of an edge is its ramp, then the ramp and the settling time again.
+    # The resistor adds V/R over the time A is high: 1.5 ramps and the settling time
+    # rising, half a ramp falling, where it works against the capacitor's charge.
+    ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
+    rise = 2e-15 + (1.5 * ramp + measure.CAPACITANCE_SETTLE_S) / 1e6
+    fall = 2e-15 - 0.5 * ramp / 1e6
+    assert within(found["rise"], rise, 0.005 * rise)
+    assert within(found["fall"], fall, 0.005 * fall)
+
+    # The written pin carries each edge under its own name
+    measure.write_static(tmp_path / "tables", measure.capacitance_values(run, results[run.label], conditions, "cap_and_res"),
+                         [{"when": "!A", "power": 1e-9}], conditions)
+    pin = write.input_pin("A", {"name": "A"}, write.read_capacitance(tmp_path / "tables" / "capacitance.csv"), [0.0186, 2.5074])
+    unit = conditions.capacitance_unit
+    assert within(float(pin.value("rise_capacitance")) * unit, rise, 0.005 * rise)
+    assert within(float(pin.value("fall_capacitance")) * unit, fall, 0.005 * fall)
+    assert within(float(pin.value("capacitance")) * unit, rise, 0.005 * rise)
 
 
 @pytest.mark.slow
@@ -260,3 +385,89 @@ def test_arc_tables_take_the_largest_over_side_states(conditions, dff, order):
     assert row["fall_transition"] == pytest.approx(45e-12 / conditions.time_unit)
     assert row["sides"]["fall"] == "CLK=0 D=1"
     assert row["output_edges"] == {("fall", "fall")}
+
+
+# Side states and windows from the probe
+
+
+def probe_values(run, delay_of, transition_of, vdd):
+    """Levels on the expected rails, and each measured edge's delay and transition from the two functions."""
+    values = {}
+    for name, (kind, _, _, output, step) in run.names.items():
+        if kind in ("level_before", "level_after"):
+            if not step.measured:
+                values[name] = 0.0
+                continue
+            rises = step.measured[2][output][1] == "rise"
+            values[name] = vdd if rises == (kind == "level_after") else 0.0
+        elif kind == "delay":
+            values[name] = delay_of(step.measured[0], output)
+        else:
+            values[name] = transition_of(step.measured[0], output)
+    return values
+
+
+def probe_job(dff, conditions, tmp_path):
+    return measure.CellJob(dff, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], conditions,
+                           [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
+
+
+def fabricated_probe(job, reset_delay, clock_delay, transition):
+    """Probe results whose RESET_B delay follows reset_delay(state, corner)."""
+    runs = measure.probe(job)
+    results = {}
+    for state, corner, run in runs:
+        def delay_of(related, output):
+            return reset_delay(state, corner) if related == "RESET_B" else clock_delay(corner)
+        results[run.label] = probe_values(run, delay_of, lambda related, output: transition(related, corner),
+                                          job.conditions.vdd)
+    return runs, results
+
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_probe_keeps_the_slowest_side_state(tmp_path, conditions, dff, slow):
+    job = probe_job(dff, conditions, tmp_path)
+    states = measure.side_states(dff)["RESET_B"]
+    runs, results = fabricated_probe(job, lambda state, corner: (300e-12 if state == slow else 200e-12) + 10e-12 * corner,
+                                     lambda corner: 250e-12, lambda related, corner: 20e-12)
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert chosen == {"RESET_B": [states[slow]]}
+
+
+def test_probe_keeps_a_state_for_each_corner(tmp_path, conditions, dff):
+    # State 3 is slowest at the two small loads, state 0 at the two large ones
+    job = probe_job(dff, conditions, tmp_path)
+    states = measure.side_states(dff)["RESET_B"]
+    slowest = {0: 3, 1: 0, 2: 3, 3: 0}
+    runs, results = fabricated_probe(job, lambda state, corner: 300e-12 if state == slowest[corner] else 200e-12 + state * 1e-12,
+                                     lambda corner: 250e-12, lambda related, corner: 20e-12)
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert chosen == {"RESET_B": [states[0], states[3]]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_windows_follow_the_slowest_edge(tmp_path, conditions, dff, order):
+    # The clock is the slower arc at some corners and the reset at others, in both orders
+    job = probe_job(dff, conditions, tmp_path)
+    clock = [100e-12, 400e-12, 150e-12, 600e-12][::order]
+    reset = [300e-12, 200e-12, 500e-12, 250e-12][::order]
+    clock_transition = [10e-12, 60e-12, 30e-12, 90e-12][::order]
+    reset_transition = [40e-12, 20e-12, 70e-12, 50e-12][::order]
+    runs, results = fabricated_probe(
+        job, lambda state, corner: reset[corner] - state * 1e-12, lambda corner: clock[corner],
+        lambda related, corner: (clock_transition if related == "CLK" else reset_transition)[corner])
+    _, windows = measure.probe_results(job, runs, results)
+    delays = [max(pair) for pair in zip(clock, reset)]
+    transitions = [max(pair) for pair in zip(clock_transition, reset_transition)]
+    assert [value for pair in windows.delays for value in pair] == pytest.approx(delays)
+    assert [value for pair in windows.transitions for value in pair] == pytest.approx(transitions)
+    slews, loads = job.si_slew(2.5074), job.si_load(0.3)
+    assert windows.delay(slews, loads) == pytest.approx(delays[3])
+
+
+def test_probe_without_results_fails(tmp_path, conditions, dff):
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = fabricated_probe(job, lambda state, corner: 200e-12, lambda corner: 250e-12, lambda related, corner: 20e-12)
+    del results[runs[5][2].label]
+    with pytest.raises(measure.MeasureError, match=r"probe, side state 1, .*: no results"):
+        measure.probe_results(job, runs, results)

@@ -100,7 +100,10 @@ def test_cell_file_is_complete_and_small(tmp_path, facts, dff):
     assert float(clock.value("rise_capacitance")) == pytest.approx(0.003)
     assert float(clock.value("fall_capacitance")) == pytest.approx(0.0025)
     assert float(clock.value("capacitance")) == pytest.approx(0.003)
+    assert clock.value("max_transition") == f"{slews[-1]:.6g}"
     q = cell.find("pin", "Q")
+    assert q.value("max_capacitance") == f"{loads[-1]:.6g}"
+    assert cell.find("pin", "Q_N").value("max_capacitance") == "0.3"
     timings = {(group.value("related_pin"), group.value("timing_type")): group for group in q.groups("timing")}
     assert set(timings) == {("CLK", "rising_edge"), ("RESET_B", "clear")}
     clear = timings[("RESET_B", "clear")]
@@ -186,7 +189,25 @@ def test_pin_capacitance_is_the_largest_state(rises):
     assert float(pin.value("rise_capacitance")) == pytest.approx(0.003)
     assert pin.complex("rise_capacitance_range") == ["0.002", "0.003"]
     assert float(pin.value("fall_capacitance")) == pytest.approx(0.0025)
+    assert pin.complex("fall_capacitance_range") == ["0.001", "0.0025"]
     assert float(pin.value("capacitance")) == pytest.approx(0.003)
+
+
+# The larger edge is the rise in one case and the fall in the other
+@pytest.mark.parametrize("rises, falls, largest", [
+    ([0.002, 0.003], [0.004, 0.001], 0.004),
+    ([0.004, 0.001], [0.002, 0.003], 0.004),
+])
+def test_pin_capacitance_is_the_larger_edge(rises, falls, largest):
+    pin = write.input_pin("A", {"name": "A"}, {("A", "rise"): rises, ("A", "fall"): falls}, [0.0186, 2.5074])
+    assert float(pin.value("capacitance")) == pytest.approx(largest)
+    assert pin.complex("rise_capacitance_range") == [f"{min(rises):g}", f"{max(rises):g}"]
+    assert pin.complex("fall_capacitance_range") == [f"{min(falls):g}", f"{max(falls):g}"]
+
+
+def test_pin_max_transition_is_the_largest_index():
+    pin = write.input_pin("A", {"name": "A"}, {("A", "rise"): [0.002], ("A", "fall"): [0.002]}, [0.0186, 0.3294, 2.5074])
+    assert pin.value("max_transition") == "2.5074"
 
 
 def test_pin_without_both_edges_fails():
