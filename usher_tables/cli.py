@@ -11,6 +11,7 @@ from . import grids, kit, measure, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
 from .liberty import LibertyError, Table, cells_of, header_of, join, parse_file
+from .liberty import operations
 from .liberty import write as write_liberty
 
 BUILD = Path("build")
@@ -83,12 +84,49 @@ def command_merge(arguments):
     print(f"usher merge: {output}, {len(cells)} cells")
 
 
+def write_library(path, library, verb):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
+    print(f"usher {verb}: {path}, {len(cells_of(library))} cells")
+
+
+def command_edit(arguments):
+    library = operations.edit(parse_file(arguments.library), arguments.address, arguments.value)
+    write_library(arguments.output, library, "edit")
+
+
+def command_subset(arguments):
+    library = operations.subset(parse_file(arguments.library), arguments.cells)
+    write_library(arguments.output, library, "subset")
+
+
+def command_worst(arguments):
+    libraries = [parse_file(path) for path in arguments.libraries]
+    corners = arguments.corners or [Path(path).stem.removeprefix(f"{write.LIBRARY_PREFIX}_") for path in arguments.libraries]
+    if len(corners) != len(libraries):
+        raise UsherError(f"usher worst: {len(libraries)} libraries but {len(corners)} corner names")
+    library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{arguments.name}")
+    write_library(arguments.output, library, "worst")
+
+
+def command_scale(arguments):
+    library = operations.scale(parse_file(arguments.library), arguments.factor)
+    write_library(arguments.output, library, "scale")
+
+
 def command_grid(arguments):
     """Grid points are added where a table misses the bound halfway between points."""
     bound = grids.Bound.from_limits(arguments.limits)
     facts = kit.read_kit_facts(facts_path(arguments.corner))
     template = facts["delay_template"]
     slews, loads = list(template["index_1"]), list(template["index_2"])
+
+    # Start from the points that other corners already needed, because one grid serves every corner
+    existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
+    if arguments.cell in existing:
+        slews = sorted(set(slews) | set(existing[arguments.cell][0]))
+        loads = sorted(set(loads) | set(existing[arguments.cell][1]))
     workers = max(1, arguments.jobs)
     base = BUILD / "grid" / arguments.corner / arguments.cell
     _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")
@@ -121,12 +159,16 @@ def command_grid(arguments):
     else:
         raise UsherError(f"usher grid: {arguments.cell} still misses after {arguments.rounds} rounds")
 
+    # Merge with the file as it is now, so that a run at another corner keeps its points
     existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
+    if arguments.cell in existing:
+        slews = sorted(set(slews) | set(existing[arguments.cell][0]))
+        loads = sorted(set(loads) | set(existing[arguments.cell][1]))
     existing[arguments.cell] = (slews, loads)
     comment = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
-               "Written by usher grid (usher grid --corner CORNER --cell CELL): the kit's delay template, with a\n"
-               "midpoint added to every interval where a table misses the arc limits of\n"
-               "signoff/usher.limits.toml halfway between points.")
+               "Written by usher grid (usher grid --corner CORNER --cell CELL): the kit's delay template and the\n"
+               "cell's points from earlier corners, with a midpoint added to every interval where a table misses\n"
+               "the arc limits of signoff/usher.limits.toml halfway between points. One grid serves every corner.")
     grids.GRIDS_FILE.write_text(grids.format_grids(existing, comment))
     print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
 
@@ -180,6 +222,33 @@ def main(argv=None):
     item.add_argument("--output", required=True)
     item.add_argument("cells", nargs="*")
     item.set_defaults(handler=command_merge)
+
+    item = commands.add_parser("edit", help="set one attribute, table or table entry")
+    item.add_argument("library")
+    item.add_argument("address", help="CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise, "
+                                      "with [ROW,COLUMN] on a table for one entry")
+    item.add_argument("value")
+    item.add_argument("--output", required=True)
+    item.set_defaults(handler=command_edit)
+
+    item = commands.add_parser("subset", help="keep the header and the listed cells")
+    item.add_argument("library")
+    item.add_argument("--cells", nargs="+", required=True)
+    item.add_argument("--output", required=True)
+    item.set_defaults(handler=command_subset)
+
+    item = commands.add_parser("worst", help="largest value of every entry over corner libraries")
+    item.add_argument("libraries", nargs="+")
+    item.add_argument("--corners", nargs="+", help="corner of each library (default: from the file name)")
+    item.add_argument("--name", default="worst")
+    item.add_argument("--output", required=True)
+    item.set_defaults(handler=command_worst)
+
+    item = commands.add_parser("scale", help="multiply the time tables of the sequential cells")
+    item.add_argument("library")
+    item.add_argument("--factor", type=float, required=True)
+    item.add_argument("--output", required=True)
+    item.set_defaults(handler=command_scale)
 
     item = commands.add_parser("grid", help="refine the grid of one cell")
     item.add_argument("--corner", required=True)

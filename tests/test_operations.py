@@ -1,0 +1,205 @@
+"""Edit, subset, worst-case merge and scale"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from usher_tables import cli
+from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of, write
+from usher_tables.liberty.operations import edit, resolve, scale, subset, worst
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+SAMPLES = Path(__file__).parent.parent / "liberty"
+CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
+
+
+@pytest.fixture
+def corner():
+    return parse_file(CASES / "corner_a.lib")
+
+
+def table_at(library, address):
+    return Table.from_group(resolve(library, address)[1], templates_of(library))
+
+
+def round_trip(library):
+    return parse(write(library))
+
+
+# Addresses and edit
+
+
+def test_edit_one_entry_changes_only_that_entry(corner):
+    edited = round_trip(edit(corner, CLOCK_RISE + "[2,1]", "0.97"))
+    before, after = table_at(corner, CLOCK_RISE), table_at(edited, CLOCK_RISE)
+    changed = np.argwhere(before.values != after.values)
+    assert changed.tolist() == [[2, 1]]
+    assert after.values[2, 1] == 0.97
+    assert after.index_1 == before.index_1 and after.index_2 == before.index_2
+
+    # Everything else in the file is as it was
+    assert edit(edited, CLOCK_RISE + "[2,1]", "0.83") == corner
+
+
+def test_edit_a_whole_table_and_an_attribute(corner):
+    edited = edit(corner, "cases_inv/Y/timing[related_pin=A]/cell_fall", "1, 2; 3, 4; 5, 6")
+    assert table_at(edited, "cases_inv/Y/timing/cell_fall").values.tolist() == [[1, 2], [3, 4], [5, 6]]
+    edited = edit(edited, "cases_dff/Q/function", "IQN")
+    assert edited.find("cell", "cases_dff").find("pin", "Q").attribute("function") == '"IQN"'
+    assert corner.find("cell", "cases_dff").find("pin", "Q").attribute("function") == '"IQ"'
+
+
+@pytest.mark.parametrize("address, message", [
+    ("cases_dff/Q/timing[related_pin=D]/cell_rise", r"cases_dff/Q/timing\[related_pin=D\] matches 0"),
+    ("cases_dff/leakage_power/value", "cases_dff/leakage_power matches 2"),
+    ("cases_nothing/Q/function", "0 cells named cases_nothing"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[3,0]", r"entry \[3,0\] is outside a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,0]/values", r"must be the last step"),
+    ("cases_dff//function", "is not CELL/PIN"),
+    ("cases_dff/Q/timing[related_pin]/cell_rise", "is not KEY=VALUE"),
+])
+def test_edit_address_errors(corner, address, message):
+    with pytest.raises(LibertyError, match=message):
+        edit(corner, address, "1")
+
+
+def test_edit_table_of_wrong_shape_fails(corner):
+    with pytest.raises(LibertyError, match="shape"):
+        edit(corner, CLOCK_RISE, "1, 2; 3, 4")
+    with pytest.raises(LibertyError, match="not rows of numbers"):
+        edit(corner, CLOCK_RISE, "1, x; 3, 4; 5, 6")
+
+
+# Subset
+
+
+def test_subset_keeps_header_and_listed_cells(corner):
+    kept = subset(corner, ["cases_inv"])
+    assert [cell.args[0] for cell in kept.groups("cell")] == ["cases_inv"]
+    assert kept.find("lu_table_template", "delay_3x2") is not None
+    assert kept.value("time_unit") == "1ns"
+    with pytest.raises(LibertyError, match="has no cell cases_nor2"):
+        subset(corner, ["cases_inv", "cases_nor2"])
+
+
+# Worst-case merge
+
+
+def other_corner(corner):
+    """A second corner, larger at some entries and smaller at others."""
+    library = edit(corner, CLOCK_RISE + "[0,0]", "0.2")
+    library = edit(library, CLOCK_RISE + "[2,1]", "0.5")
+    library = edit(library, "cases_dff/CLK/capacitance", "0.0019")
+    library = edit(library, "cases_dff/D/capacitance", "0.0017")
+    library = edit(library, "cases_dff/leakage_power[when=CLK&D&Q]/value", "650")
+    library = edit(library, "cases_dff/leakage_power[when=!CLK&!D&!Q]/value", "350")
+    library = edit(library, "cases_dff/CLK/rise_capacitance_range", "0.0017, 0.0021")
+    return library
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_value_in_both_orders(corner, order):
+    inputs = [corner, other_corner(corner)][::order]
+    merged = worst(inputs, ["typ", "slow"][::order], "usher_worst")
+    rise = table_at(merged, CLOCK_RISE)
+    assert rise.values[0, 0] == 0.2 and rise.values[2, 1] == 0.83 and rise.values[1, 1] == 0.58
+    dff = merged.find("cell", "cases_dff")
+    assert dff.find("pin", "CLK").value("capacitance") == "0.002"
+    assert dff.find("pin", "D").value("capacitance") == "0.0017"
+    assert dff.find("pin", "CLK").complex("rise_capacitance_range") == ["0.0015", "0.0021"]
+    leakage = {group.value("when"): group.value("value") for group in dff.groups("leakage_power")}
+    assert leakage == {"!CLK&!D&!Q": "400", "CLK&D&Q": "650"}
+    assert merged.args == ["usher_worst"]
+
+
+def test_worst_is_the_same_in_both_orders(corner):
+    second = other_corner(corner)
+    one = worst([corner, second], ["typ", "slow"], "usher_worst")
+    other = worst([second, corner], ["typ", "slow"], "usher_worst")
+    assert one.find("cell", "cases_dff") == other.find("cell", "cases_dff")
+
+
+def test_worst_header_names_its_corners(corner):
+    merged = worst([corner, other_corner(corner)], ["typ", "slow"], "usher_worst")
+    assert "worst case of typ, slow" in merged.value("comment")
+    assert "operating conditions are those of typ" in merged.value("comment")
+    assert round_trip(merged) == merged
+
+
+def test_worst_rejects_an_index_just_past_equal(corner):
+    shifted = parse((CASES / "corner_a.lib").read_text().replace(
+        'index_1 ("0.02, 0.2, 1.5");\n          index_2 ("0.001, 0.1");\n          values ("0.13',
+        'index_1 ("0.02, 0.2000001, 1.5");\n          index_2 ("0.001, 0.1");\n          values ("0.13'))
+    with pytest.raises(LibertyError, match=r"cases_dff/pin \(Q\)/timing\[.*\]/cell_fall.*index values differ"):
+        worst([corner, shifted], ["typ", "slow"], "usher_worst")
+
+
+def test_worst_rejects_a_cell_or_arc_in_one_input(corner):
+    with pytest.raises(LibertyError, match="cell cases_inv: present in typ only"):
+        worst([corner, subset(corner, ["cases_dff"])], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match="cell cases_inv: present in slow only"):
+        worst([subset(corner, ["cases_dff"]), corner], ["typ", "slow"], "usher_worst")
+    text = (CASES / "corner_a.lib").read_text()
+    start = text.index("        fall_transition (delay_3x2)")
+    end = text.index("}", text.index("values", start)) + 2
+    without = parse(text[:start] + text[end:])
+    with pytest.raises(LibertyError, match=r"cases_dff/pin \(Q\)/timing\[.*\]/fall_transition.*: present in some inputs only"):
+        worst([corner, without], ["typ", "slow"], "usher_worst")
+
+
+def test_worst_rejects_unequal_units(corner):
+    other = parse((CASES / "corner_a.lib").read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    with pytest.raises(LibertyError, match="time_unit of slow is"):
+        worst([corner, other], ["typ", "slow"], "usher_worst")
+
+
+def test_worst_rejects_other_differences(corner):
+    other = edit(corner, "cases_dff/area", "41")
+    with pytest.raises(LibertyError, match="cases_dff/area: differs"):
+        worst([corner, other], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match="two or more libraries"):
+        worst([corner], ["typ"], "usher_worst")
+
+
+# Scale
+
+
+def test_scale_multiplies_sequential_time_tables(corner):
+    scaled = scale(corner, 1.25)
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        address = f"cases_dff/Q/timing[related_pin=CLK]/{name}"
+        before, after = table_at(corner, address), table_at(scaled, address)
+        assert after.index_1 == before.index_1 and after.index_2 == before.index_2
+        assert np.allclose(after.values, before.values * 1.25)
+
+    # One entry by hand: 0.58 ns at 0.2 ns and 0.1 pF becomes 0.725 ns
+    assert table_at(scaled, CLOCK_RISE).values[1, 1] == pytest.approx(0.725)
+
+    # The inverter is not sequential and stays as it was
+    assert scaled.find("cell", "cases_inv") == corner.find("cell", "cases_inv")
+    assert scaled.find("cell", "cases_dff").find("pin", "CLK") == corner.find("cell", "cases_dff").find("pin", "CLK")
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.2, math.nan, math.inf])
+def test_scale_rejects_unusable_factors(corner, factor):
+    with pytest.raises(LibertyError, match="not a finite positive number"):
+        scale(corner, factor)
+
+
+# Commands
+
+
+def test_commands_write_their_files(tmp_path, capsys):
+    source = str(CASES / "corner_a.lib")
+    assert cli.main(["edit", source, CLOCK_RISE + "[0,1]", "0.6", "--output", str(tmp_path / "edited.lib")]) == 0
+    assert cli.main(["subset", source, "--cells", "cases_dff", "--output", str(tmp_path / "subset.lib")]) == 0
+    assert cli.main(["scale", source, "--factor", "2", "--output", str(tmp_path / "scaled.lib")]) == 0
+    assert cli.main(["worst", source, str(tmp_path / "edited.lib"), "--corners", "typ", "slow",
+                     "--output", str(tmp_path / "worst.lib")]) == 0
+    assert table_at(parse_file(tmp_path / "worst.lib"), CLOCK_RISE).values[0, 1] == 0.6
+    assert table_at(parse_file(tmp_path / "scaled.lib"), CLOCK_RISE).values[0, 1] == pytest.approx(1.04)
+    assert cli.main(["subset", source, "--cells", "nocell", "--output", str(tmp_path / "none.lib")]) == 1
+    assert "has no cell nocell" in capsys.readouterr().err
+    assert cli.main(["worst", source, "--output", str(tmp_path / "one.lib")]) == 1

@@ -1,0 +1,362 @@
+"""Edit, subset, worst-case merge and scale"""
+
+from __future__ import annotations
+
+import math
+import re
+
+import numpy as np
+
+from .join import cells_of, header_of
+from .table import Table, _format, templates_of
+from .tree import Attribute, ComplexAttribute, Group, LibertyError, unquote
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES
+WORST_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power", "value")
+WORST_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+
+# Attributes that tell apart groups of one name inside a cell
+KEYS = {
+    "timing": ("related_pin", "timing_type", "timing_sense", "when"),
+    "internal_power": ("related_pin", "when"),
+    "leakage_power": ("when",),
+}
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+STEP = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)(?:\[(?P<filters>[^\]]*)\])?$")
+
+
+# Addresses
+
+
+def _split_address(address: str) -> list[str]:
+    # Slashes inside brackets belong to a filter value, not to the path
+    steps, depth, current = [], 0, ""
+    for character in address:
+        if character == "[":
+            depth += 1
+        elif character == "]":
+            depth -= 1
+        if character == "/" and depth == 0:
+            steps.append(current)
+            current = ""
+        else:
+            current += character
+    steps.append(current)
+    if depth != 0 or any(not step for step in steps):
+        raise LibertyError(f"address {address!r} is not CELL/PIN/GROUP[KEY=VALUE,...]/NAME")
+    return steps
+
+
+def _parse_step(step: str, address: str) -> tuple[str, dict, tuple | None]:
+    match = STEP.match(step)
+    if not match:
+        raise LibertyError(f"address {address!r}: step {step!r} is not NAME or NAME[KEY=VALUE,...]")
+    filters, entry = {}, None
+    text = match.group("filters")
+    if text is not None:
+        items = [item.strip() for item in text.split(",")]
+        if all(re.fullmatch(r"\d+", item) for item in items) and len(items) in (1, 2):
+            entry = tuple(int(item) for item in items)
+        else:
+            for item in items:
+                key, equals, value = item.partition("=")
+                if not equals or not key.strip():
+                    raise LibertyError(f"address {address!r}: filter {item!r} is not KEY=VALUE")
+                filters[key.strip()] = unquote(value.strip())
+    return match.group("name"), filters, entry
+
+
+def _matches(group: Group, name: str, filters: dict) -> bool:
+    if group.name != name:
+        return False
+    return all(group.value(key) == value for key, value in filters.items())
+
+
+def _children(group: Group, name: str, filters: dict, last: bool) -> list:
+    found = [child for child in group.groups() if _matches(child, name, filters)]
+    if not filters:
+        found += [child for child in group.groups("pin") if child.args and unquote(child.args[0]) == name]
+        if last:
+            found += [child for child in group.children
+                      if isinstance(child, (Attribute, ComplexAttribute)) and child.name == name]
+    return found
+
+
+def resolve(library: Group, address: str) -> tuple[Group, object, tuple | None]:
+    """The node at an address and its parent; the address must match exactly one node."""
+    steps = _split_address(address)
+    cell_name = steps[0]
+    cells = [cell for cell in cells_of(library) if cell.args and unquote(cell.args[0]) == cell_name]
+    if len(cells) != 1:
+        raise LibertyError(f"address {address!r}: {len(cells)} cells named {cell_name}")
+    parent, node, entry = None, cells[0], None
+    for number, step in enumerate(steps[1:], start=2):
+        if entry is not None:
+            raise LibertyError(f"address {address!r}: an entry [ROW,COLUMN] must be the last step")
+        if not isinstance(node, Group):
+            raise LibertyError(f"address {address!r}: {node.name} is an attribute and holds nothing")
+        name, filters, entry = _parse_step(step, address)
+        found = _children(node, name, filters, number == len(steps))
+        if len(found) != 1:
+            where = "/".join(steps[:number])
+            raise LibertyError(f"address {address!r}: {where} matches {len(found)} groups or attributes, not one")
+        parent, node = node, found[0]
+    return parent, node, entry
+
+
+# Edit
+
+
+def _matrix(text: str, address: str) -> list[list[float]]:
+    rows = []
+    for row in text.split(";"):
+        try:
+            rows.append([float(item) for item in row.replace(",", " ").split()])
+        except ValueError:
+            raise LibertyError(f"address {address!r}: table value {text!r} is not rows of numbers") from None
+    return rows
+
+
+def edit(library: Group, address: str, value: str) -> Group:
+    """A copy of the library with the attribute, table or table entry at the address set to value."""
+    result = library.copy()
+    parent, node, entry = resolve(result, address)
+    templates = templates_of(result)
+
+    # simple and complex attributes
+    if isinstance(node, Attribute):
+        if entry is not None:
+            raise LibertyError(f"address {address!r}: {node.name} is not a table")
+        quoted = node.value.startswith('"')
+        node.value = f'"{value}"' if quoted and not value.startswith('"') else value
+        return result
+    if isinstance(node, ComplexAttribute):
+        if entry is not None:
+            raise LibertyError(f"address {address!r}: {node.name} is not a table")
+        node.values = [item.strip() for item in value.split(",")]
+        return result
+
+    # tables: the whole values, or one entry
+    if node.complex("values") is None:
+        raise LibertyError(f"address {address!r}: group {node.name} is neither an attribute nor a table")
+    table = Table.from_group(node, templates)
+    if entry is None:
+        rows = _matrix(value, address)
+        if len({len(row) for row in rows}) != 1:
+            raise LibertyError(f"address {address!r}: table rows of unequal length")
+        values = np.array(rows, dtype=float)
+        if not table.index_2:
+            values = values.reshape(-1, 1)
+        try:
+            Table(table.index_1, table.index_2, values)
+        except LibertyError as error:
+            raise LibertyError(f"address {address!r}: {error}") from None
+    else:
+        row, column = entry if len(entry) == 2 else (entry[0], 0)
+        if row >= table.values.shape[0] or column >= table.values.shape[1]:
+            raise LibertyError(f"address {address!r}: entry [{row},{column}] is outside a "
+                               f"{table.values.shape[0]} by {table.values.shape[1]} table")
+        try:
+            number = float(value)
+        except ValueError:
+            raise LibertyError(f"address {address!r}: {value!r} is not a number") from None
+        values = table.values.copy()
+        values[row, column] = number
+        Table(table.index_1, table.index_2, values)
+
+        # Replace the one number in its row and keep every other entry as written
+        rows = list(node.complex("values"))
+        line, position = (row, column) if table.index_2 else (0, row)
+        tokens = list(NUMBER.finditer(rows[line]))
+        start, end = tokens[position].span()
+        rows[line] = rows[line][:start] + f"{number:.6g}" + rows[line][end:]
+        node.set("values", rows)
+        return result
+    _set_values(node, values, bool(table.index_2))
+    return result
+
+
+def _set_values(group: Group, values: np.ndarray, two_indices: bool) -> None:
+    rows = [_format(row) for row in values] if two_indices else [_format(values[:, 0])]
+    group.set("values", rows)
+
+
+# Subset
+
+
+def subset(library: Group, names: list[str]) -> Group:
+    """The header and the listed cells, in library order."""
+    present = {unquote(cell.args[0]) for cell in cells_of(library) if cell.args}
+    unknown = [name for name in names if name not in present]
+    if unknown:
+        raise LibertyError(f"library {_library_name(library)} has no cell {', '.join(unknown)}")
+    result = header_of(library)
+    for cell in cells_of(library):
+        if unquote(cell.args[0]) in names:
+            result.append(cell.copy())
+    return result
+
+
+def _library_name(library: Group) -> str:
+    return unquote(library.args[0]) if library.args else "?"
+
+
+# Worst-case merge
+
+
+def _child_key(child, counts: dict) -> tuple:
+    if isinstance(child, Group):
+        fields = tuple(child.value(name) for name in KEYS.get(child.name, ()))
+        base = ("group", child.name, tuple(unquote(arg) for arg in child.args), fields)
+    else:
+        base = ("attribute", child.name)
+    counts[base] = counts.get(base, 0) + 1
+    return base + (counts[base],)
+
+
+def _keyed(group: Group) -> dict:
+    counts: dict = {}
+    return {_child_key(child, counts): child for child in group.children}
+
+
+def _describe(key: tuple) -> str:
+    if key[0] == "attribute":
+        return key[1]
+    args = f" ({', '.join(key[2])})" if key[2] else ""
+    fields = ",".join(f"{name}={value}" for name, value in zip(KEYS.get(key[1], ()), key[3]) if value is not None)
+    return f"{key[1]}{args}" + (f"[{fields}]" if fields else "")
+
+
+def _merge_tables(tables: list[Group], templates: list[dict], where: str) -> Group:
+    read = []
+    for group, known in zip(tables, templates):
+        try:
+            read.append(Table.from_group(group, known))
+        except LibertyError as error:
+            raise LibertyError(f"{where}: {error}") from None
+    first = read[0]
+    for other in read[1:]:
+        if other.index_1 != first.index_1 or other.index_2 != first.index_2:
+            raise LibertyError(f"{where}: index values differ between the inputs "
+                               f"({first.index_1} by {first.index_2} against {other.index_1} by {other.index_2})")
+    values = np.maximum.reduce([table.values for table in read])
+    result = tables[0].copy()
+    _set_values(result, values, bool(first.index_2))
+    return result
+
+
+def _number(text: str, where: str) -> float:
+    try:
+        number = float(unquote(text))
+    except ValueError:
+        raise LibertyError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(number):
+        raise LibertyError(f"{where}: {text!r} is not finite")
+    return number
+
+
+def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Group:
+    keyed = [_keyed(group) for group in groups]
+    for other in keyed[1:]:
+        for key in set(other) ^ set(keyed[0]):
+            raise LibertyError(f"{where}/{_describe(key)}: present in some inputs only")
+    result = Group(groups[0].name, list(groups[0].args), [], groups[0].line)
+    for key, child in keyed[0].items():
+        here = f"{where}/{_describe(key)}"
+        others = [item[key] for item in keyed]
+        if isinstance(child, Group):
+            if child.name in WORST_TABLES:
+                result.append(_merge_tables(others, templates, here))
+            else:
+                result.append(_merge_group(others, templates, here))
+        elif isinstance(child, Attribute) and child.name in WORST_SCALARS:
+            largest = max(others, key=lambda item: _number(item.value, here))
+            result.append(largest.copy())
+        elif isinstance(child, ComplexAttribute) and child.name in WORST_RANGES:
+            pairs = [[_number(value, here) for value in item.values] for item in others]
+            if any(len(pair) != 2 for pair in pairs):
+                raise LibertyError(f"{here}: a range needs two values")
+            low = min(pair[0] for pair in pairs)
+            high = max(pair[1] for pair in pairs)
+            result.append(ComplexAttribute(child.name, [f"{low:.6g}", f"{high:.6g}"]))
+        else:
+            texts = {repr(item.value if isinstance(item, Attribute) else item.values) for item in others}
+            if len(texts) > 1:
+                raise LibertyError(f"{here}: differs between the inputs ({', '.join(sorted(texts))})")
+            result.append(child.copy())
+    return result
+
+
+def _units(library: Group) -> dict:
+    units = {}
+    for child in library.children:
+        if isinstance(child, (Attribute, ComplexAttribute)) and child.name.endswith("_unit"):
+            units[child.name] = child.value if isinstance(child, Attribute) else tuple(child.values)
+    return units
+
+
+def worst(libraries: list[Group], corners: list[str], name: str) -> Group:
+    """Entry by entry the largest table value and scalar of each cell over the corners."""
+    if len(libraries) < 2 or len(libraries) != len(corners):
+        raise LibertyError("a worst-case merge needs two or more libraries, each with its corner name")
+    first_units = _units(libraries[0])
+    for library, corner in zip(libraries[1:], corners[1:]):
+        units = _units(library)
+        for unit in sorted(set(units) | set(first_units)):
+            if units.get(unit) != first_units.get(unit):
+                raise LibertyError(f"{unit} of {corner} is {units.get(unit)}, of {corners[0]} {first_units.get(unit)}")
+
+    # the same cells in every input
+    names = [[unquote(cell.args[0]) for cell in cells_of(library)] for library in libraries]
+    for corner, cells in zip(corners[1:], names[1:]):
+        for cell in sorted(set(cells) ^ set(names[0])):
+            raise LibertyError(f"cell {cell}: present in {corners[0] if cell in names[0] else corner} only")
+
+    # header of the first corner, whose operating conditions are kept
+    header = header_of(libraries[0])
+    header.args = [name]
+    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition and '
+                          f'constraint entry and every capacitance and leakage is the largest over these corners. '
+                          f'The operating conditions are those of {corners[0]}, the first input, because the '
+                          f'merged tables belong to no single corner."')
+    templates = [templates_of(library) for library in libraries]
+    for cell in names[0]:
+        groups = [library.find("cell", cell) for library in libraries]
+        header.append(_merge_group(groups, templates, cell))
+    return header
+
+
+# Scale
+
+
+def is_sequential(cell: Group) -> bool:
+    return any(cell.groups(name) for name in STORAGE_GROUPS)
+
+
+def scale(library: Group, factor: float) -> Group:
+    """Time tables of the sequential cells multiplied by the factor; indices and other cells untouched."""
+    if not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
+        raise LibertyError(f"scale factor {factor!r} is not a finite positive number")
+    result = library.copy()
+    templates = templates_of(result)
+    for cell in cells_of(result):
+        if not is_sequential(cell):
+            continue
+        for table in _tables_below(cell):
+            read = Table.from_group(table, templates)
+            _set_values(table, read.values * factor, bool(read.index_2))
+    return result
+
+
+def _tables_below(group: Group) -> list[Group]:
+    found = []
+    for child in group.groups():
+        if child.name in TIME_TABLES:
+            found.append(child)
+        else:
+            found += _tables_below(child)
+    return found
