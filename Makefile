@@ -19,7 +19,7 @@ WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher
 LIBRARY = $(BUILD)/lib/$(CORNER)/usher_$(CORNER).lib
 CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
 
-.PHONY: all check venv rewrite remeasure signoff clean
+.PHONY: all check venv rewrite remeasure signoff worst full clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -54,6 +54,20 @@ rewrite: $(BUILD)/kit/$(CORNER).json
 remeasure: $(BUILD)/kit/$(CORNER).json
 	for cell in $(CELLS); do $(USHER) measure --corner $(CORNER) --cell $$cell || exit 1; done
 	$(MAKE) rewrite
+
+# Worst case of the direct corners, read by OpenSTA with no warning
+WORST_CORNERS = typ slow fast
+WORST = $(BUILD)/lib/worst/usher_worst.lib
+
+worst:
+	for corner in $(WORST_CORNERS); do $(MAKE) CORNER=$$corner all || exit 1; done
+	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) \
+		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
+	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
+
+# Full build, judged by signoff/full.toml
+full: worst
+	signoff run signoff/full.toml
 
 check: .venv/installed
 	$(PYTHON) -m pytest -q tests

@@ -28,6 +28,11 @@ def round_trip(library):
     return parse(write(library))
 
 
+def test_corner_case_round_trip(corner):
+    # timing_sense, timing_type, when, capacitance ranges and explicit index grids survive
+    assert round_trip(corner) == corner
+
+
 # Addresses and edit
 
 

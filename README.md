@@ -2,7 +2,7 @@
 
 usher-tables characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. Every table, capacitance and leakage value in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's Liberty files are read only for their header (thresholds, slew derate, units, index grid) and for the logic of each cell, and the cell area comes from the kit LEF.
 
-This release characterises `sg13g2_dfrbp_1` at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
+This release characterises `sg13g2_dfrbp_1` at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C), and in the full build also at `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
 
 ## Quick start
 
@@ -12,6 +12,8 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 |---|---|
 | `make` | installs the Python environment in `.venv`, then builds the `typ` library of the default cells into `build/lib/typ/usher_typ.lib` |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
+| `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
+| `make full` | `make worst`, then `signoff run signoff/full.toml` |
 
 `.ci/run` runs both from a clean clone, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
 
@@ -23,7 +25,7 @@ The project is signed off by the machine's `signoff` command, which this project
 signoff run signoff/usher.toml
 ```
 
-`signoff/usher.toml` includes the locked limits `signoff/usher.limits.toml` (corners `typ` and `ro_ss`, 5 % or 2 ps per arc, 25 % median against the kit). Do not edit the locked files.
+`signoff/usher.toml` judges the CI sample and includes the locked limits `signoff/usher.limits.toml` (corners `typ`, `ro_ss` and `ro_mid_ss`, 5 % or 2 ps per arc, 25 % median against the kit). `signoff/full.toml` judges the full build and includes `signoff/full.limits.toml`, which adds `slow`, `fast`, `ro_ff` and `ro_mid_ff`. Do not edit the locked files. The results of full runs are kept in `doc/results.md`.
 
 ## Build steps
 
@@ -34,6 +36,19 @@ signoff run signoff/usher.toml
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
 | Merge | `usher merge --corner typ --output LIB FILES` | `build/lib/typ/usher_typ.lib` |
 | Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml` |
+
+Every step takes `--corner` (`typ`, `slow` or `fast`), and `make CORNER=slow` builds another corner. One grid serves every corner of a cell, so `usher grid` starts from the points that the cell already has and only adds to them.
+
+The Liberty operations work on any Liberty file and write a new one.
+
+| Operation | Command |
+|---|---|
+| Edit | `usher edit LIB 'CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' 0.41 --output OUT` sets one table entry (row of `index_1`, column of `index_2`); without `[ROW,COLUMN]` the value is a whole table (`"1, 2; 3, 4"`), and an address ending in an attribute sets that attribute |
+| Subset | `usher subset LIB --cells CELL ... --output OUT` keeps the header and the listed cells |
+| Worst case | `usher worst LIB ... --corners typ slow fast --output OUT` takes the largest value of every delay, transition and constraint entry, capacitance and leakage over the inputs, and stops on unequal units, index values or cells |
+| Scale | `usher scale LIB --factor 1.2 --output OUT` multiplies `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the sequential cells |
+
+An address must match exactly one group or attribute, or the command stops and names the address.
 
 `usher` is installed in `.venv/bin`, and `python -m usher_tables.cli` runs the same command. The Makefile holds the dependencies, so `make` repeats only the steps whose inputs changed. `make rewrite` writes the cell files again from the stored tables, and `make remeasure` measures the cells again first.
 
