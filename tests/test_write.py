@@ -5,7 +5,7 @@ import csv
 import numpy as np
 import pytest
 
-from usher_tables import cli, kit, measure, write
+from usher_tables import cli, kit, measure, stimulus, write
 from usher_tables.liberty import Table, parse, parse_file
 from usher_tables.liberty import write as write_liberty
 
@@ -219,3 +219,60 @@ def test_scaled_corner_is_refused(capsys):
     assert cli.main(["measure", "--corner", "ro_ss", "--cell", "sg13g2_dfrbp_1"]) == 1
     assert "scaled from typ; usher scale is not built yet" in capsys.readouterr().err
     assert cli.main(["measure", "--corner", "nocorner", "--cell", "sg13g2_dfrbp_1"]) == 1
+
+
+# Latch
+
+
+@pytest.fixture(scope="module")
+def latch_facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_dllr_1"])
+
+
+@pytest.fixture(scope="module")
+def latch(latch_facts):
+    return stimulus.cell_kind("sg13g2_dllr_1", latch_facts["cells"]["sg13g2_dllr_1"]["logic"])
+
+
+def test_guard_on_latch_arcs(latch):
+    assert write.guarded_sense(latch, "D", "Q", "combinational", {("rise", "rise"), ("fall", "fall")}) == "positive_unate"
+    assert write.guarded_sense(latch, "D", "Q_N", "combinational", {("rise", "fall"), ("fall", "rise")}) == "negative_unate"
+    assert write.guarded_sense(latch, "RESET_B", "Q", "clear", {("fall", "fall")}) == "positive_unate"
+    assert write.guarded_sense(latch, "GATE_N", "Q", "falling_edge", {("fall", "rise"), ("fall", "fall")}) == "non_unate"
+    with pytest.raises(write.WriteError, match="D to Q \\(combinational\\) measures negative_unate"):
+        write.guarded_sense(latch, "D", "Q", "combinational", {("rise", "fall")})
+    with pytest.raises(write.WriteError, match="RESET_B to Q \\(clear\\) measures negative_unate"):
+        write.guarded_sense(latch, "RESET_B", "Q", "clear", {("fall", "rise")})
+
+
+def test_latch_cell_file(tmp_path, latch_facts, latch):
+    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
+    fake_tables(tmp_path / "tables", latch, slews, loads)
+
+    # Measured edges of the data and gate arcs, as usher measure writes them
+    rows = {"D-Q.combinational.csv": "rise>rise fall>fall", "D-Q_N.combinational.csv": "rise>fall fall>rise",
+            "GATE_N-Q.falling_edge.csv": "fall>rise fall>fall", "GATE_N-Q_N.falling_edge.csv": "fall>rise fall>fall"}
+    for name, edges in rows.items():
+        path = tmp_path / "tables" / name
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
+    library = write.cell_library(latch_facts, "typ", "sg13g2_dllr_1", tmp_path / "tables", slews, loads)
+    write.write_cell_file(tmp_path / "latch.lib", library)
+    cell = parse_file(tmp_path / "latch.lib").find("cell", "sg13g2_dllr_1")
+    group = cell.find("latch")
+    assert group.args == ["IQ", "IQN"]
+    assert (group.value("data_in"), group.value("enable"), group.value("clear")) == ("D", "!GATE_N", "!RESET_B")
+    assert cell.find("ff") is None
+    senses = {(pin.args[0], timing.value("related_pin"), timing.value("timing_type")): timing.value("timing_sense")
+              for pin in cell.groups("pin") for timing in pin.groups("timing")}
+    assert senses == {("Q", "D", "combinational"): "positive_unate", ("Q", "GATE_N", "falling_edge"): "non_unate",
+                      ("Q", "RESET_B", "clear"): "positive_unate", ("Q_N", "D", "combinational"): "negative_unate",
+                      ("Q_N", "GATE_N", "falling_edge"): "non_unate", ("Q_N", "RESET_B", "preset"): "negative_unate"}
+    assert cell.find("pin", "GATE_N").value("clock") == "true"
+
+
+def test_storage_group_rejects_a_garbled_function():
+    with pytest.raises(Exception, match="cannot read|unexpected|ends early"):
+        write.storage_group("latch", {"names": ["IQ", "IQN"], "data_in": "D &", "enable": "!GATE_N"})
+    with pytest.raises(write.WriteError, match="clear_preset_var1 is 'Q'"):
+        write.storage_group("ff", {"names": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear_preset_var1": "Q"})

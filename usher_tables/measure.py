@@ -10,17 +10,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .decks.rundir import prepare_run_dir, render, run_ngspice
-from .logic import Expression, assignments, when_text
+from .logic import assignments, when_text
+from .stimulus import (QUIET_S, FlipFlop, Latch, MeasureError, Sequence, Step, cell_kind,
+                       cell_sequence, leakage_states, side_states, side_text)
 
 TEMPLATES = Path(__file__).parent / "decks" / "templates"
 RESULT_LINE = re.compile(r"^USHER (\S+)(.*)$")
 GROUND_PORT = "VSS"
 SETTLED_FRACTION = 0.05
 RAIL_FRACTION = 0.10
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def template(name):
@@ -96,166 +94,6 @@ class Conditions:
         return self.slew_upper_fall * self.vdd, self.slew_lower_fall * self.vdd
 
 
-# Sequential logic of a cell
-
-
-@dataclass
-class FlipFlop:
-    """A cell built around one ff group."""
-
-    name: str
-    inputs: list
-    outputs: dict  # pin -> +1 (follows the state) or -1 (inverts it)
-    clock: str
-    clock_edge: str
-    next_state: Expression
-    asynchronous: dict  # pin -> (active level, state value it forces)
-
-    @classmethod
-    def from_logic(cls, name, logic):
-        ff = logic.get("ff")
-        if not ff:
-            raise MeasureError(f"{name}: only cells with an ff group are characterised yet")
-        state, inverted = ff["names"]
-        pins = logic["pins"]
-        inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
-        outputs = {}
-        for pin in pins:
-            if pin["direction"] != "output":
-                continue
-            function = (pin.get("function") or "").strip()
-            if function == state:
-                outputs[pin["name"]] = 1
-            elif function == inverted:
-                outputs[pin["name"]] = -1
-            else:
-                raise MeasureError(f"{name}: output {pin['name']} has function {function!r}, not {state} or {inverted}")
-        clocked_on = Expression(ff["clocked_on"])
-        clock_pins = clocked_on.variables()
-        if len(clock_pins) != 1:
-            raise MeasureError(f"{name}: clocked_on {ff['clocked_on']!r} is not a single pin")
-        clock = clock_pins[0]
-        sense = clocked_on.unateness(clock)
-        clock_edge = {"positive": "rise", "negative": "fall"}.get(sense)
-        if clock_edge is None:
-            raise MeasureError(f"{name}: clocked_on {ff['clocked_on']!r} has no single active edge")
-        asynchronous = {}
-        for kind, forced in (("clear", 0), ("preset", 1)):
-            if not ff.get(kind):
-                continue
-            expression = Expression(ff[kind])
-            for pin in expression.variables():
-                active = {"positive": 1, "negative": 0}.get(expression.unateness(pin))
-                if active is None:
-                    raise MeasureError(f"{name}: {kind} {ff[kind]!r} is not unate in {pin}")
-                asynchronous[pin] = (active, forced)
-        return cls(name, inputs, outputs, clock, clock_edge, Expression(ff["next_state"]), asynchronous)
-
-    @property
-    def data_pins(self):
-        return [pin for pin in self.next_state.variables() if pin in self.inputs]
-
-    @property
-    def idle(self):
-        """Inputs that leave the state alone: clock inactive, asynchronous pins released, data low."""
-        levels = {pin: 0 for pin in self.inputs}
-        levels[self.clock] = 0 if self.clock_edge == "rise" else 1
-        for pin, (active, _) in self.asynchronous.items():
-            levels[pin] = 1 - active
-        return levels
-
-    @property
-    def clock_on(self):
-        return 1 if self.clock_edge == "rise" else 0
-
-    @property
-    def cleared(self):
-        """Idle inputs with the first clear asserted, so the state starts known."""
-        levels = self.idle
-        for pin, (active, forced) in self.asynchronous.items():
-            if forced == 0:
-                levels[pin] = active
-                break
-        return levels
-
-    def data_for(self, value):
-        """First data assignment whose next state is the value."""
-        for values in assignments(self.data_pins):
-            if self.next_state.evaluate({**self.idle, **values}) == bool(value):
-                return values
-        raise MeasureError(f"{self.name}: no data input stores {value}")
-
-    def side_pins(self, pin):
-        """Inputs free to take either level while an asynchronous pin is measured."""
-        return [other for other in self.inputs if other != pin and other not in self.asynchronous]
-
-    def arcs(self):
-        """Arcs of every output: (related pin, output, timing type, output edges)."""
-        arcs = []
-        for output, polarity in self.outputs.items():
-            arcs.append((self.clock, output, f"{'rising' if self.clock_edge == 'rise' else 'falling'}_edge", ("rise", "fall")))
-            for pin, (_, forced) in self.asynchronous.items():
-                value = forced if polarity > 0 else 1 - forced
-                timing_type = "preset" if value else "clear"
-                arcs.append((pin, output, timing_type, ("rise" if value else "fall",)))
-        return arcs
-
-
-# Stimulus sequence
-
-
-@dataclass
-class Step:
-    start: float
-    ramp: float
-    end: float
-    changes: dict
-    measured: tuple = None  # (related pin, input edge, {output: (timing type, edge)}, side state)
-    moves_output: bool = False
-    marks: tuple = None  # (start after the step's start, length, spacing) of the finely stepped span
-
-
-@dataclass
-class Sequence:
-    vdd: float
-    levels: dict
-    time: float
-    steps: list = field(default_factory=list)
-    points: dict = field(default_factory=dict)
-
-    def __post_init__(self):
-        self.points = {pin: [(0.0, level * self.vdd)] for pin, level in self.levels.items()}
-
-    def step(self, changes, ramp, settle, measured=None, moves_output=False, marks=None):
-        changes = {pin: value for pin, value in changes.items() if self.levels[pin] != value}
-        start = self.time
-        for pin, value in changes.items():
-            self.points[pin].append((start, self.levels[pin] * self.vdd))
-            self.points[pin].append((start + ramp, value * self.vdd))
-            self.levels[pin] = value
-        step = Step(start, ramp, start + ramp + settle, changes, measured, moves_output, marks)
-        self.steps.append(step)
-        self.time = step.end
-        return step
-
-    def pwl(self, pin):
-        if len(self.points[pin]) > PWL_POINTS:
-            raise MeasureError(f"input {pin} has {len(self.points[pin])} points, more than ngspice's alter takes")
-        return " ".join(f"{time:.6e} {value:.6g}" for time, value in self.points[pin])
-
-    def marks(self):
-        """Time points every spacing across each measured output edge, one flat PWL an edge."""
-        pwls = []
-        for step in self.steps:
-            if not step.marks:
-                continue
-            offset, length, spacing = step.marks
-            spacing = max(spacing, length / MARK_POINTS)
-            times = [step.start + offset + index * spacing for index in range(int(length / spacing) + 1)]
-            pwls.append(" ".join(f"{time:.6e} 0" for time in [0.0, *times]))
-        return pwls
-
-
 @dataclass
 class Windows:
     """Settling time after an edge that moves the output, sized from the grid point.
@@ -305,72 +143,14 @@ PROBE_TRANSITION_S = 5e-12
 PROBE_TRANSITION_S_PER_F = 3e3
 PROBE_SETTLE_S = 2e-9
 PROBE_SETTLE_S_PER_F = 3e4
-QUIET_S = 0.5e-9
 SIDE_STATE_TOLERANCE = 0.002
 
 
 MARKS_PER_TRANSITION = 12
 
-# ngspice's alter takes fewer than 1000 values, so a PWL holds 400 points at most
-MARK_POINTS = 400
-PWL_POINTS = 400
 MARK_SOURCES = 8
 MARK_MIN_S = 0.5e-12
 TIMING_STEP_S = 20e-12
-
-
-def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
-    """Every edge of every output in one transient: clock edges both ways, then each asynchronous edge."""
-    sequence = Sequence(conditions.vdd, cell.cleared, QUIET_S)
-    fast_ramp = conditions.ramp(fast, "rise")
-    quiet = fast_ramp + QUIET_S
-    output_settle = windows.settle(fast, load)
-    marks = windows.marks(slew, load)
-    clock_on = cell.clock_on
-    clock_type = f"{'rising' if cell.clock_edge == 'rise' else 'falling'}_edge"
-
-    def edges(timing_type, state):
-        """Edge of each output when the state becomes the value."""
-        return {output: (timing_type, "rise" if (state if polarity > 0 else 1 - state) else "fall")
-                for output, polarity in cell.outputs.items()}
-
-    def clock_pulse(measured=None, ramp=fast_ramp, edge_settle=output_settle):
-        sequence.step({cell.clock: clock_on}, ramp, edge_settle, measured=measured, moves_output=True,
-                      marks=(ramp / 2, *marks) if measured else None)
-        sequence.step({cell.clock: 1 - clock_on}, fast_ramp, quiet)
-
-    # Clear, then store the value opposite to the first measured edge
-    sequence.step(cell.idle, fast_ramp, output_settle)
-    sequence.step(cell.data_for(0), fast_ramp, quiet)
-    clock_pulse()
-
-    # Clock edges: the state rises, then falls
-    for state in (1, 0):
-        sequence.step(cell.data_for(state), fast_ramp, quiet)
-        ramp = conditions.ramp(slew, cell.clock_edge)
-        clock_pulse((cell.clock, cell.clock_edge, edges(clock_type, state), ""), ramp, ramp + windows.settle(slew, load))
-
-    # Asynchronous edges, each from the opposite stored value, once in every candidate side state
-    for pin, (active, forced) in cell.asynchronous.items():
-        input_edge = "rise" if active else "fall"
-        expected = {output: ("preset" if edge == "rise" else "clear", edge) for output, (_, edge) in edges("", forced).items()}
-        for side in sides.get(pin, [{}]):
-            sequence.step(cell.data_for(1 - forced), fast_ramp, quiet)
-            clock_pulse()
-            if side.get(cell.clock) == clock_on:
-                sequence.step({cell.clock: clock_on}, fast_ramp, quiet)
-            sequence.step({name: level for name, level in side.items() if name != cell.clock}, fast_ramp, quiet)
-            ramp = conditions.ramp(slew, input_edge)
-            sequence.step({pin: active}, ramp, ramp + windows.settle(slew, load),
-                          measured=(pin, input_edge, expected, side_text(side)), moves_output=True,
-                          marks=(ramp / 2, *marks))
-            sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
-            sequence.step(cell.idle, fast_ramp, quiet)
-    return sequence
-
-
-def side_text(side):
-    return " ".join(f"{name}={level}" for name, level in side.items())
 
 
 # Deck assembly
@@ -546,7 +326,7 @@ def edges_of_run(run, values, conditions, where):
 
 @dataclass
 class CellJob:
-    cell: FlipFlop
+    cell: object
     ports: list
     conditions: Conditions
     slews: list  # library time units
@@ -567,11 +347,6 @@ class CellJob:
 
     def title(self, what):
         return f"* {self.cell.name} {what} at {self.conditions.process}, {self.conditions.vdd:g} V, {self.conditions.temp:g} C"
-
-
-def side_states(cell):
-    """Every side state of each asynchronous pin, as a list of dicts."""
-    return {pin: list(assignments(cell.side_pins(pin))) for pin in cell.asynchronous}
 
 
 def slowest_states(delays_by_state, tolerance=SIDE_STATE_TOLERANCE):
@@ -802,21 +577,6 @@ def capacitance_values(run, values, conditions, where):
     return found
 
 
-def leakage_states(cell):
-    """Reachable states: every input assignment with each stored value it allows."""
-    states = []
-    for inputs in assignments(cell.inputs):
-        forced = None
-        for pin, (active, value) in cell.asynchronous.items():
-            if inputs[pin] == active:
-                forced = value if forced in (None, value) else "both"
-        if forced == "both":
-            continue
-        for stored in ((forced,) if forced is not None else (0, 1)):
-            states.append((inputs, stored))
-    return states
-
-
 def internal_nodes(netlist, ports):
     """Nodes of the cell's devices that are not its ports, in order of appearance."""
     nodes = []
@@ -973,7 +733,7 @@ def make_job(facts, cell_name, process, slews, loads, run_dir, netlist):
     if cell_name not in facts["cells"]:
         raise MeasureError(f"{cell_name} is not in the kit facts")
     entry = facts["cells"][cell_name]
-    cell = FlipFlop.from_logic(cell_name, entry["logic"])
+    cell = cell_kind(cell_name, entry["logic"])
     conditions = Conditions.from_facts(facts["header"], process)
     return CellJob(cell, entry["ports"], conditions, list(slews), list(loads), Path(run_dir), netlist)
 

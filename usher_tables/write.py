@@ -7,7 +7,8 @@ import numpy as np
 
 from .liberty import Attribute, ComplexAttribute, Group, Table, write
 from .logic import Expression
-from .measure import TABLE_COLUMNS, FlipFlop, read_table, table_file_name
+from .measure import TABLE_COLUMNS, read_table, table_file_name
+from .stimulus import cell_kind
 
 FILE_LIMIT_BYTES = 50_000
 LIBRARY_PREFIX = "usher"
@@ -41,11 +42,17 @@ def measured_sense(edges):
 
 
 def logic_sense(cell, related, output, timing_type):
-    """timing_sense that the ff group implies for one arc."""
+    """timing_sense that the storage group implies for one arc."""
     if timing_type.endswith("_edge"):
         return "non_unate"
+    if timing_type == "combinational":
+        unate = cell.data.unateness(related)
+        if unate not in ("positive", "negative"):
+            raise WriteError(f"{cell.name}: the data function is {unate} unate in {related}")
+        follows = (unate == "positive") == (cell.outputs[output] > 0)
+        return "positive_unate" if follows else "negative_unate"
     if related not in cell.asynchronous:
-        raise WriteError(f"{cell.name}: {related} is not an asynchronous pin of the ff group")
+        raise WriteError(f"{cell.name}: {related} is not an asynchronous pin of the {cell.group} group")
     active, forced = cell.asynchronous[related]
     value = forced if cell.outputs[output] > 0 else 1 - forced
     return "positive_unate" if active == value else "negative_unate"
@@ -177,7 +184,7 @@ def timing_group(cell, related, output, timing_type, tables_dir, template, slews
 def cell_group(facts, cell_name, tables_dir, slews, loads):
     entry = facts["cells"][cell_name]
     logic = entry["logic"]
-    cell = FlipFlop.from_logic(cell_name, logic)
+    cell = cell_kind(cell_name, logic)
     tables_dir = Path(tables_dir)
     template = template_name(cell_name, slews, loads)
     capacitance = read_capacitance(tables_dir / "capacitance.csv")
@@ -206,15 +213,33 @@ def cell_group(facts, cell_name, tables_dir, slews, loads):
         else:
             raise WriteError(f"{cell_name}: pin {pin} has direction {logic_pin['direction']}, which is not written yet")
 
-    ff = logic["ff"]
-    state = Group("ff", list(ff["names"]), [])
-    for name in ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"):
-        if ff.get(name) is not None:
-            # Parse the function, so a garbled one stops the cell here
-            Expression(ff[name])
-            state.append(Attribute(name, quoted(ff[name])))
-    group.append(state)
+    group.append(storage_group(cell.group, logic[cell.group]))
     return group, template_group(template, slews, loads)
+
+
+STORAGE_ATTRIBUTES = {
+    "ff": ("clear", "clear_preset_var1", "clear_preset_var2", "clocked_on", "next_state", "preset"),
+    "latch": ("clear", "clear_preset_var1", "clear_preset_var2", "data_in", "enable", "preset"),
+}
+STATE_VALUES = ("L", "H", "N", "T", "X")
+
+
+def storage_group(kind, logic):
+    state = Group(kind, list(logic["names"]), [])
+    for name in STORAGE_ATTRIBUTES[kind]:
+        text = logic.get(name)
+        if text is None:
+            continue
+
+        # Parse each function, so a garbled one stops the cell here
+        if name.startswith("clear_preset_var"):
+            if text not in STATE_VALUES:
+                raise WriteError(f"{kind} group: {name} is {text!r}, not one of {', '.join(STATE_VALUES)}")
+            state.append(Attribute(name, text))
+            continue
+        Expression(text)
+        state.append(Attribute(name, quoted(text)))
+    return state
 
 
 def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
