@@ -9,10 +9,10 @@ BUILD = build
 
 # Cells of the plan, and the ones built here
 KIT_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_inv_1
-CELLS ?= sg13g2_dfrbp_1
+CELLS ?= sg13g2_dfrbp_1 sg13g2_dllr_1
 CORNER ?= typ
 
-MEASURE_SOURCES = usher_tables/measure.py usher_tables/logic.py usher_tables/kit.py usher_tables/grids.toml \
+MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py usher_tables/grids.toml \
 	$(wildcard usher_tables/decks/*.py usher_tables/decks/templates/*.sp)
 WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher_tables/liberty/*.lark)
 
@@ -50,9 +50,10 @@ rewrite: $(BUILD)/kit/$(CORNER).json
 	for cell in $(CELLS); do $(USHER) write --corner $(CORNER) --cell $$cell || exit 1; done
 	$(USHER) merge --corner $(CORNER) --output $(LIBRARY) $(CELL_FILES)
 
-# Measure the cells again, then rewrite
+# Measure the cells again (all, or those in REMEASURE), then rewrite
+REMEASURE ?= $(CELLS)
 remeasure: $(BUILD)/kit/$(CORNER).json
-	for cell in $(CELLS); do $(USHER) measure --corner $(CORNER) --cell $$cell || exit 1; done
+	for cell in $(REMEASURE); do $(USHER) measure --corner $(CORNER) --cell $$cell || exit 1; done
 	$(MAKE) rewrite
 
 # Worst case of the direct corners, read by OpenSTA with no warning

@@ -2,7 +2,7 @@
 
 import os
 import shutil
-import subprocess
+import io
 from pathlib import Path
 
 import pytest
@@ -97,6 +97,8 @@ def stage(tmp_path, deck_name):
 
 
 class FakeRun:
+    """Stands in for subprocess.Popen: records the call and gives the output line by line."""
+
     def __init__(self, output, returncode=0):
         self.output = output
         self.returncode = returncode
@@ -104,13 +106,20 @@ class FakeRun:
 
     def __call__(self, command, **options):
         self.calls.append((command, options))
-        return subprocess.CompletedProcess(command, self.returncode, stdout=self.output)
+        return self
+
+    def __enter__(self):
+        self.stdout = io.StringIO(self.output)
+        return self
+
+    def __exit__(self, *exception):
+        return False
 
 
 def test_rejected_deck_never_starts_ngspice(tmp_path, monkeypatch):
     run_dir = stage(tmp_path, "instance_m.sp")
     fake = FakeRun("")
-    monkeypatch.setattr(rundir.subprocess, "run", fake)
+    monkeypatch.setattr(rundir.subprocess, "Popen", fake)
     with pytest.raises(PreflightError, match=r"instance_m.sp:5: \[instance\]"):
         run_ngspice(run_dir, "instance_m.sp", kit_root=KIT_ROOT)
     assert fake.calls == []
@@ -120,7 +129,7 @@ def test_rejected_deck_never_starts_ngspice(tmp_path, monkeypatch):
 def test_run_passes_folder_and_kit_name(tmp_path, monkeypatch):
     run_dir = stage(tmp_path, "accepted.sp")
     fake = FakeRun("Circuit: * accepted\ni(vd) = -4.0e-04\n")
-    monkeypatch.setattr(rundir.subprocess, "run", fake)
+    monkeypatch.setattr(rundir.subprocess, "Popen", fake)
     monkeypatch.setenv("PDK", "sky130A")
 
     output = run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT)
@@ -144,7 +153,7 @@ def test_run_passes_folder_and_kit_name(tmp_path, monkeypatch):
 )
 def test_error_line_fails_run(tmp_path, monkeypatch, line):
     run_dir = stage(tmp_path, "accepted.sp")
-    monkeypatch.setattr(rundir.subprocess, "run", FakeRun(f"Circuit: * accepted\n{line}\nlater line\n"))
+    monkeypatch.setattr(rundir.subprocess, "Popen", FakeRun(f"Circuit: * accepted\n{line}\nlater line\n"))
     with pytest.raises(SimulationError) as caught:
         run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT)
     message = str(caught.value)
@@ -156,14 +165,14 @@ def test_error_line_fails_run(tmp_path, monkeypatch, line):
 def test_first_error_line_is_quoted(tmp_path, monkeypatch):
     run_dir = stage(tmp_path, "accepted.sp")
     output = "Error on line 7 or its substitute:\nError: incomplete or empty netlist\n"
-    monkeypatch.setattr(rundir.subprocess, "run", FakeRun(output))
+    monkeypatch.setattr(rundir.subprocess, "Popen", FakeRun(output))
     with pytest.raises(SimulationError, match="first error: Error on line 7"):
         run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT)
 
 
 def test_nonzero_exit_fails_run(tmp_path, monkeypatch):
     run_dir = stage(tmp_path, "accepted.sp")
-    monkeypatch.setattr(rundir.subprocess, "run", FakeRun("Circuit: * accepted\n", returncode=1))
+    monkeypatch.setattr(rundir.subprocess, "Popen", FakeRun("Circuit: * accepted\n", returncode=1))
     with pytest.raises(SimulationError, match="exit code 1"):
         run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT)
 
@@ -173,3 +182,12 @@ def test_missing_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SimulationError, match="PDK_ROOT"):
         run_ngspice(run_dir, "accepted.sp")
+
+
+def test_progress_sees_each_line(tmp_path, monkeypatch):
+    run_dir = stage(tmp_path, "accepted.sp")
+    monkeypatch.setattr(rundir.subprocess, "Popen", FakeRun("Circuit: * accepted\nUSHER a x=1\nUSHER b x=2\n"))
+    seen = []
+    output = run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT, progress=seen.append)
+    assert seen == ["Circuit: * accepted\n", "USHER a x=1\n", "USHER b x=2\n"]
+    assert output == "".join(seen)

@@ -151,6 +151,7 @@ MARKS_PER_TRANSITION = 12
 MARK_SOURCES = 8
 MARK_MIN_S = 0.5e-12
 TIMING_STEP_S = 20e-12
+PROGRESS_ABOVE = 20
 
 
 # Deck assembly
@@ -273,7 +274,18 @@ def parse_results(text, runs):
 def run_deck(run_dir, deck_name, text, runs):
     (Path(run_dir) / deck_name).write_text(text)
     start = time.monotonic()
-    output = run_ngspice(run_dir, deck_name, measures_may_fail=True)
+    done = []
+    where = {run.label: run.where or run.label for run in runs}
+
+    # Report each analysis of a long deck as ngspice finishes it
+    def progress(line):
+        match = RESULT_LINE.match(line.strip())
+        if match and match.group(1) in where and len(runs) > PROGRESS_ABOVE:
+            done.append(match.group(1))
+            print(f"  {Path(run_dir).name}/{deck_name}: {len(done)} of {len(runs)} after "
+                  f"{time.monotonic() - start:.0f} s ({where[match.group(1)]})", flush=True)
+
+    output = run_ngspice(run_dir, deck_name, measures_may_fail=True, progress=progress)
     seconds = time.monotonic() - start
     print(f"  {Path(run_dir).name}/{deck_name}: {len(runs)} analyses in {seconds:.1f} s", flush=True)
     return parse_results(output, runs)

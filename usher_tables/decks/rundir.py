@@ -85,7 +85,7 @@ def render(template_text, values: dict) -> str:
     return _PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template_text)
 
 
-def run_ngspice(run_dir, deck_name, *, kit_root=None, measures_may_fail=False) -> str:
+def run_ngspice(run_dir, deck_name, *, kit_root=None, measures_may_fail=False, progress=None) -> str:
     run_dir = Path(run_dir)
     if kit_root is None:
         kit_root = default_kit_root()
@@ -94,7 +94,10 @@ def run_ngspice(run_dir, deck_name, *, kit_root=None, measures_may_fail=False) -
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError(f"{deck_name}: ngspice not found on PATH")
-    completed = subprocess.run(
+
+    # Read the output as it comes, so that a long deck can report each analysis
+    lines = []
+    with subprocess.Popen(
         [executable, "-b", deck_name],
         cwd=run_dir,
         env=ngspice_environment(),
@@ -102,8 +105,12 @@ def run_ngspice(run_dir, deck_name, *, kit_root=None, measures_may_fail=False) -
         stderr=subprocess.STDOUT,
         text=True,
         errors="replace",
-    )
-    output = completed.stdout
+    ) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if progress is not None:
+                progress(line)
+    output = "".join(lines)
     (run_dir / f"{deck_name}.log").write_text(output)
 
     # Fail on the exit code or on ngspice's own error lines
@@ -112,9 +119,9 @@ def run_ngspice(run_dir, deck_name, *, kit_root=None, measures_may_fail=False) -
     # A measurement deck names its own failed measures by arc and grid point
     if measures_may_fail:
         errors = [line for line in errors if not _MEASURE_ERROR.search(line)]
-    if completed.returncode != 0 or errors:
+    if process.returncode != 0 or errors:
         quoted = errors[0] if errors else "no error line in the output"
         raise SimulationError(
-            f"{run_dir / deck_name}: ngspice exit code {completed.returncode}, first error: {quoted}"
+            f"{run_dir / deck_name}: ngspice exit code {process.returncode}, first error: {quoted}"
         )
     return output
