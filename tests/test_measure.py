@@ -29,7 +29,8 @@ def dff(facts):
 def stand_in(name, inputs, outputs=None):
     """A cell object with the attributes the deck writer reads, for plain-device netlists."""
     idle = {pin: 0 for pin in inputs}
-    return SimpleNamespace(name=name, inputs=list(inputs), outputs=dict(outputs or {}), idle=dict(idle), cleared=dict(idle))
+    return SimpleNamespace(name=name, inputs=list(inputs), outputs=dict(outputs or {}), idle=dict(idle), cleared=dict(idle),
+                           output_levels=lambda inputs, stored: {})
 
 
 def stand_in_job(tmp_path, cell, ports, netlist, conditions):

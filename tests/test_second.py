@@ -57,3 +57,30 @@ def test_latch_d_to_q_against_its_own_deck(tmp_path):
     assert measured["rise"] == pytest.approx(rise, rel=0.01)
     assert measured["fall"] == pytest.approx(fall, rel=0.01)
     assert abs(rise - fall) > 0.03 * max(rise, fall)
+
+
+@pytest.mark.slow
+def test_clock_gate_against_its_own_deck(tmp_path):
+    # A grid point of the written table: 0.3294 ns and 39 fF; the table holds the slowest enabling state
+    slew, load = 0.3294, 0.039
+    ramp = slew * 1e-9 / 0.6
+    clock = []
+    for start in (2e-9, 10e-9, 18e-9):
+        clock += [start, 0, start + ramp, 1.2, start + 4e-9, 1.2, start + 4e-9 + ramp, 0]
+    measured = run_case(tmp_path, "slgcp_clk_to_gclk.sp", {
+        "CLOCK": " ".join(f"{value:.6g}" for value in clock), "LOAD": f"{load * 1e-12:.6e}"})
+    rise = max(measured[f"rise{number}"] for number in (1, 2, 3))
+    fall = max(measured[f"fall{number}"] for number in (1, 2, 3))
+    sample = ROOT / "liberty" / "typ" / "sg13g2_slgcp_1.lib"
+    table_rise = table_entry(sample, "sg13g2_slgcp_1/GCLK/timing[related_pin=CLK]/cell_rise", slew, load) * 1e-9
+    table_fall = table_entry(sample, "sg13g2_slgcp_1/GCLK/timing[related_pin=CLK]/cell_fall", slew, load) * 1e-9
+    for number in (1, 2, 3):
+        print(f"CLK to GCLK, enabling state {number}: rise {measured[f'rise{number}'] * 1e12:.2f} ps, "
+              f"fall {measured[f'fall{number}'] * 1e12:.2f} ps")
+    print(f"CLK to GCLK rise: table {table_rise * 1e12:.2f} ps, own deck {rise * 1e12:.2f} ps")
+    print(f"CLK to GCLK fall: table {table_fall * 1e12:.2f} ps, own deck {fall * 1e12:.2f} ps")
+
+    # Within 1 %: rise and fall differ by far more, and a factor of 2 is far outside
+    assert rise == pytest.approx(table_rise, rel=0.01)
+    assert fall == pytest.approx(table_fall, rel=0.01)
+    assert abs(rise - fall) > 0.03 * max(rise, fall)

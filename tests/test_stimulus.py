@@ -35,7 +35,9 @@ class Behaviour:
     def update(self, before):
         cell = self.cell
         forced = {value for pin, (active, value) in cell.asynchronous.items() if self.levels[pin] == active}
-        if forced:
+        if isinstance(cell, stimulus.Combinational):
+            self.state = 0
+        elif forced:
             self.state = forced.pop()
         elif isinstance(cell, stimulus.Latch):
             if self.levels[cell.clock] == cell.clock_on:
@@ -51,13 +53,17 @@ class Behaviour:
     def outputs(self):
         if self.state is None:
             return None
+        if isinstance(self.cell, stimulus.ClockGate):
+            return {"GCLK": int(self.levels["CLK"] and self.state)}
+        if isinstance(self.cell, stimulus.Combinational):
+            return {output: int(function.evaluate(self.levels)) for output, function in self.cell.outputs.items()}
         return {output: self.state if polarity > 0 else 1 - self.state for output, polarity in self.cell.outputs.items()}
 
 
 def checked_sequence(cell, conditions, sides):
     windows = measure.ProbeWindows()
     sequence = stimulus.cell_sequence(cell, conditions, 100e-12, 10e-15, 18.6e-12, sides, windows)
-    model = Behaviour(cell, cell.cleared)
+    model = Behaviour(cell, {pin: points[0][1] / conditions.vdd for pin, points in sequence.points.items()})
     measured = []
     for step in sequence.steps:
         before = model.outputs()
@@ -137,6 +143,54 @@ def test_latch_with_inverted_data(facts, conditions):
     assert dict(measured[0][2])["Q"] == ("combinational", "rise")
 
 
+# Clock gate and combinational cells
+
+
+def test_clock_gate_from_the_kit(facts, conditions):
+    cell = stimulus.cell_kind("sg13g2_slgcp_1", logic_of(facts, "sg13g2_slgcp_1"))
+    assert isinstance(cell, stimulus.ClockGate)
+    assert cell.clock == "CLK" and cell.clock_on == 0
+    assert [cell.data.evaluate({"GATE": gate, "SCE": scan}) for gate in (0, 1) for scan in (0, 1)] == [False, True, True, True]
+    assert [arc[:3] for arc in cell.arcs()] == [("CLK", "GCLK", "combinational")]
+    assert cell.implied_sense("CLK", "GCLK", "combinational") == "positive_unate"
+    assert stimulus.side_states(cell) == {"CLK": [{"GATE": 0, "SCE": 1}, {"GATE": 1, "SCE": 0}, {"GATE": 1, "SCE": 1}]}
+
+    # The clock rises and falls once in each enabling state
+    measured = checked_sequence(cell, conditions, stimulus.side_states(cell))
+    assert [(related, edge, side) for related, edge, _, side in measured] == [
+        ("CLK", "rise", "GATE=0 SCE=1"), ("CLK", "fall", "GATE=0 SCE=1"), ("CLK", "rise", "GATE=1 SCE=0"),
+        ("CLK", "fall", "GATE=1 SCE=0"), ("CLK", "rise", "GATE=1 SCE=1"), ("CLK", "fall", "GATE=1 SCE=1")]
+
+    # Leakage: the enable passes while the clock is low, and is held either way while it is high
+    states = stimulus.leakage_states(cell)
+    assert len(states) == 12
+    assert ({"CLK": 0, "GATE": 1, "SCE": 0}, 1) in states and ({"CLK": 0, "GATE": 1, "SCE": 0}, 0) not in states
+    assert cell.output_levels({"CLK": 1, "GATE": 0, "SCE": 0}, 1) == {"GCLK": 1}
+    assert cell.output_levels({"CLK": 0, "GATE": 1, "SCE": 0}, 1) == {"GCLK": 0}
+
+
+def test_inverter_from_the_kit(facts, conditions):
+    cell = stimulus.cell_kind("sg13g2_inv_1", logic_of(facts, "sg13g2_inv_1"))
+    assert isinstance(cell, stimulus.Combinational)
+    assert [arc[:3] for arc in cell.arcs()] == [("A", "Y", "combinational")]
+    assert cell.implied_sense("A", "Y", "combinational") == "negative_unate"
+    assert stimulus.leakage_states(cell) == [({"A": 0}, None), ({"A": 1}, None)]
+    measured = checked_sequence(cell, conditions, stimulus.side_states(cell))
+    assert [(related, edge, dict(expected)["Y"][1]) for related, edge, expected, _ in measured] == [
+        ("A", "rise", "fall"), ("A", "fall", "rise")]
+
+
+def test_combinational_side_states():
+    # Each input of a two-input and gate moves the output only with the other one high
+    logic = {"pins": [{"name": "Y", "direction": "output", "function": "A&B"},
+                      {"name": "A", "direction": "input"}, {"name": "B", "direction": "input"}]}
+    cell = stimulus.cell_kind("case_and2", logic)
+    assert stimulus.side_states(cell) == {"A": [{"B": 1}], "B": [{"A": 1}]}
+    assert cell.implied_sense("B", "Y", "combinational") == "positive_unate"
+    logic["pins"][0]["function"] = "A^B"
+    assert stimulus.cell_kind("case_xor2", logic).implied_sense("A", "Y", "combinational") == "non_unate"
+
+
 # Kinds that are not known, and garbled groups
 
 
@@ -147,8 +201,17 @@ def test_latch_with_inverted_data(facts, conditions):
     ("sg13g2_dllr_1", lambda logic: logic["latch"].update(data_in="DX"), "names DX, which are not input pins"),
     ("sg13g2_dfrbp_1", lambda logic: logic["ff"].pop("next_state"), "ff group has no next_state"),
     ("sg13g2_dfrbp_1", lambda logic: logic.update(latch={"names": ["A", "B"]}), "more than one storage group"),
-    ("sg13g2_slgcp_1", lambda logic: None, "sg13g2_slgcp_1: cells with a statetable group are not characterised yet"),
-    ("sg13g2_inv_1", lambda logic: None, "sg13g2_inv_1: combinational cells are not characterised yet"),
+    ("sg13g2_slgcp_1", lambda logic: logic.update(clock_gating_integrated_cell=None),
+     "sg13g2_slgcp_1: cells with a statetable group other than clock gates are not characterised yet"),
+    ("sg13g2_slgcp_1", lambda logic: logic["statetable"]["table"][0]["inputs"].pop(),
+     "statetable row L L : - : L does not match 3 inputs"),
+    ("sg13g2_slgcp_1", lambda logic: logic["statetable"]["table"].pop(1), "covers 3 of 4 input states"),
+    ("sg13g2_slgcp_1", lambda logic: logic["statetable"]["table"][4].update(next=["H"]),
+     "changes its node while CLK is high"),
+    ("sg13g2_slgcp_1", lambda logic: logic["pins"][1].update(state_function="CLK + int_GATE"),
+     "is not CLK and int_GATE"),
+    ("sg13g2_inv_1", lambda logic: logic["pins"][0].update(function="!B"), "names B, which are not input pins"),
+    ("sg13g2_inv_1", lambda logic: logic["pins"][0].update(function="!A &"), "function '!A &'"),
 ])
 def test_unknown_or_garbled_kind_fails(facts, name, change, message):
     logic = logic_of(facts, name)

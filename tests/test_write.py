@@ -276,3 +276,64 @@ def test_storage_group_rejects_a_garbled_function():
         write.storage_group("latch", {"names": ["IQ", "IQN"], "data_in": "D &", "enable": "!GATE_N"})
     with pytest.raises(write.WriteError, match="clear_preset_var1 is 'Q'"):
         write.storage_group("ff", {"names": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear_preset_var1": "Q"})
+
+
+# Clock gate and inverter
+
+
+def set_edges(directory, name, edges):
+    path = directory / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
+
+
+@pytest.fixture(scope="module")
+def gate_facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_slgcp_1", "sg13g2_inv_1"])
+
+
+def test_clock_gate_cell_file(tmp_path, gate_facts):
+    gate = stimulus.cell_kind("sg13g2_slgcp_1", gate_facts["cells"]["sg13g2_slgcp_1"]["logic"])
+    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
+    fake_tables(tmp_path / "tables", gate, slews, loads)
+    set_edges(tmp_path / "tables", "CLK-GCLK.combinational.csv", "rise>rise fall>fall")
+    library = write.cell_library(gate_facts, "typ", "sg13g2_slgcp_1", tmp_path / "tables", slews, loads)
+    write.write_cell_file(tmp_path / "gate.lib", library)
+    reread = parse_file(tmp_path / "gate.lib")
+    cell = reread.find("cell", "sg13g2_slgcp_1")
+    assert cell.value("clock_gating_integrated_cell") == "latch_posedge_precontrol"
+    assert cell.find("pin", "CLK").value("clock_gate_clock_pin") == "true"
+    assert cell.find("pin", "GATE").value("clock_gate_enable_pin") == "true"
+    assert cell.find("pin", "SCE").value("clock_gate_test_pin") == "true"
+    gclk = cell.find("pin", "GCLK")
+    assert gclk.value("clock_gate_out_pin") == "true" and gclk.value("state_function") == "CLK * int_GATE"
+    assert gclk.value("function") is None
+    timing = gclk.find("timing")
+    assert timing.value("timing_sense") == "positive_unate" and timing.value("timing_type") is None
+    assert cell.find("pin", "int_GATE").value("direction") == "internal"
+    table = cell.find("statetable")
+    assert table.args == ['"CLK GATE SCE"', '"int_GATE"']
+
+    # The statetable reads back into the same logic
+    again = kit.cell_logic(reread, "sg13g2_slgcp_1")
+    assert again["statetable"] == gate_facts["cells"]["sg13g2_slgcp_1"]["logic"]["statetable"]
+    assert parse(write_liberty(reread)) == reread
+
+
+def test_inverter_cell_file(tmp_path, gate_facts):
+    inverter = stimulus.cell_kind("sg13g2_inv_1", gate_facts["cells"]["sg13g2_inv_1"]["logic"])
+    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
+    fake_tables(tmp_path / "tables", inverter, slews, loads)
+    set_edges(tmp_path / "tables", "A-Y.combinational.csv", "rise>fall fall>rise")
+    library = write.cell_library(gate_facts, "typ", "sg13g2_inv_1", tmp_path / "tables", slews, loads)
+    write.write_cell_file(tmp_path / "inv.lib", library)
+    cell = parse_file(tmp_path / "inv.lib").find("cell", "sg13g2_inv_1")
+    timing = cell.find("pin", "Y").find("timing")
+    assert timing.value("timing_sense") == "negative_unate" and timing.value("timing_type") is None
+    assert cell.find("pin", "Y").value("function") == gate_facts["cells"]["sg13g2_inv_1"]["logic"]["pins"][0]["function"]
+    assert [group.name for group in cell.groups()] == ["leakage_power", "leakage_power", "pin", "pin"]
+
+    # A measured sense against the function stops the cell
+    set_edges(tmp_path / "tables", "A-Y.combinational.csv", "rise>rise fall>fall")
+    with pytest.raises(write.WriteError, match="measures positive_unate, but the logic implies negative_unate"):
+        write.cell_library(gate_facts, "typ", "sg13g2_inv_1", tmp_path / "tables", slews, loads)

@@ -152,6 +152,7 @@ MARK_SOURCES = 8
 MARK_MIN_S = 0.5e-12
 TIMING_STEP_S = 20e-12
 PROGRESS_ABOVE = 20
+PROGRESS_EVERY_S = 10
 
 
 # Deck assembly
@@ -276,14 +277,19 @@ def run_deck(run_dir, deck_name, text, runs):
     start = time.monotonic()
     done = []
     where = {run.label: run.where or run.label for run in runs}
+    reported = [start]
 
-    # Report each analysis of a long deck as ngspice finishes it
+    # Report the analyses of a long deck as ngspice finishes them, a line every few seconds
     def progress(line):
         match = RESULT_LINE.match(line.strip())
-        if match and match.group(1) in where and len(runs) > PROGRESS_ABOVE:
-            done.append(match.group(1))
+        if not match or match.group(1) not in where or len(runs) <= PROGRESS_ABOVE:
+            return
+        done.append(match.group(1))
+        now = time.monotonic()
+        if now - reported[0] >= PROGRESS_EVERY_S and len(done) < len(runs):
+            reported[0] = now
             print(f"  {Path(run_dir).name}/{deck_name}: {len(done)} of {len(runs)} after "
-                  f"{time.monotonic() - start:.0f} s ({where[match.group(1)]})", flush=True)
+                  f"{now - start:.0f} s (last {where[match.group(1)]})", flush=True)
 
     output = run_ngspice(run_dir, deck_name, measures_may_fail=True, progress=progress)
     seconds = time.monotonic() - start
@@ -420,11 +426,13 @@ def probe_results(job, runs, results):
             raise MeasureError(f"{run.where}: no results")
         edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], conditions, run.where)
 
-    # Candidate side states of each asynchronous pin, over all outputs
+    # Candidate side states of each pin that has them, over all outputs
     chosen = {}
     for pin in states:
         indices = set()
         for output in job.cell.outputs:
+            if not any(edge["related"] == pin and edge["output"] == output for edge in edges[(0, 0)]):
+                continue
             delays = [[max(edge["delay"] for edge in edges[(state_index, corner_index)]
                            if edge["related"] == pin and edge["output"] == output)
                        for corner_index in range(len(corners))] for state_index in range(count)]
@@ -613,11 +621,7 @@ def leakage_run(job, states):
     nodes = [*cell.outputs, *(f"XDUT.{node}" for node in internal_nodes(job.netlist, job.ports))]
     measures, names = [], {}
     for index, (inputs, stored) in enumerate(states):
-        sequence.step(cell.idle, fast_ramp, quiet)
-        sequence.step(cell.data_for(stored), fast_ramp, quiet)
-        sequence.step({cell.clock: cell.clock_on}, fast_ramp, quiet)
-        sequence.step({cell.clock: inputs[cell.clock]}, fast_ramp, quiet)
-        step = sequence.step({name: level for name, level in inputs.items() if name != cell.clock}, fast_ramp, LEAKAGE_SETTLE_S)
+        step = cell.set_state(sequence, inputs, stored, fast_ramp, quiet, LEAKAGE_SETTLE_S)
         for number, node in enumerate(nodes):
             name = f"l{index}n{number}"
             measures.append(render(blocks["level"], {"name": name, "node": node, "time": f"{step.end:.6e}"}))
@@ -630,7 +634,7 @@ def leakage_run(job, states):
 
 
 def state_when(cell, inputs, stored):
-    outputs = {output: stored if polarity > 0 else 1 - stored for output, polarity in cell.outputs.items()}
+    outputs = cell.output_levels(inputs, stored)
     return outputs, when_text({**inputs, **outputs}, [*cell.inputs, *cell.outputs])
 
 

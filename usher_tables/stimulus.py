@@ -196,6 +196,12 @@ class Storage:
         """Inputs free to take either level while an asynchronous pin is measured."""
         return [other for other in self.inputs if other != pin and other not in self.asynchronous]
 
+    writes_combinational = True
+
+    @property
+    def side_state_pins(self):
+        return list(self.asynchronous)
+
     def transparent(self, inputs):
         return False
 
@@ -220,6 +226,33 @@ class Storage:
         if self.transparent(inputs):
             return (int(self.data.evaluate(inputs)),)
         return (0, 1)
+
+    def output_levels(self, inputs, stored):
+        return {output: stored if polarity > 0 else 1 - stored for output, polarity in self.outputs.items()}
+
+    def set_state(self, sequence, inputs, stored, fast_ramp, quiet, settle):
+        """Steps that store a value and then hold the inputs of a leakage state; the last step."""
+        sequence.step(self.idle, fast_ramp, quiet)
+        sequence.step(self.data_for(stored), fast_ramp, quiet)
+        sequence.step({self.clock: self.clock_on}, fast_ramp, quiet)
+        sequence.step({self.clock: inputs[self.clock]}, fast_ramp, quiet)
+        return sequence.step({name: level for name, level in inputs.items() if name != self.clock}, fast_ramp, settle)
+
+    def implied_sense(self, related, output, timing_type):
+        """timing_sense that the logic implies for one arc."""
+        if timing_type.endswith("_edge"):
+            return "non_unate"
+        if timing_type == "combinational":
+            unate = self.data.unateness(related)
+            if unate not in ("positive", "negative"):
+                raise MeasureError(f"{self.name}: the data function is {unate} unate in {related}")
+            follows = (unate == "positive") == (self.outputs[output] > 0)
+            return "positive_unate" if follows else "negative_unate"
+        if related not in self.asynchronous:
+            raise MeasureError(f"{self.name}: {related} is not an asynchronous pin of the {self.group} group")
+        active, forced = self.asynchronous[related]
+        value = forced if self.outputs[output] > 0 else 1 - forced
+        return "positive_unate" if active == value else "negative_unate"
 
     def output_edges(self, timing_type, state):
         """Edge of each output when the state becomes the value."""
@@ -330,7 +363,199 @@ class Latch(Storage):
         sequence.step({self.clock: 1 - self.clock_on}, fast_ramp, quiet)
 
 
-KINDS = {"ff": FlipFlop, "latch": Latch}
+def statetable_function(name, table, pin):
+    """Sum of products of the rows that set the internal node high while the pin is low.
+
+    The rows with the pin high must hold the node (N), so the node is a latch
+    that is open while the pin is low."""
+    inputs = table["inputs"]
+    if len(table.get("internal") or []) != 1:
+        raise MeasureError(f"{name}: statetable must have one internal node")
+    position = inputs.index(pin)
+    products, covered = [], set()
+    for row in table["table"]:
+        levels, following = row["inputs"], row["next"]
+        if len(levels) != len(inputs) or len(following) != 1:
+            raise MeasureError(f"{name}: statetable row {' '.join(levels)} : {' '.join(row['current'])} : "
+                               f"{' '.join(following)} does not match {len(inputs)} inputs and one internal node")
+        if any(level not in ("L", "H", "-") for level in levels) or following[0] not in ("L", "H", "N"):
+            raise MeasureError(f"{name}: statetable row {' '.join(levels)} : {following[0]} is not read")
+        if levels[position] == "H":
+            if following[0] != "N":
+                raise MeasureError(f"{name}: statetable changes its node while {pin} is high")
+            continue
+        if levels[position] != "L":
+            raise MeasureError(f"{name}: statetable row {' '.join(levels)} leaves {pin} open")
+        others = [(inputs[index], level) for index, level in enumerate(levels) if index != position]
+        for values in assignments([other for other, level in others if level == "-"]):
+            key = tuple(values.get(other, 1 if level == "H" else 0) for other, level in others)
+            if key in covered:
+                raise MeasureError(f"{name}: statetable gives the state {key} twice")
+            covered.add(key)
+        if following[0] == "H":
+            terms = [other if level == "H" else f"!{other}" for other, level in others if level != "-"]
+            products.append("(" + "&".join(terms) + ")" if terms else "1")
+        elif following[0] != "L":
+            raise MeasureError(f"{name}: statetable holds its node while {pin} is low")
+    if len(covered) != 2 ** (len(inputs) - 1):
+        raise MeasureError(f"{name}: statetable covers {len(covered)} of {2 ** (len(inputs) - 1)} input states "
+                           f"while {pin} is low")
+    return Expression(" | ".join(products) if products else "0")
+
+
+class ClockGate(Latch):
+    """An integrated clock gate: a latch open while the clock is low, and the clock anded with it."""
+
+    group = "statetable"
+
+    @classmethod
+    def from_logic(cls, name, logic):
+        table = logic.get("statetable")
+        if not table:
+            raise MeasureError(f"{name}: no statetable group")
+        pins = logic["pins"]
+        inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
+        clocks = [pin["name"] for pin in pins if pin.get("clock_gate_clock_pin")]
+        gated = [pin for pin in pins if pin.get("clock_gate_out_pin")]
+        if len(clocks) != 1 or len(gated) != 1:
+            raise MeasureError(f"{name}: a clock gate needs one clock_gate_clock_pin and one clock_gate_out_pin")
+        clock = clocks[0]
+        if sorted(table["inputs"]) != sorted(inputs):
+            raise MeasureError(f"{name}: statetable inputs {' '.join(table['inputs'])} are not the input pins")
+        data = statetable_function(name, table, clock)
+        output = gated[0]
+        function = _expression(name, output, "state_function")
+        node = table["internal"][0]
+        anded = all(function.evaluate({clock: high, node: stored}) == bool(high and stored)
+                    for high in (0, 1) for stored in (0, 1))
+        if sorted(function.variables()) != sorted([clock, node]) or not anded:
+            raise MeasureError(f"{name}: {output['name']} state_function {output['state_function']!r} "
+                               f"is not {clock} and {node}")
+        gate = cls(name, inputs, {output["name"]: 1}, clock, "fall", data, {})
+        gate.function, gate.node = function, node
+        return gate
+
+    writes_combinational = False
+
+    @property
+    def clock_type(self):
+        return "combinational"
+
+    @property
+    def side_state_pins(self):
+        return [self.clock]
+
+    def output_levels(self, inputs, stored):
+        return {output: int(self.function.evaluate({**inputs, self.node: stored})) for output in self.outputs}
+
+    def arcs(self):
+        return [(self.clock, output, "combinational", ("rise", "fall")) for output in self.outputs]
+
+    def implied_sense(self, related, output, timing_type):
+        if related != self.clock or timing_type != "combinational":
+            raise MeasureError(f"{self.name}: {related} to {output} ({timing_type}) is not an arc of the clock gate")
+        return "positive_unate"
+
+    def side_states(self, pin):
+        """Enable pin levels that let the clock through."""
+        return [side for side in assignments(self.data_pins) if self.data.evaluate({**self.idle, **side})]
+
+    def sequence(self, conditions, slew, load, fast, sides, windows):
+        """The clock rises and falls once in every enabling side state, which is set while the clock is low."""
+        sequence = Sequence(conditions.vdd, {**self.idle, self.clock: 0}, QUIET_S)
+        fast_ramp = conditions.ramp(fast, "rise")
+        quiet = fast_ramp + QUIET_S
+        marks = windows.marks(slew, load)
+        for side in sides.get(self.clock, [{}]):
+            sequence.step(side, fast_ramp, quiet)
+            for level, edge in ((1, "rise"), (0, "fall")):
+                ramp = conditions.ramp(slew, edge)
+                expected = {output: ("combinational", edge) for output in self.outputs}
+                sequence.step({self.clock: level}, ramp, ramp + windows.settle(slew, load), moves_output=True,
+                              measured=(self.clock, edge, expected, side_text(side)), marks=(ramp / 2, *marks))
+            sequence.step({pin: 0 for pin in self.data_pins}, fast_ramp, quiet)
+        return sequence
+
+
+@dataclass
+class Combinational:
+    """A cell whose outputs are functions of its inputs."""
+
+    name: str
+    inputs: list
+    outputs: dict  # pin -> Expression
+    group = None
+    asynchronous = {}
+    writes_combinational = False
+
+    @property
+    def side_state_pins(self):
+        return list(self.inputs)
+
+    @classmethod
+    def from_logic(cls, name, logic):
+        pins = logic["pins"]
+        inputs = [pin["name"] for pin in pins if pin["direction"] == "input"]
+        outputs = {pin["name"]: _expression(name, pin, "function") for pin in pins if pin["direction"] == "output"}
+        if not outputs:
+            raise MeasureError(f"{name}: no output pin")
+        for output, function in outputs.items():
+            unknown = [pin for pin in function.variables() if pin not in inputs]
+            if unknown:
+                raise MeasureError(f"{name}: function of {output} names {', '.join(unknown)}, which are not input pins")
+        return cls(name, inputs, outputs)
+
+    @property
+    def idle(self):
+        return {pin: 0 for pin in self.inputs}
+
+    @property
+    def cleared(self):
+        return self.idle
+
+    def arcs(self):
+        return [(pin, output, "combinational", ("rise", "fall"))
+                for output, function in self.outputs.items() for pin in function.variables()]
+
+    def side_states(self, pin):
+        """Levels of the other inputs at which the pin moves every output that it drives."""
+        others = [other for other in self.inputs if other != pin]
+        driven = [function for function in self.outputs.values() if pin in function.variables()]
+        return [side for side in assignments(others)
+                if all(function.evaluate({**side, pin: 0}) != function.evaluate({**side, pin: 1}) for function in driven)]
+
+    def stored_values(self, inputs):
+        return (None,)
+
+    def output_levels(self, inputs, stored):
+        return {output: int(function.evaluate(inputs)) for output, function in self.outputs.items()}
+
+    def set_state(self, sequence, inputs, stored, fast_ramp, quiet, settle):
+        return sequence.step(inputs, fast_ramp, settle)
+
+    def implied_sense(self, related, output, timing_type):
+        unate = self.outputs[output].unateness(related)
+        if timing_type != "combinational" or unate == "none":
+            raise MeasureError(f"{self.name}: {related} to {output} ({timing_type}) is not an arc of the function")
+        return {"positive": "positive_unate", "negative": "negative_unate"}.get(unate, "non_unate")
+
+    def sequence(self, conditions, slew, load, fast, sides, windows):
+        """Each input rises and falls in every candidate side state."""
+        sequence = Sequence(conditions.vdd, self.idle, QUIET_S)
+        fast_ramp = conditions.ramp(fast, "rise")
+        quiet = fast_ramp + QUIET_S
+        marks = windows.marks(slew, load)
+        for pin in self.inputs:
+            for side in sides.get(pin, []):
+                sequence.step({**side, pin: 0}, fast_ramp, windows.settle(fast, load))
+                for level, edge in ((1, "rise"), (0, "fall")):
+                    levels = {**side, pin: level}
+                    expected = {output: ("combinational", "rise" if function.evaluate(levels) else "fall")
+                                for output, function in self.outputs.items() if pin in function.variables()}
+                    ramp = conditions.ramp(slew, edge)
+                    sequence.step({pin: level}, ramp, ramp + windows.settle(slew, load), moves_output=True,
+                                  measured=(pin, edge, expected, side_text(side)), marks=(ramp / 2, *marks))
+        return sequence
 
 
 def cell_kind(name, logic):
@@ -339,10 +564,12 @@ def cell_kind(name, logic):
     if len(present) > 1:
         raise MeasureError(f"{name}: more than one storage group ({', '.join(present)})")
     if not present:
-        raise MeasureError(f"{name}: combinational cells are not characterised yet")
-    if present[0] not in KINDS:
-        raise MeasureError(f"{name}: cells with a {present[0]} group are not characterised yet")
-    return KINDS[present[0]].from_logic(name, logic)
+        return Combinational.from_logic(name, logic)
+    if present[0] == "statetable":
+        if not logic.get("clock_gating_integrated_cell"):
+            raise MeasureError(f"{name}: cells with a statetable group other than clock gates are not characterised yet")
+        return ClockGate.from_logic(name, logic)
+    return {"ff": FlipFlop, "latch": Latch}[present[0]].from_logic(name, logic)
 
 
 def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
@@ -354,8 +581,12 @@ def side_text(side):
 
 
 def side_states(cell):
-    """Every usable side state of each asynchronous pin, as a list of dicts."""
-    return {pin: cell.side_states(pin) for pin in cell.asynchronous}
+    """Every usable side state of each pin whose arcs have them, as a list of dicts."""
+    states = {pin: cell.side_states(pin) for pin in cell.side_state_pins}
+    for pin, options in states.items():
+        if not options:
+            raise MeasureError(f"{cell.name}: no side state lets {pin} move an output")
+    return states
 
 
 def leakage_states(cell):

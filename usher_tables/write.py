@@ -8,7 +8,7 @@ import numpy as np
 from .liberty import Attribute, ComplexAttribute, Group, Table, write
 from .logic import Expression
 from .measure import TABLE_COLUMNS, read_table, table_file_name
-from .stimulus import cell_kind
+from .stimulus import MeasureError, cell_kind
 
 FILE_LIMIT_BYTES = 50_000
 LIBRARY_PREFIX = "usher"
@@ -42,20 +42,11 @@ def measured_sense(edges):
 
 
 def logic_sense(cell, related, output, timing_type):
-    """timing_sense that the storage group implies for one arc."""
-    if timing_type.endswith("_edge"):
-        return "non_unate"
-    if timing_type == "combinational":
-        unate = cell.data.unateness(related)
-        if unate not in ("positive", "negative"):
-            raise WriteError(f"{cell.name}: the data function is {unate} unate in {related}")
-        follows = (unate == "positive") == (cell.outputs[output] > 0)
-        return "positive_unate" if follows else "negative_unate"
-    if related not in cell.asynchronous:
-        raise WriteError(f"{cell.name}: {related} is not an asynchronous pin of the {cell.group} group")
-    active, forced = cell.asynchronous[related]
-    value = forced if cell.outputs[output] > 0 else 1 - forced
-    return "positive_unate" if active == value else "negative_unate"
+    """timing_sense that the cell's logic implies for one arc."""
+    try:
+        return cell.implied_sense(related, output, timing_type)
+    except MeasureError as error:
+        raise WriteError(str(error)) from None
 
 
 def guarded_sense(cell, related, output, timing_type, edges):
@@ -149,8 +140,9 @@ def read_leakage(path):
 
 def input_pin(pin, logic_pin, capacitance, slews):
     group = Group("pin", [pin], [Attribute("direction", "input")])
-    if logic_pin.get("clock"):
-        group.append(Attribute("clock", "true"))
+    for flag in ("clock", "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin"):
+        if logic_pin.get(flag):
+            group.append(Attribute(flag, "true"))
     rises = capacitance.get((pin, "rise"))
     falls = capacitance.get((pin, "fall"))
     if not rises or not falls:
@@ -172,7 +164,8 @@ def timing_group(cell, related, output, timing_type, tables_dir, template, slews
     sense = guarded_sense(cell, related, output, timing_type, edges)
     group = Group("timing", [], [Attribute("related_pin", quoted(related))])
     group.append(Attribute("timing_sense", sense))
-    group.append(Attribute("timing_type", timing_type))
+    if timing_type != "combinational" or cell.writes_combinational:
+        group.append(Attribute("timing_type", timing_type))
     for column in TABLE_COLUMNS:
         if column not in columns:
             continue
@@ -191,6 +184,8 @@ def cell_group(facts, cell_name, tables_dir, slews, loads):
     leakage = read_leakage(tables_dir / "leakage.csv")
 
     group = Group("cell", [cell_name], [Attribute("area", number(entry["area"]))])
+    if logic.get("clock_gating_integrated_cell"):
+        group.append(Attribute("clock_gating_integrated_cell", quoted(logic["clock_gating_integrated_cell"])))
     group.append(Attribute("cell_leakage_power", number(sum(power for _, power in leakage) / len(leakage))))
     for when, power in leakage:
         group.append(Group("leakage_power", [], [Attribute("value", number(power)), Attribute("when", quoted(when))]))
@@ -199,22 +194,39 @@ def cell_group(facts, cell_name, tables_dir, slews, loads):
     for logic_pin in logic["pins"]:
         pin = logic_pin["name"]
         if logic_pin["direction"] == "output":
-            pin_group = Group("pin", [pin], [
-                Attribute("direction", "output"),
-                Attribute("function", quoted(logic_pin["function"])),
-                Attribute("max_capacitance", number(loads[-1])),
-            ])
+            pin_group = Group("pin", [pin], [Attribute("direction", "output")])
+            if logic_pin.get("clock_gate_out_pin"):
+                pin_group.append(Attribute("clock_gate_out_pin", "true"))
+            for name in ("function", "state_function"):
+                if logic_pin.get(name):
+                    pin_group.append(Attribute(name, quoted(logic_pin[name])))
+            pin_group.append(Attribute("max_capacitance", number(loads[-1])))
             for related, output, timing_type, _ in arcs:
                 if output == pin:
                     pin_group.append(timing_group(cell, related, output, timing_type, tables_dir, template, slews, loads))
             group.append(pin_group)
         elif logic_pin["direction"] == "input":
             group.append(input_pin(pin, logic_pin, capacitance, slews))
+        elif logic_pin["direction"] == "internal" and logic_pin.get("internal_node"):
+            group.append(Group("pin", [pin], [Attribute("direction", "internal"),
+                                              Attribute("internal_node", quoted(logic_pin["internal_node"]))]))
         else:
             raise WriteError(f"{cell_name}: pin {pin} has direction {logic_pin['direction']}, which is not written yet")
 
-    group.append(storage_group(cell.group, logic[cell.group]))
+    if cell.group == "statetable":
+        group.append(statetable_group(logic["statetable"]))
+    elif cell.group:
+        group.append(storage_group(cell.group, logic[cell.group]))
     return group, template_group(template, slews, loads)
+
+
+def statetable_group(table):
+    """The statetable as the kit gives it, one row a line."""
+    rows = [" ".join(row["inputs"]) + " : " + " ".join(row["current"]) + " : " + " ".join(row["next"])
+            for row in table["table"]]
+    text = '"' + ",\\\n".join(rows) + '"'
+    return Group("statetable", [quoted(" ".join(table["inputs"])), quoted(" ".join(table["internal"]))],
+                 [Attribute("table", text)])
 
 
 STORAGE_ATTRIBUTES = {
