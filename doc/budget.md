@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from two runs of `.ci/run` on clean clones of commit "Cases just past each hand-calculation tolerance" with an empty `HOME`: one limited to 2 cores with `taskset -c 0,1`, and one on all 8 cores of the session's machine. ngspice runs with one thread, and one cell is measured by one ngspice process at a time, so the build takes nearly the same time on 2 cores as on 8.
+CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from two runs of `.ci/run` on clean clones of commit 21b52c0 ("Cases just past each hand-calculation tolerance; plainer pending row") with an empty `HOME`. One was limited to 2 cores with `taskset -c 0,1`, and one ran on all 8 cores of the machine. Later commits were not timed for this table. ngspice runs with one thread, and one cell is measured by one ngspice process at a time, so the build takes nearly the same time on 2 cores as on 8.
 
 ## Counted transients
 
@@ -29,14 +29,14 @@ The netlist fault measures the whole cell again, capacitance and leakage include
 
 ## One session against one process a point
 
-`scripts/session_cost.py` runs the timing transients of the `sg13g2_dfrbp_1` grid (63 points, every edge of both outputs) once in one ngspice session and once as one ngspice process a grid point, after one shared probe, in one run. It ran on the 8-core machine while a `make` of the same cell ran on another core.
+`scripts/session_cost.py` runs the timing transients of the `sg13g2_dfrbp_1` grid (63 points, every edge of both outputs) once in one ngspice session and once as one ngspice process a grid point, after one shared probe, in one run. The table comes from `python scripts/session_cost.py build/figures/session_cost`, run on commit 63cde29 on the 8-core machine while other builds shared it, so both times are longer than the timing deck in the CI table.
 
 | Table | One session | One process a point | Ratio |
 |---|---|---|---|
-| `sg13g2_dfrbp_1`, 63 points | 85 s | 97 s | 1.14 |
+| `sg13g2_dfrbp_1`, 63 points | 228 s | 276 s | 1.21 |
 
-Both ways gave the same delays to 0.001 ps. Loading the PSP models costs about 0.2 s a process, so a separate process a point adds 14 %, and the session saves that on every cell and corner of the full build.
+Both ways gave the same delays to 0.001 ps. A separate process a point added 0.75 s a point, or 21 %, and the session saves that on every cell and corner of the full build. An earlier run of the same command on the same commit gave 192 s and 235 s (1.22), so the wall times move with the load of the machine while the ratio holds.
 
 ## Size of a cell file
 
-The cell file of `sg13g2_dfrbp_1` on its 7 by 9 grid is 16 KB. `tests/test_write.py` writes the cell on a 13 by 11 grid and holds it under the 50 KB limit.
+The cell file of `sg13g2_dfrbp_1` on its 7 by 9 grid, `liberty/typ/sg13g2_dfrbp_1.lib`, is 16 KB (16,127 bytes at commit 63cde29). `tests/test_write.py` writes the cell on a 13 by 11 grid and holds it under the 50 KB limit.

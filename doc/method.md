@@ -31,23 +31,23 @@ The thresholds, slew derate and units come from the kit's `typ` header through `
 
 One transient measures every edge of every output at one grid point. It clears the cell, stores 0 with one clock edge, then clocks in 1 and 0, so each output makes both edges on the measured clock edge. For each asynchronous pin it then stores the value opposite to the one the pin forces, sets the side inputs, and asserts the pin with the measured ramp. Edges that are not measured use the fastest index value.
 
-Every output carries the grid point's load. The plan asked for the other outputs to be left open, but signoff's arcs check loads them, and the open output changes the answer: at 18.6 ps and 39 fF, CLK to Q rise of `sg13g2_dfrbp_1` is 290.2 ps with Q_N open and 280.1 ps with Q_N loaded (standalone deck of this session), because the slow edge of a loaded Q_N lowers the Miller load on the slave node. signoff's arcs check gave 280.1 ps at that point.
+Every output carries the grid point's load. The plan asked for the other outputs to be left open, but signoff's arcs check loads them, and the open output changes the answer. At 18.6 ps and 39 fF, CLK to Q rise of `sg13g2_dfrbp_1` is 290.1 ps with Q_N open and 280.1 ps with Q_N loaded (`python scripts/method_figures.py qn-load`, run on commit 63cde29), because the slow edge of a loaded Q_N lowers the Miller load on the slave node.
 
 Each edge starts after the previous edge and the outputs have settled. The settling time is sized from the grid point: the probe's delay and transition at the four grid corners are interpolated to the point, and the window is twice the delay plus five transitions. The levels of every output are read before and after each edge that can move an output, and an output more than 5 % of VDD from a rail there stops the cell with an error naming the point. The output edge direction is taken from these levels, and the sense of each arc is derived from it.
 
-The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. On the kit netlist this gave slews within 0.01 ps of a run with a 0.2 ps step, in a third of the time of a 2 ps step.
+The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. The marks were compared with a 0.2 ps step and no marks at three grid points of `sg13g2_dfrbp_1` (18.6 ps and 6.6 fF, 174 ps and 39 fF, 640.8 ps and 108 fF) in `python scripts/method_figures.py marks`, run on commit 63cde29. Transitions agreed within 0.16 ps (0.12 %) and delays within 0.66 ps (0.10 %), and the marked run took 7.7 s of wall time against 359 s, with the runs side by side on a shared machine. A run with a 2 ps step and no marks was aborted by ngspice (timestep too small), so no comparison with a 2 ps step is given.
 
 A `meas` that fails, an output that never crosses, or a transient that ngspice aborts stops the cell with an error that names the arc and the grid point, and nothing is written for that cell.
 
 ## Side states
 
-The delay of an asynchronous arc depends on the clock and data levels. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured two corners and kept one state; at 18.6 ps and 180 fF the state chosen that way was 2.9 % faster than the slowest, which signoff's arcs check reported.
+The delay of an asynchronous arc depends on the clock and data levels. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
 
 ## Capacitance and leakage
 
-Pin capacitance is the charge drawn from the pin's source over one edge, divided by VDD, in every state of the other inputs. The edge is the fastest index value, and marks hold the time step at a hundredth of the ramp across it, which brought a plain 2 fF capacitor from 1 % low to within 0.5 %. `rise_capacitance` and `fall_capacitance` are the largest over those states, the `_range` attributes hold the least and the largest, and `capacitance` is the larger of the two.
+Pin capacitance is the charge drawn from the pin's source over one edge, divided by VDD, in every state of the other inputs. The edge is the fastest index value, and marks hold the time step at a hundredth of the ramp across it. On the plain 2 fF capacitor of `tests/cases/measure/plain_cap.sp`, both edges read 0.02 % low with the marks, while without them the rising edge read exactly and the falling edge 6.45 % low (`python scripts/method_figures.py capacitor`, run on commit 63cde29). `rise_capacitance` and `fall_capacitance` are the largest over those states, the `_range` attributes hold the least and the largest, and `capacitance` is the larger of the two.
 
-Leakage is measured in two steps, because a storing cell is bistable and a plain operating point may settle in either state. The transient in `prepare.sp` sets each state with the same sequence as the timing decks and reads the level of every node of the cell at its end. `leakage.sp` then solves an operating point for each state with those levels as `.nodeset`, and Q and Q_N must lie within 10 % of the rails that the state's `when` names. The leakage power is the power drawn from all sources (the supply, and the inputs held high), and `cell_leakage_power` is the mean over the states. An average of the supply current over a quiet window after the sequence was tried first, and it had not settled after 10 µs: floating stack nodes drift with time constants near a millisecond.
+Leakage is measured in two steps, because a storing cell is bistable and a plain operating point may settle in either state. The transient in `prepare.sp` sets each state with the same sequence as the timing decks and reads the level of every node of the cell at its end. `leakage.sp` then solves an operating point for each state with those levels as `.nodeset`, and Q and Q_N must lie within 10 % of the rails that the state's `when` names. The leakage power is the power drawn from all sources (the supply, and the inputs held high), and `cell_leakage_power` is the mean over the states. An average of the supply current over a quiet window after the sequence was tried first, and it settles too slowly. In the state `!CLK&!D&RESET_B&Q&!Q_N` the average is 104 % above the operating point from 0.02 to 0.1 µs after the last input edge, and still 0.4 % above it, and falling, from 8 to 10 µs. In `!CLK&!D&RESET_B&!Q&Q_N` it stays 0.4 % below the operating point over the whole 10 µs (`python scripts/method_figures.py leakage-average`, run on commit 63cde29).
 
 ## Grid
 
@@ -66,4 +66,8 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 | `swap_rise_fall.patch`: the writer swaps `cell_rise` and `cell_fall` on CLK to Q of `sg13g2_dfrbp_1` | `make rewrite` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
 | `dfrbp_master_length.patch`: the netlist extraction doubles the length of XP8 of `sg13g2_dfrbp_1` | `make remeasure` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
 
-XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. In a standalone ngspice run of this session, a doubled XN8 moved CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moved CLK to Q rise at 18.6 ps and 39 fF by +11 %. The patch therefore doubles XP8.
+XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. A doubled XN8 moves CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moves CLK to Q rise at 18.6 ps and 39 fF by +11.1 %, each against the kit netlist with the same probe (`python scripts/method_figures.py netlist-fault`, run on commit 63cde29). The patch therefore doubles XP8.
+
+## Figures
+
+The figures of this document come from `scripts/method_figures.py`, which has one subcommand a study (`qn-load`, `side-state`, `marks`, `capacitor`, `leakage-average` and `netlist-fault`). You run it from the top of the checkout with `PDK=ihp-sg13g2` set and the kit facts of `typ` in `build/kit/typ.json`. Every study but `capacitor` measures `sg13g2_dfrbp_1` at `typ` with the project's own decks. Each writes its run folders under `build/figures/STUDY/` and prints its figures. The commit named with a figure is the commit whose `usher_tables` package ran the study. The script was added after commit 63cde29, and the studies were run with it on a clean copy of that commit. The `marks` study takes about 7 minutes and the others from a few seconds to 4 minutes.
