@@ -257,6 +257,24 @@ def study_netlist_fault(build):
             print(f"CLK to Q {output_edge} at {slew:g} ns, {load:g} pF: kit {reference * 1e12:.1f} ps, {moved}")
 
 
+def study_transition_rule(build):
+    point = (0.6408, 0.001)
+    job = cell_job(build, "run")
+    states = measure.side_states(job.cell)["RESET_B"]
+    _, windows = measure.probe_alone(job)
+
+    # Every state at one point: the delay of the slowest state against the largest transition
+    edges = point_edges(job, [point], {"RESET_B": states}, windows, "point.sp")[0]
+    found = {measure.side_text(state): find(edges, "RESET_B", "Q", "fall", measure.side_text(state)) for state in states}
+    for side, edge in found.items():
+        print(f"RESET_B to Q fall at {point[0]:g} ns, {point[1]:g} pF, {side}: delay {edge['delay'] * 1e12:.2f} ps, "
+              f"transition {edge['transition'] * 1e12:.2f} ps")
+    slowest = max(found, key=lambda side: found[side]["delay"])
+    largest = max(edge["transition"] for edge in found.values())
+    print(f"slowest state {slowest}: its own transition {found[slowest]['transition'] * 1e12:.2f} ps, "
+          f"largest over the states {largest * 1e12:.2f} ps")
+
+
 STUDIES = {
     "qn-load": study_qn_load,
     "side-state": study_side_state,
@@ -264,6 +282,7 @@ STUDIES = {
     "capacitor": study_capacitor,
     "leakage-average": study_leakage_average,
     "netlist-fault": study_netlist_fault,
+    "transition-rule": study_transition_rule,
 }
 
 
