@@ -139,3 +139,22 @@ def test_grid_misses_reports_the_worst_of_two(larger):
 
     # The plane misses the measured 1.2 times its value by 0.2 against 5 % of 1.2
     assert ratio == pytest.approx(0.20 / (0.05 * 1.20))
+
+
+def test_starting_grid_keeps_the_points_of_other_corners(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text(grids.format_grids({"cell_a": ([0.1, 0.15, 0.3], [1.0, 3.0])}, "test grid"))
+    assert grids.starting_grid("cell_a", ([0.1, 0.3], [1.0, 2.0, 3.0]), path) == ([0.1, 0.15, 0.3], [1.0, 2.0, 3.0])
+    assert grids.starting_grid("cell_b", ([0.3, 0.1], [1.0]), path) == ([0.1, 0.3], [1.0])
+    assert grids.starting_grid("cell_a", ([0.1], [1.0]), tmp_path / "none.toml") == ([0.1], [1.0])
+
+
+def test_saved_grid_keeps_points_of_the_file(tmp_path):
+    # A run at another corner that needed fewer points keeps those the file already has
+    path = tmp_path / "grids.toml"
+    path.write_text(grids.format_grids({"cell_a": ([0.1, 0.15, 0.3], [1.0, 3.0]), "cell_b": ([0.1, 0.2], [1.0, 2.0])},
+                                       "test grid"))
+    saved = grids.save_grid("cell_a", ([0.1, 0.3], [1.0, 2.0, 3.0]), "test grid", path)
+    assert saved == ([0.1, 0.15, 0.3], [1.0, 2.0, 3.0])
+    assert grids.load_grids(path) == {"cell_a": saved, "cell_b": ([0.1, 0.2], [1.0, 2.0])}
+    assert grids.save_grid("cell_c", ([0.1, 0.2], [1.0, 2.0]), "test grid", path) == ([0.1, 0.2], [1.0, 2.0])

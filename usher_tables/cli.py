@@ -120,13 +120,7 @@ def command_grid(arguments):
     bound = grids.Bound.from_limits(arguments.limits)
     facts = kit.read_kit_facts(facts_path(arguments.corner))
     template = facts["delay_template"]
-    slews, loads = list(template["index_1"]), list(template["index_2"])
-
-    # Start from the points that other corners already needed, because one grid serves every corner
-    existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
-    if arguments.cell in existing:
-        slews = sorted(set(slews) | set(existing[arguments.cell][0]))
-        loads = sorted(set(loads) | set(existing[arguments.cell][1]))
+    slews, loads = grids.starting_grid(arguments.cell, (template["index_1"], template["index_2"]))
     workers = max(1, arguments.jobs)
     base = BUILD / "grid" / arguments.corner / arguments.cell
     _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")
@@ -159,17 +153,11 @@ def command_grid(arguments):
     else:
         raise UsherError(f"usher grid: {arguments.cell} still misses after {arguments.rounds} rounds")
 
-    # Merge with the file as it is now, so that a run at another corner keeps its points
-    existing = grids.load_grids() if grids.GRIDS_FILE.exists() else {}
-    if arguments.cell in existing:
-        slews = sorted(set(slews) | set(existing[arguments.cell][0]))
-        loads = sorted(set(loads) | set(existing[arguments.cell][1]))
-    existing[arguments.cell] = (slews, loads)
     comment = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
                "Written by usher grid (usher grid --corner CORNER --cell CELL): the kit's delay template and the\n"
                "cell's points from earlier corners, with a midpoint added to every interval where a table misses\n"
                "the arc limits of signoff/usher.limits.toml halfway between points. One grid serves every corner.")
-    grids.GRIDS_FILE.write_text(grids.format_grids(existing, comment))
+    slews, loads = grids.save_grid(arguments.cell, (slews, loads), comment)
     print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
 
 

@@ -41,6 +41,25 @@ def grid_of(cell, path=GRIDS_FILE):
     return grids[cell]
 
 
+def union(first, second):
+    """Every point of two grids on each axis."""
+    return sorted(set(first[0]) | set(second[0])), sorted(set(first[1]) | set(second[1]))
+
+
+def starting_grid(cell, template, path=GRIDS_FILE):
+    """The template with the points that the cell already has, because one grid serves every corner."""
+    grids = load_grids(path) if Path(path).exists() else {}
+    return union(template, grids[cell]) if cell in grids else (sorted(template[0]), sorted(template[1]))
+
+
+def save_grid(cell, grid, comment, path=GRIDS_FILE):
+    """Write the cell's grid with the points that the file holds now, so a run at another corner keeps its own."""
+    grids = load_grids(path) if Path(path).exists() else {}
+    grids[cell] = union(grid, grids[cell]) if cell in grids else grid
+    Path(path).write_text(format_grids(grids, comment))
+    return grids[cell]
+
+
 def format_grids(grids, comment):
     lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
     for cell in sorted(grids):
