@@ -29,7 +29,7 @@ Findings of the design review
      - high
      - ``sg13g2_sdfbbp_1`` needs 80 transients a grid point if the side state is searched at every point.
      - The side states are searched once per cell at the grid corners; the states slowest at any corner are measured at every point.
-     - The probe of ``sg13g2_dfrbp_1`` (16 transients). ``sg13g2_sdfbbp_1`` is not built (``usher:liberty:sg13g2_sdfbbp_1/typ/present``).
+     - The probe of ``sg13g2_dfrbp_1`` (16 transients). ``sg13g2_sdfbbp_1`` is not built (``full:liberty:sg13g2_sdfbbp_1/*/present``).
    * - 4
      - high
      - A scaled entry between grid points carries the scale error plus the interpolation error, over 5 %.
@@ -39,7 +39,7 @@ Findings of the design review
      - high
      - ``sg13g2_inv_1`` at ``ro_ss`` is unscaled or missing, and the scaled library keeps ``typ`` leakage.
      - The scale applies to every cell, and the scaled library carries no leakage.
-     - Not built (``usher:liberty:sg13g2_inv_1/typ/present``, ``usher:liberty:ro_ss/present``).
+     - ``sg13g2_inv_1`` is characterised at ``typ``, ``slow`` and ``fast``. The scale is not built (``usher:liberty:ro_ss/present``).
    * - 6
      - high
      - A falling Q can never be measured, because the cell's only asynchronous input clears it.
@@ -49,7 +49,7 @@ Findings of the design review
      - high
      - The flipped-sense fault on ``sg13g2_dllr_1`` is stopped by the sense guard and never reaches signoff.
      - The fault is planted after the guard; the guard has its own test.
-     - ``tests/test_write.py::test_guard_stops_a_flipped_sense``. The fault waits for ``sg13g2_dllr_1`` (``plan:fault:dllr_reset_sense``).
+     - ``tests/test_write.py::test_guard_stops_a_flipped_sense`` and ``test_guard_on_latch_arcs``. ``tests/faults/dllr_reset_sense.patch`` is planted after the guard and caught on ``liberty:sg13g2_dllr_1/typ/senses``.
    * - 8
      - high
      - Leaving out only a missed launching arc leaves the cell's paths unconstrained in OpenSTA.
@@ -69,7 +69,7 @@ Findings of the design review
      - medium
      - The timed-path design holds ``sg13g2_slgcp_1``, which CI did not build.
      - ``sg13g2_slgcp_1`` joins the CI sample.
-     - Not built (``usher:liberty:sg13g2_slgcp_1/typ/present``, ``plan:timed:paths``).
+     - ``sg13g2_slgcp_1`` is in the CI sample. The timed-path check is not built (``plan:timed:paths``).
    * - 12
      - medium
      - ``ro_sf`` and ``ro_fs`` miss by up to 31 % and could never leave the pending list.
@@ -107,3 +107,46 @@ Cases of the second review
      - No check compares leakage or pin capacitance with an independent value.
      - fixed
      - ``tests/test_measure.py`` compares the written capacitance in pF with a plain 2 fF capacitor, and the written leakage in pW with V²/R of plain resistors, within 0.5 %. signoff's ``arcs`` check also simulates both again, within a factor of 1.35.
+
+Findings of the second design round
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - high
+     - Twelve cell corners, direct runs on the halfway die and the netlist fault at two corners do not fit CI on 2 cores.
+     - The CI sample is four cells at ``typ`` (``cal_ss`` is not built yet). The netlist fault measures ``sg13g2_dfrbp_1`` alone again (``make remeasure REMEASURE=sg13g2_dfrbp_1``).
+     - ``doc/budget.md``, with the measured ``.ci/run`` on 2 cores. ``cal_ss`` and the halfway die wait for the scale (``plan:ring-and:scale``).
+   * - 14
+     - high
+     - The transition table holds the largest transition over the side states, while the method document named the slowest state's own transition.
+     - The method document states the rule, with the example at 0.6408 ns and 1 fF.
+     - ``python scripts/method_figures.py transition-rule``. The unseen-point comparison with both definitions waits for ``plan:unseen-points:gate``.
+   * - 15
+     - medium
+     - An error shared by all ring runs cancels in ``k`` and ``a``.
+     - The simulated period at mos_tt is compared with the inverter's ``typ`` table.
+     - Not built (``plan:ring-and:scale``). The inverter's ``typ`` table now exists.
+   * - 16
+     - medium
+     - A grid budget in percent never converges where the 2 ps floor governs.
+     - The budget is per point in picoseconds.
+     - Not built (``plan:ring-and:scale``).
+   * - 17
+     - medium
+     - One cell missing at ``cal_ss`` stopped the scale for every cell.
+     - Only unequal grids stop the scale, and a missing cell is listed.
+     - Not built (``plan:ring-and:scale``).
+   * - 18
+     - low
+     - The lower end of the range of ``a`` is unreachable, and the extrapolation up to 1.1 is not checked.
+     - The range is ``a <= 1.1``, stated in picoseconds.
+     - Not built (``plan:ring-and:scale``).

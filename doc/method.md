@@ -25,11 +25,24 @@ A cell is measured by three ngspice runs, one after the other. `usher measure` w
 | `leakage.sp` | an operating point for each leakage state |
 | `timing.sp` | one transient for each grid point, looped with `alter` on the input sources and load capacitors |
 
-The thresholds, slew derate and units come from the kit's `typ` header through `build/kit/typ.json`. The input is a straight ramp whose span between the slew thresholds equals the index value divided by the derate, so a 20 to 80 % library has a full ramp of 1/0.6 times the index value.
+The thresholds, slew derate and units come from the header of the corner's own kit library (`typ_1p20V_25C` for `typ`, `slow_1p08V_125C` for `slow`, `fast_1p32V_m40C` for `fast`) through `build/kit/CORNER.json`, and the supply and temperature from its nominal conditions. The input is a straight ramp whose span between the slew thresholds equals the index value divided by the derate, so a 20 to 80 % library has a full ramp of 1/0.6 times the index value.
+
+## Cell kinds
+
+The stimulus of a cell follows from its kind, which is read from the storage group of the kit's Liberty (`ff`, `latch` or `statetable`) and the pin functions. A cell with a group of another kind, or a statetable that is not a clock gate, stops with an error that names the cell. The kinds are in `usher_tables/stimulus.py`.
+
+| Kind | Cells | Arcs | Stimulus of one transient |
+|---|---|---|---|
+| flip-flop (`ff`) | `sg13g2_dfrbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`) | clear, store 0 with one clock edge, clock in 1 and then 0, then each asynchronous edge from the opposite stored value in each candidate side state |
+| latch (`latch`) | `sg13g2_dllr_1` | data to each output (`combinational`), enable to each output (`falling_edge` for an active-low enable), clear and preset | as the flip-flop, with the enable in place of the clock, and before the enable edges the latch is opened and D rises and falls |
+| clock gate (`statetable` with `clock_gating_integrated_cell`) | `sg13g2_slgcp_1` | CLK to GCLK (no `timing_type`) | in each enabling side state of GATE and SCE, set while CLK is low, CLK rises and falls |
+| combinational (no storage group) | `sg13g2_inv_1` | each input to each output that its function names | in each side state that lets the input move the output, the input rises and falls |
+
+The enable edge of the latch is measured with D already changed, so the output moves when the latch opens. The clock gate's statetable is read as a latch that is open while CLK is low, whose data is the sum of the rows that set the internal node high (`GATE | SCE` for `sg13g2_slgcp_1`). A statetable whose rows miss an input state, give one state twice, or change the node while CLK is high stops the cell.
 
 ## Timing transient
 
-One transient measures every edge of every output at one grid point. It clears the cell, stores 0 with one clock edge, then clocks in 1 and 0, so each output makes both edges on the measured clock edge. For each asynchronous pin it then stores the value opposite to the one the pin forces, sets the side inputs, and asserts the pin with the measured ramp. Edges that are not measured use the fastest index value.
+One transient measures every edge of every output at one grid point, in the order of the table above. Edges that are not measured use the fastest index value. An open latch is closed before its data returns to the idle level, so that the two never race.
 
 Every output carries the grid point's load. The plan asked for the other outputs to be left open, but signoff's arcs check loads them, and the open output changes the answer. At 18.6 ps and 39 fF, CLK to Q rise of `sg13g2_dfrbp_1` is 290.1 ps with Q_N open and 280.1 ps with Q_N loaded (`python scripts/method_figures.py qn-load`, run on commit 63cde29), because the slow edge of a loaded Q_N lowers the Miller load on the slave node.
 
@@ -41,7 +54,13 @@ A `meas` that fails, an output that never crosses, or a transient that ngspice a
 
 ## Side states
 
-The delay of an asynchronous arc depends on the clock and data levels. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
+The delay of an asynchronous arc depends on the clock and data levels, and the delay of the clock gate on which of GATE and SCE enables it. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
+
+A side state is a candidate only if it keeps the stored value that the measured edge must change. For the reset of `sg13g2_dllr_1` the open latch with D low is left out, because it would lose the stored 1 before RESET_B falls, so three of the four states are candidates.
+
+The delay table holds the delay of the slowest candidate, and the transition table holds the largest transition over the same candidates, so that both are the worst case of the arc and a table has no step where two states cross. The two need not come from one state. At 0.6408 ns and 1 fF, RESET_B to Q fall of `sg13g2_dfrbp_1` is slowest with CLK high (447.27 ps, transition 15.05 ps), while with CLK low it is faster (401.6 ps) with a transition of 17.92 ps, and the table holds 447.27 ps and 17.92 ps (`python scripts/method_figures.py transition-rule`, run on commit ab881cb).
+
+A state that is slowest only between the grid corners is not a candidate. The clock gate is an example: at 0.3294 ns and 39 fF the table holds 269.66 ps for CLK to GCLK rise, while its own deck (see Second simulations) gives 272.13 ps with SCE alone enabling it and 270.29 ps with GATE, 0.9 % above the table and within the arc bound (`pytest -s tests/test_second.py`, run on commit ab881cb).
 
 ## Capacitance and leakage
 
@@ -51,23 +70,47 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 
 ## Grid
 
-`usher grid` starts from the kit's 7 by 7 delay template, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`. The midpoints that refine the grid are not a test of unseen points; that gate is not built yet and is listed in `signoff/pending`.
+One grid serves every corner of a cell. `usher grid` starts from the kit's 7 by 7 delay template together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points. That gate is not built yet and is listed in `signoff/pending`.
+
+| Cell | Grid | Grown at | Worst between points, last round (share of the bound) |
+|---|---|---|---|
+| `sg13g2_dfrbp_1` | 7 by 9 | `typ` | 0.62 at `slow`, 0.51 at `fast` |
+| `sg13g2_dllr_1` | 7 by 9 | `typ` | 0.76 at `typ`, 0.74 at `slow`, 0.77 at `fast` |
+| `sg13g2_slgcp_1` | 7 by 8 | `fast` | 0.99 at `typ` on 7 by 7, 0.89 at `slow`, 0.85 at `fast` |
+| `sg13g2_inv_1` | 13 by 10 | `typ` | 0.68 at `typ`, 0.82 at `slow`, 0.65 at `fast` |
+
+The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e.
 
 ## Liberty
 
-`usher write` writes one cell per file, `build/lib/CORNER/cells/CELL.lib`, with a header built from the kit facts, a table template of the cell's grid, the leakage states, the pin capacitances and the timing groups. A file of 50 KB or more is refused. The `timing_sense` of each arc is the one measured, and it must equal the sense that the `ff` group implies, or the cell is stopped. `make` joins the cell files under one header into `build/lib/CORNER/usher_CORNER.lib`.
+`usher write` writes one cell per file, `build/lib/CORNER/cells/CELL.lib`, with a header built from the kit facts, a table template of the cell's grid, the leakage states, the pin capacitances, the timing groups and the storage group (`ff`, `latch` or `statetable`) as the kit gives it. A file of 50 KB or more is refused. The `timing_sense` of each arc is the one measured, and it must equal the sense that the cell's logic implies, or the cell is stopped. The clock gate keeps `clock_gating_integrated_cell`, the `clock_gate_*_pin` flags, its internal pin and `state_function`, so that OpenSTA and Yosys read it as a clock gate. `make` joins the cell files under one header into `build/lib/CORNER/usher_CORNER.lib`.
+
+The kit's `sg13g2_dllr_1` has no arc for RESET_B rising while the latch is open with D high, although Q then rises (220.16 ps at 0.174 ns and 23.4 fF, from the deck of `tests/test_second.py`, run with `pytest -s tests/test_second.py` on commit ab881cb). The written library leaves it out too. Liberty's `clear` arc describes the asserting edge only, so the release could be written only as a separate RESET_B to Q arc, and OpenSTA would then time a path from the reset net through every open latch. The release of an asynchronous reset is timed by recovery and removal checks against the enable, which come with the constraint tables of the next release.
+
+`usher worst` merges libraries of several corners entry by entry, and `make worst` merges `typ`, `slow` and `fast` into `build/lib/worst/usher_worst.lib` and reads it with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
+
+## Second simulations
+
+Figures that signoff does not simulate again, and one arc of each new kind, are compared with decks of their own in `tests/cases/second/`, which include the kit's SPICE file directly and share no code with the deck writer. Each comparison holds within 1 %, while the rise and fall delays of the arc differ by more than 3 %, so a swapped edge or a factor of 2 fails.
+
+| Test | Deck | Figure |
+|---|---|---|
+| `tests/test_second.py::test_latch_d_to_q_against_its_own_deck` | `dllr_d_to_q.sp`: gate held open, D driven alone | D to Q rise and fall at 0.174 ns and 23.4 fF |
+| `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
+| `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Planted faults
 
-`signoff/usher.toml` plants two faults, each a patch in `tests/faults/` applied to a copy of the project.
+`signoff/usher.toml` plants three faults, each a patch in `tests/faults/` applied to a copy of the project.
 
 | Fault | Build | Caught on |
 |---|---|---|
 | `swap_rise_fall.patch`: the writer swaps `cell_rise` and `cell_fall` on CLK to Q of `sg13g2_dfrbp_1` | `make rewrite` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
-| `dfrbp_master_length.patch`: the netlist extraction doubles the length of XP8 of `sg13g2_dfrbp_1` | `make remeasure` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
+| `dfrbp_master_length.patch`: the netlist extraction doubles the length of XP8 of `sg13g2_dfrbp_1` | `make remeasure REMEASURE=sg13g2_dfrbp_1` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
+| `dllr_reset_sense.patch`: the writer flips `timing_sense` of RESET_B to Q of `sg13g2_dllr_1`, after the sense guard | `make rewrite` | `liberty:sg13g2_dllr_1/typ/senses` |
 
 XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. A doubled XN8 moves CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moves CLK to Q rise at 18.6 ps and 39 fF by +11.1 %, each against the kit netlist with the same probe (`python scripts/method_figures.py netlist-fault`, run on commit 63cde29). The patch therefore doubles XP8.
 
 ## Figures
 
-The figures of this document come from `scripts/method_figures.py`, which has one subcommand a study (`qn-load`, `side-state`, `marks`, `capacitor`, `leakage-average` and `netlist-fault`). You run it from the top of the checkout with `PDK=ihp-sg13g2` set and the kit facts of `typ` in `build/kit/typ.json`. Every study but `capacitor` measures `sg13g2_dfrbp_1` at `typ` with the project's own decks. Each writes its run folders under `build/figures/STUDY/` and prints its figures. The commit named with a figure is the commit whose `usher_tables` package ran the study. The script was added after commit 63cde29, and the studies were run with it on a clean copy of that commit. The `marks` study takes about 7 minutes and the others from a few seconds to 4 minutes.
+The figures of this document come from `scripts/method_figures.py`, which has one subcommand a study (`qn-load`, `side-state`, `marks`, `capacitor`, `leakage-average`, `netlist-fault` and `transition-rule`). You run it from the top of the checkout with `PDK=ihp-sg13g2` set and the kit facts of `typ` in `build/kit/typ.json`. Every study but `capacitor` measures `sg13g2_dfrbp_1` at `typ` with the project's own decks. Each writes its run folders under `build/figures/STUDY/` and prints its figures. The commit named with a figure is the commit whose `usher_tables` package ran the study. The script was added after commit 63cde29, and the first six studies were run with it on a clean copy of that commit. `transition-rule` was added later and run on commit ab881cb. The `marks` study takes about 7 minutes and the others from a few seconds to 4 minutes.

@@ -1,0 +1,29 @@
+# Results of the full build
+
+The full build characterises the four cells of this release at `typ`, `slow` and `fast` and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CORNER=typ`, `make CORNER=slow`, `make CORNER=fast`, `make worst` and `signoff run signoff/full.toml`.
+
+## Run of commit ab881cb
+
+The libraries were built with `make CORNER=typ -j4`, `make CORNER=slow -j2` and `make CORNER=fast -j2` in the working tree of commit ab881cb, then `make worst` and `signoff run signoff/full.toml` ran on that tree. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
+
+| Check | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 12 of 12 passed (the committed samples in `liberty/typ`, `liberty/slow` and `liberty/fast`) |
+| logic | 18 of 18 passed |
+| arcs | 314 of 314 passed |
+| reference | 3 of 3 passed |
+| faults | 2 of 2 caught (`swap_rise_fall`, `dfrbp_master_length`) |
+| liberty | 48 of 58 passed; the 10 failures are `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` at the three corners and the scaled corners `ro_ss`, `ro_ff`, `ro_mid_ss` and `ro_mid_ff`, each on its pending row |
+
+| Figure | Value (%) | Bound (%) |
+|---|---|---|
+| `kit_median_error_typ_plain_pct` | 2.24 | 25 |
+| `kit_median_error_slow_plain_pct` | 1.96 | 25 |
+| `kit_median_error_fast_plain_pct` | 2.23 | 25 |
+
+`make worst` merged the three corners into `build/lib/worst/usher_worst.lib`, and `tests/sta/read_library.tcl` read it in OpenSTA with no warning, listing the four cells with 4, 6, 1 and 1 timing arc sets.
+
+## Earlier run
+
+At commit 63cde29, with `sg13g2_dfrbp_1` alone at the three corners, the same command gave `SIGNOFF OPEN` with arcs 92 of 92, reference 3 of 3, faults 2 of 2 and the kit medians 2.32 % (`typ`), 2.16 % (`slow`) and 2.35 % (`fast`). That run was made in the checkout while later work was being edited, so its fault copies may hold edits that came after the commit. A second run of the same commit in a clean worktree gave the same arcs, reference and fault results, without the lock check, which finds no lock beside a worktree outside the project folder.
