@@ -1,31 +1,32 @@
 # CI budget
 
-CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from two runs of `.ci/run` on clean clones of commit 21b52c0 ("Cases just past each hand-calculation tolerance; plainer pending row") with an empty `HOME`. One was limited to 2 cores with `taskset -c 0,1`, and one ran on all 8 cores of the machine. Later commits were not timed for this table. ngspice runs with one thread, and one cell is measured by one ngspice process at a time, so the build takes nearly the same time on 2 cores as on 8.
+CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from one run of `.ci/run` on a clean clone of commit ab881cb with an empty `HOME` and the shared folder beside it, limited to 2 cores with `taskset -c 0,1` on the 8-core machine. It exited 0 after 725 s. Later commits were not timed. ngspice runs with one thread, and `make -j "$(nproc)"` measures one cell a core, so 2 cores measure two cells at a time.
 
 ## Counted transients
 
-The CI sample is `sg13g2_dfrbp_1` at `typ` on its 7 by 9 grid. The other cells of the sample and the ring are not built yet.
+The CI sample is `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dllr_1` and `sg13g2_slgcp_1` at `typ`. The times are those that `usher measure` printed for each deck.
 
-| Deck | Analyses | 2 cores (s) | 8 cores (s) | Seconds an analysis, 2 cores |
-|---|---|---|---|---|
-| `prepare.sp`: probe (4 side states at 4 grid corners), capacitance (3 pins), leakage sequence | 16 + 3 + 1 transients | 37.9 | 31.7 | 1.9 |
-| `leakage.sp` | 12 operating points | 0.7 | 0.5 | 0.06 |
-| `timing.sp`: one transient a grid point, every edge of both outputs | 63 transients | 104.7 | 88.0 | 1.66 |
+| Cell | Grid | `prepare.sp`: probe, capacitance, leakage sequence | `leakage.sp` | `timing.sp` | Seconds a timing transient |
+|---|---|---|---|---|---|
+| `sg13g2_inv_1` | 13 by 10 | 4 + 1 + 1 transients, 1.3 s | 2 operating points, 0.3 s | 130 transients, 7.9 s | 0.06 |
+| `sg13g2_dfrbp_1` | 7 by 9 | 16 + 3 + 1 transients, 94.8 s | 12 operating points, 1.6 s | 63 transients, 232.1 s | 3.7 |
+| `sg13g2_dllr_1` | 7 by 9 | 12 + 3 + 1 transients, 74.4 s | 10 operating points, 0.9 s | 63 transients, 180.4 s | 2.9 |
+| `sg13g2_slgcp_1` | 7 by 8 | 12 + 3 + 1 transients, 36.4 s | 12 operating points, 1.2 s | 56 transients, 31.0 s | 0.55 |
+
+Two decks ran at a time on the two cores, so the seconds of one transient are longer than on an idle core.
 
 ## CI steps
 
-| CI step | Transients | Core-minutes (2-core run) |
+| CI step | Transients | Wall time on 2 cores |
 |---|---|---|
-| install and tests (363 tests) | 8 small ngspice runs in the tests | 0.3 for the tests, 17.0 s |
-| `typ` characterisation of the sample | 83 transients and 12 operating points | 2.4 |
-| ring at mos_tt and mos_ss | 2, not built yet | none |
-| `ro_ss` direct runs at the grid points | not built yet | none |
-| `typ` unseen points, a fixed subset per table | not built yet | none |
-| signoff without faults | from its report: logic 2.4 s, arcs 8.9 s | 0.2 |
-| signoff's fault copies | swap (rewrite from stored tables) and XP8 length (the cell measured again, 95 analyses) | 1.8 |
-| whole `.ci/run` | | 299 s wall on 2 cores, 268 s on 8 |
+| install and tests (459 tests) | small ngspice runs in the tests, the two second-simulation decks among them | 65 s for the tests |
+| `typ` characterisation of the sample | 370 transients and 36 operating points | the build ended 427 s after the start of `.ci/run` |
+| signoff without faults | from its report: logic 12 s, arcs 28 s | about 45 s |
+| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again) | 269 s |
+| ring, `cal_ss`, scaled corners, unseen points, timed paths | not built yet | none |
+| whole `.ci/run` | | 725 s |
 
-The netlist fault measures the whole cell again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. It costs about two minutes, which the budget holds.
+The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are.
 
 ## One session against one process a point
 
@@ -39,4 +40,4 @@ Both ways gave the same delays to 0.001 ps. A separate process a point added 0.7
 
 ## Size of a cell file
 
-The cell file of `sg13g2_dfrbp_1` on its 7 by 9 grid, `liberty/typ/sg13g2_dfrbp_1.lib`, is 16 KB (16,127 bytes at commit 63cde29). `tests/test_write.py` writes the cell on a 13 by 11 grid and holds it under the 50 KB limit.
+The largest committed cell file is `liberty/fast/sg13g2_dllr_1.lib` (24,375 bytes at commit ab881cb), with six timing groups on a 7 by 9 grid. The cell file of `sg13g2_dfrbp_1` on its 7 by 9 grid, `liberty/typ/sg13g2_dfrbp_1.lib`, is 16,127 bytes at commits 63cde29 and ab881cb. `tests/test_write.py` writes `sg13g2_dfrbp_1` on a 13 by 11 grid and holds it under the 50 KB limit.
