@@ -19,10 +19,21 @@ WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher
 LIBRARY = $(BUILD)/lib/$(CORNER)/usher_$(CORNER).lib
 CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
 
-.PHONY: all check venv rewrite remeasure signoff worst full clean
+.PHONY: sample all check venv rewrite remeasure rescale signoff worst full clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
+# The CI sample: typ and cal_ss, the rings, and the corners scaled to them
+.DEFAULT_GOAL := sample
+RING = $(BUILD)/ring
+RING_SOURCES = usher_tables/ring.py usher_tables/kit.py usher_tables/decks/templates/ring.sp
+SCALE_SOURCES = usher_tables/scale.py usher_tables/ring.py usher_tables/cli.py $(WRITE_SOURCES)
+SCALED = ro_ss ro_mid_ss
+SCALED_LIBRARIES = $(foreach corner,$(SCALED),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
+
+sample: $(SCALED_LIBRARIES)
+
+# One corner's library
 all: $(LIBRARY)
 
 venv: .venv/installed
@@ -44,6 +55,34 @@ $(BUILD)/lib/$(CORNER)/cells/%.lib: $(BUILD)/tables/$(CORNER)/%/sides.json $(WRI
 
 $(LIBRARY): $(CELL_FILES)
 	$(USHER) merge --corner $(CORNER) --output $@ $^
+
+# Calibration corner, built by its own make
+ifneq ($(CORNER),cal_ss)
+$(BUILD)/lib/cal_ss/usher_cal_ss.lib: FORCE
+	$(MAKE) CORNER=cal_ss all
+endif
+
+# Rings; the one at mos_tt is held against the inverter's typ table
+$(RING)/mos_tt.txt: $(BUILD)/lib/typ/usher_typ.lib $(RING_SOURCES)
+	$(USHER) ring --die mos_tt --output $@ --check $(BUILD)/lib/typ/cells/sg13g2_inv_1.lib
+
+$(RING)/%.txt: $(BUILD)/kit/typ.json $(RING_SOURCES)
+	$(USHER) ring --die $* --output $@
+
+# ro_ss takes the period of the ring at mos_ss, ro_mid_ss that of the die halfway to it
+SCALE_INPUTS = $(RING)/mos_tt.txt $(RING)/mos_ss.txt $(BUILD)/lib/typ/usher_typ.lib $(BUILD)/lib/cal_ss/usher_cal_ss.lib $(SCALE_SOURCES)
+period = $$(sed -n 's/^period = //p' $(1))
+
+$(BUILD)/lib/ro_ss/usher_ro_ss.lib: $(RING)/mos_ss.txt $(SCALE_INPUTS)
+	$(USHER) scale --corner ro_ss --period $(call period,$<)
+
+$(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib: $(RING)/mid_ss.txt $(SCALE_INPUTS)
+	$(USHER) scale --corner ro_mid_ss --period $(call period,$<)
+
+# Scale again from the rings and libraries as they are
+rescale:
+	$(USHER) scale --corner ro_ss --period $(call period,$(RING)/mos_ss.txt)
+	$(USHER) scale --corner ro_mid_ss --period $(call period,$(RING)/mid_ss.txt)
 
 # Rewrite every cell file from the stored tables
 rewrite: $(BUILD)/kit/$(CORNER).json

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import grids, kit, measure, write
+from . import grids, kit, measure, ring, scale, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
 from .liberty import LibertyError, Table, cells_of, header_of, join, parse_file
@@ -38,9 +38,11 @@ def job_for(corner, cell, slews=None, loads=None, run_dir=None):
     facts = kit.read_kit_facts(facts_path(corner))
     if slews is None:
         slews, loads = grids.grid_of(cell)
-    netlist = kit.cell_netlist(kit.Kit.from_env(), cell)
+    root = kit.Kit.from_env()
+    netlist = kit.cell_netlist(root, cell)
+    section, params = kit.die(root, item.process)
     run_dir = run_dir or BUILD / "runs" / corner / cell
-    return facts, measure.make_job(facts, cell, item.process, slews, loads, run_dir, netlist)
+    return facts, measure.make_job(facts, cell, section, slews, loads, run_dir, netlist, params)
 
 
 # Commands
@@ -111,8 +113,77 @@ def command_worst(arguments):
 
 
 def command_scale(arguments):
-    library = operations.scale(parse_file(arguments.library), arguments.factor)
-    write_library(arguments.output, library, "scale")
+    if (arguments.factor is None) == (arguments.period is None):
+        raise UsherError("usher scale: give --factor with a library and --output, or --period with --corner")
+    if arguments.factor is not None:
+        if not arguments.library or not arguments.output:
+            raise UsherError("usher scale --factor needs a library and --output")
+        library = operations.scale(parse_file(arguments.library), arguments.factor)
+        write_library(arguments.output, library, "scale")
+        return
+
+    # A die's period: each table between typ and the calibration corner on its side
+    if not arguments.corner:
+        raise UsherError("usher scale --period needs --corner, the corner that the library is written for")
+    item = kit.corner(arguments.corner)
+    if not item.scaled:
+        raise UsherError(f"usher scale: corner {arguments.corner} is characterised directly, not scaled")
+    period = ring.parse_time(arguments.period)
+    rings = {die: ring.read_ring(Path(arguments.rings) / f"{die}.txt")
+             for die in ("mos_tt", "mos_ss", "mos_ff") if (Path(arguments.rings) / f"{die}.txt").exists()}
+    where = scale.position(period, rings)
+    typical = read_cells(BUILD / "lib" / item.reference / "cells")
+    calibration = read_cells(BUILD / "lib" / where.calibration / "cells")
+    comment = (f"usher-tables {arguments.corner}: {item.reference} tables scaled to a ring period of "
+               f"{period * 1e12:.6g} ps (k = {where.factor:.6g}, a = {where.position:.6g}) through the "
+               f"{where.calibration} tables, each entry {item.reference} + a ({where.calibration} - {item.reference}); "
+               f"leakage geometric along a, pin capacitance of {item.reference}")
+    library, left_out = operations.interpolate(typical, calibration, where.position,
+                                               f"{write.LIBRARY_PREFIX}_{arguments.corner}", comment)
+    for cell, reason in left_out.items():
+        print(f"usher scale: {cell} left out of {arguments.corner}: {reason}", file=sys.stderr)
+    if not cells_of(library):
+        raise UsherError(f"usher scale: no cell of {item.reference} could be scaled to {arguments.corner}")
+
+    # One file a cell, then the corner's library
+    directory = BUILD / "lib" / arguments.corner / "cells"
+    if directory.exists():
+        for old in directory.glob("*.lib"):
+            old.unlink()
+    for cell in cells_of(library):
+        one = header_of(library)
+        one.append(cell)
+        write.write_cell_file(directory / f"{cell.args[0]}.lib", one, verb="usher scale")
+    output = BUILD / "lib" / arguments.corner / f"usher_{arguments.corner}.lib"
+    write_library(output, library, "scale")
+    print(f"usher scale: {arguments.corner} at {where.text()}")
+
+
+def read_cells(directory):
+    """One library of every per-cell file in a folder."""
+    paths = sorted(Path(directory).glob("*.lib"))
+    if not paths:
+        raise UsherError(f"usher scale: no cell files in {directory}")
+    libraries = [parse_file(path) for path in paths]
+    return join(header_of(libraries[0]), libraries)
+
+
+def command_ring(arguments):
+    root = kit.Kit.from_env()
+    facts = kit.read_kit_facts(facts_path("typ"))
+    output = Path(arguments.output or BUILD / "ring" / f"{arguments.die}.txt")
+    result = ring.simulate(root, arguments.die, facts, BUILD / "runs" / "ring" / arguments.die,
+                           arguments.cell, arguments.stages, arguments.wire)
+    print(f"usher ring: {arguments.die}, {result.stages} stages of {result.cell}: period {result.period * 1e12:.2f} ps, "
+          f"transition {result.transition * 1e12:.2f} ps")
+
+    # Hold the period against the inverter's own table, because every other ring figure is a ratio
+    if arguments.check:
+        error = ring.check_against_library(result, parse_file(arguments.check))
+        print(f"usher ring: period {error * 100:+.1f} % from {result.stages} stages times the rise and fall delay "
+              f"of {arguments.check}")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(result.text())
 
 
 def command_grid(arguments):
@@ -232,11 +303,23 @@ def main(argv=None):
     item.add_argument("--output", required=True)
     item.set_defaults(handler=command_worst)
 
-    item = commands.add_parser("scale", help="multiply the time tables of the sequential cells")
-    item.add_argument("library")
-    item.add_argument("--factor", type=float, required=True)
-    item.add_argument("--output", required=True)
+    item = commands.add_parser("scale", help="scale the tables by a factor, or to a die's ring period")
+    item.add_argument("library", nargs="?", help="with --factor: the library whose sequential cells are scaled")
+    item.add_argument("--factor", type=float)
+    item.add_argument("--output")
+    item.add_argument("--period", help="ring period of the die, with its unit (642.8ps)")
+    item.add_argument("--corner", help="with --period: the scaled corner that is written (ro_ss, ro_mid_ss)")
+    item.add_argument("--rings", default=str(BUILD / "ring"), help="folder of the ring files DIE.txt")
     item.set_defaults(handler=command_scale)
+
+    item = commands.add_parser("ring", help="period of the ring oscillator on one die")
+    item.add_argument("--die", required=True, help="mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, mid_ss or mid_ff")
+    item.add_argument("--cell", default="sg13g2_inv_1")
+    item.add_argument("--stages", type=int, default=11)
+    item.add_argument("--wire", type=float, default=0.0, help="wire capacitance a stage, F")
+    item.add_argument("--output")
+    item.add_argument("--check", help="typ library of the ring's cell, to hold the period against")
+    item.set_defaults(handler=command_ring)
 
     item = commands.add_parser("grid", help="refine the grid of one cell")
     item.add_argument("--corner", required=True)
@@ -250,7 +333,7 @@ def main(argv=None):
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
-            PreflightError, RenderError, SimulationError, FileNotFoundError) as error:
+            PreflightError, RenderError, SimulationError, ring.RingError, FileNotFoundError) as error:
         print(f"usher: {error}", file=sys.stderr)
         return 1
     return 0

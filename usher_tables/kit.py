@@ -120,6 +120,55 @@ class Kit:
         return self._checked("libs.tech/ngspice/models/cornerMOSlv.lib")
 
 
+# Process sections and halfway dies
+
+SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+HALFWAY = {"mid_ss": "mos_ss", "mid_ff": "mos_ff"}
+_SECTION = r"^\.LIB\s+{name}\s*$(.*?)^\.ENDL\b"
+_PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=\s*(\S+)", re.M | re.I)
+
+
+def section_params(text: str, name: str, where: str = "cornerMOSlv.lib") -> dict[str, float]:
+    """The .param values of one .LIB section of the kit's corner file."""
+    found = re.search(_SECTION.format(name=re.escape(name)), text, re.S | re.M | re.I)
+    if not found:
+        raise KitError(f"{where}: no section {name}")
+    params = {}
+    for parameter, value in _PARAM.findall(found.group(1)):
+        try:
+            params[parameter] = float(value)
+        except ValueError:
+            raise KitError(f"{where}: section {name}: .param {parameter} = {value} is not a number") from None
+    if not params:
+        raise KitError(f"{where}: section {name} has no .param line")
+    return params
+
+
+def halfway_params(kit: Kit, target: str) -> dict[str, float]:
+    """Every parameter that differs between mos_tt and the target section, set to the mean of the two."""
+    path = kit.model_lib
+    text = path.read_text()
+    typical, corner = section_params(text, "mos_tt", str(path)), section_params(text, target, str(path))
+    if set(typical) != set(corner):
+        raise KitError(f"{path}: sections mos_tt and {target} set different parameters")
+    return {name: typical[name] + 0.5 * (corner[name] - typical[name])
+            for name in typical if corner[name] != typical[name]}
+
+
+def die(kit: Kit, name: str) -> tuple[str, dict[str, float]]:
+    """The corner-file section and the .param overrides of a process section or a halfway die."""
+    if name in SECTIONS:
+        return name, {}
+    if name in HALFWAY:
+        return "mos_tt", halfway_params(kit, HALFWAY[name])
+    raise KitError(f"unknown die '{name}'; dies are {', '.join([*SECTIONS, *HALFWAY])}")
+
+
+def param_lines(params: dict[str, float]) -> str:
+    """Text that follows the .lib line of a deck: nothing, or one .param line a parameter."""
+    return "".join(f"\n.param {name} = {value:.6g}" for name, value in params.items())
+
+
 # Corners
 
 @dataclass(frozen=True)

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .decks.rundir import prepare_run_dir, render, run_ngspice
+from .kit import param_lines
 from .logic import assignments, when_text
 from .stimulus import (QUIET_S, FlipFlop, Latch, MeasureError, Sequence, Step, cell_kind,
                        cell_sequence, leakage_states, side_states, side_text)
@@ -57,9 +58,10 @@ class Conditions:
     time_unit: float
     capacitance_unit: float
     leakage_unit: float
+    params: dict = field(default_factory=dict)
 
     @classmethod
-    def from_facts(cls, header, process, vdd=None, temp=None):
+    def from_facts(cls, header, process, vdd=None, temp=None, params=None):
         thresholds = header["thresholds"]
         units = header["si"]
         return cls(
@@ -78,6 +80,7 @@ class Conditions:
             time_unit=units["time_unit"],
             capacitance_unit=units["capacitive_load_unit"],
             leakage_unit=units["leakage_power_unit"],
+            params=dict(params or {}),
         )
 
     def ramp(self, transition, edge):
@@ -236,6 +239,7 @@ def deck_text(cell, ports, conditions, runs, title):
         "marks": marks,
         "title": title,
         "process": conditions.process,
+        "params": param_lines(conditions.params),
         "temp": f"{conditions.temp:g}",
         "vdd": f"{conditions.vdd:g}",
         "sources": sources,
@@ -664,6 +668,7 @@ def leakage_deck(job, states, run, values):
     deck = render(template("leakage.sp"), {
         "title": job.title("leakage"),
         "process": conditions.process,
+        "params": param_lines(conditions.params),
         "temp": f"{conditions.temp:g}",
         "parameters": " ".join(parameters),
         "vdd": f"{conditions.vdd:g}",
@@ -745,12 +750,12 @@ def write_static(directory, capacitances, leakage, conditions):
 # One cell at one corner
 
 
-def make_job(facts, cell_name, process, slews, loads, run_dir, netlist):
+def make_job(facts, cell_name, process, slews, loads, run_dir, netlist, params=None):
     if cell_name not in facts["cells"]:
         raise MeasureError(f"{cell_name} is not in the kit facts")
     entry = facts["cells"][cell_name]
     cell = cell_kind(cell_name, entry["logic"])
-    conditions = Conditions.from_facts(facts["header"], process)
+    conditions = Conditions.from_facts(facts["header"], process, params=params)
     return CellJob(cell, entry["ports"], conditions, list(slews), list(loads), Path(run_dir), netlist)
 
 

@@ -263,8 +263,8 @@ def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
     return library
 
 
-def write_cell_file(path, library):
-    text = "/* Written by usher-tables (usher write) from its own ngspice tables. */\n" + write(library)
+def write_cell_file(path, library, verb="usher write"):
+    text = f"/* Written by usher-tables ({verb}) from its own ngspice tables. */\n" + write(library)
     size = len(text.encode())
     if size >= FILE_LIMIT_BYTES:
         raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")

@@ -360,3 +360,67 @@ def _tables_below(group: Group) -> list[Group]:
         else:
             found += _tables_below(child)
     return found
+
+
+# Scale by a position along the ring axis
+
+LEAKAGE_VALUES = ("cell_leakage_power", "value")
+
+
+class LeftOut(Exception):
+    pass
+
+
+def _interpolate_group(typical, calibration, position, templates, where):
+    keyed = _keyed(calibration)
+    result = Group(typical.name, list(typical.args), [], typical.line)
+    for key, child in _keyed(typical).items():
+        here = f"{where}/{_describe(key)}"
+        other = keyed.get(key)
+        if other is None:
+            raise LeftOut(f"{here} is missing from the calibration library")
+        if isinstance(child, Group) and child.name in TIME_TABLES:
+            first, second = Table.from_group(child, templates[0]), Table.from_group(other, templates[1])
+            if first.index_1 != second.index_1 or first.index_2 != second.index_2:
+                raise LibertyError(f"{here}: index values differ between the typical and the calibration library")
+            table = child.copy()
+            _set_values(table, first.values + position * (second.values - first.values), bool(first.index_2))
+            result.append(table)
+        elif isinstance(child, Group):
+            result.append(_interpolate_group(child, other, position, templates, here))
+        elif isinstance(child, Attribute) and child.name in LEAKAGE_VALUES and typical.name in ("cell", "leakage_power"):
+            low, high = _number(child.value, here), _number(other.value, here)
+            if low <= 0 or high <= 0:
+                raise LeftOut(f"{here}: leakage {low} and {high} cannot be interpolated geometrically")
+            result.append(Attribute(child.name, f"{low * (high / low) ** position:.6g}"))
+        else:
+            result.append(child.copy())
+    return result
+
+
+def interpolate(typical, calibration, position, name, comment):
+    """Each time entry D_typ + a (D_cal - D_typ), leakage L_typ (L_cal / L_typ) ** a, the rest as in typical.
+
+    A cell that the calibration library lacks, or whose arcs differ, is left out with its
+    reason; only unequal index values stop the scale."""
+    if not math.isfinite(position) or position < 0:
+        raise LibertyError(f"position {position} along the ring axis is not usable")
+    result = header_of(typical)
+    result.args = [name]
+    result.set("comment", f'"{comment}"')
+    templates = (templates_of(typical), templates_of(calibration))
+    calibrated = {unquote(cell.args[0]): cell for cell in cells_of(calibration)}
+    left_out = {}
+    for cell in cells_of(typical):
+        cell_name = unquote(cell.args[0])
+        if cell_name not in calibrated:
+            left_out[cell_name] = "missing from the calibration library"
+            continue
+        try:
+            result.append(_interpolate_group(cell, calibrated[cell_name], position, templates, cell_name))
+        except LeftOut as reason:
+            left_out[cell_name] = str(reason)
+    for cell_name in calibrated:
+        if cell_name not in [unquote(cell.args[0]) for cell in cells_of(typical)]:
+            left_out[cell_name] = "missing from the typical library"
+    return result, left_out

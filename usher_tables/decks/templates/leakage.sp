@@ -1,5 +1,5 @@
 {{title}}
-.lib cornerMOSlv.lib {{process}}
+.lib cornerMOSlv.lib {{process}}{{params}}
 .include cell.sp
 .temp {{temp}}
 .param {{parameters}}

@@ -1,0 +1,268 @@
+"""Ring period, position along the ring axis and the scaled tables"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from usher_tables import cli, kit, ring, scale
+from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of
+from usher_tables.liberty.operations import edit, interpolate, resolve, subset
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
+
+
+def made_ring(die, period, wire=0.0, stages=11):
+    return ring.Ring(die, "sg13g2_inv_1", stages, wire, period, 20e-12)
+
+
+RINGS = {"mos_tt": made_ring("mos_tt", 580e-12), "mos_ss": made_ring("mos_ss", 713e-12),
+         "mos_ff": made_ring("mos_ff", 468e-12)}
+
+
+# Period on the command line
+
+
+@pytest.mark.parametrize("text, seconds", [
+    ("642.8ps", 642.8e-12), ("0.6428ns", 642.8e-12), ("6.428e-10s", 642.8e-12), (" 713ps ", 713e-12),
+])
+def test_period_units(text, seconds):
+    assert ring.parse_time(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["642.8", "0ps", "-713ps", "nanps", "infps", "713 fs", "", "ps"])
+def test_unusable_periods(text):
+    with pytest.raises(ring.RingError, match="period"):
+        ring.parse_time(text)
+
+
+def test_position_of_a_slow_and_a_fast_die():
+    slow = scale.position(646.5e-12, RINGS)
+    assert slow.factor == pytest.approx(646.5 / 580)
+    assert slow.position == pytest.approx((646.5 / 580 - 1) / (713 / 580 - 1))
+    assert (slow.section, slow.calibration) == ("mos_ss", "cal_ss")
+    fast = scale.position(524e-12, RINGS)
+    assert fast.position == pytest.approx((524 / 580 - 1) / (468 / 580 - 1))
+    assert (fast.section, fast.calibration) == ("mos_ff", "cal_ff")
+    assert scale.position(580e-12, RINGS).position == 0
+
+
+# 1.1 of the way to mos_ss is 726.3 ps, and to mos_ff 456.8 ps
+@pytest.mark.parametrize("period_ps, accepted", [
+    (726.2, True), (726.4, False), (456.9, True), (456.7, False), (7130, False),
+])
+def test_range_ends(period_ps, accepted):
+    if accepted:
+        assert scale.position(period_ps * 1e-12, RINGS).position <= 1.1
+    else:
+        with pytest.raises(ring.RingError, match=r"the accepted range is 456\.8 ps to 726\.3 ps"):
+            scale.position(period_ps * 1e-12, RINGS)
+
+
+def test_period_off_by_a_thousand_is_refused():
+    # 0.6428 read as ns where ps was meant lies far past either end
+    with pytest.raises(ring.RingError, match="past 1.1"):
+        scale.position(ring.parse_time("642.8ns"), RINGS)
+
+
+def test_side_without_a_ring_is_refused():
+    rings = {name: RINGS[name] for name in ("mos_tt", "mos_ss")}
+    with pytest.raises(ring.RingError, match="needs the ring at mos_ff"):
+        scale.position(500e-12, rings)
+    with pytest.raises(ring.RingError, match="needs the ring at mos_tt"):
+        scale.position(600e-12, {"mos_ss": RINGS["mos_ss"]})
+
+
+def test_rings_of_other_wiring_are_refused():
+    rings = {**RINGS, "mos_ss": made_ring("mos_ss", 713e-12, wire=2e-15)}
+    with pytest.raises(ring.RingError, match="differs from the ring of mos_tt"):
+        scale.position(600e-12, rings)
+
+
+# Ring check against the inverter table
+
+
+@pytest.mark.parametrize("share, passes", [(1.149, True), (1.151, False), (0.851, True), (0.849, False)])
+def test_ring_check_limit(share, passes):
+    rise, fall = 24e-12, 28e-12
+    made = made_ring("mos_tt", share * 11 * (rise + fall))
+    if passes:
+        assert ring.check_against_table(made, rise, fall) == pytest.approx(share - 1)
+    else:
+        with pytest.raises(ring.RingError, match="more than 15 %"):
+            ring.check_against_table(made, rise, fall)
+
+
+def test_ring_file_round_trip(tmp_path):
+    made = made_ring("mid_ss", 642.8e-12, wire=1.5e-15)
+    (tmp_path / "mid_ss.txt").write_text(made.text())
+    again = ring.read_ring(tmp_path / "mid_ss.txt")
+    assert again.same_ring(made) and again.period == pytest.approx(made.period)
+    (tmp_path / "bad.txt").write_text("die = mos_tt\nperiod = 580\n")
+    with pytest.raises(ring.RingError, match="not a ring file|unit"):
+        ring.read_ring(tmp_path / "bad.txt")
+    with pytest.raises(ring.RingError, match="cannot read"):
+        ring.read_ring(tmp_path / "missing.txt")
+
+
+def test_ring_without_oscillation_fails():
+    with pytest.raises(ring.RingError, match="does not oscillate"):
+        ring.ring_values("USHER ring start=1e-9 end=failed transition=2e-11\n", "mos_tt")
+    with pytest.raises(ring.RingError, match="no result line"):
+        ring.ring_values("Error: no such vector\n", "mos_tt")
+    start, end = 1e-9, 1e-9 + 20 * 580e-12
+    assert ring.ring_values(f"USHER ring start={start} end={end} transition=2e-11\n", "mos_tt")[0] == pytest.approx(580e-12)
+
+
+# Halfway die
+
+
+def test_halfway_parameter_is_the_mean_of_the_sections():
+    root = kit.Kit.from_env("ihp-sg13g2")
+    text = root.model_lib.read_text()
+    typical, slow = kit.section_params(text, "mos_tt"), kit.section_params(text, "mos_ss")
+    halfway = kit.halfway_params(root, "mos_ss")
+    assert halfway["sg13g2_lv_nmos_ctl"] == pytest.approx((typical["sg13g2_lv_nmos_ctl"] + slow["sg13g2_lv_nmos_ctl"]) / 2)
+    assert set(halfway) == {name for name in typical if typical[name] != slow[name]}
+    assert kit.die(root, "mid_ss") == ("mos_tt", halfway)
+    assert kit.die(root, "mos_ff") == ("mos_ff", {})
+    with pytest.raises(kit.KitError, match="unknown die 'nokit'"):
+        kit.die(root, "nokit")
+    with pytest.raises(kit.KitError, match="no section mos_xx"):
+        kit.section_params(text, "mos_xx")
+
+
+# Tables between typ and the calibration corner
+
+
+@pytest.fixture
+def typical():
+    return parse_file(CASES / "corner_a.lib")
+
+
+def calibration_of(typical, factor):
+    """A calibration library whose time tables are the typical ones times the factor, and leakage times 0.25."""
+    text = (CASES / "corner_a.lib").read_text()
+    library = parse(text)
+    for address in ("cases_dff/Q/timing[related_pin=CLK]/cell_rise", "cases_dff/Q/timing[related_pin=CLK]/cell_fall",
+                    "cases_dff/Q/timing[related_pin=CLK]/rise_transition", "cases_inv/Y/timing[related_pin=A]/cell_rise"):
+        table = Table.from_group(resolve(library, address)[1], templates_of(library))
+        rows = "; ".join(", ".join(f"{value * factor:.6g}" for value in row) for row in table.values)
+        library = edit(library, address, rows)
+    library = edit(library, "cases_dff/cell_leakage_power", "125")
+    return edit(library, "cases_dff/leakage_power[when=CLK&D&Q]/value", "150")
+
+
+def test_one_scaled_entry_and_leakage_by_hand(typical):
+    calibration = calibration_of(typical, 1.3)
+    scaled, left_out = interpolate(typical, calibration, 0.5, "usher_ro_case", "case")
+    assert left_out == {}
+
+    # 0.58 ns at typ and 0.754 ns at the calibration corner: halfway is 0.667 ns
+    rise = Table.from_group(resolve(scaled, CLOCK_RISE)[1], templates_of(scaled))
+    assert rise.values[1, 1] == pytest.approx(0.667)
+    assert rise.index_1 == [0.02, 0.2, 1.5] and rise.index_2 == [0.001, 0.1]
+
+    # Leakage 500 pW at typ and 125 pW calibrated: halfway along a is 250 pW, geometrically
+    dff = scaled.find("cell", "cases_dff")
+    assert float(dff.value("cell_leakage_power")) == pytest.approx(250)
+    leakage = {group.value("when"): float(group.value("value")) for group in dff.groups("leakage_power")}
+    assert leakage["CLK&D&Q"] == pytest.approx(600 * (150 / 600) ** 0.5)
+    assert leakage["!CLK&!D&!Q"] == pytest.approx(400)
+
+    # Capacitance stays that of typ, and the header names the corner
+    assert dff.find("pin", "CLK").value("capacitance") == "0.002"
+    assert scaled.args == ["usher_ro_case"] and scaled.value("comment") == "case"
+
+
+def test_scaled_entry_below_typ(typical):
+    # A calibration table below typ scales down, with no division by a table entry
+    scaled, _ = interpolate(typical, calibration_of(typical, 0.8), 0.25, "usher_ro_case", "case")
+    rise = Table.from_group(resolve(scaled, CLOCK_RISE)[1], templates_of(scaled))
+    assert rise.values[0, 0] == pytest.approx(0.11 + 0.25 * (0.088 - 0.11))
+
+
+def test_calibration_libraries_in_either_order(typical, tmp_path, monkeypatch):
+    # A slow and a fast die take the calibration of their own side whichever order the libraries come in
+    slow, fast = calibration_of(typical, 1.3), calibration_of(typical, 0.8)
+    rings = {"mos_tt": RINGS["mos_tt"], "mos_ss": RINGS["mos_ss"], "mos_ff": RINGS["mos_ff"]}
+    tables = {}
+    for order in ((slow, fast), (fast, slow)):
+        libraries = {"cal_ss": order[0] if order[0] is slow else order[1], "cal_ff": order[1] if order[0] is slow else order[0]}
+        for period in (646.5e-12, 524e-12):
+            where = scale.position(period, rings)
+            scaled, _ = interpolate(typical, libraries[where.calibration], where.position, "usher_ro", "case")
+            tables.setdefault(period, []).append(Table.from_group(resolve(scaled, CLOCK_RISE)[1], templates_of(scaled)).values)
+    for period, found in tables.items():
+        assert np.array_equal(found[0], found[1])
+    assert np.all(tables[646.5e-12][0] > Table.from_group(resolve(typical, CLOCK_RISE)[1], templates_of(typical)).values)
+    assert np.all(tables[524e-12][0] < Table.from_group(resolve(typical, CLOCK_RISE)[1], templates_of(typical)).values)
+
+
+def test_unequal_grids_stop_the_scale(typical):
+    shifted = parse((CASES / "corner_a.lib").read_text().replace(
+        'index_1 ("0.02, 0.2, 1.5");\n          index_2 ("0.001, 0.1");\n          values ("0.13',
+        'index_1 ("0.02, 0.21, 1.5");\n          index_2 ("0.001, 0.1");\n          values ("0.13'))
+    with pytest.raises(LibertyError, match=r"cases_dff/pin \(Q\)/timing\[.*\]/cell_fall.*index values differ"):
+        interpolate(typical, shifted, 0.5, "usher_ro", "case")
+
+
+def test_missing_cell_is_left_out_and_listed(typical):
+    scaled, left_out = interpolate(typical, subset(calibration_of(typical, 1.3), ["cases_dff"]), 0.5, "usher_ro", "case")
+    assert [cell.args[0] for cell in scaled.groups("cell")] == ["cases_dff"]
+    assert left_out == {"cases_inv": "missing from the calibration library"}
+
+    # An arc missing at the calibration corner leaves its cell out too
+    text = (CASES / "corner_a.lib").read_text()
+    start = text.index("        fall_transition (delay_3x2)")
+    end = text.index("}", text.index("values", start)) + 2
+    scaled, left_out = interpolate(typical, parse(text[:start] + text[end:]), 0.5, "usher_ro", "case")
+    assert list(left_out) == ["cases_dff"] and "fall_transition" in left_out["cases_dff"]
+    assert [cell.args[0] for cell in scaled.groups("cell")] == ["cases_inv"]
+
+
+@pytest.mark.parametrize("position", [-0.1, math.nan])
+def test_unusable_position(typical, position):
+    with pytest.raises(LibertyError, match="not usable"):
+        interpolate(typical, typical, position, "usher_ro", "case")
+
+
+# The command
+
+
+def test_scale_command_refuses_a_bare_number_and_a_direct_corner(capsys):
+    assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
+    assert "must be a number with a unit" in capsys.readouterr().err
+    assert cli.main(["scale", "--period", "642.8ps", "--corner", "typ"]) == 1
+    assert "characterised directly" in capsys.readouterr().err
+    assert cli.main(["scale", "--period", "642.8ps"]) == 1
+    assert "needs --corner" in capsys.readouterr().err
+    assert cli.main(["scale", "--period", "642.8ps", "--factor", "2", "--corner", "ro_ss"]) == 1
+
+
+# Wired ring, in ngspice
+
+
+@pytest.mark.slow
+def test_wired_reference_gives_a_factor_of_one(tmp_path):
+    root = kit.Kit.from_env("ihp-sg13g2")
+    facts = kit.kit_facts(root, "typ", ["sg13g2_inv_1"])
+    cases = {"wired_tt": ("mos_tt", 2e-15), "wired_ss": ("mos_ss", 2e-15), "bare_tt": ("mos_tt", 0.0)}
+
+    def simulate(name):
+        die, wire = cases[name]
+        print(f"ring {name}", flush=True)
+        return name, ring.simulate(root, die, facts, tmp_path / name, wire=wire)
+
+    with ThreadPoolExecutor(3) as pool:
+        rings = dict(pool.map(simulate, cases))
+
+    # A typical die whose ring has wiring reads as typical against a wired reference, and slow against a bare one
+    wired = {"mos_tt": rings["wired_tt"], "mos_ss": rings["wired_ss"]}
+    assert scale.position(rings["wired_tt"].period, wired).factor == pytest.approx(1, abs=0.001)
+    bare = ring.Ring("mos_tt", "sg13g2_inv_1", 11, 2e-15, rings["bare_tt"].period, rings["bare_tt"].transition)
+    assert rings["wired_tt"].period / rings["bare_tt"].period > 1.05
+    assert scale.position(rings["wired_tt"].period, {"mos_tt": bare, "mos_ss": rings["wired_ss"]}).factor > 1.05
