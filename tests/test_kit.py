@@ -30,7 +30,8 @@ from usher_tables.liberty import parse
 CASES = Path(__file__).parent / "cases" / "kit"
 HEADER = CASES / "header.lib"
 KIT_NAME = "ihp-sg13g2"
-KIT_CORNER_OF = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+KIT_CORNER_OF = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C",
+                 "cal_ss": "typ_1p20V_25C", "cal_ff": "typ_1p20V_25C"}
 
 
 @pytest.fixture(scope="module")
@@ -141,19 +142,23 @@ def test_kit_paths(kit):
 # Corners
 
 def test_corner_table():
-    assert list(CORNERS) == ["typ", "slow", "fast", "ro_ss", "ro_ff"]
+    assert list(CORNERS) == ["typ", "slow", "fast", "cal_ss", "cal_ff", "ro_ss", "ro_ff", "ro_mid_ss", "ro_mid_ff"]
     assert [(item.process, item.kit_corner, item.reference) for item in CORNERS.values()] == [
         ("mos_tt", "typ_1p20V_25C", None),
         ("mos_ss", "slow_1p08V_125C", None),
         ("mos_ff", "fast_1p32V_m40C", None),
+        ("mos_ss", "typ_1p20V_25C", None),
+        ("mos_ff", "typ_1p20V_25C", None),
         ("mos_ss", None, "typ"),
         ("mos_ff", None, "typ"),
+        ("mid_ss", None, "typ"),
+        ("mid_ff", None, "typ"),
     ]
     assert corner("ro_ff").scaled and not corner("fast").scaled
 
 
 def test_unknown_corner():
-    with pytest.raises(KitError, match="unknown corner 'nocorner'.*typ, slow, fast, ro_ss, ro_ff"):
+    with pytest.raises(KitError, match="unknown corner 'nocorner'.*typ, slow, fast, cal_ss, cal_ff, ro_ss"):
         corner("nocorner")
 
 
