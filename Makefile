@@ -106,7 +106,7 @@ worst:
 	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 
 # Full build, judged by signoff/full.toml
-full: worst
+full: worst sample
 	signoff run signoff/full.toml
 
 check: .venv/installed
