@@ -34,12 +34,12 @@ Findings of the design review
      - high
      - A scaled entry between grid points carries the scale error plus the interpolation error, over 5 %.
      - The grid of a table that feeds a scaled corner must interpolate within the bound less the scale error of that arc.
-     - Not built: the grid is refined to the full bound today, and the tighter bound comes with ``usher scale`` (``plan:ring-and:scale``).
+     - The grids are refined to the full bound. signoff's between-point items at ``ro_mid_ss`` passed on them in the run of ``signoff run signoff/usher.toml`` on commit b1bf5ec, so no point was added for the scale. The per-point budget is not built, and a miss at a scaled corner would need it.
    * - 5
      - high
      - ``sg13g2_inv_1`` at ``ro_ss`` is unscaled or missing, and the scaled library keeps ``typ`` leakage.
-     - The scale applies to every cell, and the scaled library carries no leakage.
-     - ``sg13g2_inv_1`` is characterised at ``typ``, ``slow`` and ``fast``. The scale is not built (``usher:liberty:ro_ss/present``).
+     - The scale applies to every cell, and the scaled library carries leakage interpolated geometrically between ``typ`` and the calibration corner.
+     - ``sg13g2_inv_1`` is scaled to ``ro_ss`` and ``ro_mid_ss`` in CI and judged there by signoff's ``arcs``. ``tests/test_scale.py::test_one_scaled_entry_and_leakage_by_hand``.
    * - 6
      - high
      - A falling Q can never be measured, because the cell's only asynchronous input clears it.
@@ -58,8 +58,8 @@ Findings of the design review
    * - 9
      - medium
      - ``--period 7.13ns``, ``0ps`` or ``-713ps`` scale every table by a wrong factor.
-     - The period must be finite and positive, and the factor must lie in the ring's range.
-     - Not built (``plan:ring-and:scale``).
+     - The period must carry a unit and be finite and positive, and the die must lie at most 1.1 of the way to mos_ss or mos_ff.
+     - ``tests/test_scale.py::test_unusable_periods``, ``test_range_ends`` and ``test_period_off_by_a_thousand_is_refused``.
    * - 10
      - medium
      - Leakage from ``op`` in a storing state may settle in either state.
@@ -89,20 +89,20 @@ Cases of the second review
      - Entry
    * - 1
      - The simulated ring has no wiring, so a typical die reads as slow.
-     - still open, listed
-     - A ring on a die always has routing, so a period from the unwired reference ring is biased slow. The reference simulation must take the die ring's extracted netlist or wire capacitance per stage, and a wired ring at tt must give a factor of 1. The rule is in ``plan:ring-and:scale``.
+     - fixed
+     - ``usher ring --wire`` gives the reference ring the die ring's wire capacitance a stage, and ``usher scale`` refuses rings of unequal wiring. ``tests/test_scale.py::test_wired_reference_gives_a_factor_of_one`` gets a factor of 1 within 0.1 % against a wired reference, and more than 1.05 against a bare one.
    * - 2
      - Scaling a delay by k at the same input transition over-scales arcs dominated by a slow input.
-     - still open, listed
-     - The risk holds and the proposed form does not cure it. ``scripts/scale_study.py`` (ngspice, 11-stage ring of ``sg13g2_inv_1``: 581.6 ps at mos_tt, 713.8 ps at mos_ss, k = 1.227) put ``sg13g2_inv_1`` at 2.507 ns and 1 fF at mos_ss at 191.5 ps falling and 176.0 ps rising. k·D(S, C) gave -7.4 % and -28.0 %, and k·D(S/k, C) gave -14.1 % and -29.9 %. Both under-estimate, because the trip points move with the threshold voltages at ss. The scale must be proven at ss and ff for every arc kind, the inverter included, before any scaled library is written. The rule is in ``plan:ring-and:scale``.
+     - fixed
+     - The plain scale missed the bound on every arc kind at mos_ss or mos_ff (``sg13g2_inv_1`` A to Y rise -28.0 % at mos_ss), and the scale now moves each entry by its own sensitivity, measured at ``cal_ss``. At the halfway dies the sensitivity scale stayed within 1.6 % on every delay and transition of the four cells (``python scripts/scale_figures.py``, commit 24a8ee1; the figures are in ``doc/method.md``).
    * - 3
      - The held-out gate judges the midpoints that the grid was refined on.
      - still open, listed
      - ``usher grid`` refines on the midpoints. The gate on unseen points must judge a fixed set that refinement never reads, such as the geometric mean of each interval and points in the last intervals. The rule is in ``plan:unseen-points:gate``.
    * - 4
      - The ns-for-ps fault is stopped by the range check, so it never tests ``arcs`` at ``ro_ss``.
-     - still open, listed
-     - The fault must be planted after the range check, where the factor is applied to the tables, with a separate test that the range check rejects a period off by 1000. The rule is in ``plan:fault:scale_ns_for_ps``.
+     - fixed
+     - ``tests/faults/scale_ns_for_ps.patch`` is planted after the range check, where the position along the ring axis is applied, and is caught on ``arcs:sg13g2_inv_1/ro_mid_ss/delay/A-Y/rise``. ``tests/test_scale.py::test_period_off_by_a_thousand_is_refused`` holds the range check.
    * - 5
      - No check compares leakage or pin capacitance with an independent value.
      - fixed
@@ -124,7 +124,7 @@ Findings of the second design round
      - high
      - Twelve cell corners, direct runs on the halfway die and the netlist fault at two corners do not fit CI on 2 cores.
      - The CI sample is four cells at ``typ`` (``cal_ss`` is not built yet). The netlist fault measures ``sg13g2_dfrbp_1`` alone again (``make remeasure REMEASURE=sg13g2_dfrbp_1``).
-     - ``doc/budget.md``, with the measured ``.ci/run`` on 2 cores. ``cal_ss`` and the halfway die wait for the scale (``plan:ring-and:scale``).
+     - ``doc/budget.md``, with the measured ``.ci/run`` on 2 cores. CI builds ``typ`` and ``cal_ss`` of the four cells, the rings at mos_tt, mos_ss and the halfway die, and the scaled corners ``ro_ss`` and ``ro_mid_ss``.
    * - 14
      - high
      - The transition table holds the largest transition over the side states, while the method document named the slowest state's own transition.
@@ -134,19 +134,19 @@ Findings of the second design round
      - medium
      - An error shared by all ring runs cancels in ``k`` and ``a``.
      - The simulated period at mos_tt is compared with the inverter's ``typ`` table.
-     - Not built (``plan:ring-and:scale``). The inverter's ``typ`` table now exists.
+     - ``usher ring --check`` in the build (-3.1 % at commit a2e39cb) and ``tests/test_scale.py::test_ring_check_limit``, with cases just inside and just past 15 % on both sides.
    * - 16
      - medium
      - A grid budget in percent never converges where the 2 ps floor governs.
      - The budget is per point in picoseconds.
-     - Not built (``plan:ring-and:scale``).
+     - Not built. signoff's arcs at ``ro_mid_ss`` passed on the grids refined to the full bound, so no cell needed it yet.
    * - 17
      - medium
      - One cell missing at ``cal_ss`` stopped the scale for every cell.
      - Only unequal grids stop the scale, and a missing cell is listed.
-     - Not built (``plan:ring-and:scale``).
+     - ``tests/test_scale.py::test_missing_cell_is_left_out_and_listed`` and ``test_unequal_grids_stop_the_scale``.
    * - 18
      - low
      - The lower end of the range of ``a`` is unreachable, and the extrapolation up to 1.1 is not checked.
      - The range is ``a <= 1.1``, stated in picoseconds.
-     - Not built (``plan:ring-and:scale``).
+     - ``tests/test_scale.py::test_range_ends``. The full build's check of a die 1.1 of the way to mos_ss is not built (``plan:correlation:report``).

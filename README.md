@@ -2,7 +2,7 @@
 
 usher-tables characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. Every table, capacitance and leakage value in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's Liberty files are read only for their header (thresholds, slew derate, units, index grid) and for the logic of each cell, and the cell area comes from the kit LEF.
 
-This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C), and the full build also at `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
+This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C) and at the calibration corner `cal_ss` (mos_ss, 1.2 V, 25 °C), simulates the ring oscillator, and scales `typ` to the ring period of two dies: `ro_ss` (mos_ss) and `ro_mid_ss` (a die halfway between mos_tt and mos_ss, which the scale never saw). The full build also characterises `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python environment in `.venv`, then builds the `typ` library of the four cells into `build/lib/typ/usher_typ.lib` (`make -j4` measures one cell a core) |
+| `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core) |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
 | `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
 | `make full` | `make worst`, then `signoff run signoff/full.toml` |
@@ -36,8 +36,14 @@ signoff run signoff/usher.toml
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
 | Merge | `usher merge --corner typ --output LIB FILES` | `build/lib/typ/usher_typ.lib` |
 | Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml` |
+| Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire` set the ring) | `build/ring/DIE.txt` |
+| Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 
-Every step takes `--corner` (`typ`, `slow` or `fast`), and `make CORNER=slow` builds another corner. One grid serves every corner of a cell, so `usher grid` starts from the points that the cell already has and only adds to them.
+## Scaling to a die
+
+You measure the period of the ring oscillator on the die and give it with its unit (`642.8ps`, `0.6428ns` or `6.428e-10s`). `usher scale` divides it by the period of the same ring simulated at mos_tt to get `k`, and places the die at `a = (k - 1) / (k_ss - 1)` along the ring axis, where `k_ss` is the ratio of the ring at mos_ss (a fast die uses mos_ff and `cal_ff`). Each table entry is then `D_typ + a (D_cal_ss - D_typ)`, leakage is `L_typ (L_cal_ss / L_typ) ** a`, and pin capacitance is that of `typ`. A period with no unit, not positive, or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. The reference ring must carry the die ring's wiring, so give `usher ring` the die ring's stages, cell and `--wire` capacitance a stage, and `usher scale` refuses rings of unequal wiring.
+
+Every step takes `--corner` (`typ`, `slow`, `fast`, `cal_ss` or `cal_ff`), and `make CORNER=slow all` builds another corner's library. One grid serves every corner of a cell, so `usher grid` starts from the points that the cell already has and only adds to them.
 
 The Liberty operations work on any Liberty file and write a new one.
 

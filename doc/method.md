@@ -99,15 +99,55 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 | `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
+## Ring oscillator and scale
+
+The ring is an odd chain of `sg13g2_inv_1` (11 stages unless `usher ring --stages` says otherwise), each stage loaded by the next and by the wire capacitance that `--wire` gives. It starts from `.ic` on alternate nodes, runs 30 periods with a 1 ps step, and its period is the mean interval of 20 rising edges of node 0 after the first three. A ring that stops, or gives fewer edges, is an error. The ring runs at 1.2 V and 25 °C, the conditions of `typ`, on a kit section of `cornerMOSlv.lib` or on a halfway die, which is `mos_tt` followed by one `.param` line for every parameter that differs between `mos_tt` and the kit section, set to the mean of the two.
+
+| Die | Period (ps) | k | a |
+|---|---|---|---|
+| `mos_tt` | 580.43 | 1 | 0 |
+| `mos_ss` | 712.86 | 1.2281 | 1 |
+| `mos_ff` | 468.52 | 0.8072 | 1 |
+| `mid_ss` | 642.74 | 1.1073 | 0.4705 |
+| `mid_ff` | 521.20 | 0.8980 | 0.5292 |
+
+These periods come from `usher ring --die DIE` at commit a2e39cb, and `python scripts/scale_figures.py` gave the same at commit 24a8ee1. Every other figure of the scale is a ratio of ring periods, so an error shared by all rings would cancel. The period at `mos_tt` is therefore held against the inverter's own `typ` table: 11 times the sum of its rise and fall delay, at its input capacitance (plus the wire) and the ring's measured transition, must lie within 15 % of the period. `usher ring --check` makes this check in the build, and it gave -3.1 %.
+
+`usher scale --period P --corner CORNER` takes `k = P / P(mos_tt)` and the position `a = (k - 1) / (k_ss - 1)` of the die along the ring axis, with `k_ss` the ratio of the ring at mos_ss (a fast die uses mos_ff). Each entry of a time table is written as `D_typ + a (D_cal - D_typ)`, where `D_cal` is the entry of `cal_ss` (mos_ss at 1.2 V and 25 °C) on the same grid, so each entry moves with its own sensitivity to the ring period. Leakage moves geometrically, `L_typ (L_cal / L_typ) ** a`, because it is exponential in the threshold voltage, and pin capacitance is that of `typ`. A period past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds, so a slipped unit (642.8 ns for 642.8 ps) never reaches a library. A cell that `cal_ss` lacks, or whose arcs differ, is left out of the scaled library with its reason, and only unequal index values stop the scale.
+
+At `ro_ss` the die is the calibration section itself (`a` = 1), so that corner checks the characterisation of `cal_ss`, not the scale. `ro_mid_ss` is a die that the scale never saw, and signoff's arcs check simulates that die directly. In the run of `signoff run signoff/usher.toml` on commit a2e39cb, every arc of the four cells passed at `ro_mid_ss` and `ro_ss`.
+
+### Plain scale against the entry's own sensitivity
+
+The plain scale `k D_typ` was compared with direct runs at four dies, and the sensitivity scale at the two halfway dies, on 3 by 3 points (input transitions 18.6 ps, 216 ps and 2.507 ns, loads 1 fF, 17.3 fF and 300 fF) of every arc of the four cells. The table gives the worst delay error of each arc, `(scaled - ngspice) / ngspice` (`python scripts/scale_figures.py`, run on commit 24a8ee1).
+
+| Arc | plain, mos_ss | plain, mos_ff | plain, mid_ss | plain, mid_ff | sensitivity, mid_ss | sensitivity, mid_ff |
+|---|---|---|---|---|---|---|
+| `sg13g2_inv_1` A to Y rise | -28.0 % | +28.4 % | -15.5 % | +12.6 % | +1.6 % | +0.8 % |
+| `sg13g2_inv_1` A to Y fall | +7.8 % | -8.1 % | +3.6 % | -4.0 % | +1.5 % | +0.8 % |
+| `sg13g2_dfrbp_1` CLK to Q rise | -2.7 % | +3.1 % | -0.9 % | +1.4 % | +0.5 % | +0.3 % |
+| `sg13g2_dfrbp_1` CLK to Q fall | -3.6 % | -3.0 % | -1.3 % | -1.5 % | +0.6 % | +0.4 % |
+| `sg13g2_dfrbp_1` RESET_B to Q fall | -4.8 % | -3.2 % | -2.3 % | -1.7 % | +0.3 % | +0.3 % |
+| `sg13g2_dllr_1` D to Q rise | -3.2 % | +2.3 % | -1.1 % | +1.2 % | +0.6 % | +0.3 % |
+| `sg13g2_dllr_1` D to Q fall | -9.5 % | +5.2 % | -4.6 % | +2.7 % | +0.6 % | +0.3 % |
+| `sg13g2_dllr_1` RESET_B to Q fall | -12.1 % | +7.6 % | -6.1 % | +3.8 % | +0.7 % | +0.3 % |
+| `sg13g2_slgcp_1` CLK to GCLK rise | -7.6 % | +4.4 % | -3.2 % | +2.7 % | +1.0 % | +0.6 % |
+| `sg13g2_slgcp_1` CLK to GCLK fall | -11.9 % | +6.1 % | -5.8 % | +3.3 % | +0.8 % | +0.5 % |
+
+The worst plain errors lie at the slowest input transition, where the delay follows the input ramp and the switching threshold of the first stage more than the drive current that the ring measures. Transitions fared worse under the plain scale, up to 18.2 % at mos_ff. Of the 90 entries at each halfway die, the plain scale missed the bound of 5 % or 2 ps on 4 delays and 10 transitions at `mid_ss` and on 1 delay and 12 transitions at `mid_ff`, while the sensitivity scale missed on none, with its largest error +1.6 % (delay) and +1.5 % (transition).
+
+The reference ring must carry the wiring of the ring on the die, or a typical die reads as slow. `tests/test_scale.py::test_wired_reference_gives_a_factor_of_one` simulates the ring with 2 fF of wire a stage: against a wired reference a typical die gives `k` = 1 within 0.1 %, and against a bare one it reads more than 5 % slow. `usher scale` refuses rings of unequal stages, cell or wire.
+
 ## Planted faults
 
-`signoff/usher.toml` plants three faults, each a patch in `tests/faults/` applied to a copy of the project.
+`signoff/usher.toml` plants four faults, each a patch in `tests/faults/` applied to a copy of the project.
 
 | Fault | Build | Caught on |
 |---|---|---|
 | `swap_rise_fall.patch`: the writer swaps `cell_rise` and `cell_fall` on CLK to Q of `sg13g2_dfrbp_1` | `make rewrite` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
 | `dfrbp_master_length.patch`: the netlist extraction doubles the length of XP8 of `sg13g2_dfrbp_1` | `make remeasure REMEASURE=sg13g2_dfrbp_1` | `arcs:sg13g2_dfrbp_1/typ/delay/CLK-Q/rise` |
 | `dllr_reset_sense.patch`: the writer flips `timing_sense` of RESET_B to Q of `sg13g2_dllr_1`, after the sense guard | `make rewrite` | `liberty:sg13g2_dllr_1/typ/senses` |
+| `scale_ns_for_ps.patch`: after the range check, the scale reads the period in ns where ps is meant | `make rescale` | `arcs:sg13g2_inv_1/ro_mid_ss/delay/A-Y/rise` |
 
 XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. A doubled XN8 moves CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moves CLK to Q rise at 18.6 ps and 39 fF by +11.1 %, each against the kit netlist with the same probe (`python scripts/method_figures.py netlist-fault`, run on commit 63cde29). The patch therefore doubles XP8.
 
