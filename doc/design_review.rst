@@ -39,7 +39,7 @@ Findings of the design review
      - high
      - ``sg13g2_inv_1`` at ``ro_ss`` is unscaled or missing, and the scaled library keeps ``typ`` leakage.
      - The scale applies to every cell, and the scaled library carries leakage interpolated geometrically between ``typ`` and the calibration corner.
-     - ``sg13g2_inv_1`` is scaled to ``ro_ss`` and ``ro_mid_ss`` in CI and judged there by signoff's ``arcs``. ``tests/test_scale.py::test_one_scaled_entry_and_leakage_by_hand``.
+     - ``sg13g2_inv_1`` is scaled to ``ro_ss`` and ``ro_mid_ss`` in CI and judged there by signoff's ``arcs``. ``tests/test_scale.py::test_one_scaled_entry_and_leakage_against_a_hand_calculation``.
    * - 6
      - high
      - A falling Q can never be measured, because the cell's only asynchronous input clears it.

@@ -179,7 +179,7 @@ def test_scale_multiplies_sequential_time_tables(corner):
         assert after.index_1 == before.index_1 and after.index_2 == before.index_2
         assert np.allclose(after.values, before.values * 1.25)
 
-    # One entry by hand: 0.58 ns at 0.2 ns and 0.1 pF becomes 0.725 ns
+    # One entry against a hand calculation: 0.58 ns at 0.2 ns and 0.1 pF becomes 0.725 ns
     assert table_at(scaled, CLOCK_RISE).values[1, 1] == pytest.approx(0.725)
 
     # The inverter is not sequential and stays as it was

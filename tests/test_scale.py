@@ -156,7 +156,7 @@ def calibration_of(typical, factor):
     return edit(library, "cases_dff/leakage_power[when=CLK&D&Q]/value", "150")
 
 
-def test_one_scaled_entry_and_leakage_by_hand(typical):
+def test_one_scaled_entry_and_leakage_against_a_hand_calculation(typical):
     calibration = calibration_of(typical, 1.3)
     scaled, left_out = interpolate(typical, calibration, 0.5, "usher_ro_case", "case")
     assert left_out == {}
