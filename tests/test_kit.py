@@ -698,3 +698,14 @@ def test_read_kit_facts_garbled(tmp_path):
     path.write_text('{"kit": "ihp-sg13g2",\n "cells": }\n')
     with pytest.raises(KitError, match=r"typ\.json:2: kit facts are not valid JSON"):
         read_kit_facts(path)
+
+
+def test_cell_index_follows_the_cells_own_tables(typ_path):
+    # The double-drive flip-flop carries loads to 0.6 pF, the others the template's 0.3 pF
+    library = read_liberty(typ_path)
+    strong = kitmod.cell_index(library, "sg13g2_dfrbpq_2", typ_path)
+    plain = kitmod.cell_index(library, "sg13g2_dfrbp_1", typ_path)
+    assert strong["index_2"][-1] == 0.6 and plain["index_2"][-1] == 0.3
+    assert strong["index_1"] == plain["index_1"] == [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    with pytest.raises(KitError, match="nocell"):
+        kitmod.cell_index(library, "nocell", typ_path)

@@ -190,8 +190,11 @@ def command_grid(arguments):
     """Grid points are added where a table misses the bound halfway between points."""
     bound = grids.Bound.from_limits(arguments.limits)
     facts = kit.read_kit_facts(facts_path(arguments.corner))
+    # The cell's own index values in the kit, else the delay template's
     template = facts["delay_template"]
-    slews, loads = grids.starting_grid(arguments.cell, (template["index_1"], template["index_2"]))
+    index = facts["cells"][arguments.cell].get("index") or {}
+    start = (index.get("index_1") or template["index_1"], index.get("index_2") or template["index_2"])
+    slews, loads = grids.starting_grid(arguments.cell, start)
     workers = max(1, arguments.jobs)
     base = BUILD / "grid" / arguments.corner / arguments.cell
     _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")

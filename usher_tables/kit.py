@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from usher_tables.liberty import Group, LibertyError, parse_file, unquote
+from usher_tables.liberty import Group, LibertyError, Table, parse_file, templates_of, unquote
 
 SUPPORTED_KITS = ("ihp-sg13g2",)
 STDCELL = "sg13g2_stdcell"
@@ -502,6 +502,31 @@ def cell_logic(library: Group, cell: str, source: str | Path | None = None) -> d
     }
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def cell_index(library: Group, cell: str, source: str | Path | None = None) -> dict:
+    """Every input transition and load of the cell's delay and transition tables in the kit.
+
+    A cell whose tables carry their own index values (a stronger drive with a
+    larger load range, for example) keeps them; the others give the template's."""
+    where = _source(library, source)
+    templates = templates_of(library)
+    slews, loads = set(), set()
+    for pin in find_cell(library, cell, source).groups("pin"):
+        for timing in pin.groups("timing"):
+            for group in timing.groups():
+                if group.name not in DELAY_TABLES:
+                    continue
+                try:
+                    table = Table.from_group(group, templates)
+                except LibertyError as error:
+                    raise KitError(f"{where}: cell {cell}: {error}") from None
+                slews.update(table.index_1)
+                loads.update(table.index_2)
+    return {"index_1": sorted(slews), "index_2": sorted(loads)}
+
+
 # LEF areas
 
 def lef_areas(path: str | Path) -> dict[str, float]:
@@ -728,7 +753,8 @@ def kit_facts(kit: Kit, corner_name: str, cells: list[str]) -> dict:
         if missing:
             raise KitError(f"{kit.spice}: subcircuit {cell} has no port for pins {', '.join(missing)} "
                            f"of {path}")
-        facts[cell] = {"logic": logic, "area": areas[cell], "ports": subckt.ports}
+        facts[cell] = {"logic": logic, "area": areas[cell], "ports": subckt.ports,
+                       "index": cell_index(library, cell, path)}
 
     return {
         "kit": kit.name,
