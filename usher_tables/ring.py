@@ -9,9 +9,9 @@ from . import kit
 from .decks.rundir import prepare_run_dir, render, run_ngspice
 from .liberty import Table, templates_of
 from .liberty.operations import resolve
+from .measure import Run, parse_results
 
 TEMPLATE = Path(__file__).parent / "decks" / "templates" / "ring.sp"
-RESULT = re.compile(r"^USHER ring (.*)$", re.M)
 SKIPPED_PERIODS = 3
 COUNTED_PERIODS = 20
 PERIODS_SIMULATED = 30
@@ -130,16 +130,9 @@ def simulate(root, die_name, facts, run_dir, cell="sg13g2_inv_1", stages=11, wir
 
 def ring_values(output, die_name):
     """Period from the first and last counted rising edge, and one rising transition."""
-    found = RESULT.search(output)
-    if not found:
+    values = parse_results(output, [Run("ring", "", {}, f"ring on die {die_name}")]).get("ring")
+    if values is None:
         raise RingError(f"ring on die {die_name}: ngspice printed no result line")
-    values = {}
-    for item in found.group(1).split():
-        name, _, value = item.partition("=")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = None
     start, end, transition = values.get("start"), values.get("end"), values.get("transition")
     if start is None or end is None or transition is None or not end > start > 0:
         raise RingError(f"ring on die {die_name} does not oscillate, or has fewer than "

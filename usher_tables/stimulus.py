@@ -151,10 +151,6 @@ class Storage:
         return cls(name, inputs, outputs, clock, clock_edge, data, asynchronous)
 
     @property
-    def next_state(self):
-        return self.data
-
-    @property
     def data_pins(self):
         return [pin for pin in self.data.variables() if pin in self.inputs]
 

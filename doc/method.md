@@ -70,7 +70,7 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 
 ## Grid
 
-One grid serves every corner of a cell. `usher grid` starts from the kit's 7 by 7 delay template together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points. That gate is not built yet and is listed in `signoff/pending`.
+One grid serves every corner of a cell. `usher grid` starts from the index values of the cell's own tables in the kit (the 7 by 7 delay template for most cells, loads to 600 fF for `sg13g2_dfrbpq_2`) together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points. That gate is not built yet and is listed in `signoff/pending`.
 
 | Cell | Grid | Grown at | Worst between points, last round (share of the bound) |
 |---|---|---|---|
@@ -78,8 +78,9 @@ One grid serves every corner of a cell. `usher grid` starts from the kit's 7 by 
 | `sg13g2_dllr_1` | 7 by 9 | `typ` | 0.76 at `typ`, 0.74 at `slow`, 0.77 at `fast` |
 | `sg13g2_slgcp_1` | 7 by 8 | `fast` | 0.99 at `typ` on 7 by 7, 0.89 at `slow`, 0.85 at `fast` |
 | `sg13g2_inv_1` | 13 by 10 | `typ` | 0.68 at `typ`, 0.82 at `slow`, 0.65 at `fast` |
+| `sg13g2_dfrbpq_2` | 7 by 7, loads to 600 fF | none | 0.84 at `typ`, 0.85 at `cal_ss`, 0.80 at `slow`, 0.74 at `fast` |
 
-The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e.
+The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, and for `sg13g2_dfrbpq_2` on commit 1f40b17.
 
 ## Liberty
 
