@@ -1,6 +1,7 @@
 """OpenSTA reads the written libraries"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -72,3 +73,38 @@ def test_worst_entry_is_the_larger_of_typ_and_slow(tmp_path):
     assert np.all(tables["slow"].values > tables["typ"].values)
     assert tables["worst"].values[3, 4] == tables["slow"].values[3, 4]
     assert np.array_equal(tables["worst"].values, np.maximum(tables["typ"].values, tables["slow"].values))
+
+
+# Interpolation against OpenSTA's own
+
+
+def dcalc(library, slew, load):
+    """OpenSTA's delay and slew of each output edge of the inverter at one point, in library units."""
+    print(f"sta report_dcalc at {slew} ns, {load} pF", flush=True)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "tests" / "sta" / "dcalc.tcl")],
+                            capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "USHER_LIBERTY": str(library), "USHER_SLEW": str(slew),
+                                 "USHER_LOAD": str(load), "USHER_NETLIST": str(ROOT / "tests" / "cases" / "sta" / "one_inverter.v")})
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {}
+    for block in result.stdout.split("A ")[1:]:
+        edge = "fall" if block.startswith("^ -> Y v") else "rise" if block.startswith("v -> Y ^") else None
+        delay = re.search(r"^Delay = (\S+)$", block, re.M)
+        slew_found = re.search(r"^Slew = (\S+)$", block, re.M)
+        assert edge and delay and slew_found, f"report_dcalc block not read:\n{block}"
+        found[edge] = (float(delay.group(1)), float(slew_found.group(1)))
+    assert set(found) == {"rise", "fall"}, result.stdout
+    return found
+
+
+# Off the grid in both axes, inside the grid and in its last interval of each axis
+@pytest.mark.parametrize("slew, load", [(0.5, 0.05), (2.0, 0.25)])
+def test_interpolation_agrees_with_opensta(slew, load):
+    library = parse_file(sample("typ").parent / "sg13g2_inv_1.lib")
+    templates = templates_of(library)
+    found = dcalc(sample("typ").parent / "sg13g2_inv_1.lib", slew, load)
+    for edge in ("rise", "fall"):
+        ours = [Table.from_group(resolve(library, f"sg13g2_inv_1/Y/timing[related_pin=A]/{name}")[1], templates).lookup(slew, load)
+                for name in (f"cell_{edge}", f"{edge}_transition")]
+        assert ours[0] == pytest.approx(found[edge][0], rel=1e-5, abs=1e-6)
+        assert ours[1] == pytest.approx(found[edge][1], rel=1e-5, abs=1e-6)

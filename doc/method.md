@@ -88,6 +88,8 @@ The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs
 
 The kit's `sg13g2_dllr_1` has no arc for RESET_B rising while the latch is open with D high, although Q then rises (220.16 ps at 0.174 ns and 23.4 fF, from the deck of `tests/test_second.py`, run with `pytest -s tests/test_second.py` on commit ab881cb). The written library leaves it out too. Liberty's `clear` arc describes the asserting edge only, so the release could be written only as a separate RESET_B to Q arc, and OpenSTA would then time a path from the reset net through every open latch. The release of an asynchronous reset is timed by recovery and removal checks against the enable, which come with the constraint tables of the next release.
 
+The project's bilinear lookup, which the grid refinement and the scale use, agrees with OpenSTA's: `tests/test_sta.py` runs `report_dcalc` (`tests/sta/dcalc.tcl`) on the inverter's `typ` sample at 0.5 ns and 50 fF and at 2.0 ns and 250 fF, off the grid in both axes and in the last interval of each, and the delays and slews of both edges agree within 1e-5.
+
 `usher worst` merges libraries of several corners entry by entry, and `make worst` merges `typ`, `slow` and `fast` into `build/lib/worst/usher_worst.lib` and reads it with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
 
 ## Second simulations
