@@ -1,30 +1,33 @@
 # CI budget
 
-CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from one run of `.ci/run` on a clean clone of commit ab881cb with an empty `HOME` and the shared folder beside it, limited to 2 cores with `taskset -c 0,1` on the 8-core machine. It exited 0 after 725 s. Later commits were not timed. ngspice runs with one thread, and `make -j "$(nproc)"` measures one cell a core, so 2 cores measure two cells at a time.
+CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from one run of `.ci/run` on a clean clone of commit e8478d8 with an empty `HOME` and the shared folder beside it, limited to 2 cores with `taskset -c 0,1` on the 8-core machine while other work ran on the other six. It exited 0 after 1227 s with `SIGNOFF PASS`. Later commits were not timed. ngspice runs with one thread, and `make -j "$(nproc)"` measures one cell a core, so 2 cores measure two cells at a time.
 
 ## Counted transients
 
-The CI sample is `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dllr_1` and `sg13g2_slgcp_1` at `typ`. The times are those that `usher measure` printed for each deck.
+CI characterises `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_dllr_1` and `sg13g2_slgcp_1` at `typ` and at `cal_ss`, simulates three rings and writes the two scaled corners. The times are those that `usher measure` printed for each deck, at `typ` and then at `cal_ss`.
 
 | Cell | Grid | `prepare.sp`: probe, capacitance, leakage sequence | `leakage.sp` | `timing.sp` | Seconds a timing transient |
 |---|---|---|---|---|---|
-| `sg13g2_inv_1` | 13 by 10 | 4 + 1 + 1 transients, 1.3 s | 2 operating points, 0.3 s | 130 transients, 7.9 s | 0.06 |
-| `sg13g2_dfrbp_1` | 7 by 9 | 16 + 3 + 1 transients, 94.8 s | 12 operating points, 1.6 s | 63 transients, 232.1 s | 3.7 |
-| `sg13g2_dllr_1` | 7 by 9 | 12 + 3 + 1 transients, 74.4 s | 10 operating points, 0.9 s | 63 transients, 180.4 s | 2.9 |
-| `sg13g2_slgcp_1` | 7 by 8 | 12 + 3 + 1 transients, 36.4 s | 12 operating points, 1.2 s | 56 transients, 31.0 s | 0.55 |
+| `sg13g2_inv_1` | 13 by 10 | 4 + 1 + 1 transients, 1.4 s and 1.3 s | 2 operating points, 0.3 s | 130 transients, 9.3 s and 9.5 s | 0.07 |
+| `sg13g2_dfrbp_1` | 7 by 9 | 16 + 3 + 1 transients, 78.5 s and 96.9 s | 12 operating points, 1.1 s and 1.5 s | 63 transients, 220.1 s and 287.1 s | 3.5 and 4.6 |
+| `sg13g2_dllr_1` | 7 by 9 | 12 + 3 + 1 transients, 68.7 s and 67.0 s | 10 operating points, 1.1 s | 63 transients, 162.6 s and 215.2 s | 2.6 and 3.4 |
+| `sg13g2_slgcp_1` | 7 by 8 | 12 + 3 + 1 transients, 34.1 s and 36.6 s | 12 operating points, 1.0 s and 1.1 s | 56 transients, 33.6 s and 35.2 s | 0.6 |
 
 Two decks ran at a time on the two cores, so the seconds of one transient are longer than on an idle core.
 
 ## CI steps
 
-| CI step | Transients | Wall time on 2 cores |
+| CI step | ngspice runs | Wall time on 2 cores |
 |---|---|---|
-| install and tests (459 tests) | small ngspice runs in the tests, the two second-simulation decks among them | 65 s for the tests |
-| `typ` characterisation of the sample | 370 transients and 36 operating points | the build ended 427 s after the start of `.ci/run` |
-| signoff without faults | from its report: logic 12 s, arcs 28 s | about 45 s |
-| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again) | 269 s |
-| ring, `cal_ss`, scaled corners, unseen points, timed paths | not built yet | none |
-| whole `.ci/run` | | 725 s |
+| install and tests (502 tests) | small decks in the tests: the two second-simulation decks, three rings of the wired-ring test, the plain-device decks | 126 s for the tests |
+| `typ` and `cal_ss` of the sample | 740 transients and 72 operating points | |
+| rings at mos_tt, mos_ss and the halfway die | 3 transients, about 20 s each | |
+| scale to `ro_ss` and `ro_mid_ss` | none | a few seconds |
+| the build as a whole | | ended 881 s after the start of `.ci/run` |
+| signoff without faults | from its report: logic 39 s, arcs 72 s (315 items at `typ`, `ro_ss` and `ro_mid_ss`) | about 2 minutes |
+| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again at `typ`), ns for ps (scale again) | 272 s |
+| correlation of unseen points, timed paths | not built yet | none |
+| whole `.ci/run` | | 1227 s |
 
 The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are.
 
