@@ -6,7 +6,7 @@ import pytest
 
 from usher_tables import kit, measure, stimulus
 
-CELLS = ["sg13g2_dfrbp_1", "sg13g2_dllr_1", "sg13g2_slgcp_1", "sg13g2_inv_1"]
+CELLS = ["sg13g2_dfrbp_1", "sg13g2_dllr_1", "sg13g2_slgcp_1", "sg13g2_inv_1", "sg13g2_sdfbbp_1"]
 
 
 @pytest.fixture(scope="module")
@@ -37,6 +37,8 @@ class Behaviour:
         forced = {value for pin, (active, value) in cell.asynchronous.items() if self.levels[pin] == active}
         if isinstance(cell, stimulus.Combinational):
             self.state = 0
+        elif len(forced) > 1:
+            self.state = cell.both
         elif forced:
             self.state = forced.pop()
         elif isinstance(cell, stimulus.Latch):
@@ -91,6 +93,30 @@ def test_flip_flop_sequence_follows_the_logic(facts, conditions):
     measured = checked_sequence(cell, conditions, sides)
     kinds = [(related, edge) for related, edge, _, _ in measured]
     assert kinds == [("CLK", "rise"), ("CLK", "rise")] + [("RESET_B", "fall")] * 4
+
+
+def test_scan_flip_flop_with_clear_and_set(facts, conditions):
+    cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic_of(facts, "sg13g2_sdfbbp_1"))
+    assert cell.asynchronous == {"RESET_B": (0, 0), "SET_B": (0, 1)}
+    assert cell.both == 1
+    sides = stimulus.side_states(cell)
+    assert {pin: len(states) for pin, states in sides.items()} == {"RESET_B": 16, "SET_B": 16, "CLK": 6}
+    assert {"SCE": 1, "D": 0} in sides["CLK"] and {"SCE": 0, "SCD": 1} in sides["CLK"]
+    assert cell.data_with({"SCE": 1, "D": 0}, 1) == {"SCE": 1, "D": 0, "SCD": 1}
+
+    # Both asserted: the ff group's clear_preset_var1 H gives Q high
+    states = stimulus.leakage_states(cell)
+    assert len(states) == 80
+    assert ({"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 0}, 1) in states
+    assert cell.output_levels({}, 1) == {"Q": 1, "Q_N": 0}
+
+    # Every clock path and every side state of both asynchronous pins, against the logic
+    chosen = {"CLK": [{"SCE": 0, "SCD": 1}, {"SCE": 1, "D": 0}], "RESET_B": [{"CLK": 1, "D": 0, "SCD": 0, "SCE": 1}],
+              "SET_B": [{"CLK": 0, "D": 1, "SCD": 1, "SCE": 0}]}
+    measured = checked_sequence(cell, conditions, chosen)
+    assert [(related, edge, side) for related, edge, _, side in measured] == [
+        ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=1 D=0"),
+        ("CLK", "rise", "SCE=1 D=0"), ("RESET_B", "fall", "CLK=1 D=0 SCD=0 SCE=1"), ("SET_B", "fall", "CLK=0 D=1 SCD=1 SCE=0")]
 
 
 # Latch

@@ -101,6 +101,7 @@ class Storage:
     group = None
     clock_attribute = None
     data_attribute = None
+    both = None  # state value while clear and preset are both asserted, where the group defines one
 
     @classmethod
     def from_logic(cls, name, logic):
@@ -148,7 +149,9 @@ class Storage:
         unknown = [pin for pin in [clock, *data.variables(), *asynchronous] if pin not in inputs]
         if unknown:
             raise MeasureError(f"{name}: {cls.group} group names {', '.join(unknown)}, which are not input pins")
-        return cls(name, inputs, outputs, clock, clock_edge, data, asynchronous)
+        storage = cls(name, inputs, outputs, clock, clock_edge, data, asynchronous)
+        storage.both = {("H", "L"): 1, ("L", "H"): 0}.get((group.get("clear_preset_var1"), group.get("clear_preset_var2")))
+        return storage
 
     @property
     def data_pins(self):
@@ -196,13 +199,35 @@ class Storage:
 
     @property
     def side_state_pins(self):
-        return list(self.asynchronous)
+        return list(self.asynchronous) + ([self.clock] if len(self.clock_sides()) > 1 else [])
+
+    def clock_sides(self):
+        """Levels of all data pins but one, at which that one decides the stored value: one a data path."""
+        sides = []
+        for pin in self.data_pins:
+            others = [other for other in self.data_pins if other != pin]
+            for side in assignments(others):
+                levels = {**self.idle, **side}
+                if self.data.evaluate({**levels, pin: 0}) != self.data.evaluate({**levels, pin: 1}):
+                    sides.append(side)
+        return sides
+
+    def data_with(self, side, value):
+        """Data levels that store the value with the side's pins held."""
+        free = [pin for pin in self.data_pins if pin not in side]
+        for values in assignments(free):
+            if self.data.evaluate({**self.idle, **side, **values}) == bool(value):
+                return {**side, **values}
+        raise MeasureError(f"{self.name}: no data input stores {value} with {side_text(side)}")
 
     def transparent(self, inputs):
         return False
 
     def side_states(self, pin):
-        """Side states of an asynchronous pin that keep the stored value opposite to the one it forces."""
+        """Data paths of the clock, or side states of an asynchronous pin that keep the stored value
+        opposite to the one it forces."""
+        if pin == self.clock:
+            return self.clock_sides()
         _, forced = self.asynchronous[pin]
         states = []
         for side in assignments(self.side_pins(pin)):
@@ -216,7 +241,7 @@ class Storage:
         """State values that the inputs allow: forced by an asynchronous pin, followed through an open latch, or either."""
         forced = {value for pin, (active, value) in self.asynchronous.items() if inputs[pin] == active}
         if len(forced) > 1:
-            return ()
+            return () if self.both is None else (self.both,)
         if forced:
             return tuple(forced)
         if self.transparent(inputs):
@@ -296,12 +321,13 @@ class Storage:
         # Data edges through an open latch
         self.data_edges(sequence, measured_step, fast_ramp, quiet)
 
-        # Clock edges: the state rises, then falls
-        for state in (1, 0):
-            sequence.step(self.data_for(state), fast_ramp, quiet)
-            measured_step({self.clock: clock_on}, self.clock_edge,
-                          (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), ""))
-            sequence.step({self.clock: 1 - clock_on}, fast_ramp, quiet)
+        # Clock edges in each data path: the state rises, then falls
+        for side in sides.get(self.clock, [{}]):
+            for state in (1, 0):
+                sequence.step(self.data_with(side, state) if side else self.data_for(state), fast_ramp, quiet)
+                measured_step({self.clock: clock_on}, self.clock_edge,
+                              (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), side_text(side)))
+                sequence.step({self.clock: 1 - clock_on}, fast_ramp, quiet)
 
         # Asynchronous edges, each from the opposite stored value, once in every candidate side state
         for pin, (active, forced) in self.asynchronous.items():
