@@ -1,6 +1,29 @@
 # Results of the full build
 
-The full build characterises the four cells of this release at `typ`, `slow` and `fast` and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CORNER=typ`, `make CORNER=slow`, `make CORNER=fast`, `make worst` and `signoff run signoff/full.toml`.
+The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
+
+## Run of commit 4e7f15d
+
+The libraries of five cells (the four of the CI sample and `sg13g2_dfrbpq_2`) were built with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2" worst sample -j6`, which measured every cell at `typ`, `slow`, `fast` and `cal_ss`, simulated the rings and scaled `typ` to `ro_ss` and `ro_mid_ss`. The build ran in the working tree that became commits bef677d to 73c4abc, and the decks of these five cells are the same in all of them. `signoff run signoff/full.toml` then ran on the tree of commit 4e7f15d. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
+
+| Check | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 15 of 15 passed (the committed samples in `liberty/typ`, `liberty/slow` and `liberty/fast`) |
+| logic | 35 of 35 passed |
+| arcs | 617 of 617 passed, at `typ`, `slow`, `fast`, `ro_ss` and `ro_mid_ss` |
+| reference | 4 of 4 passed |
+| faults | 2 of 2 caught (`swap_rise_fall`, `dfrbp_master_length`) |
+| liberty | 95 of 102 passed; the 7 failures are `sg13g2_sdfbbp_1` at the five corners with a library and the corners `ro_ff` and `ro_mid_ff`, each on its pending row |
+
+| Figure | Value (%) | Bound (%) |
+|---|---|---|
+| `kit_median_error_typ_plain_pct` | 2.27 | 25 |
+| `kit_median_error_slow_plain_pct` | 2.01 | 25 |
+| `kit_median_error_fast_plain_pct` | 2.29 | 25 |
+| `kit_median_error_ro_mid_ss_plain_pct` | 8.96 | 25, against the kit's `typ` tables (see the row `plan:reference:ro_mid_ss`) |
+
+`make worst` merged `typ`, `slow` and `fast` of the five cells into `build/lib/worst/usher_worst.lib`, and `tests/sta/read_library.tcl` read it in OpenSTA with no warning.
 
 ## Run of commit ab881cb
 
@@ -24,6 +47,6 @@ The libraries were built with `make CORNER=typ -j4`, `make CORNER=slow -j2` and 
 
 `make worst` merged the three corners into `build/lib/worst/usher_worst.lib`, and `tests/sta/read_library.tcl` read it in OpenSTA with no warning, listing the four cells with 4, 6, 1 and 1 timing arc sets.
 
-## Earlier run
+## Run of commit 63cde29
 
 At commit 63cde29, with `sg13g2_dfrbp_1` alone at the three corners, the same command gave `SIGNOFF OPEN` with arcs 92 of 92, reference 3 of 3, faults 2 of 2 and the kit medians 2.32 % (`typ`), 2.16 % (`slow`) and 2.35 % (`fast`). That run was made in the checkout while later work was being edited, so its fault copies may hold edits that came after the commit. A second run of the same commit in a clean worktree gave the same arcs, reference and fault results, without the lock check, which finds no lock beside a worktree outside the project folder.
