@@ -10,7 +10,7 @@ BUILD = build
 # Cells of the plan, and the ones built here
 KIT_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_inv_1
 CELLS ?= sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1
-FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2
+FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1
 CORNER ?= typ
 
 MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py usher_tables/grids.toml \

@@ -29,7 +29,7 @@ Findings of the design review
      - high
      - ``sg13g2_sdfbbp_1`` needs 80 transients a grid point if the side state is searched at every point.
      - The side states are searched once per cell at the grid corners; the states slowest at any corner are measured at every point.
-     - The probe of ``sg13g2_dfrbp_1`` (16 transients). ``sg13g2_sdfbbp_1`` is not built (``full:liberty:sg13g2_sdfbbp_1/*/present``).
+     - The probe of ``sg13g2_dfrbp_1`` (16 transients). The probe of ``sg13g2_sdfbbp_1`` runs 16 side states at the four grid corners (64 transients), and each timing transient then holds only the states that are slowest at some corner.
    * - 4
      - high
      - A scaled entry between grid points carries the scale error plus the interpolation error, over 5 %.

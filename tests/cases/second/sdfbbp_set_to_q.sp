@@ -21,7 +21,7 @@ CQN Q_N 0 @LOAD@
 pre_osdi ./psp103.osdi
 pre_osdi ./psp103_nqs.osdi
 set num_threads=1
-tran 1p @STOP@ 0 1p
+tran 2p @STOP@ 0 2p
 @MEASURES@
 echo "SECOND @ECHOES@"
 quit

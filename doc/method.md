@@ -33,10 +33,12 @@ The stimulus of a cell follows from its kind, which is read from the storage gro
 
 | Kind | Cells | Arcs | Stimulus of one transient |
 |---|---|---|---|
-| flip-flop (`ff`) | `sg13g2_dfrbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`) | clear, store 0 with one clock edge, clock in 1 and then 0, then each asynchronous edge from the opposite stored value in each candidate side state |
+| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`) | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state |
 | latch (`latch`) | `sg13g2_dllr_1` | data to each output (`combinational`), enable to each output (`falling_edge` for an active-low enable), clear and preset | as the flip-flop, with the enable in place of the clock, and before the enable edges the latch is opened and D rises and falls |
 | clock gate (`statetable` with `clock_gating_integrated_cell`) | `sg13g2_slgcp_1` | CLK to GCLK (no `timing_type`) | in each enabling side state of GATE and SCE, set while CLK is low, CLK rises and falls |
 | combinational (no storage group) | `sg13g2_inv_1` | each input to each output that its function names | in each side state that lets the input move the output, the input rises and falls |
+
+A flip-flop whose next state has more than one data input has a data path for each input that decides the stored value at some level of the others. For the scan flip-flop `sg13g2_sdfbbp_1` (`(SCE*SCD)+(!SCE*D)`) these are D with SCE low, SCD with SCE high, and SCE itself where D and SCD differ, six side states of the clock in all. They are probed like the side states of an asynchronous pin, and CLK to Q is written as one timing group with no `when`, which holds the slowest path, because signoff requires each delay to be the slowest that its `when` allows. The state while clear and preset are both asserted comes from `clear_preset_var1` and `clear_preset_var2` (H and L for `sg13g2_sdfbbp_1`, so Q is high) and is one of the leakage states.
 
 The enable edge of the latch is measured with D already changed, so the output moves when the latch opens. The clock gate's statetable is read as a latch that is open while CLK is low, whose data is the sum of the rows that set the internal node high (`GATE | SCE` for `sg13g2_slgcp_1`). A statetable whose rows miss an input state, give one state twice, or change the node while CLK is high stops the cell.
 
@@ -100,6 +102,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 |---|---|---|
 | `tests/test_second.py::test_latch_d_to_q_against_its_own_deck` | `dllr_d_to_q.sp`: gate held open, D driven alone | D to Q rise and fall at 0.174 ns and 23.4 fF |
 | `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
+| `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE | SET_B to Q rise at 0.174 ns and 23.4 fF, the slowest state |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Ring oscillator and scale
