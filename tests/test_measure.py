@@ -472,3 +472,31 @@ def test_probe_without_results_fails(tmp_path, conditions, dff):
     del results[runs[5][2].label]
     with pytest.raises(measure.MeasureError, match=r"probe, side state 1, .*: no results"):
         measure.probe_results(job, runs, results)
+
+
+# Runs split to fit the mark sources and ngspice's alter
+
+
+def test_capacitance_of_a_wide_cell_in_runs(tmp_path, conditions):
+    # Six inputs: 32 states of the other five, four a run, each edge of each state once
+    cell = stand_in("wide", ["A", "B", "C", "D", "E", "F"], {"Y": 1})
+    job = measure.CellJob(cell, ["Y", "A", "B", "C", "D", "E", "F", "VDD", "VSS"], conditions, [0.0186, 2.5074],
+                          [0.001, 0.3], tmp_path, "")
+    runs = measure.capacitance_runs(job, "C")
+    assert [run.label for run in runs] == [f"capacitance:C:{index}" for index in range(8)]
+    seen = [(edge, tuple(sorted(state.items()))) for run in runs for _, edge, state in run.names.values()]
+    assert len(seen) == len(set(seen)) == 64
+    narrow = stand_in("narrow", ["A", "B", "C"], {"Y": 1})
+    job.cell = narrow
+    assert [run.label for run in measure.capacitance_runs(job, "A")] == ["capacitance:A"]
+
+
+def test_leakage_sequence_of_many_states_in_runs(tmp_path, conditions, dff):
+    job = measure.CellJob(dff, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], conditions, [0.0186, 2.5074],
+                          [0.001, 0.3], tmp_path, "")
+    states = measure.leakage_states(dff) * 5
+    runs = measure.leakage_sequences(job, states)
+    assert [run.label for run in runs] == ["sequence:0", "sequence:1", "sequence:2"]
+    indices = sorted({index for run in runs for index, _ in run.names.values()})
+    assert indices == list(range(len(states)))
+    assert [run.label for run in measure.leakage_sequences(job, states[:12])] == ["sequence"]

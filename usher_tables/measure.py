@@ -564,8 +564,18 @@ LEAKAGE_SETTLE_S = 20e-9
 LEAKAGE_STEP_S = 50e-12
 
 
-def capacitance_run(job, pin):
-    """Charge drawn from one input's source on each edge, in every state of the other inputs."""
+def capacitance_runs(job, pin):
+    """The capacitance runs of one pin, each holding as many states as there are mark sources for."""
+    states = list(assignments([other for other in job.cell.inputs if other != pin]))
+    size = MARK_SOURCES // 2
+    if len(states) <= size:
+        return [capacitance_run(job, pin)]
+    return [capacitance_run(job, pin, states[start:start + size], f"capacitance:{pin}:{start // size}")
+            for start in range(0, len(states), size)]
+
+
+def capacitance_run(job, pin, states=None, label=None):
+    """Charge drawn from one input's source on each edge, in every state of the other inputs, or in the given ones."""
     cell = job.cell
     conditions = job.conditions
     fast_ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
@@ -574,8 +584,9 @@ def capacitance_run(job, pin):
     sequence.step(cell.idle, fast_ramp, settle)
     blocks = measure_blocks()
     measures, names = [], {}
-    others = [other for other in cell.inputs if other != pin]
-    for state_index, state in enumerate(assignments(others)):
+    if states is None:
+        states = list(assignments([other for other in cell.inputs if other != pin]))
+    for state_index, state in enumerate(states):
         sequence.step({**state, pin: 0}, fast_ramp, settle)
         for edge, level in (("rise", 1), ("fall", 0)):
             ramp = conditions.ramp(job.si_slew(job.slews[0]), edge)
@@ -587,7 +598,7 @@ def capacitance_run(job, pin):
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
     alters += mark_alters(sequence, f"capacitance of {pin}")
-    label = f"capacitance:{pin}"
+    label = label or f"capacitance:{pin}"
     return Run(label, run_text(label, alters, sequence, TIMING_STEP_S, measures, names), names)
 
 
@@ -614,9 +625,26 @@ def internal_nodes(netlist, ports):
     return nodes
 
 
-def leakage_run(job, states):
-    """Each state set by the timing decks' sequence; every node's level at its end."""
+LEAKAGE_STATES_A_RUN = 24
+
+
+def leakage_sequences(job, states):
+    """The leakage sequence in runs of a few states each, so that no input's PWL outgrows alter."""
+    if len(states) <= LEAKAGE_STATES_A_RUN:
+        return [leakage_run(job, states)]
+    return [leakage_run(job, states, start, f"sequence:{start // LEAKAGE_STATES_A_RUN}")
+            for start in range(0, len(states), LEAKAGE_STATES_A_RUN)]
+
+
+def leakage_run(job, states, first=0, label="sequence"):
+    """Each state set by the timing decks' sequence; every node's level at its end.
+
+    With first, the run holds the states from that index on, as many as a run takes."""
     cell = job.cell
+    if first or len(states) > LEAKAGE_STATES_A_RUN:
+        chosen = list(enumerate(states))[first:first + LEAKAGE_STATES_A_RUN]
+    else:
+        chosen = list(enumerate(states))
     conditions = job.conditions
     fast_ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
     quiet = fast_ramp + QUIET_S
@@ -624,7 +652,7 @@ def leakage_run(job, states):
     sequence = Sequence(conditions.vdd, cell.cleared, QUIET_S)
     nodes = [*cell.outputs, *(f"XDUT.{node}" for node in internal_nodes(job.netlist, job.ports))]
     measures, names = [], {}
-    for index, (inputs, stored) in enumerate(states):
+    for index, (inputs, stored) in chosen:
         step = cell.set_state(sequence, inputs, stored, fast_ramp, quiet, LEAKAGE_SETTLE_S)
         for number, node in enumerate(nodes):
             name = f"l{index}n{number}"
@@ -633,8 +661,8 @@ def leakage_run(job, states):
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
     alters += [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(MARK_SOURCES)]
-    text = run_text("sequence", alters, sequence, LEAKAGE_STEP_S, measures, names)
-    return Run("sequence", text, names, f"{cell.name} leakage sequence")
+    text = run_text(label, alters, sequence, LEAKAGE_STEP_S, measures, names)
+    return Run(label, text, names, f"{cell.name} leakage {label}")
 
 
 def state_when(cell, inputs, stored):
@@ -712,20 +740,24 @@ def characteristics(job):
     """Side states, windows, pin capacitance and leakage: the runs before the grid."""
     probe_runs = probe(job)
     states = leakage_states(job.cell)
-    capacitance_runs = [capacitance_run(job, pin) for pin in job.cell.inputs]
-    sequence_run = leakage_run(job, states)
-    runs = [*(run for _, _, run in probe_runs), *capacitance_runs, sequence_run]
+    capacitance = [run for pin in job.cell.inputs for run in capacitance_runs(job, pin)]
+    sequences = leakage_sequences(job, states)
+    runs = [*(run for _, _, run in probe_runs), *capacitance, *sequences]
     text = deck_text(job.cell, job.ports, job.conditions, runs, job.title("probe, capacitance and leakage states"))
     results = run_deck(job.run_dir, "prepare.sp", text, runs)
     chosen, windows = probe_results(job, probe_runs, results)
     capacitances = []
-    for run in capacitance_runs:
+    for run in capacitance:
         if run.label not in results:
             raise MeasureError(f"{job.cell.name} {run.label}: no results")
         capacitances += capacitance_values(run, results[run.label], job.conditions, f"{job.cell.name} {run.label}")
-    if sequence_run.label not in results:
-        raise MeasureError(f"{sequence_run.where}: no results")
-    deck, leakage_runs = leakage_deck(job, states, sequence_run, results[sequence_run.label])
+    levels, names = {}, {}
+    for run in sequences:
+        if run.label not in results:
+            raise MeasureError(f"{run.where}: no results")
+        levels.update(results[run.label])
+        names.update(run.names)
+    deck, leakage_runs = leakage_deck(job, states, Run("sequence", "", names), levels)
     results = run_deck(job.run_dir, "leakage.sp", deck, leakage_runs)
     leakage = leakage_values(leakage_runs, results, states, job.cell, job.conditions)
     return chosen, windows, capacitances, leakage
