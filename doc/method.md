@@ -81,8 +81,9 @@ One grid serves every corner of a cell. `usher grid` starts from the index value
 | `sg13g2_slgcp_1` | 7 by 8 | `fast` | 0.99 at `typ` on 7 by 7, 0.89 at `slow`, 0.85 at `fast` |
 | `sg13g2_inv_1` | 13 by 10 | `typ` | 0.68 at `typ`, 0.82 at `slow`, 0.65 at `fast` |
 | `sg13g2_dfrbpq_2` | 7 by 7, loads to 600 fF | none | 0.84 at `typ`, 0.85 at `cal_ss`, 0.80 at `slow`, 0.74 at `fast` |
+| `sg13g2_sdfbbp_1` | 7 by 9 | `typ` | 0.61 at `typ`, 0.72 at `cal_ss`, 0.70 at `slow`, 0.76 at `fast` |
 
-The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, and for `sg13g2_dfrbpq_2` on commit 1f40b17.
+The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, for `sg13g2_dfrbpq_2` on commit 1f40b17, and for `sg13g2_sdfbbp_1` on commits 73c4abc (`typ`) and 97f955c (the other corners).
 
 ## Liberty
 
