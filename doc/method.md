@@ -83,7 +83,7 @@ One grid serves every corner of a cell. `usher grid` starts from the index value
 | `sg13g2_dfrbpq_2` | 7 by 7, loads to 600 fF | none | 0.84 at `typ`, 0.85 at `cal_ss`, 0.80 at `slow`, 0.74 at `fast` |
 | `sg13g2_sdfbbp_1` | 7 by 9 | `typ` | 0.61 at `typ`, 0.72 at `cal_ss`, 0.70 at `slow`, 0.76 at `fast` |
 
-The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, for `sg13g2_dfrbpq_2` on commit 1f40b17, and for `sg13g2_sdfbbp_1` on commits 73c4abc (`typ`) and 97f955c (the other corners).
+The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, for `sg13g2_dfrbpq_2` on commit 1f40b17, and for `sg13g2_sdfbbp_1` on commits 73c4abc (`typ`) and abaaab6 (the other corners).
 
 ## Liberty
 
