@@ -226,6 +226,7 @@ def test_combinational_side_states():
     ("sg13g2_dllr_1", lambda logic: logic["latch"].update(enable="GATE_N ^ D"), "is not a single pin"),
     ("sg13g2_dllr_1", lambda logic: logic["latch"].update(data_in="DX"), "names DX, which are not input pins"),
     ("sg13g2_dfrbp_1", lambda logic: logic["ff"].pop("next_state"), "ff group has no next_state"),
+    ("sg13g2_sdfbbp_1", lambda logic: logic["ff"].update(clear_preset_var1="Q"), "clear_preset_var1 is 'Q', not one of"),
     ("sg13g2_dfrbp_1", lambda logic: logic.update(latch={"names": ["A", "B"]}), "more than one storage group"),
     ("sg13g2_slgcp_1", lambda logic: logic.update(clock_gating_integrated_cell=None),
      "sg13g2_slgcp_1: cells with a statetable group other than clock gates are not characterised yet"),
@@ -253,3 +254,13 @@ def test_behaviour_model_sees_a_wrong_expected_edge(facts, conditions):
     cell.output_edges = lambda timing_type, state: original(timing_type, 1 - state)
     with pytest.raises(AssertionError):
         checked_sequence(cell, conditions, stimulus.side_states(cell))
+
+
+def test_clear_and_preset_together_follow_the_group(facts):
+    # L and H give Q low while both are asserted; two equal values define no complementary state
+    logic = logic_of(facts, "sg13g2_sdfbbp_1")
+    logic["ff"].update(clear_preset_var1="L", clear_preset_var2="H")
+    assert stimulus.cell_kind("sg13g2_sdfbbp_1", logic).both == 0
+    logic["ff"].update(clear_preset_var1="L", clear_preset_var2="L")
+    cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic)
+    assert cell.both is None and len(stimulus.leakage_states(cell)) == 64

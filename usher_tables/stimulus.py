@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from .logic import Expression, LogicError, assignments
 
 QUIET_S = 0.5e-9
+STATE_VALUES = ("L", "H", "N", "T", "X")
 
 # ngspice's alter takes fewer than 1000 values, so a PWL holds 400 points at most
 MARK_POINTS = 400
@@ -150,7 +151,11 @@ class Storage:
         if unknown:
             raise MeasureError(f"{name}: {cls.group} group names {', '.join(unknown)}, which are not input pins")
         storage = cls(name, inputs, outputs, clock, clock_edge, data, asynchronous)
-        storage.both = {("H", "L"): 1, ("L", "H"): 0}.get((group.get("clear_preset_var1"), group.get("clear_preset_var2")))
+        both = (group.get("clear_preset_var1"), group.get("clear_preset_var2"))
+        for attribute, value in zip(("clear_preset_var1", "clear_preset_var2"), both):
+            if value is not None and value not in STATE_VALUES:
+                raise MeasureError(f"{name}: {attribute} is {value!r}, not one of {', '.join(STATE_VALUES)}")
+        storage.both = {("H", "L"): 1, ("L", "H"): 0}.get(both)
         return storage
 
     @property
