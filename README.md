@@ -2,7 +2,7 @@
 
 usher-tables characterises the sequential cells of the IHP SG13G2 standard-cell library with ngspice and writes Liberty that OpenSTA and Yosys read. Every table, capacitance and leakage value in a written library comes from the project's own ngspice runs on the kit's transistor netlists. The kit's Liberty files are read only for their header (thresholds, slew derate, units, index grid) and for the logic of each cell, and the cell area comes from the kit LEF.
 
-This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C) and at the calibration corner `cal_ss` (mos_ss, 1.2 V, 25 °C), simulates the ring oscillator, and scales `typ` to the ring period of two dies: `ro_ss` (mos_ss) and `ro_mid_ss` (a die halfway between mos_tt and mos_ss, which the scale never saw). The full build adds the double-drive flip-flop `sg13g2_dfrbpq_2` and the corners `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
+This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C) and at the calibration corner `cal_ss` (mos_ss, 1.2 V, 25 °C), simulates the ring oscillator, and scales `typ` to the ring period of two dies: `ro_ss` (mos_ss) and `ro_mid_ss` (a die halfway between mos_tt and mos_ss, which the scale never saw). The full build adds the double-drive flip-flop `sg13g2_dfrbpq_2`, the scan flip-flop with clear and set `sg13g2_sdfbbp_1`, and the corners `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
 
 ## Quick start
 
@@ -13,7 +13,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 | `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core) |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
 | `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
-| `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` added, then `signoff run signoff/full.toml` |
+| `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` |
 
 `.ci/run` runs both from a clean clone, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
 
