@@ -2,6 +2,29 @@
 
 The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
 
+## Run of commit 9251064
+
+All six cells of the plan were built with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1" worst sample -j6` at `typ`, `slow`, `fast` and `cal_ss`, with the rings and the scaled corners `ro_ss` and `ro_mid_ss`. `sg13g2_sdfbbp_1` was measured with `usher measure` at each corner in the working trees of commits 73c4abc to 2d4f949. The tables of the other five cells were kept from the build of the run below, because their decks are the same at the later commits, and `make` was told so by touching their `sides.json`. `signoff run signoff/full.toml` then ran on the tree of commit 9251064. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
+
+| Check | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 18 of 18 passed (the committed samples in `liberty/typ`, `liberty/slow` and `liberty/fast`) |
+| logic | 45 of 45 passed |
+| arcs | 827 of 827 passed, at `typ`, `slow`, `fast`, `ro_ss` and `ro_mid_ss` |
+| reference | 4 of 4 passed |
+| faults | 2 of 2 caught (`swap_rise_fall`, `dfrbp_master_length`) |
+| liberty | 110 of 112 passed; the 2 failures are the corners `ro_ff` and `ro_mid_ff`, which have no library yet and stand on their pending rows |
+
+| Figure | Value (%) | Bound (%) |
+|---|---|---|
+| `kit_median_error_typ_plain_pct` | 2.44 | 25 |
+| `kit_median_error_slow_plain_pct` | 2.24 | 25 |
+| `kit_median_error_fast_plain_pct` | 2.47 | 25 |
+| `kit_median_error_ro_mid_ss_plain_pct` | 8.61 | 25, against the kit's `typ` tables (see the row `plan:reference:ro_mid_ss`) |
+
+signoff notes the arcs that the library leaves out: setup and hold of the flip-flops and the clock gate (the constraint tables of the next release), for `sg13g2_sdfbbp_1` setup and hold of D "and 4 more", which the note does not name, and the release arcs of `sg13g2_dllr_1` that `doc/method.md` explains. `make worst` merged `typ`, `slow` and `fast` of the six cells, and OpenSTA read the merged library with no warning.
+
 ## Run of commit 4e7f15d
 
 The libraries of five cells (the four of the CI sample and `sg13g2_dfrbpq_2`) were built with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2" worst sample -j6`, which measured every cell at `typ`, `slow`, `fast` and `cal_ss`, simulated the rings and scaled `typ` to `ro_ss` and `ro_mid_ss`. The build ran in the working tree that became commits bef677d to 73c4abc, and the decks of these five cells are the same in all of them. `signoff run signoff/full.toml` then ran on the tree of commit 4e7f15d. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
