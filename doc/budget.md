@@ -31,6 +31,19 @@ Two decks ran at a time on the two cores, so the seconds of one transient are lo
 
 The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are.
 
+## Full build
+
+The full build adds `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` and the corners `slow` and `fast` to the sample, 24 cell corners in all, and is not timed as a whole. Its longest cell is `sg13g2_sdfbbp_1`. Its probe runs 16 side states of RESET_B and SET_B (the levels of CLK, D, SCD and SCE), with the six data paths of the clock riding along, at the four grid corners: 64 transients. Its pin capacitance takes 48 transients, because six inputs give 32 states of the others a pin, four a transient, and its leakage sequence covers 80 states in four transients. The timing transient then holds 1 clock path and 1 to 4 states of each asynchronous pin, so it makes at most eight measured edges, which is exactly the number of mark sources. A corner that kept more states would stop with an error.
+
+| Corner | `prepare.sp` (116 transients) | `leakage.sp` (80 operating points) | `timing.sp` (63 transients) |
+|---|---|---|---|
+| `typ` | 971 s | 11.5 s | 403 s |
+| `cal_ss` | 1030 s | 10.6 s | 306 s |
+| `slow` | 921 s | 9.4 s | 513 s |
+| `fast` | 977 s | 8.3 s | 444 s |
+
+These are the times that `usher measure --corner CORNER --cell sg13g2_sdfbbp_1` printed at commits 97f955c to 2d4f949, with up to eight other ngspice runs sharing the 8 cores, so one corner of this cell takes about 25 minutes of one core. The other five cells take at most about 6 minutes a corner (see the table above), so the full build on 8 cores is bounded by `sg13g2_sdfbbp_1`.
+
 ## One session against one process a point
 
 `scripts/session_cost.py` runs the timing transients of the `sg13g2_dfrbp_1` grid (63 points, every edge of both outputs) once in one ngspice session and once as one ngspice process a grid point, after one shared probe, in one run. The table comes from `python scripts/session_cost.py build/figures/session_cost`, run on commit 63cde29 on the 8-core machine while other builds shared it, so both times are longer than the timing deck in the CI table.
