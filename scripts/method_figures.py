@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
-from usher_tables import cli, kit, measure
+from usher_tables import cli, kit, measure, stimulus
 
 CELL = "sg13g2_dfrbp_1"
 CORNER = "typ"
@@ -94,16 +94,16 @@ def study_side_state(build):
             edges = measure.edges_of_run(run, results[run.label], job.conditions, run.where)
             delays[(state_index, corner_index)] = find(edges, "RESET_B", "Q_N", "rise")["delay"]
     for state_index, state in enumerate(states):
-        print(f"RESET_B to Q_N, {measure.side_text(state)}: " + ", ".join(
+        print(f"RESET_B to Q_N, {stimulus.side_text(state)}: " + ", ".join(
             f"{delays[(state_index, corner)] * 1e12:.1f} ps at the {name} corner" for corner, name in corners.items()))
     pick = max(range(len(states)), key=lambda index: sum(delays[(index, corner)] for corner in corners))
-    old = measure.side_text(states[pick])
+    old = stimulus.side_text(states[pick])
     print(f"old rule keeps {old}, the current rule keeps "
-          + "; ".join(measure.side_text(state) for state in chosen["RESET_B"]))
+          + "; ".join(stimulus.side_text(state) for state in chosen["RESET_B"]))
 
     # Measure every state at the point
     edges = point_edges(job, [point], {"RESET_B": states}, windows, "point.sp")[0]
-    found = {measure.side_text(state): find(edges, "RESET_B", "Q_N", "rise", measure.side_text(state))["delay"]
+    found = {stimulus.side_text(state): find(edges, "RESET_B", "Q_N", "rise", stimulus.side_text(state))["delay"]
              for state in states}
     for side, delay in found.items():
         print(f"RESET_B to Q_N at {point[0]:g} ns, {point[1]:g} pF, {side}: {delay * 1e12:.1f} ps")
@@ -265,7 +265,7 @@ def study_transition_rule(build):
 
     # Every state at one point: the delay of the slowest state against the largest transition
     edges = point_edges(job, [point], {"RESET_B": states}, windows, "point.sp")[0]
-    found = {measure.side_text(state): find(edges, "RESET_B", "Q", "fall", measure.side_text(state)) for state in states}
+    found = {stimulus.side_text(state): find(edges, "RESET_B", "Q", "fall", stimulus.side_text(state)) for state in states}
     for side, edge in found.items():
         print(f"RESET_B to Q fall at {point[0]:g} ns, {point[1]:g} pF, {side}: delay {edge['delay'] * 1e12:.2f} ps, "
               f"transition {edge['transition'] * 1e12:.2f} ps")

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from usher_tables import kit, measure, write
+from usher_tables import kit, measure, stimulus, write
 
 CASES = Path(__file__).parent / "cases" / "measure"
 HEADER = Path(__file__).parent / "cases" / "kit" / "header.lib"
@@ -23,7 +23,7 @@ def conditions(facts):
 
 @pytest.fixture(scope="module")
 def dff(facts):
-    return measure.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+    return stimulus.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
 
 
 def stand_in(name, inputs, outputs=None):
@@ -114,7 +114,7 @@ def test_windows_interpolate_between_corners():
 
 
 def run_with_one_edge(vdd, edge="rise"):
-    step = measure.Step(0.0, 1e-10, 1e-9, {"A": 1 if edge == "rise" else 0},
+    step = stimulus.Step(0.0, 1e-10, 1e-9, {"A": 1 if edge == "rise" else 0},
                         ("A", edge, {"Y": ("combinational", edge)}, ""), True)
     names = {"b0o0": ("level_before", 0, 0, "Y", step), "a0o0": ("level_after", 0, 0, "Y", step),
              "d0o0": ("delay", 0, 0, "Y", step), "t0o0": ("transition", 0, 0, "Y", step)}
@@ -357,7 +357,7 @@ def test_leakage_on_plain_resistors(tmp_path, conditions, netlist, meets):
 @pytest.mark.slow
 def test_stuck_output_stops_the_cell(tmp_path, facts, conditions):
     logic = dict(facts["cells"]["sg13g2_dfrbp_1"]["logic"])
-    cell = measure.FlipFlop.from_logic("stuck_dff", logic)
+    cell = stimulus.FlipFlop.from_logic("stuck_dff", logic)
     job = measure.CellJob(cell, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], conditions,
                           [0.0186, 0.0966], [0.001, 0.0234], tmp_path / "run", (CASES / "stuck_dff.sp").read_text())
     tables = tmp_path / "tables"

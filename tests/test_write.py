@@ -17,7 +17,7 @@ def facts():
 
 @pytest.fixture(scope="module")
 def dff(facts):
-    return measure.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+    return stimulus.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
 
 
 # Senses
@@ -245,20 +245,29 @@ def test_guard_on_latch_arcs(latch):
         write.guarded_sense(latch, "RESET_B", "Q", "clear", {("fall", "rise")})
 
 
-def test_latch_cell_file(tmp_path, latch_facts, latch):
-    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
-    fake_tables(tmp_path / "tables", latch, slews, loads)
+def set_edges(directory, name, edges):
+    """Measured edges of one arc table, as usher measure writes them."""
+    path = directory / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
 
-    # Measured edges of the data and gate arcs, as usher measure writes them
-    rows = {"D-Q.combinational.csv": "rise>rise fall>fall", "D-Q_N.combinational.csv": "rise>fall fall>rise",
-            "GATE_N-Q.falling_edge.csv": "fall>rise fall>fall", "GATE_N-Q_N.falling_edge.csv": "fall>rise fall>fall"}
-    for name, edges in rows.items():
-        path = tmp_path / "tables" / name
-        lines = path.read_text().splitlines()
-        path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
-    library = write.cell_library(latch_facts, "typ", "sg13g2_dllr_1", tmp_path / "tables", slews, loads)
-    write.write_cell_file(tmp_path / "latch.lib", library)
-    cell = parse_file(tmp_path / "latch.lib").find("cell", "sg13g2_dllr_1")
+
+def written(tmp_path, facts, name, edges):
+    """The library of one cell written from made-up tables, with the given arcs' measured edges, read back."""
+    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
+    fake_tables(tmp_path / "tables", stimulus.cell_kind(name, facts["cells"][name]["logic"]), slews, loads)
+    for table, pairs in edges.items():
+        set_edges(tmp_path / "tables", table, pairs)
+    library = write.cell_library(facts, "typ", name, tmp_path / "tables", slews, loads)
+    write.write_cell_file(tmp_path / f"{name}.lib", library)
+    return parse_file(tmp_path / f"{name}.lib")
+
+
+def test_latch_cell_file(tmp_path, latch_facts):
+    cell = written(tmp_path, latch_facts, "sg13g2_dllr_1", {
+        "D-Q.combinational.csv": "rise>rise fall>fall", "D-Q_N.combinational.csv": "rise>fall fall>rise",
+        "GATE_N-Q.falling_edge.csv": "fall>rise fall>fall", "GATE_N-Q_N.falling_edge.csv": "fall>rise fall>fall",
+    }).find("cell", "sg13g2_dllr_1")
     group = cell.find("latch")
     assert group.args == ["IQ", "IQN"]
     assert (group.value("data_in"), group.value("enable"), group.value("clear")) == ("D", "!GATE_N", "!RESET_B")
@@ -281,25 +290,13 @@ def test_storage_group_rejects_a_garbled_function():
 # Clock gate and inverter
 
 
-def set_edges(directory, name, edges):
-    path = directory / name
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
-
-
 @pytest.fixture(scope="module")
 def gate_facts():
     return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_slgcp_1", "sg13g2_inv_1"])
 
 
 def test_clock_gate_cell_file(tmp_path, gate_facts):
-    gate = stimulus.cell_kind("sg13g2_slgcp_1", gate_facts["cells"]["sg13g2_slgcp_1"]["logic"])
-    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
-    fake_tables(tmp_path / "tables", gate, slews, loads)
-    set_edges(tmp_path / "tables", "CLK-GCLK.combinational.csv", "rise>rise fall>fall")
-    library = write.cell_library(gate_facts, "typ", "sg13g2_slgcp_1", tmp_path / "tables", slews, loads)
-    write.write_cell_file(tmp_path / "gate.lib", library)
-    reread = parse_file(tmp_path / "gate.lib")
+    reread = written(tmp_path, gate_facts, "sg13g2_slgcp_1", {"CLK-GCLK.combinational.csv": "rise>rise fall>fall"})
     cell = reread.find("cell", "sg13g2_slgcp_1")
     assert cell.value("clock_gating_integrated_cell") == "latch_posedge_precontrol"
     assert cell.find("pin", "CLK").value("clock_gate_clock_pin") == "true"
@@ -321,19 +318,13 @@ def test_clock_gate_cell_file(tmp_path, gate_facts):
 
 
 def test_inverter_cell_file(tmp_path, gate_facts):
-    inverter = stimulus.cell_kind("sg13g2_inv_1", gate_facts["cells"]["sg13g2_inv_1"]["logic"])
-    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
-    fake_tables(tmp_path / "tables", inverter, slews, loads)
-    set_edges(tmp_path / "tables", "A-Y.combinational.csv", "rise>fall fall>rise")
-    library = write.cell_library(gate_facts, "typ", "sg13g2_inv_1", tmp_path / "tables", slews, loads)
-    write.write_cell_file(tmp_path / "inv.lib", library)
-    cell = parse_file(tmp_path / "inv.lib").find("cell", "sg13g2_inv_1")
+    cell = written(tmp_path, gate_facts, "sg13g2_inv_1", {"A-Y.combinational.csv": "rise>fall fall>rise"}).find(
+        "cell", "sg13g2_inv_1")
     timing = cell.find("pin", "Y").find("timing")
     assert timing.value("timing_sense") == "negative_unate" and timing.value("timing_type") is None
     assert cell.find("pin", "Y").value("function") == gate_facts["cells"]["sg13g2_inv_1"]["logic"]["pins"][0]["function"]
     assert [group.name for group in cell.groups()] == ["leakage_power", "leakage_power", "pin", "pin"]
 
     # A measured sense against the function stops the cell
-    set_edges(tmp_path / "tables", "A-Y.combinational.csv", "rise>rise fall>fall")
     with pytest.raises(write.WriteError, match="measures positive_unate, but the logic implies negative_unate"):
-        write.cell_library(gate_facts, "typ", "sg13g2_inv_1", tmp_path / "tables", slews, loads)
+        written(tmp_path, gate_facts, "sg13g2_inv_1", {"A-Y.combinational.csv": "rise>rise fall>fall"})

@@ -18,6 +18,13 @@ BUILD = Path("build")
 LIMITS = Path("signoff/usher.limits.toml")
 
 
+GRID_COMMENT = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
+                "Written by usher grid (usher grid --corner CORNER --cell CELL): the index values of the cell's own\n"
+                "tables in the kit and its points from earlier corners, with a midpoint added to every interval\n"
+                "where a table misses the arc limits of signoff/usher.limits.toml halfway between points.\n"
+                "One grid serves every corner.")
+
+
 class UsherError(RuntimeError):
     pass
 
@@ -227,11 +234,7 @@ def command_grid(arguments):
     else:
         raise UsherError(f"usher grid: {arguments.cell} still misses after {arguments.rounds} rounds")
 
-    comment = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
-               "Written by usher grid (usher grid --corner CORNER --cell CELL): the kit's delay template and the\n"
-               "cell's points from earlier corners, with a midpoint added to every interval where a table misses\n"
-               "the arc limits of signoff/usher.limits.toml halfway between points. One grid serves every corner.")
-    slews, loads = grids.save_grid(arguments.cell, (slews, loads), comment)
+    slews, loads = grids.save_grid(arguments.cell, (slews, loads), GRID_COMMENT)
     print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
 
 

@@ -12,8 +12,7 @@ from pathlib import Path
 from .decks.rundir import prepare_run_dir, render, run_ngspice
 from .kit import param_lines
 from .logic import assignments, when_text
-from .stimulus import (QUIET_S, FlipFlop, Latch, MeasureError, Sequence, Step, cell_kind,
-                       cell_sequence, leakage_states, side_states, side_text)
+from .stimulus import QUIET_S, MeasureError, Sequence, cell_kind, cell_sequence, leakage_states, side_states
 
 TEMPLATES = Path(__file__).parent / "decks" / "templates"
 RESULT_LINE = re.compile(r"^USHER (\S+)(.*)$")
@@ -641,10 +640,7 @@ def leakage_run(job, states, first=0, label="sequence"):
 
     With first, the run holds the states from that index on, as many as a run takes."""
     cell = job.cell
-    if first or len(states) > LEAKAGE_STATES_A_RUN:
-        chosen = list(enumerate(states))[first:first + LEAKAGE_STATES_A_RUN]
-    else:
-        chosen = list(enumerate(states))
+    chosen = list(enumerate(states))[first:first + LEAKAGE_STATES_A_RUN]
     conditions = job.conditions
     fast_ramp = conditions.ramp(job.si_slew(job.slews[0]), "rise")
     quiet = fast_ramp + QUIET_S

@@ -191,10 +191,7 @@ class Storage:
 
     def data_for(self, value):
         """First data assignment whose next state is the value."""
-        for values in assignments(self.data_pins):
-            if self.data.evaluate({**self.idle, **values}) == bool(value):
-                return values
-        raise MeasureError(f"{self.name}: no data input stores {value}")
+        return self.data_with({}, value)
 
     def side_pins(self, pin):
         """Inputs free to take either level while an asynchronous pin is measured."""
@@ -223,7 +220,8 @@ class Storage:
         for values in assignments(free):
             if self.data.evaluate({**self.idle, **side, **values}) == bool(value):
                 return {**side, **values}
-        raise MeasureError(f"{self.name}: no data input stores {value} with {side_text(side)}")
+        held = f" with {side_text(side)}" if side else ""
+        raise MeasureError(f"{self.name}: no data input stores {value}{held}")
 
     def transparent(self, inputs):
         return False
@@ -329,7 +327,7 @@ class Storage:
         # Clock edges in each data path: the state rises, then falls
         for side in sides.get(self.clock, [{}]):
             for state in (1, 0):
-                sequence.step(self.data_with(side, state) if side else self.data_for(state), fast_ramp, quiet)
+                sequence.step(self.data_with(side, state), fast_ramp, quiet)
                 measured_step({self.clock: clock_on}, self.clock_edge,
                               (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), side_text(side)))
                 sequence.step({self.clock: 1 - clock_on}, fast_ramp, quiet)

@@ -410,9 +410,9 @@ def interpolate(typical, calibration, position, name, comment):
     result.set("comment", f'"{comment}"')
     templates = (templates_of(typical), templates_of(calibration))
     calibrated = {unquote(cell.args[0]): cell for cell in cells_of(calibration)}
+    typical_cells = {unquote(cell.args[0]): cell for cell in cells_of(typical)}
     left_out = {}
-    for cell in cells_of(typical):
-        cell_name = unquote(cell.args[0])
+    for cell_name, cell in typical_cells.items():
         if cell_name not in calibrated:
             left_out[cell_name] = "missing from the calibration library"
             continue
@@ -420,7 +420,6 @@ def interpolate(typical, calibration, position, name, comment):
             result.append(_interpolate_group(cell, calibrated[cell_name], position, templates, cell_name))
         except LeftOut as reason:
             left_out[cell_name] = str(reason)
-    for cell_name in calibrated:
-        if cell_name not in [unquote(cell.args[0]) for cell in cells_of(typical)]:
-            left_out[cell_name] = "missing from the typical library"
+    for cell_name in calibrated.keys() - typical_cells.keys():
+        left_out[cell_name] = "missing from the typical library"
     return result, left_out
