@@ -402,7 +402,7 @@ def probe_values(run, delay_of, transition_of, vdd):
             rises = step.measured[2][output][1] == "rise"
             values[name] = vdd if rises == (kind == "level_after") else 0.0
         elif kind == "delay":
-            values[name] = delay_of(step.measured[0], output)
+            values[name] = delay_of(step.measured, output)
         else:
             values[name] = transition_of(step.measured[0], output)
     return values
@@ -418,8 +418,8 @@ def fabricated_probe(job, reset_delay, clock_delay, transition):
     runs = measure.probe(job)
     results = {}
     for state, corner, run in runs:
-        def delay_of(related, output):
-            return reset_delay(state, corner) if related == "RESET_B" else clock_delay(corner)
+        def delay_of(measured, output):
+            return reset_delay(state, corner) if measured[0] == "RESET_B" else clock_delay(corner)
         results[run.label] = probe_values(run, delay_of, lambda related, output: transition(related, corner),
                                           job.conditions.vdd)
     return runs, results
@@ -472,6 +472,95 @@ def test_probe_without_results_fails(tmp_path, conditions, dff):
     del results[runs[5][2].label]
     with pytest.raises(measure.MeasureError, match=r"probe, side state 1, .*: no results"):
         measure.probe_results(job, runs, results)
+
+
+@pytest.fixture(scope="module")
+def scan():
+    facts = kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_sdfbbp_1"])
+    return stimulus.cell_kind("sg13g2_sdfbbp_1", facts["cells"]["sg13g2_sdfbbp_1"]["logic"])
+
+
+def scan_probe(job, delay_of):
+    """Probe results of the scan flip-flop whose delays follow delay_of(side text, related, output, timing type, corner)."""
+    runs = measure.probe(job)
+    results = {}
+    for _, corner, run in runs:
+        results[run.label] = probe_values(
+            run, lambda measured, output: delay_of(measured[3], measured[0], output, measured[2][output][0], corner),
+            lambda related, output: 20e-12, job.conditions.vdd)
+    return runs, results
+
+
+@pytest.mark.parametrize("preset_slowest, release_slowest", [(5, 2), (1, 6)])
+def test_probe_keeps_the_slowest_state_of_each_arc_of_a_pin(tmp_path, conditions, scan, preset_slowest, release_slowest):
+    # SET_B's release (clear on Q) is slower than its preset everywhere, and each has its own slowest
+    # state; a pick over the pin's edges together would keep only the release's
+    job = measure.CellJob(scan, ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], conditions,
+                          [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
+    states = measure.side_states(scan)["SET_B"]
+    held = [index for index, side in enumerate(states) if side["RESET_B"] == 0]
+    released = [index for index, side in enumerate(states) if side["RESET_B"] == 1]
+    preset_state, release_state = states[released[preset_slowest]], states[held[release_slowest]]
+    assert (released[preset_slowest] < held[release_slowest]) == (preset_slowest < release_slowest)
+
+    def delay_of(side, related, output, timing_type, corner):
+        if related != "SET_B":
+            return 200e-12
+        if timing_type == ("clear" if output == "Q" else "preset"):
+            return 300e-12 if side == stimulus.side_text(release_state) else 280e-12
+        return 250e-12 if side == stimulus.side_text(preset_state) else 240e-12
+
+    runs, results = scan_probe(job, delay_of)
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert sorted(chosen["SET_B"], key=states.index) == sorted([preset_state, release_state], key=states.index)
+
+
+def test_probe_arc_at_some_corners_only_fails(tmp_path, conditions, scan):
+    # At one grid corner a state holding RESET_B low is given the results of a state that releases it,
+    # so its release arc is missing there
+    job = measure.CellJob(scan, ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], conditions,
+                          [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
+    runs, results = scan_probe(job, lambda side, related, output, timing_type, corner: 250e-12)
+    states = measure.side_states(scan)["SET_B"]
+    held = next(index for index, side in enumerate(states) if side["RESET_B"] == 0)
+    released = next(index for index, side in enumerate(states) if side["RESET_B"] == 1)
+    position = next(index for index, (state, corner, _) in enumerate(runs) if (state, corner) == (held, 2))
+    other = next(run for state, corner, run in runs if (state, corner) == (released, 2))
+    runs[position] = (held, 2, other)
+    with pytest.raises(measure.MeasureError, match=r"SET_B to Q \(clear\) in side state .* at some grid corners"):
+        measure.probe_results(job, runs, results)
+
+
+# Mark sources of a deck
+
+def marked_run(conditions, label, edges):
+    """A transient of the stand-in inverter whose input makes the given number of marked edges."""
+    cell = stand_in("inv", ["A"], {"Y": -1})
+    sequence = stimulus.Sequence(conditions.vdd, {"A": 0}, 1e-9)
+    for index in range(edges):
+        sequence.step({"A": 1 - index % 2}, 1e-10, 1e-9, marks=(0.0, 1e-10, 1e-11))
+    return measure.timing_run(label, cell, conditions, sequence, 1e-15, 2e-11)
+
+
+@pytest.mark.parametrize("edges, sources", [(8, 8), (9, 9), (3, 8)])
+def test_mark_sources_of_a_deck(conditions, edges, sources):
+    # Eight sources hold up to eight marked edges; a transient with more adds sources to its deck
+    cell = stand_in("inv", ["A"], {"Y": -1})
+    busy = marked_run(conditions, "busy", edges)
+    quiet = marked_run(conditions, "quiet", 2)
+    assert busy.sources == max(edges, measure.MARK_SOURCES) and quiet.sources == measure.MARK_SOURCES
+    for runs in ([busy, quiet], [quiet, busy]):
+        text = measure.deck_text(cell, ["Y", "A", "VDD", "VSS"], conditions, runs, "* case")
+        assert text.count("RSTEP") == sources
+        # Every run sets every source, so none keeps the marks of the run before it
+        for label in ("busy", "quiet"):
+            block = text.split(f"* {label}\n")[1].split("destroy all")[0]
+            assert sorted(int(line.split("@VSTEP")[1].split("[")[0]) for line in block.splitlines()
+                          if line.startswith("alter @VSTEP")) == list(range(sources))
+    # A deck within eight sources keeps each run's text as it is
+    if sources == measure.MARK_SOURCES:
+        text = measure.deck_text(cell, ["Y", "A", "VDD", "VSS"], conditions, [busy, quiet], "* case")
+        assert busy.text in text and quiet.text in text
 
 
 # Runs split to fit the mark sources and ngspice's alter

@@ -127,8 +127,8 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
     delays = [measured[f"d{index}"] for index in range(16)]
     slowest = max(range(16), key=lambda index: delays[index])
     sample = ROOT / "liberty" / "typ" / "sg13g2_sdfbbp_1.lib"
-    rise = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B]/cell_rise", slew, load) * 1e-9
-    other = table_entry(sample, "sg13g2_sdfbbp_1/Q_N/timing[related_pin=SET_B]/cell_fall", slew, load) * 1e-9
+    rise = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset]/cell_rise", slew, load) * 1e-9
+    other = table_entry(sample, "sg13g2_sdfbbp_1/Q_N/timing[related_pin=SET_B,timing_type=clear]/cell_fall", slew, load) * 1e-9
     print(f"SET_B to Q rise: table {rise * 1e12:.2f} ps, own deck {delays[slowest] * 1e12:.2f} ps in "
           f"{' '.join(f'{name}={level}' for name, level in states[slowest].items())}, fastest {min(delays) * 1e12:.2f} ps; "
           f"SET_B to Q_N fall in the table {other * 1e12:.2f} ps")

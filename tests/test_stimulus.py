@@ -100,7 +100,12 @@ def test_scan_flip_flop_with_clear_and_set(facts, conditions):
     assert cell.asynchronous == {"RESET_B": (0, 0), "SET_B": (0, 1)}
     assert cell.both == 1
     sides = stimulus.side_states(cell)
-    assert {pin: len(states) for pin, states in sides.items()} == {"RESET_B": 16, "SET_B": 16, "CLK": 6}
+
+    # SET_B wins when both are asserted, so it also moves Q with RESET_B held low; RESET_B never does with SET_B low
+    assert {pin: len(states) for pin, states in sides.items()} == {"RESET_B": 16, "SET_B": 32, "CLK": 6}
+    assert all("SET_B" not in side for side in sides["RESET_B"])
+    assert sum(side["RESET_B"] == 0 for side in sides["SET_B"]) == 16
+    assert cell.overridden("SET_B") == ["RESET_B"] and cell.overridden("RESET_B") == []
     assert {"SCE": 1, "D": 0} in sides["CLK"] and {"SCE": 0, "SCD": 1} in sides["CLK"]
     assert cell.data_with({"SCE": 1, "D": 0}, 1) == {"SCE": 1, "D": 0, "SCD": 1}
 
@@ -112,11 +117,57 @@ def test_scan_flip_flop_with_clear_and_set(facts, conditions):
 
     # Every clock path and every side state of both asynchronous pins, against the logic
     chosen = {"CLK": [{"SCE": 0, "SCD": 1}, {"SCE": 1, "D": 0}], "RESET_B": [{"CLK": 1, "D": 0, "SCD": 0, "SCE": 1}],
-              "SET_B": [{"CLK": 0, "D": 1, "SCD": 1, "SCE": 0}]}
+              "SET_B": [{"CLK": 0, "D": 1, "RESET_B": 1, "SCD": 1, "SCE": 0},
+                        {"CLK": 1, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 1}]}
     measured = checked_sequence(cell, conditions, chosen)
     assert [(related, edge, side) for related, edge, _, side in measured] == [
         ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=1 D=0"),
-        ("CLK", "rise", "SCE=1 D=0"), ("RESET_B", "fall", "CLK=1 D=0 SCD=0 SCE=1"), ("SET_B", "fall", "CLK=0 D=1 SCD=1 SCE=0")]
+        ("CLK", "rise", "SCE=1 D=0"), ("RESET_B", "fall", "CLK=1 D=0 SCD=0 SCE=1"),
+        ("SET_B", "fall", "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0"), ("SET_B", "fall", "CLK=1 D=0 RESET_B=0 SCD=0 SCE=1"),
+        ("SET_B", "rise", "CLK=1 D=0 RESET_B=0 SCD=0 SCE=1")]
+
+    # The release of SET_B with RESET_B low returns Q to the clear: SET_B to Q is a clear arc there
+    assert dict(measured[-1][2]) == {"Q": ("clear", "fall"), "Q_N": ("preset", "rise")}
+    arcs = [arc[:3] for arc in cell.arcs() if arc[0] == "SET_B"]
+    assert arcs == [("SET_B", "Q", "preset"), ("SET_B", "Q", "clear"), ("SET_B", "Q_N", "clear"), ("SET_B", "Q_N", "preset")]
+    assert cell.release_arcs() == [("SET_B", "Q", "clear"), ("SET_B", "Q_N", "preset")]
+    assert cell.arc_when("SET_B", "Q", "clear") == {"RESET_B": 0}
+    assert cell.arc_when("SET_B", "Q", "preset") == {} and cell.arc_when("RESET_B", "Q", "clear") == {}
+    assert cell.implied_sense("SET_B", "Q", "clear") == "negative_unate"
+    assert cell.implied_sense("SET_B", "Q_N", "preset") == "positive_unate"
+
+
+@pytest.mark.parametrize("var1, var2, winner, loser", [("L", "H", "RESET_B", "SET_B"), ("H", "L", "SET_B", "RESET_B")])
+def test_clear_and_preset_both_asserted_in_both_orders(facts, conditions, var1, var2, winner, loser):
+    # With clear_preset_var1 L the clear wins: RESET_B moves Q with SET_B held low, and its release sets Q
+    logic = logic_of(facts, "sg13g2_sdfbbp_1")
+    logic["ff"]["clear_preset_var1"], logic["ff"]["clear_preset_var2"] = var1, var2
+    cell = stimulus.cell_kind("case_scan", logic)
+    assert cell.overridden(winner) == [loser] and cell.overridden(loser) == []
+    sides = stimulus.side_states(cell)
+    assert len(sides[winner]) == 32 and len(sides[loser]) == 16
+    held = {"CLK": 0, "D": 0, "SCD": 0, "SCE": 0, loser: 0}
+    measured = checked_sequence(cell, conditions, {winner: [held], loser: [{"CLK": 0, "D": 0, "SCD": 0, "SCE": 0}]})
+    releases = [item for item in measured if item[0] == winner and item[1] == "rise"]
+    assert len(releases) == 1
+    forced = cell.asynchronous[winner][1]
+    assert dict(releases[0][2])["Q"] == ("preset" if forced == 0 else "clear", "rise" if forced == 0 else "fall")
+    assert cell.arc_when(winner, "Q", "preset" if forced == 0 else "clear") == {loser: 0}
+
+
+@pytest.mark.parametrize("var1, var2", [(None, None), ("X", "X"), ("L", "L"), ("N", "N")])
+def test_both_asserted_without_a_defined_pair_has_no_release_arc(facts, var1, var2):
+    # Only H with L, or L with H, defines both outputs; otherwise each pin is measured with the other released
+    logic = logic_of(facts, "sg13g2_sdfbbp_1")
+    for name, value in (("clear_preset_var1", var1), ("clear_preset_var2", var2)):
+        if value is None:
+            logic["ff"].pop(name, None)
+        else:
+            logic["ff"][name] = value
+    cell = stimulus.cell_kind("case_scan", logic)
+    assert cell.both is None
+    assert cell.release_arcs() == []
+    assert {pin: len(states) for pin, states in stimulus.side_states(cell).items()} == {"RESET_B": 16, "SET_B": 16, "CLK": 6}
 
 
 # Latch

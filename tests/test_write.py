@@ -328,3 +328,54 @@ def test_inverter_cell_file(tmp_path, gate_facts):
     # A measured sense against the function stops the cell
     with pytest.raises(write.WriteError, match="measures positive_unate, but the logic implies negative_unate"):
         written(tmp_path, gate_facts, "sg13g2_inv_1", {"A-Y.combinational.csv": "rise>rise fall>fall"})
+
+
+# Scan flip-flop with clear and set
+
+
+@pytest.fixture(scope="module")
+def scan_facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_sdfbbp_1"])
+
+
+RELEASE_EDGES = {"SET_B-Q.clear.csv": "rise>fall", "SET_B-Q_N.preset.csv": "rise>rise",
+                 "CLK-Q.rising_edge.csv": "rise>rise rise>fall", "CLK-Q_N.rising_edge.csv": "rise>rise rise>fall"}
+
+
+def test_scan_flip_flop_cell_file(tmp_path, scan_facts):
+    cell = written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", RELEASE_EDGES).find("cell", "sg13g2_sdfbbp_1")
+    groups = {(pin.args[0], timing.value("related_pin"), timing.value("timing_type")): timing
+              for pin in cell.groups("pin") for timing in pin.groups("timing")}
+    assert len(groups) == 8
+
+    # The release of SET_B with RESET_B held low: Q falls, Q_N rises, under a when and its sdf_cond
+    release = groups[("Q", "SET_B", "clear")]
+    assert (release.value("timing_sense"), release.value("when"), release.value("sdf_cond")) == (
+        "negative_unate", "!RESET_B", "RESET_B == 1'b0")
+    assert release.find("cell_fall") is not None and release.find("cell_rise") is None
+    other = groups[("Q_N", "SET_B", "preset")]
+    assert (other.value("timing_sense"), other.value("when")) == ("positive_unate", "!RESET_B")
+    assert other.find("cell_rise") is not None and other.find("cell_fall") is None
+
+    # Every other arc holds in all states, so it has no when
+    assert [key for key, group in groups.items() if group.value("when")] == [("Q", "SET_B", "clear"), ("Q_N", "SET_B", "preset")]
+    group = cell.find("ff")
+    assert (group.value("clear_preset_var1"), group.value("clear_preset_var2")) == ("H", "L")
+
+
+def test_scan_flip_flop_release_against_its_sense(tmp_path, scan_facts):
+    # A release measured rising on Q goes against the logic and stops the cell
+    with pytest.raises(write.WriteError, match=r"SET_B to Q \(clear\) measures positive_unate, but the logic implies negative_unate"):
+        written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", {**RELEASE_EDGES, "SET_B-Q.clear.csv": "rise>rise"})
+
+
+def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
+    import os
+    import subprocess
+    from pathlib import Path
+    written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", RELEASE_EDGES)
+    script = Path(__file__).parent / "sta" / "read_library.tcl"
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            env={**os.environ, "USHER_LIBERTY": str(tmp_path / "sg13g2_sdfbbp_1.lib")}, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 8" in result.stdout

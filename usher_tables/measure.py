@@ -166,15 +166,28 @@ class Run:
     text: str
     names: dict  # measurement name -> meaning
     where: str = ""
+    sources: int = MARK_SOURCES  # mark sources that its alters set
 
 
-def mark_alters(sequence, label):
+def mark_alters(sequence):
     """One mark source for each finely stepped edge; the sources left over get none."""
     marks = sequence.marks()
-    if len(marks) > MARK_SOURCES:
-        raise MeasureError(f"{label}: {len(marks)} finely stepped edges in one transient, more than {MARK_SOURCES}")
     marks += ["0 0"] * (MARK_SOURCES - len(marks))
     return [f"alter @VSTEP{index}[pwl] = [ {pwl} ]" for index, pwl in enumerate(marks)]
+
+
+def mark_sources(runs):
+    """Mark sources of a deck: MARK_SOURCES, or as many as its busiest transient has finely stepped edges."""
+    return max([MARK_SOURCES, *(run.sources for run in runs)])
+
+
+def padded_text(run, sources):
+    """A run's text that also empties the mark sources it leaves unset, so none keeps an earlier run's marks."""
+    if run.sources >= sources:
+        return run.text
+    head, _, rest = run.text.partition("\n")
+    empties = [f"alter @VSTEP{index}[pwl] = [ 0 0 ]" for index in range(run.sources, sources)]
+    return "\n".join([head, *empties, rest])
 
 
 def run_text(label, alters, sequence, tmax, measures, names):
@@ -194,7 +207,8 @@ def timing_run(label, cell, conditions, sequence, load, tmax):
     """One transient with every output loaded by the grid point's load."""
     blocks = measure_blocks()
     alters = [f"alter @V{pin}[pwl] = [ {sequence.pwl(pin)} ]" for pin in cell.inputs]
-    alters += mark_alters(sequence, label)
+    marks = mark_alters(sequence)
+    alters += marks
     alters += [f"alter CLOAD_{output} = {load:.6e}" for output in cell.outputs]
     measures = []
     names = {}
@@ -226,14 +240,15 @@ def timing_run(label, cell, conditions, sequence, load, tmax):
             names[delay] = ("delay", index, number, output, step)
             names[transition] = ("transition", index, number, output, step)
         index += 1
-    return Run(label, run_text(label, alters, sequence, tmax, measures, names), names)
+    return Run(label, run_text(label, alters, sequence, tmax, measures, names), names, sources=len(marks))
 
 
 def deck_text(cell, ports, conditions, runs, title):
     sources = "\n".join(f"V{pin} {pin} 0 PWL(0 0)" for pin in cell.inputs)
     loads = "\n".join(f"CLOAD_{output} {output} 0 0" for output in cell.outputs)
+    count = mark_sources(runs)
     marks = "\n".join(f"VSTEP{index} usher_step{index} 0 PWL(0 0)\nRSTEP{index} usher_step{index} 0 1meg"
-                      for index in range(MARK_SOURCES))
+                      for index in range(count))
     return render(template("cell.sp"), {
         "marks": marks,
         "title": title,
@@ -245,7 +260,7 @@ def deck_text(cell, ports, conditions, runs, title):
         "ports": " ".join("0" if port == GROUND_PORT else port for port in ports),
         "cell": cell.name,
         "loads": loads,
-        "runs": "\n\n".join(run.text for run in runs),
+        "runs": "\n\n".join(padded_text(run, count) for run in runs),
     })
 
 
@@ -429,18 +444,28 @@ def probe_results(job, runs, results):
             raise MeasureError(f"{run.where}: no results")
         edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], conditions, run.where)
 
-    # Candidate side states of each pin that has them, over all outputs
+    # Candidate side states of each pin that has them, over every arc of the pin, each arc
+    # among the states that make its edge (a release arc only where the state holds a pin asserted)
     chosen = {}
     for pin in states:
         indices = set()
-        for output in job.cell.outputs:
-            if not any(edge["related"] == pin and edge["output"] == output for edge in edges[(0, 0)]):
-                continue
-            delays = [[max(edge["delay"] for edge in edges[(state_index, corner_index)]
-                           if edge["related"] == pin and edge["output"] == output)
-                       for corner_index in range(len(corners))] for state_index in range(count)]
-            indices.update(slowest_states(delays))
-        chosen[pin] = [states[pin][index % len(states[pin])] for index in sorted(indices)]
+        arcs = sorted({(edge["output"], edge["timing_type"]) for seen in edges.values() for edge in seen
+                       if edge["related"] == pin})
+        for output, timing_type in arcs:
+            delays, having = [], []
+            for state_index in range(count):
+                found = [[edge["delay"] for edge in edges[(state_index, corner_index)] if edge["related"] == pin
+                          and edge["output"] == output and edge["timing_type"] == timing_type]
+                         for corner_index in range(len(corners))]
+                if not any(found):
+                    continue
+                if not all(found):
+                    raise MeasureError(f"{job.cell.name} probe: {pin} to {output} ({timing_type}) in side state "
+                                       f"{state_index} is measured at some grid corners and not at others")
+                having.append(state_index % len(states[pin]))
+                delays.append([max(delays_at) for delays_at in found])
+            indices.update(having[index] for index in slowest_states(delays))
+        chosen[pin] = [states[pin][index] for index in sorted(indices)]
 
     # Window sizes from the slowest edge of any output at each grid corner
     delays, transitions = [], []
@@ -596,9 +621,10 @@ def capacitance_run(job, pin, states=None, label=None):
             names[name] = (pin, edge, state)
     alters = [f"alter @V{name}[pwl] = [ {sequence.pwl(name)} ]" for name in cell.inputs]
     alters += [f"alter CLOAD_{output} = 0" for output in cell.outputs]
-    alters += mark_alters(sequence, f"capacitance of {pin}")
+    marks = mark_alters(sequence)
+    alters += marks
     label = label or f"capacitance:{pin}"
-    return Run(label, run_text(label, alters, sequence, TIMING_STEP_S, measures, names), names)
+    return Run(label, run_text(label, alters, sequence, TIMING_STEP_S, measures, names), names, sources=len(marks))
 
 
 def capacitance_values(run, values, conditions, where):

@@ -193,9 +193,29 @@ class Storage:
         """First data assignment whose next state is the value."""
         return self.data_with({}, value)
 
+    def overridden(self, pin):
+        """Asynchronous pins that may stay asserted while this one moves the state: those whose
+        forced value the group's clear_preset_var gives way to when both are asserted."""
+        if self.both is None or pin not in self.asynchronous or self.asynchronous[pin][1] != self.both:
+            return []
+        return [other for other, (_, forced) in self.asynchronous.items() if forced != self.both]
+
     def side_pins(self, pin):
         """Inputs free to take either level while an asynchronous pin is measured."""
-        return [other for other in self.inputs if other != pin and other not in self.asynchronous]
+        return [other for other in self.inputs
+                if other != pin and (other not in self.asynchronous or other in self.overridden(pin))]
+
+    def asserted_with(self, pin, side):
+        """The overridden pins that the side state holds asserted: the state returns to their value
+        when the pin is released."""
+        return [other for other in self.overridden(pin) if side.get(other) == self.asynchronous[other][0]]
+
+    def arc_when(self, related, output, timing_type):
+        """Levels that a timing group's when holds: an asynchronous pin's release moves the outputs
+        only while an overridden pin is asserted."""
+        if related not in self.asynchronous or (related, output, timing_type) not in self.release_arcs():
+            return {}
+        return {other: self.asynchronous[other][0] for other in self.overridden(related)}
 
     writes_combinational = True
 
@@ -235,7 +255,7 @@ class Storage:
         states = []
         for side in assignments(self.side_pins(pin)):
             levels = {**self.idle, **side}
-            if self.transparent(levels) and self.data.evaluate(levels) == bool(forced):
+            if not self.asserted_with(pin, side) and self.transparent(levels) and self.data.evaluate(levels) == bool(forced):
                 continue
             states.append(side)
         return states
@@ -293,7 +313,19 @@ class Storage:
                 value = forced if polarity > 0 else 1 - forced
                 timing_type = "preset" if value else "clear"
                 arcs.append((pin, output, timing_type, ("rise" if value else "fall",)))
+                if self.overridden(pin):
+                    arcs.append((pin, output, "clear" if value else "preset", ("fall" if value else "rise",)))
         return arcs
+
+    def release_arcs(self):
+        """(related, output, timing type) of the arcs that release a pin while an overridden one is asserted."""
+        found = []
+        for output, polarity in self.outputs.items():
+            for pin, (_, forced) in self.asynchronous.items():
+                if self.overridden(pin):
+                    value = forced if polarity > 0 else 1 - forced
+                    found.append((pin, output, "clear" if value else "preset"))
+        return found
 
     def data_arcs(self, output):
         return []
@@ -332,11 +364,16 @@ class Storage:
                               (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), side_text(side)))
                 sequence.step({self.clock: 1 - clock_on}, fast_ramp, quiet)
 
-        # Asynchronous edges, each from the opposite stored value, once in every candidate side state
+        # Asynchronous edges, each from the opposite stored value, once in every candidate side state.
+        # Where the side state holds an overridden pin asserted, the release is measured too:
+        # the state returns to that pin's value.
         for pin, (active, forced) in self.asynchronous.items():
             input_edge = "rise" if active else "fall"
+            release_edge = "fall" if active else "rise"
             expected = {output: ("preset" if edge == "rise" else "clear", edge)
                         for output, (_, edge) in self.output_edges("", forced).items()}
+            released = {output: ("preset" if edge == "rise" else "clear", edge)
+                        for output, (_, edge) in self.output_edges("", 1 - forced).items()}
             for side in sides.get(pin, [{}]):
                 sequence.step(self.data_for(1 - forced), fast_ramp, quiet)
                 clock_pulse()
@@ -344,7 +381,10 @@ class Storage:
                     sequence.step({self.clock: clock_on}, fast_ramp, quiet)
                 sequence.step({name: level for name, level in side.items() if name != self.clock}, fast_ramp, quiet)
                 measured_step({pin: active}, input_edge, (pin, input_edge, expected, side_text(side)))
-                sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
+                if self.asserted_with(pin, side):
+                    measured_step({pin: 1 - active}, release_edge, (pin, release_edge, released, side_text(side)))
+                else:
+                    sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
 
                 # Close an open latch before its data moves, so the two never race
                 if self.transparent({**self.idle, **side}):
@@ -541,6 +581,9 @@ class Combinational:
     def arcs(self):
         return [(pin, output, "combinational", ("rise", "fall"))
                 for output, function in self.outputs.items() for pin in function.variables()]
+
+    def arc_when(self, related, output, timing_type):
+        return {}
 
     def side_states(self, pin):
         """Levels of the other inputs at which the pin moves every output that it drives."""

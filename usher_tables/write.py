@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .liberty import Attribute, ComplexAttribute, Group, Table, write
-from .logic import Expression
+from .logic import Expression, when_text
 from .measure import TABLE_COLUMNS, read_table, table_file_name
 from .stimulus import MeasureError, cell_kind
 
@@ -166,6 +166,10 @@ def timing_group(cell, related, output, timing_type, tables_dir, template, slews
     group.append(Attribute("timing_sense", sense))
     if timing_type != "combinational" or cell.writes_combinational:
         group.append(Attribute("timing_type", timing_type))
+    held = cell.arc_when(related, output, timing_type)
+    if held:
+        group.append(Attribute("when", quoted(when_text(held, list(held)))))
+        group.append(Attribute("sdf_cond", quoted(" && ".join(f"{pin} == 1'b{level}" for pin, level in held.items()))))
     for column in TABLE_COLUMNS:
         if column not in columns:
             continue
