@@ -481,14 +481,21 @@ def scan():
 
 
 def scan_probe(job, delay_of):
-    """Probe results of the scan flip-flop whose delays follow delay_of(side text, related, output, timing type, corner)."""
+    """Probe results of the scan flip-flop whose delays follow
+    delay_of(side text, related, output, timing type, corner, output edge, run number)."""
     runs = measure.probe(job)
     results = {}
-    for _, corner, run in runs:
+    for state, corner, run in runs:
         results[run.label] = probe_values(
-            run, lambda measured, output: delay_of(measured[3], measured[0], output, measured[2][output][0], corner),
+            run, lambda measured, output: delay_of(measured[3], measured[0], output, measured[2][output][0], corner,
+                                                   measured[2][output][1], state),
             lambda related, output: 20e-12, job.conditions.vdd)
     return runs, results
+
+
+def scan_job(scan, conditions, tmp_path):
+    return measure.CellJob(scan, ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], conditions,
+                           [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
 
 
 @pytest.mark.parametrize("preset_slowest, release_slowest", [(5, 2), (1, 6)])
@@ -503,7 +510,7 @@ def test_probe_keeps_the_slowest_state_of_each_arc_of_a_pin(tmp_path, conditions
     preset_state, release_state = states[released[preset_slowest]], states[held[release_slowest]]
     assert (released[preset_slowest] < held[release_slowest]) == (preset_slowest < release_slowest)
 
-    def delay_of(side, related, output, timing_type, corner):
+    def delay_of(side, related, output, timing_type, corner, edge, number):
         if related != "SET_B":
             return 200e-12
         if timing_type == ("clear" if output == "Q" else "preset"):
@@ -520,7 +527,7 @@ def test_probe_arc_at_some_corners_only_fails(tmp_path, conditions, scan):
     # so its release arc is missing there
     job = measure.CellJob(scan, ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], conditions,
                           [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
-    runs, results = scan_probe(job, lambda side, related, output, timing_type, corner: 250e-12)
+    runs, results = scan_probe(job, lambda *arguments: 250e-12)
     states = measure.side_states(scan)["SET_B"]
     held = next(index for index, side in enumerate(states) if side["RESET_B"] == 0)
     released = next(index for index, side in enumerate(states) if side["RESET_B"] == 1)
@@ -529,6 +536,59 @@ def test_probe_arc_at_some_corners_only_fails(tmp_path, conditions, scan):
     runs[position] = (held, 2, other)
     with pytest.raises(measure.MeasureError, match=r"SET_B to Q \(clear\) in side state .* at some grid corners"):
         measure.probe_results(job, runs, results)
+
+
+def test_probe_finds_a_release_arc_missing_from_the_first_state(tmp_path, conditions, scan):
+    # The first side state is given the results of one that releases RESET_B at every corner, so the
+    # release arcs show only in later states; the slowest release state is still kept
+    job = scan_job(scan, conditions, tmp_path)
+    states = measure.side_states(scan)["SET_B"]
+    assert states[0]["RESET_B"] == 0
+    released = next(index for index, side in enumerate(states) if side["RESET_B"] == 1)
+    slowest = max(index for index, side in enumerate(states) if side["RESET_B"] == 0)
+
+    def delay_of(side, related, output, timing_type, corner, edge, number):
+        if related == "SET_B" and timing_type == ("clear" if output == "Q" else "preset"):
+            return 300e-12 if side == stimulus.side_text(states[slowest]) else 280e-12
+        return 250e-12
+
+    runs, results = scan_probe(job, delay_of)
+    runs = [(state, corner, next(other for index, at, other in runs if (index, at) == (released, corner)))
+            if state == 0 else (state, corner, run) for state, corner, run in runs]
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert states[slowest] in chosen["SET_B"]
+
+
+def test_probe_wraps_the_states_of_a_pin_with_fewer(tmp_path, conditions, scan):
+    # RESET_B has 16 states and the probe runs 32; its slowest run, number 20, is its state 4 again
+    job = scan_job(scan, conditions, tmp_path)
+    states = measure.side_states(scan)
+
+    def delay_of(side, related, output, timing_type, corner, edge, number):
+        return 300e-12 if related == "RESET_B" and number == 20 else 250e-12
+
+    runs, results = scan_probe(job, delay_of)
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert len(states["RESET_B"]) == 16 and chosen["RESET_B"] == [states["RESET_B"][4]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_ranks_clock_paths_by_their_slower_edge(tmp_path, conditions, scan, order):
+    # One path is slow rising and fast falling, the other even; the first is slower by its slower edge
+    job = scan_job(scan, conditions, tmp_path)
+    paths = measure.side_states(scan)["CLK"]
+    uneven, even = [stimulus.side_text(path) for path in paths[:2]][::order]
+
+    def delay_of(side, related, output, timing_type, corner, edge, number):
+        if related != "CLK":
+            return 250e-12
+        if side == uneven:
+            return 300e-12 if edge == "rise" else 100e-12
+        return 200e-12 if side == even else 150e-12
+
+    runs, results = scan_probe(job, delay_of)
+    chosen, _ = measure.probe_results(job, runs, results)
+    assert [stimulus.side_text(path) for path in chosen["CLK"]] == [uneven]
 
 
 # Mark sources of a deck
@@ -561,6 +621,18 @@ def test_mark_sources_of_a_deck(conditions, edges, sources):
     if sources == measure.MARK_SOURCES:
         text = measure.deck_text(cell, ["Y", "A", "VDD", "VSS"], conditions, [busy, quiet], "* case")
         assert busy.text in text and quiet.text in text
+
+
+def test_mark_sources_of_a_long_capacitance_run(tmp_path, conditions):
+    # Six states of the other inputs make twelve marked edges, so the deck needs twelve sources
+    cell = stand_in("wide", ["A", "B", "C", "D"], {"Y": 1})
+    job = measure.CellJob(cell, ["Y", "A", "B", "C", "D", "VDD", "VSS"], conditions, [0.0186, 2.5074], [0.001, 0.3],
+                          tmp_path, "")
+    states = list(measure.assignments(["B", "C", "D"]))[:6]
+    run = measure.capacitance_run(job, "A", states, "capacitance:A:long")
+    assert run.sources == 12
+    text = measure.deck_text(cell, job.ports, conditions, [run], "* case")
+    assert text.count("RSTEP") == 12
 
 
 # Runs split to fit the mark sources and ngspice's alter

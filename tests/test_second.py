@@ -136,3 +136,55 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
     # Within 1 %, and far from the other output's edge and from a factor of 2
     assert delays[slowest] == pytest.approx(rise, rel=0.01)
     assert abs(rise - other) > 0.03 * rise
+
+
+@pytest.mark.slow
+def test_scan_flip_flop_set_release_against_its_own_deck(tmp_path):
+    # A grid point of the written table: 0.174 ns and 23.4 fF, and the slowest of the 16 side states
+    # with RESET_B held low
+    slew, load = 0.174, 0.0234
+    ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 8e-9
+    names = ("CLK", "D", "SCD", "SCE")
+    sources = {name: [(0, 0)] for name in ("RESET_B", "SET_B", *names)}
+    sources["RESET_B"], sources["SET_B"] = [(0, vdd)], [(0, vdd)]
+
+    def move(name, time, level, length=edge):
+        sources[name] += [(time, sources[name][-1][1]), (time + length, level)]
+
+    states = [dict(zip(names, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))) for state in range(16)]
+    for index, state in enumerate(states):
+        start = index * period
+        move("RESET_B", start + 0.2e-9, 0)
+        if state["CLK"]:
+            move("CLK", start + 1.0e-9, vdd)
+        for position, name in enumerate(names[1:]):
+            if state[name]:
+                move(name, start + 1.4e-9 + 0.1e-9 * position, vdd)
+        move("SET_B", start + 2e-9, 0)
+        move("SET_B", start + 4e-9, vdd, ramp)
+        move("RESET_B", start + 6e-9, vdd)
+        for name in names:
+            if state[name]:
+                move(name, start + 6.6e-9, 0)
+    measures = []
+    for index in range(16):
+        measures.append(f"meas tran d{index} trig v(SET_B) val=0.6 rise={index + 1} targ v(Q) val=0.6 fall={index + 1}")
+        measures.append(f"meas tran n{index} trig v(SET_B) val=0.6 rise={index + 1} targ v(Q_N) val=0.6 rise={index + 1}")
+    measured = run_case(tmp_path, "sdfbbp_set_release.sp", {
+        **{name: pwl(points) for name, points in sources.items()}, "LOAD": f"{load * 1e-12:.6e}",
+        "STOP": f"{16 * period:.6e}", "MEASURES": "\n".join(measures),
+        "ECHOES": " ".join(f"{kind}{index}=$&{kind}{index}" for index in range(16) for kind in "dn")})
+    sample = ROOT / "liberty" / "typ" / "sg13g2_sdfbbp_1.lib"
+    for kind, address in (("d", "Q/timing[related_pin=SET_B,timing_type=clear]/cell_fall"),
+                          ("n", "Q_N/timing[related_pin=SET_B,timing_type=preset]/cell_rise")):
+        delays = [measured[f"{kind}{index}"] for index in range(16)]
+        slowest = max(range(16), key=lambda index: delays[index])
+        table = table_entry(sample, f"sg13g2_sdfbbp_1/{address}", slew, load) * 1e-9
+        print(f"SET_B release to {address.split('/')[0]}: table {table * 1e12:.2f} ps, own deck {delays[slowest] * 1e12:.2f} ps "
+              f"in {' '.join(f'{name}={level}' for name, level in states[slowest].items())}, "
+              f"fastest {min(delays) * 1e12:.2f} ps")
+        # Within 1 %: a swapped edge, a factor of 2 or the assertion's delay instead of the release's is far outside
+        assert delays[slowest] == pytest.approx(table, rel=0.01)
+    assertion = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset]/cell_rise", slew, load)
+    release = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=clear]/cell_fall", slew, load)
+    assert abs(release - assertion) > 0.02 * release

@@ -210,6 +210,21 @@ def test_latch_sequence_follows_the_logic(facts, conditions):
     assert [side for related, _, _, side in measured if related == "RESET_B"] == ["D=0 GATE_N=1", "D=1 GATE_N=0", "D=1 GATE_N=1"]
 
 
+def test_latch_with_clear_and_preset_both_asserted(facts, conditions):
+    # A latch given a preset SET_B that wins: with RESET_B held low the open latch with D high is a side
+    # state of SET_B, because the clear holds the stored 0 that SET_B must change
+    logic = logic_of(facts, "sg13g2_dllr_1")
+    logic["pins"].append({"name": "SET_B", "direction": "input"})
+    logic["latch"].update(preset="!SET_B", clear_preset_var1="H", clear_preset_var2="L")
+    cell = stimulus.cell_kind("case_latch", logic)
+    assert cell.overridden("SET_B") == ["RESET_B"]
+    sides = cell.side_states("SET_B")
+    assert {"D": 1, "GATE_N": 0, "RESET_B": 0} in sides
+    assert {"D": 1, "GATE_N": 0, "RESET_B": 1} not in sides
+    measured = checked_sequence(cell, conditions, {"SET_B": [{"D": 1, "GATE_N": 0, "RESET_B": 0}], "RESET_B": []})
+    assert [(related, edge) for related, edge, _, _ in measured if related == "SET_B"] == [("SET_B", "fall"), ("SET_B", "rise")]
+
+
 def test_latch_with_inverted_data(facts, conditions):
     # A data_in of !D stores 1 on a falling D, and the sense of D to Q follows
     logic = logic_of(facts, "sg13g2_dllr_1")

@@ -322,6 +322,7 @@ def test_inverter_cell_file(tmp_path, gate_facts):
         "cell", "sg13g2_inv_1")
     timing = cell.find("pin", "Y").find("timing")
     assert timing.value("timing_sense") == "negative_unate" and timing.value("timing_type") is None
+    assert timing.value("when") is None and timing.value("sdf_cond") is None
     assert cell.find("pin", "Y").value("function") == gate_facts["cells"]["sg13g2_inv_1"]["logic"]["pins"][0]["function"]
     assert [group.name for group in cell.groups()] == ["leakage_power", "leakage_power", "pin", "pin"]
 

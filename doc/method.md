@@ -33,12 +33,19 @@ The stimulus of a cell follows from its kind, which is read from the storage gro
 
 | Kind | Cells | Arcs | Stimulus of one transient |
 |---|---|---|---|
-| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`) | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state |
+| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`), and the release of the pin that wins while both are asserted (under a `when`) | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state, and its release where the state holds the other pin asserted |
 | latch (`latch`) | `sg13g2_dllr_1` | data to each output (`combinational`), enable to each output (`falling_edge` for an active-low enable), clear and preset | as the flip-flop, with the enable in place of the clock, and before the enable edges the latch is opened and D rises and falls |
 | clock gate (`statetable` with `clock_gating_integrated_cell`) | `sg13g2_slgcp_1` | CLK to GCLK (no `timing_type`) | in each enabling side state of GATE and SCE, set while CLK is low, CLK rises and falls |
 | combinational (no storage group) | `sg13g2_inv_1` | each input to each output that its function names | in each side state that lets the input move the output, the input rises and falls |
 
-A flip-flop whose next state has more than one data input has a data path for each input that decides the stored value at some level of the others. For the scan flip-flop `sg13g2_sdfbbp_1` (`(SCE*SCD)+(!SCE*D)`) these are D with SCE low, SCD with SCE high, and SCE itself where D and SCD differ, six side states of the clock in all. They are probed like the side states of an asynchronous pin, and CLK to Q is written as one timing group with no `when`, which holds the slowest path, because signoff requires each delay to be the slowest that its `when` allows. The state while clear and preset are both asserted comes from `clear_preset_var1` and `clear_preset_var2` (H and L for `sg13g2_sdfbbp_1`, so Q is high) and is one of the leakage states.
+A flip-flop whose next state has more than one data input has a data path for each input that decides the stored value at some level of the others. For the scan flip-flop `sg13g2_sdfbbp_1` (`(SCE*SCD)+(!SCE*D)`) these are D with SCE low, SCD with SCE high, and SCE itself where D and SCD differ, six side states of the clock in all. They are probed like the side states of an asynchronous pin, and CLK to Q is written as one timing group with no `when`, which holds the slowest path, because signoff requires each delay to be the slowest that its `when` allows. The state while clear and preset are both asserted comes from `clear_preset_var1` and `clear_preset_var2`. For `sg13g2_sdfbbp_1` they are H and L, so the preset wins: Q is high and Q_N low, as with SET_B alone. This gives two kinds of edge with both pins involved, and both are measured:
+
+| Edge, with RESET_B held low | Q | Q_N | Written as |
+|---|---|---|---|
+| SET_B falls | rises | falls | a side state of the `preset` arc on Q and the `clear` arc on Q_N, whose tables hold the slowest state with RESET_B high or low |
+| SET_B rises | falls | rises | a `clear` arc on Q (`negative_unate`) and a `preset` arc on Q_N (`positive_unate`), each with `when : "!RESET_B"` and `sdf_cond : "RESET_B == 1'b0"` |
+
+RESET_B moves neither output while SET_B is low, in either direction, so it has no arc there. A pair other than H with L or L with H (X, N, T, or a missing attribute) defines no level of one output, and then each asynchronous pin is measured with the other released and no release arc is written. The state with both asserted is one of the leakage states either way.
 
 The enable edge of the latch is measured with D already changed, so the output moves when the latch opens. The clock gate's statetable is read as a latch that is open while CLK is low, whose data is the sum of the rows that set the internal node high (`GATE | SCE` for `sg13g2_slgcp_1`). A statetable whose rows miss an input state, give one state twice, or change the node while CLK is high stops the cell.
 
@@ -50,13 +57,15 @@ Every output carries the grid point's load. The plan asked for the other outputs
 
 Each edge starts after the previous edge and the outputs have settled. The settling time is sized from the grid point: the probe's delay and transition at the four grid corners are interpolated to the point, and the window is twice the delay plus five transitions. The levels of every output are read before and after each edge that can move an output, and an output more than 5 % of VDD from a rail there stops the cell with an error naming the point. The output edge direction is taken from these levels, and the sense of each arc is derived from it.
 
-The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. The marks were compared with a 0.2 ps step and no marks at three grid points of `sg13g2_dfrbp_1` (18.6 ps and 6.6 fF, 174 ps and 39 fF, 640.8 ps and 108 fF) in `python scripts/method_figures.py marks`, run on commit 63cde29. Transitions agreed within 0.16 ps (0.12 %) and delays within 0.66 ps (0.10 %), and the marked run took 7.7 s of wall time against 359 s, with the runs side by side on a shared machine. A run with a 2 ps step and no marks was aborted by ngspice (timestep too small), so no comparison with a 2 ps step is given.
+The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. A deck has eight mark sources, or as many as its busiest transient has measured edges, and every transient empties the sources that it does not use, so that no breakpoint is carried over from the transient before. The marks were compared with a 0.2 ps step and no marks at three grid points of `sg13g2_dfrbp_1` (18.6 ps and 6.6 fF, 174 ps and 39 fF, 640.8 ps and 108 fF) in `python scripts/method_figures.py marks`, run on commit 63cde29. Transitions agreed within 0.16 ps (0.12 %) and delays within 0.66 ps (0.10 %), and the marked run took 7.7 s of wall time against 359 s, with the runs side by side on a shared machine. A run with a 2 ps step and no marks was aborted by ngspice (timestep too small), so no comparison with a 2 ps step is given.
 
 A `meas` that fails, an output that never crosses, or a transient that ngspice aborts stops the cell with an error that names the arc and the grid point, and nothing is written for that cell.
 
 ## Side states
 
 The delay of an asynchronous arc depends on the clock and data levels, and the delay of the clock gate on which of GATE and SCE enables it. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
+
+The pick is made for each arc on its own, among the states that make its edge. SET_B of `sg13g2_sdfbbp_1` has 32 side states (CLK, D, SCD and SCE, with RESET_B high or low), and its release arcs exist only in the 16 with RESET_B low. Its release on Q is slower than its assertion, so a pick over all edges of the pin would keep only the slowest release state and could miss the slowest assertion.
 
 A side state is a candidate only if it keeps the stored value that the measured edge must change. For the reset of `sg13g2_dllr_1` the open latch with D low is left out, because it would lose the stored 1 before RESET_B falls, so three of the four states are candidates.
 
@@ -91,6 +100,8 @@ The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs
 
 The kit's `sg13g2_dllr_1` has no arc for RESET_B rising while the latch is open with D high, although Q then rises (220.16 ps at 0.174 ns and 23.4 fF, from the deck of `tests/test_second.py`, run with `pytest -s tests/test_second.py` on commit ab881cb). The written library leaves it out too. Liberty's `clear` arc describes the asserting edge only, so the release could be written only as a separate RESET_B to Q arc, and OpenSTA would then time a path from the reset net through every open latch. The release of an asynchronous reset is timed by recovery and removal checks against the enable, which come with the constraint tables of the next release.
 
+The release of SET_B in `sg13g2_sdfbbp_1` while RESET_B is held low is written, although the kit's library has no such arc. It differs from the latch's release in that no clock or data pin takes part. The `ff` group's `clear_preset_var1` defines Q on both sides of the edge, and Q follows the clear as soon as SET_B lets go. The arc is therefore a plain asynchronous arc of its own timing type (`clear` on Q, because Q falls), and the `when` and `sdf_cond` name the one state in which it happens.
+
 The project's bilinear lookup, which the grid refinement and the scale use, agrees with OpenSTA's: `tests/test_sta.py` runs `report_dcalc` (`tests/sta/dcalc.tcl`) on the inverter's `typ` sample at 0.5 ns and 50 fF and at 2.0 ns and 250 fF, off the grid in both axes and in the last interval of each, and the delays and slews of both edges agree within 1e-5.
 
 `usher worst` merges libraries of several corners entry by entry, and `make worst` merges `typ`, `slow` and `fast` into `build/lib/worst/usher_worst.lib` and reads it with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
@@ -104,6 +115,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 | `tests/test_second.py::test_latch_d_to_q_against_its_own_deck` | `dllr_d_to_q.sp`: gate held open, D driven alone | D to Q rise and fall at 0.174 ns and 23.4 fF |
 | `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
 | `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE | SET_B to Q rise at 0.174 ns and 23.4 fF, the slowest state |
+| `tests/test_second.py::test_scan_flip_flop_set_release_against_its_own_deck` | `sdfbbp_set_release.sp`: SET_B asserted and released with RESET_B held low, in each of the 16 levels of CLK, D, SCD and SCE | SET_B release to Q fall and to Q_N rise at 0.174 ns and 23.4 fF, the slowest state |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Ring oscillator and scale
