@@ -96,7 +96,7 @@ def test_grid_misses_finds_the_point_off_the_plane():
     # Delay is a plane in slew and load except at one between point, 10 % high
     slews, loads = [0.1, 0.3], [0.01, 0.03]
     points = [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads)
-    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",))])
+    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",), ())])
     job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
     cache = {}
     for slew, load in points:
@@ -104,10 +104,10 @@ def test_grid_misses_finds_the_point_off_the_plane():
         if (slew, load) == (0.2, 0.02):
             delay *= 1.10
         cache[(slew, load)] = [{"related": "A", "output": "Y", "timing_type": "combinational", "input_edge": "rise",
-                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": ""}]
+                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": ()}]
     failures, (ratio, key, point) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12))
     assert failures == [(0.2, 0.02)]
-    assert key == ("A", "Y", "combinational", "cell_rise") and point == (0.2, 0.02)
+    assert key == ("A to Y (combinational)", "cell_rise") and point == (0.2, 0.02)
     assert 1.5 < ratio < 2.5
 
 
@@ -120,7 +120,7 @@ def test_grid_misses_reports_the_worst_of_two(larger):
 
     slews, loads = [0.1, 0.3], [0.01, 0.03]
     points = [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads)
-    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",)), ("B", "Y", "combinational", ("rise",))])
+    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",), ()), ("B", "Y", "combinational", ("rise",), ())])
     job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
     misses = {("A", (0.2, 0.01)): 1.10, ("B", (0.1, 0.02)): 1.20}
     if larger == "A":
@@ -131,11 +131,11 @@ def test_grid_misses_reports_the_worst_of_two(larger):
             delay = (100 + 200 * slew + 1000 * load) * 1e-12 * misses.get((related, (slew, load)), 1.0)
             cache.setdefault((slew, load), []).append({
                 "related": related, "output": "Y", "timing_type": "combinational", "input_edge": "rise",
-                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": ""})
+                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": ()})
     failures, (ratio, key, point) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12))
     assert failures == [(0.1, 0.02), (0.2, 0.01)]
     expected_point = (0.2, 0.01) if larger == "A" else (0.1, 0.02)
-    assert key == (larger, "Y", "combinational", "cell_rise") and point == expected_point
+    assert key == (f"{larger} to Y (combinational)", "cell_rise") and point == expected_point
 
     # The plane misses the measured 1.2 times its value by 0.2 against 5 % of 1.2
     assert ratio == pytest.approx(0.20 / (0.05 * 1.20))

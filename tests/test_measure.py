@@ -76,7 +76,7 @@ def test_dfrbp_arcs_and_states(dff):
     assert dff.asynchronous == {"RESET_B": (0, 0)}
     assert dff.outputs == {"Q": 1, "Q_N": -1}
     assert dff.data_for(1) == {"D": 1} and dff.data_for(0) == {"D": 0}
-    arcs = {(related, output, timing_type) for related, output, timing_type, _ in dff.arcs()}
+    arcs = {(related, output, timing_type) for related, output, timing_type, _, when in dff.arcs() if not when}
     assert arcs == {("CLK", "Q", "rising_edge"), ("RESET_B", "Q", "clear"),
                     ("CLK", "Q_N", "rising_edge"), ("RESET_B", "Q_N", "preset")}
     states = measure.leakage_states(dff)
@@ -115,7 +115,7 @@ def test_windows_interpolate_between_corners():
 
 def run_with_one_edge(vdd, edge="rise"):
     step = stimulus.Step(0.0, 1e-10, 1e-9, {"A": 1 if edge == "rise" else 0},
-                        ("A", edge, {"Y": ("combinational", edge)}, ""), True)
+                        ("A", edge, {"Y": ("combinational", edge)}, "", ()), True)
     names = {"b0o0": ("level_before", 0, 0, "Y", step), "a0o0": ("level_after", 0, 0, "Y", step),
              "d0o0": ("delay", 0, 0, "Y", step), "t0o0": ("transition", 0, 0, "Y", step)}
     return measure.Run("x", "", names)
@@ -372,7 +372,8 @@ def test_stuck_output_stops_the_cell(tmp_path, facts, conditions):
 
 def edge(related, output, timing_type, input_edge, output_edge, delay, transition, side):
     return {"slew": 0.1, "load": 0.01, "related": related, "output": output, "timing_type": timing_type,
-            "input_edge": input_edge, "output_edge": output_edge, "delay": delay, "transition": transition, "side": side}
+            "input_edge": input_edge, "output_edge": output_edge, "delay": delay, "transition": transition, "side": side,
+            "when": ()}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -381,7 +382,7 @@ def test_arc_tables_take_the_largest_over_side_states(conditions, dff, order):
     measured = [edge("RESET_B", "Q", "clear", "fall", "fall", 400e-12, 30e-12, "CLK=0 D=1"),
                 edge("RESET_B", "Q", "clear", "fall", "fall", 380e-12, 45e-12, "CLK=1 D=1")][::order]
     tables = measure.arc_tables(dff, measured, conditions)
-    row = tables[("RESET_B", "Q", "clear")][(0.1, 0.01)]
+    row = tables[("RESET_B", "Q", "clear", ())][(0.1, 0.01)]
     assert row["cell_fall"] == pytest.approx(400e-12 / conditions.time_unit)
     assert row["fall_transition"] == pytest.approx(45e-12 / conditions.time_unit)
     assert row["sides"]["fall"] == "CLK=0 D=1"
@@ -498,28 +499,33 @@ def scan_job(scan, conditions, tmp_path):
                            [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
 
 
-@pytest.mark.parametrize("preset_slowest, release_slowest", [(5, 2), (1, 6)])
-def test_probe_keeps_the_slowest_state_of_each_arc_of_a_pin(tmp_path, conditions, scan, preset_slowest, release_slowest):
-    # SET_B's release (clear on Q) is slower than its preset everywhere, and each has its own slowest
-    # state; a pick over the pin's edges together would keep only the release's
-    job = measure.CellJob(scan, ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], conditions,
-                          [0.0186, 2.5074], [0.001, 0.3], tmp_path, "")
+@pytest.mark.parametrize("released_slowest, held_slowest, release_slowest", [(5, 1, 6), (1, 6, 2)])
+def test_probe_keeps_the_slowest_state_of_each_arc_of_a_pin(tmp_path, conditions, scan, released_slowest, held_slowest,
+                                                            release_slowest):
+    # SET_B's release is slower than its assertion, and its assertion slower with RESET_B held low, and
+    # each of the three arcs has its own slowest state; a pick over the pin's edges together would keep
+    # only the release's, and one over both levels of RESET_B would miss the assertion's with RESET_B high
+    job = scan_job(scan, conditions, tmp_path)
     states = measure.side_states(scan)["SET_B"]
     held = [index for index, side in enumerate(states) if side["RESET_B"] == 0]
     released = [index for index, side in enumerate(states) if side["RESET_B"] == 1]
-    preset_state, release_state = states[released[preset_slowest]], states[held[release_slowest]]
-    assert (released[preset_slowest] < held[release_slowest]) == (preset_slowest < release_slowest)
+    slowest = {"released": states[released[released_slowest]], "held": states[held[held_slowest]],
+               "release": states[held[release_slowest]]}
 
     def delay_of(side, related, output, timing_type, corner, edge, number):
         if related != "SET_B":
             return 200e-12
         if timing_type == ("clear" if output == "Q" else "preset"):
-            return 300e-12 if side == stimulus.side_text(release_state) else 280e-12
-        return 250e-12 if side == stimulus.side_text(preset_state) else 240e-12
+            arc, slow, fast = "release", 300e-12, 280e-12
+        elif "RESET_B=0" in side:
+            arc, slow, fast = "held", 260e-12, 255e-12
+        else:
+            arc, slow, fast = "released", 250e-12, 240e-12
+        return slow if side == stimulus.side_text(slowest[arc]) else fast
 
     runs, results = scan_probe(job, delay_of)
     chosen, _ = measure.probe_results(job, runs, results)
-    assert sorted(chosen["SET_B"], key=states.index) == sorted([preset_state, release_state], key=states.index)
+    assert sorted(chosen["SET_B"], key=states.index) == sorted(slowest.values(), key=states.index)
 
 
 def test_probe_arc_at_some_corners_only_fails(tmp_path, conditions, scan):
@@ -534,7 +540,7 @@ def test_probe_arc_at_some_corners_only_fails(tmp_path, conditions, scan):
     position = next(index for index, (state, corner, _) in enumerate(runs) if (state, corner) == (held, 2))
     other = next(run for state, corner, run in runs if (state, corner) == (released, 2))
     runs[position] = (held, 2, other)
-    with pytest.raises(measure.MeasureError, match=r"SET_B to Q \(clear\) in side state .* at some grid corners"):
+    with pytest.raises(measure.MeasureError, match=r"SET_B to Q \(clear when RESET_B=0\) in side state .* at some grid corners"):
         measure.probe_results(job, runs, results)
 
 

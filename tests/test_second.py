@@ -92,9 +92,10 @@ def pwl(points):
 
 @pytest.mark.slow
 def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
-    # A grid point of the written table: 0.174 ns and 23.4 fF, and the slowest of the 16 side states
+    # A grid point of the written table: 0.174 ns and 23.4 fF, and the slowest of the 32 side states,
+    # the 16 levels of CLK, D, SCD and SCE with RESET_B released and again with RESET_B held low
     slew, load = 0.174, 0.0234
-    ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 6e-9
+    ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 8e-9
     names = ("CLK", "D", "SCD", "SCE")
     sources = {name: [(0, 0)] for name in ("RESET_B", "SET_B", *names)}
     sources["RESET_B"], sources["SET_B"] = [(0, vdd)], [(0, vdd)]
@@ -103,11 +104,13 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
         sources[name] += [(time, sources[name][-1][1]), (time + length, level)]
 
     # Each state: clear, clock in the cleared 0 where CLK is high, set the data pins, then assert SET_B
-    states = [dict(zip(names, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))) for state in range(16)]
+    levels = [dict(zip(names, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))) for state in range(16)]
+    states = [{**state, "RESET_B": held} for held in (1, 0) for state in levels]
     for index, state in enumerate(states):
         start = index * period
         move("RESET_B", start + 0.2e-9, 0)
-        move("RESET_B", start + 0.6e-9, vdd)
+        if state["RESET_B"]:
+            move("RESET_B", start + 0.6e-9, vdd)
         if state["CLK"]:
             move("CLK", start + 1.0e-9, vdd)
         for position, name in enumerate(names[1:]):
@@ -115,23 +118,26 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
                 move(name, start + 1.4e-9 + 0.1e-9 * position, vdd)
         move("SET_B", start + 2e-9, 0, ramp)
         move("SET_B", start + 4e-9, vdd)
+        if not state["RESET_B"]:
+            move("RESET_B", start + 6e-9, vdd)
         for name in names:
             if state[name]:
-                move(name, start + 4.6e-9, 0)
+                move(name, start + 6.6e-9, 0)
     measures = [f"meas tran d{index} trig v(SET_B) val=0.6 fall={index + 1} targ v(Q) val=0.6 rise={index + 1}"
-                for index in range(16)]
+                for index in range(32)]
     measured = run_case(tmp_path, "sdfbbp_set_to_q.sp", {
         **{name: pwl(points) for name, points in sources.items()}, "LOAD": f"{load * 1e-12:.6e}",
-        "STOP": f"{16 * period:.6e}", "MEASURES": "\n".join(measures),
-        "ECHOES": " ".join(f"d{index}=$&d{index}" for index in range(16))})
-    delays = [measured[f"d{index}"] for index in range(16)]
-    slowest = max(range(16), key=lambda index: delays[index])
+        "STOP": f"{32 * period:.6e}", "MEASURES": "\n".join(measures),
+        "ECHOES": " ".join(f"d{index}=$&d{index}" for index in range(32))})
+    delays = [measured[f"d{index}"] for index in range(32)]
+    slowest = max(range(32), key=lambda index: delays[index])
+    released = max(delays[:16])
     sample = ROOT / "liberty" / "typ" / "sg13g2_sdfbbp_1.lib"
     rise = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset]/cell_rise", slew, load) * 1e-9
     other = table_entry(sample, "sg13g2_sdfbbp_1/Q_N/timing[related_pin=SET_B,timing_type=clear]/cell_fall", slew, load) * 1e-9
     print(f"SET_B to Q rise: table {rise * 1e12:.2f} ps, own deck {delays[slowest] * 1e12:.2f} ps in "
-          f"{' '.join(f'{name}={level}' for name, level in states[slowest].items())}, fastest {min(delays) * 1e12:.2f} ps; "
-          f"SET_B to Q_N fall in the table {other * 1e12:.2f} ps")
+          f"{' '.join(f'{name}={level}' for name, level in states[slowest].items())}, slowest with RESET_B released "
+          f"{released * 1e12:.2f} ps, fastest {min(delays) * 1e12:.2f} ps; SET_B to Q_N fall in the table {other * 1e12:.2f} ps")
 
     # Within 1 %, and far from the other output's edge and from a factor of 2
     assert delays[slowest] == pytest.approx(rise, rel=0.01)

@@ -72,11 +72,11 @@ def checked_sequence(cell, conditions, sides):
         model.apply(step.changes)
         after = model.outputs()
         if step.measured:
-            related, input_edge, expected, side = step.measured
+            related, input_edge, expected, side, when = step.measured
             assert step.changes == {related: 1 if input_edge == "rise" else 0}
             for output, (timing_type, edge) in expected.items():
                 assert (before[output], after[output]) == ((0, 1) if edge == "rise" else (1, 0)), (related, output, side)
-            measured.append((related, input_edge, tuple(sorted(expected.items())), side))
+            measured.append((related, input_edge, tuple(sorted(expected.items())), side, when))
         elif not step.moves_output:
             assert before == after or before is None, f"an unmeasured step moves the outputs: {step.changes}"
     return measured
@@ -91,7 +91,7 @@ def test_flip_flop_sequence_follows_the_logic(facts, conditions):
     sides = stimulus.side_states(cell)
     assert len(sides["RESET_B"]) == 4
     measured = checked_sequence(cell, conditions, sides)
-    kinds = [(related, edge) for related, edge, _, _ in measured]
+    kinds = [(related, edge) for related, edge, _, _, _ in measured]
     assert kinds == [("CLK", "rise"), ("CLK", "rise")] + [("RESET_B", "fall")] * 4
 
 
@@ -120,19 +120,21 @@ def test_scan_flip_flop_with_clear_and_set(facts, conditions):
               "SET_B": [{"CLK": 0, "D": 1, "RESET_B": 1, "SCD": 1, "SCE": 0},
                         {"CLK": 1, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 1}]}
     measured = checked_sequence(cell, conditions, chosen)
-    assert [(related, edge, side) for related, edge, _, side in measured] == [
+    assert [(related, edge, side) for related, edge, _, side, _ in measured] == [
         ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=0 SCD=1"), ("CLK", "rise", "SCE=1 D=0"),
         ("CLK", "rise", "SCE=1 D=0"), ("RESET_B", "fall", "CLK=1 D=0 SCD=0 SCE=1"),
         ("SET_B", "fall", "CLK=0 D=1 RESET_B=1 SCD=1 SCE=0"), ("SET_B", "fall", "CLK=1 D=0 RESET_B=0 SCD=0 SCE=1"),
         ("SET_B", "rise", "CLK=1 D=0 RESET_B=0 SCD=0 SCE=1")]
 
-    # The release of SET_B with RESET_B low returns Q to the clear: SET_B to Q is a clear arc there
+    # The release of SET_B with RESET_B low returns Q to the clear: SET_B to Q is a clear arc there.
+    # Each SET_B edge names the level of RESET_B, and each RESET_B edge nothing
     assert dict(measured[-1][2]) == {"Q": ("clear", "fall"), "Q_N": ("preset", "rise")}
-    arcs = [arc[:3] for arc in cell.arcs() if arc[0] == "SET_B"]
-    assert arcs == [("SET_B", "Q", "preset"), ("SET_B", "Q", "clear"), ("SET_B", "Q_N", "clear"), ("SET_B", "Q_N", "preset")]
-    assert cell.release_arcs() == [("SET_B", "Q", "clear"), ("SET_B", "Q_N", "preset")]
-    assert cell.arc_when("SET_B", "Q", "clear") == {"RESET_B": 0}
-    assert cell.arc_when("SET_B", "Q", "preset") == {} and cell.arc_when("RESET_B", "Q", "clear") == {}
+    assert [item[4] for item in measured[-3:]] == [(("RESET_B", 1),), (("RESET_B", 0),), (("RESET_B", 0),)]
+    assert all(item[4] == () for item in measured[:-3])
+    arcs = [(arc[1], arc[2], arc[4]) for arc in cell.arcs() if arc[0] == "SET_B"]
+    assert arcs == [("Q", "preset", (("RESET_B", 0),)), ("Q", "preset", (("RESET_B", 1),)), ("Q", "clear", (("RESET_B", 0),)),
+                    ("Q_N", "clear", (("RESET_B", 0),)), ("Q_N", "clear", (("RESET_B", 1),)), ("Q_N", "preset", (("RESET_B", 0),))]
+    assert [arc[4] for arc in cell.arcs() if arc[0] != "SET_B"] == [()] * 4
     assert cell.implied_sense("SET_B", "Q", "clear") == "negative_unate"
     assert cell.implied_sense("SET_B", "Q_N", "preset") == "positive_unate"
 
@@ -152,7 +154,9 @@ def test_clear_and_preset_both_asserted_in_both_orders(facts, conditions, var1, 
     assert len(releases) == 1
     forced = cell.asynchronous[winner][1]
     assert dict(releases[0][2])["Q"] == ("preset" if forced == 0 else "clear", "rise" if forced == 0 else "fall")
-    assert cell.arc_when(winner, "Q", "preset" if forced == 0 else "clear") == {loser: 0}
+    assert releases[0][4] == ((loser, 0),)
+    assert (winner, "Q", "preset" if forced == 0 else "clear", ((loser, 0),)) in [
+        (arc[0], arc[1], arc[2], arc[4]) for arc in cell.arcs()]
 
 
 @pytest.mark.parametrize("var1, var2", [(None, None), ("X", "X"), ("L", "L"), ("N", "N")])
@@ -166,7 +170,7 @@ def test_both_asserted_without_a_defined_pair_has_no_release_arc(facts, var1, va
             logic["ff"][name] = value
     cell = stimulus.cell_kind("case_scan", logic)
     assert cell.both is None
-    assert cell.release_arcs() == []
+    assert [arc[2:] for arc in cell.arcs() if arc[0] == "SET_B"] == [("preset", ("rise",), ()), ("clear", ("fall",), ())]
     assert {pin: len(states) for pin, states in stimulus.side_states(cell).items()} == {"RESET_B": 16, "SET_B": 16, "CLK": 6}
 
 
@@ -180,7 +184,7 @@ def test_latch_from_the_kit(facts):
     assert cell.asynchronous == {"RESET_B": (0, 0)}
     assert cell.data_pins == ["D"]
     assert cell.idle == {"D": 0, "GATE_N": 1, "RESET_B": 1}
-    arcs = [(related, output, timing_type) for related, output, timing_type, _ in cell.arcs()]
+    arcs = [(related, output, timing_type) for related, output, timing_type, _, _ in cell.arcs()]
     assert arcs == [("D", "Q", "combinational"), ("GATE_N", "Q", "falling_edge"), ("RESET_B", "Q", "clear"),
                     ("D", "Q_N", "combinational"), ("GATE_N", "Q_N", "falling_edge"), ("RESET_B", "Q_N", "preset")]
 
@@ -205,9 +209,9 @@ def test_latch_sequence_follows_the_logic(facts, conditions):
     cell = stimulus.cell_kind("sg13g2_dllr_1", logic_of(facts, "sg13g2_dllr_1"))
     sides = stimulus.side_states(cell)
     measured = checked_sequence(cell, conditions, sides)
-    kinds = [(related, edge) for related, edge, _, _ in measured]
+    kinds = [(related, edge) for related, edge, _, _, _ in measured]
     assert kinds == [("D", "rise"), ("D", "fall"), ("GATE_N", "fall"), ("GATE_N", "fall")] + [("RESET_B", "fall")] * 3
-    assert [side for related, _, _, side in measured if related == "RESET_B"] == ["D=0 GATE_N=1", "D=1 GATE_N=0", "D=1 GATE_N=1"]
+    assert [side for related, _, _, side, _ in measured if related == "RESET_B"] == ["D=0 GATE_N=1", "D=1 GATE_N=0", "D=1 GATE_N=1"]
 
 
 def test_latch_with_clear_and_preset_both_asserted(facts, conditions):
@@ -222,7 +226,7 @@ def test_latch_with_clear_and_preset_both_asserted(facts, conditions):
     assert {"D": 1, "GATE_N": 0, "RESET_B": 0} in sides
     assert {"D": 1, "GATE_N": 0, "RESET_B": 1} not in sides
     measured = checked_sequence(cell, conditions, {"SET_B": [{"D": 1, "GATE_N": 0, "RESET_B": 0}], "RESET_B": []})
-    assert [(related, edge) for related, edge, _, _ in measured if related == "SET_B"] == [("SET_B", "fall"), ("SET_B", "rise")]
+    assert [(related, edge) for related, edge, _, _, _ in measured if related == "SET_B"] == [("SET_B", "fall"), ("SET_B", "rise")]
 
 
 def test_latch_with_inverted_data(facts, conditions):
@@ -249,7 +253,7 @@ def test_clock_gate_from_the_kit(facts, conditions):
 
     # The clock rises and falls once in each enabling state
     measured = checked_sequence(cell, conditions, stimulus.side_states(cell))
-    assert [(related, edge, side) for related, edge, _, side in measured] == [
+    assert [(related, edge, side) for related, edge, _, side, _ in measured] == [
         ("CLK", "rise", "GATE=0 SCE=1"), ("CLK", "fall", "GATE=0 SCE=1"), ("CLK", "rise", "GATE=1 SCE=0"),
         ("CLK", "fall", "GATE=1 SCE=0"), ("CLK", "rise", "GATE=1 SCE=1"), ("CLK", "fall", "GATE=1 SCE=1")]
 
@@ -268,7 +272,7 @@ def test_inverter_from_the_kit(facts, conditions):
     assert cell.implied_sense("A", "Y", "combinational") == "negative_unate"
     assert stimulus.leakage_states(cell) == [({"A": 0}, None), ({"A": 1}, None)]
     measured = checked_sequence(cell, conditions, stimulus.side_states(cell))
-    assert [(related, edge, dict(expected)["Y"][1]) for related, edge, expected, _ in measured] == [
+    assert [(related, edge, dict(expected)["Y"][1]) for related, edge, expected, _, _ in measured] == [
         ("A", "rise", "fall"), ("A", "fall", "rise")]
 
 

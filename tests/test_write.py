@@ -58,9 +58,9 @@ def test_guard_stops_a_flipped_sense(dff):
 def fake_tables(directory, dff, slews, loads):
     """Tables whose values all differ, in the files that usher measure writes."""
     directory.mkdir(parents=True, exist_ok=True)
-    for index, (related, output, timing_type, edges) in enumerate(dff.arcs()):
+    for index, (related, output, timing_type, edges, when) in enumerate(dff.arcs()):
         columns = [name for name in measure.TABLE_COLUMNS if name.split("_")[-1] in edges or name.split("_")[0] in edges]
-        with (directory / measure.table_file_name(related, output, timing_type)).open("w", newline="") as handle:
+        with (directory / measure.table_file_name(related, output, timing_type, when)).open("w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["input_transition", "load", *columns, "edges", "side_state"])
             pairs = " ".join(f"{'rise' if related == 'CLK' else 'fall'}>{edge}" for edge in edges)
@@ -339,27 +339,32 @@ def scan_facts():
     return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_sdfbbp_1"])
 
 
-RELEASE_EDGES = {"SET_B-Q.clear.csv": "rise>fall", "SET_B-Q_N.preset.csv": "rise>rise",
+RELEASE_EDGES = {"SET_B-Q.clear.RESET_B=0.csv": "rise>fall", "SET_B-Q_N.preset.RESET_B=0.csv": "rise>rise",
                  "CLK-Q.rising_edge.csv": "rise>rise rise>fall", "CLK-Q_N.rising_edge.csv": "rise>rise rise>fall"}
 
 
 def test_scan_flip_flop_cell_file(tmp_path, scan_facts):
     cell = written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", RELEASE_EDGES).find("cell", "sg13g2_sdfbbp_1")
-    groups = {(pin.args[0], timing.value("related_pin"), timing.value("timing_type")): timing
+    groups = {(pin.args[0], timing.value("related_pin"), timing.value("timing_type"), timing.value("when")): timing
               for pin in cell.groups("pin") for timing in pin.groups("timing")}
-    assert len(groups) == 8
+    assert len(groups) == 10
 
-    # The release of SET_B with RESET_B held low: Q falls, Q_N rises, under a when and its sdf_cond
-    release = groups[("Q", "SET_B", "clear")]
-    assert (release.value("timing_sense"), release.value("when"), release.value("sdf_cond")) == (
-        "negative_unate", "!RESET_B", "RESET_B == 1'b0")
+    # SET_B's assertion in each level of RESET_B, and its release with RESET_B held low, each under its
+    # when and sdf_cond
+    for level, when, condition in ((1, "RESET_B", "RESET_B == 1'b1"), (0, "!RESET_B", "RESET_B == 1'b0")):
+        for output, timing_type, table in (("Q", "preset", "cell_rise"), ("Q_N", "clear", "cell_fall")):
+            group = groups[(output, "SET_B", timing_type, when)]
+            assert group.value("sdf_cond") == condition and group.find(table) is not None
+    release = groups[("Q", "SET_B", "clear", "!RESET_B")]
+    assert (release.value("timing_sense"), release.value("sdf_cond")) == ("negative_unate", "RESET_B == 1'b0")
     assert release.find("cell_fall") is not None and release.find("cell_rise") is None
-    other = groups[("Q_N", "SET_B", "preset")]
-    assert (other.value("timing_sense"), other.value("when")) == ("positive_unate", "!RESET_B")
+    other = groups[("Q_N", "SET_B", "preset", "!RESET_B")]
+    assert other.value("timing_sense") == "positive_unate"
     assert other.find("cell_rise") is not None and other.find("cell_fall") is None
 
-    # Every other arc holds in all states, so it has no when
-    assert [key for key, group in groups.items() if group.value("when")] == [("Q", "SET_B", "clear"), ("Q_N", "SET_B", "preset")]
+    # The clock and RESET_B arcs hold in every state that moves an output, so they have no when
+    assert sorted(key[:3] for key in groups if key[3] is None) == [
+        ("Q", "CLK", "rising_edge"), ("Q", "RESET_B", "clear"), ("Q_N", "CLK", "rising_edge"), ("Q_N", "RESET_B", "preset")]
     group = cell.find("ff")
     assert (group.value("clear_preset_var1"), group.value("clear_preset_var2")) == ("H", "L")
 
@@ -367,7 +372,7 @@ def test_scan_flip_flop_cell_file(tmp_path, scan_facts):
 def test_scan_flip_flop_release_against_its_sense(tmp_path, scan_facts):
     # A release measured rising on Q goes against the logic and stops the cell
     with pytest.raises(write.WriteError, match=r"SET_B to Q \(clear\) measures positive_unate, but the logic implies negative_unate"):
-        written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", {**RELEASE_EDGES, "SET_B-Q.clear.csv": "rise>rise"})
+        written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", {**RELEASE_EDGES, "SET_B-Q.clear.RESET_B=0.csv": "rise>rise"})
 
 
 def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
@@ -379,4 +384,4 @@ def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                             env={**os.environ, "USHER_LIBERTY": str(tmp_path / "sg13g2_sdfbbp_1.lib")}, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 8" in result.stdout
+    assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 10" in result.stdout

@@ -246,7 +246,7 @@ def grid_misses(job, cache, slews, loads, bound):
     failures = set()
     worst = (0.0, None, None)
     between = grids.between_points(slews, loads)
-    for (related, output, timing_type), rows in tables.items():
+    for (related, output, timing_type, when), rows in tables.items():
         for column in measure.TABLE_COLUMNS:
             if column not in rows[(slews[0], loads[0])]:
                 continue
@@ -256,7 +256,7 @@ def grid_misses(job, cache, slews, loads, bound):
                 reference = rows[point][column] * time_unit
                 model = table.lookup(*point) * time_unit
                 ratio = abs(model - reference) / bound.allowed(reference)
-                worst = max(worst, (ratio, (related, output, timing_type, column), point), key=lambda item: item[0])
+                worst = max(worst, (ratio, (measure.arc_name(related, output, timing_type, when), column), point), key=lambda item: item[0])
                 if bound.misses(model, reference):
                     failures.add(point)
     return sorted(failures), worst

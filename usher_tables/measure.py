@@ -224,7 +224,7 @@ def timing_run(label, cell, conditions, sequence, load, tmax):
             names[after] = ("level_after", index, number, output, step)
             if not step.measured:
                 continue
-            related, input_edge, expected, _ = step.measured
+            related, input_edge, expected = step.measured[:3]
             output_edge = expected[output][1]
             input_level = conditions.vdd * (conditions.input_rise if input_edge == "rise" else conditions.input_fall)
             output_level = conditions.vdd * (conditions.output_rise if output_edge == "rise" else conditions.output_fall)
@@ -343,7 +343,7 @@ def edges_of_run(run, values, conditions, where):
                                f"(levels {values.get(f'b{suffix}')}, {values.get(f'a{suffix}')})")
         if not step.measured:
             continue
-        related, input_edge, expected, side = step.measured
+        related, input_edge, expected, side, when = step.measured
         timing_type, expected_edge = expected[output]
         arc = f"{related} to {output} {timing_type} ({input_edge})"
         if before == after:
@@ -356,6 +356,7 @@ def edges_of_run(run, values, conditions, where):
         found.append({
             "related": related, "output": output, "timing_type": timing_type, "input_edge": input_edge,
             "output_edge": seen, "delay": delay, "transition": transition * conditions.derate, "side": side,
+            "when": when,
         })
     return found
 
@@ -445,22 +446,22 @@ def probe_results(job, runs, results):
         edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], conditions, run.where)
 
     # Candidate side states of each pin that has them, over every arc of the pin, each arc
-    # among the states that make its edge (a release arc only where the state holds a pin asserted)
+    # among the states that make its edge under its when
     chosen = {}
     for pin in states:
         indices = set()
-        arcs = sorted({(edge["output"], edge["timing_type"]) for seen in edges.values() for edge in seen
+        arcs = sorted({(edge["output"], edge["timing_type"], edge["when"]) for seen in edges.values() for edge in seen
                        if edge["related"] == pin})
-        for output, timing_type in arcs:
+        for output, timing_type, when in arcs:
             delays, having = [], []
             for state_index in range(count):
                 found = [[edge["delay"] for edge in edges[(state_index, corner_index)] if edge["related"] == pin
-                          and edge["output"] == output and edge["timing_type"] == timing_type]
+                          and edge["output"] == output and edge["timing_type"] == timing_type and edge["when"] == when]
                          for corner_index in range(len(corners))]
                 if not any(found):
                     continue
                 if not all(found):
-                    raise MeasureError(f"{job.cell.name} probe: {pin} to {output} ({timing_type}) in side state "
+                    raise MeasureError(f"{job.cell.name} probe: {arc_name(pin, output, timing_type, when)} in side state "
                                        f"{state_index} is measured at some grid corners and not at others")
                 having.append(state_index % len(states[pin]))
                 delays.append([max(delays_at) for delays_at in found])
@@ -504,10 +505,10 @@ def timing_points(job, points, chosen, windows, deck_name="timing.sp"):
 def arc_tables(cell, measured, conditions):
     """One table an arc: rows of input transition, load and the four quantities in library units."""
     tables = {}
-    for related, output, timing_type, edges in cell.arcs():
+    for related, output, timing_type, _, when in cell.arcs():
         rows = {}
         for edge in measured:
-            if edge["related"] != related or edge["output"] != output or edge["timing_type"] != timing_type:
+            if (edge["related"], edge["output"], edge["timing_type"], edge["when"]) != (related, output, timing_type, when):
                 continue
             row = rows.setdefault((edge["slew"], edge["load"]), {"output_edges": set(), "sides": {}})
             delay = "cell_" + edge["output_edge"]
@@ -521,23 +522,29 @@ def arc_tables(cell, measured, conditions):
                 continue
             row[delay] = edge["delay"] / conditions.time_unit
             row["sides"][edge["output_edge"]] = edge["side"]
-        tables[(related, output, timing_type)] = rows
+        tables[(related, output, timing_type, when)] = rows
     return tables
 
 
 TABLE_COLUMNS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
-def table_file_name(related, output, timing_type):
-    return f"{related}-{output}.{timing_type}.csv"
+def table_file_name(related, output, timing_type, when=()):
+    condition = "".join(f".{pin}={level}" for pin, level in when)
+    return f"{related}-{output}.{timing_type}{condition}.csv"
+
+
+def arc_name(related, output, timing_type, when=()):
+    condition = f" when {' '.join(f'{pin}={level}' for pin, level in when)}" if when else ""
+    return f"{related} to {output} ({timing_type}{condition})"
 
 
 def write_tables(directory, cell, tables, chosen):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    for (related, output, timing_type), rows in tables.items():
+    for (related, output, timing_type, when), rows in tables.items():
         columns = [name for name in TABLE_COLUMNS if any(name in row for row in rows.values())]
-        path = directory / table_file_name(related, output, timing_type)
+        path = directory / table_file_name(related, output, timing_type, when)
         with path.open("w", newline="") as handle:
             writer = csv.writer(handle)
             writer.writerow(["input_transition", "load", *columns, "edges", "side_state"])

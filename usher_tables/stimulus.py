@@ -25,7 +25,7 @@ class Step:
     ramp: float
     end: float
     changes: dict
-    measured: tuple = None  # (related pin, input edge, {output: (timing type, edge)}, side state)
+    measured: tuple = None  # (related pin, input edge, {output: (timing type, edge)}, side state, when)
     moves_output: bool = False
     marks: tuple = None  # (start after the step's start, length, spacing) of the finely stepped span
 
@@ -210,12 +210,10 @@ class Storage:
         when the pin is released."""
         return [other for other in self.overridden(pin) if side.get(other) == self.asynchronous[other][0]]
 
-    def arc_when(self, related, output, timing_type):
-        """Levels that a timing group's when holds: an asynchronous pin's release moves the outputs
-        only while an overridden pin is asserted."""
-        if related not in self.asynchronous or (related, output, timing_type) not in self.release_arcs():
-            return {}
-        return {other: self.asynchronous[other][0] for other in self.overridden(related)}
+    def condition(self, pin, side):
+        """The when of an asynchronous pin's arcs in a side state: the levels of the pins it overrides,
+        as (pin, level) pairs, empty where it overrides none."""
+        return tuple((other, side[other]) for other in self.overridden(pin))
 
     writes_combinational = True
 
@@ -304,28 +302,25 @@ class Storage:
                 for output, polarity in self.outputs.items()}
 
     def arcs(self):
-        """Arcs of every output: (related pin, output, timing type, output edges)."""
+        """Arcs of every output: (related pin, output, timing type, output edges, when).
+
+        A pin that overrides others while both are asserted has an arc in each level of those pins,
+        and its release while one of them is asserted is an arc of its own."""
         arcs = []
         for output, polarity in self.outputs.items():
             arcs += self.data_arcs(output)
-            arcs.append((self.clock, output, self.clock_type, ("rise", "fall")))
+            arcs.append((self.clock, output, self.clock_type, ("rise", "fall"), ()))
             for pin, (_, forced) in self.asynchronous.items():
                 value = forced if polarity > 0 else 1 - forced
                 timing_type = "preset" if value else "clear"
-                arcs.append((pin, output, timing_type, ("rise" if value else "fall",)))
-                if self.overridden(pin):
-                    arcs.append((pin, output, "clear" if value else "preset", ("fall" if value else "rise",)))
+                overridden = self.overridden(pin)
+                for levels in assignments(overridden) if overridden else [{}]:
+                    arcs.append((pin, output, timing_type, ("rise" if value else "fall",), self.condition(pin, levels)))
+                for levels in assignments(overridden):
+                    if self.asserted_with(pin, levels):
+                        arcs.append((pin, output, "clear" if value else "preset", ("fall" if value else "rise",),
+                                     self.condition(pin, levels)))
         return arcs
-
-    def release_arcs(self):
-        """(related, output, timing type) of the arcs that release a pin while an overridden one is asserted."""
-        found = []
-        for output, polarity in self.outputs.items():
-            for pin, (_, forced) in self.asynchronous.items():
-                if self.overridden(pin):
-                    value = forced if polarity > 0 else 1 - forced
-                    found.append((pin, output, "clear" if value else "preset"))
-        return found
 
     def data_arcs(self, output):
         return []
@@ -361,7 +356,7 @@ class Storage:
             for state in (1, 0):
                 sequence.step(self.data_with(side, state), fast_ramp, quiet)
                 measured_step({self.clock: clock_on}, self.clock_edge,
-                              (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), side_text(side)))
+                              (self.clock, self.clock_edge, self.output_edges(self.clock_type, state), side_text(side), ()))
                 sequence.step({self.clock: 1 - clock_on}, fast_ramp, quiet)
 
         # Asynchronous edges, each from the opposite stored value, once in every candidate side state.
@@ -380,9 +375,10 @@ class Storage:
                 if side.get(self.clock) == clock_on:
                     sequence.step({self.clock: clock_on}, fast_ramp, quiet)
                 sequence.step({name: level for name, level in side.items() if name != self.clock}, fast_ramp, quiet)
-                measured_step({pin: active}, input_edge, (pin, input_edge, expected, side_text(side)))
+                when = self.condition(pin, side)
+                measured_step({pin: active}, input_edge, (pin, input_edge, expected, side_text(side), when))
                 if self.asserted_with(pin, side):
-                    measured_step({pin: 1 - active}, release_edge, (pin, release_edge, released, side_text(side)))
+                    measured_step({pin: 1 - active}, release_edge, (pin, release_edge, released, side_text(side), when))
                 else:
                     sequence.step({pin: 1 - active}, fast_ramp, output_settle, moves_output=True)
 
@@ -413,7 +409,7 @@ class Latch(Storage):
         return inputs[self.clock] == self.clock_on
 
     def data_arcs(self, output):
-        return [(pin, output, "combinational", ("rise", "fall")) for pin in self.data_pins]
+        return [(pin, output, "combinational", ("rise", "fall"), ()) for pin in self.data_pins]
 
     def data_edges(self, sequence, measured_step, fast_ramp, quiet):
         """Each data pin rises and falls while the latch is open, the other data pins holding."""
@@ -424,7 +420,7 @@ class Latch(Storage):
                 if any(levels[other] != sequence.levels[other] for other in levels if other != pin):
                     raise MeasureError(f"{self.name}: data input {pin} alone cannot store {state}")
                 edge = "rise" if levels[pin] else "fall"
-                measured_step({pin: levels[pin]}, edge, (pin, edge, self.output_edges("combinational", state), ""))
+                measured_step({pin: levels[pin]}, edge, (pin, edge, self.output_edges("combinational", state), "", ()))
         sequence.step({self.clock: 1 - self.clock_on}, fast_ramp, quiet)
 
 
@@ -514,7 +510,7 @@ class ClockGate(Latch):
         return {output: int(self.function.evaluate({**inputs, self.node: stored})) for output in self.outputs}
 
     def arcs(self):
-        return [(self.clock, output, "combinational", ("rise", "fall")) for output in self.outputs]
+        return [(self.clock, output, "combinational", ("rise", "fall"), ()) for output in self.outputs]
 
     def implied_sense(self, related, output, timing_type):
         if related != self.clock or timing_type != "combinational":
@@ -537,7 +533,7 @@ class ClockGate(Latch):
                 ramp = conditions.ramp(slew, edge)
                 expected = {output: ("combinational", edge) for output in self.outputs}
                 sequence.step({self.clock: level}, ramp, ramp + windows.settle(slew, load), moves_output=True,
-                              measured=(self.clock, edge, expected, side_text(side)), marks=(ramp / 2, *marks))
+                              measured=(self.clock, edge, expected, side_text(side), ()), marks=(ramp / 2, *marks))
             sequence.step({pin: 0 for pin in self.data_pins}, fast_ramp, quiet)
         return sequence
 
@@ -579,11 +575,8 @@ class Combinational:
         return self.idle
 
     def arcs(self):
-        return [(pin, output, "combinational", ("rise", "fall"))
+        return [(pin, output, "combinational", ("rise", "fall"), ())
                 for output, function in self.outputs.items() for pin in function.variables()]
-
-    def arc_when(self, related, output, timing_type):
-        return {}
 
     def side_states(self, pin):
         """Levels of the other inputs at which the pin moves every output that it drives."""
@@ -622,7 +615,7 @@ class Combinational:
                                 for output, function in self.outputs.items() if pin in function.variables()}
                     ramp = conditions.ramp(slew, edge)
                     sequence.step({pin: level}, ramp, ramp + windows.settle(slew, load), moves_output=True,
-                                  measured=(pin, edge, expected, side_text(side)), marks=(ramp / 2, *marks))
+                                  measured=(pin, edge, expected, side_text(side), ()), marks=(ramp / 2, *marks))
         return sequence
 
 

@@ -156,8 +156,9 @@ def input_pin(pin, logic_pin, capacitance, slews):
     return group
 
 
-def timing_group(cell, related, output, timing_type, tables_dir, template, slews, loads):
-    path = Path(tables_dir) / table_file_name(related, output, timing_type)
+def timing_group(cell, arc, tables_dir, template, slews, loads):
+    related, output, timing_type, _, when = arc
+    path = Path(tables_dir) / table_file_name(related, output, timing_type, when)
     table_slews, table_loads, rows, columns, edges = read_table(path)
     if not np.allclose(table_slews, slews, rtol=1e-6) or not np.allclose(table_loads, loads, rtol=1e-6):
         raise WriteError(f"{path}: grid differs from the cell's grid in grids.toml")
@@ -166,10 +167,9 @@ def timing_group(cell, related, output, timing_type, tables_dir, template, slews
     group.append(Attribute("timing_sense", sense))
     if timing_type != "combinational" or cell.writes_combinational:
         group.append(Attribute("timing_type", timing_type))
-    held = cell.arc_when(related, output, timing_type)
-    if held:
-        group.append(Attribute("when", quoted(when_text(held, list(held)))))
-        group.append(Attribute("sdf_cond", quoted(" && ".join(f"{pin} == 1'b{level}" for pin, level in held.items()))))
+    if when:
+        group.append(Attribute("when", quoted(when_text(dict(when), [pin for pin, _ in when]))))
+        group.append(Attribute("sdf_cond", quoted(" && ".join(f"{pin} == 1'b{level}" for pin, level in when))))
     for column in TABLE_COLUMNS:
         if column not in columns:
             continue
@@ -205,9 +205,9 @@ def cell_group(facts, cell_name, tables_dir, slews, loads):
                 if logic_pin.get(name):
                     pin_group.append(Attribute(name, quoted(logic_pin[name])))
             pin_group.append(Attribute("max_capacitance", number(loads[-1])))
-            for related, output, timing_type, _ in arcs:
-                if output == pin:
-                    pin_group.append(timing_group(cell, related, output, timing_type, tables_dir, template, slews, loads))
+            for arc in arcs:
+                if arc[1] == pin:
+                    pin_group.append(timing_group(cell, arc, tables_dir, template, slews, loads))
             group.append(pin_group)
         elif logic_pin["direction"] == "input":
             group.append(input_pin(pin, logic_pin, capacitance, slews))

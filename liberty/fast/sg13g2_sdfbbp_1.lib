@@ -368,12 +368,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.185447, 0.194267, 0.203647, 0.22298, 0.250226, 0.295239, 0.370693, 0.497482, 0.707856", \
-            "0.213825, 0.222643, 0.23203, 0.251379, 0.278555, 0.323862, 0.399282, 0.525682, 0.735014", \
-            "0.232196, 0.241017, 0.250399, 0.269731, 0.296969, 0.342073, 0.41769, 0.544079, 0.754248", \
-            "0.258112, 0.266928, 0.276305, 0.295648, 0.322856, 0.367927, 0.443439, 0.569176, 0.778842", \
-            "0.293401, 0.302217, 0.311599, 0.330929, 0.358154, 0.403123, 0.478846, 0.603912, 0.815518", \
-            "0.340405, 0.349232, 0.358604, 0.377945, 0.405158, 0.450288, 0.525515, 0.651377, 0.861039", \
-            "0.403084, 0.411911, 0.421295, 0.440609, 0.467834, 0.512899, 0.58824, 0.714664, 0.923667" \
+            "0.213825, 0.222642, 0.232028, 0.25138, 0.278568, 0.323847, 0.399258, 0.525627, 0.735011", \
+            "0.232197, 0.241017, 0.250394, 0.269736, 0.296921, 0.342083, 0.417525, 0.544083, 0.75425", \
+            "0.258111, 0.266927, 0.276308, 0.295648, 0.322805, 0.36792, 0.443591, 0.569139, 0.778861", \
+            "0.293402, 0.302214, 0.311595, 0.330931, 0.358141, 0.403237, 0.478726, 0.603889, 0.815552", \
+            "0.340402, 0.349233, 0.358614, 0.377957, 0.405101, 0.450259, 0.525671, 0.651227, 0.860968", \
+            "0.403078, 0.411911, 0.421291, 0.440641, 0.467834, 0.512939, 0.588728, 0.715042, 0.923564" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -381,12 +381,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0133058, 0.024999, 0.0382008, 0.0661913, 0.105881, 0.171814, 0.282379, 0.466833, 0.774143", \
-            "0.0133117, 0.0249999, 0.0382116, 0.0661955, 0.105876, 0.171833, 0.282384, 0.466775, 0.774144", \
-            "0.0133185, 0.0250038, 0.0382165, 0.0661877, 0.105879, 0.171836, 0.2824, 0.466849, 0.774177", \
-            "0.0133083, 0.0250008, 0.0381952, 0.0661848, 0.105888, 0.171838, 0.282386, 0.466782, 0.774128", \
-            "0.0133332, 0.0249977, 0.0381999, 0.0661837, 0.105887, 0.171818, 0.282367, 0.466759, 0.774155", \
-            "0.0133401, 0.0250382, 0.0382192, 0.0662056, 0.105877, 0.17188, 0.28242, 0.466766, 0.774118", \
-            "0.0133534, 0.0250519, 0.0382361, 0.0661931, 0.105879, 0.171823, 0.282486, 0.46679, 0.774111" \
+            "0.0133098, 0.0250063, 0.038205, 0.0661808, 0.105897, 0.171836, 0.282385, 0.466771, 0.774142", \
+            "0.0133139, 0.0250138, 0.0381956, 0.0662073, 0.105876, 0.171857, 0.282388, 0.466855, 0.774175", \
+            "0.0133111, 0.0249952, 0.0381969, 0.0661848, 0.105882, 0.171832, 0.282442, 0.466776, 0.774136", \
+            "0.013338, 0.0250047, 0.0382224, 0.066201, 0.105874, 0.171856, 0.282449, 0.466783, 0.774131", \
+            "0.01337, 0.0250426, 0.0382303, 0.0661841, 0.10588, 0.171811, 0.282398, 0.466797, 0.77412", \
+            "0.0133879, 0.0250435, 0.0382188, 0.0662252, 0.105902, 0.171901, 0.282395, 0.466773, 0.774108" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -394,12 +394,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.157948, 0.166847, 0.175335, 0.191922, 0.214807, 0.252647, 0.315883, 0.421389, 0.597752", \
-            "0.185402, 0.194301, 0.202794, 0.219392, 0.242316, 0.280125, 0.343351, 0.450006, 0.625114", \
-            "0.20433, 0.213228, 0.22172, 0.238315, 0.261236, 0.299081, 0.36226, 0.467582, 0.643855", \
-            "0.232052, 0.240948, 0.249442, 0.266033, 0.288925, 0.326792, 0.389922, 0.49585, 0.671667", \
-            "0.271592, 0.28048, 0.288968, 0.305548, 0.328464, 0.366261, 0.42998, 0.535316, 0.710363", \
-            "0.326211, 0.33507, 0.34355, 0.360125, 0.383012, 0.420819, 0.484372, 0.589283, 0.765311", \
-            "0.400668, 0.409475, 0.417941, 0.434507, 0.457381, 0.495153, 0.558324, 0.663914, 0.839042" \
+            "0.185402, 0.194302, 0.202791, 0.219394, 0.242305, 0.280128, 0.343333, 0.449991, 0.625118", \
+            "0.20433, 0.213227, 0.221716, 0.238309, 0.261238, 0.299124, 0.362273, 0.467561, 0.643859", \
+            "0.232054, 0.240948, 0.249435, 0.266026, 0.288952, 0.326733, 0.389889, 0.495878, 0.671661", \
+            "0.271591, 0.280479, 0.288968, 0.305548, 0.328431, 0.366314, 0.429951, 0.535371, 0.710382", \
+            "0.326208, 0.335072, 0.34355, 0.36012, 0.383036, 0.42077, 0.484245, 0.589275, 0.765369", \
+            "0.400669, 0.409482, 0.417949, 0.434526, 0.457411, 0.495206, 0.558788, 0.664189, 0.839145" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -407,12 +407,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0111485, 0.021256, 0.0317959, 0.053789, 0.0851197, 0.137446, 0.225196, 0.371597, 0.615748", \
-            "0.0111503, 0.0212635, 0.0318015, 0.053804, 0.0851182, 0.13744, 0.225214, 0.371665, 0.615665", \
-            "0.011151, 0.0212542, 0.0318, 0.0538005, 0.0851357, 0.137399, 0.225175, 0.371598, 0.6157", \
-            "0.0111617, 0.0212745, 0.0318181, 0.0537974, 0.0851375, 0.137402, 0.225188, 0.371612, 0.615726", \
-            "0.0111863, 0.0212713, 0.0318117, 0.053799, 0.0851314, 0.137403, 0.225232, 0.371631, 0.615718", \
-            "0.0112235, 0.0213305, 0.0318529, 0.0537999, 0.0851235, 0.137444, 0.225195, 0.371617, 0.615658", \
-            "0.0113414, 0.0213719, 0.0319065, 0.0538206, 0.0851324, 0.13748, 0.225201, 0.371699, 0.615715" \
+            "0.0111493, 0.021259, 0.0317943, 0.0537973, 0.08516, 0.137405, 0.225213, 0.37167, 0.615667", \
+            "0.011156, 0.0212554, 0.0317974, 0.0537965, 0.0851241, 0.137406, 0.225174, 0.371598, 0.615696", \
+            "0.0111556, 0.0212615, 0.0317992, 0.0538049, 0.0851354, 0.137398, 0.225183, 0.371598, 0.615735", \
+            "0.0111745, 0.0212874, 0.0318116, 0.0537977, 0.0851615, 0.137422, 0.225181, 0.371674, 0.615705", \
+            "0.011244, 0.0213083, 0.0318343, 0.0538016, 0.0851272, 0.137397, 0.225188, 0.371613, 0.615645", \
+            "0.0113361, 0.0214124, 0.0318806, 0.0538249, 0.0851779, 0.137483, 0.225309, 0.371624, 0.61566" \
           );
         }
       }
@@ -425,12 +425,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.130822, 0.139626, 0.148092, 0.164674, 0.187574, 0.225332, 0.288612, 0.39387, 0.569792", \
-            "0.160288, 0.169093, 0.177561, 0.194152, 0.217088, 0.25491, 0.317955, 0.423133, 0.599037", \
-            "0.182088, 0.190871, 0.199338, 0.215923, 0.238835, 0.276606, 0.339885, 0.445695, 0.622082", \
-            "0.212541, 0.221256, 0.229698, 0.246278, 0.269173, 0.30694, 0.370172, 0.475661, 0.650989", \
-            "0.253807, 0.262371, 0.270772, 0.287311, 0.310204, 0.347961, 0.41125, 0.51659, 0.692307", \
-            "0.307869, 0.316068, 0.324363, 0.340818, 0.363668, 0.401353, 0.464693, 0.570332, 0.746076", \
-            "0.374523, 0.382044, 0.39014, 0.406431, 0.429166, 0.46682, 0.529899, 0.634861, 0.811199" \
+            "0.160288, 0.169092, 0.177561, 0.194151, 0.217085, 0.254912, 0.31794, 0.42316, 0.599037", \
+            "0.182088, 0.190873, 0.199335, 0.215926, 0.238838, 0.276585, 0.339773, 0.445691, 0.62208", \
+            "0.21254, 0.221256, 0.2297, 0.246273, 0.269193, 0.306954, 0.37011, 0.475647, 0.650985", \
+            "0.253807, 0.262373, 0.270773, 0.287316, 0.310192, 0.347938, 0.411324, 0.516559, 0.69233", \
+            "0.30787, 0.316066, 0.324369, 0.340818, 0.363668, 0.401381, 0.46479, 0.570284, 0.746066", \
+            "0.374526, 0.382041, 0.390139, 0.406428, 0.429162, 0.466793, 0.530075, 0.634974, 0.811217" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -438,12 +438,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0116036, 0.0215799, 0.0320455, 0.0540014, 0.0852973, 0.137527, 0.225274, 0.37168, 0.615659", \
-            "0.0116148, 0.0215803, 0.0320594, 0.0540242, 0.0852919, 0.137554, 0.225278, 0.371647, 0.615758", \
-            "0.0116275, 0.0216113, 0.0320549, 0.0540176, 0.0852851, 0.137508, 0.225275, 0.371764, 0.615702", \
-            "0.0117146, 0.0216538, 0.0320987, 0.0540146, 0.0853392, 0.137525, 0.225297, 0.371668, 0.61572", \
-            "0.0118828, 0.0217667, 0.0321722, 0.0540932, 0.0853607, 0.137523, 0.225283, 0.371673, 0.615658", \
-            "0.0123364, 0.0220864, 0.0323709, 0.0541983, 0.0853903, 0.137559, 0.225307, 0.371724, 0.615757", \
-            "0.0133787, 0.0227939, 0.0328574, 0.0543905, 0.0855222, 0.137617, 0.225318, 0.371652, 0.615702" \
+            "0.0116152, 0.0215882, 0.0320497, 0.0540082, 0.0852854, 0.137557, 0.225281, 0.37165, 0.615757", \
+            "0.0116321, 0.0216108, 0.03206, 0.053999, 0.0852881, 0.137513, 0.22528, 0.371762, 0.615704", \
+            "0.0117123, 0.0216662, 0.0320922, 0.0540176, 0.0852935, 0.13757, 0.225288, 0.371665, 0.615723", \
+            "0.0118857, 0.021783, 0.0321751, 0.0540999, 0.0853132, 0.137599, 0.225279, 0.371654, 0.61567", \
+            "0.0123578, 0.022067, 0.0323965, 0.0541835, 0.0853746, 0.13759, 0.225305, 0.371669, 0.615724", \
+            "0.0134719, 0.0227568, 0.0328559, 0.0544137, 0.0855056, 0.137658, 0.225345, 0.371746, 0.615697" \
           );
         }
       }
@@ -455,26 +455,59 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0780989, 0.088015, 0.0978034, 0.117418, 0.144706, 0.18985, 0.265296, 0.391761, 0.599934", \
-            "0.108797, 0.118679, 0.128442, 0.148046, 0.175341, 0.220487, 0.295831, 0.422403, 0.631854", \
-            "0.134083, 0.14336, 0.152926, 0.172384, 0.199618, 0.244676, 0.319869, 0.445977, 0.655593", \
-            "0.169414, 0.177741, 0.186966, 0.206148, 0.233237, 0.278225, 0.353761, 0.478848, 0.689473", \
-            "0.214246, 0.221806, 0.230696, 0.249575, 0.276507, 0.321383, 0.396511, 0.521714, 0.73143", \
-            "0.27096, 0.277369, 0.285588, 0.303708, 0.330181, 0.374675, 0.44969, 0.575636, 0.784355", \
-            "0.340806, 0.345554, 0.353112, 0.370278, 0.396088, 0.440128, 0.514867, 0.639996, 0.849032" \
+            "0.0799784, 0.089864, 0.0996235, 0.119236, 0.146555, 0.191723, 0.267019, 0.393559, 0.601966", \
+            "0.110959, 0.120824, 0.13056, 0.150168, 0.177468, 0.222638, 0.298033, 0.424978, 0.634303", \
+            "0.137225, 0.146503, 0.156052, 0.175525, 0.202779, 0.247888, 0.323136, 0.449246, 0.658565", \
+            "0.174694, 0.182998, 0.19217, 0.211333, 0.238446, 0.283393, 0.358953, 0.484283, 0.695014", \
+            "0.225271, 0.232435, 0.241064, 0.259688, 0.28647, 0.331233, 0.406687, 0.532351, 0.741978", \
+            "0.291438, 0.297447, 0.305482, 0.323276, 0.349562, 0.393983, 0.468943, 0.594328, 0.803969", \
+            "0.375796, 0.380647, 0.388271, 0.405154, 0.430649, 0.474482, 0.549105, 0.674237, 0.883771" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0113582, 0.0239944, 0.0376645, 0.0659426, 0.105757, 0.171762, 0.282405, 0.466759, 0.774111", \
-            "0.0114067, 0.0240191, 0.0376661, 0.0659607, 0.105752, 0.171755, 0.282417, 0.466841, 0.774166", \
-            "0.0120616, 0.0243393, 0.0378396, 0.0660076, 0.105778, 0.171762, 0.282423, 0.466756, 0.774104", \
-            "0.0135239, 0.025126, 0.0382778, 0.0661973, 0.105858, 0.17179, 0.282358, 0.466785, 0.774171", \
-            "0.0159314, 0.0266668, 0.0391584, 0.0665869, 0.106079, 0.171919, 0.28245, 0.466783, 0.774109", \
-            "0.0192309, 0.0292047, 0.0406572, 0.0672299, 0.106344, 0.171981, 0.282451, 0.466755, 0.774107", \
-            "0.0234228, 0.0327966, 0.0429317, 0.0681873, 0.106705, 0.172189, 0.282444, 0.466809, 0.774128" \
+            "0.0114687, 0.0240192, 0.0376728, 0.0659934, 0.105831, 0.171823, 0.282465, 0.466784, 0.774106", \
+            "0.0115246, 0.0240536, 0.0377124, 0.065982, 0.105808, 0.171828, 0.282423, 0.466855, 0.774157", \
+            "0.0121948, 0.0243958, 0.0379088, 0.066072, 0.105863, 0.171889, 0.282445, 0.466777, 0.774108", \
+            "0.0138083, 0.0253048, 0.0384056, 0.0663091, 0.105958, 0.171902, 0.282425, 0.46678, 0.77418", \
+            "0.0165599, 0.0271532, 0.0394456, 0.0667601, 0.106206, 0.172075, 0.282539, 0.466784, 0.774158", \
+            "0.0203926, 0.0303821, 0.0414379, 0.0676619, 0.106651, 0.172328, 0.282742, 0.466892, 0.774154", \
+            "0.0255, 0.03558, 0.0452668, 0.0695686, 0.107651, 0.172946, 0.283091, 0.467176, 0.774172" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : clear;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.103181, 0.112048, 0.120552, 0.137203, 0.160165, 0.198161, 0.261669, 0.36746, 0.542721", \
+            "0.125536, 0.134398, 0.142898, 0.15953, 0.182513, 0.220396, 0.283779, 0.388791, 0.564811", \
+            "0.146481, 0.155103, 0.163532, 0.180108, 0.203039, 0.240861, 0.304293, 0.409667, 0.584758", \
+            "0.179472, 0.187487, 0.195747, 0.212193, 0.235057, 0.272788, 0.336057, 0.441516, 0.617448", \
+            "0.228131, 0.23508, 0.243015, 0.259183, 0.281886, 0.319509, 0.38273, 0.488176, 0.663658", \
+            "0.296856, 0.302221, 0.30967, 0.325299, 0.347694, 0.385139, 0.448005, 0.552848, 0.728756", \
+            "0.38986, 0.392901, 0.399831, 0.414802, 0.436548, 0.473507, 0.536153, 0.640879, 0.816195" \
+          );
+        }
+        fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0115781, 0.0215682, 0.0320353, 0.0539942, 0.0853145, 0.137527, 0.225267, 0.371763, 0.615734", \
+            "0.0115941, 0.0215666, 0.0320534, 0.053997, 0.0853123, 0.137555, 0.225311, 0.371651, 0.615658", \
+            "0.0119363, 0.0217929, 0.0322045, 0.0540987, 0.0853287, 0.137542, 0.225386, 0.371751, 0.615726", \
+            "0.0129784, 0.022483, 0.0326767, 0.0543751, 0.0854877, 0.137662, 0.225395, 0.371687, 0.615702", \
+            "0.0151708, 0.0239846, 0.0336802, 0.0549941, 0.0859078, 0.137838, 0.225415, 0.371781, 0.615754", \
+            "0.0190288, 0.0270356, 0.0358329, 0.0562816, 0.0867246, 0.13842, 0.225725, 0.37185, 0.615708", \
+            "0.02489, 0.0324459, 0.0400112, 0.0587351, 0.0882749, 0.139428, 0.226535, 0.372307, 0.615885" \
           );
         }
       }
@@ -492,12 +525,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.129324, 0.146599, 0.159653, 0.181904, 0.210212, 0.255771, 0.331588, 0.457554, 0.667283", \
-            "0.156775, 0.174053, 0.187112, 0.209371, 0.237707, 0.283278, 0.359037, 0.485641, 0.695178", \
-            "0.175694, 0.192978, 0.206033, 0.22829, 0.256623, 0.302201, 0.377932, 0.503902, 0.714257", \
-            "0.203405, 0.220695, 0.233751, 0.255998, 0.284326, 0.329879, 0.405615, 0.53167, 0.741288", \
-            "0.2429, 0.260216, 0.273275, 0.295527, 0.323848, 0.369394, 0.445165, 0.57111, 0.780847", \
-            "0.297377, 0.314783, 0.327866, 0.350131, 0.378473, 0.42398, 0.499795, 0.625607, 0.835746", \
-            "0.371575, 0.389149, 0.402288, 0.424599, 0.452968, 0.498514, 0.574162, 0.700052, 0.909822" \
+            "0.156775, 0.174054, 0.187109, 0.209368, 0.237705, 0.283277, 0.359027, 0.485629, 0.69518", \
+            "0.175693, 0.192977, 0.206033, 0.22829, 0.256625, 0.302197, 0.377915, 0.503902, 0.714258", \
+            "0.203407, 0.220694, 0.233749, 0.256006, 0.284331, 0.329866, 0.405599, 0.531669, 0.74128", \
+            "0.242898, 0.260213, 0.273272, 0.295528, 0.323841, 0.369402, 0.445143, 0.57112, 0.780865", \
+            "0.297373, 0.31478, 0.327867, 0.350129, 0.378476, 0.423988, 0.499805, 0.625594, 0.835785", \
+            "0.371571, 0.389146, 0.402287, 0.424599, 0.452958, 0.498474, 0.574215, 0.700097, 0.909896" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -505,12 +538,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0171705, 0.0318016, 0.044972, 0.0711422, 0.108786, 0.173238, 0.283212, 0.467503, 0.774782", \
-            "0.0171724, 0.0318147, 0.0449665, 0.0711458, 0.108811, 0.17325, 0.283225, 0.467443, 0.774833", \
-            "0.0171879, 0.0318243, 0.0449836, 0.07115, 0.108791, 0.173238, 0.283188, 0.467525, 0.774784", \
-            "0.0172165, 0.03186, 0.0450086, 0.0711686, 0.108833, 0.173263, 0.283189, 0.467451, 0.774809", \
-            "0.0173255, 0.0319176, 0.0450609, 0.0711873, 0.108823, 0.173277, 0.283281, 0.467449, 0.774765", \
-            "0.0175774, 0.0321494, 0.04523, 0.0712977, 0.108855, 0.173276, 0.283237, 0.467475, 0.774802", \
-            "0.018082, 0.0325478, 0.0455768, 0.0715166, 0.109021, 0.173333, 0.283229, 0.46748, 0.774773" \
+            "0.017173, 0.0318139, 0.0449679, 0.0711337, 0.108807, 0.173241, 0.283206, 0.467439, 0.774834", \
+            "0.0171874, 0.0318277, 0.0449801, 0.0711631, 0.108788, 0.173245, 0.283188, 0.467528, 0.774788", \
+            "0.017216, 0.0318546, 0.0450138, 0.071152, 0.108802, 0.173285, 0.283189, 0.467454, 0.774813", \
+            "0.0173256, 0.0319222, 0.045061, 0.0711881, 0.108853, 0.173281, 0.283218, 0.46744, 0.774786", \
+            "0.0176112, 0.0321586, 0.0452411, 0.0712946, 0.108891, 0.173264, 0.283198, 0.467451, 0.774769", \
+            "0.0180796, 0.0325609, 0.0455855, 0.0715263, 0.109048, 0.173335, 0.283312, 0.46753, 0.774814" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -518,12 +551,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.153797, 0.172947, 0.186735, 0.208524, 0.234269, 0.273491, 0.337429, 0.443071, 0.619821", \
-            "0.182175, 0.201324, 0.215122, 0.236922, 0.262611, 0.302111, 0.365744, 0.471934, 0.647388", \
-            "0.200545, 0.219695, 0.233487, 0.255279, 0.281014, 0.320359, 0.384409, 0.490099, 0.66596", \
-            "0.226459, 0.245608, 0.259399, 0.281195, 0.306919, 0.346218, 0.410225, 0.515179, 0.691183", \
-            "0.261748, 0.280896, 0.294687, 0.316478, 0.342193, 0.381408, 0.44536, 0.550325, 0.72706", \
-            "0.30875, 0.3279, 0.341694, 0.363489, 0.389198, 0.428552, 0.492279, 0.597445, 0.773572", \
-            "0.371425, 0.390584, 0.404379, 0.426175, 0.451886, 0.491154, 0.554979, 0.660854, 0.836289" \
+            "0.182174, 0.201324, 0.215122, 0.236918, 0.262612, 0.302115, 0.36578, 0.471889, 0.647388", \
+            "0.200546, 0.219696, 0.233488, 0.255277, 0.280983, 0.320374, 0.384319, 0.490088, 0.66596", \
+            "0.22646, 0.245607, 0.259401, 0.281195, 0.306883, 0.346203, 0.410395, 0.515176, 0.691191", \
+            "0.261746, 0.280892, 0.294684, 0.316474, 0.342183, 0.381506, 0.44537, 0.550362, 0.727071", \
+            "0.308749, 0.327903, 0.341694, 0.363487, 0.389169, 0.428535, 0.492262, 0.597453, 0.773567", \
+            "0.371412, 0.390581, 0.404375, 0.426176, 0.451883, 0.491188, 0.554906, 0.660795, 0.836303" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -531,12 +564,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0199317, 0.033874, 0.04501, 0.0653107, 0.0935697, 0.142668, 0.228126, 0.37352, 0.617222", \
-            "0.0199364, 0.0338672, 0.0450099, 0.0652925, 0.0935526, 0.14266, 0.22814, 0.373433, 0.617246", \
-            "0.0199331, 0.0338783, 0.0449969, 0.0652842, 0.0935634, 0.14267, 0.228099, 0.37346, 0.617285", \
-            "0.0199333, 0.0338768, 0.0449982, 0.0653004, 0.0935762, 0.142676, 0.228146, 0.373422, 0.617178", \
-            "0.0199478, 0.033878, 0.0450094, 0.0652929, 0.0936006, 0.142632, 0.228119, 0.373411, 0.617278", \
-            "0.0199593, 0.0338979, 0.0450131, 0.0653135, 0.0936121, 0.142648, 0.228138, 0.373407, 0.617234", \
-            "0.0199988, 0.0339159, 0.0450613, 0.0653428, 0.0935858, 0.142723, 0.228118, 0.373475, 0.617216" \
+            "0.0199344, 0.0338727, 0.0450042, 0.0652875, 0.0935733, 0.142641, 0.228128, 0.373433, 0.617247", \
+            "0.0199379, 0.0338834, 0.0449994, 0.0653231, 0.093573, 0.14266, 0.228117, 0.373471, 0.617286", \
+            "0.0199396, 0.0338711, 0.0449955, 0.065286, 0.0935631, 0.14266, 0.228167, 0.37343, 0.617176", \
+            "0.0199454, 0.0338694, 0.045002, 0.0652896, 0.0935783, 0.142633, 0.228094, 0.373407, 0.617265", \
+            "0.0199501, 0.0339043, 0.0450152, 0.0653548, 0.0936462, 0.142662, 0.228148, 0.373404, 0.617193", \
+            "0.0200016, 0.0339308, 0.0450669, 0.0653285, 0.0936514, 0.142707, 0.228183, 0.373409, 0.617184" \
           );
         }
       }
@@ -549,12 +582,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.100801, 0.119236, 0.13321, 0.156983, 0.186334, 0.232473, 0.309062, 0.434833, 0.644994", \
-            "0.130269, 0.148697, 0.162668, 0.186442, 0.215818, 0.262023, 0.338477, 0.464432, 0.673797", \
-            "0.151976, 0.170455, 0.184429, 0.208194, 0.237559, 0.283756, 0.360264, 0.486302, 0.696219", \
-            "0.18212, 0.200792, 0.214832, 0.238627, 0.26797, 0.31421, 0.390668, 0.5167, 0.726355", \
-            "0.222671, 0.241825, 0.256018, 0.279869, 0.309154, 0.355455, 0.431837, 0.55788, 0.767795", \
-            "0.274931, 0.295346, 0.309981, 0.334001, 0.363204, 0.409668, 0.486008, 0.611951, 0.821704", \
-            "0.337968, 0.360936, 0.376672, 0.401093, 0.430195, 0.477344, 0.553568, 0.67951, 0.889237" \
+            "0.130269, 0.148696, 0.162668, 0.186442, 0.21582, 0.262018, 0.338468, 0.464431, 0.673797", \
+            "0.151976, 0.170457, 0.184428, 0.208191, 0.23755, 0.283764, 0.360255, 0.486302, 0.696217", \
+            "0.18212, 0.200793, 0.214832, 0.238626, 0.267972, 0.314212, 0.390683, 0.516696, 0.726357", \
+            "0.22267, 0.241825, 0.256017, 0.279868, 0.309156, 0.355437, 0.431867, 0.557882, 0.767792", \
+            "0.274929, 0.295343, 0.30998, 0.334, 0.36321, 0.409685, 0.486005, 0.611964, 0.821705", \
+            "0.33796, 0.360933, 0.376664, 0.401086, 0.430196, 0.477336, 0.553604, 0.679538, 0.889265" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -562,12 +595,12 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0182778, 0.0339736, 0.0479456, 0.0744232, 0.112908, 0.176943, 0.28544, 0.467788, 0.774383", \
-            "0.0182858, 0.0339885, 0.0479589, 0.074419, 0.112886, 0.176978, 0.285424, 0.467843, 0.774393", \
-            "0.0185203, 0.0341416, 0.048049, 0.0744558, 0.112896, 0.17693, 0.285406, 0.46775, 0.774407", \
-            "0.019047, 0.0346051, 0.0484202, 0.0746597, 0.112985, 0.176971, 0.28545, 0.467755, 0.774352", \
-            "0.0202747, 0.0356168, 0.0491279, 0.0751511, 0.113207, 0.176968, 0.285305, 0.46773, 0.774351", \
-            "0.0230398, 0.0380768, 0.05093, 0.0763739, 0.113853, 0.17715, 0.285358, 0.467663, 0.774418", \
-            "0.0280063, 0.0431891, 0.0548347, 0.0793284, 0.115356, 0.177734, 0.285373, 0.467716, 0.774438" \
+            "0.0182896, 0.0339888, 0.0479589, 0.0744326, 0.112888, 0.176966, 0.285404, 0.467845, 0.774393", \
+            "0.018516, 0.0341424, 0.0480481, 0.0744558, 0.112899, 0.176928, 0.285411, 0.467747, 0.77441", \
+            "0.0190454, 0.0346016, 0.048416, 0.0746703, 0.113038, 0.176952, 0.285433, 0.467755, 0.774351", \
+            "0.0202804, 0.0356101, 0.0491244, 0.0751571, 0.113213, 0.177029, 0.285316, 0.467713, 0.774352", \
+            "0.0230368, 0.0380654, 0.0509588, 0.0763963, 0.11382, 0.177199, 0.285305, 0.467694, 0.774406", \
+            "0.0280028, 0.0432209, 0.0548512, 0.0794141, 0.115366, 0.17775, 0.285461, 0.467686, 0.774426" \
           );
         }
       }
@@ -579,26 +612,59 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.052431, 0.067199, 0.0784479, 0.0975699, 0.122175, 0.16076, 0.224065, 0.329381, 0.504856", \
-            "0.0830678, 0.0977455, 0.108971, 0.128056, 0.15273, 0.191343, 0.254646, 0.359884, 0.535271", \
-            "0.105681, 0.122273, 0.134115, 0.153381, 0.177972, 0.216475, 0.279835, 0.385135, 0.56084", \
-            "0.136624, 0.156355, 0.169221, 0.189814, 0.214712, 0.253207, 0.316523, 0.421923, 0.597192", \
-            "0.177126, 0.200129, 0.215041, 0.238532, 0.263729, 0.302067, 0.3652, 0.47067, 0.646217", \
-            "0.227328, 0.253357, 0.27342, 0.299458, 0.324906, 0.362968, 0.425863, 0.530774, 0.70666", \
-            "0.284577, 0.319503, 0.343152, 0.370837, 0.396224, 0.433866, 0.496299, 0.601092, 0.776437" \
+            "0.0539944, 0.0690253, 0.0804816, 0.100471, 0.126222, 0.165636, 0.229646, 0.33521, 0.510756", \
+            "0.0849289, 0.0998613, 0.111323, 0.131476, 0.157197, 0.196545, 0.260549, 0.366074, 0.541607", \
+            "0.108436, 0.125375, 0.137571, 0.158373, 0.183889, 0.222917, 0.28674, 0.392272, 0.568039", \
+            "0.140957, 0.16135, 0.175396, 0.19802, 0.224058, 0.263305, 0.327039, 0.432489, 0.608109", \
+            "0.184549, 0.209652, 0.226934, 0.25249, 0.27974, 0.319504, 0.383373, 0.48902, 0.664689", \
+            "0.241954, 0.272752, 0.294369, 0.324475, 0.354477, 0.395901, 0.460332, 0.566029, 0.741703", \
+            "0.31608, 0.35344, 0.379745, 0.416165, 0.451347, 0.496928, 0.563957, 0.671183, 0.847912" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0135588, 0.0257899, 0.037067, 0.0588515, 0.0887598, 0.139094, 0.225214, 0.370885, 0.614761", \
-            "0.0145336, 0.0262713, 0.0373199, 0.0589011, 0.0886601, 0.139005, 0.225207, 0.370801, 0.614868", \
-            "0.0181009, 0.0295655, 0.0398983, 0.0601379, 0.0890111, 0.138873, 0.22506, 0.370755, 0.614778", \
-            "0.0237309, 0.0357999, 0.0456741, 0.0640919, 0.091103, 0.139677, 0.225263, 0.370871, 0.614848", \
-            "0.0314791, 0.0455607, 0.055118, 0.0705112, 0.0942992, 0.140717, 0.22583, 0.371274, 0.615141", \
-            "0.0415213, 0.0588376, 0.0676713, 0.0791024, 0.0983965, 0.141993, 0.226106, 0.371575, 0.615505", \
-            "0.0564291, 0.0756255, 0.0821476, 0.0883196, 0.102701, 0.14334, 0.226555, 0.371666, 0.615623" \
+            "0.0138881, 0.0262368, 0.0378348, 0.0608197, 0.092052, 0.142936, 0.22806, 0.372224, 0.615718", \
+            "0.0146928, 0.0266724, 0.0382501, 0.0609395, 0.0920799, 0.142861, 0.227937, 0.372301, 0.615802", \
+            "0.0184255, 0.0301404, 0.0411088, 0.0624283, 0.0927172, 0.142993, 0.227777, 0.372151, 0.615704", \
+            "0.0245552, 0.037153, 0.0478126, 0.0676193, 0.0963587, 0.145044, 0.228514, 0.372358, 0.61582", \
+            "0.0338185, 0.0484797, 0.0590121, 0.0772958, 0.103512, 0.14951, 0.23084, 0.373701, 0.616539", \
+            "0.0469132, 0.0645633, 0.0756198, 0.0949268, 0.117914, 0.159046, 0.235708, 0.375778, 0.617895", \
+            "0.0646509, 0.0858015, 0.10143, 0.123996, 0.144262, 0.179155, 0.248467, 0.383559, 0.622386" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : positive_unate;
+        timing_type : preset;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0733797, 0.0916702, 0.105659, 0.129497, 0.158931, 0.205882, 0.282438, 0.408553, 0.61806", \
+            "0.0957991, 0.113968, 0.127897, 0.151695, 0.181157, 0.227953, 0.304499, 0.430512, 0.640493", \
+            "0.115289, 0.134541, 0.148874, 0.172797, 0.202175, 0.248944, 0.32547, 0.451454, 0.661217", \
+            "0.144895, 0.166558, 0.182213, 0.207432, 0.23724, 0.28395, 0.360353, 0.486316, 0.696023", \
+            "0.187419, 0.213333, 0.231698, 0.259625, 0.290505, 0.33701, 0.413647, 0.53972, 0.749394", \
+            "0.246743, 0.278834, 0.301949, 0.335803, 0.369815, 0.417421, 0.494033, 0.620099, 0.8298", \
+            "0.327669, 0.366904, 0.396514, 0.440497, 0.481947, 0.534145, 0.613715, 0.741594, 0.952369" \
+          );
+        }
+        rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0179311, 0.0337326, 0.0478074, 0.0744153, 0.112898, 0.176976, 0.285449, 0.467793, 0.774349", \
+            "0.0180328, 0.0338096, 0.0478751, 0.0744524, 0.112883, 0.17696, 0.285404, 0.467759, 0.774365", \
+            "0.0200774, 0.0357628, 0.0493045, 0.0751402, 0.113132, 0.176941, 0.285325, 0.467743, 0.77435", \
+            "0.0240276, 0.040607, 0.0540373, 0.0786224, 0.115431, 0.178072, 0.28564, 0.46768, 0.774406", \
+            "0.0312168, 0.0499768, 0.0635473, 0.0862497, 0.120509, 0.181036, 0.287172, 0.468439, 0.774667", \
+            "0.0427806, 0.065832, 0.0813237, 0.102685, 0.132532, 0.188529, 0.29076, 0.4699, 0.775525", \
+            "0.0604608, 0.0895673, 0.109429, 0.132883, 0.158767, 0.208281, 0.303186, 0.477204, 0.77978" \
           );
         }
       }

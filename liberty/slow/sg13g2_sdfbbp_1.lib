@@ -368,12 +368,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.44187, 0.462417, 0.485172, 0.532646, 0.599586, 0.711308, 0.896771, 1.20812, 1.72628", \
-            "0.47714, 0.497702, 0.520485, 0.567979, 0.635142, 0.746502, 0.933252, 1.24358, 1.76093", \
-            "0.511003, 0.531567, 0.554359, 0.601867, 0.669002, 0.780502, 0.966442, 1.27764, 1.79477", \
-            "0.56406, 0.584623, 0.607403, 0.65493, 0.721976, 0.833273, 1.01949, 1.33083, 1.84814", \
-            "0.639298, 0.659853, 0.682643, 0.730138, 0.79714, 0.908343, 1.0947, 1.40527, 1.92274", \
-            "0.740157, 0.760717, 0.783491, 0.830954, 0.898033, 1.00937, 1.1954, 1.50622, 2.02381", \
-            "0.870674, 0.891247, 0.91402, 0.961545, 1.0286, 1.1396, 1.32615, 1.63718, 2.15438" \
+            "0.477138, 0.497705, 0.520489, 0.567998, 0.635142, 0.746497, 0.933255, 1.24358, 1.76093", \
+            "0.511001, 0.531567, 0.554341, 0.60191, 0.668904, 0.780573, 0.966428, 1.27773, 1.79477", \
+            "0.564062, 0.584634, 0.607406, 0.654928, 0.721982, 0.833256, 1.01947, 1.33083, 1.84814", \
+            "0.639295, 0.659859, 0.682619, 0.730164, 0.797239, 0.908343, 1.09467, 1.40526, 1.92275", \
+            "0.740156, 0.760719, 0.783501, 0.831001, 0.898067, 1.00934, 1.19551, 1.50622, 2.0238", \
+            "0.870675, 0.891265, 0.914026, 0.961542, 1.02853, 1.13977, 1.32638, 1.6372, 2.15438" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -381,12 +381,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0303354, 0.0591762, 0.0915795, 0.159478, 0.255363, 0.414402, 0.681062, 1.12575, 1.86689", \
-            "0.0303265, 0.0591822, 0.0915605, 0.159489, 0.255384, 0.414421, 0.68114, 1.12577, 1.86687", \
-            "0.0303431, 0.0591948, 0.0915833, 0.15948, 0.255374, 0.414491, 0.681075, 1.12573, 1.86686", \
-            "0.0303467, 0.0591953, 0.0915544, 0.159528, 0.255379, 0.414417, 0.681079, 1.12573, 1.86689", \
-            "0.0303364, 0.0591924, 0.0915942, 0.159543, 0.25546, 0.414513, 0.681073, 1.12576, 1.86688", \
-            "0.0303653, 0.0592381, 0.0916011, 0.159498, 0.255359, 0.414491, 0.681124, 1.12575, 1.86689", \
-            "0.0304904, 0.0592638, 0.0916112, 0.159538, 0.255432, 0.414424, 0.681085, 1.12571, 1.86689" \
+            "0.0303253, 0.0591839, 0.0915805, 0.159494, 0.255378, 0.414419, 0.681136, 1.12577, 1.86687", \
+            "0.0303651, 0.0591709, 0.0915852, 0.159484, 0.255352, 0.414504, 0.68107, 1.12573, 1.86686", \
+            "0.0303424, 0.0591813, 0.0915993, 0.159498, 0.255373, 0.414425, 0.681081, 1.12573, 1.86689", \
+            "0.0303632, 0.0591822, 0.0915738, 0.15949, 0.255396, 0.414504, 0.681072, 1.12576, 1.86688", \
+            "0.0303974, 0.0592339, 0.0915688, 0.159481, 0.25536, 0.414424, 0.681125, 1.12573, 1.86689", \
+            "0.030526, 0.0592375, 0.0915912, 0.159518, 0.255443, 0.414397, 0.681145, 1.12576, 1.86689" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -394,12 +394,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.369747, 0.391191, 0.412039, 0.453237, 0.510567, 0.605506, 0.763403, 1.02811, 1.46797", \
-            "0.40385, 0.425311, 0.446169, 0.487437, 0.544698, 0.639462, 0.79818, 1.06148, 1.50175", \
-            "0.436098, 0.457551, 0.478427, 0.519693, 0.576919, 0.671711, 0.829744, 1.09477, 1.53426", \
-            "0.4889, 0.510354, 0.531228, 0.572477, 0.629753, 0.724626, 0.882678, 1.14682, 1.58654", \
-            "0.567105, 0.588553, 0.609423, 0.650673, 0.707988, 0.802679, 0.961016, 1.22493, 1.66475", \
-            "0.677891, 0.699336, 0.720191, 0.761447, 0.818745, 0.913285, 1.07166, 1.33587, 1.77576", \
-            "0.828543, 0.849937, 0.870796, 0.912037, 0.969306, 1.06387, 1.22216, 1.48668, 1.92622" \
+            "0.403845, 0.425304, 0.446178, 0.487429, 0.544701, 0.63946, 0.798178, 1.06148, 1.50175", \
+            "0.436098, 0.457556, 0.478426, 0.519698, 0.576921, 0.6717, 0.829742, 1.09475, 1.53426", \
+            "0.488899, 0.510361, 0.531223, 0.572487, 0.629757, 0.724617, 0.882686, 1.14682, 1.58654", \
+            "0.567104, 0.588558, 0.609419, 0.650674, 0.70798, 0.80265, 0.960994, 1.22493, 1.66475", \
+            "0.67789, 0.699336, 0.720196, 0.761435, 0.818748, 0.913329, 1.07173, 1.33588, 1.77576", \
+            "0.82853, 0.849929, 0.870761, 0.911986, 0.969356, 1.06399, 1.22213, 1.48667, 1.92622" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -407,12 +407,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0257649, 0.0505457, 0.0764236, 0.130071, 0.20627, 0.33305, 0.545502, 0.899891, 1.49066", \
-            "0.0257686, 0.0505518, 0.0763969, 0.1301, 0.206221, 0.333008, 0.545582, 0.8999, 1.49062", \
-            "0.0257567, 0.0505542, 0.0763863, 0.13014, 0.206236, 0.332969, 0.545489, 0.899946, 1.49063", \
-            "0.0257839, 0.0505313, 0.0764177, 0.130091, 0.206227, 0.333041, 0.545487, 0.899928, 1.49066", \
-            "0.0257952, 0.0505574, 0.0764292, 0.130123, 0.206307, 0.332956, 0.545522, 0.899896, 1.49066", \
-            "0.0258116, 0.0505632, 0.0763954, 0.130087, 0.206269, 0.333033, 0.545483, 0.899888, 1.49064", \
-            "0.0260475, 0.0506283, 0.0764265, 0.130117, 0.206259, 0.332964, 0.545582, 0.899957, 1.49064" \
+            "0.025776, 0.0505331, 0.076395, 0.130098, 0.206224, 0.333, 0.545584, 0.899898, 1.49062", \
+            "0.0257603, 0.0505342, 0.0764108, 0.130097, 0.206227, 0.332969, 0.545491, 0.899948, 1.49063", \
+            "0.025774, 0.050536, 0.076391, 0.130071, 0.206223, 0.33303, 0.545487, 0.899924, 1.49066", \
+            "0.0258204, 0.0505907, 0.0763744, 0.13008, 0.206226, 0.332967, 0.545492, 0.899895, 1.49066", \
+            "0.0258138, 0.0506213, 0.0764564, 0.130081, 0.206242, 0.332982, 0.54555, 0.899884, 1.49064", \
+            "0.0259603, 0.0506379, 0.0765699, 0.13012, 0.206262, 0.333054, 0.545537, 0.899927, 1.49065" \
           );
         }
       }
@@ -425,12 +425,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.300523, 0.321764, 0.342551, 0.383709, 0.441078, 0.535763, 0.694346, 0.957685, 1.39779", \
-            "0.335212, 0.356468, 0.377266, 0.418516, 0.475798, 0.570502, 0.728726, 0.99304, 1.43219", \
-            "0.369814, 0.391077, 0.411881, 0.453123, 0.510455, 0.605117, 0.763277, 1.02728, 1.46711", \
-            "0.430399, 0.451657, 0.472466, 0.513703, 0.570986, 0.665631, 0.823987, 1.08832, 1.52807", \
-            "0.520615, 0.541736, 0.562518, 0.603731, 0.661043, 0.755642, 0.91427, 1.17813, 1.61786", \
-            "0.64428, 0.665075, 0.685756, 0.726924, 0.784182, 0.878726, 1.0373, 1.30127, 1.74058", \
-            "0.806089, 0.826026, 0.846485, 0.887505, 0.944656, 1.03921, 1.19765, 1.46113, 1.90078" \
+            "0.335212, 0.356467, 0.377268, 0.418515, 0.475798, 0.5705, 0.728725, 0.99304, 1.43219", \
+            "0.369818, 0.391073, 0.411875, 0.453123, 0.510389, 0.605122, 0.763281, 1.0273, 1.46711", \
+            "0.430397, 0.451656, 0.472469, 0.513722, 0.570997, 0.66564, 0.823996, 1.08832, 1.52807", \
+            "0.520613, 0.541739, 0.562511, 0.603735, 0.661044, 0.755619, 0.914254, 1.17812, 1.61786", \
+            "0.64428, 0.665078, 0.68576, 0.726939, 0.78419, 0.878724, 1.03724, 1.30127, 1.74058", \
+            "0.806098, 0.826031, 0.846488, 0.887482, 0.944684, 1.03915, 1.19773, 1.4611, 1.90078" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -438,12 +438,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0266261, 0.0511517, 0.0768882, 0.130503, 0.206625, 0.333263, 0.545565, 0.899936, 1.49064", \
-            "0.02663, 0.0511662, 0.0768943, 0.130513, 0.206576, 0.333284, 0.545603, 0.899959, 1.49066", \
-            "0.0266504, 0.0511329, 0.0768833, 0.130537, 0.206618, 0.333237, 0.545563, 0.899893, 1.49065", \
-            "0.0266336, 0.0511362, 0.0768859, 0.130533, 0.206636, 0.333188, 0.545567, 0.899947, 1.49062", \
-            "0.0267669, 0.051223, 0.0769551, 0.130577, 0.206654, 0.333183, 0.54559, 0.89994, 1.49063", \
-            "0.0271237, 0.0514605, 0.0770593, 0.13061, 0.206632, 0.33319, 0.545596, 0.899943, 1.49066", \
-            "0.0280217, 0.0520223, 0.0774777, 0.130775, 0.206732, 0.333204, 0.545623, 0.89989, 1.49066" \
+            "0.0266317, 0.05114, 0.0768715, 0.130504, 0.206573, 0.333283, 0.545598, 0.899958, 1.49066", \
+            "0.0266417, 0.0511362, 0.076865, 0.130506, 0.206572, 0.333222, 0.545564, 0.899892, 1.49065", \
+            "0.026643, 0.0511507, 0.076889, 0.130516, 0.206644, 0.333194, 0.545567, 0.899942, 1.49062", \
+            "0.0267657, 0.0512182, 0.0769815, 0.13057, 0.206654, 0.333182, 0.545617, 0.899949, 1.49063", \
+            "0.0270815, 0.0514228, 0.0771233, 0.130626, 0.206694, 0.333173, 0.545582, 0.899955, 1.49066", \
+            "0.0280381, 0.05202, 0.0774209, 0.130865, 0.206795, 0.333232, 0.545575, 0.899895, 1.49066" \
           );
         }
       }
@@ -455,26 +455,59 @@ library (usher_slow) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.180767, 0.204134, 0.227934, 0.276069, 0.343441, 0.454661, 0.641312, 0.951622, 1.46851", \
-            "0.215282, 0.23868, 0.262495, 0.310672, 0.377893, 0.489099, 0.675715, 0.985735, 1.50389", \
-            "0.250158, 0.27359, 0.297402, 0.345592, 0.412864, 0.52403, 0.710234, 1.02157, 1.53884", \
-            "0.316825, 0.339746, 0.363384, 0.411482, 0.478759, 0.590009, 0.776105, 1.08691, 1.60454", \
-            "0.421076, 0.441486, 0.46428, 0.511713, 0.57873, 0.68993, 0.876413, 1.18647, 1.70423", \
-            "0.562204, 0.579428, 0.600956, 0.647409, 0.713791, 0.824617, 1.01062, 1.3215, 1.83878", \
-            "0.735598, 0.75036, 0.770198, 0.815658, 0.881656, 0.992289, 1.17831, 1.4885, 2.00623" \
+            "0.184166, 0.207495, 0.231241, 0.279399, 0.346806, 0.458196, 0.644544, 0.955066, 1.472", \
+            "0.218664, 0.242027, 0.265774, 0.313963, 0.381285, 0.492608, 0.679266, 0.989064, 1.50724", \
+            "0.253653, 0.277051, 0.300785, 0.348977, 0.416365, 0.527626, 0.713591, 1.02504, 1.54237", \
+            "0.321229, 0.344161, 0.367775, 0.415915, 0.483306, 0.594487, 0.780688, 1.09152, 1.60906", \
+            "0.428449, 0.448892, 0.471652, 0.519154, 0.586117, 0.697367, 0.883627, 1.19411, 1.71167", \
+            "0.577414, 0.594266, 0.615495, 0.661682, 0.728012, 0.838631, 1.02443, 1.33515, 1.85248", \
+            "0.772954, 0.786151, 0.805349, 0.849353, 0.914475, 1.02429, 1.20964, 1.51975, 2.03677" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0259805, 0.0571074, 0.0905348, 0.159056, 0.255176, 0.414345, 0.68111, 1.1257, 1.86688", \
-            "0.0260111, 0.0571419, 0.0905346, 0.15908, 0.255154, 0.414343, 0.681046, 1.12569, 1.86685", \
-            "0.0260005, 0.0571624, 0.0905243, 0.159048, 0.2552, 0.414426, 0.681123, 1.12572, 1.86688", \
-            "0.026327, 0.0572562, 0.0905548, 0.159083, 0.255152, 0.414351, 0.681087, 1.12569, 1.86686", \
-            "0.0289939, 0.0585078, 0.0911997, 0.159323, 0.255339, 0.414423, 0.681086, 1.12569, 1.86688", \
-            "0.0345453, 0.0615384, 0.0928563, 0.160047, 0.255694, 0.414484, 0.681078, 1.12574, 1.86687", \
-            "0.0443599, 0.0681289, 0.0965734, 0.161747, 0.256428, 0.414924, 0.68116, 1.1257, 1.86686" \
+            "0.0261424, 0.0571614, 0.090556, 0.159111, 0.255267, 0.41445, 0.681216, 1.12575, 1.86688", \
+            "0.0261672, 0.0571649, 0.0905555, 0.159111, 0.255281, 0.414468, 0.681123, 1.1257, 1.86687", \
+            "0.0261852, 0.0571759, 0.0905656, 0.159117, 0.255282, 0.414507, 0.681192, 1.12572, 1.86686", \
+            "0.0265164, 0.0573499, 0.090678, 0.159221, 0.255271, 0.414502, 0.681138, 1.12572, 1.86687", \
+            "0.0295077, 0.0587847, 0.0914506, 0.159494, 0.255474, 0.414547, 0.681187, 1.12573, 1.86688", \
+            "0.0360428, 0.0624447, 0.0933814, 0.160335, 0.255868, 0.414761, 0.681308, 1.12577, 1.86689", \
+            "0.0468849, 0.070216, 0.0979015, 0.16237, 0.25695, 0.415402, 0.681594, 1.12582, 1.86688" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : clear;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.236487, 0.257927, 0.278848, 0.320267, 0.377782, 0.472733, 0.631586, 0.895769, 1.33554", \
+            "0.266794, 0.28824, 0.30918, 0.35062, 0.40813, 0.503273, 0.661329, 0.926243, 1.36641", \
+            "0.294887, 0.316327, 0.337258, 0.378677, 0.43616, 0.531091, 0.690025, 0.953897, 1.39424", \
+            "0.350878, 0.372202, 0.393077, 0.434445, 0.491913, 0.586732, 0.745626, 1.00976, 1.44952", \
+            "0.448286, 0.468358, 0.488906, 0.530053, 0.587384, 0.682066, 0.840494, 1.10509, 1.54501", \
+            "0.593046, 0.610507, 0.630312, 0.670864, 0.727896, 0.822386, 0.980752, 1.24452, 1.68465", \
+            "0.793771, 0.807179, 0.825743, 0.865083, 0.92154, 1.01556, 1.17331, 1.43686, 1.8764" \
+          );
+        }
+        fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0265651, 0.0510915, 0.0768308, 0.130506, 0.206569, 0.33319, 0.545689, 0.900046, 1.49067", \
+            "0.026573, 0.0511215, 0.0768512, 0.130487, 0.206573, 0.333247, 0.545748, 0.900032, 1.49063", \
+            "0.026566, 0.0511197, 0.0768266, 0.130512, 0.206583, 0.333208, 0.545698, 0.900013, 1.49066", \
+            "0.0266572, 0.0511524, 0.0768584, 0.130533, 0.206589, 0.333208, 0.545773, 0.899995, 1.49067", \
+            "0.028422, 0.0522406, 0.077575, 0.13089, 0.206789, 0.333252, 0.545703, 0.900021, 1.49065", \
+            "0.0329813, 0.0550616, 0.0795073, 0.132023, 0.207521, 0.3336, 0.545822, 0.900035, 1.49064", \
+            "0.0426643, 0.0616544, 0.084009, 0.134688, 0.209325, 0.334684, 0.546324, 0.900259, 1.4907" \
           );
         }
       }
@@ -492,12 +525,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.303207, 0.343385, 0.374017, 0.426911, 0.495815, 0.607999, 0.794465, 1.10562, 1.62322", \
-            "0.337305, 0.377501, 0.408149, 0.461106, 0.529992, 0.64202, 0.82868, 1.13931, 1.65715", \
-            "0.369548, 0.409744, 0.440401, 0.493351, 0.562211, 0.674353, 0.860871, 1.17217, 1.68958", \
-            "0.422339, 0.462545, 0.493199, 0.546148, 0.615042, 0.727078, 0.913729, 1.22446, 1.74231", \
-            "0.500512, 0.540736, 0.571393, 0.624348, 0.693268, 0.805295, 0.992031, 1.30282, 1.82047", \
-            "0.611223, 0.651497, 0.682158, 0.735098, 0.803995, 0.915976, 1.10276, 1.41353, 1.93109", \
-            "0.761588, 0.802063, 0.832761, 0.885723, 0.954641, 1.06665, 1.25337, 1.56427, 2.08174" \
+            "0.337301, 0.377498, 0.408155, 0.4611, 0.529993, 0.642021, 0.828679, 1.13931, 1.65715", \
+            "0.369549, 0.409748, 0.4404, 0.493362, 0.56221, 0.674341, 0.86087, 1.17216, 1.68958", \
+            "0.422337, 0.462547, 0.4932, 0.546146, 0.615056, 0.727076, 0.913724, 1.22446, 1.74231", \
+            "0.500509, 0.540737, 0.571393, 0.624341, 0.693236, 0.805287, 0.992037, 1.30282, 1.82047", \
+            "0.611224, 0.6515, 0.682152, 0.735081, 0.803979, 0.915973, 1.10276, 1.41352, 1.93109", \
+            "0.761585, 0.802061, 0.832745, 0.885686, 0.954611, 1.06661, 1.25336, 1.56427, 2.08174" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -505,12 +538,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0393968, 0.0734934, 0.10484, 0.168253, 0.260022, 0.416681, 0.682619, 1.12721, 1.86834", \
-            "0.039396, 0.0734866, 0.10484, 0.16826, 0.260008, 0.416676, 0.682652, 1.12715, 1.86832", \
-            "0.0394089, 0.0735016, 0.104838, 0.168265, 0.259992, 0.416674, 0.682653, 1.12716, 1.86834", \
-            "0.0394201, 0.0735003, 0.10485, 0.168239, 0.260001, 0.416671, 0.682622, 1.12721, 1.86831", \
-            "0.0395105, 0.0735894, 0.104933, 0.168288, 0.260081, 0.416689, 0.682661, 1.1272, 1.86834", \
-            "0.0396587, 0.0736839, 0.10497, 0.168362, 0.260052, 0.416671, 0.682623, 1.12721, 1.86832", \
-            "0.0401985, 0.0741089, 0.105279, 0.168503, 0.260099, 0.416719, 0.682695, 1.1272, 1.86833" \
+            "0.039399, 0.073483, 0.104851, 0.168254, 0.260016, 0.416675, 0.682657, 1.12715, 1.86832", \
+            "0.0394043, 0.0734843, 0.104867, 0.168241, 0.259996, 0.416666, 0.682649, 1.12715, 1.86834", \
+            "0.039427, 0.0735204, 0.104891, 0.16829, 0.260008, 0.416671, 0.68262, 1.12721, 1.86831", \
+            "0.0394903, 0.0735675, 0.10491, 0.168258, 0.260034, 0.4167, 0.682641, 1.12719, 1.86834", \
+            "0.0396497, 0.0736751, 0.105039, 0.168324, 0.260111, 0.416686, 0.682648, 1.12721, 1.86832", \
+            "0.0402828, 0.0741111, 0.105266, 0.168597, 0.260093, 0.416707, 0.682637, 1.12719, 1.86834" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -518,12 +551,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.363705, 0.410324, 0.443523, 0.495916, 0.558577, 0.656295, 0.815091, 1.07953, 1.52037", \
-            "0.398973, 0.445609, 0.478837, 0.531278, 0.594129, 0.691542, 0.851084, 1.11529, 1.55523", \
-            "0.432836, 0.479474, 0.51271, 0.565174, 0.627932, 0.725605, 0.884513, 1.14969, 1.58909", \
-            "0.485896, 0.532527, 0.565762, 0.618207, 0.681005, 0.778203, 0.937752, 1.20248, 1.64227", \
-            "0.561136, 0.607759, 0.64099, 0.693436, 0.756139, 0.853374, 1.0126, 1.2767, 1.71713", \
-            "0.661995, 0.708616, 0.741839, 0.794263, 0.857039, 0.954335, 1.11369, 1.37765, 1.81793", \
-            "0.792507, 0.839134, 0.872348, 0.924812, 0.987528, 1.08476, 1.24403, 1.50889, 1.9485" \
+            "0.398971, 0.445606, 0.478832, 0.531278, 0.594129, 0.691542, 0.851083, 1.11529, 1.55523", \
+            "0.432835, 0.47947, 0.512697, 0.565189, 0.627925, 0.725682, 0.884508, 1.14977, 1.58909", \
+            "0.485895, 0.532531, 0.565756, 0.61821, 0.681011, 0.778188, 0.937755, 1.20248, 1.64227", \
+            "0.561137, 0.607762, 0.640981, 0.693407, 0.756191, 0.853391, 1.0126, 1.27669, 1.71713", \
+            "0.66199, 0.70862, 0.741846, 0.794276, 0.857021, 0.954308, 1.11371, 1.37763, 1.81793", \
+            "0.792502, 0.839128, 0.87236, 0.924789, 0.987548, 1.08477, 1.2441, 1.50888, 1.9485" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -531,12 +564,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0481207, 0.0810968, 0.107122, 0.155339, 0.223738, 0.343412, 0.551456, 0.904112, 1.49447", \
-            "0.0481213, 0.0810857, 0.107145, 0.155346, 0.223795, 0.343413, 0.551551, 0.904117, 1.49448", \
-            "0.0481219, 0.0810826, 0.107134, 0.155334, 0.223748, 0.34338, 0.551461, 0.904119, 1.49451", \
-            "0.0481317, 0.0811033, 0.10712, 0.15542, 0.223739, 0.343382, 0.551459, 0.904143, 1.49451", \
-            "0.048134, 0.0810898, 0.107184, 0.155389, 0.223893, 0.343448, 0.551452, 0.904098, 1.49451", \
-            "0.0481515, 0.0811119, 0.107154, 0.155381, 0.223764, 0.343443, 0.551526, 0.904115, 1.49451", \
-            "0.0481937, 0.0811267, 0.107194, 0.155453, 0.223755, 0.343459, 0.55144, 0.904143, 1.49449" \
+            "0.0481311, 0.0810894, 0.107156, 0.155344, 0.223788, 0.343414, 0.551551, 0.904118, 1.49448", \
+            "0.0481223, 0.0810984, 0.107135, 0.155354, 0.223749, 0.343393, 0.551464, 0.904121, 1.49451", \
+            "0.0481325, 0.0811001, 0.107141, 0.155382, 0.223768, 0.343388, 0.551455, 0.904139, 1.49451", \
+            "0.0481231, 0.0811259, 0.107126, 0.155353, 0.223822, 0.343491, 0.551455, 0.904091, 1.49451", \
+            "0.0481397, 0.0811011, 0.107147, 0.155419, 0.223812, 0.343496, 0.551452, 0.904138, 1.49451", \
+            "0.0482023, 0.0811448, 0.107209, 0.155434, 0.22379, 0.343383, 0.55147, 0.904146, 1.49448" \
           );
         }
       }
@@ -549,12 +582,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.231394, 0.273723, 0.306289, 0.362729, 0.434386, 0.54695, 0.733747, 1.04408, 1.56193", \
-            "0.266082, 0.308426, 0.341004, 0.397535, 0.469109, 0.581705, 0.76822, 1.07916, 1.59666", \
-            "0.300685, 0.343031, 0.37561, 0.43213, 0.50373, 0.616347, 0.802972, 1.11348, 1.63103", \
-            "0.36128, 0.403587, 0.436145, 0.492657, 0.564267, 0.676948, 0.863707, 1.17442, 1.69215", \
-            "0.450897, 0.493607, 0.526273, 0.582839, 0.654437, 0.76709, 0.953764, 1.26455, 1.78202", \
-            "0.572984, 0.616827, 0.649819, 0.706528, 0.778016, 0.890627, 1.07735, 1.38807, 1.90579", \
-            "0.730415, 0.777544, 0.811538, 0.868757, 0.940078, 1.05257, 1.23925, 1.55005, 2.06773" \
+            "0.266081, 0.308424, 0.341002, 0.397531, 0.469109, 0.581705, 0.76822, 1.07916, 1.59666", \
+            "0.300687, 0.34303, 0.375605, 0.43213, 0.503719, 0.616357, 0.802972, 1.11351, 1.63103", \
+            "0.361279, 0.403587, 0.436142, 0.492665, 0.564262, 0.676951, 0.863708, 1.17442, 1.69214", \
+            "0.450896, 0.493609, 0.526272, 0.582836, 0.654435, 0.767082, 0.953761, 1.26455, 1.78202", \
+            "0.572987, 0.616826, 0.64982, 0.706536, 0.778013, 0.890624, 1.07737, 1.38808, 1.90579", \
+            "0.73041, 0.777542, 0.811536, 0.868737, 0.940081, 1.05259, 1.23926, 1.55005, 2.06773" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -562,12 +595,12 @@ library (usher_slow) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0411893, 0.0777291, 0.111282, 0.176109, 0.266263, 0.419653, 0.682359, 1.12603, 1.86715", \
-            "0.0412038, 0.0777568, 0.111287, 0.176103, 0.266214, 0.419576, 0.682423, 1.12604, 1.86714", \
-            "0.0411956, 0.0777543, 0.111301, 0.176087, 0.266245, 0.419596, 0.682405, 1.12609, 1.86717", \
-            "0.0412388, 0.0777828, 0.111319, 0.176112, 0.26627, 0.419619, 0.682387, 1.12603, 1.86717", \
-            "0.0422835, 0.0785618, 0.11193, 0.176303, 0.266303, 0.419508, 0.682416, 1.12604, 1.86717", \
-            "0.0448887, 0.0805302, 0.113342, 0.176946, 0.266424, 0.419451, 0.682326, 1.12604, 1.86714", \
-            "0.0514821, 0.0858292, 0.117154, 0.178739, 0.266973, 0.419387, 0.682262, 1.1261, 1.86715" \
+            "0.0411898, 0.0777393, 0.111292, 0.176104, 0.266219, 0.41958, 0.682426, 1.12604, 1.86714", \
+            "0.0411966, 0.0777306, 0.11129, 0.176087, 0.266219, 0.419595, 0.682402, 1.12609, 1.86717", \
+            "0.0412324, 0.0777937, 0.111351, 0.176119, 0.266252, 0.419644, 0.682374, 1.12604, 1.86717", \
+            "0.0423073, 0.0785666, 0.111901, 0.176314, 0.266274, 0.419571, 0.682409, 1.12603, 1.86717", \
+            "0.0449345, 0.0805636, 0.113311, 0.177003, 0.266396, 0.419431, 0.682348, 1.12605, 1.86714", \
+            "0.0514988, 0.0859255, 0.117114, 0.178705, 0.26701, 0.419458, 0.682269, 1.12606, 1.86715" \
           );
         }
       }
@@ -579,26 +612,59 @@ library (usher_slow) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.11864, 0.153725, 0.18099, 0.227981, 0.289132, 0.385484, 0.543882, 0.807564, 1.24731", \
-            "0.153266, 0.188186, 0.215453, 0.262548, 0.323715, 0.420043, 0.578401, 0.842296, 1.28187", \
-            "0.188266, 0.222994, 0.250259, 0.297367, 0.358626, 0.454987, 0.613424, 0.877248, 1.31706", \
-            "0.252445, 0.288943, 0.31643, 0.363322, 0.424537, 0.520841, 0.67935, 0.943375, 1.38314", \
-            "0.344923, 0.389538, 0.420125, 0.468188, 0.529924, 0.625853, 0.784258, 1.04817, 1.48793", \
-            "0.467674, 0.525991, 0.559945, 0.614554, 0.677352, 0.773155, 0.931482, 1.19534, 1.63492", \
-            "0.623072, 0.694926, 0.740109, 0.806716, 0.871143, 0.966337, 1.12396, 1.38737, 1.82711" \
+            "0.121551, 0.157029, 0.184646, 0.233285, 0.296965, 0.395103, 0.555002, 0.819368, 1.25957", \
+            "0.156143, 0.191463, 0.21909, 0.267889, 0.331564, 0.42968, 0.589527, 0.854044, 1.29414", \
+            "0.191224, 0.226381, 0.254018, 0.302964, 0.36667, 0.464843, 0.624758, 0.889247, 1.3295", \
+            "0.256399, 0.293275, 0.321231, 0.370715, 0.434045, 0.531743, 0.691705, 0.956369, 1.39659", \
+            "0.351302, 0.396733, 0.428397, 0.481186, 0.54451, 0.64143, 0.800652, 1.06511, 1.50533", \
+            "0.478534, 0.539133, 0.578609, 0.63811, 0.70362, 0.801617, 0.961262, 1.22581, 1.66579", \
+            "0.643402, 0.725314, 0.777594, 0.848888, 0.920604, 1.02167, 1.18178, 1.44625, 1.88667" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0317405, 0.0613737, 0.088513, 0.141783, 0.214332, 0.336709, 0.545041, 0.897764, 1.48833", \
-            "0.03172, 0.0614389, 0.088564, 0.141832, 0.21436, 0.336589, 0.544982, 0.897698, 1.48836", \
-            "0.0318697, 0.0616067, 0.0886662, 0.1418, 0.214206, 0.336468, 0.544899, 0.897742, 1.48838", \
-            "0.0370877, 0.0643591, 0.0901694, 0.142122, 0.21417, 0.336222, 0.544851, 0.897686, 1.48834", \
-            "0.050834, 0.0778564, 0.101666, 0.149173, 0.2172, 0.336981, 0.544643, 0.897681, 1.48836", \
-            "0.0737349, 0.10174, 0.124754, 0.165054, 0.225771, 0.340046, 0.545981, 0.898412, 1.4886", \
-            "0.106034, 0.140646, 0.163858, 0.192809, 0.240441, 0.344506, 0.547177, 0.899526, 1.48973" \
+            "0.0321078, 0.0621323, 0.0901994, 0.145943, 0.221581, 0.345121, 0.551696, 0.901336, 1.49113", \
+            "0.0320882, 0.0622161, 0.0903209, 0.14599, 0.221591, 0.345175, 0.551619, 0.901276, 1.49113", \
+            "0.0322016, 0.0624074, 0.0905456, 0.146086, 0.221597, 0.345184, 0.551588, 0.901278, 1.49111", \
+            "0.0371579, 0.0652098, 0.0925638, 0.14672, 0.221908, 0.345085, 0.551324, 0.901239, 1.4911", \
+            "0.0512989, 0.0799635, 0.105822, 0.154738, 0.226438, 0.346786, 0.551194, 0.9012, 1.49109", \
+            "0.0757783, 0.108538, 0.13242, 0.17526, 0.241667, 0.356552, 0.556151, 0.90321, 1.49177", \
+            "0.114472, 0.154346, 0.176621, 0.216112, 0.273646, 0.377166, 0.56625, 0.907974, 1.49466" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : positive_unate;
+        timing_type : preset;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.167882, 0.209903, 0.242532, 0.299214, 0.371091, 0.485662, 0.674268, 0.98541, 1.50313", \
+            "0.198206, 0.240208, 0.272838, 0.329542, 0.40144, 0.516091, 0.704387, 1.01592, 1.5339", \
+            "0.226372, 0.268251, 0.300815, 0.357485, 0.429389, 0.543946, 0.732629, 1.0437, 1.56181", \
+            "0.281929, 0.324032, 0.356557, 0.41318, 0.485027, 0.59961, 0.788201, 1.09935, 1.61726", \
+            "0.372023, 0.419751, 0.454709, 0.513071, 0.585002, 0.699293, 0.887703, 1.19886, 1.71687", \
+            "0.501676, 0.560724, 0.601724, 0.665707, 0.739748, 0.853809, 1.04255, 1.35346, 1.87129", \
+            "0.676761, 0.754718, 0.808299, 0.885841, 0.965734, 1.08061, 1.26859, 1.57957, 2.09754" \
+          );
+        }
+        rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0406382, 0.0771804, 0.110989, 0.176053, 0.269375, 0.425244, 0.687859, 1.12781, 1.86733", \
+            "0.0406276, 0.0771966, 0.111005, 0.176045, 0.269398, 0.425337, 0.687944, 1.12785, 1.86736", \
+            "0.0406055, 0.0772074, 0.111068, 0.176131, 0.269377, 0.425238, 0.687813, 1.12781, 1.86734", \
+            "0.0423489, 0.0778967, 0.111401, 0.176273, 0.269367, 0.425214, 0.6877, 1.12776, 1.86733", \
+            "0.0508695, 0.0872228, 0.119431, 0.180849, 0.271562, 0.425611, 0.687456, 1.12762, 1.86733", \
+            "0.0675281, 0.107861, 0.139398, 0.196118, 0.281397, 0.431347, 0.690066, 1.12834, 1.86738", \
+            "0.0955106, 0.147336, 0.181432, 0.23147, 0.304909, 0.44497, 0.696497, 1.13128, 1.86906" \
           );
         }
       }

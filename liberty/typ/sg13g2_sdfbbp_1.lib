@@ -368,12 +368,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.279354, 0.292427, 0.306981, 0.337314, 0.380152, 0.451289, 0.56978, 0.768769, 1.1001", \
-            "0.313015, 0.326099, 0.34066, 0.371028, 0.41394, 0.484913, 0.603579, 0.802563, 1.13166", \
-            "0.339167, 0.352243, 0.366798, 0.397161, 0.440012, 0.511124, 0.631133, 0.828882, 1.15949", \
-            "0.376938, 0.390009, 0.404566, 0.434898, 0.477735, 0.548773, 0.668612, 0.866586, 1.19774", \
-            "0.428579, 0.441656, 0.456205, 0.486557, 0.529384, 0.600483, 0.719664, 0.918949, 1.24797", \
-            "0.496524, 0.509601, 0.524159, 0.554493, 0.597343, 0.668323, 0.787704, 0.986485, 1.31651", \
-            "0.584674, 0.597766, 0.612333, 0.642654, 0.68544, 0.756571, 0.875518, 1.07314, 1.40466" \
+            "0.313016, 0.326091, 0.340649, 0.371033, 0.413929, 0.48491, 0.603586, 0.802569, 1.13166", \
+            "0.339167, 0.352242, 0.366797, 0.39717, 0.44005, 0.510925, 0.631165, 0.828876, 1.15949", \
+            "0.376933, 0.390022, 0.404576, 0.434941, 0.477785, 0.548805, 0.668577, 0.866597, 1.19774", \
+            "0.428574, 0.441656, 0.456198, 0.486559, 0.529405, 0.600574, 0.719828, 0.918997, 1.24796", \
+            "0.496521, 0.509602, 0.52416, 0.554527, 0.597309, 0.668379, 0.787353, 0.98665, 1.31651", \
+            "0.584679, 0.597767, 0.612341, 0.642677, 0.68555, 0.756673, 0.875296, 1.07333, 1.40467" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -381,12 +381,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.019614, 0.0380841, 0.05898, 0.102892, 0.164927, 0.267876, 0.440366, 0.728086, 1.2076", \
-            "0.0196086, 0.0380849, 0.0589757, 0.102886, 0.16492, 0.267832, 0.44045, 0.728054, 1.20756", \
-            "0.0196182, 0.0380738, 0.05897, 0.102896, 0.164932, 0.267833, 0.440362, 0.728063, 1.2076", \
-            "0.0196124, 0.0380742, 0.0589908, 0.102921, 0.164932, 0.267887, 0.440374, 0.728054, 1.20759", \
-            "0.0196148, 0.0381028, 0.0589762, 0.102914, 0.164954, 0.267836, 0.440384, 0.728116, 1.20758", \
-            "0.0196293, 0.038099, 0.0590122, 0.102884, 0.164973, 0.267872, 0.440364, 0.728116, 1.20756", \
-            "0.0197856, 0.0381794, 0.0589858, 0.102923, 0.165002, 0.267865, 0.440368, 0.728097, 1.20755" \
+            "0.0196163, 0.0380865, 0.0589888, 0.10292, 0.164958, 0.267831, 0.440454, 0.728052, 1.20756", \
+            "0.0196153, 0.0380667, 0.0590013, 0.102921, 0.164924, 0.267835, 0.44037, 0.728056, 1.2076", \
+            "0.0196278, 0.0380771, 0.0589743, 0.102904, 0.164969, 0.267871, 0.44036, 0.728045, 1.20759", \
+            "0.0196369, 0.0381048, 0.0590024, 0.10293, 0.164914, 0.267913, 0.440388, 0.728109, 1.20758", \
+            "0.0196341, 0.038091, 0.0589854, 0.102928, 0.164918, 0.267883, 0.44045, 0.728064, 1.20756", \
+            "0.019805, 0.038142, 0.0590632, 0.102901, 0.164984, 0.267851, 0.440429, 0.72809, 1.20755" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -394,12 +394,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.234374, 0.247702, 0.260384, 0.285178, 0.31954, 0.376215, 0.470832, 0.629526, 0.892525", \
-            "0.266532, 0.279864, 0.292557, 0.317376, 0.351737, 0.408312, 0.503212, 0.661169, 0.92421", \
-            "0.292385, 0.305718, 0.318407, 0.343227, 0.377541, 0.434312, 0.529449, 0.687498, 0.950259", \
-            "0.331284, 0.34461, 0.357307, 0.382122, 0.416444, 0.472964, 0.568121, 0.725924, 0.988917", \
-            "0.387135, 0.400451, 0.413145, 0.437968, 0.472265, 0.528996, 0.623844, 0.781693, 1.04546", \
-            "0.464471, 0.477773, 0.490452, 0.515281, 0.549583, 0.606175, 0.701385, 0.859323, 1.12236", \
-            "0.568554, 0.581799, 0.594462, 0.619279, 0.653583, 0.710196, 0.804763, 0.962711, 1.22622" \
+            "0.26653, 0.279863, 0.29255, 0.317388, 0.351703, 0.408312, 0.503221, 0.661168, 0.924209", \
+            "0.292386, 0.30572, 0.318403, 0.34324, 0.377597, 0.434331, 0.529444, 0.687501, 0.950259", \
+            "0.331285, 0.344613, 0.357301, 0.382125, 0.416444, 0.472964, 0.568083, 0.725916, 0.988913", \
+            "0.387136, 0.400458, 0.413144, 0.437978, 0.47228, 0.528961, 0.623951, 0.781677, 1.04546", \
+            "0.464468, 0.477774, 0.49046, 0.515284, 0.549596, 0.606316, 0.701425, 0.859262, 1.12235", \
+            "0.568563, 0.581801, 0.594469, 0.619249, 0.65358, 0.710204, 0.80529, 0.962835, 1.22621" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -407,12 +407,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0161623, 0.0311311, 0.0466041, 0.0787942, 0.124627, 0.200967, 0.329058, 0.542694, 0.898867", \
-            "0.0161697, 0.0311177, 0.0466094, 0.0787933, 0.124604, 0.200934, 0.329049, 0.542793, 0.898832", \
-            "0.0161607, 0.03112, 0.046599, 0.078793, 0.124599, 0.20092, 0.32908, 0.542693, 0.898835", \
-            "0.0161622, 0.0311445, 0.0466192, 0.0788027, 0.124617, 0.200931, 0.32912, 0.542804, 0.898826", \
-            "0.0161728, 0.0311289, 0.0466311, 0.0788563, 0.124582, 0.200941, 0.329031, 0.542702, 0.898861", \
-            "0.0162165, 0.0311438, 0.0466524, 0.0788133, 0.124592, 0.201004, 0.329119, 0.542802, 0.89883", \
-            "0.0162997, 0.0312102, 0.04672, 0.0789074, 0.124627, 0.200935, 0.329153, 0.542692, 0.898832" \
+            "0.0161602, 0.0311212, 0.0466048, 0.0787905, 0.124639, 0.200954, 0.329048, 0.542791, 0.898832", \
+            "0.0161652, 0.0311243, 0.0466184, 0.0787997, 0.124598, 0.200923, 0.329099, 0.542692, 0.898834", \
+            "0.016168, 0.0311529, 0.0466242, 0.0788436, 0.124592, 0.200931, 0.329146, 0.542798, 0.898829", \
+            "0.0161905, 0.0311439, 0.0466352, 0.0788494, 0.124596, 0.200921, 0.329068, 0.542735, 0.898864", \
+            "0.016233, 0.0311714, 0.046655, 0.0788153, 0.124603, 0.200932, 0.329135, 0.542764, 0.898829", \
+            "0.0163663, 0.0312632, 0.0466805, 0.078868, 0.124629, 0.200926, 0.329046, 0.542735, 0.898831" \
           );
         }
       }
@@ -425,12 +425,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.192296, 0.205504, 0.218156, 0.242961, 0.277254, 0.333864, 0.428911, 0.586098, 0.84995", \
-            "0.225367, 0.238582, 0.251247, 0.276063, 0.310423, 0.367044, 0.462115, 0.619978, 0.882264", \
-            "0.255155, 0.268369, 0.281033, 0.305853, 0.340192, 0.396823, 0.491768, 0.64903, 0.912682", \
-            "0.300807, 0.31396, 0.326607, 0.351417, 0.385758, 0.442427, 0.537273, 0.694774, 0.958125", \
-            "0.363898, 0.376896, 0.389503, 0.414277, 0.448605, 0.505247, 0.599786, 0.758039, 1.02104", \
-            "0.447744, 0.460353, 0.472856, 0.497578, 0.531817, 0.588436, 0.682989, 0.840759, 1.10411", \
-            "0.554786, 0.56655, 0.578836, 0.603382, 0.637536, 0.694033, 0.788906, 0.946818, 1.20965" \
+            "0.225368, 0.238582, 0.251243, 0.276058, 0.310404, 0.367044, 0.462115, 0.61998, 0.882264", \
+            "0.255156, 0.26837, 0.281032, 0.305851, 0.340222, 0.396798, 0.491743, 0.649028, 0.912682", \
+            "0.300807, 0.313963, 0.326606, 0.351429, 0.385752, 0.442438, 0.537268, 0.694777, 0.958125", \
+            "0.363897, 0.376894, 0.389498, 0.414295, 0.44859, 0.5052, 0.599765, 0.75805, 1.02104", \
+            "0.447746, 0.460353, 0.472865, 0.497574, 0.531822, 0.588448, 0.682936, 0.840742, 1.10411", \
+            "0.554791, 0.566552, 0.578835, 0.603374, 0.637529, 0.694116, 0.788613, 0.946827, 1.20964" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -438,12 +438,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0166966, 0.0315172, 0.0469219, 0.0790911, 0.124818, 0.201157, 0.329104, 0.542761, 0.898839", \
-            "0.0166977, 0.0315252, 0.0469205, 0.0790899, 0.124821, 0.201089, 0.329099, 0.542732, 0.898886", \
-            "0.0167139, 0.0315093, 0.0469089, 0.0791096, 0.124856, 0.201129, 0.329143, 0.542758, 0.898847", \
-            "0.0167764, 0.0315503, 0.0469613, 0.0790922, 0.124852, 0.201093, 0.329129, 0.542703, 0.898893", \
-            "0.0169157, 0.0316811, 0.0470193, 0.0791596, 0.124884, 0.201131, 0.329106, 0.542695, 0.898828", \
-            "0.0173204, 0.0318959, 0.0472039, 0.07925, 0.124887, 0.201092, 0.329121, 0.542757, 0.898885", \
-            "0.018349, 0.032532, 0.0475969, 0.0794907, 0.125055, 0.201154, 0.329126, 0.542699, 0.898839" \
+            "0.0166945, 0.0315234, 0.046918, 0.0790894, 0.124812, 0.201093, 0.329102, 0.542732, 0.898887", \
+            "0.0167025, 0.0315115, 0.0469232, 0.0790894, 0.124829, 0.201107, 0.329162, 0.542761, 0.898847", \
+            "0.0167682, 0.0315564, 0.0469535, 0.079107, 0.124829, 0.201075, 0.329123, 0.542696, 0.898893", \
+            "0.0169228, 0.0316462, 0.0470203, 0.0791754, 0.124843, 0.201093, 0.329126, 0.5427, 0.898827", \
+            "0.0173281, 0.0319079, 0.0472129, 0.0792808, 0.124882, 0.201157, 0.329091, 0.542714, 0.89889", \
+            "0.0183723, 0.032599, 0.047653, 0.0794472, 0.125073, 0.201197, 0.329106, 0.542814, 0.898861" \
           );
         }
       }
@@ -455,26 +455,59 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.117485, 0.132405, 0.147637, 0.178415, 0.221335, 0.292344, 0.411501, 0.61012, 0.939368", \
-            "0.150555, 0.165514, 0.180745, 0.211531, 0.254498, 0.325674, 0.445112, 0.642916, 0.973906", \
-            "0.182667, 0.197473, 0.212646, 0.243434, 0.286412, 0.357373, 0.47708, 0.674876, 1.00561", \
-            "0.235206, 0.248716, 0.263466, 0.293926, 0.3367, 0.407639, 0.526699, 0.725441, 1.05551", \
-            "0.307369, 0.319039, 0.333101, 0.363015, 0.405562, 0.476307, 0.595619, 0.79381, 1.12343", \
-            "0.396736, 0.407296, 0.420829, 0.450248, 0.492563, 0.5631, 0.682012, 0.879264, 1.21017", \
-            "0.510345, 0.518466, 0.530533, 0.558283, 0.599598, 0.669464, 0.787623, 0.985583, 1.31538" \
+            "0.120025, 0.134903, 0.15008, 0.180878, 0.22382, 0.294946, 0.413737, 0.612446, 0.941905", \
+            "0.153135, 0.168051, 0.183239, 0.214053, 0.257065, 0.328187, 0.447438, 0.645723, 0.976251", \
+            "0.185702, 0.200486, 0.215621, 0.246407, 0.289404, 0.360456, 0.480215, 0.677952, 1.00855", \
+            "0.239947, 0.253455, 0.268185, 0.29867, 0.341481, 0.412473, 0.531191, 0.73022, 1.06041", \
+            "0.316222, 0.327734, 0.341656, 0.371485, 0.414034, 0.484674, 0.603694, 0.80158, 1.13136", \
+            "0.417385, 0.426704, 0.439482, 0.468189, 0.510113, 0.580514, 0.698861, 0.897049, 1.22667", \
+            "0.547008, 0.554338, 0.566028, 0.593151, 0.634084, 0.703809, 0.821786, 1.01939, 1.34925" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0167448, 0.0367208, 0.058278, 0.10261, 0.164774, 0.2678, 0.440425, 0.728083, 1.20757", \
-            "0.0167551, 0.0367265, 0.0582981, 0.102591, 0.164767, 0.267789, 0.44039, 0.728033, 1.20757", \
-            "0.0168549, 0.0367651, 0.0582926, 0.102622, 0.164771, 0.267835, 0.440335, 0.72806, 1.20759", \
-            "0.0181445, 0.0373679, 0.0586067, 0.102715, 0.164834, 0.267821, 0.440401, 0.728072, 1.20758", \
-            "0.0209407, 0.0388107, 0.0593661, 0.103044, 0.165, 0.267864, 0.440328, 0.728112, 1.20755", \
-            "0.0258467, 0.0419265, 0.0610852, 0.103821, 0.165332, 0.26803, 0.440354, 0.728045, 1.20758", \
-            "0.0326583, 0.0472612, 0.0642732, 0.105122, 0.165943, 0.268264, 0.440439, 0.728074, 1.20755" \
+            "0.0168714, 0.036763, 0.058316, 0.102654, 0.164847, 0.267854, 0.440474, 0.728072, 1.20758", \
+            "0.0169, 0.0367867, 0.0583202, 0.102657, 0.164858, 0.267905, 0.440466, 0.728069, 1.20759", \
+            "0.0170301, 0.0368263, 0.058361, 0.10267, 0.164857, 0.267944, 0.44039, 0.728045, 1.20758", \
+            "0.0184135, 0.0375066, 0.058729, 0.10282, 0.164914, 0.267918, 0.440476, 0.728114, 1.2076", \
+            "0.0216522, 0.0392335, 0.0596096, 0.10321, 0.165148, 0.268032, 0.44043, 0.728133, 1.20756", \
+            "0.0271318, 0.0428878, 0.0616267, 0.104061, 0.165605, 0.268278, 0.440587, 0.728103, 1.20757", \
+            "0.0344052, 0.0490711, 0.0654697, 0.105756, 0.166447, 0.268933, 0.441018, 0.728275, 1.20759" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : clear;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.149702, 0.163011, 0.175726, 0.200615, 0.235053, 0.291859, 0.386991, 0.544939, 0.807851", \
+            "0.176161, 0.189514, 0.202239, 0.227162, 0.261589, 0.318471, 0.413312, 0.571651, 0.835088", \
+            "0.201893, 0.215175, 0.227879, 0.252772, 0.287191, 0.343899, 0.438567, 0.596572, 0.859952", \
+            "0.248227, 0.260939, 0.2735, 0.298292, 0.332661, 0.389365, 0.483972, 0.641971, 0.905449", \
+            "0.318725, 0.330135, 0.342354, 0.366883, 0.401088, 0.457656, 0.552292, 0.709869, 0.972898", \
+            "0.418334, 0.427557, 0.439136, 0.463109, 0.49704, 0.553411, 0.647753, 0.805726, 1.06802", \
+            "0.553689, 0.559938, 0.570684, 0.593725, 0.627023, 0.683064, 0.777183, 0.934604, 1.19726" \
+          );
+        }
+        fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0166617, 0.0314826, 0.0469081, 0.0791042, 0.124825, 0.20109, 0.329169, 0.542864, 0.89884", \
+            "0.016666, 0.031486, 0.0469217, 0.0790725, 0.124874, 0.201087, 0.329256, 0.542779, 0.898856", \
+            "0.0166877, 0.0315137, 0.0469211, 0.079073, 0.124828, 0.201083, 0.329178, 0.542806, 0.898907", \
+            "0.0174577, 0.0319865, 0.0472421, 0.0792884, 0.124945, 0.201215, 0.329233, 0.54277, 0.898877", \
+            "0.0195717, 0.0333412, 0.0481659, 0.0798248, 0.125255, 0.201288, 0.329234, 0.542833, 0.898866", \
+            "0.0241689, 0.036475, 0.0504046, 0.0811373, 0.126117, 0.201807, 0.329434, 0.542969, 0.898897", \
+            "0.0320694, 0.042641, 0.0547767, 0.0838207, 0.12789, 0.203, 0.330275, 0.543185, 0.898951" \
           );
         }
       }
@@ -492,12 +525,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.192079, 0.217672, 0.237235, 0.271127, 0.315217, 0.386793, 0.505925, 0.704633, 1.03505", \
-            "0.224235, 0.249834, 0.269406, 0.303329, 0.347411, 0.418869, 0.537961, 0.736633, 1.06679", \
-            "0.250082, 0.275685, 0.295254, 0.329185, 0.373265, 0.444873, 0.564202, 0.762701, 1.09289", \
-            "0.288964, 0.314576, 0.33415, 0.368077, 0.412143, 0.48363, 0.602931, 0.801418, 1.13173", \
-            "0.34479, 0.370414, 0.389985, 0.4239, 0.467968, 0.539574, 0.658772, 0.857257, 1.1881", \
-            "0.422015, 0.447715, 0.46729, 0.501216, 0.545295, 0.616831, 0.736081, 0.934652, 1.26498", \
-            "0.525769, 0.5517, 0.571339, 0.605298, 0.649387, 0.720913, 0.840115, 1.0385, 1.36907" \
+            "0.224231, 0.249834, 0.2694, 0.303327, 0.347414, 0.41887, 0.537963, 0.736632, 1.06679", \
+            "0.250082, 0.275686, 0.295253, 0.329189, 0.373282, 0.444875, 0.56421, 0.762705, 1.09289", \
+            "0.288962, 0.314577, 0.334149, 0.368072, 0.412134, 0.483624, 0.602931, 0.801415, 1.13173", \
+            "0.344786, 0.370416, 0.389983, 0.423914, 0.467969, 0.539565, 0.658772, 0.85725, 1.1881", \
+            "0.422012, 0.447713, 0.467294, 0.501214, 0.545288, 0.616798, 0.73608, 0.934651, 1.26497", \
+            "0.525771, 0.551699, 0.571337, 0.605294, 0.649378, 0.720933, 0.840181, 1.03845, 1.36905" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -505,12 +538,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0249478, 0.0469616, 0.0673436, 0.108531, 0.167969, 0.269295, 0.441321, 0.728955, 1.20844", \
-            "0.0249468, 0.0469518, 0.0673464, 0.108538, 0.167977, 0.269329, 0.441332, 0.728932, 1.20847", \
-            "0.0249526, 0.0469618, 0.0673586, 0.108532, 0.168001, 0.269327, 0.441416, 0.728918, 1.20845", \
-            "0.0249926, 0.0469941, 0.0673707, 0.10854, 0.168, 0.269357, 0.441411, 0.728919, 1.20845", \
-            "0.0250638, 0.0470262, 0.0673978, 0.108545, 0.168012, 0.269354, 0.441323, 0.729013, 1.20847", \
-            "0.0252887, 0.0472086, 0.0675217, 0.108641, 0.168024, 0.269366, 0.441383, 0.728945, 1.20848", \
-            "0.0258812, 0.0476318, 0.0678516, 0.108826, 0.168184, 0.269356, 0.441347, 0.728926, 1.20848" \
+            "0.0249478, 0.0469741, 0.0673375, 0.108529, 0.167976, 0.269324, 0.441334, 0.728937, 1.20847", \
+            "0.0249582, 0.0469643, 0.0673607, 0.108534, 0.168016, 0.269306, 0.441416, 0.728921, 1.20845", \
+            "0.0249882, 0.0469846, 0.0673873, 0.108531, 0.168048, 0.269375, 0.441391, 0.72894, 1.20845", \
+            "0.0250485, 0.0470487, 0.0674125, 0.108554, 0.167972, 0.269298, 0.441378, 0.729009, 1.20847", \
+            "0.0252781, 0.0472083, 0.0675141, 0.108645, 0.168019, 0.269368, 0.441335, 0.729004, 1.20849", \
+            "0.0258784, 0.0476849, 0.0678565, 0.108843, 0.168191, 0.26935, 0.441353, 0.72893, 1.20849" \
           );
         }
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
@@ -518,12 +551,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.230047, 0.259488, 0.280351, 0.312939, 0.351381, 0.410405, 0.505726, 0.66385, 0.927924", \
-            "0.263706, 0.293152, 0.314028, 0.34665, 0.385148, 0.443828, 0.539332, 0.698412, 0.960513", \
-            "0.289858, 0.319301, 0.340176, 0.372785, 0.411277, 0.470013, 0.566305, 0.724063, 0.987351", \
-            "0.327628, 0.357069, 0.377932, 0.410534, 0.44898, 0.507832, 0.603791, 0.76251, 1.02569", \
-            "0.37927, 0.408705, 0.429569, 0.462177, 0.500618, 0.559515, 0.65524, 0.814108, 1.07652", \
-            "0.447214, 0.476655, 0.497521, 0.530125, 0.568557, 0.627366, 0.723181, 0.881911, 1.14441", \
-            "0.535361, 0.56481, 0.585684, 0.618279, 0.656731, 0.715467, 0.811356, 0.969116, 1.23256" \
+            "0.263705, 0.293155, 0.314024, 0.346671, 0.385165, 0.443827, 0.539328, 0.698414, 0.960513", \
+            "0.289859, 0.319302, 0.340167, 0.372795, 0.411283, 0.469963, 0.566336, 0.72407, 0.987351", \
+            "0.327628, 0.357074, 0.377938, 0.41055, 0.449029, 0.507841, 0.603778, 0.762512, 1.02569", \
+            "0.37927, 0.408705, 0.42957, 0.462178, 0.500624, 0.559536, 0.655266, 0.814104, 1.07652", \
+            "0.447216, 0.476651, 0.497515, 0.530133, 0.568546, 0.627372, 0.723119, 0.88193, 1.14441", \
+            "0.535357, 0.564803, 0.58568, 0.618282, 0.656688, 0.715522, 0.811185, 0.969303, 1.23255" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -531,12 +564,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0303101, 0.0509148, 0.0670495, 0.0963588, 0.137332, 0.208841, 0.333553, 0.545706, 0.90136", \
-            "0.0303112, 0.050922, 0.0670571, 0.0963754, 0.137344, 0.208875, 0.333541, 0.545601, 0.901411", \
-            "0.0303087, 0.0509262, 0.0670576, 0.09637, 0.137412, 0.208875, 0.333561, 0.54571, 0.901351", \
-            "0.030309, 0.0509148, 0.0670506, 0.096357, 0.13742, 0.208829, 0.333624, 0.545608, 0.901354", \
-            "0.0303101, 0.0509252, 0.0670466, 0.0963679, 0.137323, 0.208909, 0.333552, 0.545603, 0.901409", \
-            "0.0303191, 0.0509287, 0.0670674, 0.0963891, 0.13735, 0.208957, 0.333573, 0.545595, 0.901386", \
-            "0.0303761, 0.0509702, 0.0671066, 0.0964087, 0.137382, 0.208872, 0.333569, 0.545615, 0.901353" \
+            "0.030313, 0.0509109, 0.0670388, 0.0963526, 0.137339, 0.208882, 0.33354, 0.545596, 0.901411", \
+            "0.030316, 0.0509373, 0.0670412, 0.0963627, 0.137421, 0.208921, 0.333582, 0.545709, 0.901353", \
+            "0.0303178, 0.0509294, 0.0670502, 0.0963835, 0.1374, 0.208896, 0.333642, 0.545599, 0.901353", \
+            "0.0303166, 0.0509178, 0.0670762, 0.0963775, 0.137389, 0.208861, 0.333554, 0.54561, 0.901407", \
+            "0.0303504, 0.0509291, 0.0670693, 0.0964011, 0.137392, 0.208884, 0.333552, 0.545632, 0.901389", \
+            "0.0303639, 0.050979, 0.0671084, 0.0964378, 0.137466, 0.208953, 0.333531, 0.545598, 0.901358" \
           );
         }
       }
@@ -549,12 +582,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.148305, 0.175312, 0.196071, 0.232116, 0.277732, 0.349691, 0.46899, 0.66702, 0.997856", \
-            "0.181376, 0.20839, 0.229153, 0.265224, 0.310894, 0.382812, 0.502007, 0.700321, 1.03052", \
-            "0.211167, 0.238167, 0.258918, 0.294976, 0.340645, 0.412629, 0.53182, 0.730043, 1.06046", \
-            "0.256542, 0.283717, 0.304514, 0.340577, 0.386216, 0.458214, 0.577427, 0.775705, 1.10644", \
-            "0.318904, 0.346584, 0.367521, 0.403655, 0.449246, 0.521236, 0.640425, 0.838773, 1.16917", \
-            "0.400859, 0.429907, 0.451241, 0.487561, 0.53305, 0.60493, 0.724164, 0.922637, 1.25279", \
-            "0.503426, 0.535806, 0.558252, 0.595056, 0.640394, 0.712201, 0.831383, 1.02969, 1.36006" \
+            "0.181376, 0.20839, 0.229152, 0.265225, 0.310887, 0.38281, 0.502006, 0.700323, 1.03052", \
+            "0.211168, 0.238165, 0.258919, 0.29498, 0.340654, 0.412639, 0.531812, 0.730041, 1.06046", \
+            "0.256542, 0.283719, 0.304512, 0.340581, 0.386224, 0.458218, 0.577424, 0.775703, 1.10644", \
+            "0.318904, 0.346583, 0.367518, 0.403659, 0.449234, 0.52122, 0.640437, 0.838768, 1.16917", \
+            "0.400855, 0.429906, 0.451243, 0.487562, 0.53305, 0.604953, 0.72415, 0.922623, 1.25279", \
+            "0.503424, 0.535804, 0.558246, 0.59505, 0.640393, 0.712208, 0.83138, 1.02967, 1.36006" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
@@ -562,12 +595,12 @@ library (usher_typ) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0261546, 0.0496357, 0.0712844, 0.11321, 0.171711, 0.271081, 0.441212, 0.728346, 1.20778", \
-            "0.0261621, 0.0496312, 0.0712659, 0.113219, 0.17169, 0.271071, 0.441213, 0.728257, 1.20774", \
-            "0.0261816, 0.0496528, 0.0712797, 0.113188, 0.171679, 0.271048, 0.441253, 0.728348, 1.20778", \
-            "0.0266871, 0.0500356, 0.0715414, 0.113283, 0.171648, 0.271054, 0.441204, 0.728305, 1.20777", \
-            "0.0279171, 0.0509689, 0.0722234, 0.113579, 0.171736, 0.271021, 0.441181, 0.72832, 1.20776", \
-            "0.0308353, 0.0532816, 0.0738607, 0.114313, 0.171977, 0.270944, 0.441131, 0.728331, 1.20774", \
-            "0.0369599, 0.058834, 0.07788, 0.116253, 0.172617, 0.271048, 0.44115, 0.72826, 1.20778" \
+            "0.0261578, 0.0496554, 0.0712706, 0.113184, 0.171708, 0.271082, 0.441217, 0.728258, 1.20774", \
+            "0.0261752, 0.0496545, 0.0713174, 0.11319, 0.171682, 0.271093, 0.441268, 0.728349, 1.20778", \
+            "0.0266965, 0.0500375, 0.0715606, 0.113297, 0.171655, 0.271017, 0.441186, 0.728308, 1.20777", \
+            "0.0279198, 0.0509619, 0.0722212, 0.11358, 0.17172, 0.271007, 0.44119, 0.728312, 1.20777", \
+            "0.0308483, 0.0532687, 0.0739084, 0.11432, 0.172017, 0.270935, 0.441163, 0.728262, 1.20775", \
+            "0.0369349, 0.0588435, 0.0778946, 0.116309, 0.172623, 0.271054, 0.441243, 0.728286, 1.20777" \
           );
         }
       }
@@ -579,26 +612,59 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.078129, 0.100354, 0.117337, 0.146089, 0.182998, 0.240807, 0.335576, 0.493229, 0.756141", \
-            "0.111352, 0.133355, 0.150326, 0.179115, 0.216155, 0.273953, 0.368748, 0.526565, 0.789416", \
-            "0.142794, 0.165232, 0.182244, 0.210914, 0.247979, 0.305754, 0.400664, 0.558269, 0.821316", \
-            "0.189548, 0.21606, 0.23449, 0.263652, 0.30078, 0.358367, 0.453146, 0.610914, 0.873866", \
-            "0.252445, 0.285792, 0.306033, 0.338206, 0.375929, 0.433531, 0.528379, 0.686071, 0.949051", \
-            "0.333318, 0.373628, 0.398627, 0.436932, 0.475398, 0.532687, 0.627173, 0.784961, 1.04794", \
-            "0.43288, 0.47934, 0.515035, 0.559405, 0.598561, 0.655501, 0.749502, 0.906964, 1.16979" \
+            "0.0802596, 0.102815, 0.120074, 0.150136, 0.188706, 0.247778, 0.343586, 0.50163, 0.764774", \
+            "0.113504, 0.135853, 0.15311, 0.183302, 0.221931, 0.281001, 0.376822, 0.535015, 0.798131", \
+            "0.145459, 0.168196, 0.185546, 0.215975, 0.25445, 0.313315, 0.409219, 0.567259, 0.830585", \
+            "0.19368, 0.220706, 0.239769, 0.271714, 0.309941, 0.368236, 0.463558, 0.621698, 0.884858", \
+            "0.259237, 0.29375, 0.316725, 0.352053, 0.391408, 0.450297, 0.545954, 0.704072, 0.96715", \
+            "0.345397, 0.390245, 0.41972, 0.460787, 0.502946, 0.5632, 0.659059, 0.817322, 1.08083", \
+            "0.457692, 0.514078, 0.551822, 0.601932, 0.650116, 0.71426, 0.811571, 0.969965, 1.2332" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0201961, 0.0384109, 0.0549731, 0.0869094, 0.130274, 0.203541, 0.328902, 0.541315, 0.897407", \
-            "0.0202156, 0.0385058, 0.0550389, 0.0868964, 0.130205, 0.203434, 0.32885, 0.541345, 0.897347", \
-            "0.0223073, 0.0394042, 0.0555352, 0.087007, 0.130126, 0.203316, 0.328717, 0.541313, 0.897345", \
-            "0.0292571, 0.0460107, 0.0610026, 0.0900498, 0.131295, 0.203388, 0.328628, 0.541342, 0.897387", \
-            "0.0406868, 0.0582171, 0.0725624, 0.0980486, 0.135591, 0.205071, 0.329285, 0.541615, 0.897389", \
-            "0.0567716, 0.0777339, 0.0918896, 0.111499, 0.14251, 0.207255, 0.329961, 0.542389, 0.898079", \
-            "0.0743481, 0.104507, 0.117966, 0.129557, 0.15151, 0.209869, 0.330733, 0.54262, 0.898595" \
+            "0.0205464, 0.0390148, 0.0562096, 0.0897924, 0.135282, 0.209372, 0.333239, 0.543586, 0.899024", \
+            "0.0205298, 0.0391549, 0.0563672, 0.0898194, 0.135299, 0.209392, 0.33319, 0.543643, 0.899059", \
+            "0.0224144, 0.0400637, 0.057074, 0.0900446, 0.135384, 0.20933, 0.333138, 0.543543, 0.89899", \
+            "0.0296234, 0.0472496, 0.0633401, 0.0936152, 0.137182, 0.209725, 0.332816, 0.543515, 0.899018", \
+            "0.0419086, 0.0614611, 0.0765731, 0.103978, 0.144843, 0.214586, 0.335035, 0.544363, 0.899181", \
+            "0.0608467, 0.0841092, 0.098468, 0.123923, 0.159958, 0.224244, 0.339926, 0.54688, 0.900776", \
+            "0.0875269, 0.11478, 0.129985, 0.159332, 0.189766, 0.2449, 0.35067, 0.551448, 0.903127" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : positive_unate;
+        timing_type : preset;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
+        cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.106044, 0.132834, 0.153621, 0.189763, 0.235554, 0.308658, 0.428957, 0.627599, 0.957776", \
+            "0.132543, 0.159312, 0.180065, 0.216208, 0.262048, 0.335183, 0.455495, 0.654208, 0.985064", \
+            "0.158229, 0.184915, 0.205624, 0.24173, 0.287528, 0.360638, 0.481017, 0.679508, 1.01007", \
+            "0.201177, 0.230447, 0.252167, 0.288891, 0.334562, 0.407597, 0.527858, 0.726427, 1.05689", \
+            "0.264303, 0.299012, 0.323529, 0.362765, 0.409336, 0.48217, 0.602447, 0.800925, 1.13144", \
+            "0.350729, 0.394954, 0.425449, 0.470603, 0.519372, 0.592029, 0.712055, 0.91069, 1.24115", \
+            "0.467776, 0.524583, 0.565106, 0.622886, 0.678385, 0.753663, 0.873213, 1.07141, 1.4017" \
+          );
+        }
+        rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0257519, 0.0492881, 0.0710904, 0.113183, 0.173625, 0.274499, 0.444453, 0.729315, 1.20789", \
+            "0.0257163, 0.0492812, 0.0710966, 0.11321, 0.173614, 0.274501, 0.444487, 0.72934, 1.20789", \
+            "0.0262874, 0.0495077, 0.0712354, 0.113274, 0.173619, 0.2745, 0.44438, 0.729297, 1.20785", \
+            "0.0303522, 0.0537436, 0.0746765, 0.114981, 0.174398, 0.274444, 0.444327, 0.729289, 1.20788", \
+            "0.0385042, 0.0636244, 0.0840192, 0.12194, 0.178779, 0.276863, 0.44515, 0.729461, 1.20784", \
+            "0.0526119, 0.0829769, 0.103868, 0.137601, 0.188831, 0.282613, 0.44803, 0.730747, 1.20857", \
+            "0.074077, 0.114165, 0.13953, 0.171101, 0.213026, 0.297484, 0.454729, 0.733238, 1.21" \
           );
         }
       }

@@ -1,10 +1,11 @@
-* sg13g2_sdfbbp_1 SET_B to Q in every level of CLK, D, SCD and SCE, apart from the project's deck writer
+* sg13g2_sdfbbp_1 SET_B to Q in every level of CLK, D, SCD and SCE, with RESET_B released or held low,
+* apart from the project's deck writer
 .lib cornerMOSlv.lib mos_tt
 .include @SPICE@
 .temp 25
 
-* each state: RESET_B pulses Q low, CLK rises where the state has it high, D, SCD and SCE take
-* their levels, then SET_B falls (measured) and rises again
+* each state: RESET_B clears Q, and is released unless the state holds it low, CLK rises where the
+* state has it high, D, SCD and SCE take their levels, then SET_B falls (measured) and rises again
 VVDD VDD 0 1.2
 VRESET RESET_B 0 PWL(@RESET_B@)
 VSET SET_B 0 PWL(@SET_B@)
