@@ -92,8 +92,8 @@ def pwl(points):
 
 @pytest.mark.slow
 def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
-    # A grid point of the written table: 0.174 ns and 23.4 fF, and the slowest of the 32 side states,
-    # the 16 levels of CLK, D, SCD and SCE with RESET_B released and again with RESET_B held low
+    # A grid point of the written tables: 0.174 ns and 23.4 fF, and the slowest of the 16 levels of CLK,
+    # D, SCD and SCE with RESET_B released (when RESET_B) and again with RESET_B held low (when !RESET_B)
     slew, load = 0.174, 0.0234
     ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 8e-9
     names = ("CLK", "D", "SCD", "SCE")
@@ -123,25 +123,34 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
         for name in names:
             if state[name]:
                 move(name, start + 6.6e-9, 0)
-    measures = [f"meas tran d{index} trig v(SET_B) val=0.6 fall={index + 1} targ v(Q) val=0.6 rise={index + 1}"
-                for index in range(32)]
+    measures = [f"meas tran d{index} trig v(SET_B) val=0.6 td={index * period + 1e-9:.6e} fall=1 "
+                f"targ v(Q) val=0.6 td={index * period + 1e-9:.6e} rise=1" for index in range(32)]
     measured = run_case(tmp_path, "sdfbbp_set_to_q.sp", {
         **{name: pwl(points) for name, points in sources.items()}, "LOAD": f"{load * 1e-12:.6e}",
         "STOP": f"{32 * period:.6e}", "MEASURES": "\n".join(measures),
         "ECHOES": " ".join(f"d{index}=$&d{index}" for index in range(32))})
     delays = [measured[f"d{index}"] for index in range(32)]
-    slowest = max(range(32), key=lambda index: delays[index])
-    released = max(delays[:16])
     sample = ROOT / "liberty" / "typ" / "sg13g2_sdfbbp_1.lib"
-    rise = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset]/cell_rise", slew, load) * 1e-9
-    other = table_entry(sample, "sg13g2_sdfbbp_1/Q_N/timing[related_pin=SET_B,timing_type=clear]/cell_fall", slew, load) * 1e-9
-    print(f"SET_B to Q rise: table {rise * 1e12:.2f} ps, own deck {delays[slowest] * 1e12:.2f} ps in "
-          f"{' '.join(f'{name}={level}' for name, level in states[slowest].items())}, slowest with RESET_B released "
-          f"{released * 1e12:.2f} ps, fastest {min(delays) * 1e12:.2f} ps; SET_B to Q_N fall in the table {other * 1e12:.2f} ps")
+    found = {}
+    for level, when in ((1, "RESET_B"), (0, "!RESET_B")):
+        indices = [index for index, state in enumerate(states) if state["RESET_B"] == level]
+        slowest = max(indices, key=lambda index: delays[index])
+        rise = table_entry(sample, f"sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset,when={when}]/cell_rise",
+                           slew, load) * 1e-9
+        found[level] = (delays[slowest], rise)
+        print(f"SET_B to Q rise when {when}: table {rise * 1e12:.2f} ps, own deck {delays[slowest] * 1e12:.2f} ps in "
+              f"{' '.join(f'{name}={value}' for name, value in states[slowest].items())}, "
+              f"fastest {min(delays[index] for index in indices) * 1e12:.2f} ps")
+    other = table_entry(sample, "sg13g2_sdfbbp_1/Q_N/timing[related_pin=SET_B,timing_type=clear,when=RESET_B]/cell_fall",
+                        slew, load) * 1e-9
+    print(f"SET_B to Q_N fall when RESET_B in the table {other * 1e12:.2f} ps")
 
-    # Within 1 %, and far from the other output's edge and from a factor of 2
-    assert delays[slowest] == pytest.approx(rise, rel=0.01)
-    assert abs(rise - other) > 0.03 * rise
+    # Within 1 %, and far from the other output's edge and from a factor of 2; the two levels of RESET_B
+    # differ by more than the tolerance, so tables of the swapped level fail
+    for measured_delay, table in found.values():
+        assert measured_delay == pytest.approx(table, rel=0.01)
+    assert abs(found[0][0] - found[1][0]) > 0.01 * found[1][0]
+    assert abs(found[1][1] - other) > 0.03 * found[1][1]
 
 
 @pytest.mark.slow
@@ -172,17 +181,19 @@ def test_scan_flip_flop_set_release_against_its_own_deck(tmp_path):
         for name in names:
             if state[name]:
                 move(name, start + 6.6e-9, 0)
+    # Edges are counted from each release of SET_B, so a level left by power-up never shifts a count
     measures = []
     for index in range(16):
-        measures.append(f"meas tran d{index} trig v(SET_B) val=0.6 rise={index + 1} targ v(Q) val=0.6 fall={index + 1}")
-        measures.append(f"meas tran n{index} trig v(SET_B) val=0.6 rise={index + 1} targ v(Q_N) val=0.6 rise={index + 1}")
+        start = f"{index * period + 3e-9:.6e}"
+        measures.append(f"meas tran d{index} trig v(SET_B) val=0.6 td={start} rise=1 targ v(Q) val=0.6 td={start} fall=1")
+        measures.append(f"meas tran n{index} trig v(SET_B) val=0.6 td={start} rise=1 targ v(Q_N) val=0.6 td={start} rise=1")
     measured = run_case(tmp_path, "sdfbbp_set_release.sp", {
         **{name: pwl(points) for name, points in sources.items()}, "LOAD": f"{load * 1e-12:.6e}",
         "STOP": f"{16 * period:.6e}", "MEASURES": "\n".join(measures),
         "ECHOES": " ".join(f"{kind}{index}=$&{kind}{index}" for index in range(16) for kind in "dn")})
     sample = ROOT / "liberty" / "typ" / "sg13g2_sdfbbp_1.lib"
-    for kind, address in (("d", "Q/timing[related_pin=SET_B,timing_type=clear]/cell_fall"),
-                          ("n", "Q_N/timing[related_pin=SET_B,timing_type=preset]/cell_rise")):
+    for kind, address in (("d", "Q/timing[related_pin=SET_B,timing_type=clear,when=!RESET_B]/cell_fall"),
+                          ("n", "Q_N/timing[related_pin=SET_B,timing_type=preset,when=!RESET_B]/cell_rise")):
         delays = [measured[f"{kind}{index}"] for index in range(16)]
         slowest = max(range(16), key=lambda index: delays[index])
         table = table_entry(sample, f"sg13g2_sdfbbp_1/{address}", slew, load) * 1e-9
@@ -191,6 +202,8 @@ def test_scan_flip_flop_set_release_against_its_own_deck(tmp_path):
               f"fastest {min(delays) * 1e12:.2f} ps")
         # Within 1 %: a swapped edge, a factor of 2 or the assertion's delay instead of the release's is far outside
         assert delays[slowest] == pytest.approx(table, rel=0.01)
-    assertion = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset]/cell_rise", slew, load)
-    release = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=clear]/cell_fall", slew, load)
+    assertion = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=preset,when=!RESET_B]/cell_rise",
+                            slew, load)
+    release = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=clear,when=!RESET_B]/cell_fall",
+                          slew, load)
     assert abs(release - assertion) > 0.02 * release

@@ -362,6 +362,14 @@ def test_scan_flip_flop_cell_file(tmp_path, scan_facts):
     assert other.value("timing_sense") == "positive_unate"
     assert other.find("cell_rise") is not None and other.find("cell_fall") is None
 
+    # Each group holds the tables of its own arc and level, whose made-up values start at 0.1 plus the arc's number
+    arcs = stimulus.cell_kind("sg13g2_sdfbbp_1", scan_facts["cells"]["sg13g2_sdfbbp_1"]["logic"]).arcs()
+    for index, (related, output, timing_type, _, when) in enumerate(arcs):
+        text = "&".join(pin if level else f"!{pin}" for pin, level in when) or None
+        table = Table.from_group(next(child for child in groups[(output, related, timing_type, text)].groups()
+                                      if child.name.startswith("cell_")))
+        assert table.values[0, 0] == pytest.approx(0.1 + index)
+
     # The clock and RESET_B arcs hold in every state that moves an output, so they have no when
     assert sorted(key[:3] for key in groups if key[3] is None) == [
         ("Q", "CLK", "rising_edge"), ("Q", "RESET_B", "clear"), ("Q_N", "CLK", "rising_edge"), ("Q_N", "RESET_B", "preset")]

@@ -451,30 +451,65 @@ library (usher_slow) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
         cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.184166, 0.207495, 0.231241, 0.279399, 0.346806, 0.458196, 0.644544, 0.955066, 1.472", \
-            "0.218664, 0.242027, 0.265774, 0.313963, 0.381285, 0.492608, 0.679266, 0.989064, 1.50724", \
-            "0.253653, 0.277051, 0.300785, 0.348977, 0.416365, 0.527626, 0.713591, 1.02504, 1.54237", \
-            "0.321229, 0.344161, 0.367775, 0.415915, 0.483306, 0.594487, 0.780688, 1.09152, 1.60906", \
-            "0.428449, 0.448892, 0.471652, 0.519154, 0.586117, 0.697367, 0.883627, 1.19411, 1.71167", \
-            "0.577414, 0.594266, 0.615495, 0.661682, 0.728012, 0.838631, 1.02443, 1.33515, 1.85248", \
-            "0.772954, 0.786151, 0.805349, 0.849353, 0.914475, 1.02429, 1.20964, 1.51975, 2.03677" \
+            "0.184033, 0.207361, 0.231105, 0.27922, 0.346651, 0.458016, 0.64436, 0.954851, 1.47176", \
+            "0.218523, 0.241891, 0.265634, 0.313811, 0.381124, 0.492424, 0.679069, 0.988849, 1.507", \
+            "0.253509, 0.276906, 0.300639, 0.348825, 0.416203, 0.527439, 0.713399, 1.02477, 1.54213", \
+            "0.321059, 0.343988, 0.367595, 0.415715, 0.483113, 0.594284, 0.780457, 1.09127, 1.60878", \
+            "0.428139, 0.448572, 0.471347, 0.518846, 0.585782, 0.697016, 0.883264, 1.19368, 1.71121", \
+            "0.576807, 0.593649, 0.614867, 0.661074, 0.727364, 0.837961, 1.02372, 1.3344, 1.85165", \
+            "0.771756, 0.78492, 0.804117, 0.84809, 0.913207, 1.02299, 1.2083, 1.51834, 2.03526" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0261424, 0.0571614, 0.090556, 0.159111, 0.255267, 0.41445, 0.681216, 1.12575, 1.86688", \
-            "0.0261672, 0.0571649, 0.0905555, 0.159111, 0.255281, 0.414468, 0.681123, 1.1257, 1.86687", \
-            "0.0261852, 0.0571759, 0.0905656, 0.159117, 0.255282, 0.414507, 0.681192, 1.12572, 1.86686", \
-            "0.0265164, 0.0573499, 0.090678, 0.159221, 0.255271, 0.414502, 0.681138, 1.12572, 1.86687", \
-            "0.0295077, 0.0587847, 0.0914506, 0.159494, 0.255474, 0.414547, 0.681187, 1.12573, 1.86688", \
-            "0.0360428, 0.0624447, 0.0933814, 0.160335, 0.255868, 0.414761, 0.681308, 1.12577, 1.86689", \
-            "0.0468849, 0.070216, 0.0979015, 0.16237, 0.25695, 0.415402, 0.681594, 1.12582, 1.86688" \
+            "0.0261398, 0.0571701, 0.0905522, 0.159113, 0.255266, 0.41445, 0.681216, 1.12574, 1.86688", \
+            "0.0261527, 0.0571698, 0.0905527, 0.159119, 0.255277, 0.414468, 0.681123, 1.1257, 1.86687", \
+            "0.0261827, 0.0571759, 0.090562, 0.15912, 0.255285, 0.414507, 0.681192, 1.12572, 1.86686", \
+            "0.0265111, 0.0573509, 0.0906771, 0.159217, 0.255268, 0.414502, 0.681138, 1.12572, 1.86687", \
+            "0.0294944, 0.0588001, 0.0914382, 0.159536, 0.255486, 0.414547, 0.681187, 1.12572, 1.86688", \
+            "0.0360117, 0.0623868, 0.0933749, 0.160382, 0.255868, 0.414761, 0.681308, 1.12577, 1.86689", \
+            "0.0468951, 0.0701885, 0.0978976, 0.162381, 0.256961, 0.415402, 0.681594, 1.12582, 1.86688" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.180855, 0.204215, 0.228009, 0.276135, 0.343521, 0.454745, 0.641388, 0.951703, 1.46859", \
+            "0.215368, 0.238762, 0.262571, 0.310749, 0.377974, 0.489177, 0.675794, 0.985809, 1.50396", \
+            "0.250243, 0.273671, 0.297479, 0.345649, 0.412958, 0.524127, 0.710309, 1.02159, 1.53892", \
+            "0.316918, 0.339828, 0.363469, 0.411599, 0.478845, 0.59008, 0.776196, 1.08699, 1.60462", \
+            "0.421222, 0.441635, 0.464407, 0.511854, 0.578841, 0.69005, 0.876567, 1.1866, 1.70436", \
+            "0.562528, 0.579709, 0.601242, 0.647639, 0.714079, 0.824878, 1.01091, 1.32175, 1.83902", \
+            "0.735936, 0.75069, 0.770705, 0.816295, 0.88229, 0.99281, 1.17881, 1.48901, 2.00676" \
+          );
+        }
+        rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0259857, 0.0571085, 0.0905293, 0.159056, 0.255176, 0.414345, 0.681111, 1.1257, 1.86688", \
+            "0.0260272, 0.0571154, 0.090541, 0.159091, 0.255154, 0.41435, 0.681047, 1.12569, 1.86685", \
+            "0.0260385, 0.0571216, 0.0905124, 0.159096, 0.255203, 0.414434, 0.681125, 1.12572, 1.86688", \
+            "0.0263377, 0.0572523, 0.0905556, 0.159059, 0.255142, 0.414363, 0.681099, 1.12569, 1.86686", \
+            "0.0290164, 0.0585049, 0.0912278, 0.159305, 0.255248, 0.414454, 0.681066, 1.12569, 1.86687", \
+            "0.0345673, 0.061548, 0.092838, 0.160054, 0.255622, 0.414473, 0.681072, 1.12574, 1.86687", \
+            "0.044404, 0.0680882, 0.096682, 0.161682, 0.256437, 0.414838, 0.681148, 1.12575, 1.86686" \
           );
         }
       }
@@ -488,26 +523,26 @@ library (usher_slow) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.236487, 0.257927, 0.278848, 0.320267, 0.377782, 0.472733, 0.631586, 0.895769, 1.33554", \
-            "0.266794, 0.28824, 0.30918, 0.35062, 0.40813, 0.503273, 0.661329, 0.926243, 1.36641", \
-            "0.294887, 0.316327, 0.337258, 0.378677, 0.43616, 0.531091, 0.690025, 0.953897, 1.39424", \
-            "0.350878, 0.372202, 0.393077, 0.434445, 0.491913, 0.586732, 0.745626, 1.00976, 1.44952", \
-            "0.448286, 0.468358, 0.488906, 0.530053, 0.587384, 0.682066, 0.840494, 1.10509, 1.54501", \
-            "0.593046, 0.610507, 0.630312, 0.670864, 0.727896, 0.822386, 0.980752, 1.24452, 1.68465", \
-            "0.793771, 0.807179, 0.825743, 0.865083, 0.92154, 1.01556, 1.17331, 1.43686, 1.8764" \
+            "0.236486, 0.257927, 0.278847, 0.320267, 0.377782, 0.472733, 0.631608, 0.89577, 1.33554", \
+            "0.266794, 0.288239, 0.30918, 0.350622, 0.40813, 0.503272, 0.661329, 0.926243, 1.36641", \
+            "0.294888, 0.316327, 0.337242, 0.378677, 0.43616, 0.531091, 0.690024, 0.953896, 1.39424", \
+            "0.350878, 0.3722, 0.393076, 0.434434, 0.49191, 0.586732, 0.745626, 1.00976, 1.44952", \
+            "0.448286, 0.468356, 0.488904, 0.530051, 0.587382, 0.682066, 0.840495, 1.10509, 1.54501", \
+            "0.59304, 0.610505, 0.630312, 0.670862, 0.727895, 0.822386, 0.980751, 1.24452, 1.68465", \
+            "0.793769, 0.807179, 0.82575, 0.865083, 0.921539, 1.01556, 1.17331, 1.43686, 1.8764" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0265651, 0.0510915, 0.0768308, 0.130506, 0.206569, 0.33319, 0.545689, 0.900046, 1.49067", \
-            "0.026573, 0.0511215, 0.0768512, 0.130487, 0.206573, 0.333247, 0.545748, 0.900032, 1.49063", \
-            "0.026566, 0.0511197, 0.0768266, 0.130512, 0.206583, 0.333208, 0.545698, 0.900013, 1.49066", \
-            "0.0266572, 0.0511524, 0.0768584, 0.130533, 0.206589, 0.333208, 0.545773, 0.899995, 1.49067", \
-            "0.028422, 0.0522406, 0.077575, 0.13089, 0.206789, 0.333252, 0.545703, 0.900021, 1.49065", \
-            "0.0329813, 0.0550616, 0.0795073, 0.132023, 0.207521, 0.3336, 0.545822, 0.900035, 1.49064", \
-            "0.0426643, 0.0616544, 0.084009, 0.134688, 0.209325, 0.334684, 0.546324, 0.900259, 1.4907" \
+            "0.0265594, 0.0510908, 0.0768291, 0.130506, 0.206569, 0.33319, 0.545689, 0.900046, 1.49067", \
+            "0.0265754, 0.0511229, 0.0768512, 0.13049, 0.206573, 0.333247, 0.545748, 0.900032, 1.49063", \
+            "0.0265592, 0.0511146, 0.0768381, 0.1305, 0.206583, 0.333207, 0.545698, 0.900013, 1.49066", \
+            "0.0266599, 0.0511525, 0.0768584, 0.130532, 0.206589, 0.333208, 0.545773, 0.899995, 1.49067", \
+            "0.0284436, 0.0522269, 0.0775751, 0.13089, 0.20678, 0.333253, 0.545703, 0.900021, 1.49065", \
+            "0.0329986, 0.055093, 0.0794802, 0.132017, 0.20752, 0.3336, 0.545822, 0.900035, 1.49064", \
+            "0.0426863, 0.0616479, 0.0840044, 0.134688, 0.209323, 0.334684, 0.546324, 0.900259, 1.4907" \
           );
         }
       }
@@ -608,30 +643,65 @@ library (usher_slow) {
         related_pin : "SET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.121551, 0.157029, 0.184646, 0.233285, 0.296965, 0.395103, 0.555002, 0.819368, 1.25957", \
-            "0.156143, 0.191463, 0.21909, 0.267889, 0.331564, 0.42968, 0.589527, 0.854044, 1.29414", \
-            "0.191224, 0.226381, 0.254018, 0.302964, 0.36667, 0.464843, 0.624758, 0.889247, 1.3295", \
-            "0.256399, 0.293275, 0.321231, 0.370715, 0.434045, 0.531743, 0.691705, 0.956369, 1.39659", \
-            "0.351302, 0.396733, 0.428397, 0.481186, 0.54451, 0.64143, 0.800652, 1.06511, 1.50533", \
-            "0.478534, 0.539133, 0.578609, 0.63811, 0.70362, 0.801617, 0.961262, 1.22581, 1.66579", \
-            "0.643402, 0.725314, 0.777594, 0.848888, 0.920604, 1.02167, 1.18178, 1.44625, 1.88667" \
+            "0.121497, 0.156896, 0.184496, 0.233115, 0.29679, 0.395103, 0.555002, 0.819368, 1.25957", \
+            "0.156087, 0.191328, 0.218936, 0.267713, 0.331385, 0.42968, 0.589527, 0.854044, 1.29414", \
+            "0.191168, 0.226237, 0.253857, 0.302786, 0.366488, 0.464843, 0.624758, 0.889247, 1.3295", \
+            "0.256323, 0.293103, 0.321043, 0.3705, 0.433842, 0.531743, 0.691705, 0.956369, 1.39659", \
+            "0.351155, 0.396427, 0.42807, 0.480851, 0.544178, 0.641089, 0.800285, 1.0647, 1.50489", \
+            "0.478195, 0.538528, 0.577966, 0.63749, 0.703019, 0.801006, 0.96062, 1.22512, 1.66504", \
+            "0.642518, 0.724107, 0.776408, 0.847788, 0.919539, 1.02061, 1.18068, 1.44511, 1.88545" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0321078, 0.0621323, 0.0901994, 0.145943, 0.221581, 0.345121, 0.551696, 0.901336, 1.49113", \
-            "0.0320882, 0.0622161, 0.0903209, 0.14599, 0.221591, 0.345175, 0.551619, 0.901276, 1.49113", \
-            "0.0322016, 0.0624074, 0.0905456, 0.146086, 0.221597, 0.345184, 0.551588, 0.901278, 1.49111", \
-            "0.0371579, 0.0652098, 0.0925638, 0.14672, 0.221908, 0.345085, 0.551324, 0.901239, 1.4911", \
-            "0.0512989, 0.0799635, 0.105822, 0.154738, 0.226438, 0.346786, 0.551194, 0.9012, 1.49109", \
-            "0.0757783, 0.108538, 0.13242, 0.17526, 0.241667, 0.356552, 0.556151, 0.90321, 1.49177", \
-            "0.114472, 0.154346, 0.176621, 0.216112, 0.273646, 0.377166, 0.56625, 0.907974, 1.49466" \
+            "0.0320139, 0.062061, 0.0901547, 0.145926, 0.221581, 0.345121, 0.551696, 0.901336, 1.49113", \
+            "0.0319942, 0.0621418, 0.0902744, 0.145981, 0.221591, 0.345175, 0.551619, 0.901276, 1.49113", \
+            "0.032096, 0.0623243, 0.0905002, 0.146069, 0.221597, 0.345184, 0.551588, 0.901278, 1.49111", \
+            "0.0370371, 0.0651311, 0.0925172, 0.146715, 0.221908, 0.345085, 0.551324, 0.901239, 1.4911", \
+            "0.0510782, 0.0798083, 0.105785, 0.154738, 0.226438, 0.346786, 0.551194, 0.9012, 1.49109", \
+            "0.0753287, 0.108254, 0.132362, 0.17526, 0.241667, 0.356552, 0.556151, 0.90321, 1.49177", \
+            "0.113565, 0.153945, 0.17664, 0.216112, 0.273646, 0.377166, 0.56625, 0.907974, 1.49466" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.118672, 0.153809, 0.18108, 0.228078, 0.289196, 0.385583, 0.544005, 0.807719, 1.2475", \
+            "0.153299, 0.188269, 0.215543, 0.262644, 0.323783, 0.420142, 0.578523, 0.842446, 1.28205", \
+            "0.188297, 0.223076, 0.250343, 0.297462, 0.358696, 0.455093, 0.613552, 0.877429, 1.31725", \
+            "0.252477, 0.289035, 0.316523, 0.363439, 0.424619, 0.520955, 0.679489, 0.943539, 1.38334", \
+            "0.344975, 0.389675, 0.420302, 0.468289, 0.530043, 0.626025, 0.784448, 1.04839, 1.4882", \
+            "0.467757, 0.526245, 0.560302, 0.61476, 0.677607, 0.773447, 0.931807, 1.19572, 1.63536", \
+            "0.623225, 0.695595, 0.74045, 0.807153, 0.87168, 0.966907, 1.12458, 1.38805, 1.82788" \
+          );
+        }
+        fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.031808, 0.0614217, 0.0885228, 0.141803, 0.214362, 0.336746, 0.545065, 0.897766, 1.48833", \
+            "0.0317961, 0.0614924, 0.0885824, 0.141848, 0.214388, 0.336621, 0.545007, 0.8977, 1.48836", \
+            "0.0319278, 0.0616371, 0.0886756, 0.141824, 0.214271, 0.336506, 0.544917, 0.897744, 1.48838", \
+            "0.0371714, 0.0644148, 0.0902192, 0.142144, 0.214176, 0.336273, 0.544865, 0.897687, 1.48834", \
+            "0.0509488, 0.0779699, 0.101638, 0.149222, 0.217252, 0.336994, 0.544642, 0.897682, 1.48836", \
+            "0.0739407, 0.101786, 0.124826, 0.165159, 0.225931, 0.340158, 0.54605, 0.89839, 1.4886", \
+            "0.106529, 0.140729, 0.163965, 0.192998, 0.24056, 0.34452, 0.547217, 0.899483, 1.48973" \
           );
         }
       }
@@ -645,26 +715,26 @@ library (usher_slow) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.167882, 0.209903, 0.242532, 0.299214, 0.371091, 0.485662, 0.674268, 0.98541, 1.50313", \
-            "0.198206, 0.240208, 0.272838, 0.329542, 0.40144, 0.516091, 0.704387, 1.01592, 1.5339", \
-            "0.226372, 0.268251, 0.300815, 0.357485, 0.429389, 0.543946, 0.732629, 1.0437, 1.56181", \
-            "0.281929, 0.324032, 0.356557, 0.41318, 0.485027, 0.59961, 0.788201, 1.09935, 1.61726", \
-            "0.372023, 0.419751, 0.454709, 0.513071, 0.585002, 0.699293, 0.887703, 1.19886, 1.71687", \
-            "0.501676, 0.560724, 0.601724, 0.665707, 0.739748, 0.853809, 1.04255, 1.35346, 1.87129", \
-            "0.676761, 0.754718, 0.808299, 0.885841, 0.965734, 1.08061, 1.26859, 1.57957, 2.09754" \
+            "0.16788, 0.209903, 0.242533, 0.299214, 0.371091, 0.485662, 0.674268, 0.98541, 1.50313", \
+            "0.198205, 0.240207, 0.272838, 0.329541, 0.40144, 0.516091, 0.704387, 1.01592, 1.5339", \
+            "0.226372, 0.26825, 0.3008, 0.357483, 0.429389, 0.543946, 0.732629, 1.0437, 1.56181", \
+            "0.281928, 0.324031, 0.356557, 0.41317, 0.485027, 0.59961, 0.788201, 1.09935, 1.61726", \
+            "0.372023, 0.419749, 0.45471, 0.513071, 0.585, 0.699293, 0.887703, 1.19886, 1.71687", \
+            "0.501676, 0.560722, 0.601727, 0.665702, 0.739748, 0.853809, 1.04255, 1.35346, 1.87129", \
+            "0.676761, 0.754714, 0.808295, 0.885841, 0.965734, 1.08061, 1.26859, 1.57957, 2.09754" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0406382, 0.0771804, 0.110989, 0.176053, 0.269375, 0.425244, 0.687859, 1.12781, 1.86733", \
-            "0.0406276, 0.0771966, 0.111005, 0.176045, 0.269398, 0.425337, 0.687944, 1.12785, 1.86736", \
-            "0.0406055, 0.0772074, 0.111068, 0.176131, 0.269377, 0.425238, 0.687813, 1.12781, 1.86734", \
-            "0.0423489, 0.0778967, 0.111401, 0.176273, 0.269367, 0.425214, 0.6877, 1.12776, 1.86733", \
-            "0.0508695, 0.0872228, 0.119431, 0.180849, 0.271562, 0.425611, 0.687456, 1.12762, 1.86733", \
-            "0.0675281, 0.107861, 0.139398, 0.196118, 0.281397, 0.431347, 0.690066, 1.12834, 1.86738", \
-            "0.0955106, 0.147336, 0.181432, 0.23147, 0.304909, 0.44497, 0.696497, 1.13128, 1.86906" \
+            "0.0406382, 0.0771897, 0.110988, 0.176053, 0.269375, 0.425244, 0.687859, 1.12781, 1.86733", \
+            "0.0406276, 0.0772006, 0.111005, 0.176052, 0.269398, 0.425337, 0.687944, 1.12785, 1.86736", \
+            "0.0406055, 0.0772074, 0.111064, 0.176123, 0.269377, 0.425238, 0.687813, 1.12781, 1.86734", \
+            "0.0423489, 0.0778973, 0.111402, 0.176274, 0.269367, 0.425214, 0.6877, 1.12776, 1.86733", \
+            "0.0508695, 0.0872218, 0.119424, 0.180884, 0.271562, 0.425611, 0.687456, 1.12762, 1.86733", \
+            "0.0675281, 0.107885, 0.139391, 0.196146, 0.281397, 0.431347, 0.690066, 1.12834, 1.86738", \
+            "0.0954854, 0.147331, 0.181436, 0.23147, 0.304909, 0.44497, 0.696497, 1.13128, 1.86906" \
           );
         }
       }

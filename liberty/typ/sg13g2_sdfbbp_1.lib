@@ -451,30 +451,65 @@ library (usher_typ) {
         related_pin : "SET_B";
         timing_sense : negative_unate;
         timing_type : preset;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
         cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.120025, 0.134903, 0.15008, 0.180878, 0.22382, 0.294946, 0.413737, 0.612446, 0.941905", \
-            "0.153135, 0.168051, 0.183239, 0.214053, 0.257065, 0.328187, 0.447438, 0.645723, 0.976251", \
-            "0.185702, 0.200486, 0.215621, 0.246407, 0.289404, 0.360456, 0.480215, 0.677952, 1.00855", \
-            "0.239947, 0.253455, 0.268185, 0.29867, 0.341481, 0.412473, 0.531191, 0.73022, 1.06041", \
-            "0.316222, 0.327734, 0.341656, 0.371485, 0.414034, 0.484674, 0.603694, 0.80158, 1.13136", \
-            "0.417385, 0.426704, 0.439482, 0.468189, 0.510113, 0.580514, 0.698861, 0.897049, 1.22667", \
-            "0.547008, 0.554338, 0.566028, 0.593151, 0.634084, 0.703809, 0.821786, 1.01939, 1.34925" \
+            "0.119962, 0.134842, 0.150019, 0.180812, 0.223752, 0.294865, 0.413658, 0.612359, 0.941801", \
+            "0.15307, 0.167984, 0.183173, 0.213982, 0.256999, 0.328112, 0.44736, 0.645625, 0.976147", \
+            "0.18563, 0.200414, 0.215556, 0.246331, 0.289331, 0.36037, 0.480123, 0.677847, 1.00843", \
+            "0.23983, 0.253341, 0.268069, 0.298555, 0.341402, 0.412338, 0.531051, 0.730058, 1.06023", \
+            "0.316006, 0.327516, 0.34143, 0.371269, 0.413774, 0.48443, 0.603451, 0.801314, 1.13107", \
+            "0.41697, 0.426282, 0.439056, 0.467756, 0.509678, 0.580064, 0.698381, 0.896524, 1.22613", \
+            "0.546245, 0.55355, 0.565228, 0.59235, 0.633258, 0.702976, 0.820923, 1.01847, 1.34827" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0168714, 0.036763, 0.058316, 0.102654, 0.164847, 0.267854, 0.440474, 0.728072, 1.20758", \
-            "0.0169, 0.0367867, 0.0583202, 0.102657, 0.164858, 0.267905, 0.440466, 0.728069, 1.20759", \
-            "0.0170301, 0.0368263, 0.058361, 0.10267, 0.164857, 0.267944, 0.44039, 0.728045, 1.20758", \
-            "0.0184135, 0.0375066, 0.058729, 0.10282, 0.164914, 0.267918, 0.440476, 0.728114, 1.2076", \
-            "0.0216522, 0.0392335, 0.0596096, 0.10321, 0.165148, 0.268032, 0.44043, 0.728133, 1.20756", \
-            "0.0271318, 0.0428878, 0.0616267, 0.104061, 0.165605, 0.268278, 0.440587, 0.728103, 1.20757", \
-            "0.0344052, 0.0490711, 0.0654697, 0.105756, 0.166447, 0.268933, 0.441018, 0.728275, 1.20759" \
+            "0.0168686, 0.0367673, 0.0583172, 0.102653, 0.164849, 0.267854, 0.440474, 0.728072, 1.20758", \
+            "0.0168971, 0.0367821, 0.0583168, 0.102659, 0.16485, 0.267905, 0.440466, 0.728068, 1.20759", \
+            "0.0170273, 0.0368351, 0.0583637, 0.102669, 0.164851, 0.267944, 0.44039, 0.728045, 1.20758", \
+            "0.0184262, 0.0374963, 0.0587254, 0.102813, 0.164914, 0.267918, 0.440476, 0.728114, 1.2076", \
+            "0.0216632, 0.0392353, 0.0596189, 0.103211, 0.165164, 0.268032, 0.44043, 0.728133, 1.20756", \
+            "0.0271364, 0.042872, 0.0616375, 0.104072, 0.165605, 0.268278, 0.440587, 0.728103, 1.20757", \
+            "0.0344277, 0.0491362, 0.0655313, 0.105727, 0.166447, 0.268933, 0.441018, 0.728275, 1.20759" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        cell_rise (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.117529, 0.132447, 0.147678, 0.178454, 0.221374, 0.292385, 0.411534, 0.610157, 0.939403", \
+            "0.150597, 0.165552, 0.180783, 0.21159, 0.254555, 0.325718, 0.445152, 0.642947, 0.973943", \
+            "0.182712, 0.197518, 0.212691, 0.243457, 0.286468, 0.357428, 0.477126, 0.674923, 1.00565", \
+            "0.235272, 0.248773, 0.263525, 0.293976, 0.336802, 0.407688, 0.526794, 0.725503, 1.05556", \
+            "0.307493, 0.319155, 0.333204, 0.363122, 0.405665, 0.476444, 0.595712, 0.793938, 1.12352", \
+            "0.397019, 0.407557, 0.421071, 0.450493, 0.492725, 0.563343, 0.682296, 0.879459, 1.21037", \
+            "0.510564, 0.51869, 0.530762, 0.558521, 0.599849, 0.669709, 0.787865, 0.985948, 1.31571" \
+          );
+        }
+        rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0167465, 0.0367221, 0.0582799, 0.10261, 0.164773, 0.2678, 0.440426, 0.728082, 1.20757", \
+            "0.0167682, 0.0367219, 0.0582944, 0.102603, 0.164762, 0.267779, 0.440383, 0.728031, 1.20757", \
+            "0.0168585, 0.0367776, 0.0583145, 0.102601, 0.164781, 0.267794, 0.440334, 0.728067, 1.20759", \
+            "0.0181208, 0.0373508, 0.0586126, 0.102754, 0.164867, 0.267808, 0.440377, 0.72806, 1.20757", \
+            "0.0209743, 0.0388116, 0.0593832, 0.103048, 0.164972, 0.267874, 0.440326, 0.728097, 1.20755", \
+            "0.0258694, 0.0419125, 0.0610747, 0.103767, 0.165343, 0.267987, 0.440347, 0.728048, 1.20759", \
+            "0.03267, 0.0472585, 0.0643002, 0.105162, 0.165958, 0.268272, 0.44052, 0.728024, 1.20756" \
           );
         }
       }
@@ -488,26 +523,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.149702, 0.163011, 0.175726, 0.200615, 0.235053, 0.291859, 0.386991, 0.544939, 0.807851", \
-            "0.176161, 0.189514, 0.202239, 0.227162, 0.261589, 0.318471, 0.413312, 0.571651, 0.835088", \
-            "0.201893, 0.215175, 0.227879, 0.252772, 0.287191, 0.343899, 0.438567, 0.596572, 0.859952", \
-            "0.248227, 0.260939, 0.2735, 0.298292, 0.332661, 0.389365, 0.483972, 0.641971, 0.905449", \
-            "0.318725, 0.330135, 0.342354, 0.366883, 0.401088, 0.457656, 0.552292, 0.709869, 0.972898", \
-            "0.418334, 0.427557, 0.439136, 0.463109, 0.49704, 0.553411, 0.647753, 0.805726, 1.06802", \
-            "0.553689, 0.559938, 0.570684, 0.593725, 0.627023, 0.683064, 0.777183, 0.934604, 1.19726" \
+            "0.149702, 0.16301, 0.175725, 0.200615, 0.235054, 0.291859, 0.386991, 0.544939, 0.807851", \
+            "0.176161, 0.189513, 0.202237, 0.227164, 0.261588, 0.318471, 0.413312, 0.571651, 0.835088", \
+            "0.201893, 0.215176, 0.227881, 0.252778, 0.287189, 0.343898, 0.438568, 0.596572, 0.859952", \
+            "0.248227, 0.260939, 0.273496, 0.298301, 0.332662, 0.389365, 0.483972, 0.64197, 0.905449", \
+            "0.318726, 0.330136, 0.34235, 0.366888, 0.40109, 0.457655, 0.552292, 0.709869, 0.9729", \
+            "0.418332, 0.427559, 0.439136, 0.463111, 0.49703, 0.55341, 0.647753, 0.805723, 1.06802", \
+            "0.553691, 0.559941, 0.570684, 0.593738, 0.627012, 0.683064, 0.777183, 0.934606, 1.19726" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0166617, 0.0314826, 0.0469081, 0.0791042, 0.124825, 0.20109, 0.329169, 0.542864, 0.89884", \
-            "0.016666, 0.031486, 0.0469217, 0.0790725, 0.124874, 0.201087, 0.329256, 0.542779, 0.898856", \
-            "0.0166877, 0.0315137, 0.0469211, 0.079073, 0.124828, 0.201083, 0.329178, 0.542806, 0.898907", \
-            "0.0174577, 0.0319865, 0.0472421, 0.0792884, 0.124945, 0.201215, 0.329233, 0.54277, 0.898877", \
-            "0.0195717, 0.0333412, 0.0481659, 0.0798248, 0.125255, 0.201288, 0.329234, 0.542833, 0.898866", \
-            "0.0241689, 0.036475, 0.0504046, 0.0811373, 0.126117, 0.201807, 0.329434, 0.542969, 0.898897", \
-            "0.0320694, 0.042641, 0.0547767, 0.0838207, 0.12789, 0.203, 0.330275, 0.543185, 0.898951" \
+            "0.0166617, 0.0314882, 0.0469082, 0.0791, 0.124826, 0.20109, 0.329169, 0.542864, 0.89884", \
+            "0.016666, 0.0315042, 0.0469221, 0.0790722, 0.124874, 0.201087, 0.329256, 0.542779, 0.898856", \
+            "0.0166875, 0.0315273, 0.0469209, 0.0790736, 0.124824, 0.201083, 0.329178, 0.542806, 0.898907", \
+            "0.0174643, 0.0319962, 0.0472429, 0.0792862, 0.124921, 0.201215, 0.329233, 0.54277, 0.898877", \
+            "0.0195691, 0.0333318, 0.0481704, 0.0798249, 0.125255, 0.201288, 0.329234, 0.542833, 0.898866", \
+            "0.0241709, 0.0364735, 0.0504046, 0.0811641, 0.126102, 0.201807, 0.329434, 0.542969, 0.898897", \
+            "0.0320485, 0.0426334, 0.0547617, 0.0837748, 0.127891, 0.203, 0.330275, 0.543185, 0.898951" \
           );
         }
       }
@@ -608,30 +643,65 @@ library (usher_typ) {
         related_pin : "SET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!RESET_B";
+        sdf_cond : "RESET_B == 1'b0";
         cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0802596, 0.102815, 0.120074, 0.150136, 0.188706, 0.247778, 0.343586, 0.50163, 0.764774", \
-            "0.113504, 0.135853, 0.15311, 0.183302, 0.221931, 0.281001, 0.376822, 0.535015, 0.798131", \
-            "0.145459, 0.168196, 0.185546, 0.215975, 0.25445, 0.313315, 0.409219, 0.567259, 0.830585", \
-            "0.19368, 0.220706, 0.239769, 0.271714, 0.309941, 0.368236, 0.463558, 0.621698, 0.884858", \
-            "0.259237, 0.29375, 0.316725, 0.352053, 0.391408, 0.450297, 0.545954, 0.704072, 0.96715", \
-            "0.345397, 0.390245, 0.41972, 0.460787, 0.502946, 0.5632, 0.659059, 0.817322, 1.08083", \
-            "0.457692, 0.514078, 0.551822, 0.601932, 0.650116, 0.71426, 0.811571, 0.969965, 1.2332" \
+            "0.0802335, 0.102753, 0.120006, 0.150058, 0.188626, 0.247778, 0.343586, 0.50163, 0.764774", \
+            "0.113477, 0.135787, 0.153038, 0.183214, 0.22185, 0.281001, 0.376822, 0.535015, 0.798131", \
+            "0.145425, 0.168124, 0.185468, 0.215888, 0.254366, 0.313315, 0.409219, 0.567259, 0.830585", \
+            "0.193619, 0.220588, 0.239646, 0.271587, 0.309812, 0.368108, 0.463484, 0.621664, 0.884858", \
+            "0.259103, 0.293535, 0.316497, 0.351831, 0.391192, 0.450077, 0.54572, 0.703815, 0.966869", \
+            "0.345054, 0.38983, 0.419306, 0.460398, 0.502572, 0.562828, 0.658669, 0.816908, 1.08038", \
+            "0.456861, 0.513285, 0.551088, 0.601272, 0.649481, 0.713648, 0.810952, 0.969322, 1.23252" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0205464, 0.0390148, 0.0562096, 0.0897924, 0.135282, 0.209372, 0.333239, 0.543586, 0.899024", \
-            "0.0205298, 0.0391549, 0.0563672, 0.0898194, 0.135299, 0.209392, 0.33319, 0.543643, 0.899059", \
-            "0.0224144, 0.0400637, 0.057074, 0.0900446, 0.135384, 0.20933, 0.333138, 0.543543, 0.89899", \
-            "0.0296234, 0.0472496, 0.0633401, 0.0936152, 0.137182, 0.209725, 0.332816, 0.543515, 0.899018", \
-            "0.0419086, 0.0614611, 0.0765731, 0.103978, 0.144843, 0.214586, 0.335035, 0.544363, 0.899181", \
-            "0.0608467, 0.0841092, 0.098468, 0.123923, 0.159958, 0.224244, 0.339926, 0.54688, 0.900776", \
-            "0.0875269, 0.11478, 0.129985, 0.159332, 0.189766, 0.2449, 0.35067, 0.551448, 0.903127" \
+            "0.0205005, 0.0389844, 0.056195, 0.0897874, 0.135282, 0.209372, 0.333239, 0.543586, 0.899024", \
+            "0.0204817, 0.0391242, 0.0563409, 0.0898127, 0.135299, 0.209392, 0.33319, 0.543643, 0.899059", \
+            "0.0223623, 0.0400284, 0.0570537, 0.0900425, 0.135384, 0.20933, 0.333138, 0.543543, 0.89899", \
+            "0.0295402, 0.047203, 0.0633241, 0.0936152, 0.137182, 0.209725, 0.332816, 0.543515, 0.899018", \
+            "0.0417438, 0.0613797, 0.0765435, 0.103978, 0.144843, 0.214586, 0.335035, 0.544363, 0.899181", \
+            "0.0605242, 0.0840064, 0.0984711, 0.123923, 0.159958, 0.224244, 0.339926, 0.54688, 0.900776", \
+            "0.0870493, 0.114762, 0.130102, 0.159332, 0.189766, 0.2449, 0.35067, 0.551448, 0.903127" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "SET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "RESET_B";
+        sdf_cond : "RESET_B == 1'b1";
+        cell_fall (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0781456, 0.100396, 0.11738, 0.146138, 0.183022, 0.240843, 0.335623, 0.493293, 0.756219", \
+            "0.111366, 0.133395, 0.150371, 0.179168, 0.21618, 0.273989, 0.368796, 0.526624, 0.789495", \
+            "0.142811, 0.165273, 0.182293, 0.210963, 0.248006, 0.305808, 0.400716, 0.558335, 0.821399", \
+            "0.189572, 0.216123, 0.234556, 0.263682, 0.300827, 0.358431, 0.453216, 0.611, 0.873968", \
+            "0.252486, 0.285886, 0.306148, 0.338271, 0.376021, 0.433635, 0.528495, 0.686201, 0.949213", \
+            "0.333402, 0.373848, 0.398728, 0.437071, 0.475565, 0.532852, 0.6274, 0.785213, 1.04823", \
+            "0.433137, 0.479561, 0.515241, 0.559713, 0.598918, 0.65587, 0.749871, 0.907385, 1.17027" \
+          );
+        }
+        fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020231, 0.0384349, 0.054973, 0.0869168, 0.130288, 0.203554, 0.32891, 0.541316, 0.897407", \
+            "0.0202458, 0.0385365, 0.0550418, 0.086902, 0.130247, 0.203446, 0.328856, 0.541347, 0.897347", \
+            "0.0223384, 0.0394297, 0.0555293, 0.0869985, 0.130158, 0.203336, 0.328732, 0.541314, 0.897346", \
+            "0.0293174, 0.046052, 0.0610368, 0.0900682, 0.131341, 0.203356, 0.328651, 0.541352, 0.897386", \
+            "0.0407961, 0.0582372, 0.0725671, 0.098017, 0.135594, 0.205148, 0.329229, 0.541615, 0.897389", \
+            "0.0569695, 0.0777583, 0.0919224, 0.111553, 0.142618, 0.207212, 0.330063, 0.542392, 0.898084", \
+            "0.0744746, 0.104539, 0.118056, 0.129742, 0.151654, 0.210015, 0.330776, 0.542604, 0.898606" \
           );
         }
       }
@@ -645,26 +715,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106044, 0.132834, 0.153621, 0.189763, 0.235554, 0.308658, 0.428957, 0.627599, 0.957776", \
-            "0.132543, 0.159312, 0.180065, 0.216208, 0.262048, 0.335183, 0.455495, 0.654208, 0.985064", \
-            "0.158229, 0.184915, 0.205624, 0.24173, 0.287528, 0.360638, 0.481017, 0.679508, 1.01007", \
-            "0.201177, 0.230447, 0.252167, 0.288891, 0.334562, 0.407597, 0.527858, 0.726427, 1.05689", \
-            "0.264303, 0.299012, 0.323529, 0.362765, 0.409336, 0.48217, 0.602447, 0.800925, 1.13144", \
-            "0.350729, 0.394954, 0.425449, 0.470603, 0.519372, 0.592029, 0.712055, 0.91069, 1.24115", \
-            "0.467776, 0.524583, 0.565106, 0.622886, 0.678385, 0.753663, 0.873213, 1.07141, 1.4017" \
+            "0.106044, 0.132833, 0.153621, 0.189763, 0.235555, 0.308658, 0.428957, 0.627599, 0.957776", \
+            "0.132543, 0.159312, 0.180062, 0.216211, 0.262047, 0.335183, 0.455495, 0.654208, 0.985064", \
+            "0.158229, 0.184916, 0.205626, 0.241729, 0.287521, 0.360638, 0.481017, 0.679508, 1.01007", \
+            "0.201179, 0.230446, 0.252166, 0.288891, 0.334559, 0.407597, 0.527858, 0.726427, 1.05689", \
+            "0.264303, 0.299011, 0.323525, 0.362767, 0.409335, 0.48217, 0.602447, 0.800925, 1.13144", \
+            "0.350729, 0.394955, 0.425449, 0.470602, 0.519374, 0.592029, 0.712055, 0.91069, 1.24115", \
+            "0.467776, 0.524582, 0.565105, 0.622888, 0.678381, 0.753663, 0.873214, 1.07141, 1.4017" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257519, 0.0492881, 0.0710904, 0.113183, 0.173625, 0.274499, 0.444453, 0.729315, 1.20789", \
-            "0.0257163, 0.0492812, 0.0710966, 0.11321, 0.173614, 0.274501, 0.444487, 0.72934, 1.20789", \
-            "0.0262874, 0.0495077, 0.0712354, 0.113274, 0.173619, 0.2745, 0.44438, 0.729297, 1.20785", \
-            "0.0303522, 0.0537436, 0.0746765, 0.114981, 0.174398, 0.274444, 0.444327, 0.729289, 1.20788", \
-            "0.0385042, 0.0636244, 0.0840192, 0.12194, 0.178779, 0.276863, 0.44515, 0.729461, 1.20784", \
-            "0.0526119, 0.0829769, 0.103868, 0.137601, 0.188831, 0.282613, 0.44803, 0.730747, 1.20857", \
-            "0.074077, 0.114165, 0.13953, 0.171101, 0.213026, 0.297484, 0.454729, 0.733238, 1.21" \
+            "0.0257519, 0.0492861, 0.0710987, 0.113182, 0.173625, 0.274499, 0.444453, 0.729315, 1.20789", \
+            "0.0257163, 0.0492873, 0.0710965, 0.113211, 0.173614, 0.274501, 0.444487, 0.72934, 1.20789", \
+            "0.0262874, 0.0495141, 0.0712352, 0.113256, 0.173619, 0.2745, 0.44438, 0.729297, 1.20785", \
+            "0.0303522, 0.0537443, 0.0746767, 0.114984, 0.174398, 0.274444, 0.444327, 0.729289, 1.20788", \
+            "0.0385064, 0.0636214, 0.0840115, 0.121903, 0.178779, 0.276863, 0.44515, 0.729461, 1.20784", \
+            "0.0526112, 0.0829866, 0.103868, 0.137619, 0.188831, 0.282613, 0.44803, 0.730747, 1.20857", \
+            "0.0740729, 0.114162, 0.139529, 0.171133, 0.213026, 0.297484, 0.454729, 0.733238, 1.21" \
           );
         }
       }

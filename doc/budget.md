@@ -33,16 +33,16 @@ The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage inclu
 
 ## Full build
 
-The full build adds `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` and the corners `slow` and `fast` to the sample, 24 cell corners in all, and is not timed as a whole. Its longest cell is `sg13g2_sdfbbp_1`. Its probe runs 16 side states of RESET_B and SET_B (the levels of CLK, D, SCD and SCE), with the six data paths of the clock riding along, at the four grid corners: 64 transients. Its pin capacitance takes 48 transients, because six inputs give 32 states of the others a pin, four a transient, and its leakage sequence covers 80 states in four transients. The timing transient then holds 1 clock path and 1 to 4 states of each asynchronous pin, so it makes at most eight measured edges, which is exactly the number of mark sources. A corner that kept more states would stop with an error.
+The full build adds `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` and the corners `slow` and `fast` to the sample, 24 cell corners in all, and is not timed as a whole. Its longest cell is `sg13g2_sdfbbp_1`. Its probe runs the 16 side states of RESET_B (the levels of CLK, D, SCD and SCE) and the 32 of SET_B (the same with RESET_B high or low), with the six data paths of the clock riding along, at the four grid corners: 128 transients. Its pin capacitance takes 48 transients, because six inputs give 32 states of the others a pin, four a transient, and its leakage sequence covers 80 states in four transients. The timing transient then holds the chosen clock paths and states, and each SET_B state with RESET_B held low makes two measured edges, the assertion and the release. A deck gets a mark source for each measured edge of its busiest transient, eight at least.
 
-| Corner | `prepare.sp` (116 transients) | `leakage.sp` (80 operating points) | `timing.sp` (63 transients) |
+| Corner | `prepare.sp` (180 transients) | `leakage.sp` (80 operating points) | `timing.sp` (63 transients) |
 |---|---|---|---|
-| `typ` | 971 s | 11.5 s | 403 s |
-| `cal_ss` | 1030 s | 10.6 s | 306 s |
-| `slow` | 921 s | 9.4 s | 513 s |
-| `fast` | 977 s | 8.3 s | 444 s |
+| `typ` | 1566 s | 13.4 s | 523 s |
+| `cal_ss` | 1518 s | 12.1 s | 471 s |
+| `slow` | 1534 s | 13.1 s | 761 s |
+| `fast` | 1509 s | 11.9 s | 684 s |
 
-These are the times that `usher measure --corner CORNER --cell sg13g2_sdfbbp_1` printed at commits 97f955c to 2d4f949, with up to eight other ngspice runs sharing the 8 cores, so one corner of this cell takes about 25 minutes of one core. The other five cells take at most about 6 minutes a corner (see the table above), so the full build on 8 cores is bounded by `sg13g2_sdfbbp_1`.
+These are the times that `usher measure --corner CORNER --cell sg13g2_sdfbbp_1` printed at commit 4648277, with the four corners measured side by side and up to four other ngspice runs sharing the 8 cores, so one corner of this cell takes about 35 minutes of one core. The timing transient holds 3 to 5 states of SET_B and 7 to 12 measured edges (12 at `fast`). The other five cells take at most about 6 minutes a corner (see the table above), so the full build on 8 cores is bounded by `sg13g2_sdfbbp_1`.
 
 ## One session against one process a point
 

@@ -33,19 +33,24 @@ The stimulus of a cell follows from its kind, which is read from the storage gro
 
 | Kind | Cells | Arcs | Stimulus of one transient |
 |---|---|---|---|
-| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`), and the release of the pin that wins while both are asserted (under a `when`) | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state, and its release where the state holds the other pin asserted |
+| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`), under a `when` for each level of a pin that it overrides, and its release while that pin is asserted | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state, and its release where the state holds the other pin asserted |
 | latch (`latch`) | `sg13g2_dllr_1` | data to each output (`combinational`), enable to each output (`falling_edge` for an active-low enable), clear and preset | as the flip-flop, with the enable in place of the clock, and before the enable edges the latch is opened and D rises and falls |
 | clock gate (`statetable` with `clock_gating_integrated_cell`) | `sg13g2_slgcp_1` | CLK to GCLK (no `timing_type`) | in each enabling side state of GATE and SCE, set while CLK is low, CLK rises and falls |
 | combinational (no storage group) | `sg13g2_inv_1` | each input to each output that its function names | in each side state that lets the input move the output, the input rises and falls |
 
-A flip-flop whose next state has more than one data input has a data path for each input that decides the stored value at some level of the others. For the scan flip-flop `sg13g2_sdfbbp_1` (`(SCE*SCD)+(!SCE*D)`) these are D with SCE low, SCD with SCE high, and SCE itself where D and SCD differ, six side states of the clock in all. They are probed like the side states of an asynchronous pin, and CLK to Q is written as one timing group with no `when`, which holds the slowest path, because signoff requires each delay to be the slowest that its `when` allows. The state while clear and preset are both asserted comes from `clear_preset_var1` and `clear_preset_var2`. For `sg13g2_sdfbbp_1` they are H and L, so the preset wins: Q is high and Q_N low, as with SET_B alone. This gives two kinds of edge with both pins involved, and both are measured:
+A flip-flop whose next state has more than one data input has a data path for each input that decides the stored value at some level of the others. For the scan flip-flop `sg13g2_sdfbbp_1` (`(SCE*SCD)+(!SCE*D)`) these are D with SCE low, SCD with SCE high, and SCE itself where D and SCD differ, six side states of the clock in all. They are probed like the side states of an asynchronous pin, and CLK to Q is written as one timing group with no `when`, which holds the slowest path, because signoff requires each delay to be the slowest that its `when` allows.
 
-| Edge, with RESET_B held low | Q | Q_N | Written as |
-|---|---|---|---|
-| SET_B falls | rises | falls | a side state of the `preset` arc on Q and the `clear` arc on Q_N, whose tables hold the slowest state with RESET_B high or low |
-| SET_B rises | falls | rises | a `clear` arc on Q (`negative_unate`) and a `preset` arc on Q_N (`positive_unate`), each with `when : "!RESET_B"` and `sdf_cond : "RESET_B == 1'b0"` |
+The state while clear and preset are both asserted comes from `clear_preset_var1` and `clear_preset_var2`. For `sg13g2_sdfbbp_1` they are H and L, so the preset wins: Q is high and Q_N low, as with SET_B alone. SET_B therefore moves the outputs with RESET_B at either level, and its arcs are written once for each level of RESET_B:
 
-RESET_B moves neither output while SET_B is low, in either direction, so it has no arc there. A pair other than H with L or L with H (X, N, T, or a missing attribute) defines no level of one output, and then each asynchronous pin is measured with the other released and no release arc is written. The state with both asserted is one of the leakage states either way.
+| SET_B edge | RESET_B | Q | Q_N | Timing groups, each with its `when` and `sdf_cond` |
+|---|---|---|---|---|
+| falls | high | rises | falls | `preset` on Q and `clear` on Q_N, `when : "RESET_B"` |
+| falls | held low | rises | falls | `preset` on Q and `clear` on Q_N, `when : "!RESET_B"` |
+| rises | held low | falls | rises | `clear` on Q (`negative_unate`) and `preset` on Q_N (`positive_unate`), `when : "!RESET_B"` |
+
+RESET_B moves neither output while SET_B is low, in either direction, so its arcs hold only with SET_B high and carry no `when`. A pair other than H with L or L with H (X, N, T, or a missing attribute) leaves one output undefined, and then each asynchronous pin is measured with the other released and no arc is written under a `when`. The state with both asserted is one of the leakage states either way.
+
+The assertion of SET_B is split by the level of RESET_B because the two differ by more than the grid's interpolation. At 0.174 ns and 23.4 fF of `typ`, SET_B to Q rise is 246.51 ps with RESET_B held low and 243.48 ps with it released, in the slowest of the 16 levels of CLK, D, SCD and SCE (the decks of `tests/test_second.py`, run with `pytest -s` on the tree of commit 4648277). A first build wrote one group without a `when` that held the slower state, and signoff's arcs check failed it at `fast`. signoff drives SET_B only with RESET_B released, and at 1.885 ns and 9.4 fF the table gave 325.1 ps for SET_B to Q_N fall against 303.5 ps in ngspice (+7.1 %, run of `signoff run signoff/full.toml` on the tree of commit 4113010). With the split, each table holds the slowest state of its own level.
 
 The enable edge of the latch is measured with D already changed, so the output moves when the latch opens. The clock gate's statetable is read as a latch that is open while CLK is low, whose data is the sum of the rows that set the internal node high (`GATE | SCE` for `sg13g2_slgcp_1`). A statetable whose rows miss an input state, give one state twice, or change the node while CLK is high stops the cell.
 
@@ -65,7 +70,7 @@ A `meas` that fails, an output that never crosses, or a transient that ngspice a
 
 The delay of an asynchronous arc depends on the clock and data levels, and the delay of the clock gate on which of GATE and SCE enables it. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
 
-The pick is made for each arc on its own, among the states that make its edge. SET_B of `sg13g2_sdfbbp_1` has 32 side states (CLK, D, SCD and SCE, with RESET_B high or low), and its release arcs exist only in the 16 with RESET_B low. Its release on Q is slower than its assertion, so a pick over all edges of the pin would keep only the slowest release state and could miss the slowest assertion.
+The pick is made for each arc and `when` on its own, among the states that make its edge. SET_B of `sg13g2_sdfbbp_1` has 32 side states (CLK, D, SCD and SCE, with RESET_B high or low). Its assertion under `when : "RESET_B"` is picked among the 16 with RESET_B high, and its assertion and release under `when : "!RESET_B"` among the 16 with RESET_B low. The release on Q is slower than the assertion, so a pick over all edges of the pin would keep only the slowest release state.
 
 A side state is a candidate only if it keeps the stored value that the measured edge must change. For the reset of `sg13g2_dllr_1` the open latch with D low is left out, because it would lose the stored 1 before RESET_B falls, so three of the four states are candidates.
 
@@ -102,6 +107,8 @@ The kit's `sg13g2_dllr_1` has no arc for RESET_B rising while the latch is open 
 
 The release of SET_B in `sg13g2_sdfbbp_1` while RESET_B is held low is written, although the kit's library has no such arc. It differs from the latch's release in that no clock or data pin takes part. The `ff` group's `clear_preset_var1` defines Q on both sides of the edge, and Q follows the clear as soon as SET_B lets go. The arc is therefore a plain asynchronous arc of its own timing type (`clear` on Q, because Q falls), and the `when` and `sdf_cond` name the one state in which it happens.
 
+signoff's arcs check never drives RESET_B and SET_B low together, so it notes the groups under `when : "!RESET_B"` as not simulated. Those groups are compared with decks of their own at one grid point of `typ` (see Second simulations), and the row `plan:arcs:sdfbbp-both-asserted` of `signoff/pending` records that signoff does not judge them.
+
 The project's bilinear lookup, which the grid refinement and the scale use, agrees with OpenSTA's: `tests/test_sta.py` runs `report_dcalc` (`tests/sta/dcalc.tcl`) on the inverter's `typ` sample at 0.5 ns and 50 fF and at 2.0 ns and 250 fF, off the grid in both axes and in the last interval of each, and the delays and slews of both edges agree within 1e-5.
 
 `usher worst` merges libraries of several corners entry by entry, and `make worst` merges `typ`, `slow` and `fast` into `build/lib/worst/usher_worst.lib` and reads it with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
@@ -114,7 +121,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 |---|---|---|
 | `tests/test_second.py::test_latch_d_to_q_against_its_own_deck` | `dllr_d_to_q.sp`: gate held open, D driven alone | D to Q rise and fall at 0.174 ns and 23.4 fF |
 | `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
-| `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE | SET_B to Q rise at 0.174 ns and 23.4 fF, the slowest state |
+| `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE, with RESET_B released and with RESET_B held low | SET_B to Q rise at 0.174 ns and 23.4 fF under each `when`, the slowest state of each |
 | `tests/test_second.py::test_scan_flip_flop_set_release_against_its_own_deck` | `sdfbbp_set_release.sp`: SET_B asserted and released with RESET_B held low, in each of the 16 levels of CLK, D, SCD and SCE | SET_B release to Q fall and to Q_N rise at 0.174 ns and 23.4 fF, the slowest state |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
