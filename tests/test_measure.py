@@ -245,7 +245,7 @@ def test_delay_and_transition_on_known_ramps(tmp_path, conditions, netlist, meet
     sequence = measure.Sequence(conditions.vdd, {"A": 0}, 0.2e-9)
     for level, edge in ((1, "rise"), (0, "fall")):
         ramp = conditions.ramp(transition, edge)
-        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, ""),
+        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, "", ()),
                       moves_output=True, marks=(ramp / 2, 0.5e-9, 1e-12))
     run = measure.timing_run("known", cell, conditions, sequence, 1e-15, measure.TIMING_STEP_S)
     text = measure.deck_text(cell, job.ports, conditions, [run], "* known ramps")
@@ -267,7 +267,7 @@ def test_delay_and_transition_with_derate(tmp_path, derated):
     sequence = measure.Sequence(derated.vdd, {"A": 0}, 0.2e-9)
     for level, edge in ((1, "rise"), (0, "fall")):
         ramp = derated.ramp(transition, edge)
-        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, ""),
+        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, "", ()),
                       moves_output=True, marks=(ramp / 2, 0.5e-9, 1e-12))
     run = measure.timing_run("derated", cell, derated, sequence, 1e-15, measure.TIMING_STEP_S)
     text = measure.deck_text(cell, job.ports, derated, [run], "* derated ramps")
