@@ -50,7 +50,7 @@ The state while clear and preset are both asserted comes from `clear_preset_var1
 
 RESET_B moves neither output while SET_B is low, in either direction, so its arcs hold only with SET_B high and carry no `when`. A pair other than H with L or L with H (X, N, T, or a missing attribute) leaves one output undefined, and then each asynchronous pin is measured with the other released and no arc is written under a `when`. The state with both asserted is one of the leakage states either way.
 
-The assertion of SET_B is split by the level of RESET_B because the two differ by more than the grid's interpolation. At 0.174 ns and 23.4 fF of `typ`, SET_B to Q rise is 246.51 ps with RESET_B held low and 243.48 ps with it released, in the slowest of the 16 levels of CLK, D, SCD and SCE (the decks of `tests/test_second.py`, run with `pytest -s` on the tree of commit 4648277). A first build wrote one group without a `when` that held the slower state, and signoff's arcs check failed it at `fast`. signoff drives SET_B only with RESET_B released, and at 1.885 ns and 9.4 fF the table gave 325.1 ps for SET_B to Q_N fall against 303.5 ps in ngspice (+7.1 %, run of `signoff run signoff/full.toml` on the tree of commit 4113010). With the split, each table holds the slowest state of its own level.
+The assertion of SET_B is split by the level of RESET_B because the two levels give different delays. At 0.174 ns and 23.4 fF of `typ`, SET_B to Q rise is 246.51 ps with RESET_B held low and 243.48 ps with it released, in the slowest of the 16 levels of CLK, D, SCD and SCE (the decks of `tests/test_second.py`, run with `pytest -s` on the tree of commit 05b137f). A first build wrote one group without a `when` that held the slower state, and signoff's arcs check failed it at `fast`. signoff drives SET_B only with RESET_B released, and at 1.885 ns and 9.4 fF the table gave 325.1 ps for SET_B to Q_N fall against 303.5 ps in ngspice (+7.1 %, run of `signoff run signoff/full.toml` on the tree of commit 4113010). With the split, each table holds the slowest state of its own level.
 
 The enable edge of the latch is measured with D already changed, so the output moves when the latch opens. The clock gate's statetable is read as a latch that is open while CLK is low, whose data is the sum of the rows that set the internal node high (`GATE | SCE` for `sg13g2_slgcp_1`). A statetable whose rows miss an input state, give one state twice, or change the node while CLK is high stops the cell.
 

@@ -2,6 +2,31 @@
 
 The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
 
+## Run of commit 05b137f
+
+This run adds the arcs of `sg13g2_sdfbbp_1` with RESET_B and SET_B both asserted, as `doc/method.md` describes them. `sg13g2_sdfbbp_1` was measured with `usher measure` at `typ`, `cal_ss`, `slow` and `fast` at commit 4648277. The decks of the other five cells at those commits were compared with the decks of the build below, with ngspice replaced by the stored logs, and every deck and table file was the same, so their tables were kept and `make` was told so by touching their `sides.json`. The libraries were then written with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1" worst sample -j6`, and `signoff run signoff/full.toml` ran on the tree of commit 05b137f. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
+
+| Check | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 18 of 18 passed |
+| logic | 45 of 45 passed |
+| arcs | 827 of 827 passed, at `typ`, `slow`, `fast`, `ro_ss` and `ro_mid_ss` |
+| reference | 4 of 4 passed |
+| faults | 3 of 3 caught (`swap_rise_fall`, `dfrbp_master_length`, `assertion_level_swap`) |
+| liberty | 110 of 112 passed; the 2 failures are the corners `ro_ff` and `ro_mid_ff`, which have no library yet and stand on their pending rows |
+
+| Figure | Value (%) | Bound (%) |
+|---|---|---|
+| `kit_median_error_typ_plain_pct` | 2.38 | 25 |
+| `kit_median_error_slow_plain_pct` | 2.19 | 25 |
+| `kit_median_error_fast_plain_pct` | 2.44 | 25 |
+| `kit_median_error_ro_mid_ss_plain_pct` | 8.72 | 25, against the kit's `typ` tables (see the row `plan:reference:ro_mid_ss`) |
+
+The arcs check notes the four groups of `sg13g2_sdfbbp_1` under `when : "!RESET_B"` as not simulated, because its sequences never assert RESET_B and SET_B together. They stand on the row `plan:arcs:sdfbbp-both-asserted`. Their own checks are the decks of `tests/test_second.py` at 0.174 ns and 23.4 fF of `typ`, where the tables lie within 0.1 % of the decks, and `python scripts/both_asserted_points.py`, run on commit 05b137f. The script drew three points off the grid at each of `typ`, `slow` and `fast` (seed 11) and compared the four groups with decks of its own. All 36 comparisons were within 5 % or 2 ps. The tables were low in 34 of them, by at most 2.03 % (SET_B to Q_N fall at `typ`, 1.729 ns and 14.2 fF), and high by 0.01 % in the other two.
+
+An earlier run on the tree of commit 4113010 wrote SET_B's assertion as one group without a `when`, holding the slower state with RESET_B held low. Its arcs check failed 2 of 827 items, SET_B to Q_N fall between points at `fast` (+7.1 % in delay, +11.5 % in transition), because signoff drives SET_B only with RESET_B released. That is why the groups are split by the level of RESET_B.
+
 ## Run of commit 9251064
 
 All six cells of the plan were built with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1" worst sample -j6` at `typ`, `slow`, `fast` and `cal_ss`, with the rings and the scaled corners `ro_ss` and `ro_mid_ss`. `sg13g2_sdfbbp_1` was measured with `usher measure` at each corner in the working trees of commits 73c4abc to 2d4f949. The tables of the other five cells were kept from the build of the run below, because their decks are the same at the later commits, and `make` was told so by touching their `sides.json`. `signoff run signoff/full.toml` then ran on the tree of commit 9251064. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
