@@ -158,3 +158,23 @@ def test_saved_grid_keeps_points_of_the_file(tmp_path):
     assert saved == ([0.1, 0.15, 0.3], [1.0, 2.0, 3.0])
     assert grids.load_grids(path) == {"cell_a": saved, "cell_b": ([0.1, 0.2], [1.0, 2.0])}
     assert grids.save_grid("cell_c", ([0.1, 0.2], [1.0, 2.0]), "test grid", path) == ([0.1, 0.2], [1.0, 2.0])
+
+
+def test_grid_misses_names_the_when_of_the_arc():
+    from types import SimpleNamespace
+
+    from usher_tables import cli
+
+    # One arc under a when, a plane but for one between point 10 % high
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    when = (("RESET_B", 0),)
+    cell = SimpleNamespace(arcs=lambda: [("SET_B", "Q", "preset", ("rise",), when)])
+    job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
+    cache = {}
+    for slew, load in [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads):
+        delay = (100 + 200 * slew + 1000 * load) * 1e-12 * (1.10 if (slew, load) == (0.2, 0.02) else 1.0)
+        cache[(slew, load)] = [{"related": "SET_B", "output": "Q", "timing_type": "preset", "input_edge": "fall",
+                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": when}]
+    failures, (_, key, point) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12))
+    assert failures == [(0.2, 0.02)]
+    assert key == ("SET_B to Q (preset when RESET_B=0)", "cell_rise")

@@ -389,6 +389,41 @@ def test_arc_tables_take_the_largest_over_side_states(conditions, dff, order):
     assert row["output_edges"] == {("fall", "fall")}
 
 
+def scan_edges(order):
+    """SET_B to Q edges of the scan flip-flop: assertion with RESET_B high and held low, and release."""
+    measured = [edge("SET_B", "Q", "preset", "fall", "rise", 240e-12, 30e-12, "CLK=0 RESET_B=1"),
+                edge("SET_B", "Q", "preset", "fall", "rise", 250e-12, 31e-12, "CLK=0 RESET_B=0"),
+                edge("SET_B", "Q", "clear", "rise", "fall", 260e-12, 32e-12, "CLK=0 RESET_B=0")][::order]
+    for item in measured:
+        item["when"] = (("RESET_B", int("RESET_B=1" in item["side"])),)
+    return measured
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arc_tables_keep_each_level_of_a_when_apart(conditions, scan, order):
+    tables = measure.arc_tables(scan, scan_edges(order), conditions)
+    assert set(tables) == {(arc[0], arc[1], arc[2], arc[4]) for arc in scan.arcs()}
+    point = (0.1, 0.01)
+    assert tables[("SET_B", "Q", "preset", (("RESET_B", 1),))][point]["cell_rise"] == pytest.approx(0.24)
+    assert tables[("SET_B", "Q", "preset", (("RESET_B", 0),))][point]["cell_rise"] == pytest.approx(0.25)
+    assert tables[("SET_B", "Q", "clear", (("RESET_B", 0),))][point]["cell_fall"] == pytest.approx(0.26)
+
+
+def test_table_files_of_each_level(tmp_path, conditions, scan):
+    tables = measure.arc_tables(scan, scan_edges(1), conditions)
+    measure.write_tables(tmp_path, scan, tables, {})
+    for name, column, value in (("SET_B-Q.preset.RESET_B=1.csv", "cell_rise", 0.24),
+                                ("SET_B-Q.preset.RESET_B=0.csv", "cell_rise", 0.25),
+                                ("SET_B-Q.clear.RESET_B=0.csv", "cell_fall", 0.26)):
+        _, _, rows, _, _ = measure.read_table(tmp_path / name)
+        assert rows[(0.1, 0.01)][column] == pytest.approx(value)
+
+
+def test_arc_name_of_two_pins():
+    assert measure.arc_name("SET_B", "Q", "preset", (("RESET_B", 0), ("R2", 1))) == "SET_B to Q (preset when RESET_B=0 R2=1)"
+    assert measure.arc_name("RESET_B", "Q", "clear") == "RESET_B to Q (clear)"
+
+
 # Side states and windows from the probe
 
 

@@ -393,3 +393,8 @@ def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
                             env={**os.environ, "USHER_LIBERTY": str(tmp_path / "sg13g2_sdfbbp_1.lib")}, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 10" in result.stdout
+
+
+def test_condition_texts_of_two_pins():
+    assert write.condition_texts((("RESET_B", 0), ("R2", 1))) == ("!RESET_B&R2", "RESET_B == 1'b0 && R2 == 1'b1")
+    assert write.condition_texts((("RESET_B", 1),)) == ("RESET_B", "RESET_B == 1'b1")

@@ -156,6 +156,12 @@ def input_pin(pin, logic_pin, capacitance, slews):
     return group
 
 
+def condition_texts(when):
+    """when and sdf_cond of an arc that holds the pins at the given levels."""
+    return (when_text(dict(when), [pin for pin, _ in when]),
+            " && ".join(f"{pin} == 1'b{level}" for pin, level in when))
+
+
 def timing_group(cell, arc, tables_dir, template, slews, loads):
     related, output, timing_type, _, when = arc
     path = Path(tables_dir) / table_file_name(related, output, timing_type, when)
@@ -168,8 +174,9 @@ def timing_group(cell, arc, tables_dir, template, slews, loads):
     if timing_type != "combinational" or cell.writes_combinational:
         group.append(Attribute("timing_type", timing_type))
     if when:
-        group.append(Attribute("when", quoted(when_text(dict(when), [pin for pin, _ in when]))))
-        group.append(Attribute("sdf_cond", quoted(" && ".join(f"{pin} == 1'b{level}" for pin, level in when))))
+        condition, sdf_condition = condition_texts(when)
+        group.append(Attribute("when", quoted(condition)))
+        group.append(Attribute("sdf_cond", quoted(sdf_condition)))
     for column in TABLE_COLUMNS:
         if column not in columns:
             continue
