@@ -175,6 +175,14 @@ The reference ring must carry the wiring of the ring on the die, or a typical di
 | `dllr_reset_sense.patch`: the writer flips `timing_sense` of RESET_B to Q of `sg13g2_dllr_1`, after the sense guard | `make rewrite` | `liberty:sg13g2_dllr_1/typ/senses` |
 | `scale_ns_for_ps.patch`: after the range check, the scale reads the period in ns where ps is meant | `make rescale` | `arcs:sg13g2_inv_1/ro_mid_ss/delay/A-Y/rise` |
 
+`signoff/full.toml` plants `swap_rise_fall.patch` and `dfrbp_master_length.patch` as well, and one fault of its own:
+
+| Fault | Build | Caught on |
+|---|---|---|
+| `assertion_level_swap.patch`: the writer reads each table under a `when` from the file of the opposite level, so SET_B's assertion of `sg13g2_sdfbbp_1` under `when : "RESET_B"` holds the slower figures with RESET_B held low | `make rewrite` with the six cells | `arcs:sg13g2_sdfbbp_1/typ/slew/SET_B-Q_N@RESET_B/fall/between` |
+
+signoff judges each table at one grid point and one point between grid points a corner, and at most of those the two levels differ by less than the bound. The swap is caught on the transition between points at `typ` (100.7 ps against 94.54 ps in ngspice, +6.6 %, in the fault run of `signoff run signoff/full.toml` on commit 05b137f). `tests/test_write.py::test_scan_flip_flop_cell_file` catches the same patch on every group.
+
 XP8 and XN8 form the master latch's forward inverter, which drives the slave node through the slave transmission gate. The plan allowed either. A doubled XN8 moves CLK to Q fall at 174 ps and 1 fF by +3.4 % only, inside the 5 % bound, while a doubled XP8 moves CLK to Q rise at 18.6 ps and 39 fF by +11.1 %, each against the kit netlist with the same probe (`python scripts/method_figures.py netlist-fault`, run on commit 63cde29). The patch therefore doubles XP8.
 
 ## Figures
