@@ -90,22 +90,19 @@ def pwl(points):
     return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
-@pytest.mark.slow
-def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
-    # A grid point of the written tables: 0.174 ns and 23.4 fF, and the slowest of the 16 levels of CLK,
-    # D, SCD and SCE with RESET_B released (when RESET_B) and again with RESET_B held low (when !RESET_B)
-    slew, load = 0.174, 0.0234
-    ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 8e-9
-    names = ("CLK", "D", "SCD", "SCE")
-    sources = {name: [(0, 0)] for name in ("RESET_B", "SET_B", *names)}
+SCAN_SIDES = ("CLK", "D", "SCD", "SCE")
+
+
+def scan_sources(states, vdd, period, set_fall, set_rise):
+    """Sources of one scan flip-flop state a period: RESET_B clears Q and is released unless the state
+    holds it low, CLK rises where the state has it high, the data pins take their levels, then SET_B falls
+    at 2 ns and rises at 4 ns, each over the given ramp."""
+    sources = {name: [(0, 0)] for name in ("RESET_B", "SET_B", *SCAN_SIDES)}
     sources["RESET_B"], sources["SET_B"] = [(0, vdd)], [(0, vdd)]
 
-    def move(name, time, level, length=edge):
+    def move(name, time, level, length=20e-12):
         sources[name] += [(time, sources[name][-1][1]), (time + length, level)]
 
-    # Each state: clear, clock in the cleared 0 where CLK is high, set the data pins, then assert SET_B
-    levels = [dict(zip(names, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))) for state in range(16)]
-    states = [{**state, "RESET_B": held} for held in (1, 0) for state in levels]
     for index, state in enumerate(states):
         start = index * period
         move("RESET_B", start + 0.2e-9, 0)
@@ -113,16 +110,33 @@ def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
             move("RESET_B", start + 0.6e-9, vdd)
         if state["CLK"]:
             move("CLK", start + 1.0e-9, vdd)
-        for position, name in enumerate(names[1:]):
+        for position, name in enumerate(SCAN_SIDES[1:]):
             if state[name]:
                 move(name, start + 1.4e-9 + 0.1e-9 * position, vdd)
-        move("SET_B", start + 2e-9, 0, ramp)
-        move("SET_B", start + 4e-9, vdd)
+        move("SET_B", start + 2e-9, 0, set_fall)
+        move("SET_B", start + 4e-9, vdd, set_rise)
         if not state["RESET_B"]:
             move("RESET_B", start + 6e-9, vdd)
-        for name in names:
+        for name in SCAN_SIDES:
             if state[name]:
                 move(name, start + 6.6e-9, 0)
+    return sources
+
+
+def scan_levels(held):
+    """The 16 levels of CLK, D, SCD and SCE, with RESET_B at the given level."""
+    return [{**dict(zip(SCAN_SIDES, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))), "RESET_B": held}
+            for state in range(16)]
+
+
+@pytest.mark.slow
+def test_scan_flip_flop_set_against_its_own_deck(tmp_path):
+    # A grid point of the written tables: 0.174 ns and 23.4 fF, and the slowest of the 16 levels of CLK,
+    # D, SCD and SCE with RESET_B released (when RESET_B) and again with RESET_B held low (when !RESET_B)
+    slew, load = 0.174, 0.0234
+    ramp, vdd, period = slew * 1e-9 / 0.6, 1.2, 8e-9
+    states = scan_levels(1) + scan_levels(0)
+    sources = scan_sources(states, vdd, period, ramp, 20e-12)
     measures = [f"meas tran d{index} trig v(SET_B) val=0.6 td={index * period + 1e-9:.6e} fall=1 "
                 f"targ v(Q) val=0.6 td={index * period + 1e-9:.6e} rise=1" for index in range(32)]
     measured = run_case(tmp_path, "sdfbbp_set_to_q.sp", {
@@ -158,29 +172,10 @@ def test_scan_flip_flop_set_release_against_its_own_deck(tmp_path):
     # A grid point of the written table: 0.174 ns and 23.4 fF, and the slowest of the 16 side states
     # with RESET_B held low
     slew, load = 0.174, 0.0234
-    ramp, edge, vdd, period = slew * 1e-9 / 0.6, 20e-12, 1.2, 8e-9
-    names = ("CLK", "D", "SCD", "SCE")
-    sources = {name: [(0, 0)] for name in ("RESET_B", "SET_B", *names)}
-    sources["RESET_B"], sources["SET_B"] = [(0, vdd)], [(0, vdd)]
+    ramp, vdd, period = slew * 1e-9 / 0.6, 1.2, 8e-9
+    states = scan_levels(0)
+    sources = scan_sources(states, vdd, period, 20e-12, ramp)
 
-    def move(name, time, level, length=edge):
-        sources[name] += [(time, sources[name][-1][1]), (time + length, level)]
-
-    states = [dict(zip(names, (state >> 3 & 1, state >> 2 & 1, state >> 1 & 1, state & 1))) for state in range(16)]
-    for index, state in enumerate(states):
-        start = index * period
-        move("RESET_B", start + 0.2e-9, 0)
-        if state["CLK"]:
-            move("CLK", start + 1.0e-9, vdd)
-        for position, name in enumerate(names[1:]):
-            if state[name]:
-                move(name, start + 1.4e-9 + 0.1e-9 * position, vdd)
-        move("SET_B", start + 2e-9, 0)
-        move("SET_B", start + 4e-9, vdd, ramp)
-        move("RESET_B", start + 6e-9, vdd)
-        for name in names:
-            if state[name]:
-                move(name, start + 6.6e-9, 0)
     # Edges are counted from each release of SET_B, so a level left by power-up never shifts a count
     measures = []
     for index in range(16):
