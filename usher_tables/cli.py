@@ -256,7 +256,8 @@ def grid_misses(job, cache, slews, loads, bound):
                 reference = rows[point][column] * time_unit
                 model = table.lookup(*point) * time_unit
                 ratio = abs(model - reference) / bound.allowed(reference)
-                worst = max(worst, (ratio, (measure.arc_name(related, output, timing_type, when), column), point), key=lambda item: item[0])
+                arc = measure.arc_name(related, output, timing_type, when)
+                worst = max(worst, (ratio, (arc, column), point), key=lambda item: item[0])
                 if bound.misses(model, reference):
                     failures.add(point)
     return sorted(failures), worst

@@ -314,7 +314,7 @@ class Storage:
                 value = forced if polarity > 0 else 1 - forced
                 timing_type = "preset" if value else "clear"
                 overridden = self.overridden(pin)
-                for levels in assignments(overridden) if overridden else [{}]:
+                for levels in assignments(overridden):
                     arcs.append((pin, output, timing_type, ("rise" if value else "fall",), self.condition(pin, levels)))
                 for levels in assignments(overridden):
                     if self.asserted_with(pin, levels):
