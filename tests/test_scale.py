@@ -224,6 +224,14 @@ def test_missing_cell_is_left_out_and_listed(typical):
     assert [cell.args[0] for cell in scaled.groups("cell")] == ["cases_inv"]
 
 
+def test_cells_missing_from_the_typical_library_in_the_calibration_order(typical):
+    calibration = calibration_of(typical, 1.3)
+    _, left_out = interpolate(subset(typical, ["cases_dff"]), calibration, 0.5, "usher_ro", "case")
+    assert left_out == {"cases_inv": "missing from the typical library"}
+    _, left_out = interpolate(subset(typical, []), calibration, 0.5, "usher_ro", "case")
+    assert list(left_out) == [cell.args[0] for cell in calibration.groups("cell")] == ["cases_dff", "cases_inv"]
+
+
 @pytest.mark.parametrize("position", [-0.1, math.nan])
 def test_unusable_position(typical, position):
     with pytest.raises(LibertyError, match="not usable"):

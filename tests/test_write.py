@@ -9,6 +9,8 @@ from usher_tables import cli, kit, measure, stimulus, write
 from usher_tables.liberty import Table, parse, parse_file
 from usher_tables.liberty import write as write_liberty
 
+from test_sta import read_with_sta
+
 
 @pytest.fixture(scope="module")
 def facts():
@@ -384,15 +386,10 @@ def test_scan_flip_flop_release_against_its_sense(tmp_path, scan_facts):
 
 
 def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
-    import os
-    import subprocess
-    from pathlib import Path
     written(tmp_path, scan_facts, "sg13g2_sdfbbp_1", RELEASE_EDGES)
-    script = Path(__file__).parent / "sta" / "read_library.tcl"
-    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                            env={**os.environ, "USHER_LIBERTY": str(tmp_path / "sg13g2_sdfbbp_1.lib")}, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 10" in result.stdout
+    status, output = read_with_sta(tmp_path / "sg13g2_sdfbbp_1.lib")
+    assert status == 0, output
+    assert "usher cell usher_typ/sg13g2_sdfbbp_1 arcs 10" in output
 
 
 def test_condition_texts_of_two_pins():

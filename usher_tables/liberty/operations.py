@@ -420,6 +420,7 @@ def interpolate(typical, calibration, position, name, comment):
             result.append(_interpolate_group(cell, calibrated[cell_name], position, templates, cell_name))
         except LeftOut as reason:
             left_out[cell_name] = str(reason)
-    for cell_name in calibrated.keys() - typical_cells.keys():
-        left_out[cell_name] = "missing from the typical library"
+    for cell_name in calibrated:
+        if cell_name not in typical_cells:
+            left_out[cell_name] = "missing from the typical library"
     return result, left_out
