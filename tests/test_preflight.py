@@ -55,8 +55,8 @@ def test_accepted_deck_runs_op(tmp_path):
     assert (run_dir / "accepted.sp.log").read_text() == output
 
 
-def test_machine_default_pdk_is_overridden(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+def test_wrong_pdk_is_overridden(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
     run_dir = stage(tmp_path, "accepted.sp")
     preflight(run_dir, "accepted.sp", KIT_ROOT)
 

@@ -130,7 +130,7 @@ def test_run_passes_folder_and_kit_name(tmp_path, monkeypatch):
     run_dir = stage(tmp_path, "accepted.sp")
     fake = FakeRun("Circuit: * accepted\ni(vd) = -4.0e-04\n")
     monkeypatch.setattr(rundir.subprocess, "Popen", fake)
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
 
     output = run_ngspice(run_dir, "accepted.sp", kit_root=KIT_ROOT)
     command, options = fake.calls[0]
