@@ -4,6 +4,8 @@ usher-tables characterises the sequential cells of the IHP SG13G2 standard-cell 
 
 This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C) and at the calibration corner `cal_ss` (mos_ss, 1.2 V, 25 °C), simulates the ring oscillator, and scales `typ` to the ring period of two dies: `ro_ss` (mos_ss) and `ro_mid_ss` (a die halfway between mos_tt and mos_ss, which the scale never saw). The full build adds the double-drive flip-flop `sg13g2_dfrbpq_2`, the scan flip-flop with clear and set `sg13g2_sdfbbp_1`, and the corners `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
 
+This release writes no setup, hold, recovery, removal or minimum pulse width tables. OpenSTA therefore reports every register-to-register path of a design timed with these libraries as unconstrained, and its slack reads as met. The delays and transitions can be used for path delays, but a library for timing sign-off needs the constraint tables of the next release.
+
 ## Quick start
 
 You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `python3` on the path, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` itself, because the machine default may name another kit.
@@ -19,7 +21,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 
 ## Sign-off
 
-The project is signed off by the machine's `signoff` command, which this project needs but does not provide. It re-simulates the written library against the kit's netlists and judges logic, Liberty, arcs, the median error against the kit's tables, and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. While `signoff/pending` holds rows, the best verdict is `SIGNOFF OPEN`.
+The project is signed off by the machine's `signoff` command, which this project needs but does not provide. It re-simulates the written library against the kit's netlists and judges logic, Liberty, arcs, the median error against the kit's tables, and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. A configuration's verdict covers only what that configuration judges. `signoff run signoff/usher.toml` can end in `SIGNOFF PASS` while `signoff/pending` still holds rows of the full build (`full:`) and of the plan (`plan:`), because those rows are not about the CI sample. A release is cut only when `signoff/pending` is empty.
 
 ```
 signoff run signoff/usher.toml
