@@ -113,9 +113,9 @@ def test_windows_interpolate_between_corners():
 # Limits of the level checks
 
 
-def run_with_one_edge(vdd, edge="rise"):
+def run_with_one_edge(vdd, edge="rise", output_edge=None):
     step = stimulus.Step(0.0, 1e-10, 1e-9, {"A": 1 if edge == "rise" else 0},
-                        ("A", edge, {"Y": ("combinational", edge)}, "", ()), True)
+                        ("A", edge, {"Y": ("combinational", output_edge or edge)}, "", ()), True)
     names = {"b0o0": ("level_before", 0, 0, "Y", step), "a0o0": ("level_after", 0, 0, "Y", step),
              "d0o0": ("delay", 0, 0, "Y", step), "t0o0": ("transition", 0, 0, "Y", step)}
     return measure.Run("x", "", names)
@@ -162,6 +162,32 @@ def test_failed_meas_names_arc(conditions):
     values = {"b0o0": 0.0, "a0o0": conditions.vdd, "t0o0": 2e-11}
     with pytest.raises(measure.MeasureError, match=r"A at point 1: A to Y combinational \(rise\): measurement failed"):
         measure.edges_of_run(run_with_one_edge(conditions.vdd), values, conditions, "A at point 1")
+
+
+# Just above zero on a rising output and on an inverted falling one, then zero and below
+@pytest.mark.parametrize("output_edge, transition, passes", [
+    ("rise", 1e-15, True), ("fall", 1e-15, True),
+    ("rise", 0.0, False), ("rise", -2e-11, False), ("fall", -2e-11, False),
+])
+def test_transition_not_above_zero_names_arc_and_point(conditions, output_edge, transition, passes):
+    levels = {"rise": (0.0, conditions.vdd), "fall": (conditions.vdd, 0.0)}[output_edge]
+    values = {"b0o0": levels[0], "a0o0": levels[1], "d0o0": 1e-10, "t0o0": transition}
+    run = run_with_one_edge(conditions.vdd, "rise", output_edge)
+    if passes:
+        found = measure.edges_of_run(run, values, conditions, "A at point 1")
+        assert found[0]["transition"] == pytest.approx(transition * conditions.derate)
+    else:
+        with pytest.raises(measure.MeasureError,
+                           match=r"A at point 1: A to Y combinational \(rise\): transition of \S+ s is not above zero"):
+            measure.edges_of_run(run, values, conditions, "A at point 1")
+
+
+def test_garbled_transition_fails(conditions):
+    run = run_with_one_edge(conditions.vdd, "rise", "fall")
+    text = f"USHER x b0o0={conditions.vdd} a0o0=0 d0o0=1e-10 t0o0=-2e-1x1\n"
+    values = measure.parse_results(text, [run])["x"]
+    with pytest.raises(measure.MeasureError, match=r"A at point 1: A to Y combinational \(rise\): measurement failed"):
+        measure.edges_of_run(run, values, conditions, "A at point 1")
 
 
 @pytest.mark.parametrize("level, passes", [(0.89, False), (0.91, True)])
@@ -237,22 +263,27 @@ def within(value, expected, tolerance):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("netlist, meets", [("delay_lines.sp", True), ("delay_lines_past.sp", False)])
-def test_delay_and_transition_on_known_ramps(tmp_path, conditions, netlist, meets):
-    cell = stand_in("delay_lines", ["A"], {"Y": 1})
+@pytest.mark.parametrize("netlist, sense, meets", [
+    ("delay_lines.sp", 1, True), ("delay_lines_past.sp", 1, False), ("delay_lines_inverting.sp", -1, True)])
+def test_delay_and_transition_on_known_ramps(tmp_path, conditions, netlist, sense, meets):
+    cell = stand_in("delay_lines", ["A"], {"Y": sense})
     job = stand_in_job(tmp_path, cell, ["Y", "A", "VDD", "VSS"], netlist, conditions)
     transition = 50e-12
     sequence = measure.Sequence(conditions.vdd, {"A": 0}, 0.2e-9)
+    output_edges = {"rise": "rise", "fall": "fall"} if sense > 0 else {"rise": "fall", "fall": "rise"}
     for level, edge in ((1, "rise"), (0, "fall")):
         ramp = conditions.ramp(transition, edge)
-        sequence.step({"A": level}, ramp, 1e-9, measured=("A", edge, {"Y": ("combinational", edge)}, "", ()),
+        sequence.step({"A": level}, ramp, 1e-9,
+                      measured=("A", edge, {"Y": ("combinational", output_edges[edge])}, "", ()),
                       moves_output=True, marks=(ramp / 2, 0.5e-9, 1e-12))
     run = measure.timing_run("known", cell, conditions, sequence, 1e-15, measure.TIMING_STEP_S)
     text = measure.deck_text(cell, job.ports, conditions, [run], "* known ramps")
     results = measure.run_deck(job.run_dir, "known.sp", text, [run])
-    edges = {edge["output_edge"]: edge for edge in measure.edges_of_run(run, results["known"], conditions, "known")}
+    edges = {edge["input_edge"]: edge for edge in measure.edges_of_run(run, results["known"], conditions, "known")}
+    assert {edge: found["output_edge"] for edge, found in edges.items()} == output_edges
 
-    # The delay lines give 100 ps rising and 150 ps falling, and copy the ramp
+    # The delay lines give 100 ps after A rises and 150 ps after A falls, and copy the ramp,
+    # upside down in the inverting one
     assert within(edges["rise"]["delay"], 100e-12, 0.2e-12) is meets
     assert within(edges["fall"]["delay"], 150e-12, 0.2e-12) is meets
     assert within(edges["rise"]["transition"], transition, 0.2e-12)

@@ -353,6 +353,8 @@ def edges_of_run(run, values, conditions, where):
         transition = values.get(f"t{suffix}")
         if seen != expected_edge or delay is None or transition is None:
             raise MeasureError(f"{where}: {arc}: measurement failed (edge {seen}, delay {delay}, transition {transition})")
+        if transition <= 0:
+            raise MeasureError(f"{where}: {arc}: transition of {transition:.4g} s is not above zero")
         found.append({
             "related": related, "output": output, "timing_type": timing_type, "input_edge": input_edge,
             "output_edge": seen, "delay": delay, "transition": transition * conditions.derate, "side": side,
