@@ -1,12 +1,14 @@
 """Liberty writer, sense guard and merge"""
 
 import csv
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from usher_tables import cli, kit, measure, stimulus, write
-from usher_tables.liberty import Table, parse, parse_file
+from usher_tables import cli, grids, kit, measure, stimulus, write
+from usher_tables.liberty import Attribute, ComplexAttribute, Table, parse, parse_file, unquote
 from usher_tables.liberty import write as write_liberty
 
 from test_sta import read_with_sta
@@ -254,9 +256,13 @@ def set_edges(directory, name, edges):
     path.write_text("\n".join([lines[0]] + [",".join(line.split(",")[:-2] + [edges, ""]) for line in lines[1:]]) + "\n")
 
 
+WRITTEN_SLEWS = [0.0186, 0.3, 2.5074]
+WRITTEN_LOADS = [0.001, 0.05, 0.3]
+
+
 def written(tmp_path, facts, name, edges):
     """The library of one cell written from made-up tables, with the given arcs' measured edges, read back."""
-    slews, loads = [0.0186, 0.3, 2.5074], [0.001, 0.05, 0.3]
+    slews, loads = WRITTEN_SLEWS, WRITTEN_LOADS
     fake_tables(tmp_path / "tables", stimulus.cell_kind(name, facts["cells"][name]["logic"]), slews, loads)
     for table, pairs in edges.items():
         set_edges(tmp_path / "tables", table, pairs)
@@ -265,11 +271,14 @@ def written(tmp_path, facts, name, edges):
     return parse_file(tmp_path / f"{name}.lib")
 
 
+LATCH_EDGES = {
+    "D-Q.combinational.csv": "rise>rise fall>fall", "D-Q_N.combinational.csv": "rise>fall fall>rise",
+    "GATE_N-Q.falling_edge.csv": "fall>rise fall>fall", "GATE_N-Q_N.falling_edge.csv": "fall>rise fall>fall",
+}
+
+
 def test_latch_cell_file(tmp_path, latch_facts):
-    cell = written(tmp_path, latch_facts, "sg13g2_dllr_1", {
-        "D-Q.combinational.csv": "rise>rise fall>fall", "D-Q_N.combinational.csv": "rise>fall fall>rise",
-        "GATE_N-Q.falling_edge.csv": "fall>rise fall>fall", "GATE_N-Q_N.falling_edge.csv": "fall>rise fall>fall",
-    }).find("cell", "sg13g2_dllr_1")
+    cell = written(tmp_path, latch_facts, "sg13g2_dllr_1", LATCH_EDGES).find("cell", "sg13g2_dllr_1")
     group = cell.find("latch")
     assert group.args == ["IQ", "IQN"]
     assert (group.value("data_in"), group.value("enable"), group.value("clear")) == ("D", "!GATE_N", "!RESET_B")
@@ -395,3 +404,102 @@ def test_sta_reads_the_release_arcs(tmp_path, scan_facts):
 def test_condition_texts_of_two_pins():
     assert write.condition_texts((("RESET_B", 0), ("R2", 1))) == ("!RESET_B&R2", "RESET_B == 1'b0 && R2 == 1'b1")
     assert write.condition_texts((("RESET_B", 1),)) == ("RESET_B", "RESET_B == 1'b1")
+
+
+# Storage groups and templates of each written cell
+
+CELL_EDGES = {
+    "sg13g2_dfrbp_1": {},
+    "sg13g2_dfrbpq_2": {},
+    "sg13g2_dllr_1": LATCH_EDGES,
+    "sg13g2_inv_1": {"A-Y.combinational.csv": "rise>fall fall>rise"},
+    "sg13g2_sdfbbp_1": RELEASE_EDGES,
+    "sg13g2_slgcp_1": {"CLK-GCLK.combinational.csv": "rise>rise fall>fall"},
+}
+STORAGE_GROUPS = ("ff", "latch", "statetable")
+SAMPLES = Path(__file__).parent.parent / "liberty"
+
+
+@pytest.fixture(scope="module")
+def cell_facts():
+    return kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", list(CELL_EDGES))
+
+
+@pytest.fixture(scope="module")
+def kit_library(cell_facts):
+    return kit.read_liberty(cell_facts["liberty"])
+
+
+def storage_content(cell):
+    """Arguments and attributes of each ff, latch and statetable group of a cell, without quotes or line breaks."""
+    found = {}
+    for group in cell.groups():
+        if group.name not in STORAGE_GROUPS:
+            continue
+        content = {"arguments": [unquote(argument) for argument in group.args]}
+        for child in group.children:
+            if isinstance(child, Attribute) and child.name == "table":
+                rows = re.sub(r"\\[ \t]*\r?\n", " ", unquote(child.value)).split(",")
+                content[child.name] = [" ".join(row.split()) for row in rows]
+            elif isinstance(child, Attribute):
+                content[child.name] = unquote(child.value)
+            elif isinstance(child, ComplexAttribute):
+                content[child.name] = [unquote(value) for value in child.values]
+            else:
+                content[child.name] = child.copy()
+        assert group.name not in found, f"{cell.label()} has two {group.name} groups"
+        found[group.name] = content
+    return found
+
+
+@pytest.mark.parametrize("name", list(CELL_EDGES))
+def test_storage_group_keeps_the_kits(tmp_path, cell_facts, kit_library, name):
+    # The kit's group, clear_preset_var and preset included, is what STA and Yosys see of the storage
+    kits = storage_content(kit.find_cell(kit_library, name))
+    ours = storage_content(written(tmp_path, cell_facts, name, CELL_EDGES[name]).find("cell", name))
+    print(f"{name}: {', '.join(f'{group} with {len(content) - 1} attributes' for group, content in kits.items()) or 'none'}")
+    assert ours == kits
+
+
+@pytest.mark.parametrize("name", list(CELL_EDGES))
+def test_sample_storage_group_keeps_the_kits(kit_library, name):
+    sample = parse_file(SAMPLES / "typ" / f"{name}.lib")
+    assert storage_content(sample.find("cell", name)) == storage_content(kit.find_cell(kit_library, name))
+
+
+def written_indexes(group):
+    return [float(value) for value in unquote(group.complex("index_1")[0]).split(",")], \
+        [float(value) for value in unquote(group.complex("index_2")[0]).split(",")]
+
+
+def check_templates(library, slews, loads):
+    """Each template's index_1 and index_2 are the grid of the variable it names, and each table's are its template's."""
+    axes = {"input_net_transition": slews, "total_output_net_capacitance": loads}
+    templates = {unquote(group.args[0]): group for group in library.groups("lu_table_template")}
+    assert templates
+    for name, template in templates.items():
+        variables = template.value("variable_1"), template.value("variable_2")
+        print(f"template {name}: {variables[0]} and {variables[1]}")
+        assert set(variables) <= set(axes), f"template {name} names {variables}"
+        assert written_indexes(template) == (axes[variables[0]], axes[variables[1]])
+    for cell in library.groups("cell"):
+        for pin in cell.groups("pin"):
+            for timing in pin.groups("timing"):
+                for table in timing.groups():
+                    assert written_indexes(table) == written_indexes(templates[unquote(table.args[0])])
+
+
+@pytest.mark.parametrize("name", list(CELL_EDGES))
+def test_template_indexes_are_the_grid(tmp_path, cell_facts, name):
+    # The grid is in the kit's time and capacitance units, which the written header keeps
+    library = written(tmp_path, cell_facts, name, CELL_EDGES[name])
+    units = cell_facts["header"]["units"]
+    assert library.value("time_unit") == units["time_unit"]
+    assert library.complex("capacitive_load_unit") == units["capacitive_load_unit"]
+    check_templates(library, WRITTEN_SLEWS, WRITTEN_LOADS)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+@pytest.mark.parametrize("name", list(CELL_EDGES))
+def test_sample_template_indexes_are_the_grid(corner, name):
+    check_templates(parse_file(SAMPLES / corner / f"{name}.lib"), *grids.grid_of(name))
