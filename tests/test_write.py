@@ -452,19 +452,29 @@ def storage_content(cell):
     return found
 
 
+def check_storage(cell, kit_cell):
+    """The cell's storage groups against the kit's, attribute by attribute."""
+    ours, kits = storage_content(cell), storage_content(kit_cell)
+    name = unquote(cell.args[0])
+    print(f"{name}: {', '.join(f'{group} with {len(content) - 1} attributes' for group, content in kits.items()) or 'none'}")
+    assert sorted(ours) == sorted(kits), f"{name} has groups {sorted(ours)}, the kit {sorted(kits)}"
+    for group, content in kits.items():
+        for attribute, value in content.items():
+            assert ours[group].get(attribute) == value, \
+                f"{name}: {group} {attribute} is {ours[group].get(attribute)!r}, the kit's {value!r}"
+        assert sorted(ours[group]) == sorted(content), f"{name}: {group} holds attributes the kit's does not"
+
+
+# The kit's group, clear_preset_var and preset included, is what STA and Yosys see of the storage
 @pytest.mark.parametrize("name", list(CELL_EDGES))
 def test_storage_group_keeps_the_kits(tmp_path, cell_facts, kit_library, name):
-    # The kit's group, clear_preset_var and preset included, is what STA and Yosys see of the storage
-    kits = storage_content(kit.find_cell(kit_library, name))
-    ours = storage_content(written(tmp_path, cell_facts, name, CELL_EDGES[name]).find("cell", name))
-    print(f"{name}: {', '.join(f'{group} with {len(content) - 1} attributes' for group, content in kits.items()) or 'none'}")
-    assert ours == kits
+    check_storage(written(tmp_path, cell_facts, name, CELL_EDGES[name]).find("cell", name),
+                  kit.find_cell(kit_library, name))
 
 
 @pytest.mark.parametrize("name", list(CELL_EDGES))
 def test_sample_storage_group_keeps_the_kits(kit_library, name):
-    sample = parse_file(SAMPLES / "typ" / f"{name}.lib")
-    assert storage_content(sample.find("cell", name)) == storage_content(kit.find_cell(kit_library, name))
+    check_storage(parse_file(SAMPLES / "typ" / f"{name}.lib").find("cell", name), kit.find_cell(kit_library, name))
 
 
 def written_indexes(group):
