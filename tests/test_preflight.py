@@ -75,6 +75,7 @@ def test_machine_default_pdk_is_overridden(tmp_path, monkeypatch):
         ("osdi_command.sp", "pre_osdi", "osdi_command.sp:9"),
         ("instance_m.sp", "instance", "instance_m.sp:5"),
         ("instance_subckt.sp", "instance", "instance_subckt.sp:4"),
+        ("instance_binned.sp", "instance", "instance_binned.sp:6"),
         ("model_misnamed.sp", "model", "model_misnamed.sp:2"),
         ("section_bad.sp", "model", "sections.lib:7"),
         ("nqs_not_loaded.sp", "model", "sg13g2_moslv_parm.lib:189"),
@@ -82,12 +83,34 @@ def test_machine_default_pdk_is_overridden(tmp_path, monkeypatch):
         ("section_missing.sp", "read", "section_missing.sp:2"),
         ("lib_one_word.sp", "read", "lib_one_word.sp:2"),
         ("include_loop.sp", "read", "loop.lib:2"),
+        ("continuation_after_endc.sp", "read", "continuation_after_endc.sp:12"),
     ],
 )
 def test_rejected(tmp_path, deck_name, rule, where):
     error = rejection(stage(tmp_path, deck_name), deck_name)
     assert error.rules == {rule}
     assert f"{where}: [{rule}]" in str(error)
+
+
+def test_binned_model_needs_an_n_instance(tmp_path):
+    # The bins nch.0 and nch.1 are the OSDI model nch, so its M instance is refused and its N instance kept
+    run_dir = stage(tmp_path, "instance_binned.sp")
+    error = rejection(run_dir, "instance_binned.sp")
+    assert "M1 uses OSDI model nch (psp103va)" in str(error)
+    deck = run_dir / "instance_binned.sp"
+    deck.write_text(deck.read_text().replace("\nM1 ", "\nNm1 "))
+    preflight(run_dir, "instance_binned.sp", KIT_ROOT)
+
+
+def test_continuation_after_endc_is_not_joined(tmp_path):
+    # The same line after a netlist line joins it, and after .endc it has no line before it
+    run_dir = stage(tmp_path, "continuation_after_endc.sp")
+    error = rejection(run_dir, "continuation_after_endc.sp")
+    assert "continuation_after_endc.sp:12: [read] continuation line with no line before it" in str(error)
+    deck = run_dir / "continuation_after_endc.sp"
+    lines = deck.read_text().splitlines()
+    deck.write_text("\n".join([*lines[:5], lines[11], *lines[5:11], *lines[12:]]) + "\n")
+    preflight(run_dir, "continuation_after_endc.sp", KIT_ROOT)
 
 
 def test_each_problem_is_listed_once(tmp_path):
