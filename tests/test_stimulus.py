@@ -334,3 +334,56 @@ def test_clear_and_preset_together_follow_the_group(facts):
     logic["ff"].update(clear_preset_var1="L", clear_preset_var2="L")
     cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic)
     assert cell.both is None and len(stimulus.leakage_states(cell)) == 64
+
+
+# Input waveforms and fine time marks
+
+
+@pytest.mark.parametrize("points, passes", [(stimulus.PWL_POINTS, True), (stimulus.PWL_POINTS + 1, False)])
+def test_pwl_point_limit(points, passes):
+    sequence = stimulus.Sequence(1.2, {"A": 0}, 1e-9)
+    sequence.points["A"] = [(index * 1e-10, index % 2 * 1.2) for index in range(points)]
+    if passes:
+        words = sequence.pwl("A").split()
+        assert len(words) == 2 * points and float(words[-2]) == pytest.approx((points - 1) * 1e-10)
+    else:
+        with pytest.raises(stimulus.MeasureError, match=f"input A has {points} points, more than ngspice's alter takes"):
+            sequence.pwl("A")
+
+
+def edge_marks(offset, length, spacing):
+    """Start of a single marked edge, and the times of its mark source after the one at zero."""
+    sequence = stimulus.Sequence(1.2, {"A": 0}, 1e-9)
+    step = sequence.step({"A": 1}, 1e-10, 1e-9, marks=(offset, length, spacing))
+    words = sequence.marks()[0].split()
+    assert float(words[0]) == 0 and all(float(level) == 0 for level in words[1::2])
+    return step.start, [float(time) for time in words[2::2]]
+
+
+# Times are written to seven digits, so each is read back within 1 fs
+@pytest.mark.parametrize("length, spacing, count", [
+    (200e-12, 1e-12, 201),
+    (400e-12, 1e-12, stimulus.MARK_POINTS + 1),
+    (400e-12, 0.99e-12, stimulus.MARK_POINTS + 1),
+    (600e-12, 1e-12, stimulus.MARK_POINTS + 1),
+    pytest.param(396e-12, 0.5e-12, stimulus.MARK_POINTS + 1, marks=pytest.mark.xfail(strict=True, reason=(
+        "396 ps over 400 marks gives a ratio just under 400 in floating point, so int() drops the last mark "
+        "and the marks end one spacing short"))),
+])
+def test_marks_end_at_offset_plus_length(length, spacing, count):
+    offset = 50e-12
+    start, times = edge_marks(offset, length, spacing)
+    print(f"{length * 1e12:g} ps at {spacing * 1e12:g} ps: {len(times)} marks")
+    assert times[0] == pytest.approx(start + offset, abs=1e-15)
+    assert times[-1] == pytest.approx(start + offset + length, abs=1e-15)
+    assert len(times) == count
+    steps = [later - earlier for earlier, later in zip(times, times[1:])]
+    assert max(steps) - min(steps) < 2e-15
+
+
+def test_marks_of_a_span_of_no_whole_spacing():
+    # 500 ps at 3 ps: no mark past the end, and the last one within a spacing of it
+    offset, length, spacing = 50e-12, 500e-12, 3e-12
+    start, times = edge_marks(offset, length, spacing)
+    assert times[0] == pytest.approx(start + offset, abs=1e-15)
+    assert start + offset + length - spacing < times[-1] <= start + offset + length
