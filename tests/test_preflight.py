@@ -103,7 +103,7 @@ def test_binned_model_needs_an_n_instance(tmp_path):
 
 
 def test_continuation_after_endc_is_not_joined(tmp_path):
-    # The same line after a netlist line joins it, and after .endc it has no line before it
+    # After .endc the line has no line before it, and moved under the instance it joins the instance
     run_dir = stage(tmp_path, "continuation_after_endc.sp")
     error = rejection(run_dir, "continuation_after_endc.sp")
     assert "continuation_after_endc.sp:12: [read] continuation line with no line before it" in str(error)
