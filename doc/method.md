@@ -64,7 +64,7 @@ Each edge starts after the previous edge and the outputs have settled. The settl
 
 The largest time step is 20 ps. Across each measured output edge, a source of marks (a flat PWL with a point every twelfth of the expected transition, at most 400 points) places breakpoints so that the slew between 20 and 80 % is resolved. A deck has eight mark sources, or as many as its busiest transient has measured edges, and every transient empties the sources that it does not use, so that no breakpoint is carried over from the transient before. The marks were compared with a 0.2 ps step and no marks at three grid points of `sg13g2_dfrbp_1` (18.6 ps and 6.6 fF, 174 ps and 39 fF, 640.8 ps and 108 fF) in `python scripts/method_figures.py marks`, run on commit 63cde29. Transitions agreed within 0.16 ps (0.12 %) and delays within 0.66 ps (0.10 %), and the marked run took 7.7 s of wall time against 359 s, with the runs side by side on a shared machine. A run with a 2 ps step and no marks was aborted by ngspice (timestep too small), so no comparison with a 2 ps step is given.
 
-A `meas` that fails, an output that never crosses, or a transient that ngspice aborts stops the cell with an error that names the arc and the grid point, and nothing is written for that cell.
+A `meas` that fails, an output that never crosses, a transition of zero or less, or a transient that ngspice aborts stops the cell with an error that names the arc and the grid point, and nothing is written for that cell.
 
 ## Side states
 
