@@ -110,6 +110,7 @@ worst:
 full:
 	$(MAKE) CELLS="$(FULL_CELLS)" worst sample
 	signoff run signoff/full.toml
+	signoff run signoff/sdfbbp_both_asserted.toml
 
 check: .venv/installed
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 | `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core) |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
 | `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
-| `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` |
+| `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` and `signoff run signoff/sdfbbp_both_asserted.toml` |
 
 `.ci/run` runs both from a clean clone, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
 
@@ -27,7 +27,7 @@ The project is signed off by the machine's `signoff` command, which this project
 signoff run signoff/usher.toml
 ```
 
-`signoff/usher.toml` judges the CI sample and includes the locked limits `signoff/usher.limits.toml` (corners `typ`, `ro_ss` and `ro_mid_ss`, 5 % or 2 ps per arc, 25 % median against the kit). `signoff/full.toml` judges the full build and includes `signoff/full.limits.toml`, which adds `slow`, `fast`, `ro_ff` and `ro_mid_ff`. Do not edit the locked files. The results of full runs are kept in `doc/results.md`.
+`signoff/usher.toml` judges the CI sample and includes the locked limits `signoff/usher.limits.toml` (corners `typ`, `ro_ss` and `ro_mid_ss`, 5 % or 2 ps per arc, 25 % median against the kit). `signoff/full.toml` judges the full build and includes `signoff/full.limits.toml`, which adds `slow`, `fast`, `ro_ff` and `ro_mid_ff`. `signoff/sdfbbp_both_asserted.toml` includes the same limits and judges the arcs of `sg13g2_sdfbbp_1` with RESET_B and SET_B both asserted, which need input vectors of their own (see `doc/method.md`). The halfway dies carry `unlike_kit` in the locked files, so the median against the kit is judged at `typ`, `slow` and `fast` and not on those dies. Do not edit the locked files. The results of full runs are kept in `doc/results.md`.
 
 ## Build steps
 

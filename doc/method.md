@@ -107,7 +107,7 @@ The kit's `sg13g2_dllr_1` has no arc for RESET_B rising while the latch is open 
 
 The release of SET_B in `sg13g2_sdfbbp_1` while RESET_B is held low is written, although the kit's library has no such arc. It differs from the latch's release in that no clock or data pin takes part. The `ff` group's `clear_preset_var1` defines Q on both sides of the edge, and Q follows the clear as soon as SET_B lets go. The arc is therefore a plain asynchronous arc of its own timing type (`clear` on Q, because Q falls), and the `when` and `sdf_cond` name the one state in which it happens.
 
-signoff's arcs check never drives RESET_B and SET_B low together, so it notes the groups under `when : "!RESET_B"` as not simulated. Those groups are compared with decks of their own at one grid point of `typ` (see Second simulations), and the row `plan:arcs:sdfbbp-both-asserted` of `signoff/pending` records that signoff does not judge them.
+Without vectors, signoff's arcs check takes its sequences from the Liberty function, whose state is unknown while clear and preset are both active, so it never moves SET_B while RESET_B is low. `signoff/sdfbbp_both_asserted.toml` therefore judges the four groups under `when : "!RESET_B"` from vectors of its own. They set and clear the cell once, then hold RESET_B low through all 16 levels of CLK, D, SCD and SCE while SET_B is asserted and released, and the kit's Verilog models give the state with both pins low (Q = 1). Vectors turn off signoff's constraint runs for the cell and reach only the side states that they visit, so the configuration judges `sg13g2_sdfbbp_1` alone, from its per-cell files, and `signoff/full.toml` stays the sign-off of everything else.
 
 The project's bilinear lookup, which the grid refinement and the scale use, agrees with OpenSTA's: `tests/test_sta.py` runs `report_dcalc` (`tests/sta/dcalc.tcl`) on the inverter's `typ` sample at 0.5 ns and 50 fF and at 2.0 ns and 250 fF, off the grid in both axes and in the last interval of each, and the delays and slews of both edges agree within 1e-5.
 
