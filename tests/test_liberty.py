@@ -249,6 +249,26 @@ def test_comments_and_continuations():
     assert library.attribute("time_unit") == '"1ns"'
 
 
+def test_attribute_ended_by_its_line():
+    print("parsing line_ended.lib, whose simple attributes end without a semicolon")
+    library = parse_file(CASES / "line_ended.lib")
+    corner = library.find("cell", "cases_corner")
+    assert corner.children == [Attribute("area", "320.5"), Attribute("is_filler_cell", "true")]
+    timing = library.find("cell", "cases_macro").find("pin", "Q").find("timing")
+    assert [(child.name, child.value) for child in timing.children] == [
+        ("related_pin", '"CLK"'),
+        ("when", '"(WEN | REN) & MEN"'),
+        ("sdf_cond", '"ACCESS"'),
+        ("timing_type", "rising_edge"),
+    ]
+
+    # Each attribute is written back with its semicolon
+    text = write(library)
+    assert "area : 320.5;\n" in text
+    assert 'sdf_cond : "ACCESS";\n' in text
+    assert parse(text) == library
+
+
 def test_unquoted_expression_kept_as_written():
     library = parse("library (demo) { function : (A1 * A2) + !B1 ; }")
     assert library.attribute("function") == "(A1 * A2) + !B1"
@@ -291,6 +311,9 @@ def test_missing_file_names_path(tmp_path):
     ("library (a) { area : 1 }", "unexpected '}'"),
     ("library (a) { area : ; }", "unexpected ';'"),
     ("library (a) { area : \"1; }", "unexpected"),
+    ("library (a) {\n  area 1\n}", "unexpected '1', expected '(' or ':'"),
+    ("library (a) {\n  area : \"1\" b : 2\n}", "unexpected 'b', expected ';' or a line end"),
+    ("library (a) {\n  area : 1\n  ;;\n}", "unexpected ';'"),
 ])
 def test_bad_text_fails(text, reason):
     with pytest.raises(LibertyError, match=re.escape(reason)) as caught:
@@ -335,6 +358,35 @@ def test_kit_parse_time():
     seconds = time.perf_counter() - start
     print(f"{path.name}: {path.stat().st_size} bytes parsed in {seconds:.2f} s")
     assert seconds < 60
+
+
+@pytest.mark.slow
+def test_every_kit_library_round_trip():
+    pdk = os.environ.get("PDK")
+    root = os.environ.get("PDK_ROOT")
+    assert pdk == "ihp-sg13g2", f"PDK is {pdk!r}, this test reads the ihp-sg13g2 kit"
+    assert root, "PDK_ROOT is not set"
+    base = Path(root) / pdk / "libs.ref"
+    paths = sorted(base.rglob("*.lib"))
+    assert paths, f"no Liberty file under {base}"
+    families = sorted({path.relative_to(base).parts[0] for path in paths})
+    print(f"{len(paths)} Liberty files of {', '.join(families)}")
+    assert {"sg13g2_stdcell", "sg13g2_io", "sg13g2_sram"} <= set(families)
+
+    # Parse, write and parse again, and count the files that fail
+    start = time.perf_counter()
+    failures = []
+    for path in paths:
+        try:
+            library = parse_file(path)
+            same = parse(write(library), f"written {path.name}") == library
+        except LibertyError as error:
+            failures.append(str(error))
+            continue
+        if not same:
+            failures.append(f"{path.name}: written text parses to another tree")
+    print(f"{len(paths)} files parsed, written and parsed again in {time.perf_counter() - start:.1f} s")
+    assert not failures, f"{len(failures)} of {len(paths)} files fail, first: {failures[0]}"
 
 
 def test_kit_needs_the_right_pdk(monkeypatch):

@@ -22,6 +22,7 @@ TERMINAL_TEXT = {
     "STRING": "a quoted string",
     "BARE": "a value",
     "WORD": "a value",
+    "_LINE_END": "a line end",
     "$END": "end of file",
 }
 
