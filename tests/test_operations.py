@@ -13,6 +13,8 @@ from usher_tables.liberty.operations import edit, resolve, scale, subset, worst
 CASES = Path(__file__).parent / "cases" / "liberty"
 SAMPLES = Path(__file__).parent.parent / "liberty"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
+CLOCK_POWER = "cases_dff/Q/internal_power[related_pin=CLK]/rise_power"
+PASSIVE_POWER = "cases_dff/CLK/internal_power/fall_power"
 
 
 @pytest.fixture
@@ -101,6 +103,12 @@ def other_corner(corner):
     library = edit(library, "cases_dff/leakage_power[when=CLK&D&Q]/value", "650")
     library = edit(library, "cases_dff/leakage_power[when=!CLK&!D&!Q]/value", "350")
     library = edit(library, "cases_dff/CLK/rise_capacitance_range", "0.0017, 0.0021")
+    library = edit(library, "cases_dff/cell_leakage_power", "450")
+    library = edit(library, "cases_inv/cell_leakage_power", "35")
+    library = edit(library, CLOCK_POWER + "[0,1]", "0.019")
+    library = edit(library, CLOCK_POWER + "[2,0]", "0.009")
+    library = edit(library, PASSIVE_POWER + "[0]", "0.0035")
+    library = edit(library, PASSIVE_POWER + "[2]", "0.0045")
     return library
 
 
@@ -116,7 +124,24 @@ def test_worst_takes_the_larger_value_in_both_orders(corner, order):
     assert dff.find("pin", "CLK").complex("rise_capacitance_range") == ["0.0015", "0.0021"]
     leakage = {group.value("when"): group.value("value") for group in dff.groups("leakage_power")}
     assert leakage == {"!CLK&!D&!Q": "400", "CLK&D&Q": "650"}
+    assert dff.value("cell_leakage_power") == "500"
+    assert merged.find("cell", "cases_inv").value("cell_leakage_power") == "35"
     assert merged.args == ["usher_worst"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_internal_power_in_both_orders(corner, order):
+    print(f"merging internal power of two corners, order {order}")
+    inputs = [corner, other_corner(corner)][::order]
+    merged = worst(inputs, ["typ", "slow"][::order], "usher_worst")
+    clock = table_at(merged, CLOCK_POWER)
+    assert clock.values.tolist() == [[0.011, 0.019], [0.013, 0.014], [0.015, 0.016]]
+    assert clock.index_2 == [0.001, 0.1]
+    passive = table_at(merged, PASSIVE_POWER)
+    assert passive.values[:, 0].tolist() == [0.0035, 0.004, 0.005]
+    assert passive.index_2 == []
+    fall = "cases_dff/Q/internal_power/fall_power"
+    assert table_at(merged, fall) == table_at(corner, fall)
 
 
 def test_worst_is_the_same_in_both_orders(corner):
@@ -141,6 +166,42 @@ def test_worst_rejects_an_index_just_past_equal(corner):
         worst([corner, shifted], ["typ", "slow"], "usher_worst")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_names_the_first_differing_power_index(corner, order):
+    print(f"merging internal power whose index_1 differs, order {order}")
+    shifted = parse((CASES / "corner_a.lib").read_text().replace(
+        'power_lut_template (power_3x2) {\n    variable_1 : input_transition_time;\n'
+        '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.2, 1.5");',
+        'power_lut_template (power_3x2) {\n    variable_1 : input_transition_time;\n'
+        '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.21, 1.5");'))
+    inputs, corners = [corner, shifted][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    message = str(caught.value)
+    print(f"  {message}")
+    values = {"typ": "0.2", "slow": "0.21"}
+    assert message.startswith("cases_dff/pin (Q)/internal_power[related_pin=CLK]/rise_power (power_3x2): ")
+    assert message.endswith(f"index_1 entry [1] is {values[corners[0]]} in {corners[0]} "
+                            f"and {values[corners[1]]} in {corners[1]}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_names_one_entry_of_a_differing_table(corner, order):
+    print(f"merging a table that is not a worst-case table, order {order}")
+    text = (CASES / "corner_a.lib").read_text().replace(
+        "    ff (IQ, IQN) {",
+        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
+    first, second = parse(text), parse(text.replace('"3, 4"', '"3, 4.5"'))
+    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    message = str(caught.value)
+    print(f"  {message}")
+    values = {"typ": "4", "slow": "4.5"}
+    assert message == (f"cases_dff/cases_table (delay_3x2)/values: differs between the inputs, entry [1,1] is "
+                       f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
+
+
 def test_worst_rejects_a_cell_or_arc_in_one_input(corner):
     with pytest.raises(LibertyError, match="cell cases_inv: present in typ only"):
         worst([corner, subset(corner, ["cases_dff"])], ["typ", "slow"], "usher_worst")
@@ -162,8 +223,10 @@ def test_worst_rejects_unequal_units(corner):
 
 def test_worst_rejects_other_differences(corner):
     other = edit(corner, "cases_dff/area", "41")
-    with pytest.raises(LibertyError, match="cases_dff/area: differs"):
+    with pytest.raises(LibertyError, match="^cases_dff/area: differs between the inputs, 40.5 in typ and 41 in slow$"):
         worst([corner, other], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match="^cases_dff/area: differs between the inputs, 41 in slow and 40.5 in typ$"):
+        worst([other, corner], ["slow", "typ"], "usher_worst")
     with pytest.raises(LibertyError, match="two or more libraries"):
         worst([corner], ["typ"], "usher_worst")
 

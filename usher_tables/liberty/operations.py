@@ -13,7 +13,8 @@ from .tree import Attribute, ComplexAttribute, Group, LibertyError, unquote
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES
+POWER_TABLES = ("rise_power", "fall_power", "power")
+WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES + POWER_TABLES
 WORST_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power", "value")
 WORST_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
@@ -231,7 +232,24 @@ def _describe(key: tuple) -> str:
     return f"{key[1]}{args}" + (f"[{fields}]" if fields else "")
 
 
-def _merge_tables(tables: list[Group], templates: list[dict], where: str) -> Group:
+def _entries(texts: list[str]) -> list[tuple[str, str]]:
+    # Split each row at its commas so that a message can name one entry, not the whole table
+    rows = [[item.strip() for item in unquote(text.strip()).replace("\\\n", "").split(",")] for text in texts]
+    if len(rows) == 1:
+        return [(f"[{column}]", item) for column, item in enumerate(rows[0])]
+    return [(f"[{row},{column}]", item) for row, items in enumerate(rows) for column, item in enumerate(items)]
+
+
+def _first_difference(first: list[str], other: list[str], corners: tuple[str, str]) -> str:
+    ours, theirs = _entries(first), _entries(other)
+    for (position, one), (_, two) in zip(ours, theirs):
+        if one != two:
+            entry = f"entry {position} is " if len(ours) > 1 or len(theirs) > 1 else ""
+            return f"{entry}{one} in {corners[0]} and {two} in {corners[1]}"
+    return f"{len(ours)} entries in {corners[0]} and {len(theirs)} in {corners[1]}"
+
+
+def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
     read = []
     for group, known in zip(tables, templates):
         try:
@@ -239,10 +257,13 @@ def _merge_tables(tables: list[Group], templates: list[dict], where: str) -> Gro
         except LibertyError as error:
             raise LibertyError(f"{where}: {error}") from None
     first = read[0]
-    for other in read[1:]:
-        if other.index_1 != first.index_1 or other.index_2 != first.index_2:
-            raise LibertyError(f"{where}: index values differ between the inputs "
-                               f"({first.index_1} by {first.index_2} against {other.index_1} by {other.index_2})")
+    for other, corner in zip(read[1:], corners[1:]):
+        for name in ("index_1", "index_2"):
+            ours, theirs = getattr(first, name), getattr(other, name)
+            if ours != theirs:
+                texts = [", ".join(str(x) for x in index) for index in (ours, theirs)]
+                difference = _first_difference([texts[0]], [texts[1]], (corners[0], corner))
+                raise LibertyError(f"{where}: index values differ between the inputs, {name} {difference}")
     values = np.maximum.reduce([table.values for table in read])
     result = tables[0].copy()
     _set_values(result, values, bool(first.index_2))
@@ -259,7 +280,7 @@ def _number(text: str, where: str) -> float:
     return number
 
 
-def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Group:
+def _merge_group(groups: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
     keyed = [_keyed(group) for group in groups]
     for other in keyed[1:]:
         for key in set(other) ^ set(keyed[0]):
@@ -270,9 +291,9 @@ def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Grou
         others = [item[key] for item in keyed]
         if isinstance(child, Group):
             if child.name in WORST_TABLES:
-                result.append(_merge_tables(others, templates, here))
+                result.append(_merge_tables(others, templates, corners, here))
             else:
-                result.append(_merge_group(others, templates, here))
+                result.append(_merge_group(others, templates, corners, here))
         elif isinstance(child, Attribute) and child.name in WORST_SCALARS:
             largest = max(others, key=lambda item: _number(item.value, here))
             result.append(largest.copy())
@@ -284,9 +305,11 @@ def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Grou
             high = max(pair[1] for pair in pairs)
             result.append(ComplexAttribute(child.name, [f"{low:.6g}", f"{high:.6g}"]))
         else:
-            texts = {repr(item.value if isinstance(item, Attribute) else item.values) for item in others}
-            if len(texts) > 1:
-                raise LibertyError(f"{here}: differs between the inputs ({', '.join(sorted(texts))})")
+            texts = [[item.value] if isinstance(item, Attribute) else item.values for item in others]
+            for other, corner in zip(texts[1:], corners[1:]):
+                if other != texts[0]:
+                    difference = _first_difference(texts[0], other, (corners[0], corner))
+                    raise LibertyError(f"{here}: differs between the inputs, {difference}")
             result.append(child.copy())
     return result
 
@@ -319,14 +342,15 @@ def worst(libraries: list[Group], corners: list[str], name: str) -> Group:
     # header of the first corner, whose operating conditions are kept
     header = header_of(libraries[0])
     header.args = [name]
-    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition and '
-                          f'constraint entry and every capacitance and leakage is the largest over these corners. '
+    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition, '
+                          f'constraint and internal power entry and every capacitance and leakage is the largest '
+                          f'over these corners. '
                           f'The operating conditions are those of {corners[0]}, the first input, because the '
                           f'merged tables belong to no single corner."')
     templates = [templates_of(library) for library in libraries]
     for cell in names[0]:
         groups = [library.find("cell", cell) for library in libraries]
-        header.append(_merge_group(groups, templates, cell))
+        header.append(_merge_group(groups, templates, corners, cell))
     return header
 
 

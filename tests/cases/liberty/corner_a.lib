@@ -21,6 +21,16 @@ library (cases_corner_a) {
     index_1 ("0.02, 0.2, 1.5");
     index_2 ("0.001, 0.1");
   }
+  power_lut_template (power_3x2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.2, 1.5");
+    index_2 ("0.001, 0.1");
+  }
+  power_lut_template (passive_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.2, 1.5");
+  }
   cell (cases_dff) {
     area : 40.5;
     cell_leakage_power : 500;
@@ -40,6 +50,14 @@ library (cases_corner_a) {
       rise_capacitance_range (0.0015, 0.002);
       fall_capacitance : 0.0018;
       fall_capacitance_range (0.0012, 0.0018);
+      internal_power () {
+        rise_power (passive_3) {
+          values ("0.004, 0.005, 0.006");
+        }
+        fall_power (passive_3) {
+          values ("0.003, 0.004, 0.005");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -72,6 +90,15 @@ library (cases_corner_a) {
           index_1 ("0.02, 0.2, 1.5");
           index_2 ("0.001, 0.1");
           values ("0.018, 0.31", "0.03, 0.32", "0.1, 0.36");
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_3x2) {
+          values ("0.011, 0.012", "0.013, 0.014", "0.015, 0.016");
+        }
+        fall_power (power_3x2) {
+          values ("0.021, 0.022", "0.023, 0.024", "0.025, 0.026");
         }
       }
     }
