@@ -62,7 +62,14 @@ def test_edit_a_whole_table_and_an_attribute(corner):
     ("cases_dff/Q/timing[related_pin=D]/cell_rise", r"cases_dff/Q/timing\[related_pin=D\] matches 0"),
     ("cases_dff/leakage_power/value", "cases_dff/leakage_power matches 2"),
     ("cases_nothing/Q/function", "0 cells named cases_nothing"),
-    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[3,0]", r"entry \[3,0\] is outside a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[3,0]", r"entry \[3,0\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,2]", r"entry \[0,2\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[-1,0]", r"entry \[-1,0\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,-1]", r"entry \[0,-1\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[2]", r"an entry of a 3 by 2 table is \[ROW,COLUMN\]"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,1,1]", r"entry \[0,1,1\] is not \[ROW,COLUMN\] or \[INDEX\]"),
+    (PASSIVE_POWER + "[3]", r"entry \[3\] is out of range of a 3 by 1 table"),
+    (PASSIVE_POWER + "[-1]", r"entry \[-1\] is out of range of a 3 by 1 table"),
     ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,0]/values", r"must be the last step"),
     ("cases_dff//function", "is not CELL/PIN"),
     ("cases_dff/Q/timing[related_pin]/cell_rise", "is not KEY=VALUE"),
@@ -72,11 +79,20 @@ def test_edit_address_errors(corner, address, message):
         edit(corner, address, "1")
 
 
+def test_edit_last_entries_of_both_kinds_of_table(corner):
+    edited = edit(corner, CLOCK_RISE + "[2,1]", "0.9")
+    assert table_at(edited, CLOCK_RISE).values[2, 1] == 0.9
+    edited = edit(corner, PASSIVE_POWER + "[2]", "0.0055")
+    assert table_at(edited, PASSIVE_POWER).values[:, 0].tolist() == [0.003, 0.004, 0.0055]
+
+
 def test_edit_table_of_wrong_shape_fails(corner):
     with pytest.raises(LibertyError, match="shape"):
         edit(corner, CLOCK_RISE, "1, 2; 3, 4")
     with pytest.raises(LibertyError, match="not rows of numbers"):
         edit(corner, CLOCK_RISE, "1, x; 3, 4; 5, 6")
+    with pytest.raises(LibertyError, match="'x' is not a number"):
+        edit(corner, CLOCK_RISE + "[0,0]", "x")
 
 
 # Subset
@@ -257,6 +273,36 @@ def test_scale_rejects_unusable_factors(corner, factor):
 
 
 # Commands
+
+
+@pytest.mark.parametrize("address, old, new", [
+    (CLOCK_RISE + "[2,1]", "0.83", "0.97"),
+    (PASSIVE_POWER + "[1]", "0.004", "0.97"),
+    ("cases_dff/Q/max_capacitance", "0.1", "0.97"),
+    ("cases_dff/Q/function", '"IQ"', '"0.97"'),
+])
+def test_edit_prints_the_old_and_the_new_value(tmp_path, capsys, address, old, new):
+    output = tmp_path / "edited.lib"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "0.97", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line == f"usher edit: {output}, {address} from {old} to {new}"
+
+
+def test_edit_prints_a_whole_table(tmp_path, capsys):
+    output = tmp_path / "edited.lib"
+    address = "cases_inv/Y/timing/cell_fall"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "1, 2; 3, 4; 5, 6", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line.endswith(f"{address} from 0.017, 0.22; 0.04, 0.25; 0.18, 0.48 to 1, 2; 3, 4; 5, 6")
+
+
+def test_edit_refusal_writes_nothing(tmp_path, capsys):
+    output = tmp_path / "edited.lib"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), CLOCK_RISE + "[2]", "0.97", "--output", str(output)]) == 1
+    assert "an entry of a 3 by 2 table is [ROW,COLUMN]" in capsys.readouterr().err
+    assert not output.exists()
 
 
 def test_commands_write_their_files(tmp_path, capsys):

@@ -93,16 +93,18 @@ def command_merge(arguments):
     print(f"usher merge: {output}, {len(cells)} cells")
 
 
-def write_library(path, library, verb):
+def write_library(path, library, verb, summary=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
-    print(f"usher {verb}: {path}, {len(cells_of(library))} cells")
+    print(f"usher {verb}: {path}, {summary or f'{len(cells_of(library))} cells'}")
 
 
 def command_edit(arguments):
-    library = operations.edit(parse_file(arguments.library), arguments.address, arguments.value)
-    write_library(arguments.output, library, "edit")
+    source = parse_file(arguments.library)
+    library = operations.edit(source, arguments.address, arguments.value)
+    old, new = (operations.value_at(item, arguments.address) for item in (source, library))
+    write_library(arguments.output, library, "edit", f"{arguments.address} from {old} to {new}")
 
 
 def command_subset(arguments):

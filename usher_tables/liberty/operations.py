@@ -60,7 +60,9 @@ def _parse_step(step: str, address: str) -> tuple[str, dict, tuple | None]:
     text = match.group("filters")
     if text is not None:
         items = [item.strip() for item in text.split(",")]
-        if all(re.fullmatch(r"\d+", item) for item in items) and len(items) in (1, 2):
+        if all(re.fullmatch(r"-?\d+", item) for item in items):
+            if len(items) > 2:
+                raise LibertyError(f"address {address!r}: entry [{text}] is not [ROW,COLUMN] or [INDEX]")
             entry = tuple(int(item) for item in items)
         else:
             for item in items:
@@ -157,10 +159,7 @@ def edit(library: Group, address: str, value: str) -> Group:
         except LibertyError as error:
             raise LibertyError(f"address {address!r}: {error}") from None
     else:
-        row, column = entry if len(entry) == 2 else (entry[0], 0)
-        if row >= table.values.shape[0] or column >= table.values.shape[1]:
-            raise LibertyError(f"address {address!r}: entry [{row},{column}] is outside a "
-                               f"{table.values.shape[0]} by {table.values.shape[1]} table")
+        row, column = _entry(table, entry, address)
         try:
             number = float(value)
         except ValueError:
@@ -170,15 +169,46 @@ def edit(library: Group, address: str, value: str) -> Group:
         Table(table.index_1, table.index_2, values)
 
         # Replace the one number in its row and keep every other entry as written
-        rows = list(node.complex("values"))
-        line, position = (row, column) if table.index_2 else (0, row)
-        tokens = list(NUMBER.finditer(rows[line]))
-        start, end = tokens[position].span()
-        rows[line] = rows[line][:start] + f"{number:.6g}" + rows[line][end:]
+        rows, line, token = _entry_token(node, table, row, column)
+        rows[line] = rows[line][:token.start()] + f"{number:.6g}" + rows[line][token.end():]
         node.set("values", rows)
         return result
     _set_values(node, values, bool(table.index_2))
     return result
+
+
+def _entry(table: Table, entry: tuple, address: str) -> tuple[int, int]:
+    rows, columns = table.values.shape
+    if table.index_2 and len(entry) != 2:
+        raise LibertyError(f"address {address!r}: an entry of a {rows} by {columns} table is [ROW,COLUMN]")
+    row, column = entry if len(entry) == 2 else (entry[0], 0)
+    if not (0 <= row < rows and 0 <= column < columns):
+        shown = ",".join(str(item) for item in entry)
+        raise LibertyError(f"address {address!r}: entry [{shown}] is out of range of a {rows} by {columns} table")
+    return row, column
+
+
+def _entry_token(node: Group, table: Table, row: int, column: int) -> tuple[list[str], int, re.Match]:
+    rows = list(node.complex("values"))
+    line, position = (row, column) if table.index_2 else (0, row)
+    return rows, line, list(NUMBER.finditer(rows[line]))[position]
+
+
+def value_at(library: Group, address: str) -> str:
+    """The attribute, table or table entry at an address, as the library writes it."""
+    _, node, entry = resolve(library, address)
+    if isinstance(node, Attribute):
+        return node.value
+    if isinstance(node, ComplexAttribute):
+        return ", ".join(node.values)
+    rows = node.complex("values")
+    if rows is None:
+        raise LibertyError(f"address {address!r}: group {node.name} is neither an attribute nor a table")
+    if entry is None:
+        return "; ".join(unquote(row.strip()) for row in rows)
+    table = Table.from_group(node, templates_of(library))
+    _, line, token = _entry_token(node, table, *_entry(table, entry, address))
+    return token.group()
 
 
 def _set_values(group: Group, values: np.ndarray, two_indices: bool) -> None:
