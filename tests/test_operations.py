@@ -8,7 +8,7 @@ import pytest
 
 from usher_tables import cli
 from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of, write
-from usher_tables.liberty.operations import edit, resolve, scale, subset, worst
+from usher_tables.liberty.operations import edit, resolve, scale, scaled_cells, subset, worst
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SAMPLES = Path(__file__).parent.parent / "liberty"
@@ -264,6 +264,47 @@ def test_scale_multiplies_sequential_time_tables(corner):
     # The inverter is not sequential and stays as it was
     assert scaled.find("cell", "cases_inv") == corner.find("cell", "cases_inv")
     assert scaled.find("cell", "cases_dff").find("pin", "CLK") == corner.find("cell", "cases_dff").find("pin", "CLK")
+
+
+def test_scale_multiplies_the_clock_gate_and_the_latch():
+    print("scaling clock_gate.lib, whose clock gate holds a statetable")
+    library = parse_file(CASES / "clock_gate.lib")
+    scaled = scale(library, 1.5)
+    assert scaled_cells(library) == ["cases_clock_gate", "cases_latch"]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        address = f"cases_clock_gate/GCLK/timing[related_pin=CLK]/{name}"
+        assert np.allclose(table_at(scaled, address).values, table_at(library, address).values * 1.5)
+    for name in ("cell_rise", "cell_fall"):
+        address = f"cases_latch/Q/timing[related_pin=D]/{name}"
+        assert np.allclose(table_at(scaled, address).values, table_at(library, address).values * 1.5)
+
+    # One entry of the clock gate: 0.46 ns becomes 0.69 ns
+    assert table_at(scaled, "cases_clock_gate/GCLK/timing/cell_rise").values[1, 1] == pytest.approx(0.69)
+    assert scaled.find("cell", "cases_buf") == library.find("cell", "cases_buf")
+
+
+def test_scale_stops_on_a_garbled_table():
+    text = (CASES / "clock_gate.lib").read_text().replace('"0.12, 0.46"', '"0.12, x"')
+    with pytest.raises(LibertyError, match="cell_rise.*'x' is not a number"):
+        scale(parse(text), 1.5)
+
+
+@pytest.mark.parametrize("name, count", [("clock_gate.lib", "2 of 3"), ("corner_a.lib", "1 of 2")])
+def test_scale_command_counts_the_cells_it_scaled(tmp_path, capsys, name, count):
+    output = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(CASES / name), "--factor", "1.5", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line == f"usher scale: {output}, {count} cells scaled by 1.5"
+
+
+def test_scale_command_needs_its_library(tmp_path, capsys):
+    missing = tmp_path / "absent.lib"
+    assert cli.main(["scale", str(missing), "--factor", "1.5", "--output", str(tmp_path / "out.lib")]) == 1
+    assert f"{missing}: no such Liberty file" in capsys.readouterr().err
+    assert cli.main(["scale", "--factor", "1.5", "--output", str(tmp_path / "out.lib")]) == 1
+    assert "--factor needs a library and --output" in capsys.readouterr().err
+    assert not (tmp_path / "out.lib").exists()
 
 
 @pytest.mark.parametrize("factor", [0.0, -1.2, math.nan, math.inf])

@@ -126,9 +126,11 @@ def command_scale(arguments):
         raise UsherError("usher scale: give --factor with a library and --output, or --period with --corner")
     if arguments.factor is not None:
         if not arguments.library or not arguments.output:
-            raise UsherError("usher scale --factor needs a library and --output")
+            raise UsherError("--factor needs a library and --output")
         library = operations.scale(parse_file(arguments.library), arguments.factor)
-        write_library(arguments.output, library, "scale")
+        scaled = operations.scaled_cells(library)
+        write_library(arguments.output, library, "scale",
+                      f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}")
         return
 
     # A die's period: each table between typ and the calibration corner on its side

@@ -391,14 +391,20 @@ def is_sequential(cell: Group) -> bool:
     return any(cell.groups(name) for name in STORAGE_GROUPS)
 
 
+def scaled_cells(library: Group) -> list[str]:
+    """Names of the cells whose time tables scale() multiplies."""
+    return [unquote(cell.args[0]) for cell in cells_of(library) if is_sequential(cell) and _tables_below(cell)]
+
+
 def scale(library: Group, factor: float) -> Group:
     """Time tables of the sequential cells multiplied by the factor; indices and other cells untouched."""
     if not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
         raise LibertyError(f"scale factor {factor!r} is not a finite positive number")
     result = library.copy()
     templates = templates_of(result)
+    chosen = scaled_cells(result)
     for cell in cells_of(result):
-        if not is_sequential(cell):
+        if unquote(cell.args[0]) not in chosen:
             continue
         for table in _tables_below(cell):
             read = Table.from_group(table, templates)
