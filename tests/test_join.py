@@ -5,7 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from usher_tables.liberty import Group, LibertyError, cells_of, header_of, join, parse, parse_file, write
+from usher_tables.liberty import (
+    Group,
+    LibertyError,
+    cells_of,
+    header_difference,
+    header_of,
+    join,
+    parse,
+    parse_file,
+    write,
+)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 
@@ -157,6 +167,47 @@ def test_header_of_and_cells_of():
         single.append(cell)
         per_cell.append(single)
     assert join(header, per_cell) == library
+
+
+def test_header_difference_leaves_out_templates_and_cells():
+    library = parse_file(CASES / "sequential.lib")
+    assert header_difference(library, header_of(library)) is None
+    bare = header_of(library)
+    bare.children = [child for child in bare.children if child.name != "lu_table_template"]
+    assert header_difference(library, bare) is None
+
+
+@pytest.mark.parametrize("before, after, name, ours, theirs", [
+    ("nom_voltage : 1.2;", "nom_voltage : 1.2000001;", "nom_voltage", "1.2", "1.2000001"),
+    ("temperature : 25;", "temperature : 125;", "operating_conditions (cases_nominal) temperature", "25", "125"),
+    ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);", "capacitive_load_unit", "(1, ff)", "(1, pf)"),
+    ("operating_conditions (cases_nominal)", "operating_conditions (cases_slow)",
+     "operating_conditions", "(cases_nominal)", "(cases_slow)"),
+    ("library (cases_sequential)", "library (cases_other)", "library", "cases_sequential", "cases_other"),
+])
+def test_header_difference_names_the_first_in_both_orders(before, after, name, ours, theirs):
+    print(f"comparing sequential.lib with {after!r} in its header, both ways")
+    text = (CASES / "sequential.lib").read_text()
+    assert text.count(before) == 1
+    first, second = parse(text), parse(text.replace(before, after))
+    assert header_difference(first, second) == f"{name} is {ours}, expected {theirs}"
+    assert header_difference(second, first) == f"{name} is {theirs}, expected {ours}"
+
+
+def test_header_difference_takes_numbers_by_value():
+    text = (CASES / "sequential.lib").read_text()
+    assert header_difference(parse(text.replace("nom_voltage : 1.2;", "nom_voltage : 1.20;")), parse(text)) is None
+
+
+def test_header_difference_names_a_missing_or_added_attribute():
+    text = (CASES / "sequential.lib").read_text()
+    full, short = parse(text), parse(text.replace("  nom_voltage : 1.2;\n", ""))
+    assert header_difference(short, full) == "operating_conditions stands where the expected header has nom_voltage"
+    assert header_difference(full, short) == "nom_voltage stands where the expected header has operating_conditions"
+    last = parse(text.replace('  default_wire_load : "0_1k";\n  voltage_map (VDD, 1.2);\n  voltage_map (VSS, 0.0);\n',
+                              '  default_wire_load : "0_1k";\n'))
+    assert header_difference(last, full) == "voltage_map is missing"
+    assert header_difference(full, last) == "voltage_map is not in the expected header"
 
 
 @pytest.mark.slow

@@ -1,6 +1,7 @@
 """Liberty writer, sense guard and merge"""
 
 import csv
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,9 @@ from usher_tables.liberty import Table, parse, parse_file
 from usher_tables.liberty import write as write_liberty
 
 from test_sta import read_with_sta
+
+SAMPLES = Path(__file__).parent.parent / "liberty"
+CASES = Path(__file__).parent / "cases" / "liberty"
 
 
 @pytest.fixture(scope="module")
@@ -157,6 +161,8 @@ def test_garbled_leakage_fails(tmp_path, facts, dff):
 
 
 def test_merge_joins_cell_files(tmp_path, facts, dff, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    kit.write_kit_facts(cli.facts_path("typ"), facts)
     slews, loads = [0.0186, 1.0], [0.001, 0.1]
     fake_tables(tmp_path / "tables", dff, slews, loads)
     library = write.cell_library(facts, "typ", "sg13g2_dfrbp_1", tmp_path / "tables", slews, loads)
@@ -175,6 +181,89 @@ def test_merge_joins_cell_files(tmp_path, facts, dff, monkeypatch):
     # The same cell twice is refused
     assert cli.main(["merge", "--corner", "typ", "--output", str(tmp_path / "twice.lib"),
                      str(tmp_path / "a.lib"), str(tmp_path / "a.lib")]) == 1
+
+
+@pytest.fixture
+def typ_build(tmp_path, facts, monkeypatch):
+    """A folder holding the kit facts of typ, as usher kit writes them, as the working folder."""
+    monkeypatch.chdir(tmp_path)
+    kit.write_kit_facts(cli.facts_path("typ"), facts)
+    return tmp_path
+
+
+def merge(*paths, corner="typ"):
+    return cli.main(["merge", "--corner", corner, "--output", "merged.lib", *map(str, paths)])
+
+
+def test_merge_of_the_typ_samples(typ_build, capsys):
+    paths = sorted((SAMPLES / "typ").glob("*.lib"))
+    print(f"merging {len(paths)} typ samples")
+    assert merge(*paths) == 0
+    assert capsys.readouterr().out.strip().endswith(f"usher merge: merged.lib, {len(paths)} cells")
+    merged = parse_file(typ_build / "merged.lib")
+    assert merged.args == ["usher_typ"]
+    assert merged.value("nom_voltage") == "1.2"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_refuses_a_cell_file_of_another_corner(typ_build, capsys, order):
+    typical, slow = SAMPLES / "typ" / "sg13g2_inv_1.lib", SAMPLES / "slow" / "sg13g2_dfrbp_1.lib"
+    assert merge(*[typical, slow][::order]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{slow} is not a cell file of corner typ, its library is usher_slow, expected usher_typ" in error
+    assert not (typ_build / "merged.lib").exists()
+
+
+@pytest.mark.parametrize("before, after, difference", [
+    ("nom_voltage : 1.2;", "nom_voltage : 1.08;", "nom_voltage is 1.08, expected 1.2"),
+    ("nom_temperature : 25;", "nom_temperature : 125;", "nom_temperature is 125, expected 25"),
+    ("nom_process : 1;", "nom_process : 2;", "nom_process is 2, expected 1"),
+    ("    voltage : 1.2;", "    voltage : 1.2000001;",
+     "operating_conditions (sg13g2_stdcell_typ_1p20V_25C) voltage is 1.2000001, expected 1.2"),
+    ("default_operating_conditions : sg13g2_stdcell_typ_1p20V_25C;",
+     "default_operating_conditions : sg13g2_stdcell_slow_1p08V_125C;",
+     "default_operating_conditions is sg13g2_stdcell_slow_1p08V_125C, expected sg13g2_stdcell_typ_1p20V_25C"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', 'time_unit is "1ps", expected "1ns"'),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "capacitive_load_unit is (1, ff), expected (1, pf)"),
+    ("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 10;",
+     "slew_lower_threshold_pct_rise is 10, expected 20"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", "slew_derate_from_library is 0.5, expected 1"),
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_merge_names_the_first_header_attribute_that_differs(typ_build, capsys, before, after, difference, order):
+    typical = SAMPLES / "typ" / "sg13g2_inv_1.lib"
+    text = (SAMPLES / "typ" / "sg13g2_dfrbp_1.lib").read_text()
+    assert text.count(before) == 1
+    changed = typ_build / "changed.lib"
+    changed.write_text(text.replace(before, after))
+    assert merge(*[typical, changed][::order]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{changed} is not a cell file of corner typ, its {difference}" in error
+
+
+def test_merge_takes_a_number_by_its_value(typ_build):
+    text = (SAMPLES / "typ" / "sg13g2_dfrbp_1.lib").read_text()
+    (typ_build / "same.lib").write_text(text.replace("nom_voltage : 1.2;", "nom_voltage : 1.20;"))
+    assert merge(SAMPLES / "typ" / "sg13g2_inv_1.lib", typ_build / "same.lib") == 0
+
+
+def test_merge_refusals(typ_build, capsys):
+    typical = SAMPLES / "typ" / "sg13g2_inv_1.lib"
+    assert merge(typical, corner="ro_ss") == 1
+    assert "corner ro_ss is scaled from typ, and usher scale writes its library" in capsys.readouterr().err
+    assert merge(typical, corner="slow") == 1
+    assert "no kit facts of slow in build/kit/slow.json" in capsys.readouterr().err
+    assert merge(typical, corner="nocorner") == 1
+    assert "unknown corner 'nocorner'" in capsys.readouterr().err
+    assert merge() == 1
+    assert "no cell files given" in capsys.readouterr().err
+    assert merge(typical, typ_build / "absent.lib") == 1
+    assert "absent.lib: no such Liberty file" in capsys.readouterr().err
+    assert merge(typical, CASES / "missing_colon.lib") == 1
+    assert "missing_colon.lib:4:" in capsys.readouterr().err
+    assert not (typ_build / "merged.lib").exists()
 
 
 def test_header_is_built_from_kit_facts(facts):

@@ -10,7 +10,7 @@ import numpy as np
 from . import grids, kit, measure, ring, scale, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
-from .liberty import LibertyError, Table, cells_of, header_of, join, parse_file
+from .liberty import LibertyError, Table, cells_of, header_difference, header_of, join, parse_file
 from .liberty import operations
 from .liberty import write as write_liberty
 
@@ -81,10 +81,23 @@ def command_write(arguments):
 
 def command_merge(arguments):
     if not arguments.cells:
-        raise UsherError("usher merge: no cell files given")
-    libraries = [parse_file(path) for path in arguments.cells]
-    header = header_of(libraries[0])
-    header.args = [f"{write.LIBRARY_PREFIX}_{arguments.corner}"]
+        raise UsherError("no cell files given")
+    item = kit.corner(arguments.corner)
+    if item.scaled:
+        raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
+
+    # Every cell file must carry the header that usher write gives the corner
+    if not facts_path(item.name).exists():
+        raise UsherError(f"no kit facts of {item.name} in {facts_path(item.name)}, "
+                         f"which usher kit --corner {item.name} writes")
+    header = write.header_group(kit.read_kit_facts(facts_path(item.name)), item.name)
+    libraries = []
+    for path in arguments.cells:
+        library = parse_file(path)
+        difference = header_difference(library, header)
+        if difference:
+            raise UsherError(f"{path} is not a cell file of corner {item.name}, its {difference}")
+        libraries.append(library)
     merged = join(header, libraries)
     cells = cells_of(merged)
     output = Path(arguments.output)

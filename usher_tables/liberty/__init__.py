@@ -1,6 +1,6 @@
 """Liberty tree, parser, writer and tables"""
 
-from .join import cells_of, header_of, join
+from .join import cells_of, header_difference, header_of, join
 from .parser import parse, parse_file
 from .table import Table, templates_of
 from .tree import Attribute, ComplexAttribute, Group, LibertyError, unquote
@@ -13,6 +13,7 @@ __all__ = [
     "LibertyError",
     "Table",
     "cells_of",
+    "header_difference",
     "header_of",
     "join",
     "parse",

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from itertools import zip_longest
+
 from .tree import Attribute, Group, LibertyError, unquote
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
@@ -40,6 +42,56 @@ def _check_units(header: Group, library: Group) -> None:
         theirs = child.value if isinstance(child, Attribute) else child.values
         if ours is not None and ours != theirs:
             raise LibertyError(f"{child.name} of library {source} is {theirs}, the header has {ours}")
+
+
+def _header_children(group: Group) -> list:
+    return [child for child in group.children
+            if not (isinstance(child, Group) and child.name in TEMPLATE_GROUPS + ("cell",))]
+
+
+def _same(one: str, two: str) -> bool:
+    # A number is compared by value, so 1.20 and 1.2 agree
+    if one == two:
+        return True
+    try:
+        return float(unquote(one)) == float(unquote(two))
+    except ValueError:
+        return False
+
+
+def _text(node) -> str:
+    return node.value if isinstance(node, Attribute) else f"({', '.join(node.values)})"
+
+
+def _difference(ours: list, theirs: list) -> str | None:
+    for one, two in zip_longest(ours, theirs):
+        if two is None:
+            return f"{one.name} is not in the expected header"
+        if one is None:
+            return f"{two.name} is missing"
+        if type(one) is not type(two) or one.name != two.name:
+            return f"{one.name} stands where the expected header has {two.name}"
+        if isinstance(one, Group):
+            if len(one.args) != len(two.args) or not all(map(_same, one.args, two.args)):
+                return f"{one.name} is ({', '.join(one.args)}), expected ({', '.join(two.args)})"
+            inner = _difference(one.children, two.children)
+            if inner:
+                return f"{one.name} ({', '.join(one.args)}) {inner}"
+            continue
+        texts = [[node.value] if isinstance(node, Attribute) else node.values for node in (one, two)]
+        if len(texts[0]) != len(texts[1]) or not all(map(_same, *texts)):
+            return f"{one.name} is {_text(one)}, expected {_text(two)}"
+    return None
+
+
+def header_difference(library: Group, expected: Group) -> str | None:
+    """The first name or attribute of a library's header that differs from an expected header.
+
+    Templates and cells are left out, and numbers are compared by value.
+    """
+    if [unquote(arg) for arg in library.args] != [unquote(arg) for arg in expected.args]:
+        return f"library is {', '.join(library.args)}, expected {', '.join(expected.args)}"
+    return _difference(_header_children(library), _header_children(expected))
 
 
 def join(header: Group, cells: list[Group]) -> Group:
