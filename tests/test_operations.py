@@ -358,3 +358,5 @@ def test_commands_write_their_files(tmp_path, capsys):
     assert cli.main(["subset", source, "--cells", "nocell", "--output", str(tmp_path / "none.lib")]) == 1
     assert "has no cell nocell" in capsys.readouterr().err
     assert cli.main(["worst", source, "--output", str(tmp_path / "one.lib")]) == 1
+    assert cli.main(["worst", source, source, "--corners", "typ", "--output", str(tmp_path / "two.lib")]) == 1
+    assert "2 libraries but 1 corner names" in capsys.readouterr().err

@@ -129,7 +129,7 @@ def command_worst(arguments):
     libraries = [parse_file(path) for path in arguments.libraries]
     corners = arguments.corners or [Path(path).stem.removeprefix(f"{write.LIBRARY_PREFIX}_") for path in arguments.libraries]
     if len(corners) != len(libraries):
-        raise UsherError(f"usher worst: {len(libraries)} libraries but {len(corners)} corner names")
+        raise UsherError(f"{len(libraries)} libraries but {len(corners)} corner names")
     library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{arguments.name}")
     write_library(arguments.output, library, "worst")
 

@@ -49,12 +49,12 @@ The Liberty operations work on any Liberty file and write a new one.
 
 | Operation | Command |
 |---|---|
-| Edit | `usher edit LIB 'CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' 0.41 --output OUT` sets one table entry (row of `index_1`, column of `index_2`); without `[ROW,COLUMN]` the value is a whole table (`"1, 2; 3, 4"`), and an address ending in an attribute sets that attribute |
+| Edit | `usher edit LIB 'CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' 0.41 --output OUT` sets one table entry (row of `index_1`, column of `index_2`); a table with one index takes `[INDEX]`, without an entry the value is a whole table (`"1, 2; 3, 4"`), and an address ending in an attribute sets that attribute. It prints the old and the new value |
 | Subset | `usher subset LIB --cells CELL ... --output OUT` keeps the header and the listed cells |
-| Worst case | `usher worst LIB ... --corners typ slow fast --output OUT` takes the largest value of every delay, transition and constraint entry, capacitance and leakage over the inputs, and stops on unequal units, index values or cells |
-| Scale | `usher scale LIB --factor 1.2 --output OUT` multiplies `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the sequential cells |
+| Worst case | `usher worst LIB ... --corners typ slow fast --output OUT` takes the largest value of every delay, transition, constraint and internal power entry, capacitance and leakage over the inputs, and stops on unequal units, index values or cells |
+| Scale | `usher scale LIB --factor 1.2 --output OUT` multiplies `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the sequential cells (those with a storage group such as `ff`, `latch` or `statetable`, so the clock gates too) and prints how many it scaled |
 
-An address must match exactly one group or attribute, or the command stops and names the address.
+An address must match exactly one group or attribute, and an entry must lie inside the table, or the command stops and names the address. Where `usher worst` stops on a difference, it names the cell, the group and the first entry that differs, with its value in both corners.
 
 `usher` is installed in `.venv/bin`, and `python -m usher_tables.cli` runs the same command. The Makefile holds the dependencies, so `make` repeats only the steps whose inputs changed. `make rewrite` writes the cell files again from the stored tables, and `make remeasure` measures the cells again first.
 
