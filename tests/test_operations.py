@@ -218,6 +218,25 @@ def test_worst_names_one_entry_of_a_differing_table(corner, order):
                        f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
 
 
+def test_worst_names_a_table_or_index_of_more_entries(corner):
+    text = (CASES / "corner_a.lib").read_text()
+    longer = parse(text.replace('values ("0.11, 0.52", "0.14, 0.58", "0.31, 0.83")',
+                                'values ("0.11, 0.52", "0.14, 0.58", "0.31, 0.83", "0.5, 0.9")')
+                   .replace('cell_rise (delay_3x2) {\n          index_1 ("0.02, 0.2, 1.5");',
+                            'cell_rise (delay_3x2) {\n          index_1 ("0.02, 0.2, 1.5, 2");'))
+    with pytest.raises(LibertyError, match=r"cell_rise \(delay_3x2\): index values differ between the inputs, "
+                                           r"index_1 with 3 entries in typ and 4 in slow$"):
+        worst([corner, longer], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match=r"index_1 with 4 entries in slow and 3 in typ$"):
+        worst([longer, corner], ["slow", "typ"], "usher_worst")
+    table = '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {'
+    first = parse(text.replace("    ff (IQ, IQN) {", table))
+    second = parse(text.replace("    ff (IQ, IQN) {", table.replace('"5, 6"', '"5, 6", "7, 8"')))
+    with pytest.raises(LibertyError, match=r"cases_table \(delay_3x2\)/values: differs between the inputs, "
+                                           r"with 6 entries in typ and 8 in slow$"):
+        worst([first, second], ["typ", "slow"], "usher_worst")
+
+
 def test_worst_rejects_a_cell_or_arc_in_one_input(corner):
     with pytest.raises(LibertyError, match="cell cases_inv: present in typ only"):
         worst([corner, subset(corner, ["cases_dff"])], ["typ", "slow"], "usher_worst")

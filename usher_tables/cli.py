@@ -86,7 +86,7 @@ def command_merge(arguments):
     if item.scaled:
         raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
 
-    # Every cell file must carry the header that usher write gives the corner
+    # Hold each cell file's header against the one usher write gives the corner
     if not facts_path(item.name).exists():
         raise UsherError(f"no kit facts of {item.name} in {facts_path(item.name)}, "
                          f"which usher kit --corner {item.name} writes")

@@ -276,7 +276,7 @@ def _first_difference(first: list[str], other: list[str], corners: tuple[str, st
         if one != two:
             entry = f"entry {position} is " if len(ours) > 1 or len(theirs) > 1 else ""
             return f"{entry}{one} in {corners[0]} and {two} in {corners[1]}"
-    return f"{len(ours)} entries in {corners[0]} and {len(theirs)} in {corners[1]}"
+    return f"with {len(ours)} entries in {corners[0]} and {len(theirs)} in {corners[1]}"
 
 
 def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
