@@ -8,11 +8,13 @@ import pytest
 
 from usher_tables import cli
 from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of, write
-from usher_tables.liberty.operations import edit, resolve, scale, subset, worst
+from usher_tables.liberty.operations import edit, resolve, scale, scaled_cells, subset, worst
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SAMPLES = Path(__file__).parent.parent / "liberty"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
+CLOCK_POWER = "cases_dff/Q/internal_power[related_pin=CLK]/rise_power"
+PASSIVE_POWER = "cases_dff/CLK/internal_power/fall_power"
 
 
 @pytest.fixture
@@ -60,7 +62,14 @@ def test_edit_a_whole_table_and_an_attribute(corner):
     ("cases_dff/Q/timing[related_pin=D]/cell_rise", r"cases_dff/Q/timing\[related_pin=D\] matches 0"),
     ("cases_dff/leakage_power/value", "cases_dff/leakage_power matches 2"),
     ("cases_nothing/Q/function", "0 cells named cases_nothing"),
-    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[3,0]", r"entry \[3,0\] is outside a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[3,0]", r"entry \[3,0\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,2]", r"entry \[0,2\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[-1,0]", r"entry \[-1,0\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,-1]", r"entry \[0,-1\] is out of range of a 3 by 2 table"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[2]", r"an entry of a 3 by 2 table is \[ROW,COLUMN\]"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,1,1]", r"entry \[0,1,1\] is not \[ROW,COLUMN\] or \[INDEX\]"),
+    (PASSIVE_POWER + "[3]", r"entry \[3\] is out of range of a 3 by 1 table"),
+    (PASSIVE_POWER + "[-1]", r"entry \[-1\] is out of range of a 3 by 1 table"),
     ("cases_dff/Q/timing[related_pin=CLK]/cell_rise[0,0]/values", r"must be the last step"),
     ("cases_dff//function", "is not CELL/PIN"),
     ("cases_dff/Q/timing[related_pin]/cell_rise", "is not KEY=VALUE"),
@@ -70,11 +79,20 @@ def test_edit_address_errors(corner, address, message):
         edit(corner, address, "1")
 
 
+def test_edit_last_entries_of_both_kinds_of_table(corner):
+    edited = edit(corner, CLOCK_RISE + "[2,1]", "0.9")
+    assert table_at(edited, CLOCK_RISE).values[2, 1] == 0.9
+    edited = edit(corner, PASSIVE_POWER + "[2]", "0.0055")
+    assert table_at(edited, PASSIVE_POWER).values[:, 0].tolist() == [0.003, 0.004, 0.0055]
+
+
 def test_edit_table_of_wrong_shape_fails(corner):
     with pytest.raises(LibertyError, match="shape"):
         edit(corner, CLOCK_RISE, "1, 2; 3, 4")
     with pytest.raises(LibertyError, match="not rows of numbers"):
         edit(corner, CLOCK_RISE, "1, x; 3, 4; 5, 6")
+    with pytest.raises(LibertyError, match="'x' is not a number"):
+        edit(corner, CLOCK_RISE + "[0,0]", "x")
 
 
 # Subset
@@ -101,6 +119,12 @@ def other_corner(corner):
     library = edit(library, "cases_dff/leakage_power[when=CLK&D&Q]/value", "650")
     library = edit(library, "cases_dff/leakage_power[when=!CLK&!D&!Q]/value", "350")
     library = edit(library, "cases_dff/CLK/rise_capacitance_range", "0.0017, 0.0021")
+    library = edit(library, "cases_dff/cell_leakage_power", "450")
+    library = edit(library, "cases_inv/cell_leakage_power", "35")
+    library = edit(library, CLOCK_POWER + "[0,1]", "0.019")
+    library = edit(library, CLOCK_POWER + "[2,0]", "0.009")
+    library = edit(library, PASSIVE_POWER + "[0]", "0.0035")
+    library = edit(library, PASSIVE_POWER + "[2]", "0.0045")
     return library
 
 
@@ -116,7 +140,24 @@ def test_worst_takes_the_larger_value_in_both_orders(corner, order):
     assert dff.find("pin", "CLK").complex("rise_capacitance_range") == ["0.0015", "0.0021"]
     leakage = {group.value("when"): group.value("value") for group in dff.groups("leakage_power")}
     assert leakage == {"!CLK&!D&!Q": "400", "CLK&D&Q": "650"}
+    assert dff.value("cell_leakage_power") == "500"
+    assert merged.find("cell", "cases_inv").value("cell_leakage_power") == "35"
     assert merged.args == ["usher_worst"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_internal_power_in_both_orders(corner, order):
+    print(f"merging internal power of two corners, order {order}")
+    inputs = [corner, other_corner(corner)][::order]
+    merged = worst(inputs, ["typ", "slow"][::order], "usher_worst")
+    clock = table_at(merged, CLOCK_POWER)
+    assert clock.values.tolist() == [[0.011, 0.019], [0.013, 0.014], [0.015, 0.016]]
+    assert clock.index_2 == [0.001, 0.1]
+    passive = table_at(merged, PASSIVE_POWER)
+    assert passive.values[:, 0].tolist() == [0.0035, 0.004, 0.005]
+    assert passive.index_2 == []
+    fall = "cases_dff/Q/internal_power/fall_power"
+    assert table_at(merged, fall) == table_at(corner, fall)
 
 
 def test_worst_is_the_same_in_both_orders(corner):
@@ -141,6 +182,61 @@ def test_worst_rejects_an_index_just_past_equal(corner):
         worst([corner, shifted], ["typ", "slow"], "usher_worst")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_names_the_first_differing_power_index(corner, order):
+    print(f"merging internal power whose index_1 differs, order {order}")
+    shifted = parse((CASES / "corner_a.lib").read_text().replace(
+        'power_lut_template (power_3x2) {\n    variable_1 : input_transition_time;\n'
+        '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.2, 1.5");',
+        'power_lut_template (power_3x2) {\n    variable_1 : input_transition_time;\n'
+        '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.21, 1.5");'))
+    inputs, corners = [corner, shifted][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    message = str(caught.value)
+    print(f"  {message}")
+    values = {"typ": "0.2", "slow": "0.21"}
+    assert message.startswith("cases_dff/pin (Q)/internal_power[related_pin=CLK]/rise_power (power_3x2): ")
+    assert message.endswith(f"index_1 entry [1] is {values[corners[0]]} in {corners[0]} "
+                            f"and {values[corners[1]]} in {corners[1]}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_names_one_entry_of_a_differing_table(corner, order):
+    print(f"merging a table that is not a worst-case table, order {order}")
+    text = (CASES / "corner_a.lib").read_text().replace(
+        "    ff (IQ, IQN) {",
+        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
+    first, second = parse(text), parse(text.replace('"3, 4"', '"3, 4.5"'))
+    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    message = str(caught.value)
+    print(f"  {message}")
+    values = {"typ": "4", "slow": "4.5"}
+    assert message == (f"cases_dff/cases_table (delay_3x2)/values: differs between the inputs, entry [1,1] is "
+                       f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
+
+
+def test_worst_names_a_table_or_index_of_more_entries(corner):
+    text = (CASES / "corner_a.lib").read_text()
+    longer = parse(text.replace('values ("0.11, 0.52", "0.14, 0.58", "0.31, 0.83")',
+                                'values ("0.11, 0.52", "0.14, 0.58", "0.31, 0.83", "0.5, 0.9")')
+                   .replace('cell_rise (delay_3x2) {\n          index_1 ("0.02, 0.2, 1.5");',
+                            'cell_rise (delay_3x2) {\n          index_1 ("0.02, 0.2, 1.5, 2");'))
+    with pytest.raises(LibertyError, match=r"cell_rise \(delay_3x2\): index values differ between the inputs, "
+                                           r"index_1 with 3 entries in typ and 4 in slow$"):
+        worst([corner, longer], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match=r"index_1 with 4 entries in slow and 3 in typ$"):
+        worst([longer, corner], ["slow", "typ"], "usher_worst")
+    table = '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {'
+    first = parse(text.replace("    ff (IQ, IQN) {", table))
+    second = parse(text.replace("    ff (IQ, IQN) {", table.replace('"5, 6"', '"5, 6", "7, 8"')))
+    with pytest.raises(LibertyError, match=r"cases_table \(delay_3x2\)/values: differs between the inputs, "
+                                           r"with 6 entries in typ and 8 in slow$"):
+        worst([first, second], ["typ", "slow"], "usher_worst")
+
+
 def test_worst_rejects_a_cell_or_arc_in_one_input(corner):
     with pytest.raises(LibertyError, match="cell cases_inv: present in typ only"):
         worst([corner, subset(corner, ["cases_dff"])], ["typ", "slow"], "usher_worst")
@@ -162,8 +258,10 @@ def test_worst_rejects_unequal_units(corner):
 
 def test_worst_rejects_other_differences(corner):
     other = edit(corner, "cases_dff/area", "41")
-    with pytest.raises(LibertyError, match="cases_dff/area: differs"):
+    with pytest.raises(LibertyError, match="^cases_dff/area: differs between the inputs, 40.5 in typ and 41 in slow$"):
         worst([corner, other], ["typ", "slow"], "usher_worst")
+    with pytest.raises(LibertyError, match="^cases_dff/area: differs between the inputs, 41 in slow and 40.5 in typ$"):
+        worst([other, corner], ["slow", "typ"], "usher_worst")
     with pytest.raises(LibertyError, match="two or more libraries"):
         worst([corner], ["typ"], "usher_worst")
 
@@ -187,6 +285,47 @@ def test_scale_multiplies_sequential_time_tables(corner):
     assert scaled.find("cell", "cases_dff").find("pin", "CLK") == corner.find("cell", "cases_dff").find("pin", "CLK")
 
 
+def test_scale_multiplies_the_clock_gate_and_the_latch():
+    print("scaling clock_gate.lib, whose clock gate holds a statetable")
+    library = parse_file(CASES / "clock_gate.lib")
+    scaled = scale(library, 1.5)
+    assert scaled_cells(library) == ["cases_clock_gate", "cases_latch"]
+    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        address = f"cases_clock_gate/GCLK/timing[related_pin=CLK]/{name}"
+        assert np.allclose(table_at(scaled, address).values, table_at(library, address).values * 1.5)
+    for name in ("cell_rise", "cell_fall"):
+        address = f"cases_latch/Q/timing[related_pin=D]/{name}"
+        assert np.allclose(table_at(scaled, address).values, table_at(library, address).values * 1.5)
+
+    # One entry of the clock gate: 0.46 ns becomes 0.69 ns
+    assert table_at(scaled, "cases_clock_gate/GCLK/timing/cell_rise").values[1, 1] == pytest.approx(0.69)
+    assert scaled.find("cell", "cases_buf") == library.find("cell", "cases_buf")
+
+
+def test_scale_stops_on_a_garbled_table():
+    text = (CASES / "clock_gate.lib").read_text().replace('"0.12, 0.46"', '"0.12, x"')
+    with pytest.raises(LibertyError, match="cell_rise.*'x' is not a number"):
+        scale(parse(text), 1.5)
+
+
+@pytest.mark.parametrize("name, count", [("clock_gate.lib", "2 of 3"), ("corner_a.lib", "1 of 2")])
+def test_scale_command_counts_the_cells_it_scaled(tmp_path, capsys, name, count):
+    output = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(CASES / name), "--factor", "1.5", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line == f"usher scale: {output}, {count} cells scaled by 1.5"
+
+
+def test_scale_command_needs_its_library(tmp_path, capsys):
+    missing = tmp_path / "absent.lib"
+    assert cli.main(["scale", str(missing), "--factor", "1.5", "--output", str(tmp_path / "out.lib")]) == 1
+    assert f"{missing}: no such Liberty file" in capsys.readouterr().err
+    assert cli.main(["scale", "--factor", "1.5", "--output", str(tmp_path / "out.lib")]) == 1
+    assert "--factor needs a library and --output" in capsys.readouterr().err
+    assert not (tmp_path / "out.lib").exists()
+
+
 @pytest.mark.parametrize("factor", [0.0, -1.2, math.nan, math.inf])
 def test_scale_rejects_unusable_factors(corner, factor):
     with pytest.raises(LibertyError, match="not a finite positive number"):
@@ -194,6 +333,36 @@ def test_scale_rejects_unusable_factors(corner, factor):
 
 
 # Commands
+
+
+@pytest.mark.parametrize("address, old, new", [
+    (CLOCK_RISE + "[2,1]", "0.83", "0.97"),
+    (PASSIVE_POWER + "[1]", "0.004", "0.97"),
+    ("cases_dff/Q/max_capacitance", "0.1", "0.97"),
+    ("cases_dff/Q/function", '"IQ"', '"0.97"'),
+])
+def test_edit_prints_the_old_and_the_new_value(tmp_path, capsys, address, old, new):
+    output = tmp_path / "edited.lib"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "0.97", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line == f"usher edit: {output}, {address} from {old} to {new}"
+
+
+def test_edit_prints_a_whole_table(tmp_path, capsys):
+    output = tmp_path / "edited.lib"
+    address = "cases_inv/Y/timing/cell_fall"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "1, 2; 3, 4; 5, 6", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line.endswith(f"{address} from 0.017, 0.22; 0.04, 0.25; 0.18, 0.48 to 1, 2; 3, 4; 5, 6")
+
+
+def test_edit_refusal_writes_nothing(tmp_path, capsys):
+    output = tmp_path / "edited.lib"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), CLOCK_RISE + "[2]", "0.97", "--output", str(output)]) == 1
+    assert "an entry of a 3 by 2 table is [ROW,COLUMN]" in capsys.readouterr().err
+    assert not output.exists()
 
 
 def test_commands_write_their_files(tmp_path, capsys):
@@ -208,3 +377,5 @@ def test_commands_write_their_files(tmp_path, capsys):
     assert cli.main(["subset", source, "--cells", "nocell", "--output", str(tmp_path / "none.lib")]) == 1
     assert "has no cell nocell" in capsys.readouterr().err
     assert cli.main(["worst", source, "--output", str(tmp_path / "one.lib")]) == 1
+    assert cli.main(["worst", source, source, "--corners", "typ", "--output", str(tmp_path / "two.lib")]) == 1
+    assert "2 libraries but 1 corner names" in capsys.readouterr().err

@@ -10,7 +10,7 @@ import numpy as np
 from . import grids, kit, measure, ring, scale, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
-from .liberty import LibertyError, Table, cells_of, header_of, join, parse_file
+from .liberty import LibertyError, Table, cells_of, header_difference, header_of, join, parse_file
 from .liberty import operations
 from .liberty import write as write_liberty
 
@@ -81,10 +81,23 @@ def command_write(arguments):
 
 def command_merge(arguments):
     if not arguments.cells:
-        raise UsherError("usher merge: no cell files given")
-    libraries = [parse_file(path) for path in arguments.cells]
-    header = header_of(libraries[0])
-    header.args = [f"{write.LIBRARY_PREFIX}_{arguments.corner}"]
+        raise UsherError("no cell files given")
+    item = kit.corner(arguments.corner)
+    if item.scaled:
+        raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
+
+    # Hold each cell file's header against the one usher write gives the corner
+    if not facts_path(item.name).exists():
+        raise UsherError(f"no kit facts of {item.name} in {facts_path(item.name)}, "
+                         f"which usher kit --corner {item.name} writes")
+    header = write.header_group(kit.read_kit_facts(facts_path(item.name)), item.name)
+    libraries = []
+    for path in arguments.cells:
+        library = parse_file(path)
+        difference = header_difference(library, header)
+        if difference:
+            raise UsherError(f"{path} is not a cell file of corner {item.name}, its {difference}")
+        libraries.append(library)
     merged = join(header, libraries)
     cells = cells_of(merged)
     output = Path(arguments.output)
@@ -93,16 +106,18 @@ def command_merge(arguments):
     print(f"usher merge: {output}, {len(cells)} cells")
 
 
-def write_library(path, library, verb):
+def write_library(path, library, verb, summary=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
-    print(f"usher {verb}: {path}, {len(cells_of(library))} cells")
+    print(f"usher {verb}: {path}, {summary or f'{len(cells_of(library))} cells'}")
 
 
 def command_edit(arguments):
-    library = operations.edit(parse_file(arguments.library), arguments.address, arguments.value)
-    write_library(arguments.output, library, "edit")
+    source = parse_file(arguments.library)
+    library = operations.edit(source, arguments.address, arguments.value)
+    old, new = (operations.value_at(item, arguments.address) for item in (source, library))
+    write_library(arguments.output, library, "edit", f"{arguments.address} from {old} to {new}")
 
 
 def command_subset(arguments):
@@ -114,7 +129,7 @@ def command_worst(arguments):
     libraries = [parse_file(path) for path in arguments.libraries]
     corners = arguments.corners or [Path(path).stem.removeprefix(f"{write.LIBRARY_PREFIX}_") for path in arguments.libraries]
     if len(corners) != len(libraries):
-        raise UsherError(f"usher worst: {len(libraries)} libraries but {len(corners)} corner names")
+        raise UsherError(f"{len(libraries)} libraries but {len(corners)} corner names")
     library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{arguments.name}")
     write_library(arguments.output, library, "worst")
 
@@ -124,9 +139,11 @@ def command_scale(arguments):
         raise UsherError("usher scale: give --factor with a library and --output, or --period with --corner")
     if arguments.factor is not None:
         if not arguments.library or not arguments.output:
-            raise UsherError("usher scale --factor needs a library and --output")
+            raise UsherError("--factor needs a library and --output")
         library = operations.scale(parse_file(arguments.library), arguments.factor)
-        write_library(arguments.output, library, "scale")
+        scaled = operations.scaled_cells(library)
+        write_library(arguments.output, library, "scale",
+                      f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}")
         return
 
     # A die's period: each table between typ and the calibration corner on its side

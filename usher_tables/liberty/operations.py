@@ -13,7 +13,8 @@ from .tree import Attribute, ComplexAttribute, Group, LibertyError, unquote
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES
+POWER_TABLES = ("rise_power", "fall_power", "power")
+WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES + POWER_TABLES
 WORST_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power", "value")
 WORST_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
 STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
@@ -59,7 +60,9 @@ def _parse_step(step: str, address: str) -> tuple[str, dict, tuple | None]:
     text = match.group("filters")
     if text is not None:
         items = [item.strip() for item in text.split(",")]
-        if all(re.fullmatch(r"\d+", item) for item in items) and len(items) in (1, 2):
+        if all(re.fullmatch(r"-?\d+", item) for item in items):
+            if len(items) > 2:
+                raise LibertyError(f"address {address!r}: entry [{text}] is not [ROW,COLUMN] or [INDEX]")
             entry = tuple(int(item) for item in items)
         else:
             for item in items:
@@ -156,10 +159,7 @@ def edit(library: Group, address: str, value: str) -> Group:
         except LibertyError as error:
             raise LibertyError(f"address {address!r}: {error}") from None
     else:
-        row, column = entry if len(entry) == 2 else (entry[0], 0)
-        if row >= table.values.shape[0] or column >= table.values.shape[1]:
-            raise LibertyError(f"address {address!r}: entry [{row},{column}] is outside a "
-                               f"{table.values.shape[0]} by {table.values.shape[1]} table")
+        row, column = _entry(table, entry, address)
         try:
             number = float(value)
         except ValueError:
@@ -169,15 +169,46 @@ def edit(library: Group, address: str, value: str) -> Group:
         Table(table.index_1, table.index_2, values)
 
         # Replace the one number in its row and keep every other entry as written
-        rows = list(node.complex("values"))
-        line, position = (row, column) if table.index_2 else (0, row)
-        tokens = list(NUMBER.finditer(rows[line]))
-        start, end = tokens[position].span()
-        rows[line] = rows[line][:start] + f"{number:.6g}" + rows[line][end:]
+        rows, line, token = _entry_token(node, table, row, column)
+        rows[line] = rows[line][:token.start()] + f"{number:.6g}" + rows[line][token.end():]
         node.set("values", rows)
         return result
     _set_values(node, values, bool(table.index_2))
     return result
+
+
+def _entry(table: Table, entry: tuple, address: str) -> tuple[int, int]:
+    rows, columns = table.values.shape
+    if table.index_2 and len(entry) != 2:
+        raise LibertyError(f"address {address!r}: an entry of a {rows} by {columns} table is [ROW,COLUMN]")
+    row, column = entry if len(entry) == 2 else (entry[0], 0)
+    if not (0 <= row < rows and 0 <= column < columns):
+        shown = ",".join(str(item) for item in entry)
+        raise LibertyError(f"address {address!r}: entry [{shown}] is out of range of a {rows} by {columns} table")
+    return row, column
+
+
+def _entry_token(node: Group, table: Table, row: int, column: int) -> tuple[list[str], int, re.Match]:
+    rows = list(node.complex("values"))
+    line, position = (row, column) if table.index_2 else (0, row)
+    return rows, line, list(NUMBER.finditer(rows[line]))[position]
+
+
+def value_at(library: Group, address: str) -> str:
+    """The attribute, table or table entry at an address, as the library writes it."""
+    _, node, entry = resolve(library, address)
+    if isinstance(node, Attribute):
+        return node.value
+    if isinstance(node, ComplexAttribute):
+        return ", ".join(node.values)
+    rows = node.complex("values")
+    if rows is None:
+        raise LibertyError(f"address {address!r}: group {node.name} is neither an attribute nor a table")
+    if entry is None:
+        return "; ".join(unquote(row.strip()) for row in rows)
+    table = Table.from_group(node, templates_of(library))
+    _, line, token = _entry_token(node, table, *_entry(table, entry, address))
+    return token.group()
 
 
 def _set_values(group: Group, values: np.ndarray, two_indices: bool) -> None:
@@ -231,7 +262,24 @@ def _describe(key: tuple) -> str:
     return f"{key[1]}{args}" + (f"[{fields}]" if fields else "")
 
 
-def _merge_tables(tables: list[Group], templates: list[dict], where: str) -> Group:
+def _entries(texts: list[str]) -> list[tuple[str, str]]:
+    # Split each row at its commas so that a message can name one entry, not the whole table
+    rows = [[item.strip() for item in unquote(text.strip()).replace("\\\n", "").split(",")] for text in texts]
+    if len(rows) == 1:
+        return [(f"[{column}]", item) for column, item in enumerate(rows[0])]
+    return [(f"[{row},{column}]", item) for row, items in enumerate(rows) for column, item in enumerate(items)]
+
+
+def _first_difference(first: list[str], other: list[str], corners: tuple[str, str]) -> str:
+    ours, theirs = _entries(first), _entries(other)
+    for (position, one), (_, two) in zip(ours, theirs):
+        if one != two:
+            entry = f"entry {position} is " if len(ours) > 1 or len(theirs) > 1 else ""
+            return f"{entry}{one} in {corners[0]} and {two} in {corners[1]}"
+    return f"with {len(ours)} entries in {corners[0]} and {len(theirs)} in {corners[1]}"
+
+
+def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
     read = []
     for group, known in zip(tables, templates):
         try:
@@ -239,10 +287,13 @@ def _merge_tables(tables: list[Group], templates: list[dict], where: str) -> Gro
         except LibertyError as error:
             raise LibertyError(f"{where}: {error}") from None
     first = read[0]
-    for other in read[1:]:
-        if other.index_1 != first.index_1 or other.index_2 != first.index_2:
-            raise LibertyError(f"{where}: index values differ between the inputs "
-                               f"({first.index_1} by {first.index_2} against {other.index_1} by {other.index_2})")
+    for other, corner in zip(read[1:], corners[1:]):
+        for name in ("index_1", "index_2"):
+            ours, theirs = getattr(first, name), getattr(other, name)
+            if ours != theirs:
+                texts = [", ".join(str(x) for x in index) for index in (ours, theirs)]
+                difference = _first_difference([texts[0]], [texts[1]], (corners[0], corner))
+                raise LibertyError(f"{where}: index values differ between the inputs, {name} {difference}")
     values = np.maximum.reduce([table.values for table in read])
     result = tables[0].copy()
     _set_values(result, values, bool(first.index_2))
@@ -259,7 +310,7 @@ def _number(text: str, where: str) -> float:
     return number
 
 
-def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Group:
+def _merge_group(groups: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
     keyed = [_keyed(group) for group in groups]
     for other in keyed[1:]:
         for key in set(other) ^ set(keyed[0]):
@@ -270,9 +321,9 @@ def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Grou
         others = [item[key] for item in keyed]
         if isinstance(child, Group):
             if child.name in WORST_TABLES:
-                result.append(_merge_tables(others, templates, here))
+                result.append(_merge_tables(others, templates, corners, here))
             else:
-                result.append(_merge_group(others, templates, here))
+                result.append(_merge_group(others, templates, corners, here))
         elif isinstance(child, Attribute) and child.name in WORST_SCALARS:
             largest = max(others, key=lambda item: _number(item.value, here))
             result.append(largest.copy())
@@ -284,9 +335,11 @@ def _merge_group(groups: list[Group], templates: list[dict], where: str) -> Grou
             high = max(pair[1] for pair in pairs)
             result.append(ComplexAttribute(child.name, [f"{low:.6g}", f"{high:.6g}"]))
         else:
-            texts = {repr(item.value if isinstance(item, Attribute) else item.values) for item in others}
-            if len(texts) > 1:
-                raise LibertyError(f"{here}: differs between the inputs ({', '.join(sorted(texts))})")
+            texts = [[item.value] if isinstance(item, Attribute) else item.values for item in others]
+            for other, corner in zip(texts[1:], corners[1:]):
+                if other != texts[0]:
+                    difference = _first_difference(texts[0], other, (corners[0], corner))
+                    raise LibertyError(f"{here}: differs between the inputs, {difference}")
             result.append(child.copy())
     return result
 
@@ -319,14 +372,15 @@ def worst(libraries: list[Group], corners: list[str], name: str) -> Group:
     # header of the first corner, whose operating conditions are kept
     header = header_of(libraries[0])
     header.args = [name]
-    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition and '
-                          f'constraint entry and every capacitance and leakage is the largest over these corners. '
+    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition, '
+                          f'constraint and internal power entry and every capacitance and leakage is the largest '
+                          f'over these corners. '
                           f'The operating conditions are those of {corners[0]}, the first input, because the '
                           f'merged tables belong to no single corner."')
     templates = [templates_of(library) for library in libraries]
     for cell in names[0]:
         groups = [library.find("cell", cell) for library in libraries]
-        header.append(_merge_group(groups, templates, cell))
+        header.append(_merge_group(groups, templates, corners, cell))
     return header
 
 
@@ -337,14 +391,20 @@ def is_sequential(cell: Group) -> bool:
     return any(cell.groups(name) for name in STORAGE_GROUPS)
 
 
+def scaled_cells(library: Group) -> list[str]:
+    """Names of the cells whose time tables scale() multiplies."""
+    return [unquote(cell.args[0]) for cell in cells_of(library) if is_sequential(cell) and _tables_below(cell)]
+
+
 def scale(library: Group, factor: float) -> Group:
     """Time tables of the sequential cells multiplied by the factor; indices and other cells untouched."""
     if not isinstance(factor, (int, float)) or not math.isfinite(factor) or factor <= 0:
         raise LibertyError(f"scale factor {factor!r} is not a finite positive number")
     result = library.copy()
     templates = templates_of(result)
+    chosen = scaled_cells(result)
     for cell in cells_of(result):
-        if not is_sequential(cell):
+        if unquote(cell.args[0]) not in chosen:
             continue
         for table in _tables_below(cell):
             read = Table.from_group(table, templates)
