@@ -1,6 +1,7 @@
 """Ring period, position along the ring axis and the scaled tables"""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -12,6 +13,7 @@ from usher_tables.liberty import LibertyError, Table, parse, parse_file, templat
 from usher_tables.liberty.operations import edit, interpolate, resolve, subset
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+KIT_CASES = Path(__file__).parent / "cases" / "kit"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
 
 
@@ -115,6 +117,29 @@ def test_ring_without_oscillation_fails():
         ring.ring_values("Error: no such vector\n", "mos_tt")
     start, end = 1e-9, 1e-9 + 20 * 580e-12
     assert ring.ring_values(f"USHER ring start={start} end={end} transition=2e-11\n", "mos_tt")[0] == pytest.approx(580e-12)
+
+
+# The case header has slew thresholds of 10 and 90 % on a rising edge and an output threshold of 60 %
+@pytest.mark.parametrize("thresholds, levels", [
+    ({}, (0.72, 0.12, 1.08)),
+    ({"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80, "output_threshold_pct_rise": 50},
+     (0.6, 0.24, 0.96)),
+])
+def test_ring_deck_thresholds_at_1v2(thresholds, levels):
+    header = kit.header_facts(kit.read_liberty(KIT_CASES / "header.lib"), KIT_CASES / "header.lib")
+    header["nom_voltage"] = 1.2
+    header["thresholds"].update(thresholds)
+    facts = {"header": header, "cells": {"sg13g2_inv_1": {"ports": ["Y", "A", "VDD", "VSS"]}}}
+    deck = ring.ring_deck(kit.Kit.from_env("ihp-sg13g2"), "mos_tt", facts, "sg13g2_inv_1", 11, 0.0)
+    print(f"ring deck at 1.2 V, levels {levels} V")
+
+    # Period at the output threshold, transition between the slew thresholds of a rising edge
+    found = re.findall(r"^meas tran start when v\(n0\)=(\S+) rise=4$\n^meas tran end when v\(n0\)=(\S+) rise=24$", deck, re.M)
+    assert len(found) == 1 and found[0][0] == found[0][1]
+    transition = re.findall(r"^meas tran transition trig v\(n0\) val=(\S+) rise=1 td=\S+ targ v\(n0\) val=(\S+) rise=1", deck, re.M)
+    assert len(transition) == 1
+    assert [float(value) for value in (found[0][0], *transition[0])] == pytest.approx(levels)
+    assert "VVDD VDD 0 1.2\n" in deck
 
 
 # Halfway die

@@ -9,7 +9,7 @@ from . import kit
 from .decks.rundir import prepare_run_dir, render, run_ngspice
 from .liberty import Table, templates_of
 from .liberty.operations import resolve
-from .measure import Run, parse_results
+from .measure import Conditions, Run, parse_results
 
 TEMPLATE = Path(__file__).parent / "decks" / "templates" / "ring.sp"
 SKIPPED_PERIODS = 3
@@ -31,7 +31,7 @@ class Ring:
     stages: int
     wire: float  # F a stage
     period: float  # s
-    transition: float  # s, 20 to 80 % of a rising node
+    transition: float  # s, between the slew thresholds of a rising node
 
     def text(self):
         return (f"# usher ring: {self.stages} stages of {self.cell} with {self.wire:g} F of wire a stage, die {self.die}\n"
@@ -96,7 +96,9 @@ def ring_deck(root, die_name, facts, cell, stages, wire):
         if wire > 0:
             wire_lines.append(f"CW{index} n{index} 0 {wire:.6e}")
     starts = " ".join(f"v(n{index})={vdd * (index % 2):g}" for index in range(stages))
-    half, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    conditions = Conditions.from_facts(facts["header"], section)
+    low, high = conditions.slew_levels("rise")
+    half = conditions.output_rise * vdd
     first, last = SKIPPED_PERIODS + 1, SKIPPED_PERIODS + 1 + COUNTED_PERIODS
     return render(TEMPLATE.read_text(), {
         "title": f"* ring of {stages} {cell} on die {die_name}, {wire:g} F of wire a stage",
