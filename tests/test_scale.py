@@ -52,7 +52,7 @@ def test_position_of_a_slow_and_a_fast_die():
     assert scale.position(580e-12, RINGS).position == 0
 
 
-# 1.1 of the way to mos_ss is 726.3 ps, and to mos_ff 456.8 ps
+# 1.1 of the way to mos_ss is 726.3 ps, and to mos_ff 456.8 ps, which lands a hair past 1.1 in floating point
 @pytest.mark.parametrize("period_ps, accepted", [
     (726.2, True), (726.4, False), (456.9, True), (456.7, False), (7130, False),
 ])
@@ -60,8 +60,41 @@ def test_range_ends(period_ps, accepted):
     if accepted:
         assert scale.position(period_ps * 1e-12, RINGS).position <= 1.1
     else:
-        with pytest.raises(ring.RingError, match=r"the accepted range is 456\.8 ps to 726\.3 ps"):
+        with pytest.raises(ring.RingError, match=r"the accepted range is 456\.9 ps to 726\.3 ps"):
             scale.position(period_ps * 1e-12, RINGS)
+
+
+# A ring at mos_tt of 580.43 ps puts the ends between printed tenths, and 456.8 and 726.3 ps are exact in decimal
+@pytest.mark.parametrize("periods", [
+    {"mos_tt": 580.43, "mos_ss": 712.9}, {"mos_tt": 580.43, "mos_ff": 468.07},
+    {"mos_tt": 580, "mos_ss": 713, "mos_ff": 468}, {"mos_tt": 580.46, "mos_ss": 713.14, "mos_ff": 468.04},
+])
+def test_printed_range_ends_are_accepted(periods):
+    rings = {die: made_ring(die, period * 1e-12) for die, period in periods.items()}
+    with pytest.raises(ring.RingError) as refused:
+        scale.position(7130e-12, rings)
+    low, high = re.search(r"the accepted range is (\S+) ps to (\S+) ps$", str(refused.value)).groups()
+    print(f"rings {periods}: printed range {low} to {high} ps")
+
+    # The printed ends as given on the command line, and one step of the printed precision past each
+    for text in (low, high):
+        assert scale.position(ring.parse_time(f"{text}ps"), rings).position <= 1.1
+    for value in (float(low) - 0.1, float(high) + 0.1):
+        with pytest.raises(ring.RingError, match=f"the accepted range is {low} ps to {high} ps"):
+            scale.position(ring.parse_time(f"{value:.1f}ps"), rings)
+
+
+def test_printed_range_without_a_side_ring():
+    with pytest.raises(ring.RingError, match="no period is accepted without the ring at mos_ss or mos_ff"):
+        scale.position(580e-12, {"mos_tt": RINGS["mos_tt"]})
+
+
+@pytest.mark.parametrize("section, period_ps", [("mos_ss", 560), ("mos_ss", 580), ("mos_ff", 600), ("mos_ff", 580)])
+def test_calibration_ring_on_the_wrong_side(section, period_ps):
+    rings = {**RINGS, section: made_ring(section, period_ps * 1e-12)}
+    for die_ps in (646.5, 524):
+        with pytest.raises(ring.RingError, match=f"the ring at {section} .* is not on the {section} side of mos_tt"):
+            scale.position(die_ps * 1e-12, rings)
 
 
 def test_period_off_by_a_thousand_is_refused():

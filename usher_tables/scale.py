@@ -1,8 +1,9 @@
 """Position of a die along the ring axis"""
 
+import math
 from dataclasses import dataclass
 
-from .ring import RingError
+from .ring import RingError, parse_time
 
 LIMIT = 1.1
 CALIBRATION = {"mos_ss": "cal_ss", "mos_ff": "cal_ff"}
@@ -29,6 +30,35 @@ def accepted_range(rings):
     return low, high
 
 
+def along(period, rings):
+    """The section on the period's side and the position a towards it, None where that ring is not given."""
+    typical = rings["mos_tt"].period
+    section = "mos_ss" if period >= typical else "mos_ff"
+    if section not in rings:
+        return section, None
+    return section, (period / typical - 1) / (rings[section].period / typical - 1)
+
+
+def printed_range(rings):
+    """The accepted range as printed, in ps to 0.1 ps.
+
+    Each end is rounded inward and moved in further while the scale refuses it as read back
+    from its text, so a period copied from the message is accepted."""
+    def accepted(tenths):
+        where = along(parse_time(f"{tenths / 10:.1f}ps"), rings)[1]
+        return where is not None and where <= LIMIT
+
+    low, high = accepted_range(rings)
+    lowest, highest = math.floor(low * 1e13), math.ceil(high * 1e13)
+    while lowest <= highest and not accepted(lowest):
+        lowest += 1
+    while highest >= lowest and not accepted(highest):
+        highest -= 1
+    if lowest > highest:
+        return "no period is accepted without the ring at mos_ss or mos_ff"
+    return f"the accepted range is {lowest / 10:.1f} ps to {highest / 10:.1f} ps"
+
+
 def position(period, rings):
     """k, the position a along the ring axis and the calibration corner of a die's period.
 
@@ -42,17 +72,18 @@ def position(period, rings):
             raise RingError(f"the ring of {die} ({ring.stages} stages of {ring.cell}, {ring.wire:g} F of wire) "
                             f"differs from the ring of mos_tt ({typical.stages} stages of {typical.cell}, "
                             f"{typical.wire:g} F of wire)")
-    factor = period / typical.period
-    section = "mos_ss" if factor >= 1 else "mos_ff"
-    low, high = accepted_range(rings)
-    accepted = f"the accepted range is {low * 1e12:.1f} ps to {high * 1e12:.1f} ps"
-    if section not in rings:
-        raise RingError(f"period {period * 1e12:.6g} ps needs the ring at {section}, which is not given; {accepted}")
-    calibrated = rings[section].period / typical.period
-    if (calibrated - 1) * (factor - 1) < 0 or calibrated == 1:
-        raise RingError(f"the ring at {section} ({rings[section].period * 1e12:.6g} ps) is not on the {section} side "
-                        f"of mos_tt ({typical.period * 1e12:.6g} ps)")
-    along = (factor - 1) / (calibrated - 1)
-    if along > LIMIT:
-        raise RingError(f"period {period * 1e12:.6g} ps is {along:.3g} of the way to {section}, past {LIMIT}; {accepted}")
-    return Position(period, factor, along, section, CALIBRATION[section])
+
+    # check that each calibration ring lies on its own side of mos_tt
+    for section, sign in (("mos_ss", 1), ("mos_ff", -1)):
+        if section in rings and not (rings[section].period - typical.period) * sign > 0:
+            raise RingError(f"the ring at {section} ({rings[section].period * 1e12:.6g} ps) is not on the {section} "
+                            f"side of mos_tt ({typical.period * 1e12:.6g} ps)")
+
+    section, where = along(period, rings)
+    if where is None:
+        raise RingError(f"period {period * 1e12:.6g} ps needs the ring at {section}, which is not given; "
+                        f"{printed_range(rings)}")
+    if where > LIMIT:
+        raise RingError(f"period {period * 1e12:.6g} ps is {where:.3g} of the way to {section}, past {LIMIT}; "
+                        f"{printed_range(rings)}")
+    return Position(period, period / typical.period, where, section, CALIBRATION[section])
