@@ -10,6 +10,7 @@ import pytest
 
 from usher_tables import cli, kit, ring, scale
 from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of
+from usher_tables.liberty import write as write_liberty
 from usher_tables.liberty.operations import edit, interpolate, resolve, subset
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -299,7 +300,22 @@ def test_unusable_position(typical, position):
 # The command
 
 
-def test_scale_command_refuses_a_bare_number_and_a_direct_corner(capsys):
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder of case libraries at typ, cal_ss and cal_ff, and the rings of RINGS, in the current folder."""
+    monkeypatch.chdir(tmp_path)
+    typical = parse_file(CASES / "corner_a.lib")
+    for corner, library in (("typ", typical), ("cal_ss", calibration_of(typical, 1.3)),
+                            ("cal_ff", calibration_of(typical, 0.8))):
+        (tmp_path / "build" / "lib" / corner / "cells").mkdir(parents=True)
+        (tmp_path / "build" / "lib" / corner / "cells" / "cases.lib").write_text(write_liberty(library))
+    (tmp_path / "build" / "ring").mkdir()
+    for die, made in RINGS.items():
+        (tmp_path / "build" / "ring" / f"{die}.txt").write_text(made.text())
+    return tmp_path / "build"
+
+
+def test_scale_command_refuses_a_bare_number_and_a_direct_corner(build, capsys):
     assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
     assert "must be a number with a unit" in capsys.readouterr().err
     assert cli.main(["scale", "--period", "642.8ps", "--corner", "typ"]) == 1
@@ -307,6 +323,46 @@ def test_scale_command_refuses_a_bare_number_and_a_direct_corner(capsys):
     assert cli.main(["scale", "--period", "642.8ps"]) == 1
     assert "needs --corner" in capsys.readouterr().err
     assert cli.main(["scale", "--period", "642.8ps", "--factor", "2", "--corner", "ro_ss"]) == 1
+
+
+def test_messages_name_the_command_once(build, capsys):
+    assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
+    assert capsys.readouterr().err.startswith("usher scale: period '642.8' must be a number with a unit")
+    assert cli.main(["scale", "--period", "642.8ps"]) == 1
+    assert capsys.readouterr().err.startswith("usher scale: --period needs --corner")
+    assert cli.main(["grid", "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 1
+    assert capsys.readouterr().err.startswith("usher grid: signoff/usher.limits.toml: cannot read")
+
+
+@pytest.mark.parametrize("words", [["--period", "-1ps"], ["--period=-1ps"], ["--period", "-.5ns"]])
+def test_negative_period_is_refused_as_a_period(build, capsys, words):
+    assert cli.main(["scale", *words, "--corner", "ro_mid_ss"]) == 1
+    assert capsys.readouterr().err == f"usher scale: period '{words[-1].removeprefix('--period=')}' is not a finite positive time\n"
+
+    # An option in place of the period is still argparse's own error
+    with pytest.raises(SystemExit):
+        cli.main(["scale", "--period", "--corner", "ro_mid_ss"])
+    assert "expected one argument" in capsys.readouterr().err
+
+
+def test_missing_calibration_corner_says_how_to_build_it(build, capsys):
+    for path in (build / "lib" / "cal_ff" / "cells").glob("*.lib"):
+        path.unlink()
+    assert cli.main(["scale", "--period", "524ps", "--corner", "ro_ff"]) == 1
+    assert capsys.readouterr().err == ("usher scale: no cell files in build/lib/cal_ff/cells; "
+                                       "build cal_ff first with make CORNER=cal_ff all\n")
+
+
+def test_missing_ring_says_how_to_simulate_it(build, capsys):
+    (build / "ring" / "mos_ff.txt").unlink()
+    assert cli.main(["scale", "--period", "524ps", "--corner", "ro_ff"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("usher scale: period 524 ps needs the ring at mos_ff and the corner cal_ff; "
+                          "simulate the ring with usher ring --die mos_ff (make build/ring/mos_ff.txt) "
+                          "and build cal_ff with make CORNER=cal_ff all; the accepted range is 580.0 ps to 726.3 ps")
+    (build / "ring" / "mos_tt.txt").unlink()
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 1
+    assert "needs the ring at mos_tt; simulate it with usher ring --die mos_tt" in capsys.readouterr().err
 
 
 # Wired ring, in ngspice

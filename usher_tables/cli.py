@@ -1,6 +1,7 @@
 """The usher command"""
 
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -131,16 +132,16 @@ def command_scale(arguments):
 
     # A die's period: each table between typ and the calibration corner on its side
     if not arguments.corner:
-        raise UsherError("usher scale --period needs --corner, the corner that the library is written for")
+        raise UsherError("--period needs --corner, the corner that the library is written for")
     item = kit.corner(arguments.corner)
     if not item.scaled:
-        raise UsherError(f"usher scale: corner {arguments.corner} is characterised directly, not scaled")
+        raise UsherError(f"corner {arguments.corner} is characterised directly, not scaled")
     period = ring.parse_time(arguments.period)
     rings = {die: ring.read_ring(Path(arguments.rings) / f"{die}.txt")
              for die in ("mos_tt", "mos_ss", "mos_ff") if (Path(arguments.rings) / f"{die}.txt").exists()}
     where = scale.position(period, rings)
-    typical = read_cells(BUILD / "lib" / item.reference / "cells")
-    calibration = read_cells(BUILD / "lib" / where.calibration / "cells")
+    typical = read_cells(item.reference)
+    calibration = read_cells(where.calibration)
     comment = (f"usher-tables {arguments.corner}: {item.reference} tables scaled to a ring period of "
                f"{period * 1e12:.6g} ps (k = {where.factor:.6g}, a = {where.position:.6g}) through the "
                f"{where.calibration} tables, each entry {item.reference} + a ({where.calibration} - {item.reference}); "
@@ -150,7 +151,7 @@ def command_scale(arguments):
     for cell, reason in left_out.items():
         print(f"usher scale: {cell} left out of {arguments.corner}: {reason}", file=sys.stderr)
     if not cells_of(library):
-        raise UsherError(f"usher scale: no cell of {item.reference} could be scaled to {arguments.corner}")
+        raise UsherError(f"no cell of {item.reference} could be scaled to {arguments.corner}")
 
     # One file a cell, then the corner's library
     directory = BUILD / "lib" / arguments.corner / "cells"
@@ -166,11 +167,12 @@ def command_scale(arguments):
     print(f"usher scale: {arguments.corner} at {where.text()}")
 
 
-def read_cells(directory):
-    """One library of every per-cell file in a folder."""
-    paths = sorted(Path(directory).glob("*.lib"))
+def read_cells(corner):
+    """One library of every per-cell file of a built corner."""
+    directory = BUILD / "lib" / corner / "cells"
+    paths = sorted(directory.glob("*.lib"))
     if not paths:
-        raise UsherError(f"usher scale: no cell files in {directory}")
+        raise UsherError(f"no cell files in {directory}; build {corner} first with make CORNER={corner} all")
     libraries = [parse_file(path) for path in paths]
     return join(header_of(libraries[0]), libraries)
 
@@ -232,7 +234,7 @@ def command_grid(arguments):
             break
         slews, loads = grids.refine(slews, loads, failures)
     else:
-        raise UsherError(f"usher grid: {arguments.cell} still misses after {arguments.rounds} rounds")
+        raise UsherError(f"{arguments.cell} still misses after {arguments.rounds} rounds")
 
     slews, loads = grids.save_grid(arguments.cell, (slews, loads), GRID_COMMENT)
     print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
@@ -336,12 +338,20 @@ def main(argv=None):
     item.add_argument("--limits", default=str(LIMITS))
     item.set_defaults(handler=command_grid)
 
-    arguments = parser.parse_args(argv)
+    # Join a negative period to its option, because argparse takes -1ps for an option of its own
+    words = []
+    for word in sys.argv[1:] if argv is None else argv:
+        if words and words[-1] == "--period" and re.match(r"-[\d.]", word):
+            words[-1] = f"--period={word}"
+        else:
+            words.append(word)
+
+    arguments = parser.parse_args(words)
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
             PreflightError, RenderError, SimulationError, ring.RingError, FileNotFoundError) as error:
-        print(f"usher: {error}", file=sys.stderr)
+        print(f"usher {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
 

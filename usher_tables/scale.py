@@ -65,7 +65,8 @@ def position(period, rings):
     A period past 1.1 of the way to the ring of the calibration section on its side,
     or on a side with no ring, is refused with the accepted range in picoseconds."""
     if "mos_tt" not in rings:
-        raise RingError("the scale needs the ring at mos_tt")
+        raise RingError("the scale needs the ring at mos_tt; simulate it with usher ring --die mos_tt "
+                        "(make build/ring/mos_tt.txt)")
     typical = rings["mos_tt"]
     for die, ring in rings.items():
         if not ring.same_ring(typical):
@@ -81,8 +82,10 @@ def position(period, rings):
 
     section, where = along(period, rings)
     if where is None:
-        raise RingError(f"period {period * 1e12:.6g} ps needs the ring at {section}, which is not given; "
-                        f"{printed_range(rings)}")
+        raise RingError(f"period {period * 1e12:.6g} ps needs the ring at {section} and the corner "
+                        f"{CALIBRATION[section]}; simulate the ring with usher ring --die {section} "
+                        f"(make build/ring/{section}.txt) and build {CALIBRATION[section]} with "
+                        f"make CORNER={CALIBRATION[section]} all; {printed_range(rings)}")
     if where > LIMIT:
         raise RingError(f"period {period * 1e12:.6g} ps is {where:.3g} of the way to {section}, past {LIMIT}; "
                         f"{printed_range(rings)}")
