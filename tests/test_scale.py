@@ -365,6 +365,61 @@ def test_missing_ring_says_how_to_simulate_it(build, capsys):
     assert "needs the ring at mos_tt; simulate it with usher ring --die mos_tt" in capsys.readouterr().err
 
 
+def files_of(folder):
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_build_corner_is_written_as_before(build, capsys):
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "gone.lib").write_text("/* a cell of an earlier scale */\n")
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == ["cases_dff.lib", "cases_inv.lib"]
+    assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
+
+
+def test_die_of_your_own_is_written_to_its_file_alone(build, tmp_path, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    before = files_of(build)
+    assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "dies/die42.lib"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "usher scale: dies/die42.lib, 2 cells" in out
+
+    # Period, k, a and the calibration corner in the header; the tables halfway to cal_ss
+    library = parse_file(tmp_path / "dies" / "die42.lib")
+    assert library.args == ["usher_die42"]
+    assert library.value("comment").startswith(
+        'usher-tables die42: typ tables scaled to a ring period of 646.5 ps (k = 1.11466, a = 0.5) through the '
+        'cal_ss tables')
+    rise = Table.from_group(resolve(library, CLOCK_RISE)[1], templates_of(library))
+    assert rise.values[1, 1] == pytest.approx(0.667)
+
+    # The build's corners are left as they were
+    assert files_of(build) == before
+    assert sorted(path.name for path in (build / "lib").iterdir()) == ["cal_ff", "cal_ss", "ro_ss", "typ"]
+
+
+def test_fast_die_of_your_own_through_a_scaled_corner(build, tmp_path):
+    assert cli.main(["scale", "--period", "524ps", "--name", "die7", "--corner", "ro_mid_ff", "--output", "die7.lib"]) == 0
+    library = parse_file(tmp_path / "die7.lib")
+    assert library.args == ["usher_die7"] and "through the cal_ff tables" in library.value("comment")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--name", "die42"], "--name die42 needs --output"),
+    (["--corner", "ro_ss", "--output", "die42.lib"], "--output needs --name"),
+    (["--name", "die 42", "--output", "die42.lib"], "die name 'die 42' may hold letters, digits and underscores only"),
+    (["--name", "dies/die42", "--output", "die42.lib"], "die name 'dies/die42' may hold"),
+    (["--name", "die42", "--corner", "typ", "--output", "die42.lib"], "corner typ is characterised directly"),
+    (["--name", "die42", "--corner", "nocorner", "--output", "die42.lib"], "unknown corner 'nocorner'"),
+])
+def test_die_arguments_that_are_refused(build, tmp_path, capsys, words, message):
+    assert cli.main(["scale", "--period", "646.5ps", *words]) == 1
+    assert capsys.readouterr().err.startswith(f"usher scale: {message}")
+    assert not (tmp_path / "die42.lib").exists()
+
+
 # Wired ring, in ngspice
 
 

@@ -122,7 +122,7 @@ def command_worst(arguments):
 
 def command_scale(arguments):
     if (arguments.factor is None) == (arguments.period is None):
-        raise UsherError("usher scale: give --factor with a library and --output, or --period with --corner")
+        raise UsherError("give --factor with a library and --output, or --period with --corner or with --name and --output")
     if arguments.factor is not None:
         if not arguments.library or not arguments.output:
             raise UsherError("usher scale --factor needs a library and --output")
@@ -131,40 +131,62 @@ def command_scale(arguments):
         return
 
     # A die's period: each table between typ and the calibration corner on its side
-    if not arguments.corner:
-        raise UsherError("--period needs --corner, the corner that the library is written for")
-    item = kit.corner(arguments.corner)
-    if not item.scaled:
+    name, reference, output, cells = scale_target(arguments)
+    scale_to_period(arguments, name, reference, output, cells)
+
+
+def scale_target(arguments):
+    """Name, reference corner, library file and cell folder of a scale to a period.
+
+    A scaled corner of the build is written to build/lib; a die of your own is written
+    to its --output file alone, and its cell folder is None."""
+    item = kit.corner(arguments.corner) if arguments.corner else None
+    if item and not item.scaled:
         raise UsherError(f"corner {arguments.corner} is characterised directly, not scaled")
+    if arguments.name is None:
+        if item is None:
+            raise UsherError("--period needs --corner, the corner that the library is written for, "
+                             "or --name and --output for a die of your own")
+        if arguments.output:
+            raise UsherError(f"--output needs --name, the die's name; --corner {arguments.corner} alone "
+                             f"writes {BUILD / 'lib' / arguments.corner}")
+        folder = BUILD / "lib" / arguments.corner
+        return arguments.corner, item.reference, folder / f"usher_{arguments.corner}.lib", folder / "cells"
+    if not arguments.output:
+        raise UsherError(f"--name {arguments.name} needs --output, the file of the die's library")
+    if not re.fullmatch(r"\w+", arguments.name, re.ASCII):
+        raise UsherError(f"die name {arguments.name!r} may hold letters, digits and underscores only")
+    return arguments.name, item.reference if item else "typ", Path(arguments.output), None
+
+
+def scale_to_period(arguments, name, reference, output, cells):
     period = ring.parse_time(arguments.period)
     rings = {die: ring.read_ring(Path(arguments.rings) / f"{die}.txt")
              for die in ("mos_tt", "mos_ss", "mos_ff") if (Path(arguments.rings) / f"{die}.txt").exists()}
     where = scale.position(period, rings)
-    typical = read_cells(item.reference)
+    typical = read_cells(reference)
     calibration = read_cells(where.calibration)
-    comment = (f"usher-tables {arguments.corner}: {item.reference} tables scaled to a ring period of "
+    comment = (f"usher-tables {name}: {reference} tables scaled to a ring period of "
                f"{period * 1e12:.6g} ps (k = {where.factor:.6g}, a = {where.position:.6g}) through the "
-               f"{where.calibration} tables, each entry {item.reference} + a ({where.calibration} - {item.reference}); "
-               f"leakage geometric along a, pin capacitance of {item.reference}")
+               f"{where.calibration} tables, each entry {reference} + a ({where.calibration} - {reference}); "
+               f"leakage geometric along a, pin capacitance of {reference}")
     library, left_out = operations.interpolate(typical, calibration, where.position,
-                                               f"{write.LIBRARY_PREFIX}_{arguments.corner}", comment)
+                                               f"{write.LIBRARY_PREFIX}_{name}", comment)
     for cell, reason in left_out.items():
-        print(f"usher scale: {cell} left out of {arguments.corner}: {reason}", file=sys.stderr)
+        print(f"usher scale: {cell} left out of {name}: {reason}", file=sys.stderr)
     if not cells_of(library):
-        raise UsherError(f"no cell of {item.reference} could be scaled to {arguments.corner}")
+        raise UsherError(f"no cell of {reference} could be scaled to {name}")
 
-    # One file a cell, then the corner's library
-    directory = BUILD / "lib" / arguments.corner / "cells"
-    if directory.exists():
-        for old in directory.glob("*.lib"):
+    # One file a cell for a corner of the build, then the library
+    if cells is not None:
+        for old in cells.glob("*.lib"):
             old.unlink()
-    for cell in cells_of(library):
-        one = header_of(library)
-        one.append(cell)
-        write.write_cell_file(directory / f"{cell.args[0]}.lib", one, verb="usher scale")
-    output = BUILD / "lib" / arguments.corner / f"usher_{arguments.corner}.lib"
+        for cell in cells_of(library):
+            one = header_of(library)
+            one.append(cell)
+            write.write_cell_file(cells / f"{cell.args[0]}.lib", one, verb="usher scale")
     write_library(output, library, "scale")
-    print(f"usher scale: {arguments.corner} at {where.text()}")
+    print(f"usher scale: {name} at {where.text()}")
 
 
 def read_cells(corner):
@@ -315,9 +337,11 @@ def main(argv=None):
     item = commands.add_parser("scale", help="scale the tables by a factor, or to a die's ring period")
     item.add_argument("library", nargs="?", help="with --factor: the library whose sequential cells are scaled")
     item.add_argument("--factor", type=float)
-    item.add_argument("--output")
+    item.add_argument("--output", help="with --factor, or with --period and --name: the library that is written")
     item.add_argument("--period", help="ring period of the die, with its unit (642.8ps)")
-    item.add_argument("--corner", help="with --period: the scaled corner that is written (ro_ss, ro_mid_ss)")
+    item.add_argument("--corner", help="with --period: the scaled corner that is written (ro_ss, ro_mid_ss), "
+                                       "or with --name the scaled corner whose reference is scaled (default typ)")
+    item.add_argument("--name", help="with --period and --output: the name of a die of your own (die42)")
     item.add_argument("--rings", default=str(BUILD / "ring"), help="folder of the ring files DIE.txt")
     item.set_defaults(handler=command_scale)
 
