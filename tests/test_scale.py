@@ -420,6 +420,40 @@ def test_die_arguments_that_are_refused(build, tmp_path, capsys, words, message)
     assert not (tmp_path / "die42.lib").exists()
 
 
+@pytest.mark.parametrize("period", ["7130ps", "642.8", "524ps"])
+def test_refused_scale_removes_the_library_of_an_earlier_scale(build, capsys, period):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_mid_ss"]) == 0
+    for path in (build / "lib" / "cal_ff" / "cells").glob("*.lib"):
+        path.unlink()
+    capsys.readouterr()
+
+    # Past the range, with no unit, or on the fast side with no cal_ff
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert err.splitlines()[0] == ("usher scale: ro_ss is refused, so its library from an earlier scale is removed: "
+                                   "build/lib/ro_ss/usher_ro_ss.lib, build/lib/ro_ss/cells/cases_dff.lib, "
+                                   "build/lib/ro_ss/cells/cases_inv.lib")
+    assert len(err.splitlines()) == 2
+    assert list((build / "lib" / "ro_ss").rglob("*.lib")) == []
+    assert len(list((build / "lib" / "ro_mid_ss").rglob("*.lib"))) == 3
+
+    # Nothing left to remove, nothing said of it
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == 1
+    assert "removed" not in capsys.readouterr().err
+
+
+def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "die42.lib"]) == 0
+    capsys.readouterr()
+    assert cli.main(["scale", "--period", "800ps", "--name", "die42", "--output", "die42.lib"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("usher scale: die42 is refused, so its library from an earlier scale is removed: die42.lib\n"
+                          "usher scale: period 800 ps is 1.65 of the way to mos_ss, past 1.1")
+    assert not (tmp_path / "die42.lib").exists()
+
+
 # Wired ring, in ngspice
 
 

@@ -132,7 +132,18 @@ def command_scale(arguments):
 
     # A die's period: each table between typ and the calibration corner on its side
     name, reference, output, cells = scale_target(arguments)
-    scale_to_period(arguments, name, reference, output, cells)
+
+    # Remove the library of an earlier scale when this one is refused, or it may be taken for this die's
+    try:
+        scale_to_period(arguments, name, reference, output, cells)
+    except Exception:
+        left = [path for path in [output, *sorted(cells.glob("*.lib") if cells else [])] if path.exists()]
+        for path in left:
+            path.unlink()
+        if left:
+            print(f"usher scale: {name} is refused, so its library from an earlier scale is removed: "
+                  f"{', '.join(str(path) for path in left)}", file=sys.stderr)
+        raise
 
 
 def scale_target(arguments):
