@@ -41,7 +41,17 @@ signoff run signoff/usher.toml
 
 ## Scaling to a die
 
-You measure the period of the ring oscillator on the die and give it with its unit (`642.8ps`, `0.6428ns` or `6.428e-10s`). `usher scale` divides it by the period of the same ring simulated at mos_tt to get `k`, and places the die at `a = (k - 1) / (k_ss - 1)` along the ring axis, where `k_ss` is the ratio of the ring at mos_ss (a fast die uses mos_ff and `cal_ff`). Each table entry is then `D_typ + a (D_cal_ss - D_typ)`, leakage is `L_typ (L_cal_ss / L_typ) ** a`, and pin capacitance is that of `typ`. A period with no unit, not positive, or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. The reference ring must carry the die ring's wiring, so give `usher ring` the die ring's stages, cell and `--wire` capacitance a stage, and `usher scale` refuses rings of unequal wiring.
+You measure the period of the ring oscillator on the die and give it with its unit (`642.8ps`, `0.6428ns` or `6.428e-10s`). `usher scale` divides it by the period of the same ring simulated at mos_tt to get `k`, and places the die at `a = (k - 1) / (k_ss - 1)` along the ring axis, where `k_ss` is the ratio of the ring at mos_ss (a fast die uses mos_ff and `cal_ff`). Each table entry is then `D_typ + a (D_cal_ss - D_typ)`, leakage is `L_typ (L_cal_ss / L_typ) ** a`, and pin capacitance is that of `typ`. The ring transition is measured between the slew thresholds of the kit header, and the period at its output threshold. The reference ring must carry the die ring's wiring, so give `usher ring` the die ring's stages, cell and `--wire` capacitance a stage, and `usher scale` refuses rings of unequal wiring.
+
+To scale a die of your own, you name it and its library file.
+
+```
+usher scale --period 642.8ps --name die42 --output die42.lib
+```
+
+The library is named `usher_die42`, and its comment gives the period, `k`, `a` and the calibration corner. It is written to the given file alone, with no per-cell files, and the build's corners in `build/lib` are left as they are. The tables of `typ` are scaled unless `--corner` names a scaled corner, whose reference is then scaled. Without `--name`, `usher scale --period P --corner ro_ss` writes the build's corner `ro_ss` to `build/lib/ro_ss`, as `make` and `make rescale` do.
+
+A period with no unit, not positive (`-1ps`), or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. Each printed end is rounded inward to 0.1 ps, so you can give it back as it stands. A refused scale removes the library and cell files that an earlier scale left under the same name, and lists them, so that they are not taken for this die's. A fast die needs the ring at mos_ff (`usher ring --die mos_ff`, or `make build/ring/mos_ff.txt`) and the corner `cal_ff`, which you build with `make CORNER=cal_ff all`.
 
 Every step takes `--corner` (`typ`, `slow`, `fast`, `cal_ss` or `cal_ff`), and `make CORNER=slow all` builds another corner's library. One grid serves every corner of a cell, so `usher grid` starts from the points that the cell already has and only adds to them.
 
