@@ -85,6 +85,11 @@ def test_printed_range_ends_are_accepted(periods):
             scale.position(ring.parse_time(f"{value:.1f}ps"), rings)
 
 
+def test_position_a_hair_past_the_limit_is_printed_past_it():
+    with pytest.raises(ring.RingError, match=r"period 456.8 ps is 1\.10000000000000\d* of the way to mos_ff, past 1\.1;"):
+        scale.position(ring.parse_time("456.8ps"), RINGS)
+
+
 def test_printed_range_without_a_side_ring():
     with pytest.raises(ring.RingError, match="no period is accepted without the ring at mos_ss or mos_ff"):
         scale.position(580e-12, {"mos_tt": RINGS["mos_tt"]})

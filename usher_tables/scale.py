@@ -87,6 +87,10 @@ def position(period, rings):
                         f"(make build/ring/{section}.txt) and build {CALIBRATION[section]} with "
                         f"make CORNER={CALIBRATION[section]} all; {printed_range(rings)}")
     if where > LIMIT:
-        raise RingError(f"period {period * 1e12:.6g} ps is {where:.3g} of the way to {section}, past {LIMIT}; "
+        # show a position a hair past the limit with the digits that set it apart
+        digits = 3
+        while float(f"{where:.{digits}g}") <= LIMIT:
+            digits += 1
+        raise RingError(f"period {period * 1e12:.6g} ps is {where:.{digits}g} of the way to {section}, past {LIMIT}; "
                         f"{printed_range(rings)}")
     return Position(period, period / typical.period, where, section, CALIBRATION[section])
