@@ -1,6 +1,7 @@
 """Ring period, position along the ring axis and the scaled tables"""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,9 +10,11 @@ import pytest
 
 from usher_tables import cli, kit, ring, scale
 from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of
+from usher_tables.liberty import write as write_liberty
 from usher_tables.liberty.operations import edit, interpolate, resolve, subset
 
 CASES = Path(__file__).parent / "cases" / "liberty"
+KIT_CASES = Path(__file__).parent / "cases" / "kit"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
 
 
@@ -50,7 +53,7 @@ def test_position_of_a_slow_and_a_fast_die():
     assert scale.position(580e-12, RINGS).position == 0
 
 
-# 1.1 of the way to mos_ss is 726.3 ps, and to mos_ff 456.8 ps
+# 1.1 of the way to mos_ss is 726.3 ps, and to mos_ff 456.8 ps, which lands a hair past 1.1 in floating point
 @pytest.mark.parametrize("period_ps, accepted", [
     (726.2, True), (726.4, False), (456.9, True), (456.7, False), (7130, False),
 ])
@@ -58,8 +61,46 @@ def test_range_ends(period_ps, accepted):
     if accepted:
         assert scale.position(period_ps * 1e-12, RINGS).position <= 1.1
     else:
-        with pytest.raises(ring.RingError, match=r"the accepted range is 456\.8 ps to 726\.3 ps"):
+        with pytest.raises(ring.RingError, match=r"the accepted range is 456\.9 ps to 726\.3 ps"):
             scale.position(period_ps * 1e-12, RINGS)
+
+
+# A ring at mos_tt of 580.43 ps puts the ends between printed tenths, and 456.8 and 726.3 ps are exact in decimal
+@pytest.mark.parametrize("periods", [
+    {"mos_tt": 580.43, "mos_ss": 712.9}, {"mos_tt": 580.43, "mos_ff": 468.07},
+    {"mos_tt": 580, "mos_ss": 713, "mos_ff": 468}, {"mos_tt": 580.46, "mos_ss": 713.14, "mos_ff": 468.04},
+])
+def test_printed_range_ends_are_accepted(periods):
+    rings = {die: made_ring(die, period * 1e-12) for die, period in periods.items()}
+    with pytest.raises(ring.RingError) as refused:
+        scale.position(7130e-12, rings)
+    low, high = re.search(r"the accepted range is (\S+) ps to (\S+) ps$", str(refused.value)).groups()
+    print(f"rings {periods}: printed range {low} to {high} ps")
+
+    # The printed ends as given on the command line, and one step of the printed precision past each
+    for text in (low, high):
+        assert scale.position(ring.parse_time(f"{text}ps"), rings).position <= 1.1
+    for value in (float(low) - 0.1, float(high) + 0.1):
+        with pytest.raises(ring.RingError, match=f"the accepted range is {low} ps to {high} ps"):
+            scale.position(ring.parse_time(f"{value:.1f}ps"), rings)
+
+
+def test_position_a_hair_past_the_limit_is_printed_past_it():
+    with pytest.raises(ring.RingError, match=r"period 456.8 ps is 1\.10000000000000\d* of the way to mos_ff, past 1\.1;"):
+        scale.position(ring.parse_time("456.8ps"), RINGS)
+
+
+def test_printed_range_without_a_side_ring():
+    with pytest.raises(ring.RingError, match="no period is accepted without the ring at mos_ss or mos_ff"):
+        scale.position(580e-12, {"mos_tt": RINGS["mos_tt"]})
+
+
+@pytest.mark.parametrize("section, period_ps", [("mos_ss", 560), ("mos_ss", 580), ("mos_ff", 600), ("mos_ff", 580)])
+def test_calibration_ring_on_the_wrong_side(section, period_ps):
+    rings = {**RINGS, section: made_ring(section, period_ps * 1e-12)}
+    for die_ps in (646.5, 524):
+        with pytest.raises(ring.RingError, match=f"the ring at {section} .* is not on the {section} side of mos_tt"):
+            scale.position(die_ps * 1e-12, rings)
 
 
 def test_period_off_by_a_thousand_is_refused():
@@ -115,6 +156,29 @@ def test_ring_without_oscillation_fails():
         ring.ring_values("Error: no such vector\n", "mos_tt")
     start, end = 1e-9, 1e-9 + 20 * 580e-12
     assert ring.ring_values(f"USHER ring start={start} end={end} transition=2e-11\n", "mos_tt")[0] == pytest.approx(580e-12)
+
+
+# The case header has slew thresholds of 10 and 90 % on a rising edge and an output threshold of 60 %
+@pytest.mark.parametrize("thresholds, levels", [
+    ({}, (0.72, 0.12, 1.08)),
+    ({"slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80, "output_threshold_pct_rise": 50},
+     (0.6, 0.24, 0.96)),
+])
+def test_ring_deck_thresholds_at_1v2(thresholds, levels):
+    header = kit.header_facts(kit.read_liberty(KIT_CASES / "header.lib"), KIT_CASES / "header.lib")
+    header["nom_voltage"] = 1.2
+    header["thresholds"].update(thresholds)
+    facts = {"header": header, "cells": {"sg13g2_inv_1": {"ports": ["Y", "A", "VDD", "VSS"]}}}
+    deck = ring.ring_deck(kit.Kit.from_env("ihp-sg13g2"), "mos_tt", facts, "sg13g2_inv_1", 11, 0.0)
+    print(f"ring deck at 1.2 V, levels {levels} V")
+
+    # Period at the output threshold, transition between the slew thresholds of a rising edge
+    found = re.findall(r"^meas tran start when v\(n0\)=(\S+) rise=4$\n^meas tran end when v\(n0\)=(\S+) rise=24$", deck, re.M)
+    assert len(found) == 1 and found[0][0] == found[0][1]
+    transition = re.findall(r"^meas tran transition trig v\(n0\) val=(\S+) rise=1 td=\S+ targ v\(n0\) val=(\S+) rise=1", deck, re.M)
+    assert len(transition) == 1
+    assert [float(value) for value in (found[0][0], *transition[0])] == pytest.approx(levels)
+    assert "VVDD VDD 0 1.2\n" in deck
 
 
 # Halfway die
@@ -241,7 +305,22 @@ def test_unusable_position(typical, position):
 # The command
 
 
-def test_scale_command_refuses_a_bare_number_and_a_direct_corner(capsys):
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder of case libraries at typ, cal_ss and cal_ff, and the rings of RINGS, in the current folder."""
+    monkeypatch.chdir(tmp_path)
+    typical = parse_file(CASES / "corner_a.lib")
+    for corner, library in (("typ", typical), ("cal_ss", calibration_of(typical, 1.3)),
+                            ("cal_ff", calibration_of(typical, 0.8))):
+        (tmp_path / "build" / "lib" / corner / "cells").mkdir(parents=True)
+        (tmp_path / "build" / "lib" / corner / "cells" / "cases.lib").write_text(write_liberty(library))
+    (tmp_path / "build" / "ring").mkdir()
+    for die, made in RINGS.items():
+        (tmp_path / "build" / "ring" / f"{die}.txt").write_text(made.text())
+    return tmp_path / "build"
+
+
+def test_scale_command_refuses_a_bare_number_and_a_direct_corner(build, capsys):
     assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
     assert "must be a number with a unit" in capsys.readouterr().err
     assert cli.main(["scale", "--period", "642.8ps", "--corner", "typ"]) == 1
@@ -249,6 +328,135 @@ def test_scale_command_refuses_a_bare_number_and_a_direct_corner(capsys):
     assert cli.main(["scale", "--period", "642.8ps"]) == 1
     assert "needs --corner" in capsys.readouterr().err
     assert cli.main(["scale", "--period", "642.8ps", "--factor", "2", "--corner", "ro_ss"]) == 1
+
+
+def test_messages_name_the_command_once(build, capsys):
+    assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
+    assert capsys.readouterr().err.startswith("usher scale: period '642.8' must be a number with a unit")
+    assert cli.main(["scale", "--period", "642.8ps"]) == 1
+    assert capsys.readouterr().err.startswith("usher scale: --period needs --corner")
+    assert cli.main(["grid", "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 1
+    assert capsys.readouterr().err.startswith("usher grid: signoff/usher.limits.toml: cannot read")
+
+
+@pytest.mark.parametrize("words", [["--period", "-1ps"], ["--period=-1ps"], ["--period", "-.5ns"]])
+def test_negative_period_is_refused_as_a_period(build, capsys, words):
+    assert cli.main(["scale", *words, "--corner", "ro_mid_ss"]) == 1
+    assert capsys.readouterr().err == f"usher scale: period '{words[-1].removeprefix('--period=')}' is not a finite positive time\n"
+
+    # An option in place of the period is still argparse's own error
+    with pytest.raises(SystemExit):
+        cli.main(["scale", "--period", "--corner", "ro_mid_ss"])
+    assert "expected one argument" in capsys.readouterr().err
+
+
+def test_missing_calibration_corner_says_how_to_build_it(build, capsys):
+    for path in (build / "lib" / "cal_ff" / "cells").glob("*.lib"):
+        path.unlink()
+    assert cli.main(["scale", "--period", "524ps", "--corner", "ro_ff"]) == 1
+    assert capsys.readouterr().err == ("usher scale: no cell files in build/lib/cal_ff/cells; "
+                                       "build cal_ff first with make CORNER=cal_ff all\n")
+
+
+def test_missing_ring_says_how_to_simulate_it(build, capsys):
+    (build / "ring" / "mos_ff.txt").unlink()
+    assert cli.main(["scale", "--period", "524ps", "--corner", "ro_ff"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("usher scale: period 524 ps needs the ring at mos_ff and the corner cal_ff; "
+                          "simulate the ring with usher ring --die mos_ff (make build/ring/mos_ff.txt) "
+                          "and build cal_ff with make CORNER=cal_ff all; the accepted range is 580.0 ps to 726.3 ps")
+    (build / "ring" / "mos_tt.txt").unlink()
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 1
+    assert "needs the ring at mos_tt; simulate it with usher ring --die mos_tt" in capsys.readouterr().err
+
+
+def files_of(folder):
+    return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_build_corner_is_written_as_before(build, capsys):
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "gone.lib").write_text("/* a cell of an earlier scale */\n")
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    print(capsys.readouterr().out)
+    assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == ["cases_dff.lib", "cases_inv.lib"]
+    assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
+
+
+def test_die_of_your_own_is_written_to_its_file_alone(build, tmp_path, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    before = files_of(build)
+    assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "dies/die42.lib"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "usher scale: dies/die42.lib, 2 cells" in out
+
+    # Period, k, a and the calibration corner in the header; the tables halfway to cal_ss
+    library = parse_file(tmp_path / "dies" / "die42.lib")
+    assert library.args == ["usher_die42"]
+    assert library.value("comment").startswith(
+        'usher-tables die42: typ tables scaled to a ring period of 646.5 ps (k = 1.11466, a = 0.5) through the '
+        'cal_ss tables')
+    rise = Table.from_group(resolve(library, CLOCK_RISE)[1], templates_of(library))
+    assert rise.values[1, 1] == pytest.approx(0.667)
+
+    # The build's corners are left as they were
+    assert files_of(build) == before
+    assert sorted(path.name for path in (build / "lib").iterdir()) == ["cal_ff", "cal_ss", "ro_ss", "typ"]
+
+
+def test_fast_die_of_your_own_through_a_scaled_corner(build, tmp_path):
+    assert cli.main(["scale", "--period", "524ps", "--name", "die7", "--corner", "ro_mid_ff", "--output", "die7.lib"]) == 0
+    library = parse_file(tmp_path / "die7.lib")
+    assert library.args == ["usher_die7"] and "through the cal_ff tables" in library.value("comment")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--name", "die42"], "--name die42 needs --output"),
+    (["--corner", "ro_ss", "--output", "die42.lib"], "--output needs --name"),
+    (["--name", "die 42", "--output", "die42.lib"], "die name 'die 42' may hold letters, digits and underscores only"),
+    (["--name", "dies/die42", "--output", "die42.lib"], "die name 'dies/die42' may hold"),
+    (["--name", "die42", "--corner", "typ", "--output", "die42.lib"], "corner typ is characterised directly"),
+    (["--name", "die42", "--corner", "nocorner", "--output", "die42.lib"], "unknown corner 'nocorner'"),
+])
+def test_die_arguments_that_are_refused(build, tmp_path, capsys, words, message):
+    assert cli.main(["scale", "--period", "646.5ps", *words]) == 1
+    assert capsys.readouterr().err.startswith(f"usher scale: {message}")
+    assert not (tmp_path / "die42.lib").exists()
+
+
+@pytest.mark.parametrize("period", ["7130ps", "642.8", "524ps"])
+def test_refused_scale_removes_the_library_of_an_earlier_scale(build, capsys, period):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_mid_ss"]) == 0
+    for path in (build / "lib" / "cal_ff" / "cells").glob("*.lib"):
+        path.unlink()
+    capsys.readouterr()
+
+    # Past the range, with no unit, or on the fast side with no cal_ff
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert err.splitlines()[0] == ("usher scale: ro_ss is refused, so its library from an earlier scale is removed: "
+                                   "build/lib/ro_ss/usher_ro_ss.lib, build/lib/ro_ss/cells/cases_dff.lib, "
+                                   "build/lib/ro_ss/cells/cases_inv.lib")
+    assert len(err.splitlines()) == 2
+    assert list((build / "lib" / "ro_ss").rglob("*.lib")) == []
+    assert len(list((build / "lib" / "ro_mid_ss").rglob("*.lib"))) == 3
+
+    # Nothing left to remove, nothing said of it
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == 1
+    assert "removed" not in capsys.readouterr().err
+
+
+def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "die42.lib"]) == 0
+    capsys.readouterr()
+    assert cli.main(["scale", "--period", "800ps", "--name", "die42", "--output", "die42.lib"]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("usher scale: die42 is refused, so its library from an earlier scale is removed: die42.lib\n"
+                          "usher scale: period 800 ps is 1.65 of the way to mos_ss, past 1.1")
+    assert not (tmp_path / "die42.lib").exists()
 
 
 # Wired ring, in ngspice
