@@ -309,7 +309,7 @@ def test_pin_without_both_edges_fails():
 
 def test_scaled_corner_is_refused(capsys):
     assert cli.main(["measure", "--corner", "ro_ss", "--cell", "sg13g2_dfrbp_1"]) == 1
-    assert "scaled from typ; usher scale is not built yet" in capsys.readouterr().err
+    assert "usher measure: corner ro_ss is scaled from typ and is not measured; usher scale --corner ro_ss" in capsys.readouterr().err
     assert cli.main(["measure", "--corner", "nocorner", "--cell", "sg13g2_dfrbp_1"]) == 1
 
 

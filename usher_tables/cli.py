@@ -37,7 +37,8 @@ def facts_path(corner):
 def direct_corner(name):
     item = kit.corner(name)
     if item.scaled:
-        raise UsherError(f"corner {name} is scaled from {item.reference}; usher scale is not built yet")
+        raise UsherError(f"corner {name} is scaled from {item.reference} and is not measured; "
+                         f"usher scale --corner {name} --period P writes it")
     return item
 
 
