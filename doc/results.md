@@ -2,6 +2,30 @@
 
 The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
 
+## Run of commit 03cd154
+
+All six cells were measured afresh at `typ`, `cal_ss`, `slow` and `fast` on the tree of commit 1aded07, from an empty build folder, with `make CORNER=CORNER CELLS="..." all -j2` for the four corners side by side on 8 cores. The four corners took 1649 s of wall time, bounded by `sg13g2_sdfbbp_1`, and `make CELLS="..." worst sample -j4` then took 17 s. Between that commit and 03cd154 the measurement changed only by a refusal of a transition of zero or less, so the tables were kept and `make` was told so by touching their `sides.json`. `make CELLS="..." worst sample -j4` then wrote the cells again, simulated the rings and scaled `ro_ss` and `ro_mid_ss` on the tree of 03cd154, and every committed sample in `liberty/` was byte-identical to the file written. The ring periods were 580.43 ps (mos_tt), 712.86 ps (mos_ss) and 642.74 ps (halfway to ss).
+
+`signoff run signoff/full.toml` gave `SIGNOFF OPEN`, with the failed items on rows of `signoff/pending`.
+
+| Check | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 18 of 18 passed |
+| logic | 45 of 45 passed |
+| arcs | 827 of 827 passed, at `typ`, `slow`, `fast`, `ro_ss` and `ro_mid_ss` |
+| reference | 3 of 3 passed (`typ`, `slow` and `fast`); `ro_ss` and `ro_mid_ss` were not compared, the halfway die by its `unlike_kit` |
+| faults | 3 of 3 caught |
+| liberty | 110 of 112 passed; the 2 failures are the corners `ro_ff` and `ro_mid_ff`, which have no library yet and stand on their pending rows |
+
+| Figure | Value (%) | Bound (%) |
+|---|---|---|
+| `kit_median_error_typ_plain_pct` | 2.38 | 25 |
+| `kit_median_error_slow_plain_pct` | 2.19 | 25 |
+| `kit_median_error_fast_plain_pct` | 2.44 | 25 |
+
+The arcs check of `signoff/full.toml` still notes the four groups of `sg13g2_sdfbbp_1` under `when : "!RESET_B"` as not simulated. `signoff run signoff/sdfbbp_both_asserted.toml` judged them on the same libraries and gave `SIGNOFF OPEN`: lock, logic (20 of 20), reference (3 of 3) and arcs (170 of 170) passed, and liberty failed only on the corners `ro_ff` and `ro_mid_ff`, which stand on their pending rows. The arcs held 40 items of SET_B to Q and 40 of SET_B to Q_N under `!RESET_B`, assertion and release, at a grid point and a point between at each of the five corners. The closest to the bound was the transition of SET_B to Q_N fall between points at `fast` (951.9 ps and 17.8 fF), where the table gave 76.71 ps against 80.59 to 82.26 ps over the visited states, 4.8 % below the lowest.
+
 ## Run of commit 05b137f
 
 This run adds the arcs of `sg13g2_sdfbbp_1` with RESET_B and SET_B both asserted, as `doc/method.md` describes them. `sg13g2_sdfbbp_1` was measured with `usher measure` at `typ`, `cal_ss`, `slow` and `fast` at commit 4648277. The decks of the other five cells at those commits were compared with the decks of the build below, with ngspice replaced by the stored logs, and every deck and table file was the same, so their tables were kept and `make` was told so by touching their `sides.json`. The libraries were then written with `make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1" worst sample -j6`, and `signoff run signoff/full.toml` ran on the tree of commit 05b137f. The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`.
