@@ -36,7 +36,7 @@ signoff run signoff/usher.toml
 | Kit facts | `usher kit --corner typ --cells ...` | `build/kit/typ.json` |
 | Measurement | `usher measure --corner typ --cell CELL` | run folder `build/runs/typ/CELL/`, tables `build/tables/typ/CELL/*.csv` |
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
-| Merge | `usher merge --corner typ --output LIB FILES` | `build/lib/typ/usher_typ.lib` |
+| Merge | `usher merge --corner typ --output LIB FILES` (refuses a cell file whose header is not the corner's, naming the file and the first attribute that differs) | `build/lib/typ/usher_typ.lib` |
 | Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml` |
 | Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire` set the ring) | `build/ring/DIE.txt` |
 | Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
