@@ -367,9 +367,7 @@ def edge_marks(offset, length, spacing):
     (400e-12, 1e-12, stimulus.MARK_POINTS + 1),
     (400e-12, 0.99e-12, stimulus.MARK_POINTS + 1),
     (600e-12, 1e-12, stimulus.MARK_POINTS + 1),
-    pytest.param(396e-12, 0.5e-12, stimulus.MARK_POINTS + 1, marks=pytest.mark.xfail(strict=True, reason=(
-        "396 ps over its capped spacing of 0.99 ps comes to just under 400 in floating point, so int() "
-        "drops the last mark and the marks end one spacing short"))),
+    (396e-12, 0.5e-12, stimulus.MARK_POINTS + 1),
 ])
 def test_marks_end_at_offset_plus_length(length, spacing, count):
     offset = 50e-12

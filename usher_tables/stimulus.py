@@ -1,5 +1,6 @@
 """Cell kinds and their stimulus"""
 
+import math
 from dataclasses import dataclass, field
 
 from .logic import Expression, LogicError, assignments
@@ -66,7 +67,10 @@ class Sequence:
                 continue
             offset, length, spacing = step.marks
             spacing = max(spacing, length / MARK_POINTS)
-            times = [step.start + offset + index * spacing for index in range(int(length / spacing) + 1)]
+
+            # Count whole spacings with some slack, because a length over its capped spacing can come to 399.999...
+            count = math.floor(length / spacing + 1e-9)
+            times = [step.start + offset + index * spacing for index in range(count + 1)]
             pwls.append(" ".join(f"{time:.6e} 0" for time in [0.0, *times]))
         return pwls
 
