@@ -379,3 +379,73 @@ def test_commands_write_their_files(tmp_path, capsys):
     assert cli.main(["worst", source, "--output", str(tmp_path / "one.lib")]) == 1
     assert cli.main(["worst", source, source, "--corners", "typ", "--output", str(tmp_path / "two.lib")]) == 1
     assert "2 libraries but 1 corner names" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("before, after, entry", [('"5, 6"', '"5, 6.5"', "[2,1]"), ('"3, 4"', '"3.5, 4"', "[1,0]")])
+def test_worst_names_an_entry_by_its_row_then_its_column(corner, order, before, after, entry):
+    print(f"merging a table that differs at {entry}, order {order}")
+    text = (CASES / "corner_a.lib").read_text().replace(
+        "    ff (IQ, IQN) {",
+        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
+    first, second = parse(text), parse(text.replace(before, after))
+    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError, match=rf"differs between the inputs, entry \[{entry[1:-1]}\] is "):
+        worst(inputs, corners, "usher_worst")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_names_the_entry_where_one_input_has_more(corner, order):
+    print(f"merging a list of one entry with one of two, order {order}")
+    text = (CASES / "corner_a.lib").read_text()
+    first = parse(text.replace("    ff (IQ, IQN) {", '    cases_list ("1");\n    ff (IQ, IQN) {'))
+    second = parse(text.replace("    ff (IQ, IQN) {", '    cases_list ("2, 3");\n    ff (IQ, IQN) {'))
+    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    message = str(caught.value)
+    print(f"  {message}")
+    values = {"typ": "1", "slow": "2"}
+    assert message == (f"cases_dff/cases_list: differs between the inputs, entry [0] is "
+                       f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_rejects_an_index_2_just_past_equal(corner, order):
+    print(f"merging a cell_fall whose index_2 differs in its last entry, order {order}")
+    shifted = parse((CASES / "corner_a.lib").read_text().replace(
+        'index_2 ("0.001, 0.1");\n          values ("0.13',
+        'index_2 ("0.001, 0.1000001");\n          values ("0.13'))
+    inputs, corners = [corner, shifted][::order], ["typ", "slow"][::order]
+    values = {"typ": "0.1", "slow": "0.1000001"}
+    with pytest.raises(LibertyError, match=rf"cell_fall \(delay_3x2\): index values differ between the inputs, "
+                                           rf"index_2 entry \[1\] is {values[corners[0]]} in {corners[0]} "
+                                           rf"and {values[corners[1]]} in {corners[1]}$"):
+        worst(inputs, corners, "usher_worst")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_larger_power_table_in_both_orders(corner, order):
+    print(f"merging the one power table of a pin, order {order}")
+    text = (CASES / "corner_a.lib").read_text()
+    start = text.index("        rise_power (passive_3)")
+    end = text.index("      }\n    }\n    pin (D)")
+    single = text[:start] + '        power (passive_3) {\n          values ("0.004, 0.005, 0.006");\n        }\n' + text[end:]
+    first, second = parse(single), parse(single.replace('"0.004, 0.005, 0.006"', '"0.0045, 0.004, 0.006"'))
+    merged = worst([first, second][::order], ["typ", "slow"][::order], "usher_worst")
+    power = table_at(merged, "cases_dff/CLK/internal_power/power")
+    assert power.values[:, 0].tolist() == [0.0045, 0.005, 0.006]
+
+
+def test_scale_command_leaves_a_sequential_cell_without_time_tables_out_of_its_count(tmp_path, capsys):
+    print("scaling corner_a.lib with a flip-flop that has no timing")
+    text = (CASES / "corner_a.lib").read_text()
+    bare = '  cell (cases_bare_ff) {\n    area : 20;\n    ff (IQ, IQN) {\n      clocked_on : "CLK";\n    }\n  }\n'
+    source = tmp_path / "bare.lib"
+    source.write_text(text.replace("  cell (cases_inv) {", bare + "  cell (cases_inv) {"))
+    assert scaled_cells(parse_file(source)) == ["cases_dff"]
+    output = tmp_path / "scaled.lib"
+    assert cli.main(["scale", str(source), "--factor", "1.5", "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    print(line)
+    assert line == f"usher scale: {output}, 1 of 3 cells scaled by 1.5"
