@@ -269,6 +269,13 @@ def test_attribute_ended_by_its_line():
     assert parse(text) == library
 
 
+def test_attribute_ended_by_a_windows_line_end():
+    print("parsing line_ended.lib with its lines ended by a carriage return and a line feed")
+    text = (CASES / "line_ended.lib").read_text()
+    assert "\r" not in text
+    assert parse(text.replace("\n", "\r\n")) == parse(text)
+
+
 def test_unquoted_expression_kept_as_written():
     library = parse("library (demo) { function : (A1 * A2) + !B1 ; }")
     assert library.attribute("function") == "(A1 * A2) + !B1"

@@ -85,6 +85,26 @@ def test_printed_range_ends_are_accepted(periods):
             scale.position(ring.parse_time(f"{value:.1f}ps"), rings)
 
 
+# Range ends on a printed tenth at exactly 1.1 of the way; the second low end is computed a hair above 332.8 ps,
+# which the scale accepts
+@pytest.mark.parametrize("periods, low, high", [
+    ({"mos_tt": 500, "mos_ss": 590, "mos_ff": 480}, "478.0", "599.0"),
+    ({"mos_tt": 439.5, "mos_ss": 571.4, "mos_ff": 342.5}, "332.8", "584.5"),
+])
+def test_printed_range_keeps_an_end_at_exactly_the_limit(periods, low, high):
+    rings = {die: made_ring(die, period * 1e-12) for die, period in periods.items()}
+    print(f"rings {periods}: printed range expected {low} to {high} ps")
+    with pytest.raises(ring.RingError, match=rf"the accepted range is {low} ps to {high} ps$"):
+        scale.position(7130e-12, rings)
+
+    # Accept each end and refuse one tenth past it
+    for text in (low, high):
+        assert scale.position(ring.parse_time(f"{text}ps"), rings).position <= 1.1
+    for value in (float(low) - 0.1, float(high) + 0.1):
+        with pytest.raises(ring.RingError, match="past 1.1"):
+            scale.position(ring.parse_time(f"{value:.1f}ps"), rings)
+
+
 def test_position_a_hair_past_the_limit_is_printed_past_it():
     with pytest.raises(ring.RingError, match=r"period 456.8 ps is 1\.10000000000000\d* of the way to mos_ff, past 1\.1;"):
         scale.position(ring.parse_time("456.8ps"), RINGS)
