@@ -88,9 +88,7 @@ def position(period, rings):
                         f"make CORNER={CALIBRATION[section]} all; {printed_range(rings)}")
     if where > LIMIT:
         # show a position a hair past the limit with the digits that set it apart
-        digits = 3
-        while float(f"{where:.{digits}g}") <= LIMIT:
-            digits += 1
+        digits = next((count for count in range(3, 18) if float(f"{where:.{count}g}") > LIMIT), 17)
         raise RingError(f"period {period * 1e12:.6g} ps is {where:.{digits}g} of the way to {section}, past {LIMIT}; "
                         f"{printed_range(rings)}")
     return Position(period, period / typical.period, where, section, CALIBRATION[section])
