@@ -2,9 +2,9 @@
 
 The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
 
-## Run of commit 03cd154
+## Run of commit ab69c51
 
-All six cells were measured afresh at `typ`, `cal_ss`, `slow` and `fast` on the tree of commit 1aded07, from an empty build folder, with `make CORNER=CORNER CELLS="..." all -j2` for the four corners side by side on 8 cores. The four corners took 1649 s of wall time, bounded by `sg13g2_sdfbbp_1`, and `make CELLS="..." worst sample -j4` then took 17 s. Between that commit and 03cd154 the measurement changed only by a refusal of a transition of zero or less, so the tables were kept and `make` was told so by touching their `sides.json`. `make CELLS="..." worst sample -j4` then wrote the cells again, simulated the rings and scaled `ro_ss` and `ro_mid_ss` on the tree of 03cd154, and every committed sample in `liberty/` was byte-identical to the file written. The ring periods were 580.43 ps (mos_tt), 712.86 ps (mos_ss) and 642.74 ps (halfway to ss).
+All six cells were measured afresh at `typ`, `cal_ss`, `slow` and `fast` from an empty build folder on the tree of commit 188f55b, with `make CORNER=CORNER CELLS="..." all -j2` for the four corners side by side on 8 cores, and then `make CELLS="..." worst sample -j4`. The four corners took 1796 s of wall time, bounded by `sg13g2_sdfbbp_1`, and the rest 18 s. Every table file and every committed sample in `liberty/` was byte-identical to those of a build of commit 1aded07 made the same way, although 188f55b adds the last fine time mark of some edges. The ring periods were 580.43 ps (mos_tt), 712.86 ps (mos_ss) and 642.74 ps (halfway to ss). On the tree of ab69c51, whose only later change to the build's sources is the message of a refused scale, `make` scaled `ro_ss` and `ro_mid_ss` again.
 
 `signoff run signoff/full.toml` gave `SIGNOFF OPEN`, with the failed items on rows of `signoff/pending`.
 
@@ -24,7 +24,7 @@ All six cells were measured afresh at `typ`, `cal_ss`, `slow` and `fast` on the 
 | `kit_median_error_slow_plain_pct` | 2.19 | 25 |
 | `kit_median_error_fast_plain_pct` | 2.44 | 25 |
 
-The arcs check of `signoff/full.toml` still notes the four groups of `sg13g2_sdfbbp_1` under `when : "!RESET_B"` as not simulated. `signoff run signoff/sdfbbp_both_asserted.toml` judged them on the same libraries and gave `SIGNOFF OPEN`: lock, logic (20 of 20), reference (3 of 3) and arcs (170 of 170) passed, and liberty failed only on the corners `ro_ff` and `ro_mid_ff`, which stand on their pending rows. The arcs held 40 items of SET_B to Q and 40 of SET_B to Q_N under `!RESET_B`, assertion and release, at a grid point and a point between at each of the five corners. The closest to the bound was the transition of SET_B to Q_N fall between points at `fast` (951.9 ps and 17.8 fF), where the table gave 76.71 ps against 80.59 to 82.26 ps over the visited states, 4.8 % below the lowest.
+The arcs check of `signoff/full.toml` still notes the four groups of `sg13g2_sdfbbp_1` under `when : "!RESET_B"` as not simulated. `signoff run signoff/sdfbbp_both_asserted.toml` judged them on the same libraries and gave `SIGNOFF OPEN`: lock, logic (20 of 20), reference (3 of 3) and arcs (170 of 170) passed, and liberty failed only on the corners `ro_ff` and `ro_mid_ff`, which stand on their pending rows. The arcs held 40 items of SET_B to Q and 40 of SET_B to Q_N under `!RESET_B`, assertion and release, at a grid point and a point between at each of the five corners. The closest to the bound was the transition of SET_B to Q_N fall between points at `fast` (951.9 ps and 17.8 fF), where the table gave 76.71 ps against 80.59 to 82.26 ps over the visited states, 4.8 % below the lowest and 0.96 of the bound.
 
 ## Run of commit 05b137f
 
