@@ -184,6 +184,9 @@ def test_header_difference_leaves_out_templates_and_cells():
     ("operating_conditions (cases_nominal)", "operating_conditions (cases_slow)",
      "operating_conditions", "(cases_nominal)", "(cases_slow)"),
     ("library (cases_sequential)", "library (cases_other)", "library", "cases_sequential", "cases_other"),
+    ("operating_conditions (cases_nominal)", "operating_conditions (cases_nominal, cases_extra)",
+     "operating_conditions", "(cases_nominal)", "(cases_nominal, cases_extra)"),
+    ("voltage_map (VDD, 1.2);", "voltage_map (VDD, 1.2, 1.2);", "voltage_map", "(VDD, 1.2)", "(VDD, 1.2, 1.2)"),
 ])
 def test_header_difference_names_the_first_in_both_orders(before, after, name, ours, theirs):
     print(f"comparing sequential.lib with {after!r} in its header, both ways")
@@ -225,20 +228,6 @@ def test_kit_split_and_join():
     joined = join(header, per_cell)
     print(f"{path.name}: split into {len(per_cell)} cell libraries and joined again")
     assert joined == library
-
-
-@pytest.mark.parametrize("before, after, name, ours, theirs", [
-    ("operating_conditions (cases_nominal)", "operating_conditions (cases_nominal, cases_extra)",
-     "operating_conditions", "(cases_nominal)", "(cases_nominal, cases_extra)"),
-    ("voltage_map (VDD, 1.2);", "voltage_map (VDD, 1.2, 1.2);", "voltage_map", "(VDD, 1.2)", "(VDD, 1.2, 1.2)"),
-])
-def test_header_difference_counts_arguments_and_values(before, after, name, ours, theirs):
-    print(f"comparing sequential.lib with one more argument in {name}, both ways")
-    text = (CASES / "sequential.lib").read_text()
-    assert text.count(before) == 1
-    first, second = parse(text), parse(text.replace(before, after))
-    assert header_difference(first, second) == f"{name} is {ours}, expected {theirs}"
-    assert header_difference(second, first) == f"{name} is {theirs}, expected {ours}"
 
 
 def test_header_difference_takes_a_quoted_library_name_as_its_name():

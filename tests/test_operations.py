@@ -128,6 +128,21 @@ def other_corner(corner):
     return library
 
 
+def worst_refusal(first, second, order):
+    """The message of a worst case refused in the given order, and the corners in that order."""
+    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
+    with pytest.raises(LibertyError) as caught:
+        worst(inputs, corners, "usher_worst")
+    print(f"  {caught.value}")
+    return str(caught.value), corners
+
+
+def with_table(text):
+    """A cell of corner_a.lib with a table that is not a worst-case table."""
+    return text.replace("    ff (IQ, IQN) {",
+                        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_takes_the_larger_value_in_both_orders(corner, order):
     inputs = [corner, other_corner(corner)][::order]
@@ -190,11 +205,7 @@ def test_worst_names_the_first_differing_power_index(corner, order):
         '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.2, 1.5");',
         'power_lut_template (power_3x2) {\n    variable_1 : input_transition_time;\n'
         '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.02, 0.21, 1.5");'))
-    inputs, corners = [corner, shifted][::order], ["typ", "slow"][::order]
-    with pytest.raises(LibertyError) as caught:
-        worst(inputs, corners, "usher_worst")
-    message = str(caught.value)
-    print(f"  {message}")
+    message, corners = worst_refusal(corner, shifted, order)
     values = {"typ": "0.2", "slow": "0.21"}
     assert message.startswith("cases_dff/pin (Q)/internal_power[related_pin=CLK]/rise_power (power_3x2): ")
     assert message.endswith(f"index_1 entry [1] is {values[corners[0]]} in {corners[0]} "
@@ -204,15 +215,8 @@ def test_worst_names_the_first_differing_power_index(corner, order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_names_one_entry_of_a_differing_table(corner, order):
     print(f"merging a table that is not a worst-case table, order {order}")
-    text = (CASES / "corner_a.lib").read_text().replace(
-        "    ff (IQ, IQN) {",
-        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
-    first, second = parse(text), parse(text.replace('"3, 4"', '"3, 4.5"'))
-    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
-    with pytest.raises(LibertyError) as caught:
-        worst(inputs, corners, "usher_worst")
-    message = str(caught.value)
-    print(f"  {message}")
+    text = with_table((CASES / "corner_a.lib").read_text())
+    message, corners = worst_refusal(parse(text), parse(text.replace('"3, 4"', '"3, 4.5"')), order)
     values = {"typ": "4", "slow": "4.5"}
     assert message == (f"cases_dff/cases_table (delay_3x2)/values: differs between the inputs, entry [1,1] is "
                        f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
@@ -385,13 +389,9 @@ def test_commands_write_their_files(tmp_path, capsys):
 @pytest.mark.parametrize("before, after, entry", [('"5, 6"', '"5, 6.5"', "[2,1]"), ('"3, 4"', '"3.5, 4"', "[1,0]")])
 def test_worst_names_an_entry_by_its_row_then_its_column(corner, order, before, after, entry):
     print(f"merging a table that differs at {entry}, order {order}")
-    text = (CASES / "corner_a.lib").read_text().replace(
-        "    ff (IQ, IQN) {",
-        '    cases_table (delay_3x2) {\n      values ("1, 2", "3, 4", "5, 6");\n    }\n    ff (IQ, IQN) {')
-    first, second = parse(text), parse(text.replace(before, after))
-    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
-    with pytest.raises(LibertyError, match=rf"differs between the inputs, entry \[{entry[1:-1]}\] is "):
-        worst(inputs, corners, "usher_worst")
+    text = with_table((CASES / "corner_a.lib").read_text())
+    message, _ = worst_refusal(parse(text), parse(text.replace(before, after)), order)
+    assert f"differs between the inputs, entry {entry} is " in message
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -400,11 +400,7 @@ def test_worst_names_the_entry_where_one_input_has_more(corner, order):
     text = (CASES / "corner_a.lib").read_text()
     first = parse(text.replace("    ff (IQ, IQN) {", '    cases_list ("1");\n    ff (IQ, IQN) {'))
     second = parse(text.replace("    ff (IQ, IQN) {", '    cases_list ("2, 3");\n    ff (IQ, IQN) {'))
-    inputs, corners = [first, second][::order], ["typ", "slow"][::order]
-    with pytest.raises(LibertyError) as caught:
-        worst(inputs, corners, "usher_worst")
-    message = str(caught.value)
-    print(f"  {message}")
+    message, corners = worst_refusal(first, second, order)
     values = {"typ": "1", "slow": "2"}
     assert message == (f"cases_dff/cases_list: differs between the inputs, entry [0] is "
                        f"{values[corners[0]]} in {corners[0]} and {values[corners[1]]} in {corners[1]}")
