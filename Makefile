@@ -5,7 +5,9 @@ PYTHON ?= .venv/bin/python
 # The checkout itself comes first on the path, so a patched copy runs its own code
 export PYTHONPATH := $(CURDIR)
 USHER = $(PYTHON) -m usher_tables.cli
+# Every step takes the build folder from here; the signoff configurations read build/ alone
 BUILD = build
+IN_BUILD = --build $(BUILD)
 
 # Cells of the plan, and the ones built here
 KIT_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_inv_1
@@ -13,14 +15,15 @@ CELLS ?= sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1
 FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbpq_2 sg13g2_sdfbbp_1
 CORNER ?= typ
 
-MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py usher_tables/grids.toml \
+MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py \
+	usher_tables/corners.toml usher_tables/grids.toml \
 	$(wildcard usher_tables/decks/*.py usher_tables/decks/templates/*.sp)
 WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher_tables/liberty/*.lark)
 
 LIBRARY = $(BUILD)/lib/$(CORNER)/usher_$(CORNER).lib
 CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
 
-.PHONY: sample all check venv rewrite remeasure rescale signoff worst full clean FORCE
+.PHONY: sample all check venv rewrite remeasure rescale signoff signoff-build worst full clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -33,6 +36,7 @@ SCALED = ro_ss ro_mid_ss
 SCALED_LIBRARIES = $(foreach corner,$(SCALED),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
 
 sample: $(SCALED_LIBRARIES)
+sample: RUN_CORNERS = 2
 
 # One corner's library
 all: $(LIBRARY)
@@ -45,55 +49,65 @@ venv: .venv/installed
 	.venv/bin/pip install --quiet -e .
 	touch $@
 
-$(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/corners.toml
-	$(USHER) kit --corner $(CORNER) --cells $(KIT_CELLS)
+# Progress of a cell corner: the cell's place in CELLS and the corner's place in this run
+RUN_CORNERS ?= 1
+CORNER_PLACE ?= 1
+before = $(if $2,$(if $(filter $1,$(firstword $2)),,$(firstword $2) $(call before,$1,$(wordlist 2,$(words $2),$2))))
+place = $(if $(filter $1,$(CELLS)),cell $(words $(call before,$1,$(CELLS)) $1) of $(words $(CELLS)),a cell outside CELLS)
+progress = @echo "== $1 $2 at $(CORNER): $(call place,$2), corner $(CORNER_PLACE) of $(RUN_CORNERS)"
 
-$(BUILD)/tables/$(CORNER)/%/sides.json: $(BUILD)/kit/$(CORNER).json $(MEASURE_SOURCES)
-	$(USHER) measure --corner $(CORNER) --cell $*
+$(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/corners.toml
+	$(USHER) kit $(IN_BUILD) --corner $(CORNER) --cells $(KIT_CELLS) $(filter-out $(KIT_CELLS),$(CELLS))
+
+# The facts file is only needed to exist: a cell added to it leaves the others measured
+$(BUILD)/tables/$(CORNER)/%/sides.json: $(MEASURE_SOURCES) | $(BUILD)/kit/$(CORNER).json
+	$(call progress,measure,$*)
+	$(USHER) kit $(IN_BUILD) --corner $(CORNER) --cells $*
+	$(USHER) measure $(IN_BUILD) --corner $(CORNER) --cell $*
 
 $(BUILD)/lib/$(CORNER)/cells/%.lib: $(BUILD)/tables/$(CORNER)/%/sides.json $(WRITE_SOURCES)
-	$(USHER) write --corner $(CORNER) --cell $*
+	$(USHER) write $(IN_BUILD) --corner $(CORNER) --cell $*
 
 $(LIBRARY): $(CELL_FILES)
-	$(USHER) merge --corner $(CORNER) --output $@ $^
+	$(USHER) merge $(IN_BUILD) --corner $(CORNER) --output $@ $^
 
 # Calibration corner, built by its own make
 ifneq ($(CORNER),cal_ss)
 $(BUILD)/lib/cal_ss/usher_cal_ss.lib: FORCE
-	$(MAKE) CORNER=cal_ss all
+	$(MAKE) CORNER=cal_ss CORNER_PLACE=2 RUN_CORNERS=$(RUN_CORNERS) all
 endif
 
 # Rings; the one at mos_tt is held against the inverter's typ table
 $(RING)/mos_tt.txt: $(BUILD)/lib/typ/usher_typ.lib $(RING_SOURCES)
-	$(USHER) ring --die mos_tt --output $@ --check $(BUILD)/lib/typ/cells/sg13g2_inv_1.lib
+	$(USHER) ring $(IN_BUILD) --die mos_tt --output $@ --check $(BUILD)/lib/typ/cells/sg13g2_inv_1.lib
 
-$(RING)/%.txt: $(BUILD)/kit/typ.json $(RING_SOURCES)
-	$(USHER) ring --die $* --output $@
+$(RING)/%.txt: $(RING_SOURCES) usher_tables/corners.toml | $(BUILD)/kit/typ.json
+	$(USHER) ring $(IN_BUILD) --die $* --output $@
 
 # ro_ss takes the period of the ring at mos_ss, ro_mid_ss that of the die halfway to it
 SCALE_INPUTS = $(RING)/mos_tt.txt $(RING)/mos_ss.txt $(BUILD)/lib/typ/usher_typ.lib $(BUILD)/lib/cal_ss/usher_cal_ss.lib $(SCALE_SOURCES)
 period = $$(sed -n 's/^period = //p' $(1))
 
 $(BUILD)/lib/ro_ss/usher_ro_ss.lib: $(RING)/mos_ss.txt $(SCALE_INPUTS)
-	$(USHER) scale --corner ro_ss --period $(call period,$<)
+	$(USHER) scale $(IN_BUILD) --corner ro_ss --period $(call period,$<)
 
 $(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib: $(RING)/mid_ss.txt $(SCALE_INPUTS)
-	$(USHER) scale --corner ro_mid_ss --period $(call period,$<)
+	$(USHER) scale $(IN_BUILD) --corner ro_mid_ss --period $(call period,$<)
 
 # Scale again from the rings and libraries as they are
 rescale:
-	$(USHER) scale --corner ro_ss --period $(call period,$(RING)/mos_ss.txt)
-	$(USHER) scale --corner ro_mid_ss --period $(call period,$(RING)/mid_ss.txt)
+	$(USHER) scale $(IN_BUILD) --corner ro_ss --period $(call period,$(RING)/mos_ss.txt)
+	$(USHER) scale $(IN_BUILD) --corner ro_mid_ss --period $(call period,$(RING)/mid_ss.txt)
 
 # Rewrite every cell file from the stored tables
 rewrite: $(BUILD)/kit/$(CORNER).json
-	for cell in $(CELLS); do $(USHER) write --corner $(CORNER) --cell $$cell || exit 1; done
-	$(USHER) merge --corner $(CORNER) --output $(LIBRARY) $(CELL_FILES)
+	for cell in $(CELLS); do $(USHER) write $(IN_BUILD) --corner $(CORNER) --cell $$cell || exit 1; done
+	$(USHER) merge $(IN_BUILD) --corner $(CORNER) --output $(LIBRARY) $(CELL_FILES)
 
 # Measure the cells again (all, or those in REMEASURE), then rewrite
 REMEASURE ?= $(CELLS)
 remeasure: $(BUILD)/kit/$(CORNER).json
-	for cell in $(REMEASURE); do $(USHER) measure --corner $(CORNER) --cell $$cell || exit 1; done
+	for cell in $(REMEASURE); do $(USHER) measure $(IN_BUILD) --corner $(CORNER) --cell $$cell || exit 1; done
 	$(MAKE) rewrite
 
 # Worst case of the direct corners, read by OpenSTA with no warning
@@ -101,13 +115,14 @@ WORST_CORNERS = typ slow fast
 WORST = $(BUILD)/lib/worst/usher_worst.lib
 
 worst:
-	for corner in $(WORST_CORNERS); do $(MAKE) CORNER=$$corner all || exit 1; done
+	place=0; for corner in $(WORST_CORNERS); do place=$$((place + 1)); \
+		$(MAKE) CORNER=$$corner CORNER_PLACE=$$place RUN_CORNERS=$(words $(WORST_CORNERS)) all || exit 1; done
 	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) \
 		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
 	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 
 # Full build, judged by signoff/full.toml
-full:
+full: signoff-build
 	$(MAKE) CELLS="$(FULL_CELLS)" worst sample
 	signoff run signoff/full.toml
 	signoff run signoff/sdfbbp_both_asserted.toml
@@ -115,8 +130,14 @@ full:
 check: .venv/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(LIBRARY)
+signoff: signoff-build $(LIBRARY)
 	signoff run signoff/usher.toml
 
+# The signoff configurations name build/, so they judge no other build folder
+signoff-build:
+	@test "$(BUILD)" = build || { echo "make signoff and make full judge build/ alone, not BUILD=$(BUILD)"; exit 1; }
+
+# Remove the folders that the steps write, and the build folder once it is empty
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(addprefix $(BUILD)/,kit tables runs lib ring grid signoff)
+	if [ -d $(BUILD) ]; then rmdir $(BUILD) 2>/dev/null || echo "$(BUILD) holds other files and is kept"; fi

@@ -329,6 +329,7 @@ def test_unusable_position(typical, position):
 def build(tmp_path, monkeypatch):
     """A build folder of case libraries at typ, cal_ss and cal_ff, and the rings of RINGS, in the current folder."""
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "BUILD", Path("build"))
     typical = parse_file(CASES / "corner_a.lib")
     for corner, library in (("typ", typical), ("cal_ss", calibration_of(typical, 1.3)),
                             ("cal_ff", calibration_of(typical, 0.8))):
@@ -356,7 +357,7 @@ def test_messages_name_the_command_once(build, capsys):
     assert cli.main(["scale", "--period", "642.8ps"]) == 1
     assert capsys.readouterr().err.startswith("usher scale: --period needs --corner")
     assert cli.main(["grid", "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 1
-    assert capsys.readouterr().err.startswith("usher grid: signoff/usher.limits.toml: cannot read")
+    assert capsys.readouterr().err.startswith("usher grid: no kit facts of typ in ")
 
 
 @pytest.mark.parametrize("words", [["--period", "-1ps"], ["--period=-1ps"], ["--period", "-.5ns"]])

@@ -188,6 +188,7 @@ def test_merge_joins_cell_files(tmp_path, facts, dff, monkeypatch):
 def typ_build(tmp_path, facts, monkeypatch):
     """A folder holding the kit facts of typ, as usher kit writes them, as the working folder."""
     monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "BUILD", Path("build"))
     kit.write_kit_facts(cli.facts_path("typ"), facts)
     return tmp_path
 

@@ -3,20 +3,23 @@
 import argparse
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import grids, kit, measure, ring, scale, write
+from . import files, grids, kit, measure, ring, scale, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
 from .liberty import LibertyError, Table, cells_of, header_difference, header_of, join, parse_file
 from .liberty import operations
 from .liberty import write as write_liberty
 
-BUILD = Path("build")
-LIMITS = Path("signoff/usher.limits.toml")
+# The checkout's own folders, so that every step finds them from any folder
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+LIMITS = ROOT / "signoff" / "usher.limits.toml"
 
 
 GRID_COMMENT = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
@@ -30,8 +33,20 @@ class UsherError(RuntimeError):
     pass
 
 
-def facts_path(corner):
-    return BUILD / "kit" / f"{corner}.json"
+def facts_path(corner, build=None):
+    return Path(build or BUILD) / "kit" / f"{corner}.json"
+
+
+def read_facts(corner, cell, build=None):
+    """Kit facts of a corner that hold the cell, or the command that adds it."""
+    path = facts_path(corner, build)
+    if not path.exists():
+        raise UsherError(f"no kit facts of {corner} in {path}; write them with "
+                         f"usher kit --corner {corner} --cells {cell}")
+    facts = kit.read_kit_facts(path)
+    if cell not in facts["cells"]:
+        raise UsherError(f"{path} holds no facts of {cell}; add them with usher kit --corner {corner} --cells {cell}")
+    return facts
 
 
 def direct_corner(name):
@@ -42,15 +57,15 @@ def direct_corner(name):
     return item
 
 
-def job_for(corner, cell, slews=None, loads=None, run_dir=None):
+def job_for(corner, cell, slews=None, loads=None, run_dir=None, build=None):
     item = direct_corner(corner)
-    facts = kit.read_kit_facts(facts_path(corner))
+    facts = read_facts(corner, cell, build)
     if slews is None:
-        slews, loads = grids.grid_of(cell)
+        slews, loads = grids.grid_of(cell, corner=corner)
     root = kit.Kit.from_env()
     netlist = kit.cell_netlist(root, cell)
     section, params = kit.die(root, item.process)
-    run_dir = run_dir or BUILD / "runs" / corner / cell
+    run_dir = run_dir or Path(build or BUILD) / "runs" / corner / cell
     return facts, measure.make_job(facts, cell, section, slews, loads, run_dir, netlist, params)
 
 
@@ -58,25 +73,35 @@ def job_for(corner, cell, slews=None, loads=None, run_dir=None):
 
 
 def command_kit(arguments):
-    facts = kit.kit_facts(kit.Kit.from_env(), arguments.corner, arguments.cells)
-    kit.write_kit_facts(arguments.output or facts_path(arguments.corner), facts)
-    print(f"usher kit: {arguments.corner}, {len(arguments.cells)} cells")
+    path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
+
+    # Keep the cells that the file holds, so that adding one invalidates no other
+    with files.locked(path):
+        kept = list(kit.read_kit_facts(path)["cells"]) if path.exists() else []
+        added = [cell for cell in arguments.cells if cell not in kept]
+        facts = kit.kit_facts(kit.Kit.from_env(), arguments.corner, kept + added)
+        written = kit.write_kit_facts(path, facts)
+    print(f"usher kit: {path}, {arguments.corner}, {len(facts['cells'])} cells"
+          f"{f' ({len(added)} added)' if added else ''}{'' if written else ', unchanged'}")
 
 
 def command_measure(arguments):
-    _, job = job_for(arguments.corner, arguments.cell)
-    tables_dir = BUILD / "tables" / arguments.corner / arguments.cell
-    print(f"usher measure: {arguments.cell} at {arguments.corner}, {len(job.slews)} by {len(job.loads)} points", flush=True)
+    _, job = job_for(arguments.corner, arguments.cell, build=arguments.build)
+    tables_dir = arguments.build / "tables" / arguments.corner / arguments.cell
+    start = time.monotonic()
+    print(f"usher measure: {arguments.cell} at {arguments.corner} starts, "
+          f"{len(job.slews)} by {len(job.loads)} points", flush=True)
     measure.measure_cell(job, kit.Kit.from_env().root, tables_dir)
-    print(f"usher measure: tables in {tables_dir}")
+    print(f"usher measure: {arguments.cell} at {arguments.corner} done in {time.monotonic() - start:.0f} s, "
+          f"tables in {tables_dir}", flush=True)
 
 
 def command_write(arguments):
-    facts = kit.read_kit_facts(facts_path(arguments.corner))
-    slews, loads = grids.grid_of(arguments.cell)
-    tables_dir = BUILD / "tables" / arguments.corner / arguments.cell
+    facts = read_facts(arguments.corner, arguments.cell, arguments.build)
+    slews, loads = grids.grid_of(arguments.cell, corner=arguments.corner)
+    tables_dir = arguments.build / "tables" / arguments.corner / arguments.cell
     library = write.cell_library(facts, arguments.corner, arguments.cell, tables_dir, slews, loads)
-    path = BUILD / "lib" / arguments.corner / "cells" / f"{arguments.cell}.lib"
+    path = arguments.build / "lib" / arguments.corner / "cells" / f"{arguments.cell}.lib"
     size = write.write_cell_file(path, library)
     print(f"usher write: {path} ({size} bytes)")
 
@@ -89,10 +114,10 @@ def command_merge(arguments):
         raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
 
     # Hold each cell file's header against the one usher write gives the corner
-    if not facts_path(item.name).exists():
-        raise UsherError(f"no kit facts of {item.name} in {facts_path(item.name)}, "
-                         f"which usher kit --corner {item.name} writes")
-    header = write.header_group(kit.read_kit_facts(facts_path(item.name)), item.name)
+    facts = facts_path(item.name, arguments.build)
+    if not facts.exists():
+        raise UsherError(f"no kit facts of {item.name} in {facts}, which usher kit --corner {item.name} writes")
+    header = write.header_group(kit.read_kit_facts(facts), item.name)
     libraries = []
     for path in arguments.cells:
         library = parse_file(path)
@@ -103,15 +128,13 @@ def command_merge(arguments):
     merged = join(header, libraries)
     cells = cells_of(merged)
     output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("/* Written by usher-tables (usher merge) from the per-cell files. */\n" + write_liberty(merged))
+    files.replace_text(output, "/* Written by usher-tables (usher merge) from the per-cell files. */\n" + write_liberty(merged))
     print(f"usher merge: {output}, {len(cells)} cells")
 
 
 def write_library(path, library, verb, summary=None):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
+    files.replace_text(path, f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
     print(f"usher {verb}: {path}, {summary or f'{len(cells_of(library))} cells'}")
 
 
@@ -176,10 +199,10 @@ def scale_target(arguments):
         if item is None:
             raise UsherError("--period needs --corner, the corner that the library is written for, "
                              "or --name and --output for a die of your own")
+        folder = arguments.build / "lib" / arguments.corner
         if arguments.output:
             raise UsherError(f"--output needs --name, the die's name; --corner {arguments.corner} alone "
-                             f"writes {BUILD / 'lib' / arguments.corner}")
-        folder = BUILD / "lib" / arguments.corner
+                             f"writes {folder}")
         return arguments.corner, item.reference, folder / f"usher_{arguments.corner}.lib", folder / "cells"
     if not arguments.output:
         raise UsherError(f"--name {arguments.name} needs --output, the file of the die's library")
@@ -190,11 +213,12 @@ def scale_target(arguments):
 
 def scale_to_period(arguments, name, reference, output, cells):
     period = ring.parse_time(arguments.period)
-    rings = {die: ring.read_ring(Path(arguments.rings) / f"{die}.txt")
-             for die in ("mos_tt", "mos_ss", "mos_ff") if (Path(arguments.rings) / f"{die}.txt").exists()}
+    folder = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+    rings = {die: ring.read_ring(folder / f"{die}.txt")
+             for die in ("mos_tt", "mos_ss", "mos_ff") if (folder / f"{die}.txt").exists()}
     where = scale.position(period, rings)
-    typical = read_cells(reference)
-    calibration = read_cells(where.calibration)
+    typical = read_cells(reference, arguments.build)
+    calibration = read_cells(where.calibration, arguments.build)
     comment = (f"usher-tables {name}: {reference} tables scaled to a ring period of "
                f"{period * 1e12:.6g} ps (k = {where.factor:.6g}, a = {where.position:.6g}) through the "
                f"{where.calibration} tables, each entry {reference} + a ({where.calibration} - {reference}); "
@@ -218,9 +242,9 @@ def scale_to_period(arguments, name, reference, output, cells):
     print(f"usher scale: {name} at {where.text()}")
 
 
-def read_cells(corner):
+def read_cells(corner, build):
     """One library of every per-cell file of a built corner."""
-    directory = BUILD / "lib" / corner / "cells"
+    directory = Path(build) / "lib" / corner / "cells"
     paths = sorted(directory.glob("*.lib"))
     if not paths:
         raise UsherError(f"no cell files in {directory}; build {corner} first with make CORNER={corner} all")
@@ -230,10 +254,11 @@ def read_cells(corner):
 
 def command_ring(arguments):
     root = kit.Kit.from_env()
-    facts = kit.read_kit_facts(facts_path("typ"))
-    output = Path(arguments.output or BUILD / "ring" / f"{arguments.die}.txt")
-    result = ring.simulate(root, arguments.die, facts, BUILD / "runs" / "ring" / arguments.die,
-                           arguments.cell, arguments.stages, arguments.wire)
+    wire = ring.parse_capacitance(arguments.wire)
+    facts = kit.read_kit_facts(facts_path("typ", arguments.build))
+    output = Path(arguments.output or arguments.build / "ring" / f"{arguments.die}.txt")
+    result = ring.simulate(root, arguments.die, facts, arguments.build / "runs" / "ring" / arguments.die,
+                           arguments.cell, arguments.stages, wire)
     print(f"usher ring: {arguments.die}, {result.stages} stages of {result.cell}: period {result.period * 1e12:.2f} ps, "
           f"transition {result.transition * 1e12:.2f} ps")
 
@@ -242,22 +267,25 @@ def command_ring(arguments):
         error = ring.check_against_library(result, parse_file(arguments.check))
         print(f"usher ring: period {error * 100:+.1f} % from {result.stages} stages times the rise and fall delay "
               f"of {arguments.check}")
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(result.text())
+    files.replace_text(output, result.text())
 
 
 def command_grid(arguments):
     """Grid points are added where a table misses the bound halfway between points."""
     bound = grids.Bound.from_limits(arguments.limits)
-    facts = kit.read_kit_facts(facts_path(arguments.corner))
+    facts = read_facts(arguments.corner, arguments.cell, arguments.build)
+    start_time = time.monotonic()
+
     # The cell's own index values in the kit, else the delay template's
     template = facts["delay_template"]
     index = facts["cells"][arguments.cell].get("index") or {}
     start = (index.get("index_1") or template["index_1"], index.get("index_2") or template["index_2"])
     slews, loads = grids.starting_grid(arguments.cell, start)
     workers = max(1, arguments.jobs)
-    base = BUILD / "grid" / arguments.corner / arguments.cell
-    _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe")
+    base = arguments.build / "grid" / arguments.corner / arguments.cell
+    print(f"usher grid: {arguments.cell} at {arguments.corner} starts from {len(slews)} by {len(loads)} points, "
+          f"{workers} ngspice runs at a time", flush=True)
+    _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe", arguments.build)
     job.prepare(kit.Kit.from_env().root)
     chosen, windows = measure.probe_alone(job)
 
@@ -265,11 +293,12 @@ def command_grid(arguments):
     for round_number in range(1, arguments.rounds + 1):
         wanted = [(slew, load) for slew in slews for load in loads] + grids.between_points(slews, loads)
         missing = [point for point in wanted if point not in cache]
-        print(f"usher grid: round {round_number}, {len(slews)} by {len(loads)}, {len(missing)} points to run", flush=True)
+        print(f"usher grid: round {round_number} of at most {arguments.rounds}, {len(slews)} by {len(loads)}, "
+              f"{len(missing)} points to run", flush=True)
         chunks = [missing[index::workers] for index in range(workers)]
 
         def run_chunk(index):
-            _, worker = job_for(arguments.corner, arguments.cell, slews, loads, base / f"worker{index}")
+            _, worker = job_for(arguments.corner, arguments.cell, slews, loads, base / f"worker{index}", arguments.build)
             worker.prepare(kit.Kit.from_env().root)
             return measure.timing_points(worker, chunks[index], chosen, windows)
 
@@ -279,8 +308,8 @@ def command_grid(arguments):
                     cache.setdefault((edge.pop("slew"), edge.pop("load")), []).append(edge)
 
         failures, (ratio, key, point) = grid_misses(job, cache, slews, loads, bound)
-        print(f"usher grid: worst between points {ratio:.2f} of the bound ({' '.join(key)} at {point[0]:g}, {point[1]:g}), "
-              f"{len(failures)} points miss", flush=True)
+        print(f"usher grid: worst between points {ratio:.2f} of the bound ({' '.join(key)} at "
+              f"{measure.point_text(job.conditions, *point)}), {len(failures)} points miss", flush=True)
         if not failures:
             break
         slews, loads = grids.refine(slews, loads, failures)
@@ -288,7 +317,8 @@ def command_grid(arguments):
         raise UsherError(f"{arguments.cell} still misses after {arguments.rounds} rounds")
 
     slews, loads = grids.save_grid(arguments.cell, (slews, loads), GRID_COMMENT)
-    print(f"usher grid: {arguments.cell} {len(slews)} by {len(loads)} written to {grids.GRIDS_FILE}")
+    print(f"usher grid: {arguments.cell} done in {time.monotonic() - start_time:.0f} s, {len(slews)} by {len(loads)} "
+          f"written to {grids.GRIDS_FILE}", flush=True)
 
 
 def grid_misses(job, cache, slews, loads, bound):
@@ -316,86 +346,128 @@ def grid_misses(job, cache, slews, loads, bound):
     return sorted(failures), worst
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="usher", description="Liberty for the IHP SG13G2 sequential cells")
-    commands = parser.add_subparsers(dest="command", required=True)
+def corner_names(scaled):
+    return ", ".join(name for name, item in kit.CORNERS.items() if item.scaled == scaled)
 
-    item = commands.add_parser("kit", help="kit facts of a corner")
-    item.add_argument("--corner", required=True)
-    item.add_argument("--cells", nargs="+", required=True)
-    item.add_argument("--output")
-    item.set_defaults(handler=command_kit)
 
-    item = commands.add_parser("measure", help="arc tables of one cell")
-    item.add_argument("--corner", required=True)
-    item.add_argument("--cell", required=True)
-    item.set_defaults(handler=command_measure)
+def command_parsers():
+    direct, scaled = corner_names(False), corner_names(True)
+    parser = argparse.ArgumentParser(
+        prog="usher", description="Liberty of the IHP SG13G2 sequential cells from the project's own ngspice runs",
+        epilog="usher COMMAND --help shows the options and an example of each command.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
-    item = commands.add_parser("write", help="Liberty of one cell")
-    item.add_argument("--corner", required=True)
-    item.add_argument("--cell", required=True)
-    item.set_defaults(handler=command_write)
+    # Options of every step that reads or writes the build folder
+    build = argparse.ArgumentParser(add_help=False)
+    build.add_argument("--build", type=Path, default=BUILD, metavar="DIR",
+                       help=f"build folder (default: {BUILD})")
 
-    item = commands.add_parser("merge", help="one library from per-cell files")
-    item.add_argument("--corner", required=True)
-    item.add_argument("--output", required=True)
-    item.add_argument("cells", nargs="*")
-    item.set_defaults(handler=command_merge)
+    def command(name, summary, example, handler, uses_build=True):
+        item = commands.add_parser(name, help=summary, description=summary[0].upper() + summary[1:] + ".",
+                                   parents=[build] if uses_build else [],
+                                   epilog=f"{'examples' if name == 'scale' else 'example'}:\n  {example}",
+                                   formatter_class=argparse.RawDescriptionHelpFormatter)
+        item.set_defaults(handler=handler)
+        return item
 
-    item = commands.add_parser("edit", help="set one attribute, table or table entry")
-    item.add_argument("library")
-    item.add_argument("address", help="CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise, "
-                                      "with [ROW,COLUMN] on a table for one entry")
-    item.add_argument("value")
-    item.add_argument("--output", required=True)
-    item.set_defaults(handler=command_edit)
+    def corner_option(item, corners):
+        item.add_argument("--corner", required=True, help=f"corner: {corners}")
 
-    item = commands.add_parser("subset", help="keep the header and the listed cells")
-    item.add_argument("library")
-    item.add_argument("--cells", nargs="+", required=True)
-    item.add_argument("--output", required=True)
-    item.set_defaults(handler=command_subset)
+    item = command("kit", "write the kit facts of a corner, adding cells to those the file holds",
+                   "usher kit --corner typ --cells sg13g2_dfrbp_1 sg13g2_dllr_1", command_kit)
+    corner_option(item, direct)
+    item.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="kit cells to add")
+    item.add_argument("--output", metavar="FILE", help="facts file (default: DIR/kit/CORNER.json)")
 
-    item = commands.add_parser("worst", help="largest value of every entry over corner libraries")
-    item.add_argument("libraries", nargs="+")
-    item.add_argument("--corners", nargs="+", help="corner of each library (default: from the file name)")
-    item.add_argument("--name", default="worst")
-    item.add_argument("--output", required=True)
-    item.set_defaults(handler=command_worst)
+    item = command("measure", "measure the arc tables, capacitance and leakage of one cell at one corner",
+                   "usher measure --corner typ --cell sg13g2_dfrbp_1", command_measure)
+    corner_option(item, direct)
+    item.add_argument("--cell", required=True, help="kit cell, with kit facts and a grid")
 
-    item = commands.add_parser("scale", help="scale the tables by a factor, or to a die's ring period")
+    item = command("write", "write the Liberty file of one cell from its measured tables",
+                   "usher write --corner typ --cell sg13g2_dfrbp_1", command_write)
+    corner_option(item, direct)
+    item.add_argument("--cell", required=True, help="measured cell")
+
+    item = command("merge", "join the cell files of one corner under the corner's header",
+                   "usher merge --corner typ --output build/lib/typ/usher_typ.lib build/lib/typ/cells/*.lib",
+                   command_merge)
+    corner_option(item, direct)
+    item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
+    item.add_argument("cells", nargs="*", metavar="CELL_FILE", help="cell files written by usher write")
+
+    item = command("edit", "set one attribute, table or table entry of any Liberty file",
+                   "usher edit lib.lib 'sg13g2_dfrbp_1/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' "
+                   "0.41 --output edited.lib", command_edit, uses_build=False)
+    item.add_argument("library", help="Liberty file that is read")
+    item.add_argument("address", help="CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise; "
+                                      "[ROW,COLUMN] after a table sets one entry, counted from 0 (row of index_1, "
+                                      "column of index_2), [INDEX] on a one-index table; an address ending in an "
+                                      "attribute sets that attribute")
+    item.add_argument("value", help='new value: a number for an entry, rows such as "1, 2; 3, 4" for a table')
+    item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
+
+    item = command("subset", "keep the header and the listed cells of any Liberty file",
+                   "usher subset lib.lib --cells sg13g2_dfrbp_1 sg13g2_dllr_1 --output two.lib",
+                   command_subset, uses_build=False)
+    item.add_argument("library", help="Liberty file that is read")
+    item.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="cells that are kept")
+    item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
+
+    item = command("worst", "take the largest value of every entry over libraries of several corners",
+                   "usher worst usher_typ.lib usher_slow.lib usher_fast.lib --corners typ slow fast "
+                   "--output usher_worst.lib", command_worst, uses_build=False)
+    item.add_argument("libraries", nargs="+", metavar="LIBRARY", help="libraries with equal cells and index values")
+    item.add_argument("--corners", nargs="+", metavar="CORNER",
+                      help="corner of each library (default: from the file name usher_CORNER.lib)")
+    item.add_argument("--name", default="worst", help="library name after usher_ (default: worst)")
+    item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
+
+    item = command("scale", "scale the tables of sequential cells by a factor, or typ to a die's ring period",
+                   "usher scale --period 642.8ps --name die42 --output die42.lib", command_scale)
+    item.epilog += ("\n  usher scale --period 642.8ps --corner ro_mid_ss"
+                    "\n  usher scale lib.lib --factor 1.2 --output slower.lib"
+                    "\n\nA period is accepted from 1.1 of the way from the ring at mos_tt towards the ring at mos_ff\n"
+                    "to 1.1 of the way towards the ring at mos_ss. A slow die needs cal_ss, a fast die cal_ff and\n"
+                    "the ring at mos_ff. A refused period prints the accepted range in ps.")
     item.add_argument("library", nargs="?", help="with --factor: the library whose sequential cells are scaled")
-    item.add_argument("--factor", type=float)
-    item.add_argument("--output", help="with --factor, or with --period and --name: the library that is written")
-    item.add_argument("--period", help="ring period of the die, with its unit (642.8ps)")
-    item.add_argument("--corner", help="with --period: the scaled corner that is written (ro_ss, ro_mid_ss), "
-                                       "or with --name the scaled corner whose reference is scaled (default typ)")
+    item.add_argument("--factor", type=float, help="with a library: ratio that every delay and transition is multiplied by")
+    item.add_argument("--output", metavar="FILE", help="with --factor, or with --period and --name: the library that is written")
+    item.add_argument("--period", help="ring period measured on the die, with its unit (642.8ps, 0.6428ns)")
+    item.add_argument("--corner", help=f"with --period: the scaled corner that is written ({scaled}), or with --name "
+                                       "the scaled corner whose reference is scaled (default typ)")
     item.add_argument("--name", help="with --period and --output: the name of a die of your own (die42)")
-    item.add_argument("--rings", default=str(BUILD / "ring"), help="folder of the ring files DIE.txt")
-    item.set_defaults(handler=command_scale)
+    item.add_argument("--rings", metavar="FOLDER", help="folder of the ring files DIE.txt (default: DIR/ring)")
 
-    item = commands.add_parser("ring", help="period of the ring oscillator on one die")
-    item.add_argument("--die", required=True, help="mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, mid_ss or mid_ff")
-    item.add_argument("--cell", default="sg13g2_inv_1")
-    item.add_argument("--stages", type=int, default=11)
-    item.add_argument("--wire", type=float, default=0.0, help="wire capacitance a stage, F")
-    item.add_argument("--output")
-    item.add_argument("--check", help="typ library of the ring's cell, to hold the period against")
-    item.set_defaults(handler=command_ring)
+    item = command("ring", "simulate the ring oscillator on one die and write its period",
+                   "usher ring --die mos_ss --stages 11 --wire 2fF", command_ring)
+    item.add_argument("--die", required=True, choices=[*kit.SECTIONS, *kit.HALFWAY],
+                      help="process section, or a die halfway to mos_ss or mos_ff: %(choices)s")
+    item.add_argument("--cell", default="sg13g2_inv_1", help="stage cell (default: sg13g2_inv_1)")
+    item.add_argument("--stages", type=int, default=11, help="number of stages (default: 11)")
+    item.add_argument("--wire", default="0fF", help="wire capacitance a stage, with its unit (2fF; default: 0fF)")
+    item.add_argument("--output", metavar="FILE", help="ring file (default: DIR/ring/DIE.txt)")
+    item.add_argument("--check", metavar="LIBRARY", help="typ library of the ring's cell, to hold the period against")
 
-    item = commands.add_parser("grid", help="refine the grid of one cell")
-    item.add_argument("--corner", required=True)
-    item.add_argument("--cell", required=True)
-    item.add_argument("--jobs", type=int, default=1)
-    item.add_argument("--rounds", type=int, default=4)
-    item.add_argument("--limits", default=str(LIMITS))
-    item.set_defaults(handler=command_grid)
+    item = command("grid", "add grid points to one cell where its tables miss the bound between points",
+                   "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4", command_grid)
+    corner_option(item, direct)
+    item.add_argument("--cell", required=True, help="kit cell, with kit facts of the corner")
+    item.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each (default: 1)")
+    item.add_argument("--rounds", type=int, default=4, help="most rounds of added points (default: 4)")
+    item.add_argument("--limits", type=Path, default=LIMITS, metavar="FILE",
+                      help=f"limits file with arc_error_pct and arc_error_ps (default: {LIMITS})")
+    return parser
 
-    # Join a negative period to its option, because argparse takes -1ps for an option of its own
+
+def main(argv=None):
+    parser = command_parsers()
+
+    # Join a negative quantity to its option, because argparse takes -1ps for an option of its own
     words = []
     for word in sys.argv[1:] if argv is None else argv:
-        if words and words[-1] == "--period" and re.match(r"-[\d.]", word):
-            words[-1] = f"--period={word}"
+        if words and words[-1] in ("--period", "--wire") and re.match(r"-[\d.]", word):
+            words[-1] = f"{words[-1]}={word}"
         else:
             words.append(word)
 

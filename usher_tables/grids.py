@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .files import replace_text
+
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
 
 
@@ -34,10 +36,10 @@ def load_grids(path=GRIDS_FILE):
     return grids
 
 
-def grid_of(cell, path=GRIDS_FILE):
+def grid_of(cell, path=GRIDS_FILE, corner="typ"):
     grids = load_grids(path)
     if cell not in grids:
-        raise GridError(f"{path}: no grid for {cell}; run usher grid for it first")
+        raise GridError(f"{path}: no grid for {cell}; make one with usher grid --corner {corner} --cell {cell} --jobs 4")
     return grids[cell]
 
 
@@ -56,7 +58,7 @@ def save_grid(cell, grid, comment, path=GRIDS_FILE):
     """Write the cell's grid with the points that the file holds now, so a run at another corner keeps its own."""
     grids = load_grids(path) if Path(path).exists() else {}
     grids[cell] = union(grid, grids[cell]) if cell in grids else grid
-    Path(path).write_text(format_grids(grids, comment))
+    replace_text(path, format_grids(grids, comment))
     return grids[cell]
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from usher_tables.files import replace_text
 from usher_tables.liberty import Group, LibertyError, Table, parse_file, templates_of, unquote
 
 SUPPORTED_KITS = ("ihp-sg13g2",)
@@ -766,15 +767,14 @@ def kit_facts(kit: Kit, corner_name: str, cells: list[str]) -> dict:
     }
 
 
-def write_kit_facts(path: str | Path, facts: dict) -> None:
+def write_kit_facts(path: str | Path, facts: dict) -> bool:
+    """Write the facts unless the file holds them already, so make sees no change; True when written."""
     path = Path(path)
     text = json.dumps(facts, indent=2, allow_nan=False) + "\n"
-
-    # Write beside the target and rename, so make never sees half a file
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    replace_text(path, text)
+    return True
 
 
 def read_kit_facts(path: str | Path) -> dict:

@@ -10,7 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .decks.rundir import prepare_run_dir, render, run_ngspice
-from .kit import param_lines
+from .files import replace_text
+from .kit import PREFIXES, param_lines
 from .logic import assignments, when_text
 from .stimulus import QUIET_S, MeasureError, Sequence, cell_kind, cell_sequence, leakage_states, side_states
 
@@ -290,6 +291,27 @@ def parse_results(text, runs):
     return results
 
 
+def progress_text(done, total, seconds):
+    """Count of finished analyses with the time taken and the time left at the rate so far."""
+    left = seconds / done * (total - done) if done else None
+    return (f"{done} of {total} after {seconds:.0f} s"
+            + (f", about {left:.0f} s left" if left is not None else ""))
+
+
+def unit_name(factor, base):
+    """Name of a Liberty unit from its size in SI (1e-9, s gives ns)."""
+    for prefix, size in PREFIXES.items():
+        if math.isclose(factor, size, rel_tol=1e-9):
+            return prefix + base
+    return f"x {factor:g} {base}"
+
+
+def point_text(conditions, slew, load):
+    """A grid point with the library's own units."""
+    return (f"input transition {slew:g} {unit_name(conditions.time_unit, 's')}, "
+            f"load {load:g} {unit_name(conditions.capacitance_unit, 'F')}")
+
+
 def run_deck(run_dir, deck_name, text, runs):
     (Path(run_dir) / deck_name).write_text(text)
     start = time.monotonic()
@@ -306,8 +328,8 @@ def run_deck(run_dir, deck_name, text, runs):
         now = time.monotonic()
         if now - reported[0] >= PROGRESS_EVERY_S and len(done) < len(runs):
             reported[0] = now
-            print(f"  {Path(run_dir).name}/{deck_name}: {len(done)} of {len(runs)} after "
-                  f"{now - start:.0f} s (last {where[match.group(1)]})", flush=True)
+            print(f"  {Path(run_dir).name}/{deck_name}: {progress_text(len(done), len(runs), now - start)} "
+                  f"(last {where[match.group(1)]})", flush=True)
 
     output = run_ngspice(run_dir, deck_name, measures_may_fail=True, progress=progress)
     seconds = time.monotonic() - start
@@ -422,7 +444,7 @@ def probe(job):
             slew_s, load_s = job.si_slew(slew), job.si_load(load)
             sequence = cell_sequence(job.cell, conditions, slew_s, load_s, job.si_slew(job.slews[0]), sides, ProbeWindows())
             run = timing_run(f"probe:{state_index}:{corner_index}", job.cell, conditions, sequence, load_s, TIMING_STEP_S)
-            run.where = f"{job.cell.name} probe, side state {state_index}, at input transition {slew:g}, load {load:g}"
+            run.where = f"{job.cell.name} probe, side state {state_index}, at {point_text(conditions, slew, load)}"
             runs.append((state_index, corner_index, run))
     return runs
 
@@ -490,7 +512,7 @@ def timing_points(job, points, chosen, windows, deck_name="timing.sp"):
         slew_s, load_s = job.si_slew(slew), job.si_load(load)
         sequence = cell_sequence(job.cell, conditions, slew_s, load_s, job.si_slew(job.slews[0]), chosen, windows)
         run = timing_run(f"point:{point_index}", job.cell, conditions, sequence, load_s, TIMING_STEP_S)
-        run.where = f"{job.cell.name} at input transition {slew:g}, load {load:g}"
+        run.where = f"{job.cell.name} at {point_text(conditions, slew, load)}"
         runs.append((point_index, run))
     text = deck_text(job.cell, job.ports, conditions, [run for _, run in runs], job.title("timing"))
     results = run_deck(job.run_dir, deck_name, text, [run for _, run in runs])
@@ -555,7 +577,7 @@ def write_tables(directory, cell, tables, chosen):
                 sides = "; ".join(f"{edge}: {side}" for edge, side in sorted(row["sides"].items()) if side)
                 writer.writerow([f"{slew:.6g}", f"{load:.6g}", *(f"{row[name]:.6g}" for name in columns), edges, sides])
     sides = {pin: states for pin, states in chosen.items()}
-    (directory / "sides.json").write_text(json.dumps(sides, indent=2, sort_keys=True) + "\n")
+    replace_text(directory / "sides.json", json.dumps(sides, indent=2, sort_keys=True) + "\n")
 
 
 def read_table(path):

@@ -17,7 +17,6 @@ COUNTED_PERIODS = 20
 PERIODS_SIMULATED = 30
 TIME_STEP_S = 1e-12
 CHECK_FRACTION = 0.15
-UNITS = {"ps": 1e-12, "ns": 1e-9, "s": 1.0}
 
 
 class RingError(RuntimeError):
@@ -42,15 +41,37 @@ class Ring:
         return (self.cell, self.stages, self.wire) == (other.cell, other.stages, other.wire)
 
 
-def parse_time(text):
-    """Seconds from a time with its unit (713ps, 0.713ns, 7.13e-10s); a bare number is refused."""
-    found = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(ps|ns|s)\s*", text or "")
+# Units that each physical option accepts, its kind and an example
+QUANTITIES = {
+    "s": ({"ps": 1e-12, "ns": 1e-9, "s": 1.0}, "time", "713ps"),
+    "F": ({"fF": 1e-15, "pF": 1e-12, "F": 1.0}, "capacitance", "2fF"),
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_quantity(text, base, name, zero=False):
+    """SI value of a quantity with its unit (713ps, 2fF); a bare number is refused."""
+    units, kind, example = QUANTITIES[base]
+    found = re.fullmatch(rf"\s*({NUMBER})\s*({'|'.join(units)})\s*", text or "")
     if not found:
-        raise RingError(f"period {text!r} must be a number with a unit: ps, ns or s (for example 713ps)")
-    value = float(found.group(1)) * UNITS[found.group(2)]
-    if not math.isfinite(value) or value <= 0:
-        raise RingError(f"period {text!r} is not a finite positive time")
+        raise RingError(f"{name} {text!r} must be a number with a unit: {', '.join(units)} "
+                        f"(for example {example})")
+    value = float(found.group(1)) * units[found.group(2)]
+    if zero and not (math.isfinite(value) and value >= 0):
+        raise RingError(f"{name} {text!r} is not a finite {kind} of zero or more")
+    if not zero and not (math.isfinite(value) and value > 0):
+        raise RingError(f"{name} {text!r} is not a finite positive {kind}")
     return value
+
+
+def parse_time(text, name="period"):
+    """Seconds from a time with its unit (713ps, 0.713ns, 7.13e-10s)."""
+    return parse_quantity(text, "s", name)
+
+
+def parse_capacitance(text, name="wire"):
+    """Farads from a capacitance with its unit (2fF, 0.002pF), zero allowed."""
+    return parse_quantity(text, "F", name, zero=True)
 
 
 def read_ring(path):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .files import replace_text
 from .liberty import Attribute, ComplexAttribute, Group, Table, write
 from .logic import Expression, when_text
 from .measure import TABLE_COLUMNS, read_table, table_file_name
@@ -279,7 +280,5 @@ def write_cell_file(path, library, verb="usher write"):
     size = len(text.encode())
     if size >= FILE_LIMIT_BYTES:
         raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    replace_text(path, text)
     return size

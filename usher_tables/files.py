@@ -1,0 +1,28 @@
+"""File writing"""
+
+import fcntl
+import os
+from contextlib import contextmanager
+from pathlib import Path
+
+
+def replace_text(path, text):
+    """Write beside the target and rename, so that no reader sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+@contextmanager
+def locked(path):
+    """Hold a lock beside the file, so that two steps of make -j never mix their reads and writes."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_name(path.name + ".lock"), "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
