@@ -130,14 +130,14 @@ def run_point(run_dir, root, facts, slew, load):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"])
-    parser.add_argument("--points", type=int, default=3)
-    parser.add_argument("--seed", type=int, default=11)
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--output", default=str(ROOT / "build" / "figures" / "both_asserted"))
+    parser.add_argument("output", type=Path, help="folder for the run of every corner and point")
+    parser.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"], help="corners to compare")
+    parser.add_argument("--points", type=int, default=3, help="points drawn at each corner")
+    parser.add_argument("--seed", type=int, default=11, help="seed of the random points")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     arguments = parser.parse_args()
     root = kit.Kit.from_env("ihp-sg13g2")
-    output = Path(arguments.output)
+    output = arguments.output
 
     # Draw points off the grid, uniform in the logarithm of each axis
     generator = random.Random(arguments.seed)

@@ -288,11 +288,11 @@ STUDIES = {
 
 def main():
     parser = argparse.ArgumentParser(description=f"studies of the method document on {CELL} at {CORNER}")
-    parser.add_argument("study", choices=STUDIES)
-    parser.add_argument("--build", type=Path, default=Path("build/figures"))
+    parser.add_argument("study", choices=STUDIES, help="study to run")
+    parser.add_argument("output", type=Path, help="folder for the study's runs")
     arguments = parser.parse_args()
     print(f"method figures: {arguments.study}", flush=True)
-    STUDIES[arguments.study](arguments.build / arguments.study)
+    STUDIES[arguments.study](arguments.output)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Scale figures"""
 
+import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -78,7 +79,10 @@ def within(scaled, direct):
 
 
 def main():
-    base = Path(sys.argv[1] if len(sys.argv) > 1 else "build/scale_figures")
+    parser = argparse.ArgumentParser(
+        description="Compare the plain and the sensitivity scale with direct runs of four cells at five dies")
+    parser.add_argument("output", type=Path, help="folder for the ring and cell runs of every die")
+    base = parser.parse_args().output
     base.mkdir(parents=True, exist_ok=True)
     root = kit.Kit.from_env()
     facts = kit.read_kit_facts("build/kit/typ.json")

@@ -1,6 +1,6 @@
 """Scale study: k*D(S, C) against k*D(S/k, C) on sg13g2_inv_1"""
 
-import sys
+import argparse
 from pathlib import Path
 
 from usher_tables import kit
@@ -66,7 +66,10 @@ def simulate(base, kit_root, facts, process, short_factor):
 
 
 def main():
-    base = Path(sys.argv[1] if len(sys.argv) > 1 else "build/scale_study")
+    parser = argparse.ArgumentParser(
+        description="Compare k*D(S, C) and k*D(S/k, C) of sg13g2_inv_1 at mos_tt with its delay at mos_ss")
+    parser.add_argument("output", type=Path, help="folder for the runs at mos_tt and mos_ss")
+    base = parser.parse_args().output
     kit_root = kit.Kit.from_env().root
     facts = kit.kit_facts(kit.Kit.from_env(), "typ", ["sg13g2_inv_1"])
     typical = simulate(base, kit_root, facts, "mos_tt", 1.0)

@@ -1,6 +1,6 @@
 """Session cost: one ngspice session against one process a grid point"""
 
-import sys
+import argparse
 import time
 from pathlib import Path
 
@@ -11,7 +11,10 @@ CORNER = "typ"
 
 
 def main():
-    build = Path(sys.argv[1] if len(sys.argv) > 1 else "build/session_cost")
+    parser = argparse.ArgumentParser(
+        description=f"Time the {CELL} grid in one ngspice session and in one ngspice process a grid point")
+    parser.add_argument("output", type=Path, help="folder for the probe, the session and the runs of single points")
+    build = parser.parse_args().output
     root = kit.Kit.from_env().root
 
     # Probe once, shared by both ways

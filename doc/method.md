@@ -187,4 +187,4 @@ XP8 and XN8 form the master latch's forward inverter, which drives the slave nod
 
 ## Figures
 
-The figures of this document come from `scripts/method_figures.py`, which has one subcommand a study (`qn-load`, `side-state`, `marks`, `capacitor`, `leakage-average`, `netlist-fault` and `transition-rule`). You run it from the top of the checkout with `PDK=ihp-sg13g2` set and the kit facts of `typ` in `build/kit/typ.json`. Every study but `capacitor` measures `sg13g2_dfrbp_1` at `typ` with the project's own decks. Each writes its run folders under `build/figures/STUDY/` and prints its figures. The commit named with a figure is the commit whose `usher_tables` package ran the study. The script was added after commit 63cde29, and the first six studies were run with it on a clean copy of that commit. `transition-rule` was added later and run on commit ab881cb. The `marks` study takes about 7 minutes and the others from a few seconds to 4 minutes.
+The figures of this document come from `scripts/method_figures.py`, which has one subcommand a study (`qn-load`, `side-state`, `marks`, `capacitor`, `leakage-average`, `netlist-fault` and `transition-rule`). You run it from the top of the checkout with `PDK=ihp-sg13g2` set and the kit facts of `typ` in `build/kit/typ.json`. Every study but `capacitor` measures `sg13g2_dfrbp_1` at `typ` with the project's own decks. You give the output folder after the study, as in `python scripts/method_figures.py marks build/figures/marks`, and the study writes its run folders there and prints its figures. The runs quoted above were made with the earlier command line, which took the study alone and wrote to `build/figures/STUDY/` by default. The commit named with a figure is the commit whose `usher_tables` package ran the study. The script was added after commit 63cde29, and the first six studies were run with it on a clean copy of that commit. `transition-rule` was added later and run on commit ab881cb. The `marks` study takes about 7 minutes and the others from a few seconds to 4 minutes.
