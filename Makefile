@@ -71,9 +71,10 @@ $(BUILD)/lib/$(CORNER)/cells/%.lib: $(BUILD)/tables/$(CORNER)/%/sides.json $(WRI
 $(LIBRARY): $(CELL_FILES)
 	$(USHER) merge $(IN_BUILD) --corner $(CORNER) --output $@ $^
 
-# Calibration corner, built by its own make
+# Calibration corner, built by its own make once the Python environment is in place, so that two
+# makes never install it at once
 ifneq ($(CORNER),cal_ss)
-$(BUILD)/lib/cal_ss/usher_cal_ss.lib: FORCE
+$(BUILD)/lib/cal_ss/usher_cal_ss.lib: FORCE .venv/installed
 	$(MAKE) CORNER=cal_ss CORNER_PLACE=2 RUN_CORNERS=$(RUN_CORNERS) all
 endif
 

@@ -253,8 +253,8 @@ def read_cells(corner, build):
 
 
 def command_ring(arguments):
-    root = kit.Kit.from_env()
     wire = ring.parse_capacitance(arguments.wire)
+    root = kit.Kit.from_env()
     facts = kit.read_kit_facts(facts_path("typ", arguments.build))
     output = Path(arguments.output or arguments.build / "ring" / f"{arguments.die}.txt")
     result = ring.simulate(root, arguments.die, facts, arguments.build / "runs" / "ring" / arguments.die,

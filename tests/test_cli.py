@@ -1,0 +1,288 @@
+"""The usher command as a new user meets it"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from usher_tables import cli, grids, kit, measure, ring
+
+ROOT = Path(__file__).parent.parent
+CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
+
+
+@pytest.fixture(autouse=True)
+def kit_name(monkeypatch):
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def subcommands():
+    parser = cli.command_parsers()
+    action = next(item for item in parser._actions if isinstance(item, argparse._SubParsersAction))
+    return parser, action.choices
+
+
+# Help
+
+
+def test_every_command_is_listed_with_a_summary():
+    parser, commands = subcommands()
+    text = parser.format_help()
+    for name in commands:
+        assert re.search(rf"^\s+{name}\s+\S", text, re.M), f"usher --help has no summary of {name}"
+
+
+@pytest.mark.parametrize("name", list(subcommands()[1]))
+def test_every_option_has_help_and_every_command_an_example(name):
+    command = subcommands()[1][name]
+    print(f"usher {name} --help", flush=True)
+    for action in command._actions:
+        assert action.help and action.help.strip(), f"usher {name}: {action.dest} has no help"
+    assert command.epilog.startswith("example"), f"usher {name} has no example"
+    assert f"usher {name} " in command.epilog
+
+
+@pytest.mark.parametrize("name", ["kit", "measure", "write", "merge", "grid"])
+def test_corner_option_lists_the_corners(name):
+    text = subcommands()[1][name].format_help()
+    for corner in ("typ", "slow", "fast", "cal_ss", "cal_ff"):
+        assert corner in text
+
+
+def test_edit_says_that_entries_count_from_zero():
+    text = " ".join(subcommands()[1]["edit"].format_help().split())
+    assert "counted from 0 (row of index_1, column of index_2)" in text
+
+
+def test_scale_says_which_dies_it_accepts():
+    text = " ".join(subcommands()[1]["scale"].format_help().split())
+    assert "1.1 of the way" in text and "mos_ss" in text and "mos_ff" in text and "cal_ff" in text
+    for corner in ("ro_ss", "ro_ff", "ro_mid_ss", "ro_mid_ff"):
+        assert corner in text
+
+
+def test_ring_lists_its_dies():
+    text = subcommands()[1]["ring"].format_help()
+    for die in ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs", "mid_ss", "mid_ff"):
+        assert die in text
+
+
+# Units of the physical options
+
+
+@pytest.mark.parametrize("text, farads", [("2fF", 2e-15), ("0.002pF", 2e-15), ("2e-15F", 2e-15), (" 2 fF ", 2e-15),
+                                          ("0fF", 0.0)])
+def test_wire_units(text, farads):
+    assert ring.parse_capacitance(text) == pytest.approx(farads, abs=1e-30)
+
+
+@pytest.mark.parametrize("text", ["2e-15", "2", "2ff", "2fs", "2ps", "fF", "", "nanfF"])
+def test_wire_without_a_capacitance_unit_is_refused_with_an_example(text):
+    with pytest.raises(ring.RingError, match=r"must be a number with a unit: fF, pF, F \(for example 2fF\)"):
+        ring.parse_capacitance(text)
+
+
+@pytest.mark.parametrize("text", ["-2fF", "-1e-30F", "inffF"])
+def test_negative_wire_is_refused(text):
+    with pytest.raises(ring.RingError):
+        ring.parse_capacitance(text)
+
+
+def test_period_takes_no_capacitance_and_wire_no_time():
+    with pytest.raises(ring.RingError, match="for example 713ps"):
+        ring.parse_time("2fF")
+    with pytest.raises(ring.RingError, match="for example 2fF"):
+        ring.parse_capacitance("713ps")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--wire", "2e-15"], "usher ring: wire '2e-15' must be a number with a unit: fF, pF, F (for example 2fF)\n"),
+    (["--wire", "-2fF"], "usher ring: wire '-2fF' is not a finite capacitance of zero or more\n"),
+    (["--wire=-2fF"], "usher ring: wire '-2fF' is not a finite capacitance of zero or more\n"),
+])
+def test_ring_refuses_a_wire_before_it_simulates(words, message, capsys, tmp_path):
+    assert cli.main(["ring", "--die", "mos_tt", *words]) == 1
+    assert capsys.readouterr().err == message
+    assert not (tmp_path / "build").exists()
+
+
+# A missing kit stops the tests at once
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "ERROR: PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2 (for example PDK_ROOT=/opt/pdk)"),
+    ("empty", "ERROR: PDK_ROOT={root} holds no ihp-sg13g2; set PDK_ROOT to the folder that holds it"),
+])
+def test_pytest_stops_at_once_without_the_kit(value, message, tmp_path):
+    environment = {name: text for name, text in os.environ.items() if name != "PDK_ROOT"}
+    if value:
+        (tmp_path / "empty").mkdir()
+        environment["PDK_ROOT"] = str(tmp_path / "empty")
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_logic.py"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+    assert lines == [message.format(root=tmp_path / "empty")]
+
+
+# Build folder
+
+
+def make_dry_run(*words):
+    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    result = subprocess.run(["make", "-n", *words], cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=120)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_every_step_of_make_takes_the_build_folder(tmp_path):
+    folder = tmp_path / "elsewhere"
+    result = make_dry_run(f"BUILD={folder}")
+    assert result.returncode == 0
+    steps = [line for line in result.stdout.splitlines() if "usher_tables.cli " in line]
+    assert {line.split("usher_tables.cli ")[1].split()[0] for line in steps} >= {"kit", "measure", "write", "merge",
+                                                                                 "ring", "scale"}
+    for line in steps:
+        assert f"--build {folder}" in line, line
+    assert " build/" not in result.stdout
+
+
+def test_signoff_refuses_another_build_folder():
+    result = subprocess.run(["make", "signoff", "BUILD=elsewhere"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "make signoff and make full judge build/ alone, not BUILD=elsewhere" in result.stdout
+
+
+def test_make_prints_the_cell_corner_it_is_on(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}")
+    assert 'echo "== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2"' in result.stdout
+    assert 'echo "== measure sg13g2_slgcp_1 at cal_ss: cell 4 of 4, corner 2 of 2"' in result.stdout
+
+
+def test_make_names_a_cell_outside_cells(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}",
+                          f"{tmp_path}/tables/typ/sg13g2_dfrbp_2/sides.json")
+    assert 'echo "== measure sg13g2_dfrbp_2 at typ: a cell outside CELLS, corner 1 of 1"' in result.stdout
+
+
+def test_steps_find_the_checkout_from_any_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.LIMITS.is_absolute() and cli.LIMITS.is_file()
+    assert grids.Bound.from_limits(cli.LIMITS).fraction == pytest.approx(0.05)
+    assert grids.GRIDS_FILE.is_absolute() and "sg13g2_dfrbp_1" in grids.load_grids()
+
+
+# Kit facts keep their cells
+
+
+@pytest.fixture
+def facts_file(tmp_path):
+    return tmp_path / "build" / "kit" / "typ.json"
+
+
+def run_kit(*cells, build=None):
+    words = ["kit", "--corner", "typ", "--cells", *cells]
+    return cli.main(words + (["--build", str(build)] if build else []))
+
+
+def test_kit_adds_a_cell_and_keeps_the_others(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert run_kit("sg13g2_dfrbp_1") == 0
+    assert "2 cells (1 added)" in capsys.readouterr().out
+    assert list(kit.read_kit_facts(facts_file)["cells"]) == ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
+
+
+def test_kit_leaves_unchanged_facts_untouched(facts_file, capsys):
+    assert run_kit(*CELLS) == 0
+    before = facts_file.stat().st_mtime_ns
+    text = facts_file.read_text()
+    assert run_kit("sg13g2_dfrbp_1") == 0
+    assert capsys.readouterr().out.rstrip().endswith("2 cells, unchanged")
+    assert facts_file.stat().st_mtime_ns == before and facts_file.read_text() == text
+
+
+def test_kit_writes_into_the_build_folder(tmp_path, capsys):
+    assert run_kit("sg13g2_inv_1", build=tmp_path / "other") == 0
+    assert (tmp_path / "other" / "kit" / "typ.json").is_file()
+    assert not (tmp_path / "build").exists()
+
+
+def test_kit_refuses_a_garbled_facts_file_and_leaves_it(facts_file, capsys):
+    facts_file.parent.mkdir(parents=True)
+    facts_file.write_text("{ not json")
+    assert run_kit("sg13g2_inv_1") == 1
+    assert "kit facts are not valid JSON" in capsys.readouterr().err
+    assert facts_file.read_text() == "{ not json"
+
+
+def test_kit_refuses_a_cell_twice_and_an_unknown_cell(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1", "sg13g2_inv_1") == 1
+    assert "names a cell twice" in capsys.readouterr().err
+    assert run_kit("sg13g2_inv_1") == 0
+    assert run_kit("nocell_1") == 1
+    assert list(kit.read_kit_facts(facts_file)["cells"]) == ["sg13g2_inv_1"]
+
+
+# Adding a cell: each refusal names the command to run
+
+
+def test_a_cell_without_facts_names_the_kit_command(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert cli.main(["measure", "--corner", "typ", "--cell", "sg13g2_dfrbp_2"]) == 1
+    assert capsys.readouterr().err == (f"usher measure: {facts_file} holds no facts of sg13g2_dfrbp_2; "
+                                       "add them with usher kit --corner typ --cells sg13g2_dfrbp_2\n")
+
+
+def test_no_facts_at_all_names_the_kit_command(facts_file, capsys):
+    assert cli.main(["write", "--corner", "slow", "--cell", "sg13g2_dfrbp_2"]) == 1
+    assert capsys.readouterr().err == (f"usher write: no kit facts of slow in {facts_file.with_name('slow.json')}; "
+                                       "write them with usher kit --corner slow --cells sg13g2_dfrbp_2\n")
+
+
+def test_a_cell_without_a_grid_names_the_grid_command(facts_file, capsys):
+    assert run_kit("sg13g2_dfrbp_2") == 0
+    assert cli.main(["measure", "--corner", "typ", "--cell", "sg13g2_dfrbp_2"]) == 1
+    assert capsys.readouterr().err == (f"usher measure: {grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
+                                       "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4\n")
+
+
+# Progress
+
+
+@pytest.mark.parametrize("done, total, seconds, text", [
+    (10, 40, 20.0, "10 of 40 after 20 s, about 60 s left"),
+    (39, 40, 78.0, "39 of 40 after 78 s, about 2 s left"),
+    (0, 40, 3.0, "0 of 40 after 3 s"),
+])
+def test_progress_gives_the_time_left(done, total, seconds, text):
+    assert measure.progress_text(done, total, seconds) == text
+
+
+@pytest.mark.parametrize("factor, base, name", [(1e-9, "s", "ns"), (1e-12, "s", "ps"), (1e-12, "F", "pF"),
+                                                (1e-15, "F", "fF"), (1.0, "s", "s"), (2e-9, "s", "x 2e-09 s")])
+def test_unit_names(factor, base, name):
+    assert measure.unit_name(factor, base) == name
+
+
+def test_point_gives_the_library_units():
+    conditions = argparse.Namespace(time_unit=1e-9, capacitance_unit=1e-12)
+    assert measure.point_text(conditions, 0.0186, 0.0234) == "input transition 0.0186 ns, load 0.0234 pF"
+
+
+def test_measure_prints_a_line_when_a_cell_starts_and_ends(monkeypatch, capsys, tmp_path):
+    job = argparse.Namespace(slews=[1, 2, 3], loads=[1, 2])
+    monkeypatch.setattr(cli, "job_for", lambda *words, **options: (None, job))
+    monkeypatch.setattr(kit.Kit, "from_env", classmethod(lambda cls, name=None: kit.Kit("ihp-sg13g2", tmp_path)))
+    monkeypatch.setattr(measure, "measure_cell", lambda *words: print("  timing.sp: 6 analyses in 1.0 s"))
+    assert cli.main(["measure", "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "usher measure: sg13g2_inv_1 at typ starts, 3 by 2 points"
+    assert re.fullmatch(r"usher measure: sg13g2_inv_1 at typ done in \d+ s, tables in .*/tables/typ/sg13g2_inv_1",
+                        lines[-1])
+    assert len(lines) == 3

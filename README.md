@@ -8,7 +8,7 @@ This release writes no setup, hold, recovery, removal or minimum pulse width tab
 
 ## Quick start
 
-You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `python3` on the path, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` itself, because the machine default may name another kit.
+You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `python3` on the path, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` itself, because the machine default may name another kit. When you call `usher` yourself, set `PDK=ihp-sg13g2` first. The tests stop at once with one line when `PDK_ROOT` does not hold the kit.
 
 | Command | What it does |
 |---|---|
@@ -33,12 +33,33 @@ signoff run signoff/usher.toml
 
 | Step | Command | Writes |
 |---|---|---|
-| Kit facts | `usher kit --corner typ --cells ...` | `build/kit/typ.json` |
+| Kit facts | `usher kit --corner typ --cells CELL ...` (adds the cells to those that the file holds) | `build/kit/typ.json` |
 | Measurement | `usher measure --corner typ --cell CELL` | run folder `build/runs/typ/CELL/`, tables `build/tables/typ/CELL/*.csv` |
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
 | Merge | `usher merge --corner typ --output LIB FILES` (refuses a cell file whose header is not the corner's, naming the file and the first attribute that differs) | `build/lib/typ/usher_typ.lib` |
 | Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml` |
-| Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire` set the ring) | `build/ring/DIE.txt` |
+| Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
+
+`usher COMMAND --help` lists the options of a step with an example. Every step that reads or writes the build folder takes `--build DIR` (default `build/` in the checkout) and finds the checkout's own files from any folder. `make BUILD=DIR` passes the folder to every step, while `make signoff` and `make full` refuse any folder but `build/`, because the signoff configurations read that one. A physical option takes its value with a unit (`--period 642.8ps`, `--wire 2fF`), and a bare number is refused with an example.
+
+Before it measures a cell, `make` prints the cell and corner that it is on (`== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2`). `usher measure` and `usher grid` print a line when a cell starts and when it ends, with its wall time. While ngspice runs a long deck, they print a line every 10 s with the analyses done, the time left at the rate so far, and the last grid point in the library's units (`24 of 63 after 52 s, about 84 s left (last sg13g2_dfrbp_1 at input transition 0.0186 ns, load 0.0234 pF)`).
+
+## Characterising another cell
+
+A kit cell of a kind that the project knows (a flip-flop, latch or clock gate, whose kind is read from its `ff`, `latch` or `statetable` group, or an inverter) is added in a few steps. The example adds `sg13g2_dfrbp_2` at `typ` after `make`, from the top of the checkout.
+
+```
+export PDK=ihp-sg13g2
+.venv/bin/usher kit --corner typ --cells sg13g2_dfrbp_2
+.venv/bin/usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4
+make CELLS=sg13g2_dfrbp_2 build/lib/typ/cells/sg13g2_dfrbp_2.lib
+.venv/bin/usher merge --corner typ --output dfrbp_2_typ.lib build/lib/typ/cells/sg13g2_dfrbp_2.lib
+USHER_LIBERTY=dfrbp_2_typ.lib sta -no_init -no_splash -exit tests/sta/read_library.tcl
+```
+
+`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit, adds midpoints where a table misses 5 % or 2 ps halfway between points, and writes the grid to `usher_tables/grids.toml`, which you commit with the cell. Every measurement reads that file, so the next `make` measures every cell again. `make` then measures the cell and writes its file, and the merge gives a library of that cell alone, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
+
+To put the cell into the corner's library, name it in `CELLS` with the others (`make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbp_2" all`). `signoff/usher.toml` judges its listed cells alone and refuses a library that holds another, so a library with the new cell needs a signoff configuration of its own, with every corner of the limits file that it includes. One grid serves every corner, so another corner needs only `usher kit` and `make` with `CORNER` set.
 | Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 
 ## Scaling to a die
