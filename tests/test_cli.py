@@ -171,6 +171,21 @@ def test_make_names_a_cell_outside_cells(tmp_path):
     assert 'echo "== measure sg13g2_dfrbp_2 at typ: a cell outside CELLS, corner 1 of 1"' in result.stdout
 
 
+def test_make_of_a_cell_without_a_grid_names_the_grid_command(tmp_path):
+    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    target = tmp_path / "lib" / "typ" / "cells" / "sg13g2_dfrbp_2.lib"
+    print("make a cell with no grid", flush=True)
+    result = subprocess.run(["make", f"BUILD={tmp_path}", f"PYTHON={sys.executable}", "CELLS=sg13g2_dfrbp_2",
+                             str(target)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "== measure sg13g2_dfrbp_2 at typ: cell 1 of 1, corner 1 of 1" in result.stdout
+    assert ("usher measure: " + f"{grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
+            "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4") in result.stderr
+    assert "sg13g2_dfrbp_2" in kit.read_kit_facts(tmp_path / "kit" / "typ.json")["cells"]
+    assert not target.exists()
+
+
 def test_steps_find_the_checkout_from_any_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.LIMITS.is_absolute() and cli.LIMITS.is_file()

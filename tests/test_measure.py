@@ -392,7 +392,7 @@ def test_stuck_output_stops_the_cell(tmp_path, facts, conditions):
     job = measure.CellJob(cell, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"], conditions,
                           [0.0186, 0.0966], [0.001, 0.0234], tmp_path / "run", (CASES / "stuck_dff.sp").read_text())
     tables = tmp_path / "tables"
-    with pytest.raises(measure.MeasureError, match=r"stuck_dff probe, side state 0, at input transition 0\.0186, load 0\.001: "
+    with pytest.raises(measure.MeasureError, match=r"stuck_dff probe, side state 0, at input transition 0\.0186 ns, load 0\.001 pF: "
                                                    r"CLK to Q rising_edge \(rise\): output never crosses"):
         measure.measure_cell(job, kit.Kit.from_env("ihp-sg13g2").root, tables)
     assert not tables.exists()
