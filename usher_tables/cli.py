@@ -114,10 +114,10 @@ def command_merge(arguments):
         raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
 
     # Hold each cell file's header against the one usher write gives the corner
-    facts = facts_path(item.name, arguments.build)
-    if not facts.exists():
-        raise UsherError(f"no kit facts of {item.name} in {facts}, which usher kit --corner {item.name} writes")
-    header = write.header_group(kit.read_kit_facts(facts), item.name)
+    facts_file = facts_path(item.name, arguments.build)
+    if not facts_file.exists():
+        raise UsherError(f"no kit facts of {item.name} in {facts_file}, which usher kit --corner {item.name} writes")
+    header = write.header_group(kit.read_kit_facts(facts_file), item.name)
     libraries = []
     for path in arguments.cells:
         library = parse_file(path)
