@@ -16,7 +16,7 @@ FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfr
 CORNER ?= typ
 
 MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py \
-	usher_tables/corners.toml usher_tables/grids.toml \
+	usher_tables/corners.toml usher_tables/grids.py \
 	$(wildcard usher_tables/decks/*.py usher_tables/decks/templates/*.sp)
 WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher_tables/liberty/*.lark)
 
@@ -59,8 +59,13 @@ progress = @echo "== $1 $2 at $(CORNER): $(call place,$2), corner $(CORNER_PLACE
 $(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/corners.toml
 	$(USHER) kit $(IN_BUILD) --corner $(CORNER) --cells $(KIT_CELLS) $(filter-out $(KIT_CELLS),$(CELLS))
 
+# Each cell's own grid, rewritten only when it changes, so that a grid added for another cell
+# measures nothing again
+$(BUILD)/grids/%.toml: usher_tables/grids.toml usher_tables/grids.py | .venv/installed
+	$(PYTHON) -m usher_tables.grids $* $(CORNER) $@
+
 # The facts file is only needed to exist: a cell added to it leaves the others measured
-$(BUILD)/tables/$(CORNER)/%/sides.json: $(MEASURE_SOURCES) | $(BUILD)/kit/$(CORNER).json
+$(BUILD)/tables/$(CORNER)/%/sides.json: $(MEASURE_SOURCES) $(BUILD)/grids/%.toml | $(BUILD)/kit/$(CORNER).json
 	$(call progress,measure,$*)
 	$(USHER) kit $(IN_BUILD) --corner $(CORNER) --cells $*
 	$(USHER) measure $(IN_BUILD) --corner $(CORNER) --cell $*
@@ -140,5 +145,5 @@ signoff-build:
 
 # Remove the folders that the steps write, and the build folder once it is empty
 clean:
-	rm -rf $(addprefix $(BUILD)/,kit tables runs lib ring grid signoff)
+	rm -rf $(addprefix $(BUILD)/,kit grids tables runs lib ring grid signoff)
 	if [ -d $(BUILD) ]; then rmdir $(BUILD) 2>/dev/null || echo "$(BUILD) holds other files and is kept"; fi

@@ -153,6 +153,15 @@ def test_every_step_of_make_takes_the_build_folder(tmp_path):
     assert " build/" not in result.stdout
 
 
+def test_measurement_waits_for_its_own_grid_alone(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}")
+    assert f"-m usher_tables.grids sg13g2_dfrbp_1 typ {tmp_path}/grids/sg13g2_dfrbp_1.toml" in result.stdout
+    rule = subprocess.run(["make", "-p", "-n", f"BUILD={tmp_path}", "sample"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120).stdout
+    prerequisites = re.search(rf"^{re.escape(str(tmp_path))}/tables/typ/%/sides\.json:(.*)$", rule, re.M).group(1)
+    assert f"{tmp_path}/grids/%.toml" in prerequisites and "grids.toml" not in prerequisites
+
+
 def test_signoff_refuses_another_build_folder():
     result = subprocess.run(["make", "signoff", "BUILD=elsewhere"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
@@ -179,10 +188,8 @@ def test_make_of_a_cell_without_a_grid_names_the_grid_command(tmp_path):
                              str(target)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert "== measure sg13g2_dfrbp_2 at typ: cell 1 of 1, corner 1 of 1" in result.stdout
-    assert ("usher measure: " + f"{grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
+    assert (f"usher grid: {grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
             "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4") in result.stderr
-    assert "sg13g2_dfrbp_2" in kit.read_kit_facts(tmp_path / "kit" / "typ.json")["cells"]
     assert not target.exists()
 
 

@@ -70,6 +70,34 @@ def test_grids_file(tmp_path):
         grids.grid_of("cell_b", path)
 
 
+def test_copy_of_a_cell_grid_changes_only_with_that_grid(tmp_path):
+    path = tmp_path / "grids.toml"
+    copy = tmp_path / "build" / "grids" / "cell_a.toml"
+    both = {"cell_a": ([0.1, 0.2], [1.0, 2.0]), "cell_b": ([0.1, 0.2], [1.0, 3.0])}
+    path.write_text(grids.format_grids(both, "test grid"))
+    assert grids.copy_cell_grid("cell_a", copy, path=path)
+    assert grids.load_grids(copy) == {"cell_a": ([0.1, 0.2], [1.0, 2.0])}
+    written = copy.stat().st_mtime_ns
+
+    # Another cell's grid changes: the copy stays as it is
+    path.write_text(grids.format_grids({**both, "cell_b": ([0.1, 0.2], [1.0, 1.5, 3.0])}, "test grid"))
+    assert not grids.copy_cell_grid("cell_a", copy, path=path)
+    assert copy.stat().st_mtime_ns == written
+
+    # Its own grid changes: the copy follows
+    path.write_text(grids.format_grids({**both, "cell_a": ([0.1, 0.15, 0.2], [1.0, 2.0])}, "test grid"))
+    assert grids.copy_cell_grid("cell_a", copy, path=path)
+    assert grids.load_grids(copy)["cell_a"][0] == [0.1, 0.15, 0.2]
+
+
+def test_copy_of_a_missing_grid_names_the_grid_command(tmp_path):
+    path = tmp_path / "grids.toml"
+    path.write_text(grids.format_grids({"cell_a": ([0.1, 0.2], [1.0, 2.0])}, "test grid"))
+    with pytest.raises(grids.GridError, match="no grid for cell_b; make one with usher grid --corner slow --cell cell_b"):
+        grids.copy_cell_grid("cell_b", tmp_path / "cell_b.toml", "slow", path)
+    assert not (tmp_path / "cell_b.toml").exists()
+
+
 @pytest.mark.parametrize("text", [
     "[c]\ninput_transition = [0.2, 0.1]\nload = [1, 2]\n",
     "[c]\ninput_transition = [0.1]\nload = [1, 2]\n",

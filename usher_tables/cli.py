@@ -129,13 +129,17 @@ def command_merge(arguments):
     cells = cells_of(merged)
     output = Path(arguments.output)
     files.replace_text(output, "/* Written by usher-tables (usher merge) from the per-cell files. */\n" + write_liberty(merged))
-    print(f"usher merge: {output}, {len(cells)} cells")
+    print(f"usher merge: {output}, {count(len(cells), 'cell')}")
+
+
+def count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
 def write_library(path, library, verb, summary=None):
     path = Path(path)
     files.replace_text(path, f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
-    print(f"usher {verb}: {path}, {summary or f'{len(cells_of(library))} cells'}")
+    print(f"usher {verb}: {path}, {summary or count(len(cells_of(library)), 'cell')}")
 
 
 def command_edit(arguments):
@@ -291,10 +295,11 @@ def command_grid(arguments):
 
     cache = {}
     for round_number in range(1, arguments.rounds + 1):
-        wanted = [(slew, load) for slew in slews for load in loads] + grids.between_points(slews, loads)
-        missing = [point for point in wanted if point not in cache]
+        on_grid = [point for point in ((slew, load) for slew in slews for load in loads) if point not in cache]
+        between = [point for point in grids.between_points(slews, loads) if point not in cache]
+        missing = on_grid + between
         print(f"usher grid: round {round_number} of at most {arguments.rounds}, {len(slews)} by {len(loads)}, "
-              f"{len(missing)} points to run", flush=True)
+              f"{len(on_grid)} grid points and {len(between)} between them to run", flush=True)
         chunks = [missing[index::workers] for index in range(workers)]
 
         def run_chunk(index):

@@ -1,5 +1,6 @@
 """Characterisation grids per cell"""
 
+import sys
 import tomllib
 from pathlib import Path
 
@@ -60,6 +61,16 @@ def save_grid(cell, grid, comment, path=GRIDS_FILE):
     grids[cell] = union(grid, grids[cell]) if cell in grids else grid
     replace_text(path, format_grids(grids, comment))
     return grids[cell]
+
+
+def copy_cell_grid(cell, output, corner="typ", path=GRIDS_FILE):
+    """Write one cell's grid to a file of its own unless it holds that grid already, so that make sees no change."""
+    text = format_grids({cell: grid_of(cell, path, corner)}, f"Grid of {cell}, copied from the grid file for make")
+    output = Path(output)
+    if output.is_file() and output.read_text() == text:
+        return False
+    replace_text(output, text)
+    return True
 
 
 def format_grids(grids, comment):
@@ -142,3 +153,11 @@ def refine(slews, loads, failures):
         elif load_index is not None:
             new_loads.add(load)
     return sorted(new_slews), sorted(new_loads)
+
+
+# Copy one cell's grid for make: python -m usher_tables.grids CELL CORNER OUTPUT
+if __name__ == "__main__":
+    try:
+        copy_cell_grid(sys.argv[1], sys.argv[3], sys.argv[2])
+    except GridError as error:
+        sys.exit(f"usher grid: {error}")

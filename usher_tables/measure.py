@@ -154,7 +154,6 @@ MARKS_PER_TRANSITION = 12
 MARK_SOURCES = 8
 MARK_MIN_S = 0.5e-12
 TIMING_STEP_S = 20e-12
-PROGRESS_ABOVE = 20
 PROGRESS_EVERY_S = 10
 
 
@@ -322,7 +321,7 @@ def run_deck(run_dir, deck_name, text, runs):
     # Report the analyses of a long deck as ngspice finishes them, a line every few seconds
     def progress(line):
         match = RESULT_LINE.match(line.strip())
-        if not match or match.group(1) not in where or len(runs) <= PROGRESS_ABOVE:
+        if not match or match.group(1) not in where:
             return
         done.append(match.group(1))
         now = time.monotonic()

@@ -37,12 +37,13 @@ signoff run signoff/usher.toml
 | Measurement | `usher measure --corner typ --cell CELL` | run folder `build/runs/typ/CELL/`, tables `build/tables/typ/CELL/*.csv` |
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
 | Merge | `usher merge --corner typ --output LIB FILES` (refuses a cell file whose header is not the corner's, naming the file and the first attribute that differs) | `build/lib/typ/usher_typ.lib` |
-| Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml` |
-| Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
+| Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml`, run folders `build/grid/typ/CELL/` |
+| Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
+| Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 
 `usher COMMAND --help` lists the options of a step with an example. Every step that reads or writes the build folder takes `--build DIR` (default `build/` in the checkout) and finds the checkout's own files from any folder. `make BUILD=DIR` passes the folder to every step, while `make signoff` and `make full` refuse any folder but `build/`, because the signoff configurations read that one. A physical option takes its value with a unit (`--period 642.8ps`, `--wire 2fF`), and a bare number is refused with an example.
 
-Before it measures a cell, `make` prints the cell and corner that it is on (`== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2`). `usher measure` and `usher grid` print a line when a cell starts and when it ends, with its wall time. While ngspice runs a long deck, they print a line every 10 s with the analyses done, the time left at the rate so far, and the last grid point in the library's units (`24 of 63 after 52 s, about 84 s left (last sg13g2_dfrbp_1 at input transition 0.0186 ns, load 0.0234 pF)`).
+Before it measures a cell, `make` prints the cell and corner that it is on (`== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2`). `usher measure` and `usher grid` print a line when a cell starts and when it ends, with its wall time. While ngspice runs a deck, they print a line at most every 10 s as analyses finish, with the analyses done, the time left at the rate so far, and the last grid point in the library's units (`24 of 63 after 52 s, about 84 s left (last sg13g2_dfrbp_1 at input transition 0.0186 ns, load 0.0234 pF)`).
 
 ## Characterising another cell
 
@@ -53,14 +54,15 @@ export PDK=ihp-sg13g2
 .venv/bin/usher kit --corner typ --cells sg13g2_dfrbp_2
 .venv/bin/usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4
 make CELLS=sg13g2_dfrbp_2 build/lib/typ/cells/sg13g2_dfrbp_2.lib
-.venv/bin/usher merge --corner typ --output dfrbp_2_typ.lib build/lib/typ/cells/sg13g2_dfrbp_2.lib
-USHER_LIBERTY=dfrbp_2_typ.lib sta -no_init -no_splash -exit tests/sta/read_library.tcl
+.venv/bin/usher merge --corner typ --output build/lib/typ/dfrbp_2.lib build/lib/typ/cells/sg13g2_dfrbp_2.lib
+USHER_LIBERTY=build/lib/typ/dfrbp_2.lib sta -no_init -no_splash -exit tests/sta/read_library.tcl
 ```
 
-`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit, adds midpoints where a table misses 5 % or 2 ps halfway between points, and writes the grid to `usher_tables/grids.toml`, which you commit with the cell. Every measurement reads that file, so the next `make` measures every cell again. `make` then measures the cell and writes its file, and the merge gives a library of that cell alone, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
+`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit, adds midpoints where a table misses 5 % or 2 ps halfway between points, and adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
+
+In a run of the grid and measurement steps at commit da16980, on the 8-core machine with other jobs running, `usher grid` took 297 s in three rounds and added two loads to the kit's seven, and the measurement took 343 s.
 
 To put the cell into the corner's library, name it in `CELLS` with the others (`make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbp_2" all`). `signoff/usher.toml` judges its listed cells alone and refuses a library that holds another, so a library with the new cell needs a signoff configuration of its own, with every corner of the limits file that it includes. One grid serves every corner, so another corner needs only `usher kit` and `make` with `CORNER` set.
-| Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 
 ## Scaling to a die
 
