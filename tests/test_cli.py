@@ -1,15 +1,17 @@
 """The usher command as a new user meets it"""
 
 import argparse
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from usher_tables import cli, grids, kit, measure, ring
+from usher_tables import cli, files, grids, kit, measure, ring
 
 ROOT = Path(__file__).parent.parent
 CELLS = ["sg13g2_inv_1", "sg13g2_dfrbp_1"]
@@ -71,6 +73,11 @@ def test_ring_lists_its_dies():
         assert die in text
 
 
+@pytest.mark.parametrize("name", ["edit", "subset", "worst"])
+def test_commands_on_any_liberty_file_take_no_build_folder(name):
+    assert "--build" not in subcommands()[1][name].format_help()
+
+
 # Units of the physical options
 
 
@@ -90,6 +97,19 @@ def test_wire_without_a_capacitance_unit_is_refused_with_an_example(text):
 def test_negative_wire_is_refused(text):
     with pytest.raises(ring.RingError):
         ring.parse_capacitance(text)
+
+
+@pytest.mark.parametrize("parse, text", [(ring.parse_capacitance, "2fF2"), (ring.parse_capacitance, "2fF of wire"),
+                                         (ring.parse_time, "713ps5"), (ring.parse_time, "713ps ago")])
+def test_text_after_the_unit_is_refused(parse, text):
+    with pytest.raises(ring.RingError, match="must be a number with a unit"):
+        parse(text)
+
+
+@pytest.mark.xfail(strict=True, reason="-0fF is taken as a negative zero, and the ring file says wire = -0")
+def test_negative_zero_wire_is_written_as_zero():
+    made = ring.Ring("mos_tt", "sg13g2_inv_1", 11, ring.parse_capacitance("-0fF"), 580e-12, 20e-12)
+    assert "\nwire = 0\n" in made.text()
 
 
 def test_period_takes_no_capacitance_and_wire_no_time():
@@ -171,6 +191,75 @@ def test_make_names_a_cell_outside_cells(tmp_path):
     assert 'echo "== measure sg13g2_dfrbp_2 at typ: a cell outside CELLS, corner 1 of 1"' in result.stdout
 
 
+def test_make_adds_the_cells_outside_the_plan_to_the_facts_file(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}", "CELLS=sg13g2_inv_1 sg13g2_dfrbp_2")
+    facts_steps = [line.split("--cells ")[1].split() for line in result.stdout.splitlines()
+                   if f"usher_tables.cli kit --build {tmp_path} --corner typ " in line and "sg13g2_dfrbp_1" in line]
+    assert facts_steps, "make writes no facts file of typ"
+    for cells in facts_steps:
+        assert cells.count("sg13g2_dfrbp_2") == 1 and cells.count("sg13g2_inv_1") == 1, cells
+
+
+def test_make_adds_the_facts_of_a_cell_before_it_measures_it(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}", f"{tmp_path}/tables/typ/sg13g2_dfrbp_2/sides.json")
+    lines = result.stdout.splitlines()
+    added = [index for index, line in enumerate(lines)
+             if line.endswith(f"usher_tables.cli kit --build {tmp_path} --corner typ --cells sg13g2_dfrbp_2")]
+    measured = [index for index, line in enumerate(lines)
+                if line.endswith(f"usher_tables.cli measure --build {tmp_path} --corner typ --cell sg13g2_dfrbp_2")]
+    assert len(added) == 1 and len(measured) == 1 and added[0] < measured[0]
+
+
+def test_make_measures_again_after_a_source_and_not_after_the_facts_file(tmp_path):
+    tables = tmp_path / "tables" / "typ" / "sg13g2_inv_1" / "sides.json"
+    facts = tmp_path / "kit" / "typ.json"
+    for path in (tables, facts):
+        path.parent.mkdir(parents=True)
+        path.write_text("{}\n")
+
+    # Facts newer than the tables, as after a cell is added to them
+    now = time.time()
+    os.utime(facts, (now + 60, now + 60))
+    assert "usher_tables.cli measure" not in make_dry_run(f"BUILD={tmp_path}", str(tables)).stdout
+    changed = make_dry_run("-W", "usher_tables/corners.toml", f"BUILD={tmp_path}", str(tables))
+    assert f"usher_tables.cli measure --build {tmp_path} --corner typ --cell sg13g2_inv_1" in changed.stdout
+
+
+def test_worst_prints_the_place_of_each_corner(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}", "worst")
+    for place, corner in enumerate(("typ", "slow", "fast"), start=1):
+        assert f'echo "== measure sg13g2_inv_1 at {corner}: cell 1 of 4, corner {place} of 3"' in result.stdout
+
+
+def test_full_refuses_another_build_folder_first():
+    result = make_dry_run("full", "BUILD=elsewhere")
+    assert result.stdout.splitlines()[0].startswith('test "elsewhere" = build || ')
+
+
+def test_clean_removes_every_folder_that_a_step_writes(tmp_path):
+    result = make_dry_run(f"BUILD={tmp_path}", "clean")
+    removed = next(line for line in result.stdout.splitlines() if line.startswith("rm -rf ")).split()[2:]
+    assert set(removed) >= {f"{tmp_path}/{name}" for name in ("kit", "tables", "runs", "lib", "ring", "grid")}
+
+
+@pytest.mark.xfail(strict=True, reason="usher kit leaves unchanged facts untouched, so once kit.py or corners.toml "
+                                      "is newer than the facts file make runs the kit step again on every build")
+def test_make_is_done_with_facts_that_usher_kit_leaves_unchanged(tmp_path):
+    facts = tmp_path / "kit" / "typ.json"
+    words = ["make", "-o", ".venv/installed", f"PYTHON={sys.executable}", f"BUILD={tmp_path}", str(facts)]
+    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    result = subprocess.run(words, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr, flush=True)
+    assert result.returncode == 0
+
+    # Facts older than kit.py, as after an edit of kit.py that leaves them as they are
+    os.utime(facts, (0, 0))
+    result = subprocess.run(words, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr, flush=True)
+    assert result.returncode == 0 and "unchanged" in result.stdout
+    assert subprocess.run(["make", "-q", *words[1:]], cwd=ROOT, env=environment, timeout=60).returncode == 0
+
+
 def test_steps_find_the_checkout_from_any_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.LIMITS.is_absolute() and cli.LIMITS.is_file()
@@ -213,6 +302,11 @@ def test_kit_writes_into_the_build_folder(tmp_path, capsys):
     assert not (tmp_path / "build").exists()
 
 
+def test_kit_says_that_it_wrote_the_facts(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert capsys.readouterr().out == f"usher kit: {facts_file}, typ, 1 cells (1 added)\n"
+
+
 def test_kit_refuses_a_garbled_facts_file_and_leaves_it(facts_file, capsys):
     facts_file.parent.mkdir(parents=True)
     facts_file.write_text("{ not json")
@@ -227,6 +321,42 @@ def test_kit_refuses_a_cell_twice_and_an_unknown_cell(facts_file, capsys):
     assert run_kit("sg13g2_inv_1") == 0
     assert run_kit("nocell_1") == 1
     assert list(kit.read_kit_facts(facts_file)["cells"]) == ["sg13g2_inv_1"]
+
+
+# Files that make reads while another step writes
+
+
+def test_a_reader_of_a_replaced_file_keeps_the_whole_old_text(tmp_path):
+    path = tmp_path / "kit" / "typ.json"
+    files.replace_text(path, "old\n")
+    with open(path) as reader:
+        files.replace_text(path, "new\n")
+        assert reader.read() == "old\n"
+    assert path.read_text() == "new\n"
+    assert sorted(item.name for item in path.parent.iterdir()) == ["typ.json"]
+
+
+@pytest.mark.xfail(strict=True, reason="the library is written beside --output and renamed over it, so a symbolic "
+                                      "link given as --output is replaced and the file it points to keeps the old text")
+def test_output_through_a_link_writes_the_linked_file(tmp_path):
+    target = tmp_path / "libraries" / "inverter.lib"
+    target.parent.mkdir()
+    target.write_text("old\n")
+    link = tmp_path / "inverter.lib"
+    link.symlink_to(target)
+    assert cli.main(["subset", str(ROOT / "liberty" / "typ" / "sg13g2_inv_1.lib"), "--cells", "sg13g2_inv_1",
+                     "--output", str(link)]) == 0
+    assert link.is_symlink() and target.read_text() != "old\n"
+
+
+def test_a_held_lock_keeps_every_other_step_out(tmp_path):
+    path = tmp_path / "kit" / "typ.json"
+    lock = path.with_name("typ.json.lock")
+    with files.locked(path), open(lock) as other:
+        with pytest.raises(BlockingIOError):
+            fcntl.flock(other, fcntl.LOCK_SH | fcntl.LOCK_NB)
+    with open(lock) as other:
+        fcntl.flock(other, fcntl.LOCK_SH | fcntl.LOCK_NB)
 
 
 # Adding a cell: each refusal names the command to run
@@ -250,6 +380,69 @@ def test_a_cell_without_a_grid_names_the_grid_command(facts_file, capsys):
     assert cli.main(["measure", "--corner", "typ", "--cell", "sg13g2_dfrbp_2"]) == 1
     assert capsys.readouterr().err == (f"usher measure: {grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
                                        "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4\n")
+
+
+@pytest.mark.parametrize("command", ["measure", "write"])
+def test_a_cell_without_a_grid_names_its_own_corner(command, capsys):
+    assert cli.main(["kit", "--corner", "slow", "--cells", "sg13g2_dfrbp_2"]) == 0
+    assert cli.main([command, "--corner", "slow", "--cell", "sg13g2_dfrbp_2"]) == 1
+    assert capsys.readouterr().err.endswith("make one with usher grid --corner slow --cell sg13g2_dfrbp_2 --jobs 4\n")
+
+
+@pytest.mark.xfail(strict=True, reason="the refusal names usher kit without the --build folder of the step, "
+                                      "so the command it names adds the cell to the default build folder")
+def test_a_cell_without_facts_in_another_build_folder_names_that_folder(tmp_path, capsys):
+    other = tmp_path / "other"
+    assert run_kit("sg13g2_inv_1", build=other) == 0
+    assert cli.main(["measure", "--build", str(other), "--corner", "typ", "--cell", "sg13g2_dfrbp_2"]) == 1
+    command = capsys.readouterr().err.split("add them with ")[1].split()
+    assert "--build" in command and command[command.index("--build") + 1] == str(other)
+
+
+# Steps in a build folder of their own
+
+
+def test_measure_runs_and_writes_in_its_build_folder(tmp_path, monkeypatch):
+    other = tmp_path / "other"
+    assert run_kit("sg13g2_inv_1", build=other) == 0
+    seen = {}
+    monkeypatch.setattr(measure, "measure_cell", lambda job, root, tables: seen.update(runs=job.run_dir, tables=tables))
+    assert cli.main(["measure", "--build", str(other), "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 0
+    assert seen == {"runs": other / "runs" / "typ" / "sg13g2_inv_1",
+                    "tables": other / "tables" / "typ" / "sg13g2_inv_1"}
+    assert not (tmp_path / "build").exists()
+
+
+def test_ring_runs_and_writes_in_its_build_folder(tmp_path, monkeypatch):
+    other = tmp_path / "other"
+    assert run_kit("sg13g2_inv_1", build=other) == 0
+    seen = []
+
+    def simulate(root, die, facts, run_dir, cell, stages, wire):
+        seen.append((run_dir, wire))
+        return ring.Ring(die, cell, stages, wire, 713e-12, 20e-12)
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    assert cli.main(["ring", "--build", str(other), "--die", "mos_ss", "--wire", "2fF"]) == 0
+    assert cli.main(["ring", "--build", str(other), "--die", "mos_ff"]) == 0
+    assert seen == [(other / "runs" / "ring" / "mos_ss", pytest.approx(2e-15, abs=1e-30)),
+                    (other / "runs" / "ring" / "mos_ff", 0.0)]
+    assert ring.read_ring(other / "ring" / "mos_ss.txt").wire == pytest.approx(2e-15, abs=1e-30)
+    assert not (tmp_path / "build").exists()
+
+
+def test_grid_runs_in_its_build_folder(tmp_path, monkeypatch, capsys):
+    other = tmp_path / "other"
+    assert run_kit("sg13g2_inv_1", build=other) == 0
+
+    def probe_alone(job):
+        raise measure.MeasureError(f"probe stopped in {job.run_dir}")
+
+    monkeypatch.setattr(measure, "probe_alone", probe_alone)
+    assert cli.main(["grid", "--build", str(other), "--corner", "typ", "--cell", "sg13g2_inv_1"]) == 1
+    probe = other / "grid" / "typ" / "sg13g2_inv_1" / "probe"
+    assert capsys.readouterr().err == f"usher grid: probe stopped in {probe}\n"
+    assert not (tmp_path / "build").exists()
 
 
 # Progress

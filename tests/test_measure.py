@@ -541,6 +541,13 @@ def test_probe_without_results_fails(tmp_path, conditions, dff):
         measure.probe_results(job, runs, results)
 
 
+def test_probe_runs_name_their_point_in_the_library_units(tmp_path, conditions, dff):
+    job = probe_job(dff, conditions, tmp_path)
+    points = {run.where.split(" at ")[-1] for _, _, run in measure.probe(job)}
+    assert points == {f"input transition {slew} ns, load {load} pF"
+                      for slew in ("0.0186", "2.5074") for load in ("0.001", "0.3")}
+
+
 @pytest.fixture(scope="module")
 def scan():
     facts = kit.kit_facts(kit.Kit.from_env("ihp-sg13g2"), "typ", ["sg13g2_sdfbbp_1"])

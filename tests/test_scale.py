@@ -404,6 +404,14 @@ def test_build_corner_is_written_as_before(build, capsys):
     assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
 
 
+def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):
+    build.rename(tmp_path / "other")
+    assert cli.main(["scale", "--build", "other", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    print(capsys.readouterr().out)
+    assert parse_file(tmp_path / "other" / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
+    assert not build.exists()
+
+
 def test_die_of_your_own_is_written_to_its_file_alone(build, tmp_path, capsys):
     assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
     before = files_of(build)

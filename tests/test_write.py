@@ -268,6 +268,19 @@ def test_merge_refusals(typ_build, capsys):
     assert not (typ_build / "merged.lib").exists()
 
 
+def test_write_and_merge_in_the_build_folder_they_are_given(tmp_path, facts, dff, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    other = tmp_path / "other"
+    kit.write_kit_facts(cli.facts_path("typ", other), facts)
+    fake_tables(other / "tables" / "typ" / "sg13g2_dfrbp_1", dff, *grids.grid_of("sg13g2_dfrbp_1"))
+    assert cli.main(["write", "--build", str(other), "--corner", "typ", "--cell", "sg13g2_dfrbp_1"]) == 0
+    cell_file = other / "lib" / "typ" / "cells" / "sg13g2_dfrbp_1.lib"
+    assert cell_file.is_file()
+    assert cli.main(["merge", "--build", str(other), "--corner", "typ", "--output", "merged.lib", str(cell_file)]) == 0
+    assert capsys.readouterr().out.strip().endswith("usher merge: merged.lib, 1 cells")
+    assert not (tmp_path / "build").exists()
+
+
 def test_header_is_built_from_kit_facts(facts):
     header = write.header_group(facts, "typ")
     text = parse(write_liberty(header))
