@@ -58,6 +58,7 @@ progress = @echo "== $1 $2 at $(CORNER): $(call place,$2), corner $(CORNER_PLACE
 
 $(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/corners.toml
 	$(USHER) kit $(IN_BUILD) --corner $(CORNER) --cells $(KIT_CELLS) $(filter-out $(KIT_CELLS),$(CELLS))
+	@touch $@
 
 # Each cell's own grid, rewritten only when it changes, so that a grid added for another cell
 # measures nothing again

@@ -37,15 +37,22 @@ def facts_path(corner, build=None):
     return Path(build or BUILD) / "kit" / f"{corner}.json"
 
 
+def other_build(build):
+    """A build folder other than the default, to be named in a command that a message gives."""
+    return build if build and Path(build).resolve() != Path(BUILD).resolve() else None
+
+
 def read_facts(corner, cell, build=None):
     """Kit facts of a corner that hold the cell, or the command that adds it."""
     path = facts_path(corner, build)
+    folder = f" --build {other_build(build)}" if other_build(build) else ""
     if not path.exists():
         raise UsherError(f"no kit facts of {corner} in {path}; write them with "
-                         f"usher kit --corner {corner} --cells {cell}")
+                         f"usher kit{folder} --corner {corner} --cells {cell}")
     facts = kit.read_kit_facts(path)
     if cell not in facts["cells"]:
-        raise UsherError(f"{path} holds no facts of {cell}; add them with usher kit --corner {corner} --cells {cell}")
+        raise UsherError(f"{path} holds no facts of {cell}; add them with "
+                         f"usher kit{folder} --corner {corner} --cells {cell}")
     return facts
 
 
@@ -61,7 +68,7 @@ def job_for(corner, cell, slews=None, loads=None, run_dir=None, build=None):
     item = direct_corner(corner)
     facts = read_facts(corner, cell, build)
     if slews is None:
-        slews, loads = grids.grid_of(cell, corner=corner)
+        slews, loads = grids.grid_of(cell, corner=corner, build=other_build(build))
     root = kit.Kit.from_env()
     netlist = kit.cell_netlist(root, cell)
     section, params = kit.die(root, item.process)
@@ -73,6 +80,7 @@ def job_for(corner, cell, slews=None, loads=None, run_dir=None, build=None):
 
 
 def command_kit(arguments):
+    direct_corner(arguments.corner)
     path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
 
     # Keep the cells that the file holds, so that adding one invalidates no other
@@ -98,7 +106,7 @@ def command_measure(arguments):
 
 def command_write(arguments):
     facts = read_facts(arguments.corner, arguments.cell, arguments.build)
-    slews, loads = grids.grid_of(arguments.cell, corner=arguments.corner)
+    slews, loads = grids.grid_of(arguments.cell, corner=arguments.corner, build=other_build(arguments.build))
     tables_dir = arguments.build / "tables" / arguments.corner / arguments.cell
     library = write.cell_library(facts, arguments.corner, arguments.cell, tables_dir, slews, loads)
     path = arguments.build / "lib" / arguments.corner / "cells" / f"{arguments.cell}.lib"
@@ -480,7 +488,7 @@ def main(argv=None):
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
-            PreflightError, RenderError, SimulationError, ring.RingError, FileNotFoundError) as error:
+            PreflightError, RenderError, SimulationError, ring.RingError, files.FileError, FileNotFoundError) as error:
         print(f"usher {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,9 +6,20 @@ from contextlib import contextmanager
 from pathlib import Path
 
 
+class FileError(RuntimeError):
+    pass
+
+
 def replace_text(path, text):
-    """Write beside the target and rename, so that no reader sees half a file."""
+    """Write beside the target and rename, so that no reader sees half a file.
+
+    A symbolic link is followed, so the file that it names is written, and any other
+    file that is not a regular one is refused, because a rename would replace it."""
     path = Path(path)
+    if path.is_symlink():
+        path = path.resolve()
+    if path.exists() and not path.is_file():
+        raise FileError(f"{path} is not a regular file, so it is not written")
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
     partial.write_text(text)

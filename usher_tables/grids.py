@@ -37,10 +37,12 @@ def load_grids(path=GRIDS_FILE):
     return grids
 
 
-def grid_of(cell, path=GRIDS_FILE, corner="typ"):
+def grid_of(cell, path=GRIDS_FILE, corner="typ", build=None):
     grids = load_grids(path)
     if cell not in grids:
-        raise GridError(f"{path}: no grid for {cell}; make one with usher grid --corner {corner} --cell {cell} --jobs 4")
+        folder = f" --build {build}" if build else ""
+        raise GridError(f"{path}: no grid for {cell}; make one with usher grid{folder} --corner {corner} --cell {cell} "
+                        "--jobs 4")
     return grids[cell]
 
 

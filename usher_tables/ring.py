@@ -52,11 +52,15 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 def parse_quantity(text, base, name, zero=False):
     """SI value of a quantity with its unit (713ps, 2fF); a bare number is refused."""
     units, kind, example = QUANTITIES[base]
-    found = re.fullmatch(rf"\s*({NUMBER})\s*({'|'.join(units)})\s*", text or "")
+    found = re.fullmatch(rf"\s*({NUMBER})\s*({'|'.join(units)})\s*", text or "", re.ASCII)
     if not found:
         raise RingError(f"{name} {text!r} must be a number with a unit: {', '.join(units)} "
                         f"(for example {example})")
     value = float(found.group(1)) * units[found.group(2)]
+
+    # Write a negative zero as zero
+    if value == 0:
+        value = 0.0
     if zero and not (math.isfinite(value) and value >= 0):
         raise RingError(f"{name} {text!r} is not a finite {kind} of zero or more")
     if not zero and not (math.isfinite(value) and value > 0):
