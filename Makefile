@@ -63,7 +63,7 @@ $(BUILD)/kit/$(CORNER).json: .venv/installed usher_tables/kit.py usher_tables/co
 # Each cell's own grid, rewritten only when it changes, so that a grid added for another cell
 # measures nothing again
 $(BUILD)/grids/%.toml: usher_tables/grids.toml usher_tables/grids.py | .venv/installed
-	$(PYTHON) -m usher_tables.grids $* $(CORNER) $@
+	$(PYTHON) -m usher_tables.grids $* $(CORNER) $@ $(BUILD)
 
 # The facts file is only needed to exist: a cell added to it leaves the others measured
 $(BUILD)/tables/$(CORNER)/%/sides.json: $(MEASURE_SOURCES) $(BUILD)/grids/%.toml | $(BUILD)/kit/$(CORNER).json

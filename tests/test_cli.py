@@ -175,7 +175,7 @@ def test_every_step_of_make_takes_the_build_folder(tmp_path):
 
 def test_measurement_waits_for_its_own_grid_alone(tmp_path):
     result = make_dry_run(f"BUILD={tmp_path}")
-    assert f"-m usher_tables.grids sg13g2_dfrbp_1 typ {tmp_path}/grids/sg13g2_dfrbp_1.toml" in result.stdout
+    assert f"-m usher_tables.grids sg13g2_dfrbp_1 typ {tmp_path}/grids/sg13g2_dfrbp_1.toml {tmp_path}" in result.stdout
     rule = subprocess.run(["make", "-p", "-n", f"BUILD={tmp_path}", "sample"], cwd=ROOT, capture_output=True, text=True,
                           timeout=120).stdout
     prerequisites = re.search(rf"^{re.escape(str(tmp_path))}/tables/typ/%/sides\.json:(.*)$", rule, re.M).group(1)
@@ -209,7 +209,7 @@ def test_make_of_a_cell_without_a_grid_names_the_grid_command(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert (f"usher grid: {grids.GRIDS_FILE}: no grid for sg13g2_dfrbp_2; make one with "
-            "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4") in result.stderr
+            f"usher grid --build {tmp_path} --corner typ --cell sg13g2_dfrbp_2 --jobs 4") in result.stderr
     assert not target.exists()
 
 

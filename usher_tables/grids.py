@@ -65,9 +65,9 @@ def save_grid(cell, grid, comment, path=GRIDS_FILE):
     return grids[cell]
 
 
-def copy_cell_grid(cell, output, corner="typ", path=GRIDS_FILE):
+def copy_cell_grid(cell, output, corner="typ", path=GRIDS_FILE, build=None):
     """Write one cell's grid to a file of its own unless it holds that grid already, so that make sees no change."""
-    text = format_grids({cell: grid_of(cell, path, corner)}, f"Grid of {cell}, copied from the grid file for make")
+    text = format_grids({cell: grid_of(cell, path, corner, build)}, f"Grid of {cell}, copied from the grid file for make")
     output = Path(output)
     if output.is_file() and output.read_text() == text:
         return False
@@ -157,9 +157,11 @@ def refine(slews, loads, failures):
     return sorted(new_slews), sorted(new_loads)
 
 
-# Copy one cell's grid for make: python -m usher_tables.grids CELL CORNER OUTPUT
+# Copy one cell's grid for make: python -m usher_tables.grids CELL CORNER OUTPUT BUILD
 if __name__ == "__main__":
+    cell, corner, output, build = sys.argv[1:]
+    default = GRIDS_FILE.resolve().parent.parent / "build"
     try:
-        copy_cell_grid(sys.argv[1], sys.argv[3], sys.argv[2])
+        copy_cell_grid(cell, output, corner, build=None if Path(build).resolve() == default else build)
     except GridError as error:
         sys.exit(f"usher grid: {error}")
