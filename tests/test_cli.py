@@ -153,8 +153,13 @@ def test_pytest_stops_at_once_without_the_kit(value, message, tmp_path):
 # Build folder
 
 
+def make_environment():
+    """The environment less the outer make's variables, so that a make of the test stands alone."""
+    return {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+
+
 def make_dry_run(*words):
-    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    environment = make_environment()
     result = subprocess.run(["make", "-n", *words], cwd=ROOT, env=environment, capture_output=True, text=True,
                             timeout=120)
     print(result.stdout, result.stderr)
@@ -201,7 +206,7 @@ def test_make_names_a_cell_outside_cells(tmp_path):
 
 
 def test_make_of_a_cell_without_a_grid_names_the_grid_command(tmp_path):
-    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    environment = make_environment()
     target = tmp_path / "lib" / "typ" / "cells" / "sg13g2_dfrbp_2.lib"
     print("make a cell with no grid", flush=True)
     result = subprocess.run(["make", f"BUILD={tmp_path}", f"PYTHON={sys.executable}", "CELLS=sg13g2_dfrbp_2",
@@ -267,7 +272,7 @@ def test_clean_removes_every_folder_that_a_step_writes(tmp_path):
 def test_make_is_done_with_facts_that_usher_kit_leaves_unchanged(tmp_path):
     facts = tmp_path / "kit" / "typ.json"
     words = ["make", "-o", ".venv/installed", f"PYTHON={sys.executable}", f"BUILD={tmp_path}", str(facts)]
-    environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
+    environment = make_environment()
     result = subprocess.run(words, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     print(result.stdout, result.stderr, flush=True)
     assert result.returncode == 0

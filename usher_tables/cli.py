@@ -42,15 +42,15 @@ def other_build(build):
     return build if build and Path(build).resolve() != Path(BUILD).resolve() else None
 
 
-def read_facts(corner, cell, build=None):
-    """Kit facts of a corner that hold the cell, or the command that adds it."""
+def read_facts(corner, cell=None, build=None):
+    """Kit facts of a corner that hold the cell if one is named, or the command that adds it."""
     path = facts_path(corner, build)
     folder = f" --build {other_build(build)}" if other_build(build) else ""
     if not path.exists():
         raise UsherError(f"no kit facts of {corner} in {path}; write them with "
-                         f"usher kit{folder} --corner {corner} --cells {cell}")
+                         f"usher kit{folder} --corner {corner} --cells {cell or 'CELL ...'}")
     facts = kit.read_kit_facts(path)
-    if cell not in facts["cells"]:
+    if cell and cell not in facts["cells"]:
         raise UsherError(f"{path} holds no facts of {cell}; add them with "
                          f"usher kit{folder} --corner {corner} --cells {cell}")
     return facts
@@ -122,10 +122,7 @@ def command_merge(arguments):
         raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
 
     # Hold each cell file's header against the one usher write gives the corner
-    facts_file = facts_path(item.name, arguments.build)
-    if not facts_file.exists():
-        raise UsherError(f"no kit facts of {item.name} in {facts_file}, which usher kit --corner {item.name} writes")
-    header = write.header_group(kit.read_kit_facts(facts_file), item.name)
+    header = write.header_group(read_facts(item.name, build=arguments.build), item.name)
     libraries = []
     for path in arguments.cells:
         library = parse_file(path)
@@ -267,7 +264,7 @@ def read_cells(corner, build):
 def command_ring(arguments):
     wire = ring.parse_capacitance(arguments.wire)
     root = kit.Kit.from_env()
-    facts = kit.read_kit_facts(facts_path("typ", arguments.build))
+    facts = read_facts("typ", build=arguments.build)
     output = Path(arguments.output or arguments.build / "ring" / f"{arguments.die}.txt")
     result = ring.simulate(root, arguments.die, facts, arguments.build / "runs" / "ring" / arguments.die,
                            arguments.cell, arguments.stages, wire)

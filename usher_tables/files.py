@@ -26,6 +26,15 @@ def replace_text(path, text):
     os.replace(partial, path)
 
 
+def update_text(path, text):
+    """Write the text unless the file holds it already, so that make sees no change; True when written."""
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return False
+    replace_text(path, text)
+    return True
+
+
 @contextmanager
 def locked(path):
     """Hold a lock beside the file, so that two steps of make -j never mix their reads and writes."""

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .files import replace_text
+from .files import replace_text, update_text
 
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
 
@@ -67,12 +67,8 @@ def save_grid(cell, grid, comment, path=GRIDS_FILE):
 
 def copy_cell_grid(cell, output, corner="typ", path=GRIDS_FILE, build=None):
     """Write one cell's grid to a file of its own unless it holds that grid already, so that make sees no change."""
-    text = format_grids({cell: grid_of(cell, path, corner, build)}, f"Grid of {cell}, copied from the grid file for make")
-    output = Path(output)
-    if output.is_file() and output.read_text() == text:
-        return False
-    replace_text(output, text)
-    return True
+    return update_text(output, format_grids({cell: grid_of(cell, path, corner, build)},
+                                            f"Grid of {cell}, copied from the grid file for make"))
 
 
 def format_grids(grids, comment):
@@ -160,8 +156,7 @@ def refine(slews, loads, failures):
 # Copy one cell's grid for make: python -m usher_tables.grids CELL CORNER OUTPUT BUILD
 if __name__ == "__main__":
     cell, corner, output, build = sys.argv[1:]
-    default = GRIDS_FILE.resolve().parent.parent / "build"
     try:
-        copy_cell_grid(cell, output, corner, build=None if Path(build).resolve() == default else build)
+        copy_cell_grid(cell, output, corner, build=build)
     except GridError as error:
         sys.exit(f"usher grid: {error}")

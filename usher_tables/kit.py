@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from usher_tables.files import replace_text
+from usher_tables.files import update_text
 from usher_tables.liberty import Group, LibertyError, Table, parse_file, templates_of, unquote
 
 SUPPORTED_KITS = ("ihp-sg13g2",)
@@ -768,13 +768,8 @@ def kit_facts(kit: Kit, corner_name: str, cells: list[str]) -> dict:
 
 
 def write_kit_facts(path: str | Path, facts: dict) -> bool:
-    """Write the facts unless the file holds them already, so make sees no change; True when written."""
-    path = Path(path)
-    text = json.dumps(facts, indent=2, allow_nan=False) + "\n"
-    if path.is_file() and path.read_text() == text:
-        return False
-    replace_text(path, text)
-    return True
+    """Write the facts unless the file holds them already; True when written."""
+    return update_text(path, json.dumps(facts, indent=2, allow_nan=False) + "\n")
 
 
 def read_kit_facts(path: str | Path) -> dict:
