@@ -78,7 +78,7 @@ $(LIBRARY): $(CELL_FILES)
 	$(USHER) merge $(IN_BUILD) --corner $(CORNER) --output $@ $^
 
 # Calibration corner, built by its own make once the Python environment is in place, so that two
-# makes never install it at once
+# makes never install it at once (every rule that starts a make waits for it)
 ifneq ($(CORNER),cal_ss)
 $(BUILD)/lib/cal_ss/usher_cal_ss.lib: FORCE .venv/installed
 	$(MAKE) CORNER=cal_ss CORNER_PLACE=2 RUN_CORNERS=$(RUN_CORNERS) all
@@ -113,7 +113,7 @@ rewrite: $(BUILD)/kit/$(CORNER).json
 
 # Measure the cells again (all, or those in REMEASURE), then rewrite
 REMEASURE ?= $(CELLS)
-remeasure: $(BUILD)/kit/$(CORNER).json
+remeasure: $(BUILD)/kit/$(CORNER).json .venv/installed
 	for cell in $(REMEASURE); do $(USHER) measure $(IN_BUILD) --corner $(CORNER) --cell $$cell || exit 1; done
 	$(MAKE) rewrite
 
@@ -121,7 +121,7 @@ remeasure: $(BUILD)/kit/$(CORNER).json
 WORST_CORNERS = typ slow fast
 WORST = $(BUILD)/lib/worst/usher_worst.lib
 
-worst:
+worst: .venv/installed
 	place=0; for corner in $(WORST_CORNERS); do place=$$((place + 1)); \
 		$(MAKE) CORNER=$$corner CORNER_PLACE=$$place RUN_CORNERS=$(words $(WORST_CORNERS)) all || exit 1; done
 	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) \
@@ -129,7 +129,7 @@ worst:
 	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 
 # Full build, judged by signoff/full.toml
-full: signoff-build
+full: signoff-build .venv/installed
 	$(MAKE) CELLS="$(FULL_CELLS)" worst sample
 	signoff run signoff/full.toml
 	signoff run signoff/sdfbbp_both_asserted.toml

@@ -187,6 +187,30 @@ def test_measurement_waits_for_its_own_grid_alone(tmp_path):
     assert f"{tmp_path}/grids/%.toml" in prerequisites and "grids.toml" not in prerequisites
 
 
+def test_every_rule_that_starts_a_make_waits_for_the_python_environment(tmp_path):
+    # Two makes that both find .venv missing install it at once, and pip fails
+    database = subprocess.run(["make", "-p", "-n", f"BUILD={tmp_path}", "sample"], cwd=ROOT, env=make_environment(),
+                              capture_output=True, text=True, timeout=120).stdout
+    starters = {}
+    for block in database.split("\n\n"):
+        lines = block.splitlines()
+        rule = next((line for line in lines if re.match(r"^[^#\t][^=]*?:(?!=)", line)), None)
+        if rule and any(line.startswith("\t") and "$(MAKE)" in line for line in lines):
+            target, _, prerequisites = rule.partition(":")
+            starters[target] = prerequisites.split()
+    assert {"worst", "full", "remeasure", f"{tmp_path}/lib/cal_ss/usher_cal_ss.lib"} <= set(starters)
+    for target, prerequisites in starters.items():
+        assert ".venv/installed" in prerequisites, target
+
+
+def test_ci_builds_on_a_fresh_clone_before_anything_installs_the_environment():
+    script = (ROOT / ".ci" / "run").read_text().splitlines()
+    commands = [line.strip() for line in script if line.strip() and not line.strip().startswith(("#", "echo"))]
+    build = commands.index('make -j "$(nproc)"')
+    removal = [line for line in commands[:build] if ".venv" in line]
+    assert removal == ["rm -rf .venv build"] and commands.index("make check") > build
+
+
 def test_signoff_refuses_another_build_folder():
     result = subprocess.run(["make", "signoff", "BUILD=elsewhere"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
@@ -305,6 +329,14 @@ def run_kit(*cells, build=None):
     return cli.main(words + (["--build", str(build)] if build else []))
 
 
+def refused(words):
+    """Exit status of a command, from main() or from argparse's own exit."""
+    try:
+        return cli.main(words)
+    except SystemExit as stop:
+        return stop.code
+
+
 def test_kit_adds_a_cell_and_keeps_the_others(facts_file, capsys):
     assert run_kit("sg13g2_inv_1") == 0
     assert run_kit("sg13g2_dfrbp_1") == 0
@@ -342,7 +374,7 @@ def test_kit_refuses_a_garbled_facts_file_and_leaves_it(facts_file, capsys):
 
 def test_kit_refuses_a_scaled_and_an_unknown_corner(tmp_path, capsys):
     for corner in ("ro_ss", "nocorner"):
-        assert cli.main(["kit", "--corner", corner, "--cells", "sg13g2_inv_1"]) == 1
+        assert refused(["kit", "--corner", corner, "--cells", "sg13g2_inv_1"]) == 2
         assert corner in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
@@ -353,6 +385,92 @@ def test_kit_refuses_a_cell_twice_and_an_unknown_cell(facts_file, capsys):
     assert run_kit("sg13g2_inv_1") == 0
     assert run_kit("nocell_1") == 1
     assert list(kit.read_kit_facts(facts_file)["cells"]) == ["sg13g2_inv_1"]
+
+
+# Names checked against the kit and corners.toml before anything is written
+
+MEASURED_CORNERS = "typ, slow, fast, cal_ss, cal_ff"
+
+CORNER_STEPS = {
+    "kit": ["--cells", "sg13g2_dfrbp_1"],
+    "measure": ["--cell", "sg13g2_dfrbp_1"],
+    "write": ["--cell", "sg13g2_dfrbp_1"],
+    "grid": ["--cell", "sg13g2_dfrbp_1"],
+    "merge": ["--output", "merged.lib", "cell.lib"],
+}
+
+
+@pytest.mark.parametrize("command", sorted(CORNER_STEPS))
+@pytest.mark.parametrize("corner, message", [
+    ("tpy", f"unknown corner 'tpy'; the measured corners are {MEASURED_CORNERS}"),
+    ("ro_ss", "corner ro_ss is scaled from typ and is not measured"),
+])
+def test_measured_steps_refuse_another_corner_before_they_write(command, corner, message, tmp_path, capsys):
+    assert refused([command, "--corner", corner, *CORNER_STEPS[command]]) == 2
+    assert f"usher {command}: error: argument --corner: {message}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("tpy", "unknown corner 'tpy'; the scaled corners are ro_ss, ro_ff, ro_mid_ss, ro_mid_ff"),
+    ("typ", "corner typ is characterised directly, not scaled"),
+])
+@pytest.mark.parametrize("die", [[], ["--name", "die42", "--output", "die42.lib"]])
+def test_scale_refuses_a_corner_that_is_not_scaled(corner, message, die, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert refused(["scale", "--corner", corner, "--period", "642.8ps", *die]) == 2
+    assert f"usher scale: error: argument --corner: {message}" in capsys.readouterr().err
+    assert sorted(tmp_path.iterdir()) == []
+
+
+def test_kit_names_the_kits_cells_and_writes_nothing(tmp_path, capsys):
+    assert run_kit("sg13g2_dfrbp_1", "sg13g2_nocell_1") == 1
+    error = capsys.readouterr().err
+    assert "no cell sg13g2_nocell_1 (nearest: " in error
+    assert "the kit's 84 cells are sg13g2_a21o_1, " in error and "sg13g2_dfrbp_1" in error.split("cells are")[1]
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("command", ["measure", "write", "grid"])
+def test_a_cell_outside_the_kit_is_named_with_the_kits_cells(command, facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    text = facts_file.read_text()
+    capsys.readouterr()
+    assert cli.main([command, "--corner", "typ", "--cell", "sg13g2_nocell_1"]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"usher {command}: ") and "no cell sg13g2_nocell_1" in error
+    reason = error.removeprefix(f"usher {command}: ")
+    assert "the kit's 84 cells are" in reason and "usher kit" not in reason and "usher grid" not in reason
+    assert facts_file.read_text() == text
+    assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
+
+
+def test_ring_refuses_a_stage_cell_outside_the_kit_before_it_writes(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert cli.main(["ring", "--die", "mos_tt", "--cell", "sg13g2_nocell_1"]) == 1
+    assert "no cell sg13g2_nocell_1" in capsys.readouterr().err
+    assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
+
+
+def test_ring_refuses_a_stage_without_facts_before_it_writes(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert cli.main(["ring", "--die", "mos_tt", "--cell", "sg13g2_inv_2"]) == 1
+    assert capsys.readouterr().err.endswith("add them with usher kit --corner typ --cells sg13g2_inv_2\n")
+    assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
+
+
+def test_ring_refuses_an_unknown_die_before_it_writes(facts_file, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    assert refused(["ring", "--die", "mos_xx"]) == 2
+    assert "invalid choice: 'mos_xx' (choose from 'mos_tt', " in capsys.readouterr().err
+    assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
+
+
+def test_ring_stage_that_is_no_inverter_is_refused_before_it_writes(tmp_path):
+    facts = {"header": {}, "cells": {"sg13g2_buf_1": {"ports": ["A", "VDD", "VSS", "X"]}}}
+    with pytest.raises(ring.RingError, match="not an inverter's"):
+        ring.simulate(kit.Kit.from_env(), "mos_tt", facts, tmp_path / "runs", "sg13g2_buf_1")
+    assert not (tmp_path / "runs").exists()
 
 
 # Files that make reads while another step writes

@@ -639,7 +639,7 @@ def test_kit_facts_scaled_corner(kit):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("cells, message", [
-    (["sg13g2_nothing_1"], "cell sg13g2_nothing_1 is not in the library"),
+    (["sg13g2_nothing_1"], "no cell sg13g2_nothing_1( \\(nearest: [^)]*\\))?; the kit's 84 cells are sg13g2_a21o_1, "),
     (["sg13g2_inv_1", "sg13g2_inv_1"], "cell list names a cell twice"),
 ])
 def test_kit_facts_faults(kit, cells, message):

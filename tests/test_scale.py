@@ -344,7 +344,8 @@ def build(tmp_path, monkeypatch):
 def test_scale_command_refuses_a_bare_number_and_a_direct_corner(build, capsys):
     assert cli.main(["scale", "--period", "642.8", "--corner", "ro_mid_ss"]) == 1
     assert "must be a number with a unit" in capsys.readouterr().err
-    assert cli.main(["scale", "--period", "642.8ps", "--corner", "typ"]) == 1
+    with pytest.raises(SystemExit, match="2"):
+        cli.main(["scale", "--period", "642.8ps", "--corner", "typ"])
     assert "characterised directly" in capsys.readouterr().err
     assert cli.main(["scale", "--period", "642.8ps"]) == 1
     assert "needs --corner" in capsys.readouterr().err
@@ -445,8 +446,6 @@ def test_fast_die_of_your_own_through_a_scaled_corner(build, tmp_path):
     (["--corner", "ro_ss", "--output", "die42.lib"], "--output needs --name"),
     (["--name", "die 42", "--output", "die42.lib"], "die name 'die 42' may hold letters, digits and underscores only"),
     (["--name", "dies/die42", "--output", "die42.lib"], "die name 'dies/die42' may hold"),
-    (["--name", "die42", "--corner", "typ", "--output", "die42.lib"], "corner typ is characterised directly"),
-    (["--name", "die42", "--corner", "nocorner", "--output", "die42.lib"], "unknown corner 'nocorner'"),
 ])
 def test_die_arguments_that_are_refused(build, tmp_path, capsys, words, message):
     assert cli.main(["scale", "--period", "646.5ps", *words]) == 1

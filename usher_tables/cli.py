@@ -51,6 +51,11 @@ def read_facts(corner, cell=None, build=None):
                          f"usher kit{folder} --corner {corner} --cells {cell or 'CELL ...'}")
     facts = kit.read_kit_facts(path)
     if cell and cell not in facts["cells"]:
+        # Name the kit's cells rather than a usher kit command that would be refused
+        source, library = kit.corner_library(kit.Kit.from_env(), corner)
+        refusal = kit.unknown_cells(library, [cell], source)
+        if refusal:
+            raise UsherError(refusal)
         raise UsherError(f"{path} holds no facts of {cell}; add them with "
                          f"usher kit{folder} --corner {corner} --cells {cell}")
     return facts
@@ -83,11 +88,18 @@ def command_kit(arguments):
     direct_corner(arguments.corner)
     path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
 
+    # Refuse a cell that the kit lacks before the lock or the folder is made
+    root = kit.Kit.from_env()
+    source, library = kit.corner_library(root, arguments.corner)
+    refusal = kit.unknown_cells(library, arguments.cells, source)
+    if refusal:
+        raise UsherError(refusal)
+
     # Keep the cells that the file holds, so that adding one invalidates no other
     with files.locked(path):
         kept = list(kit.read_kit_facts(path)["cells"]) if path.exists() else []
         added = [cell for cell in arguments.cells if cell not in kept]
-        facts = kit.kit_facts(kit.Kit.from_env(), arguments.corner, kept + added)
+        facts = kit.kit_facts(root, arguments.corner, kept + added, library)
         written = kit.write_kit_facts(path, facts)
     print(f"usher kit: {path}, {arguments.corner}, {len(facts['cells'])} cells"
           f"{f' ({len(added)} added)' if added else ''}{'' if written else ', unchanged'}")
@@ -264,7 +276,7 @@ def read_cells(corner, build):
 def command_ring(arguments):
     wire = ring.parse_capacitance(arguments.wire)
     root = kit.Kit.from_env()
-    facts = read_facts("typ", build=arguments.build)
+    facts = read_facts("typ", arguments.cell, arguments.build)
     output = Path(arguments.output or arguments.build / "ring" / f"{arguments.die}.txt")
     result = ring.simulate(root, arguments.die, facts, arguments.build / "runs" / "ring" / arguments.die,
                            arguments.cell, arguments.stages, wire)
@@ -360,6 +372,23 @@ def corner_names(scaled):
     return ", ".join(name for name, item in kit.CORNERS.items() if item.scaled == scaled)
 
 
+def corner_type(scaled):
+    """An argument type that takes the corners of corners.toml of one kind, measured or scaled."""
+    def corner_name(name):
+        item = kit.CORNERS.get(name)
+        if item is None:
+            kind = "scaled" if scaled else "measured"
+            raise argparse.ArgumentTypeError(f"unknown corner '{name}'; the {kind} corners are {corner_names(scaled)}")
+        if item.scaled and not scaled:
+            raise argparse.ArgumentTypeError(f"corner {name} is scaled from {item.reference} and is not measured; "
+                                             f"usher scale --corner {name} --period P writes it")
+        if scaled and not item.scaled:
+            raise argparse.ArgumentTypeError(f"corner {name} is characterised directly, not scaled; "
+                                             f"the scaled corners are {corner_names(True)}")
+        return name
+    return corner_name
+
+
 def command_parsers():
     direct, scaled = corner_names(False), corner_names(True)
     parser = argparse.ArgumentParser(
@@ -381,7 +410,7 @@ def command_parsers():
         return item
 
     def corner_option(item, corners):
-        item.add_argument("--corner", required=True, help=f"corner: {corners}")
+        item.add_argument("--corner", required=True, type=corner_type(False), help=f"corner: {corners}")
 
     item = command("kit", "write the kit facts of a corner, adding cells to those the file holds",
                    "usher kit --corner typ --cells sg13g2_dfrbp_1 sg13g2_dllr_1", command_kit)
@@ -444,7 +473,7 @@ def command_parsers():
     item.add_argument("--factor", type=float, help="with a library: ratio that every delay and transition is multiplied by")
     item.add_argument("--output", metavar="FILE", help="with --factor, or with --period and --name: the library that is written")
     item.add_argument("--period", help="ring period measured on the die, with its unit (642.8ps, 0.6428ns)")
-    item.add_argument("--corner", help=f"with --period: the scaled corner that is written ({scaled}), or with --name "
+    item.add_argument("--corner", type=corner_type(True), help=f"with --period: the scaled corner that is written ({scaled}), or with --name "
                                        "the scaled corner whose reference is scaled (default typ)")
     item.add_argument("--name", help="with --period and --output: the name of a die of your own (die42)")
     item.add_argument("--rings", metavar="FOLDER", help="folder of the ring files DIE.txt (default: DIR/ring)")

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import difflib
 import json
 import math
 import os
@@ -726,11 +727,29 @@ def cell_netlist(kit: Kit, cell: str) -> str:
 
 # Kit facts for `usher kit`
 
-def kit_facts(kit: Kit, corner_name: str, cells: list[str]) -> dict:
+def corner_library(kit: Kit, corner_name: str) -> tuple[Path, Group]:
+    """The kit's Liberty file of a corner, and its library group."""
+    path = kit.liberty(header_corner(corner(corner_name)))
+    return path, read_liberty(path)
+
+
+def unknown_cells(library: Group, cells: list[str], source: str | Path) -> str | None:
+    """A refusal that names the cells the kit lacks and the ones it has, or None."""
+    names = sorted(unquote(group.args[0]) for group in library.groups("cell") if group.args)
+    unknown = [cell for cell in cells if cell not in names]
+    if not unknown:
+        return None
+    nearest = sorted({match for cell in unknown for match in difflib.get_close_matches(cell, names, n=2)})
+    hint = f" (nearest: {', '.join(nearest)})" if nearest else ""
+    return (f"{source}: no cell {', '.join(unknown)}{hint}; the kit's {len(names)} cells are "
+            f"{', '.join(names)}")
+
+
+def kit_facts(kit: Kit, corner_name: str, cells: list[str], library: Group | None = None) -> dict:
     item = corner(corner_name)
     kit_corner = header_corner(item)
     path = kit.liberty(kit_corner)
-    library = read_liberty(path)
+    library = library or read_liberty(path)
     header = header_facts(library, path)
 
     # Check the library name to catch a renamed or swapped kit file.
@@ -740,6 +759,9 @@ def kit_facts(kit: Kit, corner_name: str, cells: list[str]) -> dict:
 
     if len(set(cells)) != len(cells):
         raise KitError(f"cell list names a cell twice: {', '.join(cells)}")
+    refusal = unknown_cells(library, cells, path)
+    if refusal:
+        raise KitError(refusal)
     areas = lef_areas(kit.lef)
     facts = {}
     for cell in cells:

@@ -146,11 +146,14 @@ def ring_deck(root, die_name, facts, cell, stages, wire):
 
 
 def simulate(root, die_name, facts, run_dir, cell="sg13g2_inv_1", stages=11, wire=0.0):
+    # Render the deck before the run folder is made, so that a refusal leaves nothing behind
+    netlist = kit.cell_netlist(root, cell)
+    deck = ring_deck(root, die_name, facts, cell, stages, wire)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     prepare_run_dir(run_dir, root.root)
-    (run_dir / "cell.sp").write_text(kit.cell_netlist(root, cell))
-    (run_dir / "ring.sp").write_text(ring_deck(root, die_name, facts, cell, stages, wire))
+    (run_dir / "cell.sp").write_text(netlist)
+    (run_dir / "ring.sp").write_text(deck)
     output = run_ngspice(run_dir, "ring.sp", measures_may_fail=True)
     return Ring(die_name, cell, stages, wire, *ring_values(output, die_name))
 
