@@ -466,6 +466,18 @@ def test_ring_refuses_an_unknown_die_before_it_writes(facts_file, capsys):
     assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
 
 
+@pytest.mark.parametrize("text, message", [(None, "no such Liberty file"), ("library (other) { }\n", "has no sg13g2_inv_1")])
+def test_ring_reads_its_check_library_before_it_simulates(text, message, facts_file, tmp_path, monkeypatch, capsys):
+    assert run_kit("sg13g2_inv_1") == 0
+    check = tmp_path / "check.lib"
+    if text is not None:
+        check.write_text(text)
+    monkeypatch.setattr(ring, "simulate", lambda *arguments: pytest.fail("the ring ran"))
+    assert cli.main(["ring", "--die", "mos_tt", "--check", str(check)]) == 1
+    assert message in capsys.readouterr().err
+    assert sorted(path.name for path in facts_file.parent.parent.iterdir()) == ["kit"]
+
+
 def test_ring_stage_that_is_no_inverter_is_refused_before_it_writes(tmp_path):
     facts = {"header": {}, "cells": {"sg13g2_buf_1": {"ports": ["A", "VDD", "VSS", "X"]}}}
     with pytest.raises(ring.RingError, match="not an inverter's"):

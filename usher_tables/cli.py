@@ -278,14 +278,19 @@ def command_ring(arguments):
     root = kit.Kit.from_env()
     facts = read_facts("typ", arguments.cell, arguments.build)
     output = Path(arguments.output or arguments.build / "ring" / f"{arguments.die}.txt")
+
+    # Read the check library before the ring runs, so that a missing one costs no simulation
+    check = parse_file(arguments.check) if arguments.check else None
+    if check is not None and check.find("cell", arguments.cell) is None:
+        raise UsherError(f"{arguments.check} has no {arguments.cell} to check the ring against")
     result = ring.simulate(root, arguments.die, facts, arguments.build / "runs" / "ring" / arguments.die,
                            arguments.cell, arguments.stages, wire)
     print(f"usher ring: {arguments.die}, {result.stages} stages of {result.cell}: period {result.period * 1e12:.2f} ps, "
           f"transition {result.transition * 1e12:.2f} ps")
 
     # Hold the period against the inverter's own table, because every other ring figure is a ratio
-    if arguments.check:
-        error = ring.check_against_library(result, parse_file(arguments.check))
+    if check is not None:
+        error = ring.check_against_library(result, check)
         print(f"usher ring: period {error * 100:+.1f} % from {result.stages} stages times the rise and fall delay "
               f"of {arguments.check}")
     files.replace_text(output, result.text())

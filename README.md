@@ -17,7 +17,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 | `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
 | `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` and `signoff run signoff/sdfbbp_both_asserted.toml` |
 
-`.ci/run` runs both from a clean clone, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
+`.ci/run` runs the build first (`make -j "$(nproc)"`), so that make installs the Python environment as it does on a fresh clone, then `make check`, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -41,7 +41,7 @@ signoff run signoff/usher.toml
 | Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
 | Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 
-`usher COMMAND --help` lists the options of a step with an example. Every step that reads or writes the build folder takes `--build DIR` (default `build/` in the checkout) and finds the checkout's own files from any folder. `make BUILD=DIR` passes the folder to every step, while `make signoff` and `make full` refuse any folder but `build/`, because the signoff configurations read that one. A physical option takes its value with a unit (`--period 642.8ps`, `--wire 2fF`), and a bare number is refused with an example.
+`usher COMMAND --help` lists the options of a step with an example. Every step that reads or writes the build folder takes `--build DIR` (default `build/` in the checkout) and finds the checkout's own files from any folder. `make BUILD=DIR` passes the folder to every step, while `make signoff` and `make full` refuse any folder but `build/`, because the signoff configurations read that one. A physical option takes its value with a unit (`--period 642.8ps`, `--wire 2fF`), and a bare number is refused with an example. A corner that `usher_tables/corners.toml` does not hold, or one of the wrong kind (a scaled corner for a measured step), and a cell that the kit's Liberty file of the corner does not hold are refused before anything is written, and the message names the accepted corners or the kit's cells.
 
 Before it measures a cell, `make` prints the cell and corner that it is on (`== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2`). `usher measure` and `usher grid` print a line when a cell starts and when it ends, with its wall time. While ngspice runs a deck, they print a line at most every 10 s as analyses finish, with the analyses done, the time left at the rate so far, and the last grid point in the library's units (`24 of 63 after 52 s, about 84 s left (last sg13g2_dfrbp_1 at input transition 0.0186 ns, load 0.0234 pF)`).
 
