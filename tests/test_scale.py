@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from usher_tables import cli, kit, ring, scale
-from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of
+from usher_tables.liberty import LibertyError, Table, cells_of, parse, parse_file, templates_of
 from usher_tables.liberty import write as write_liberty
 from usher_tables.liberty.operations import edit, interpolate, resolve, subset
 
@@ -391,16 +391,25 @@ def test_missing_ring_says_how_to_simulate_it(build, capsys):
     assert "needs the ring at mos_tt; simulate it with usher ring --die mos_tt" in capsys.readouterr().err
 
 
+# First lines of a cell file that an earlier scale of ro_ss wrote
+EARLIER_RO_SS = "/* Written by usher-tables (usher scale) for ro_ss. */\nlibrary (usher_ro_ss) {\n"
+
+
 def files_of(folder):
     return {path: path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
 
 
 def test_build_corner_is_written_as_before(build, capsys):
     (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
-    (build / "lib" / "ro_ss" / "cells" / "gone.lib").write_text("/* a cell of an earlier scale */\n")
+    (build / "lib" / "ro_ss" / "cells" / "gone.lib").write_text(f"{EARLIER_RO_SS}}}\n")
+    (build / "lib" / "ro_ss" / "cells" / "kept.lib").write_text("/* a cell file of another tool */\n")
     assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
-    print(capsys.readouterr().out)
-    assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == ["cases_dff.lib", "cases_inv.lib"]
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == [
+        "cases_dff.lib", "cases_inv.lib", "kept.lib"]
+    assert captured.err == ("usher scale: build/lib/ro_ss/cells/kept.lib is left as it is, "
+                            "because usher scale did not write it for ro_ss\n")
     assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
 
 
@@ -486,6 +495,126 @@ def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsy
     assert err.startswith("usher scale: die42 is refused, so its library from an earlier scale is removed: die42.lib\n"
                           "usher scale: period 800 ps is 1.65 of the way to mos_ss, past 1.1")
     assert not (tmp_path / "die42.lib").exists()
+
+
+# Files that a refusal leaves, and a write that stops
+
+
+def test_refused_die_removes_its_earlier_file_through_a_link(build, tmp_path, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "dies/die42.lib"]) == 0
+    (tmp_path / "die42.lib").symlink_to(tmp_path / "dies" / "die42.lib")
+    capsys.readouterr()
+    assert cli.main(["scale", "--period", "800ps", "--name", "die42", "--output", "die42.lib"]) == 1
+    assert capsys.readouterr().err.startswith("usher scale: die42 is refused, so its library from an earlier scale "
+                                              f"is removed: {tmp_path / 'dies' / 'die42.lib'}\n")
+    assert not (tmp_path / "dies" / "die42.lib").exists() and (tmp_path / "die42.lib").is_symlink()
+
+
+# First lines one step from those of usher scale for die42
+OTHER_ORIGINS = {
+    "another tool": "/* Library of the die */\nlibrary (my_signoff_lib) {\n}\n",
+    "a merge": "/* Written by usher-tables (usher merge) from the per-cell files. */\nlibrary (usher_typ) {\n}\n",
+    "the factor scale": "/* Written by usher-tables (usher scale). */\nlibrary (usher_die42) {\n}\n",
+    "another die": "/* Written by usher-tables (usher scale) for die420. */\nlibrary (usher_die420) {\n}\n",
+    "another library": "/* Written by usher-tables (usher scale) for die42. */\nlibrary (usher_die4) {\n}\n",
+    "a line before": "\n/* Written by usher-tables (usher scale) for die42. */\nlibrary (usher_die42) {\n}\n",
+    "empty": "",
+}
+
+
+@pytest.mark.parametrize("origin", OTHER_ORIGINS)
+@pytest.mark.parametrize("period", ["642.8", "800ps"])
+def test_refused_die_leaves_a_file_of_another_origin(build, tmp_path, capsys, origin, period):
+    (tmp_path / "my_signoff_lib.lib").write_text(OTHER_ORIGINS[origin])
+    before = files_of(tmp_path)
+    assert cli.main(["scale", "--period", period, "--name", "die42", "--output", "my_signoff_lib.lib"]) == 1
+    err = capsys.readouterr().err
+    print(f"{origin}: {err}")
+    assert len(err.splitlines()) == 1 and "removed" not in err
+    assert files_of(tmp_path) == before
+
+
+def test_refused_corner_leaves_cell_files_that_it_did_not_write(build, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    cells = build / "lib" / "ro_ss" / "cells"
+    (cells / "foreign.lib").write_text("/* A cell file of another tool */\nlibrary (usher_ro_ss) {\n}\n")
+    (cells / "written.lib").write_text("/* Written by usher-tables (usher write) from its own ngspice tables. */\n"
+                                       "library (usher_ro_ss) {\n}\n")
+    (cells / "other_corner.lib").write_text(EARLIER_RO_SS.replace("ro_ss", "ro_mid_ss") + "}\n")
+    kept = {path: path.read_bytes() for path in sorted(cells.glob("[fwo]*.lib"))}
+    capsys.readouterr()
+
+    assert cli.main(["scale", "--period", "7130ps", "--corner", "ro_ss"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert err.splitlines()[0] == ("usher scale: ro_ss is refused, so its library from an earlier scale is removed: "
+                                   "build/lib/ro_ss/usher_ro_ss.lib, build/lib/ro_ss/cells/cases_dff.lib, "
+                                   "build/lib/ro_ss/cells/cases_inv.lib")
+    assert files_of(build / "lib" / "ro_ss") == kept
+
+
+@pytest.mark.parametrize("failure", [KeyboardInterrupt, OSError])
+@pytest.mark.parametrize("words, library", [
+    (["--corner", "ro_ss"], "usher_ro_ss.lib"), (["--corner", "ro_ss"], "cases_inv.lib"),
+    (["--name", "die42", "--output", "die42.lib"], "die42.lib"),
+], ids=["corner library", "corner cell", "die"])
+def test_write_stopped_half_way_leaves_the_old_files_whole(build, tmp_path, monkeypatch, failure, words, library):
+    assert cli.main(["scale", "--period", "646.5ps", *words]) == 0
+    before = files_of(tmp_path)
+
+    # Stop the write of one file half way, as an interrupt or a full disk would
+    original = Path.write_text
+
+    def half(path, text, *args, **kwargs):
+        if path.name.startswith(f"{library}.") and path.name.endswith(".partial"):
+            original(path, text[:len(text) // 2], *args, **kwargs)
+            raise failure(f"{path.name} stopped half way")
+        return original(path, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", half)
+    with pytest.raises(failure, match="stopped half way"):
+        cli.main(["scale", "--period", "600ps", *words])
+    monkeypatch.setattr(Path, "write_text", original)
+    print(f"{library}: stopped by {failure.__name__}")
+    assert files_of(tmp_path) == before
+
+
+# The cells of a scale
+
+
+def test_calibration_sharing_no_cell_with_typ_is_refused_and_writes_nothing(build, tmp_path, capsys):
+    path = build / "lib" / "cal_ss" / "cells" / "cases.lib"
+    text = path.read_text()
+    assert text.count("cell (cases_") == 2
+    path.write_text(text.replace("cell (cases_", "cell (other_"))
+    before = files_of(tmp_path)
+    for words in (["--corner", "ro_ss"], ["--name", "die42", "--output", "die42.lib"]):
+        assert cli.main(["scale", "--period", "646.5ps", *words]) == 1
+        err = capsys.readouterr().err.splitlines()
+        print(err)
+        assert len(err) == 5 and err[-1] == f"usher scale: no cell of typ could be scaled to {words[1]}"
+        assert files_of(tmp_path) == before
+
+    # One cell shared is scaled alone
+    path.write_text(text.replace("cell (cases_inv", "cell (other_inv"))
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    assert [cell.args[0] for cell in cells_of(parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib"))] == ["cases_dff"]
+    assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == ["cases_dff.lib"]
+
+
+def test_each_cell_file_of_a_scaled_corner_holds_its_own_cell(build):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    library = parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib")
+    names = [cell.args[0] for cell in cells_of(library)]
+    paths = sorted((build / "lib" / "ro_ss" / "cells").iterdir())
+    assert names == ["cases_dff", "cases_inv"] and [path.stem for path in paths] == names
+    for name, path in zip(names, paths):
+        one = parse_file(path)
+        print(f"{path.name}: {[cell.args[0] for cell in cells_of(one)]}")
+        assert [cell.args[0] for cell in cells_of(one)] == [name]
+        assert write_liberty(one) == write_liberty(subset(library, [name]))
+    rise = Table.from_group(resolve(parse_file(paths[0]), CLOCK_RISE)[1], templates_of(library))
+    assert rise.values[1, 1] == pytest.approx(0.667)
 
 
 # Wired ring, in ngspice

@@ -183,17 +183,32 @@ def command_scale(arguments):
     # A die's period: each table between typ and the calibration corner on its side
     name, reference, output, cells = scale_target(arguments)
 
-    # Remove the library of an earlier scale when this one is refused, or it may be taken for this die's
+    # Remove the die's files of an earlier scale on a refusal, so that they are not taken for this period's
     try:
-        scale_to_period(arguments, name, reference, output, cells)
+        library, where = scale_to_period(arguments, name, reference)
+        texts = scaled_texts(library, name, output, cells)
     except Exception:
-        left = [path for path in [output, *sorted(cells.glob("*.lib") if cells else [])] if path.exists()]
+        left = earlier_scale(name, output, cells)
         for path in left:
             path.unlink()
         if left:
             print(f"usher scale: {name} is refused, so its library from an earlier scale is removed: "
                   f"{', '.join(str(path) for path in left)}", file=sys.stderr)
         raise
+
+    # Write every file, then remove the cell files of an earlier scale that this one leaves out
+    files.replace_texts(texts)
+    if cells is not None:
+        for path in sorted(cells.glob("*.lib")):
+            if path in texts:
+                continue
+            if written_by_scale(path, name):
+                path.unlink()
+            else:
+                print(f"usher scale: {path} is left as it is, because usher scale did not write it for {name}",
+                      file=sys.stderr)
+    print(f"usher scale: {output}, {count(len(cells_of(library)), 'cell')}")
+    print(f"usher scale: {name} at {where.text()}")
 
 
 def scale_target(arguments):
@@ -217,10 +232,13 @@ def scale_target(arguments):
         raise UsherError(f"--name {arguments.name} needs --output, the file of the die's library")
     if not re.fullmatch(r"\w+", arguments.name, re.ASCII):
         raise UsherError(f"die name {arguments.name!r} may hold letters, digits and underscores only")
-    return arguments.name, item.reference if item else "typ", Path(arguments.output), None
+
+    output = Path(arguments.output)
+    return arguments.name, item.reference if item else "typ", output, None
 
 
-def scale_to_period(arguments, name, reference, output, cells):
+def scale_to_period(arguments, name, reference):
+    """The scaled library of a die and its place on the ring axis."""
     period = ring.parse_time(arguments.period)
     folder = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
     rings = {die: ring.read_ring(folder / f"{die}.txt")
@@ -238,17 +256,46 @@ def scale_to_period(arguments, name, reference, output, cells):
         print(f"usher scale: {cell} left out of {name}: {reason}", file=sys.stderr)
     if not cells_of(library):
         raise UsherError(f"no cell of {reference} could be scaled to {name}")
+    return library, where
 
-    # One file a cell for a corner of the build, then the library
+
+def scale_mark(name):
+    return f"/* Written by usher-tables (usher scale) for {name}. */"
+
+
+def scaled_texts(library, name, output, cells):
+    """Text of every file of a scale, one file a cell for a corner of the build and then the library."""
+    texts = {}
     if cells is not None:
-        for old in cells.glob("*.lib"):
-            old.unlink()
         for cell in cells_of(library):
             one = header_of(library)
             one.append(cell)
-            write.write_cell_file(cells / f"{cell.args[0]}.lib", one, verb="usher scale")
-    write_library(output, library, "scale")
-    print(f"usher scale: {name} at {where.text()}")
+            path = cells / f"{cell.args[0]}.lib"
+            texts[path] = write.cell_file_text(path, one, verb="usher scale", origin=f"for {name}")
+    texts[output] = f"{scale_mark(name)}\n{write_liberty(library)}"
+    return texts
+
+
+def written_by_scale(path, name):
+    """True where the file begins as usher scale writes the die's library or cell files."""
+    if path.is_symlink() or not path.is_file():
+        return False
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = [handle.readline(200) for _ in range(2)]
+    except OSError:
+        return False
+    return lines == [f"{scale_mark(name)}\n", f"library ({write.LIBRARY_PREFIX}_{name}) {{\n"]
+
+
+def earlier_scale(name, output, cells):
+    """The library and cell files that usher scale wrote for the die, through a link given as --output."""
+    found = []
+    if output is not None:
+        found.append(output.resolve() if output.is_symlink() else output)
+    if cells is not None:
+        found.extend(sorted(cells.glob("*.lib")))
+    return [path for path in found if written_by_scale(path, name)]
 
 
 def read_cells(corner, build):

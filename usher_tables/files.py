@@ -11,19 +11,38 @@ class FileError(RuntimeError):
 
 
 def replace_text(path, text):
-    """Write beside the target and rename, so that no reader sees half a file.
+    """Write beside the target and rename, so that no reader sees half a file."""
+    replace_texts({path: text})
+
+
+def replace_texts(texts):
+    """Write every file beside its target, then rename them all, so that a failed write changes none.
 
     A symbolic link is followed, so the file that it names is written, and any other
     file that is not a regular one is refused, because a rename would replace it."""
-    path = Path(path)
-    if path.is_symlink():
-        path = path.resolve()
-    if path.exists() and not path.is_file():
-        raise FileError(f"{path} is not a regular file, so it is not written")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
-    partial.write_text(text)
-    os.replace(partial, path)
+    targets = []
+    for path, text in texts.items():
+        path = Path(path)
+        if path.is_symlink():
+            path = path.resolve()
+        if path.exists() and not path.is_file():
+            raise FileError(f"{path} is not a regular file, so it is not written")
+        targets.append((path, text))
+
+    # Remove the partial files of a write that stops half way
+    partials = []
+    try:
+        for path, text in targets:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+            partials.append(partial)
+            partial.write_text(text)
+        for partial, (path, _) in zip(partials, targets):
+            os.replace(partial, path)
+    except BaseException:
+        for partial in partials:
+            partial.unlink(missing_ok=True)
+        raise
 
 
 def update_text(path, text):

@@ -275,10 +275,16 @@ def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
     return library
 
 
-def write_cell_file(path, library, verb="usher write"):
-    text = f"/* Written by usher-tables ({verb}) from its own ngspice tables. */\n" + write(library)
+def cell_file_text(path, library, verb="usher write", origin="from its own ngspice tables"):
+    """The text of a cell file, refused at the size limit of a cell file."""
+    text = f"/* Written by usher-tables ({verb}) {origin}. */\n" + write(library)
     size = len(text.encode())
     if size >= FILE_LIMIT_BYTES:
         raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")
+    return text
+
+
+def write_cell_file(path, library, verb="usher write"):
+    text = cell_file_text(path, library, verb)
     replace_text(path, text)
-    return size
+    return len(text.encode())
