@@ -579,6 +579,33 @@ def test_write_stopped_half_way_leaves_the_old_files_whole(build, tmp_path, monk
     assert files_of(tmp_path) == before
 
 
+# A library named with --period, an option of the period with --factor
+
+
+@pytest.mark.parametrize("library", [str(CASES / "corner_a.lib"), "missing.lib"], ids=["case", "missing"])
+@pytest.mark.parametrize("words", [["--corner", "ro_ss"], ["--name", "die42", "--output", "die42.lib"]],
+                         ids=["corner", "die"])
+def test_period_with_a_library_is_refused(build, tmp_path, capsys, library, words):
+    before = files_of(tmp_path)
+    assert cli.main(["scale", library, "--period", "646.5ps", *words]) == 1
+    assert capsys.readouterr().err == (
+        f"usher scale: --period reads the build's corners in build/lib and no library file, so {library} is not "
+        "scaled; scale it with --factor, or drop it and give --period with --corner or with --name and --output\n")
+    assert files_of(tmp_path) == before
+
+
+@pytest.mark.parametrize("words, given", [
+    (["--name", "die42"], "--name belongs"), (["--corner", "ro_ss"], "--corner belongs"),
+    (["--rings", "build/ring"], "--rings belongs"), (["--corner", "ro_ss", "--name", "die42"], "--corner and --name belong"),
+], ids=["name", "corner", "rings", "corner and name"])
+def test_factor_with_an_option_of_the_period_is_refused(build, tmp_path, capsys, words, given):
+    assert cli.main(["scale", str(CASES / "corner_a.lib"), "--factor", "1.2", "--output", "slower.lib", *words]) == 1
+    assert capsys.readouterr().err == (f"usher scale: {given} to --period, and --factor scales the library "
+                                       "that it is given alone\n")
+    assert not (tmp_path / "slower.lib").exists()
+    assert cli.main(["scale", str(CASES / "corner_a.lib"), "--factor", "1.2", "--output", "slower.lib"]) == 0
+
+
 # The cells of a scale
 
 
@@ -615,6 +642,40 @@ def test_each_cell_file_of_a_scaled_corner_holds_its_own_cell(build):
         assert write_liberty(one) == write_liberty(subset(library, [name]))
     rise = Table.from_group(resolve(parse_file(paths[0]), CLOCK_RISE)[1], templates_of(library))
     assert rise.values[1, 1] == pytest.approx(0.667)
+
+
+# A die of your own and the build's corners
+
+
+@pytest.mark.parametrize("build_words, output", [
+    ([], "build/lib/ro_mid_ss/usher_ro_mid_ss.lib"), ([], "build/lib/die42.lib"), ([], "build/lib"),
+    ([], "dies/../build/lib/ro_mid_ss/usher_ro_mid_ss.lib"), ([], "linked/ro_mid_ss/usher_ro_mid_ss.lib"),
+    ([], "mine.lib"), (["--build", "alias"], "build/lib/new/die42.lib"), (["--build", "BUILD"], "build/lib/die42.lib"),
+], ids=["corner library", "lib folder", "lib itself", "dot dot", "linked folder", "linked file", "linked build",
+        "absolute build"])
+def test_die_in_the_build_library_folder_is_refused(build, tmp_path, capsys, build_words, output):
+    assert cli.main(["scale", "--period", "642.8ps", "--corner", "ro_mid_ss"]) == 0
+    (tmp_path / "linked").symlink_to(build / "lib")
+    (tmp_path / "alias").symlink_to(build)
+    (tmp_path / "mine.lib").symlink_to(build / "lib" / "ro_mid_ss" / "usher_ro_mid_ss.lib")
+    build_words = [str(build) if word == "BUILD" else word for word in build_words]
+    folder = f"{build_words[-1] if build_words else 'build'}/lib"
+    before = files_of(tmp_path)
+    capsys.readouterr()
+
+    assert cli.main(["scale", *build_words, "--period", "642.8ps", "--name", "die42", "--output", output]) == 1
+    assert capsys.readouterr().err == (
+        f"usher scale: --output {output} lies in {folder}, which holds the build's corners; write the die's library "
+        f"outside {folder}, or scale a corner of the build with --corner alone\n")
+    assert files_of(tmp_path) == before
+
+
+@pytest.mark.parametrize("output", ["build/die42.lib", "build/library/die42.lib", "build/lib.lib", "lib/die42.lib"])
+def test_die_beside_the_build_library_folder_is_written(build, tmp_path, output):
+    before = files_of(build / "lib")
+    assert cli.main(["scale", "--period", "642.8ps", "--name", "die42", "--output", output]) == 0
+    assert parse_file(tmp_path / output).args == ["usher_die42"]
+    assert files_of(build / "lib") == before
 
 
 # Wired ring, in ngspice

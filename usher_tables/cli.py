@@ -172,6 +172,11 @@ def command_scale(arguments):
     if (arguments.factor is None) == (arguments.period is None):
         raise UsherError("give --factor with a library and --output, or --period with --corner or with --name and --output")
     if arguments.factor is not None:
+        given = [option for option, value in (("--corner", arguments.corner), ("--name", arguments.name),
+                                              ("--rings", arguments.rings)) if value is not None]
+        if given:
+            raise UsherError(f"{' and '.join(given)} {'belongs' if len(given) == 1 else 'belong'} to --period, "
+                             "and --factor scales the library that it is given alone")
         if not arguments.library or not arguments.output:
             raise UsherError("--factor needs a library and --output")
         library = operations.scale(parse_file(arguments.library), arguments.factor)
@@ -179,6 +184,10 @@ def command_scale(arguments):
         write_library(arguments.output, library, "scale",
                       f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}")
         return
+    if arguments.library:
+        raise UsherError(f"--period reads the build's corners in {arguments.build / 'lib'} and no library file, so "
+                         f"{arguments.library} is not scaled; scale it with --factor, or drop it and give --period "
+                         "with --corner or with --name and --output")
 
     # A die's period: each table between typ and the calibration corner on its side
     name, reference, output, cells = scale_target(arguments)
@@ -233,7 +242,12 @@ def scale_target(arguments):
     if not re.fullmatch(r"\w+", arguments.name, re.ASCII):
         raise UsherError(f"die name {arguments.name!r} may hold letters, digits and underscores only")
 
+    # Keep a die of your own out of the build's lib folder
     output = Path(arguments.output)
+    folder = arguments.build / "lib"
+    if output.resolve().is_relative_to(folder.resolve()):
+        raise UsherError(f"--output {output} lies in {folder}, which holds the build's corners; write the die's "
+                         f"library outside {folder}, or scale a corner of the build with --corner alone")
     return arguments.name, item.reference if item else "typ", output, None
 
 
