@@ -74,9 +74,20 @@ To scale a die of your own, you name it and its library file.
 usher scale --period 642.8ps --name die42 --output die42.lib
 ```
 
-The library is named `usher_die42`, and its comment gives the period, `k`, `a` and the calibration corner. It is written to the given file alone, with no per-cell files, and the build's corners in `build/lib` are left as they are. The tables of `typ` are scaled unless `--corner` names a scaled corner, whose reference is then scaled. Without `--name`, `usher scale --period P --corner ro_ss` writes the build's corner `ro_ss` to `build/lib/ro_ss`, as `make` and `make rescale` do.
+The library is named `usher_die42`, and its comment gives the period, `k`, `a` and the calibration corner. It is written to the given file alone, with no per-cell files. The tables of `typ` are scaled unless `--corner` names a scaled corner, whose reference is then scaled. Without `--name`, `usher scale --period P --corner ro_ss` writes the build's corner `ro_ss` to `build/lib/ro_ss`, as `make` and `make rescale` do.
 
-A period with no unit, not positive (`-1ps`), or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. Each printed end is rounded inward to 0.1 ps, so you can give it back as it stands. A refused scale removes the library and cell files that an earlier scale left under the same name, and lists them, so that they are not taken for this die's. A fast die needs the ring at mos_ff (`usher ring --die mos_ff`, or `make build/ring/mos_ff.txt`) and the corner `cal_ff`, which you build with `make CORNER=cal_ff all`.
+The scale to a period reads the build's corners, the reference and the calibration corner from their cell files in `build/lib/CORNER/cells`, and never a library file of yours. A library named together with `--period` is therefore refused. To scale a library of your own, give it with `--factor` (see the Liberty operations below), which in turn refuses `--corner`, `--name` and `--rings`. A die of your own is never written into the build's `lib/` folder, so an `--output` that lies in it is refused, with links and `..` resolved. Write the die elsewhere (`build/die42.lib` is accepted), or scale a corner of the build with `--corner` alone.
+
+Every file of a scale begins with a comment that names the die, and the library is named after it.
+
+```
+/* Written by usher-tables (usher scale) for die42. */
+library (usher_die42) {
+```
+
+The files are written beside their targets and renamed only when every one of them is whole, so an interrupted or failed write leaves the old files as they were. A process killed by any other signal than an interrupt can leave a file ending in `.partial` beside a target, which you can delete. A scale of a build corner also removes the cell files of an earlier scale of that corner that it leaves out, and names any other file in `cells/`, which it leaves as it is.
+
+A period with no unit, not positive (`-1ps`), or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. Each printed end is rounded inward to 0.1 ps, so you can give it back as it stands. A scale that leaves out every cell of the reference (a calibration corner that shares no cell with it) is refused too. A refused scale removes the files that an earlier scale wrote for the same die, and lists them, so that they are not taken for this die's. It removes only a file whose first two lines are exactly those above for that die, which is the library at `--output`, or for a build corner its library and its cell files. A file of any other origin at `--output` (a merged library, a library of another die or of another tool) is left byte for byte. A fast die needs the ring at mos_ff (`usher ring --die mos_ff`, or `make build/ring/mos_ff.txt`) and the corner `cal_ff`, which you build with `make CORNER=cal_ff all`.
 
 Every step takes `--corner` (`typ`, `slow`, `fast`, `cal_ss` or `cal_ff`), and `make CORNER=slow all` builds another corner's library. One grid serves every corner of a cell, so `usher grid` starts from the points that the cell already has and only adds to them.
 
