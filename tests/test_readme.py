@@ -58,9 +58,9 @@ def test_every_usher_line_of_the_readme_parses(line):
 @pytest.mark.parametrize("line", MAKE_LINES)
 def test_every_make_line_of_the_readme_is_a_known_goal(line, tmp_path):
     # make -n prints the recipes without running them; a goal that is not defined stops it
-    words = shlex.split(line)
     environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
-    result = subprocess.run(["make", "-n", *words[1:]], cwd=ROOT, capture_output=True, text=True, timeout=180,
+    command = re.sub(r"^((?:[A-Z_]+=\S+ )*)make ", r"\1make -n ", line)
+    result = subprocess.run(["bash", "-c", command], cwd=ROOT, capture_output=True, text=True, timeout=180,
                             env=environment)
     print(result.stdout[-2000:], result.stderr[-2000:])
     assert "No rule to make target" not in result.stderr
@@ -72,3 +72,10 @@ def test_the_die_of_your_own_runs_as_written(build, tmp_path, capsys):  # noqa: 
     assert cli.main(shlex.split(line)[1:]) == 0
     assert [cell.args[0] for cell in cells_of(parse_file(tmp_path / "die42.lib"))]
     assert "usher scale: die42.lib, 2 cells" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("period", ["642.8", "-1ps", "900ps"])
+def test_refused_periods_of_the_readme_give_the_accepted_range(period, build, capsys):  # noqa: F811
+    assert "is refused with the accepted range in picoseconds" in README
+    assert cli.main(["scale", "--period", period, "--name", "die42", "--output", "die42.lib"]) == 1
+    assert re.search(r"; the accepted range is \d+\.\d ps to \d+\.\d ps\n$", capsys.readouterr().err)

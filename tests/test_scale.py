@@ -364,7 +364,8 @@ def test_messages_name_the_command_once(build, capsys):
 @pytest.mark.parametrize("words", [["--period", "-1ps"], ["--period=-1ps"], ["--period", "-.5ns"]])
 def test_negative_period_is_refused_as_a_period(build, capsys, words):
     assert cli.main(["scale", *words, "--corner", "ro_mid_ss"]) == 1
-    assert capsys.readouterr().err == f"usher scale: period '{words[-1].removeprefix('--period=')}' is not a finite positive time\n"
+    assert capsys.readouterr().err == (f"usher scale: period '{words[-1].removeprefix('--period=')}' is not a finite "
+                                       "positive time; the accepted range is 456.9 ps to 726.3 ps\n")
 
     # An option in place of the period is still argparse's own error
     with pytest.raises(SystemExit):

@@ -265,10 +265,17 @@ def scale_target(arguments):
 
 def scale_to_period(arguments, name, reference):
     """The scaled library of a die and its place on the ring axis."""
-    period = ring.parse_time(arguments.period)
     folder = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
     rings = {die: ring.read_ring(folder / f"{die}.txt")
              for die in ("mos_tt", "mos_ss", "mos_ff") if (folder / f"{die}.txt").exists()}
+
+    # Give the accepted range with a period that cannot be read, as with one out of range
+    try:
+        period = ring.parse_time(arguments.period)
+    except ring.RingError as error:
+        if "mos_tt" not in rings:
+            raise
+        raise ring.RingError(f"{error}; {scale.printed_range(rings)}") from None
     where = scale.position(period, rings)
     typical = read_cells(reference, arguments.build)
     calibration = read_cells(where.calibration, arguments.build)
