@@ -61,6 +61,11 @@ def test_edit_says_that_entries_count_from_zero():
     assert "counted from 0 (row of index_1, column of index_2)" in text
 
 
+def test_readme_says_that_entries_count_from_zero():
+    row = next(line for line in (ROOT / "README.md").read_text().splitlines() if line.startswith("| Edit |"))
+    assert "counted from 0" in row
+
+
 def test_scale_says_which_dies_it_accepts():
     text = " ".join(subcommands()[1]["scale"].format_help().split())
     assert "1.1 of the way" in text and "mos_ss" in text and "mos_ff" in text and "cal_ff" in text

@@ -249,6 +249,17 @@ def test_comments_and_continuations():
     assert library.attribute("time_unit") == '"1ns"'
 
 
+@pytest.mark.parametrize("text, opening", [
+    ("/* notice\n\n  more */\n\n// second\nlibrary (demo) { /* inside */ }\n", "/* notice\n\n  more */\n\n// second"),
+    ("\n  // only a line\r\nlibrary (demo) { }", "// only a line"),
+    ("library (demo) { } /* after */", ""),
+])
+def test_parser_keeps_the_opening_comment(text, opening):
+    library = parse(text)
+    assert library.opening == opening
+    assert library.copy().opening == opening
+
+
 def test_attribute_ended_by_its_line():
     print("parsing line_ended.lib, whose simple attributes end without a semicolon")
     library = parse_file(CASES / "line_ended.lib")

@@ -6,15 +6,24 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from usher_tables import cli
+from usher_tables import cli, kit
 from usher_tables.liberty import LibertyError, Table, parse, parse_file, templates_of, write
-from usher_tables.liberty.operations import edit, resolve, scale, scaled_cells, subset, worst
+from usher_tables.liberty import operations
+from usher_tables.liberty.operations import edit, resolve, scale, scaled_cells, subset, value_at, worst
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 SAMPLES = Path(__file__).parent.parent / "liberty"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
 CLOCK_POWER = "cases_dff/Q/internal_power[related_pin=CLK]/rise_power"
 PASSIVE_POWER = "cases_dff/CLK/internal_power/fall_power"
+RISE_TRANSITION = "cases_dff/Q/timing[related_pin=CLK]/rise_transition"
+FALL_TRANSITION = "cases_dff/Q/timing[related_pin=CLK]/fall_transition"
+SETUP_RISE = "cases_dff/D/timing[related_pin=CLK,timing_type=setup_rising]/rise_constraint"
+NOTICE = ("/*****\n Copyright of the case authors\n\n Licensed for these tests only.\n*****/\n\n"
+          "// second comment of the notice\n")
+KIT_CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+KIT_CELLS = ["sg13g2_dfrbp_1", "sg13g2_dllr_1", "sg13g2_slgcp_1"]
+KIT_CLOCK_RISE = "sg13g2_dfrbp_1/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
 
 
 @pytest.fixture
@@ -91,8 +100,73 @@ def test_edit_table_of_wrong_shape_fails(corner):
         edit(corner, CLOCK_RISE, "1, 2; 3, 4")
     with pytest.raises(LibertyError, match="not rows of numbers"):
         edit(corner, CLOCK_RISE, "1, x; 3, 4; 5, 6")
-    with pytest.raises(LibertyError, match="'x' is not a number"):
+    with pytest.raises(LibertyError, match="cell_rise takes a number, not 'x'"):
         edit(corner, CLOCK_RISE + "[0,0]", "x")
+
+
+# Typed values
+
+
+@pytest.mark.parametrize("address, value, message", [
+    ("cases_dff/area", "abc", "area takes a non-negative number, not 'abc'"),
+    ("cases_dff/area", "-1e-9", "area takes a non-negative number, not '-1e-9'"),
+    ("cases_dff/area", "nan", "area takes a non-negative number, not 'nan'"),
+    ("cases_dff/area", "inf", "area takes a non-negative number, not 'inf'"),
+    ("cases_dff/area", "1_0", "area takes a non-negative number, not '1_0'"),
+    ("cases_dff/area", "40.5.1", "area takes a non-negative number, not '40.5.1'"),
+    ("cases_dff/area", "", "area takes a non-negative number, not ''"),
+    ("cases_dff/D/capacitance", "5fF", "capacitance takes a non-negative number, not '5fF'"),
+    ("cases_dff/D/capacitance", "-1e-9", "capacitance takes a non-negative number, not '-1e-9'"),
+    ("cases_dff/CLK/rise_capacitance", "-1e-9", "rise_capacitance takes a non-negative number"),
+    ("cases_dff/CLK/fall_capacitance", "-1e-9", "fall_capacitance takes a non-negative number"),
+    ("cases_dff/Q/max_capacitance", "-1e-9", "max_capacitance takes a non-negative number"),
+    ("cases_dff/Q/max_transition", "-1e-9", "max_transition takes a non-negative number"),
+    ("cases_dff/cell_leakage_power", "abc", "cell_leakage_power takes a number, not 'abc'"),
+    ("cases_dff/cell_leakage_power", "-inf", "cell_leakage_power takes a number, not '-inf'"),
+    ("cases_dff/cell_leakage_power", "\uff15", "cell_leakage_power takes a number"),
+    (CLOCK_RISE + "[0,0]", "410ps", "cell_rise takes a number, not '410ps'"),
+    (CLOCK_RISE + "[0,0]", "nan", "cell_rise takes a number, not 'nan'"),
+    (RISE_TRANSITION + "[0,0]", "-1e-9", "rise_transition takes a non-negative number, not '-1e-9'"),
+    (FALL_TRANSITION + "[2,1]", "-1e-9", "fall_transition takes a non-negative number, not '-1e-9'"),
+    (RISE_TRANSITION, "0.1, 0.2; 0.3, -1e-9; 0.5, 0.6", "rise_transition takes non-negative numbers, not '-1e-9'"),
+    (CLOCK_RISE, "0.1, 0.2; 0.3, nan; 0.5, 0.6", "is not rows of numbers"),
+    ("cases_dff/CLK/rise_capacitance_range", "-1e-9, 0.002", "rise_capacitance_range takes a non-negative number"),
+    ("cases_dff/CLK/rise_capacitance_range", "0.0015", "rise_capacitance_range takes 2 values, not 1"),
+    ("cases_dff/Q/direction", "out put", "direction takes a word, not 'out put'"),
+    ("cases_dff/Q/function", 'I"Q', "function takes a quoted string"),
+    (CLOCK_RISE + "/values", "1, 2", r"set a table through its group, cases_dff/Q/timing\[.*\]/cell_rise"),
+])
+def test_edit_refuses_a_value_of_another_kind(corner, address, value, message):
+    print(f"edit {address} to {value!r}")
+    with pytest.raises(LibertyError, match=message):
+        edit(corner, address, value)
+
+
+@pytest.mark.parametrize("address, value, written", [
+    ("cases_dff/area", "0", "0"),
+    ("cases_dff/area", "-0.0", "0.0"),
+    ("cases_dff/D/capacitance", "1e-3", "1e-3"),
+    ("cases_dff/cell_leakage_power", "-1e-9", "-1e-9"),
+    (RISE_TRANSITION + "[0,0]", "-0.0", "0"),
+    (RISE_TRANSITION + "[0,0]", "0", "0"),
+    ("cases_dff/Q/function", '"IQN"', '"IQN"'),
+    ("cases_dff/Q/function", "IQN", '"IQN"'),
+    ("cases_dff/Q/direction", "input", "input"),
+    ("cases_dff/CLK/rise_capacitance_range", "0, 0.002", "0, 0.002"),
+    ("cases_dff/Q/timing[related_pin=CLK]/cell_rise/index_1", "0.01, 0.2, 1.5", '"0.01, 0.2, 1.5"'),
+])
+def test_edit_takes_a_value_of_the_attribute_kind(corner, address, value, written):
+    print(f"edit {address} to {value!r}")
+    assert value_at(edit(corner, address, value), address) == written
+
+
+def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
+    text = (CASES / "corner_a.lib").read_text()
+    library = parse(text.replace("area : 40.5;", 'area : "40.5";').replace('function : "IQ"', 'function : "1"'))
+    assert value_at(edit(library, "cases_dff/area", "41"), "cases_dff/area") == '"41"'
+    with pytest.raises(LibertyError, match="area takes a non-negative number, not 'abc'"):
+        edit(library, "cases_dff/area", "abc")
+    assert value_at(edit(library, "cases_dff/Q/function", "IQ"), "cases_dff/Q/function") == '"IQ"'
 
 
 # Subset
@@ -125,6 +199,11 @@ def other_corner(corner):
     library = edit(library, CLOCK_POWER + "[2,0]", "0.009")
     library = edit(library, PASSIVE_POWER + "[0]", "0.0035")
     library = edit(library, PASSIVE_POWER + "[2]", "0.0045")
+    library = edit(library, RISE_TRANSITION + "[1,0]", "0.03")
+    library = edit(library, RISE_TRANSITION + "[2,1]", "0.5")
+    library = edit(library, "cases_dff/CLK/rise_capacitance", "0.0021")
+    library = edit(library, SETUP_RISE + "[0,0]", "0.07")
+    library = edit(library, SETUP_RISE + "[2,1]", "0.05")
     return library
 
 
@@ -353,6 +432,21 @@ def test_edit_prints_the_old_and_the_new_value(tmp_path, capsys, address, old, n
     assert line == f"usher edit: {output}, {address} from {old} to {new}"
 
 
+@pytest.mark.parametrize("address, value, old, new", [
+    ("cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/timing_type", "falling_edge", "rising_edge",
+     "falling_edge"),
+    ("cases_dff/Q/timing[related_pin=CLK]/related_pin", "D", '"CLK"', '"D"'),
+    ("cases_dff/leakage_power[when=CLK&D&Q]/when", "CLK&!D&Q", '"CLK&D&Q"', '"CLK&!D&Q"'),
+])
+def test_edit_of_the_attribute_that_its_address_selects_by(tmp_path, capsys, address, value, old, new):
+    output = tmp_path / "edited.lib"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, value, "--output", str(output)]) == 0
+    line = capsys.readouterr().out.strip()
+    print(line)
+    assert line == f"usher edit: {output}, {address} from {old} to {new}"
+    assert value in output.read_text()
+
+
 def test_edit_prints_a_whole_table(tmp_path, capsys):
     output = tmp_path / "edited.lib"
     address = "cases_inv/Y/timing/cell_fall"
@@ -445,3 +539,209 @@ def test_scale_command_leaves_a_sequential_cell_without_time_tables_out_of_its_c
     line = capsys.readouterr().out.strip().splitlines()[-1]
     print(line)
     assert line == f"usher scale: {output}, 1 of 3 cells scaled by 1.5"
+
+
+# Opening comment
+
+
+def noticed_source(folder, name="noticed.lib", notice=NOTICE, library=None):
+    """corner_a.lib, or a library given, behind a notice of two comments."""
+    text = (CASES / "corner_a.lib").read_text() if library is None else write(library)
+    path = folder / name
+    path.write_text(notice + text)
+    return path, (notice + text)[:(notice + text).index("library (")].strip()
+
+
+@pytest.mark.parametrize("verb, words", [("edit", ["cases_dff/area", "41"]), ("subset", ["--cells", "cases_inv"]),
+                                         ("scale", ["--factor", "1.5"])])
+def test_a_derived_file_keeps_the_opening_comment_of_its_source(tmp_path, verb, words):
+    source, opening = noticed_source(tmp_path)
+    output = tmp_path / "derived.lib"
+    assert cli.main([verb, str(source), *words, "--output", str(output)]) == 0
+    text = output.read_text()
+    print(text[:text.index("library (")])
+    assert text.startswith(opening + f"\n/* Written by usher-tables (usher {verb}) from noticed.lib")
+    assert text.count("Licensed for these tests only.") == 1
+    parse(text)
+
+
+def test_a_source_without_an_opening_comment_gives_the_line_alone(tmp_path):
+    source = tmp_path / "bare.lib"
+    source.write_text(write(parse_file(CASES / "corner_a.lib")))
+    output = tmp_path / "subset.lib"
+    assert cli.main(["subset", str(source), "--cells", "cases_inv", "--output", str(output)]) == 0
+    assert output.read_text().startswith("/* Written by usher-tables (usher subset) from bare.lib")
+
+
+def test_worst_keeps_each_opening_comment_once(tmp_path, corner):
+    block, line = NOTICE[:NOTICE.index("*/") + 2], NOTICE[NOTICE.index("//"):]
+    first, _ = noticed_source(tmp_path, "first.lib", library=corner)
+    second, _ = noticed_source(tmp_path, "second.lib", library=other_corner(corner))
+    third, _ = noticed_source(tmp_path, "third.lib", notice=f"{block}\n/* Another notice */\n",
+                              library=other_corner(corner))
+    output = tmp_path / "worst.lib"
+    assert cli.main(["worst", str(first), str(second), str(third), "--corners", "typ", "slow", "fast",
+                     "--output", str(output)]) == 0
+    text = output.read_text()
+    print(text[:text.index("library (")])
+    assert text.startswith(f"{block}\n{line}/* Another notice */\n/* Written by usher-tables (usher worst) from "
+                           f"first.lib, second.lib, third.lib")
+
+
+@pytest.fixture(scope="module")
+def kit_libraries():
+    root = kit.Kit.from_env("ihp-sg13g2")
+    print("reading the kit's typ, slow and fast libraries", flush=True)
+    return {corner: root.liberty(name) for corner, name in KIT_CORNERS.items()}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("verb, words", [("edit", ["sg13g2_dfrbp_1/area", "53"]),
+                                         ("subset", ["--cells", "sg13g2_dfrbp_1"]),
+                                         ("scale", ["--factor", "1.2"])])
+def test_a_file_derived_from_the_kit_keeps_its_licence_notice(tmp_path, kit_libraries, verb, words):
+    source = kit_libraries["typ"]
+    text = source.read_text()
+    notice = text[:text.index("library (")].strip()
+    assert "Apache License" in notice
+    output = tmp_path / "derived.lib"
+    assert cli.main([verb, str(source), *words, "--output", str(output)]) == 0
+    assert output.read_text().startswith(f"{notice}\n/* Written by usher-tables (usher {verb}) from {source.name}")
+
+
+@pytest.fixture(scope="module")
+def kit_typical(kit_libraries):
+    return parse_file(kit_libraries["typ"])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("address, value, message", [
+    ("sg13g2_dfrbp_1/area", "abc", "area takes a non-negative number, not 'abc'"),
+    ("sg13g2_dfrbp_1/D/capacitance", "5fF", "capacitance takes a non-negative number, not '5fF'"),
+    (KIT_CLOCK_RISE + "[0,0]", "410ps", "cell_rise takes a number, not '410ps'"),
+])
+def test_edit_of_the_kit_refuses_a_value_of_another_kind(kit_typical, address, value, message):
+    with pytest.raises(LibertyError, match=message):
+        edit(kit_typical, address, value)
+
+
+@pytest.mark.slow
+def test_edit_of_the_kit_shows_an_attribute_that_its_address_selects_by(kit_typical):
+    address = KIT_CLOCK_RISE.replace("/cell_rise", "/timing_type")
+    edited, old, new = operations.edit_report(kit_typical, address, "falling_edge")
+    assert (old, new) == ("rising_edge", "falling_edge")
+    assert value_at(edited, address.replace("=rising_edge", "=falling_edge")) == "falling_edge"
+
+
+# Early and late worst case
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_early_takes_the_least_delay_transition_and_capacitance_in_both_orders(corner, order):
+    print(f"early merge of two corners, order {order}")
+    merged = worst([corner, other_corner(corner)][::order], ["typ", "slow"][::order], "usher_early", early=True)
+    rise = table_at(merged, CLOCK_RISE)
+    assert rise.values[0, 0] == 0.11 and rise.values[2, 1] == 0.5 and rise.values[1, 1] == 0.58
+    transition = table_at(merged, RISE_TRANSITION)
+    assert transition.values[1, 0] == 0.03 and transition.values[2, 1] == 0.47
+    clock = merged.find("cell", "cases_dff").find("pin", "CLK")
+    assert clock.value("capacitance") == "0.0019" and clock.value("rise_capacitance") == "0.002"
+    assert merged.find("cell", "cases_dff").find("pin", "D").value("capacitance") == "0.0016"
+
+
+@pytest.mark.parametrize("early", [False, True])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_keeps_the_largest_constraint_power_and_leakage_in_both_modes(corner, early, order):
+    print(f"{'early' if early else 'late'} merge of two corners, order {order}")
+    merged = worst([corner, other_corner(corner)][::order], ["typ", "slow"][::order], "usher_worst", early=early)
+    setup = table_at(merged, SETUP_RISE)
+    assert setup.values[0, 0] == 0.07 and setup.values[2, 1] == 0.07 and setup.values[1, 0] == 0.04
+    assert table_at(merged, CLOCK_POWER).values.tolist() == [[0.011, 0.019], [0.013, 0.014], [0.015, 0.016]]
+    dff = merged.find("cell", "cases_dff")
+    leakage = {group.value("when"): group.value("value") for group in dff.groups("leakage_power")}
+    assert leakage == {"!CLK&!D&!Q": "400", "CLK&D&Q": "650"}
+    assert dff.value("cell_leakage_power") == "500"
+    assert dff.find("pin", "CLK").complex("rise_capacitance_range") == ["0.0015", "0.0021"]
+
+
+def test_worst_comment_says_its_mode(corner):
+    inputs = [corner, other_corner(corner)]
+    late = worst(inputs, ["typ", "slow"], "usher_worst").value("comment")
+    early = worst(inputs, ["typ", "slow"], "usher_early", early=True).value("comment")
+    print(f"  {late}\n  {early}")
+    assert late.startswith("usher-tables worst case of typ, slow for setup (read_liberty -max):")
+    assert early.startswith("usher-tables worst case of typ, slow for hold (read_liberty -min):")
+    assert "transition entry and every pin capacitance is the least" in early
+
+
+def test_worst_command_takes_early(tmp_path, corner):
+    second = tmp_path / "slow.lib"
+    second.write_text(write(other_corner(corner)))
+    output = tmp_path / "early.lib"
+    assert cli.main(["worst", "--early", str(CASES / "corner_a.lib"), str(second), "--corners", "typ", "slow",
+                     "--output", str(output)]) == 0
+    merged = parse_file(output)
+    assert merged.args == ["usher_worst_early"]
+    assert table_at(merged, CLOCK_RISE).values[2, 1] == 0.5
+
+
+def test_worst_of_the_samples_names_each_corner_by_its_library(tmp_path):
+    output = tmp_path / "worst.lib"
+    assert cli.main(["worst", *(str(SAMPLES / corner / "sg13g2_dfrbp_1.lib") for corner in ("typ", "slow", "fast")),
+                     "--output", str(output)]) == 0
+    comment = parse_file(output).value("comment")
+    print(f"  {comment}")
+    assert comment.startswith("usher-tables worst case of typ, slow, fast for setup")
+
+
+def test_worst_names_a_corner_by_its_operating_conditions(tmp_path, corner):
+    second = tmp_path / "slow.lib"
+    second.write_text(write(other_corner(corner)).replace("cases_typ", "cases_slow"))
+    output = tmp_path / "worst.lib"
+    assert cli.main(["worst", str(CASES / "corner_a.lib"), str(second), "--output", str(output)]) == 0
+    assert "worst case of cases_typ, cases_slow for setup" in parse_file(output).value("comment")
+
+
+def test_worst_refuses_two_inputs_of_one_corner_name(tmp_path, capsys, corner):
+    second = tmp_path / "slow.lib"
+    second.write_text(write(other_corner(corner)))
+    output = tmp_path / "worst.lib"
+    assert cli.main(["worst", str(CASES / "corner_a.lib"), str(second), "--output", str(output)]) == 1
+    message = capsys.readouterr().err
+    print(message)
+    assert "inputs 1 and 2 both have the corner name cases_typ" in message and "--corners" in message
+    assert not output.exists()
+    with pytest.raises(LibertyError, match="corner typ is named twice"):
+        worst([corner, other_corner(corner)], ["typ", "typ"], "usher_worst")
+
+
+@pytest.mark.parametrize("early", [[], ["--early"]])
+def test_worst_stops_on_a_missing_or_garbled_input(tmp_path, capsys, early):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text((CASES / "corner_a.lib").read_text().replace("capacitance : 0.0016;", "capacitance : 1.6fF;"))
+    output = tmp_path / "worst.lib"
+    for second, message in ((tmp_path / "absent.lib", "absent.lib: no such Liberty file"),
+                            (garbled, "cases_dff/pin (D)/capacitance: '1.6fF' is not a number")):
+        assert cli.main(["worst", *early, str(CASES / "corner_a.lib"), str(second), "--corners", "typ", "slow",
+                         "--output", str(output)]) == 1
+        assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_the_kit_corners_in_both_modes(tmp_path, kit_libraries, order):
+    corners = list(KIT_CORNERS)[::order]
+    subsets = []
+    for corner in corners:
+        subsets.append(tmp_path / f"{corner}.lib")
+        assert cli.main(["subset", str(kit_libraries[corner]), "--cells", *KIT_CELLS, "--output", str(subsets[-1])]) == 0
+    tables = [table_at(parse_file(path), KIT_CLOCK_RISE).values for path in subsets]
+    for mode, pick in (([], np.maximum), (["--early"], np.minimum)):
+        output = tmp_path / f"worst{''.join(mode)}.lib"
+        assert cli.main(["worst", *mode, *map(str, subsets), "--output", str(output)]) == 0
+        merged = parse_file(output)
+        print(f"  {merged.value('comment')}")
+        assert merged.value("comment").startswith(
+            f"usher-tables worst case of {', '.join(f'sg13g2_stdcell_{KIT_CORNERS[corner]}' for corner in corners)}")
+        assert np.array_equal(table_at(merged, KIT_CLOCK_RISE).values, pick.reduce(tables))

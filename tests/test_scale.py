@@ -402,6 +402,8 @@ def test_build_corner_is_written_as_before(build, capsys):
     print(capsys.readouterr().out)
     assert sorted(path.name for path in (build / "lib" / "ro_ss" / "cells").iterdir()) == ["cases_dff.lib", "cases_inv.lib"]
     assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
+    text = (build / "lib" / "ro_ss" / "usher_ro_ss.lib").read_text()
+    assert text.startswith("/* Written by usher-tables (usher scale). */\nlibrary (usher_ro_ss) {")
 
 
 def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):

@@ -75,6 +75,32 @@ def test_worst_entry_is_the_larger_of_typ_and_slow(tmp_path):
     assert np.array_equal(tables["worst"].values, np.maximum(tables["typ"].values, tables["slow"].values))
 
 
+def test_sta_takes_the_early_library_for_min_and_the_late_for_max(tmp_path):
+    inverters = [str(sample(corner).parent / "sg13g2_inv_1.lib") for corner in SAMPLE_CORNERS]
+    late, early = tmp_path / "usher_worst.lib", tmp_path / "usher_worst_early.lib"
+    assert cli.main(["worst", *inverters, "--output", str(late)]) == 0
+    assert cli.main(["worst", "--early", *inverters, "--output", str(early)]) == 0
+    print("sta reads the late library with -max and the early one with -min", flush=True)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "tests" / "sta" / "min_max_dcalc.tcl")],
+                            capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "USHER_MAX_LIBERTY": str(late), "USHER_MIN_LIBERTY": str(early),
+                                 "USHER_SLEW": "0.5", "USHER_LOAD": "0.05",
+                                 "USHER_NETLIST": str(ROOT / "tests" / "cases" / "sta" / "one_inverter.v")})
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"^usher analysis (\w+)\n(?:.*\n)*?Delay = (\S+)$", result.stdout, re.M))
+    assert set(found) == {"min", "max"}, result.stdout
+
+    # Fall delay of A to Y at 0.5 ns and 0.05 pF: fast's own for min, slow's own for max
+    ours = {}
+    for analysis, path in (("min", early), ("max", late), ("fast", inverters[2]), ("slow", inverters[1])):
+        library = parse_file(path)
+        table = resolve(library, "sg13g2_inv_1/Y/timing[related_pin=A]/cell_fall")[1]
+        ours[analysis] = Table.from_group(table, templates_of(library)).lookup(0.5, 0.05)
+    print(f"  OpenSTA min {found['min']} max {found['max']}, fast {ours['fast']:.6g}, slow {ours['slow']:.6g}")
+    assert float(found["min"]) == pytest.approx(ours["min"], rel=1e-5) and ours["min"] == ours["fast"]
+    assert float(found["max"]) == pytest.approx(ours["max"], rel=1e-5) and ours["max"] == ours["slow"]
+
+
 # Interpolation against OpenSTA's own
 
 

@@ -141,31 +141,54 @@ def count(number, noun):
     return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
-def write_library(path, library, verb, summary=None):
+def write_library(path, library, verb, summary=None, sources=None, note=None):
+    """Write a library behind its comment line; a file derived from sources keeps their opening comments first."""
     path = Path(path)
-    files.replace_text(path, f"/* Written by usher-tables (usher {verb}). */\n" + write_liberty(library))
+    if sources is None:
+        opening = f"/* Written by usher-tables (usher {verb}). */\n"
+    else:
+        comments = operations.opening_comments([source for _, source in sources])
+        names = ", ".join(Path(source_path).name for source_path, _ in sources)
+        line = f"Written by usher-tables (usher {verb}) from {names}" + (f": {note}" if note else "")
+
+        # Keep a file name or an address of the user's from ending the comment early
+        line = " ".join(line.split()).replace("*/", "* /")
+        opening = "".join(f"{comment}\n" for comment in comments) + f"/* {line}. */\n"
+    files.replace_text(path, opening + write_liberty(library))
     print(f"usher {verb}: {path}, {summary or count(len(cells_of(library)), 'cell')}")
 
 
 def command_edit(arguments):
     source = parse_file(arguments.library)
-    library = operations.edit(source, arguments.address, arguments.value)
-    old, new = (operations.value_at(item, arguments.address) for item in (source, library))
-    write_library(arguments.output, library, "edit", f"{arguments.address} from {old} to {new}")
+    library, old, new = operations.edit_report(source, arguments.address, arguments.value)
+    write_library(arguments.output, library, "edit", f"{arguments.address} from {old} to {new}",
+                  [(arguments.library, source)], f"{arguments.address} set to {new}")
 
 
 def command_subset(arguments):
-    library = operations.subset(parse_file(arguments.library), arguments.cells)
-    write_library(arguments.output, library, "subset")
+    source = parse_file(arguments.library)
+    library = operations.subset(source, arguments.cells)
+    write_library(arguments.output, library, "subset", sources=[(arguments.library, source)],
+                  note=f"cells {', '.join(operations.cell_names(library))}")
 
 
 def command_worst(arguments):
     libraries = [parse_file(path) for path in arguments.libraries]
-    corners = arguments.corners or [Path(path).stem.removeprefix(f"{write.LIBRARY_PREFIX}_") for path in arguments.libraries]
+    corners = arguments.corners
+    if corners is None:
+        corners = [operations.corner_name(library, f"{write.LIBRARY_PREFIX}_") for library in libraries]
+        for second, corner in enumerate(corners):
+            if corner in corners[:second]:
+                raise UsherError(f"inputs {corners.index(corner) + 1} and {second + 1} both have the corner name "
+                                 f"{corner} (from the library name or its default_operating_conditions); "
+                                 f"give each input its corner with --corners")
     if len(corners) != len(libraries):
         raise UsherError(f"{len(libraries)} libraries but {len(corners)} corner names")
-    library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{arguments.name}")
-    write_library(arguments.output, library, "worst")
+    name = arguments.name or ("worst_early" if arguments.early else "worst")
+    library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{name}", early=arguments.early)
+    mode = "for hold (read_liberty -min)" if arguments.early else "for setup (read_liberty -max)"
+    write_library(arguments.output, library, "worst", sources=list(zip(arguments.libraries, libraries)),
+                  note=f"worst case of {', '.join(corners)} {mode}")
 
 
 def command_scale(arguments):
@@ -174,10 +197,13 @@ def command_scale(arguments):
     if arguments.factor is not None:
         if not arguments.library or not arguments.output:
             raise UsherError("--factor needs a library and --output")
-        library = operations.scale(parse_file(arguments.library), arguments.factor)
+        source = parse_file(arguments.library)
+        library = operations.scale(source, arguments.factor)
         scaled = operations.scaled_cells(library)
         write_library(arguments.output, library, "scale",
-                      f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}")
+                      f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}",
+                      [(arguments.library, source)],
+                      f"time tables of {count(len(scaled), 'sequential cell')} scaled by {arguments.factor:g}")
         return
 
     # A die's period: each table between typ and the calibration corner on its side
@@ -414,7 +440,10 @@ def command_parsers():
                                       "[ROW,COLUMN] after a table sets one entry, counted from 0 (row of index_1, "
                                       "column of index_2), [INDEX] on a one-index table; an address ending in an "
                                       "attribute sets that attribute")
-    item.add_argument("value", help='new value: a number for an entry, rows such as "1, 2; 3, 4" for a table')
+    item.add_argument("value", help='new value: a number for an entry, rows such as "1, 2; 3, 4" for a table, '
+                                    "and for an attribute a value of the kind that the file holds there (a number, "
+                                    "a quoted string or a word); area, the pin capacitances, min_ and max_capacitance, "
+                                    "min_ and max_transition and the transition tables take no negative number")
     item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
 
     item = command("subset", "keep the header and the listed cells of any Liberty file",
@@ -424,13 +453,21 @@ def command_parsers():
     item.add_argument("--cells", nargs="+", required=True, metavar="CELL", help="cells that are kept")
     item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
 
-    item = command("worst", "take the largest value of every entry over libraries of several corners",
+    item = command("worst", "take the worst value of every entry over libraries of several corners",
                    "usher worst usher_typ.lib usher_slow.lib usher_fast.lib --corners typ slow fast "
                    "--output usher_worst.lib", command_worst, uses_build=False)
+    item.epilog = item.epilog.replace("example:", "examples:", 1)
+    item.epilog += ("\n  usher worst --early usher_typ.lib usher_slow.lib usher_fast.lib --output usher_worst_early.lib"
+                    "\n\nThe default keeps the largest delays and transitions, for setup (read_liberty -max). --early\n"
+                    "keeps the least delays, transitions and pin capacitances, for hold (read_liberty -min).\n"
+                    "Constraint tables, internal power and leakage keep the largest in both.")
     item.add_argument("libraries", nargs="+", metavar="LIBRARY", help="libraries with equal cells and index values")
     item.add_argument("--corners", nargs="+", metavar="CORNER",
-                      help="corner of each library (default: from the file name usher_CORNER.lib)")
-    item.add_argument("--name", default="worst", help="library name after usher_ (default: worst)")
+                      help="corner of each library (default: the library name after usher_, else its "
+                           "default_operating_conditions)")
+    item.add_argument("--early", action="store_true",
+                      help="keep the least delay, transition and pin capacitance, the worst case for hold")
+    item.add_argument("--name", help="library name after usher_ (default: worst, or worst_early with --early)")
     item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
 
     item = command("scale", "scale the tables of sequential cells by a factor, or typ to a die's ring period",

@@ -8,6 +8,7 @@ import re
 import numpy as np
 
 from .join import cells_of, header_of
+from .parser import comments_of
 from .table import Table, _format, templates_of
 from .tree import Attribute, ComplexAttribute, Group, LibertyError, unquote
 
@@ -17,6 +18,8 @@ POWER_TABLES = ("rise_power", "fall_power", "power")
 WORST_TABLES = TIME_TABLES + CONSTRAINT_TABLES + POWER_TABLES
 WORST_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power", "value")
 WORST_RANGES = ("rise_capacitance_range", "fall_capacitance_range")
+EARLY_TABLES = TIME_TABLES
+EARLY_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance")
 STORAGE_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 
 # Attributes that tell apart groups of one name inside a cell
@@ -26,7 +29,16 @@ KEYS = {
     "leakage_power": ("when",),
 }
 
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+# Values that edit refuses below zero, and attributes that hold logic even where they read as a number
+NON_NEGATIVE = ("area", "capacitance", "rise_capacitance", "fall_capacitance", "min_capacitance", "max_capacitance",
+                "min_transition", "max_transition", "rise_capacitance_range", "fall_capacitance_range",
+                "rise_transition", "fall_transition")
+EXPRESSIONS = ("function", "three_state", "x_function", "when", "sdf_cond", "clocked_on", "next_state",
+               "clear", "preset", "enable", "data_in", "related_pin")
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", re.ASCII)
+WORD = re.compile(r'[^\s"(),;{}\\]+')
+QUOTED = re.compile(r'(?:[^"\\]|\\[\s\S])*')
 STEP = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)(?:\[(?P<filters>[^\]]*)\])?$")
 
 
@@ -114,41 +126,124 @@ def resolve(library: Group, address: str) -> tuple[Group, object, tuple | None]:
 # Edit
 
 
-def _matrix(text: str, address: str) -> list[list[float]]:
+def _read_number(text: str) -> float | None:
+    if not NUMBER.fullmatch(text):
+        return None
+    number = float(text)
+    return number if math.isfinite(number) else None
+
+
+def _kind(name: str, written: str) -> str:
+    if name not in EXPRESSIONS and _read_number(unquote(written)) is not None:
+        return "a non-negative number" if name in NON_NEGATIVE else "a number"
+    return "a quoted string" if written.startswith('"') else "a word"
+
+
+def _typed(name: str, written: str, value: str, address: str) -> str:
+    """The value as the file will hold it, in the kind of the value written there now."""
+    kind = _kind(name, written)
+    quoted = written.startswith('"')
+    refused = LibertyError(f"address {address!r}: {name} takes {kind}, not {value!r}")
+    if kind == "a quoted string":
+        inner = value[1:-1] if len(value) >= 2 and value[0] == value[-1] == '"' else value
+        if not QUOTED.fullmatch(inner):
+            raise refused
+        return f'"{inner}"'
+    if kind == "a word":
+        if not WORD.fullmatch(value):
+            raise refused
+        return value
+
+    # A number may be given with the quotes that the file has around it
+    text = value.strip()
+    if quoted and len(text) >= 2 and text[0] == text[-1] == '"':
+        text = text[1:-1].strip()
+    number = _read_number(text)
+    if number is None or (number < 0 and name in NON_NEGATIVE):
+        raise refused
+    if number == 0:
+        text = text.lstrip("+-")
+    return f'"{text}"' if quoted else text
+
+
+def _typed_list(node: ComplexAttribute, value: str, address: str) -> list[str]:
+    # A list held in one quoted string, as index_1 ("0.02, 0.2, 1.5") is, keeps its one string
+    if len(node.values) == 1 and node.values[0].startswith('"') and "," in node.values[0]:
+        written = [item.strip() for item in unquote(node.values[0]).split(",")]
+        given = [item.strip() for item in unquote(value.strip()).split(",")]
+        if len(given) != len(written):
+            raise LibertyError(f"address {address!r}: {node.name} takes {len(written)} values, not {len(given)}")
+        return ['"' + ", ".join(_typed(node.name, old, new, address) for old, new in zip(written, given)) + '"']
+    given = [item.strip() for item in value.split(",")]
+    if len(given) != len(node.values):
+        raise LibertyError(f"address {address!r}: {node.name} takes {len(node.values)} values, not {len(given)}")
+    return [_typed(node.name, old, new, address) for old, new in zip(node.values, given)]
+
+
+def _table_number(name: str, text: str, address: str) -> float:
+    number = _read_number(text.strip())
+    if number is None:
+        raise LibertyError(f"address {address!r}: {name} takes a number, not {text!r}")
+    if number < 0 and name in NON_NEGATIVE:
+        raise LibertyError(f"address {address!r}: {name} takes a non-negative number, not {text!r}")
+    return number + 0.0
+
+
+def _matrix(name: str, text: str, address: str) -> list[list[float]]:
     rows = []
     for row in text.split(";"):
-        try:
-            rows.append([float(item) for item in row.replace(",", " ").split()])
-        except ValueError:
-            raise LibertyError(f"address {address!r}: table value {text!r} is not rows of numbers") from None
+        items = row.replace(",", " ").split()
+        numbers = [_read_number(item) for item in items]
+        if None in numbers:
+            raise LibertyError(f"address {address!r}: table value {text!r} is not rows of numbers")
+        if name in NON_NEGATIVE:
+            for item, number in zip(items, numbers):
+                if number < 0:
+                    raise LibertyError(f"address {address!r}: {name} takes non-negative numbers, not {item!r}")
+        rows.append([number + 0.0 for number in numbers])
     return rows
 
 
 def edit(library: Group, address: str, value: str) -> Group:
     """A copy of the library with the attribute, table or table entry at the address set to value."""
+    return edit_report(library, address, value)[0]
+
+
+def edit_report(library: Group, address: str, value: str) -> tuple[Group, str, str]:
+    """The edited copy, and the old and the new value as the library writes them.
+
+    The new value is read from the edited node itself, because an address that selects
+    by the edited attribute no longer matches once the value has changed."""
+    old = value_at(library, address)
     result = library.copy()
     parent, node, entry = resolve(result, address)
     templates = templates_of(result)
+    if entry is not None and not isinstance(node, Group):
+        raise LibertyError(f"address {address!r}: {node.name} is not a table")
 
     # simple and complex attributes
     if isinstance(node, Attribute):
-        if entry is not None:
-            raise LibertyError(f"address {address!r}: {node.name} is not a table")
-        quoted = node.value.startswith('"')
-        node.value = f'"{value}"' if quoted and not value.startswith('"') else value
-        return result
+        node.value = _typed(node.name, node.value, value, address)
+        return result, old, _shown(node, None, templates, address)
     if isinstance(node, ComplexAttribute):
-        if entry is not None:
-            raise LibertyError(f"address {address!r}: {node.name} is not a table")
-        node.values = [item.strip() for item in value.split(",")]
-        return result
+        if node.name == "values" and parent.complex("values") is not None:
+            table = address.rsplit("/", 1)[0]
+            raise LibertyError(f"address {address!r}: set a table through its group, {table} "
+                               f"or {table}[ROW,COLUMN]")
+        node.values = _typed_list(node, value, address)
+        if node.name in ("index_1", "index_2") and parent.complex("values") is not None:
+            try:
+                Table.from_group(parent, templates)
+            except LibertyError as error:
+                raise LibertyError(f"address {address!r}: {error}") from None
+        return result, old, _shown(node, None, templates, address)
 
     # tables: the whole values, or one entry
     if node.complex("values") is None:
         raise LibertyError(f"address {address!r}: group {node.name} is neither an attribute nor a table")
     table = Table.from_group(node, templates)
     if entry is None:
-        rows = _matrix(value, address)
+        rows = _matrix(node.name, value, address)
         if len({len(row) for row in rows}) != 1:
             raise LibertyError(f"address {address!r}: table rows of unequal length")
         values = np.array(rows, dtype=float)
@@ -158,23 +253,16 @@ def edit(library: Group, address: str, value: str) -> Group:
             Table(table.index_1, table.index_2, values)
         except LibertyError as error:
             raise LibertyError(f"address {address!r}: {error}") from None
-    else:
-        row, column = _entry(table, entry, address)
-        try:
-            number = float(value)
-        except ValueError:
-            raise LibertyError(f"address {address!r}: {value!r} is not a number") from None
-        values = table.values.copy()
-        values[row, column] = number
-        Table(table.index_1, table.index_2, values)
+        _set_values(node, values, bool(table.index_2))
+        return result, old, _shown(node, None, templates, address)
 
-        # Replace the one number in its row and keep every other entry as written
-        rows, line, token = _entry_token(node, table, row, column)
-        rows[line] = rows[line][:token.start()] + f"{number:.6g}" + rows[line][token.end():]
-        node.set("values", rows)
-        return result
-    _set_values(node, values, bool(table.index_2))
-    return result
+    # Replace the one number in its row and keep every other entry as written
+    row, column = _entry(table, entry, address)
+    number = _table_number(node.name, value, address)
+    rows, line, token = _entry_token(node, table, row, column)
+    rows[line] = rows[line][:token.start()] + f"{number:.6g}" + rows[line][token.end():]
+    node.set("values", rows)
+    return result, old, _shown(node, entry, templates, address)
 
 
 def _entry(table: Table, entry: tuple, address: str) -> tuple[int, int]:
@@ -197,6 +285,10 @@ def _entry_token(node: Group, table: Table, row: int, column: int) -> tuple[list
 def value_at(library: Group, address: str) -> str:
     """The attribute, table or table entry at an address, as the library writes it."""
     _, node, entry = resolve(library, address)
+    return _shown(node, entry, templates_of(library), address)
+
+
+def _shown(node, entry: tuple | None, templates: dict, address: str) -> str:
     if isinstance(node, Attribute):
         return node.value
     if isinstance(node, ComplexAttribute):
@@ -206,7 +298,7 @@ def value_at(library: Group, address: str) -> str:
         raise LibertyError(f"address {address!r}: group {node.name} is neither an attribute nor a table")
     if entry is None:
         return "; ".join(unquote(row.strip()) for row in rows)
-    table = Table.from_group(node, templates_of(library))
+    table = Table.from_group(node, templates)
     _, line, token = _entry_token(node, table, *_entry(table, entry, address))
     return token.group()
 
@@ -234,6 +326,17 @@ def subset(library: Group, names: list[str]) -> Group:
 
 def _library_name(library: Group) -> str:
     return unquote(library.args[0]) if library.args else "?"
+
+
+def cell_names(library: Group) -> list[str]:
+    return [unquote(cell.args[0]) for cell in cells_of(library) if cell.args]
+
+
+def opening_comments(sources: list[Group]) -> list[str]:
+    """The opening comment of one source as written, or each distinct comment of several in their order."""
+    if len(sources) == 1:
+        return [sources[0].opening] if sources[0].opening else []
+    return list(dict.fromkeys(comment for source in sources for comment in comments_of(source.opening)))
 
 
 # Worst-case merge
@@ -279,7 +382,8 @@ def _first_difference(first: list[str], other: list[str], corners: tuple[str, st
     return f"with {len(ours)} entries in {corners[0]} and {len(theirs)} in {corners[1]}"
 
 
-def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
+def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str], where: str,
+                  least: bool) -> Group:
     read = []
     for group, known in zip(tables, templates):
         try:
@@ -294,7 +398,7 @@ def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str]
                 texts = [", ".join(str(x) for x in index) for index in (ours, theirs)]
                 difference = _first_difference([texts[0]], [texts[1]], (corners[0], corner))
                 raise LibertyError(f"{where}: index values differ between the inputs, {name} {difference}")
-    values = np.maximum.reduce([table.values for table in read])
+    values = (np.minimum if least else np.maximum).reduce([table.values for table in read])
     result = tables[0].copy()
     _set_values(result, values, bool(first.index_2))
     return result
@@ -310,7 +414,8 @@ def _number(text: str, where: str) -> float:
     return number
 
 
-def _merge_group(groups: list[Group], templates: list[dict], corners: list[str], where: str) -> Group:
+def _merge_group(groups: list[Group], templates: list[dict], corners: list[str], where: str,
+                 early: bool) -> Group:
     keyed = [_keyed(group) for group in groups]
     for other in keyed[1:]:
         for key in set(other) ^ set(keyed[0]):
@@ -321,12 +426,13 @@ def _merge_group(groups: list[Group], templates: list[dict], corners: list[str],
         others = [item[key] for item in keyed]
         if isinstance(child, Group):
             if child.name in WORST_TABLES:
-                result.append(_merge_tables(others, templates, corners, here))
+                least = early and child.name in EARLY_TABLES
+                result.append(_merge_tables(others, templates, corners, here, least))
             else:
-                result.append(_merge_group(others, templates, corners, here))
+                result.append(_merge_group(others, templates, corners, here, early))
         elif isinstance(child, Attribute) and child.name in WORST_SCALARS:
-            largest = max(others, key=lambda item: _number(item.value, here))
-            result.append(largest.copy())
+            pick = min if early and child.name in EARLY_SCALARS else max
+            result.append(pick(others, key=lambda item: _number(item.value, here)).copy())
         elif isinstance(child, ComplexAttribute) and child.name in WORST_RANGES:
             pairs = [[_number(value, here) for value in item.values] for item in others]
             if any(len(pair) != 2 for pair in pairs):
@@ -352,10 +458,25 @@ def _units(library: Group) -> dict:
     return units
 
 
-def worst(libraries: list[Group], corners: list[str], name: str) -> Group:
-    """Entry by entry the largest table value and scalar of each cell over the corners."""
+def corner_name(library: Group, prefix: str) -> str:
+    """The library name after the prefix, else the default operating conditions, else the library name."""
+    name = _library_name(library)
+    if name.startswith(prefix) and len(name) > len(prefix):
+        return name[len(prefix):]
+    return library.value("default_operating_conditions") or name
+
+
+def worst(libraries: list[Group], corners: list[str], name: str, early: bool = False) -> Group:
+    """Entry by entry the worst value of each cell over the corners.
+
+    The default keeps the largest of every table and scalar, the worst case for setup. Early
+    keeps the least delay, transition and pin capacitance, the worst case for hold, and the
+    largest constraint, internal power and leakage as the default does."""
     if len(libraries) < 2 or len(libraries) != len(corners):
         raise LibertyError("a worst-case merge needs two or more libraries, each with its corner name")
+    for corner in corners:
+        if corners.count(corner) > 1:
+            raise LibertyError(f"corner {corner} is named twice; each input needs a corner name of its own")
     first_units = _units(libraries[0])
     for library, corner in zip(libraries[1:], corners[1:]):
         units = _units(library)
@@ -372,15 +493,20 @@ def worst(libraries: list[Group], corners: list[str], name: str) -> Group:
     # header of the first corner, whose operating conditions are kept
     header = header_of(libraries[0])
     header.args = [name]
-    header.set("comment", f'"usher-tables worst case of {", ".join(corners)}: every delay, transition, '
-                          f'constraint and internal power entry and every capacitance and leakage is the largest '
-                          f'over these corners. '
+    if early:
+        rule = ("for hold (read_liberty -min): every delay and transition entry and every pin capacitance is "
+                "the least over these corners, and every constraint and internal power entry and every leakage "
+                "is the largest")
+    else:
+        rule = ("for setup (read_liberty -max): every delay, transition, constraint and internal power entry and "
+                "every capacitance and leakage is the largest over these corners")
+    header.set("comment", f'"usher-tables worst case of {", ".join(corners)} {rule}. '
                           f'The operating conditions are those of {corners[0]}, the first input, because the '
                           f'merged tables belong to no single corner."')
     templates = [templates_of(library) for library in libraries]
     for cell in names[0]:
         groups = [library.find("cell", cell) for library in libraries]
-        header.append(_merge_group(groups, templates, corners, cell))
+        header.append(_merge_group(groups, templates, corners, cell, early))
     return header
 
 

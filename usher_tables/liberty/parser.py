@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from functools import lru_cache
 from pathlib import Path
 
@@ -25,6 +26,11 @@ TERMINAL_TEXT = {
     "_LINE_END": "a line end",
     "$END": "end of file",
 }
+
+
+# Block and line comments ahead of the first group, with the blanks between them
+COMMENT = re.compile(r"/\*[\s\S]*?\*/|//[^\n]*")
+OPENING = re.compile(rf"(?:\s*(?:{COMMENT.pattern}))*")
 
 
 class Builder(Transformer):
@@ -114,7 +120,18 @@ def parse(text: str, source: str = "<text>") -> Group:
 
     if top.name != "library":
         raise LibertyError(f"{source}:{top.line}:1: top group is '{top.name}', expected 'library'")
+    top.opening = opening_comment(text)
     return top
+
+
+def opening_comment(text: str) -> str:
+    """The comments ahead of the library group, as written, or an empty string."""
+    return OPENING.match(text).group().strip()
+
+
+def comments_of(opening: str) -> list[str]:
+    """Each block or line comment of an opening comment."""
+    return [comment.rstrip() for comment in COMMENT.findall(opening)]
 
 
 def parse_file(path: str | Path) -> Group:

@@ -40,16 +40,18 @@ class Group:
     """A Liberty group whose children keep their source order.
 
     Values are held as the exact source text, quotes included. Arguments
-    are compared without their quotes only in find().
+    are compared without their quotes only in find(). A library read from
+    text keeps the comments ahead of it in opening, as they were written.
     """
 
     name: str
     args: list[str] = field(default_factory=list)
     children: list = field(default_factory=list)
     line: int = field(default=0, compare=False, repr=False)
+    opening: str = field(default="", compare=False, repr=False)
 
     def copy(self) -> Group:
-        return Group(self.name, list(self.args), [child.copy() for child in self.children], self.line)
+        return Group(self.name, list(self.args), [child.copy() for child in self.children], self.line, self.opening)
 
     def label(self) -> str:
         text = f"{self.name} ({', '.join(self.args)})"

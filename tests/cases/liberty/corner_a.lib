@@ -21,6 +21,12 @@ library (cases_corner_a) {
     index_1 ("0.02, 0.2, 1.5");
     index_2 ("0.001, 0.1");
   }
+  lu_table_template (constraint_3x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.02, 0.2, 1.5");
+    index_2 ("0.02, 1.5");
+  }
   power_lut_template (power_3x2) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
@@ -62,11 +68,22 @@ library (cases_corner_a) {
     pin (D) {
       direction : input;
       capacitance : 0.0016;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x2) {
+          values ("0.05, 0.12", "0.04, 0.1", "0.02, 0.07");
+        }
+        fall_constraint (constraint_3x2) {
+          values ("0.06, 0.14", "0.05, 0.12", "0.03, 0.09");
+        }
+      }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
       max_capacitance : 0.1;
+      max_transition : 1.5;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

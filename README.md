@@ -84,12 +84,19 @@ The Liberty operations work on any Liberty file and write a new one.
 
 | Operation | Command |
 |---|---|
-| Edit | `usher edit LIB 'CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' 0.41 --output OUT` sets one table entry (row of `index_1`, column of `index_2`); a table with one index takes `[INDEX]`, without an entry the value is a whole table (`"1, 2; 3, 4"`), and an address ending in an attribute sets that attribute. It prints the old and the new value |
+| Edit | `usher edit LIB 'CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' 0.41 --output OUT` sets one table entry, counted from 0 (row of `index_1`, column of `index_2`). A table with one index takes `[INDEX]`, a value without an entry is a whole table (`"1, 2; 3, 4"`), and an address ending in an attribute sets that attribute. It prints the old and the new value |
 | Subset | `usher subset LIB --cells CELL ... --output OUT` keeps the header and the listed cells |
-| Worst case | `usher worst LIB ... --corners typ slow fast --output OUT` takes the largest value of every delay, transition, constraint and internal power entry, capacitance and leakage over the inputs, and stops on unequal units, index values or cells |
+| Worst case for setup | `usher worst LIB ... --output OUT` takes the largest value of every delay, transition, constraint and internal power entry, capacitance and leakage over the inputs, and stops on unequal units, index values or cells |
+| Worst case for hold | `usher worst --early LIB ... --output OUT` takes the least delay and transition entry and pin capacitance, and the largest constraint and internal power entry and leakage, as the setup case does |
 | Scale | `usher scale LIB --factor 1.2 --output OUT` multiplies `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` of the sequential cells (those with a storage group such as `ff`, `latch` or `statetable`, so the clock gates too) and prints how many it scaled |
 
-An address must match exactly one group or attribute, and an entry must lie inside the table, or the command stops and names the address. Where `usher worst` stops on a difference, it names the cell, the group and the first entry that differs, with its value in both corners.
+An address must match exactly one group or attribute, and an entry must lie inside the table, or the command stops and names the address. An address may select a group by the attribute that it sets (`timing[related_pin=CLK,timing_type=rising_edge]/timing_type`).
+
+A new value must be of the kind that the file holds there, or the command stops and names the attribute and the kind it takes. An attribute written as a number, quoted or not, takes a finite number without a unit (`5fF` is refused), and a quoted number stays quoted. `area`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `min_capacitance`, `max_capacitance`, `min_transition`, `max_transition`, the capacitance ranges and the entries of `rise_transition` and `fall_transition` tables take no negative number. Zero is accepted, and `-0` is written as `0`. A quoted string stays quoted, a bare word takes one word, and logic attributes such as `function` and `when` are strings even where they hold `0` or `1`. A negative number with an exponent must follow `--` (`-- -1e-3`), because the argument parser takes it for an option.
+
+The two worst-case libraries go to OpenSTA together, the setup case as `read_liberty -max usher_worst.lib` and the hold case as `read_liberty -min usher_worst_early.lib`. Both keep the largest constraint entries, because a larger setup or hold requirement is the pessimistic one in either analysis. Internal power and leakage are not timing figures, and both keep their largest value as the conservative one. A capacitance range becomes the widest range over the inputs. The header and operating conditions are those of the first input, and the library comment states the mode and the corners. A corner is named by `--corners`, else by the input's library name after `usher_` (`usher_typ` gives `typ`), else by its `default_operating_conditions`, and two inputs of one name are refused. Where `usher worst` stops on a difference, it names the cell, the group and the first entry that differs, with its value in both corners. The kit's typ, slow and fast libraries differ in the index values of some cells (`sg13g2_ebufn_2`), so you take a subset of the same cells of each before the merge.
+
+A file written by `usher edit`, `subset`, `scale --factor` or `worst` begins with the opening comment of its input, which for a kit library is its licence notice, and then a comment line that names the command, the input files and the change. `usher worst` keeps each distinct comment of its inputs once, in the order of the inputs. The libraries that the build writes (`usher write`, `merge` and `scale --period`) begin with their own line alone.
 
 `usher` is installed in `.venv/bin`, and `python -m usher_tables.cli` runs the same command. The Makefile holds the dependencies, so `make` repeats only the steps whose inputs changed. `make rewrite` writes the cell files again from the stored tables, and `make remeasure` measures the cells again first.
 
