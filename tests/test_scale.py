@@ -413,6 +413,8 @@ def test_build_corner_is_written_as_before(build, capsys):
     assert captured.err == ("usher scale: build/lib/ro_ss/cells/kept.lib is left as it is, "
                             "because usher scale did not write it for ro_ss\n")
     assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
+    text = (build / "lib" / "ro_ss" / "usher_ro_ss.lib").read_text()
+    assert text.startswith("/* Written by usher-tables (usher scale). */\nlibrary (usher_ro_ss) {")
 
 
 def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):
