@@ -117,16 +117,20 @@ remeasure: $(BUILD)/kit/$(CORNER).json .venv/installed
 	for cell in $(REMEASURE); do $(USHER) measure $(IN_BUILD) --corner $(CORNER) --cell $$cell || exit 1; done
 	$(MAKE) rewrite
 
-# Worst case of the direct corners, read by OpenSTA with no warning
+# Worst case of the direct corners for setup and for hold, each read by OpenSTA with no warning
 WORST_CORNERS = typ slow fast
 WORST = $(BUILD)/lib/worst/usher_worst.lib
+EARLY = $(BUILD)/lib/worst/usher_worst_early.lib
 
 worst: .venv/installed
 	place=0; for corner in $(WORST_CORNERS); do place=$$((place + 1)); \
 		$(MAKE) CORNER=$$corner CORNER_PLACE=$$place RUN_CORNERS=$(words $(WORST_CORNERS)) all || exit 1; done
 	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) \
 		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
+	$(USHER) worst --early --name worst_early --corners $(WORST_CORNERS) --output $(EARLY) \
+		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
 	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
+	USHER_LIBERTY=$(EARLY) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 
 # Full build, judged by signoff/full.toml
 full: signoff-build .venv/installed

@@ -287,6 +287,14 @@ def test_worst_prints_the_place_of_each_corner(tmp_path):
         assert f'echo "== measure sg13g2_inv_1 at {corner}: cell 1 of 4, corner {place} of 3"' in result.stdout
 
 
+def test_worst_writes_the_setup_and_the_hold_library_and_reads_both(tmp_path):
+    lines = make_dry_run(f"BUILD={tmp_path}", "worst").stdout.splitlines()
+    merges = [line for line in lines if "usher_tables.cli worst" in line]
+    assert len(merges) == 2 and "--early" not in merges[0] and "--early --name worst_early" in merges[1]
+    for library in ("usher_worst.lib", "usher_worst_early.lib"):
+        assert f"USHER_LIBERTY={tmp_path}/lib/worst/{library} sta -no_init -no_splash -exit tests/sta/read_library.tcl" in lines
+
+
 def test_full_refuses_another_build_folder_first():
     result = make_dry_run("full", "BUILD=elsewhere")
     assert result.stdout.splitlines()[0].startswith('test "elsewhere" = build || ')

@@ -447,6 +447,16 @@ def test_edit_of_the_attribute_that_its_address_selects_by(tmp_path, capsys, add
     assert value in output.read_text()
 
 
+@pytest.mark.parametrize("value, written", [("-0.5", "-0.5"), ("-1e-3", "-0.001"), ("-.25E+1", "-2.5")])
+@pytest.mark.parametrize("order", ["value first", "output first"])
+def test_edit_takes_a_negative_value_as_it_stands(tmp_path, capsys, value, written, order):
+    output = tmp_path / "edited.lib"
+    address = CLOCK_RISE + "[2,1]"
+    words = [address, value, "--output", str(output)] if order == "value first" else ["--output", str(output), address, value]
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), *words]) == 0
+    assert capsys.readouterr().out.strip().endswith(f"{address} from 0.83 to {written}")
+
+
 def test_edit_prints_a_whole_table(tmp_path, capsys):
     output = tmp_path / "edited.lib"
     address = "cases_inv/Y/timing/cell_fall"

@@ -537,6 +537,8 @@ def command_parsers():
     item = command("edit", "set one attribute, table or table entry of any Liberty file",
                    "usher edit lib.lib 'sg13g2_dfrbp_1/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise[2,3]' "
                    "0.41 --output edited.lib", command_edit, uses_build=False)
+    # Take a negative number with an exponent (-1e-9) as the value, as argparse does with -0.5
+    item._negative_number_matcher = re.compile(r"^-(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
     item.add_argument("library", help="Liberty file that is read")
     item.add_argument("address", help="CELL/PIN/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise; "
                                       "[ROW,COLUMN] after a table sets one entry, counted from 0 (row of index_1, "

@@ -14,7 +14,7 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 |---|---|
 | `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core) |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
-| `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case library `build/lib/worst/usher_worst.lib`, and reads it with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
+| `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case libraries `build/lib/worst/usher_worst.lib` (setup) and `build/lib/worst/usher_worst_early.lib` (hold), and reads each with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
 | `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` and `signoff run signoff/sdfbbp_both_asserted.toml` |
 
 `.ci/run` runs the build first (`make -j "$(nproc)"`), so that make installs the Python environment as it does on a fresh clone, then `make check`, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
@@ -103,7 +103,7 @@ The Liberty operations work on any Liberty file and write a new one.
 
 An address must match exactly one group or attribute, and an entry must lie inside the table, or the command stops and names the address. An address may select a group by the attribute that it sets (`timing[related_pin=CLK,timing_type=rising_edge]/timing_type`).
 
-A new value must be of the kind that the file holds there, or the command stops and names the attribute and the kind it takes. An attribute written as a number, quoted or not, takes a finite number without a unit (`5fF` is refused), and a quoted number stays quoted. `area`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `min_capacitance`, `max_capacitance`, `min_transition`, `max_transition`, the capacitance ranges and the entries of `rise_transition` and `fall_transition` tables take no negative number. Zero is accepted, and `-0` is written as `0`. A quoted string stays quoted, a bare word takes one word, and logic attributes such as `function` and `when` are strings even where they hold `0` or `1`. A negative number with an exponent must follow `--` (`-- -1e-3`), because the argument parser takes it for an option.
+A new value must be of the kind that the file holds there, or the command stops and names the attribute and the kind it takes. An attribute written as a number, quoted or not, takes a finite number without a unit (`5fF` is refused), and a quoted number stays quoted. `area`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `min_capacitance`, `max_capacitance`, `min_transition`, `max_transition`, the capacitance ranges and the entries of `rise_transition` and `fall_transition` tables take no negative number. Zero is accepted, and `-0` is written as `0`. A quoted string stays quoted, a bare word takes one word, and logic attributes such as `function` and `when` are strings even where they hold `0` or `1`. A negative value is given as it stands (`-0.5`, `-1e-3`).
 
 The two worst-case libraries go to OpenSTA together, the setup case as `read_liberty -max usher_worst.lib` and the hold case as `read_liberty -min usher_worst_early.lib`. Both keep the largest constraint entries, because a larger setup or hold requirement is the pessimistic one in either analysis. Internal power and leakage are not timing figures, and both keep their largest value as the conservative one. A capacitance range becomes the widest range over the inputs. The header and operating conditions are those of the first input, and the library comment states the mode and the corners. A corner is named by `--corners`, else by the input's library name after `usher_` (`usher_typ` gives `typ`), else by its `default_operating_conditions`, and two inputs of one name are refused. Where `usher worst` stops on a difference, it names the cell, the group and the first entry that differs, with its value in both corners. The kit's typ, slow and fast libraries differ in the index values of some cells (`sg13g2_ebufn_2`), so you take a subset of the same cells of each before the merge.
 

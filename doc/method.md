@@ -111,7 +111,7 @@ Without vectors, signoff's arcs check takes its sequences from the Liberty funct
 
 The project's bilinear lookup, which the grid refinement and the scale use, agrees with OpenSTA's: `tests/test_sta.py` runs `report_dcalc` (`tests/sta/dcalc.tcl`) on the inverter's `typ` sample at 0.5 ns and 50 fF and at 2.0 ns and 250 fF, off the grid in both axes and in the last interval of each, and the delays and slews of both edges agree within 1e-5.
 
-`usher worst` merges libraries of several corners entry by entry, and `make worst` merges `typ`, `slow` and `fast` into `build/lib/worst/usher_worst.lib` and reads it with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
+`usher worst` merges libraries of several corners entry by entry, keeping the largest delays and transitions for setup, and `usher worst --early` keeps the least delays, transitions and pin capacitances for hold. `make worst` merges `typ`, `slow` and `fast` both ways, into `build/lib/worst/usher_worst.lib` and `build/lib/worst/usher_worst_early.lib`, and reads each with OpenSTA through `tests/sta/read_library.tcl`, which fails on any warning. The two go to OpenSTA as `read_liberty -max` and `read_liberty -min`. The merged library keeps the header and operating conditions of its first input, and its `comment` says so.
 
 ## Second simulations
 
