@@ -1,7 +1,11 @@
 """Ring period, position along the ring axis and the scaled tables"""
 
 import math
+import os
 import re
+import signal
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +17,7 @@ from usher_tables.liberty import LibertyError, Table, cells_of, parse, parse_fil
 from usher_tables.liberty import write as write_liberty
 from usher_tables.liberty.operations import edit, interpolate, resolve, subset
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "liberty"
 KIT_CASES = Path(__file__).parent / "cases" / "kit"
 CLOCK_RISE = "cases_dff/Q/timing[related_pin=CLK,timing_type=rising_edge]/cell_rise"
@@ -578,6 +583,42 @@ def test_write_stopped_half_way_leaves_the_old_files_whole(build, tmp_path, monk
         cli.main(["scale", "--period", "600ps", *words])
     monkeypatch.setattr(Path, "write_text", original)
     print(f"{library}: stopped by {failure.__name__}")
+    assert files_of(tmp_path) == before
+
+
+KILLED_SCALE = """
+import os, signal, sys, time
+from pathlib import Path
+from usher_tables import cli
+
+original = Path.write_text
+
+def half(path, text, *args, **kwargs):
+    if path.name.startswith(sys.argv[1] + ".") and path.name.endswith(".partial"):
+        original(path, text[:len(text) // 2], *args, **kwargs)
+        os.kill(os.getpid(), signal.SIGTERM)
+        time.sleep(30)
+    return original(path, text, *args, **kwargs)
+
+Path.write_text = half
+sys.exit(cli.main(sys.argv[2:]))
+"""
+
+
+@pytest.mark.parametrize("words, library", [
+    (["--corner", "ro_ss"], "cases_inv.lib"), (["--name", "die42", "--output", "die42.lib"], "die42.lib"),
+], ids=["corner cell", "die"])
+def test_scale_killed_during_the_write_leaves_no_partial_file(build, tmp_path, words, library):
+    assert cli.main(["scale", "--period", "646.5ps", *words]) == 0
+    before = files_of(tmp_path)
+
+    # Kill a scale of its own process with SIGTERM once one file is half written
+    environment = {**os.environ, "PYTHONPATH": str(ROOT), "PDK": "ihp-sg13g2"}
+    command = [sys.executable, "-c", KILLED_SCALE, library, "scale", "--build", "build", "--period", "600ps", *words]
+    result = subprocess.run(command,
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=120)
+    print(f"{library}: exit {result.returncode}", result.stderr[-500:])
+    assert result.returncode == 128 + signal.SIGTERM
     assert files_of(tmp_path) == before
 
 

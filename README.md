@@ -85,7 +85,7 @@ Every file of a scale begins with a comment that names the die, and the library 
 library (usher_die42) {
 ```
 
-The files are written beside their targets and renamed only when every one of them is whole, so an interrupted or failed write leaves the old files as they were. A process killed by any other signal than an interrupt can leave a file ending in `.partial` beside a target, which you can delete. A scale of a build corner also removes the cell files of an earlier scale of that corner that it leaves out, and names any other file in `cells/`, which it leaves as it is.
+The files are written beside their targets and renamed only when every one of them is whole, so an interrupted, killed (`kill`, SIGTERM) or failed write leaves the old files as they were and removes its partial files. Only `kill -9` (SIGKILL), which no process can catch, can leave a file ending in `.partial` beside a target, which you can delete. A scale of a build corner also removes the cell files of an earlier scale of that corner that it leaves out, and names any other file in `cells/`, which it leaves as it is.
 
 A period with no unit, not positive (`-1ps`), or past 1.1 of the way to mos_ss or mos_ff is refused with the accepted range in picoseconds. Each printed end is rounded inward to 0.1 ps, so you can give it back as it stands. A scale that leaves out every cell of the reference (a calibration corner that shares no cell with it) is refused too. A refused scale removes the files that an earlier scale wrote for the same die, and lists them, so that they are not taken for this die's. It removes only a file whose first two lines are exactly those above for that die, which is the library at `--output`, or for a build corner its library and its cell files. A file of any other origin at `--output` (a merged library, a library of another die or of another tool) is left byte for byte. A fast die needs the ring at mos_ff (`usher ring --die mos_ff`, or `make build/ring/mos_ff.txt`) and the corner `cal_ff`, which you build with `make CORNER=cal_ff all`.
 
