@@ -4,9 +4,11 @@ import argparse
 import fcntl
 import os
 import re
+import signal
 import stat
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -509,6 +511,16 @@ def test_a_reader_of_a_replaced_file_keeps_the_whole_old_text(tmp_path):
         assert reader.read() == "old\n"
     assert path.read_text() == "new\n"
     assert sorted(item.name for item in path.parent.iterdir()) == ["typ.json"]
+
+
+def test_a_write_leaves_the_termination_handler_as_it_was_and_runs_in_a_thread(tmp_path):
+    before = signal.getsignal(signal.SIGTERM)
+    files.replace_text(tmp_path / "main.txt", "main\n")
+    assert signal.getsignal(signal.SIGTERM) is before
+    worker = threading.Thread(target=files.replace_text, args=(tmp_path / "thread.txt", "thread\n"))
+    worker.start()
+    worker.join()
+    assert (tmp_path / "thread.txt").read_text() == "thread\n" and signal.getsignal(signal.SIGTERM) is before
 
 
 def test_output_through_a_link_writes_the_linked_file(tmp_path):

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import signal
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -624,20 +623,12 @@ def main(argv=None):
             words.append(word)
 
     arguments = parser.parse_args(words)
-
-    # End on kill's signal as on an interrupt, so that a write stopped half way removes its partial files
-    def terminated(number, frame):
-        raise SystemExit(128 + number)
-
-    previous = signal.signal(signal.SIGTERM, terminated)
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
             PreflightError, RenderError, SimulationError, ring.RingError, files.FileError, FileNotFoundError) as error:
         print(f"usher {arguments.command}: {error}", file=sys.stderr)
         return 1
-    finally:
-        signal.signal(signal.SIGTERM, previous)
     return 0
 
 

@@ -2,6 +2,8 @@
 
 import fcntl
 import os
+import signal
+import threading
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -32,17 +34,38 @@ def replace_texts(texts):
     # Remove the partial files of a write that stops half way
     partials = []
     try:
-        for path, text in targets:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
-            partials.append(partial)
-            partial.write_text(text)
-        for partial, (path, _) in zip(partials, targets):
-            os.replace(partial, path)
+        with terminated_as_interrupted():
+            for path, text in targets:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+                partials.append(partial)
+                partial.write_text(text)
+            for partial, (path, _) in zip(partials, targets):
+                os.replace(partial, path)
     except BaseException:
         for partial in partials:
             partial.unlink(missing_ok=True)
         raise
+
+
+@contextmanager
+def terminated_as_interrupted():
+    """Turn SIGTERM into an exception while files are written, so that kill leaves no partial file.
+
+    Only the main thread can take a signal handler, and outside the write kill ends the
+    process at once as before, so a killed grid or measurement does not wait for its runs."""
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+
+    def terminated(number, frame):
+        raise SystemExit(128 + number)
+
+    previous = signal.signal(signal.SIGTERM, terminated)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
 
 def update_text(path, text):
