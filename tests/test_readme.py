@@ -59,7 +59,8 @@ def test_every_usher_line_of_the_readme_parses(line):
 def test_every_make_line_of_the_readme_is_a_known_goal(line, tmp_path):
     # make -n prints the recipes without running them; a goal that is not defined stops it
     environment = {name: text for name, text in os.environ.items() if not name.startswith("MAKE")}
-    command = re.sub(r"^((?:[A-Z_]+=\S+ )*)make ", r"\1make -n ", line)
+    command = re.sub(r"^((?:[A-Z_]+=\S+ )*)make(?= |$)", r"\1make -n", line)
+    assert " -n" in command, f"{line!r} would run the build, not print it"
     result = subprocess.run(["bash", "-c", command], cwd=ROOT, capture_output=True, text=True, timeout=180,
                             env=environment)
     print(result.stdout[-2000:], result.stderr[-2000:])
