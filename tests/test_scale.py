@@ -414,7 +414,7 @@ def test_build_corner_is_written_as_before(build, capsys):
                             "because usher scale did not write it for ro_ss\n")
     assert parse_file(build / "lib" / "ro_ss" / "usher_ro_ss.lib").args == ["usher_ro_ss"]
     text = (build / "lib" / "ro_ss" / "usher_ro_ss.lib").read_text()
-    assert text.startswith("/* Written by usher-tables (usher scale). */\nlibrary (usher_ro_ss) {")
+    assert text.startswith("/* Written by usher-tables (usher scale) for ro_ss. */\nlibrary (usher_ro_ss) {")
 
 
 def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):
