@@ -160,6 +160,15 @@ def test_edit_takes_a_value_of_the_attribute_kind(corner, address, value, writte
     assert value_at(edit(corner, address, value), address) == written
 
 
+@pytest.mark.parametrize("index", ["0.01, 0.01, 1.5", "0.2, 0.01, 1.5"], ids=["equal", "falling"])
+def test_edit_refuses_an_index_that_does_not_rise(corner, index):
+    address = "cases_dff/Q/timing[related_pin=CLK]/cell_rise/index_1"
+    print(f"edit {address} to {index!r}")
+    with pytest.raises(LibertyError, match="index_1 does not rise strictly"):
+        edit(corner, address, index)
+    assert value_at(edit(corner, address, "0.01, 0.0101, 1.5"), address) == '"0.01, 0.0101, 1.5"'
+
+
 def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
     text = (CASES / "corner_a.lib").read_text()
     library = parse(text.replace("area : 40.5;", 'area : "40.5";').replace('function : "IQ"', 'function : "1"'))
@@ -167,6 +176,14 @@ def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
     with pytest.raises(LibertyError, match="area takes a non-negative number, not 'abc'"):
         edit(library, "cases_dff/area", "abc")
     assert value_at(edit(library, "cases_dff/Q/function", "IQ"), "cases_dff/Q/function") == '"IQ"'
+
+
+@pytest.mark.parametrize("constant", ["0", "1"])
+def test_edit_takes_logic_for_a_when_that_reads_as_a_number(constant):
+    text = (CASES / "corner_a.lib").read_text().replace('when : "CLK&D&Q";', f'when : "{constant}";')
+    address = f"cases_dff/leakage_power[when={constant}]/when"
+    print(f"edit {address} to CLK&!D")
+    assert value_at(edit(parse(text), address, "CLK&!D"), "cases_dff/leakage_power[when=CLK&!D]/when") == '"CLK&!D"'
 
 
 # Subset
@@ -259,6 +276,13 @@ def test_worst_is_the_same_in_both_orders(corner):
     one = worst([corner, second], ["typ", "slow"], "usher_worst")
     other = worst([second, corner], ["typ", "slow"], "usher_worst")
     assert one.find("cell", "cases_dff") == other.find("cell", "cases_dff")
+
+
+@pytest.mark.parametrize("corners", [["typ", "slow", "slow"], ["slow", "typ", "slow"]])
+def test_worst_refuses_a_corner_named_twice_at_any_place(corner, corners):
+    print(f"merging three inputs named {', '.join(corners)}")
+    with pytest.raises(LibertyError, match="corner slow is named twice"):
+        worst([corner, other_corner(corner), corner], corners, "usher_worst")
 
 
 def test_worst_header_names_its_corners(corner):

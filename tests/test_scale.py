@@ -417,6 +417,14 @@ def test_build_corner_is_written_as_before(build, capsys):
     assert text.startswith("/* Written by usher-tables (usher scale) for ro_ss. */\nlibrary (usher_ro_ss) {")
 
 
+def test_scale_prints_where_the_die_lies_on_the_ring_axis(build, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert re.search(r"^usher scale: ro_ss at period 646\.5 ps, k = 1\.11\d*, a = 0\.5, calibrated at cal_ss \(mos_ss\)$",
+                     out, re.M)
+
+
 def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):
     build.rename(tmp_path / "other")
     assert cli.main(["scale", "--build", "other", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
