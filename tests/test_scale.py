@@ -688,6 +688,24 @@ def test_die_beside_the_build_library_folder_is_written(build, tmp_path, output)
     assert files_of(build / "lib") == before
 
 
+@pytest.mark.parametrize("rings_words, output, folder", [
+    ([], "build/ring/mos_tt.txt", "build/ring"), ([], "build/ring/die42.lib", "build/ring"),
+    (["--rings", "rings"], "rings/mos_ss.txt", "rings"), ([], "linked_ring.txt", "build/ring"),
+], ids=["reference ring", "ring folder", "rings given", "linked ring"])
+def test_die_over_the_rings_that_the_scale_reads_is_refused(build, tmp_path, capsys, rings_words, output, folder):
+    (tmp_path / "rings").mkdir()
+    (tmp_path / "rings" / "mos_tt.txt").write_bytes((build / "ring" / "mos_tt.txt").read_bytes())
+    (tmp_path / "rings" / "mos_ss.txt").write_bytes((build / "ring" / "mos_ss.txt").read_bytes())
+    (tmp_path / "linked_ring.txt").symlink_to(build / "ring" / "mos_tt.txt")
+    before = files_of(tmp_path)
+
+    assert cli.main(["scale", *rings_words, "--period", "642.8ps", "--name", "die42", "--output", output]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"usher scale: --output {output} lies in {folder}, which holds the rings that the scale reads" in error
+    assert files_of(tmp_path) == before
+
+
 # Wired ring, in ngspice
 
 

@@ -286,6 +286,12 @@ def scale_target(arguments):
     if output.resolve().is_relative_to(folder.resolve()):
         raise UsherError(f"--output {output} lies in {folder}, which holds the build's corners; write the die's "
                          f"library outside {folder}, or scale a corner of the build with --corner alone")
+
+    # Keep it off the rings that the scale reads, which a library written there would replace
+    rings = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+    if output.resolve().is_relative_to(rings.resolve()):
+        raise UsherError(f"--output {output} lies in {rings}, which holds the rings that the scale reads; write the "
+                         f"die's library outside {rings}")
     return arguments.name, item.reference if item else "typ", output, None
 
 

@@ -76,7 +76,7 @@ usher scale --period 642.8ps --name die42 --output die42.lib
 
 The library is named `usher_die42`, and its comment gives the period, `k`, `a` and the calibration corner. It is written to the given file alone, with no per-cell files. The tables of `typ` are scaled unless `--corner` names a scaled corner, whose reference is then scaled. Without `--name`, `usher scale --period P --corner ro_ss` writes the build's corner `ro_ss` to `build/lib/ro_ss`, as `make` and `make rescale` do.
 
-The scale to a period reads the build's corners, the reference and the calibration corner from their cell files in `build/lib/CORNER/cells`, and never a library file of yours. A library named together with `--period` is therefore refused. To scale a library of your own, give it with `--factor` (see the Liberty operations below), which in turn refuses `--corner`, `--name` and `--rings`. A die of your own is never written into the build's `lib/` folder, so an `--output` that lies in it is refused, with links and `..` resolved. Write the die elsewhere (`build/die42.lib` is accepted), or scale a corner of the build with `--corner` alone.
+The scale to a period reads the build's corners, the reference and the calibration corner from their cell files in `build/lib/CORNER/cells`, and never a library file of yours. A library named together with `--period` is therefore refused. To scale a library of your own, give it with `--factor` (see the Liberty operations below), which in turn refuses `--corner`, `--name` and `--rings`. A die of your own is never written into the build's `lib/` folder or into the folder of the rings that the scale reads (`build/ring`, or the one given with `--rings`), so an `--output` that lies in either is refused, with links and `..` resolved. Write the die elsewhere (`build/die42.lib` is accepted), or scale a corner of the build with `--corner` alone.
 
 Every file of a scale begins with a comment that names the die, and the library is named after it.
 
