@@ -133,6 +133,9 @@ def test_edit_table_of_wrong_shape_fails(corner):
     ("cases_dff/CLK/rise_capacitance_range", "-1e-9, 0.002", "rise_capacitance_range takes a non-negative number"),
     ("cases_dff/CLK/rise_capacitance_range", "0.0015", "rise_capacitance_range takes 2 values, not 1"),
     ("cases_dff/Q/direction", "out put", "direction takes a word, not 'out put'"),
+    ("cases_dff/Q/direction", "output;", "direction takes a word, not 'output;'"),
+    ("cases_dff/Q/direction", "out{", "direction takes a word, not 'out{'"),
+    ("cases_dff/Q/direction", "(output)", "direction takes a word, not '\\(output\\)'"),
     ("cases_dff/Q/function", 'I"Q', "function takes a quoted string"),
     (CLOCK_RISE + "/values", "1, 2", r"set a table through its group, cases_dff/Q/timing\[.*\]/cell_rise"),
 ])

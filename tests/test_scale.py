@@ -497,6 +497,19 @@ def test_refused_scale_removes_the_library_of_an_earlier_scale(build, capsys, pe
     assert "removed" not in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("period, status", [("646.5ps", 0), ("7130ps", 1)], ids=["written", "refused"])
+def test_scale_leaves_a_link_in_the_cell_folder(build, tmp_path, capsys, period, status):
+    # The link names a file that begins as the corner's own, so only the link tells it apart
+    (tmp_path / "elsewhere.lib").write_text(f"{EARLIER_RO_SS}}}\n")
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "linked.lib").symlink_to(tmp_path / "elsewhere.lib")
+
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == status
+    print(capsys.readouterr().err)
+    assert (build / "lib" / "ro_ss" / "cells" / "linked.lib").is_symlink()
+    assert (tmp_path / "elsewhere.lib").read_text() == f"{EARLIER_RO_SS}}}\n"
+
+
 def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsys):
     assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "die42.lib"]) == 0
     capsys.readouterr()
