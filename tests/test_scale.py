@@ -510,6 +510,19 @@ def test_scale_leaves_a_link_in_the_cell_folder(build, tmp_path, capsys, period,
     assert (tmp_path / "elsewhere.lib").read_text() == f"{EARLIER_RO_SS}}}\n"
 
 
+@pytest.mark.parametrize("period, status", [("646.5ps", 0), ("7130ps", 1)], ids=["written", "refused"])
+def test_scale_leaves_a_cell_file_that_is_not_utf8(build, capsys, period, status):
+    foreign = b"/* \xe9crit par un autre outil */\nlibrary (other) {\n}\n"
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "latin.lib").write_bytes(foreign)
+
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == status
+    err = capsys.readouterr().err
+    print(err)
+    assert "Traceback" not in err
+    assert (build / "lib" / "ro_ss" / "cells" / "latin.lib").read_bytes() == foreign
+
+
 def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsys):
     assert cli.main(["scale", "--period", "646.5ps", "--name", "die42", "--output", "die42.lib"]) == 0
     capsys.readouterr()
