@@ -129,6 +129,8 @@ def test_edit_table_of_wrong_shape_fails(corner):
     (RISE_TRANSITION + "[0,0]", "-1e-9", "rise_transition takes a non-negative number, not '-1e-9'"),
     (FALL_TRANSITION + "[2,1]", "-1e-9", "fall_transition takes a non-negative number, not '-1e-9'"),
     (RISE_TRANSITION, "0.1, 0.2; 0.3, -1e-9; 0.5, 0.6", "rise_transition takes non-negative numbers, not '-1e-9'"),
+    (RISE_TRANSITION, "-1e-9, 0.2; 0.3, 0.4; 0.5, 0.6", "rise_transition takes non-negative numbers, not '-1e-9'"),
+    (FALL_TRANSITION, "0.1, 0.2; 0.3, 0.4; -0.5, 0.6", "fall_transition takes non-negative numbers, not '-0.5'"),
     (CLOCK_RISE, "0.1, 0.2; 0.3, nan; 0.5, 0.6", "is not rows of numbers"),
     ("cases_dff/CLK/rise_capacitance_range", "-1e-9, 0.002", "rise_capacitance_range takes a non-negative number"),
     ("cases_dff/CLK/rise_capacitance_range", "0.0015", "rise_capacitance_range takes 2 values, not 1"),
