@@ -444,6 +444,13 @@ def test_kit_names_the_kits_cells_and_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("cells", [["sg13g2_inv_1", "sg13g2_inv_1"], ["sg13g2_dllr_1", "sg13g2_inv_1", "sg13g2_dllr_1"]])
+def test_kit_refuses_a_cell_twice_before_it_makes_the_folder(tmp_path, capsys, cells):
+    assert run_kit(*cells) == 1
+    assert f"cell list names a cell twice: {', '.join(cells)}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
 @pytest.mark.parametrize("command", ["measure", "write", "grid"])
 def test_a_cell_outside_the_kit_is_named_with_the_kits_cells(command, facts_file, capsys):
     assert run_kit("sg13g2_inv_1") == 0
