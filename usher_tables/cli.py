@@ -88,7 +88,9 @@ def command_kit(arguments):
     direct_corner(arguments.corner)
     path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
 
-    # Refuse a cell that the kit lacks before the lock or the folder is made
+    # Refuse a cell named twice or one that the kit lacks before the lock or the folder is made
+    if len(set(arguments.cells)) != len(arguments.cells):
+        raise UsherError(f"cell list names a cell twice: {', '.join(arguments.cells)}")
     root = kit.Kit.from_env()
     source, library = kit.corner_library(root, arguments.corner)
     refusal = kit.unknown_cells(library, arguments.cells, source)
