@@ -502,6 +502,19 @@ def test_edit_refusal_writes_nothing(tmp_path, capsys):
     assert not output.exists()
 
 
+@pytest.mark.parametrize("output", ["plain.txt/edited.lib", "plain.txt/deeper/edited.lib"])
+def test_edit_into_a_folder_that_is_a_file_is_refused(tmp_path, capsys, output):
+    (tmp_path / "plain.txt").write_text("a file, not a folder\n")
+    before = sorted(tmp_path.rglob("*"))
+    address = CLOCK_RISE + "[0,1]"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "0.6", "--output", str(tmp_path / output)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{tmp_path / 'plain.txt'} is not a folder" in error
+    assert sorted(tmp_path.rglob("*")) == before
+    assert (tmp_path / "plain.txt").read_text() == "a file, not a folder\n"
+
+
 def test_commands_write_their_files(tmp_path, capsys):
     source = str(CASES / "corner_a.lib")
     assert cli.main(["edit", source, CLOCK_RISE + "[0,1]", "0.6", "--output", str(tmp_path / "edited.lib")]) == 0
