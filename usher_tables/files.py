@@ -27,6 +27,9 @@ def replace_texts(texts):
             path = path.resolve()
         if path.exists() and not path.is_file():
             raise FileError(f"{path} is not a regular file, so it is not written")
+        folder = next(parent for parent in path.parents if parent.exists())
+        if not folder.is_dir():
+            raise FileError(f"{folder} is not a folder, so {path} is not written")
         targets.append((path, text))
 
     # Remove the partial files of a write that stops half way
