@@ -253,12 +253,14 @@ def test_merge_takes_a_number_by_its_value(typ_build):
 
 def test_merge_refusals(typ_build, capsys):
     typical = SAMPLES / "typ" / "sg13g2_inv_1.lib"
-    assert merge(typical, corner="ro_ss") == 1
-    assert "corner ro_ss is scaled from typ, and usher scale writes its library" in capsys.readouterr().err
+    with pytest.raises(SystemExit, match="2"):
+        merge(typical, corner="ro_ss")
+    assert "corner ro_ss is scaled from typ and is not measured; usher scale --corner ro_ss" in capsys.readouterr().err
     assert merge(typical, corner="slow") == 1
     assert "no kit facts of slow in build/kit/slow.json" in capsys.readouterr().err
-    assert merge(typical, corner="nocorner") == 1
-    assert "unknown corner 'nocorner'" in capsys.readouterr().err
+    with pytest.raises(SystemExit, match="2"):
+        merge(typical, corner="nocorner")
+    assert "unknown corner 'nocorner'; the measured corners are typ, slow, fast, cal_ss" in capsys.readouterr().err
     assert merge() == 1
     assert "no cell files given" in capsys.readouterr().err
     assert merge(typical, typ_build / "absent.lib") == 1
@@ -322,9 +324,13 @@ def test_pin_without_both_edges_fails():
 
 
 def test_scaled_corner_is_refused(capsys):
-    assert cli.main(["measure", "--corner", "ro_ss", "--cell", "sg13g2_dfrbp_1"]) == 1
-    assert "usher measure: corner ro_ss is scaled from typ and is not measured; usher scale --corner ro_ss" in capsys.readouterr().err
-    assert cli.main(["measure", "--corner", "nocorner", "--cell", "sg13g2_dfrbp_1"]) == 1
+    # The corner is refused by the argument parser, which exits with status 2
+    with pytest.raises(SystemExit, match="2"):
+        cli.main(["measure", "--corner", "ro_ss", "--cell", "sg13g2_dfrbp_1"])
+    assert "corner ro_ss is scaled from typ and is not measured; usher scale --corner ro_ss" in capsys.readouterr().err
+    with pytest.raises(SystemExit, match="2"):
+        cli.main(["measure", "--corner", "nocorner", "--cell", "sg13g2_dfrbp_1"])
+    assert "unknown corner 'nocorner'" in capsys.readouterr().err
 
 
 # Latch
