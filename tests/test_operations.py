@@ -129,10 +129,15 @@ def test_edit_table_of_wrong_shape_fails(corner):
     (RISE_TRANSITION + "[0,0]", "-1e-9", "rise_transition takes a non-negative number, not '-1e-9'"),
     (FALL_TRANSITION + "[2,1]", "-1e-9", "fall_transition takes a non-negative number, not '-1e-9'"),
     (RISE_TRANSITION, "0.1, 0.2; 0.3, -1e-9; 0.5, 0.6", "rise_transition takes non-negative numbers, not '-1e-9'"),
+    (RISE_TRANSITION, "-1e-9, 0.2; 0.3, 0.4; 0.5, 0.6", "rise_transition takes non-negative numbers, not '-1e-9'"),
+    (FALL_TRANSITION, "0.1, 0.2; 0.3, 0.4; -0.5, 0.6", "fall_transition takes non-negative numbers, not '-0.5'"),
     (CLOCK_RISE, "0.1, 0.2; 0.3, nan; 0.5, 0.6", "is not rows of numbers"),
     ("cases_dff/CLK/rise_capacitance_range", "-1e-9, 0.002", "rise_capacitance_range takes a non-negative number"),
     ("cases_dff/CLK/rise_capacitance_range", "0.0015", "rise_capacitance_range takes 2 values, not 1"),
     ("cases_dff/Q/direction", "out put", "direction takes a word, not 'out put'"),
+    ("cases_dff/Q/direction", "output;", "direction takes a word, not 'output;'"),
+    ("cases_dff/Q/direction", "out{", "direction takes a word, not 'out{'"),
+    ("cases_dff/Q/direction", "(output)", "direction takes a word, not '\\(output\\)'"),
     ("cases_dff/Q/function", 'I"Q', "function takes a quoted string"),
     (CLOCK_RISE + "/values", "1, 2", r"set a table through its group, cases_dff/Q/timing\[.*\]/cell_rise"),
 ])
@@ -160,6 +165,15 @@ def test_edit_takes_a_value_of_the_attribute_kind(corner, address, value, writte
     assert value_at(edit(corner, address, value), address) == written
 
 
+@pytest.mark.parametrize("index", ["0.01, 0.01, 1.5", "0.2, 0.01, 1.5"], ids=["equal", "falling"])
+def test_edit_refuses_an_index_that_does_not_rise(corner, index):
+    address = "cases_dff/Q/timing[related_pin=CLK]/cell_rise/index_1"
+    print(f"edit {address} to {index!r}")
+    with pytest.raises(LibertyError, match="index_1 does not rise strictly"):
+        edit(corner, address, index)
+    assert value_at(edit(corner, address, "0.01, 0.0101, 1.5"), address) == '"0.01, 0.0101, 1.5"'
+
+
 def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
     text = (CASES / "corner_a.lib").read_text()
     library = parse(text.replace("area : 40.5;", 'area : "40.5";').replace('function : "IQ"', 'function : "1"'))
@@ -167,6 +181,14 @@ def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
     with pytest.raises(LibertyError, match="area takes a non-negative number, not 'abc'"):
         edit(library, "cases_dff/area", "abc")
     assert value_at(edit(library, "cases_dff/Q/function", "IQ"), "cases_dff/Q/function") == '"IQ"'
+
+
+@pytest.mark.parametrize("constant", ["0", "1"])
+def test_edit_takes_logic_for_a_when_that_reads_as_a_number(constant):
+    text = (CASES / "corner_a.lib").read_text().replace('when : "CLK&D&Q";', f'when : "{constant}";')
+    address = f"cases_dff/leakage_power[when={constant}]/when"
+    print(f"edit {address} to CLK&!D")
+    assert value_at(edit(parse(text), address, "CLK&!D"), "cases_dff/leakage_power[when=CLK&!D]/when") == '"CLK&!D"'
 
 
 # Subset
@@ -259,6 +281,13 @@ def test_worst_is_the_same_in_both_orders(corner):
     one = worst([corner, second], ["typ", "slow"], "usher_worst")
     other = worst([second, corner], ["typ", "slow"], "usher_worst")
     assert one.find("cell", "cases_dff") == other.find("cell", "cases_dff")
+
+
+@pytest.mark.parametrize("corners", [["typ", "slow", "slow"], ["slow", "typ", "slow"]])
+def test_worst_refuses_a_corner_named_twice_at_any_place(corner, corners):
+    print(f"merging three inputs named {', '.join(corners)}")
+    with pytest.raises(LibertyError, match="corner slow is named twice"):
+        worst([corner, other_corner(corner), corner], corners, "usher_worst")
 
 
 def test_worst_header_names_its_corners(corner):
@@ -471,6 +500,19 @@ def test_edit_refusal_writes_nothing(tmp_path, capsys):
     assert cli.main(["edit", str(CASES / "corner_a.lib"), CLOCK_RISE + "[2]", "0.97", "--output", str(output)]) == 1
     assert "an entry of a 3 by 2 table is [ROW,COLUMN]" in capsys.readouterr().err
     assert not output.exists()
+
+
+@pytest.mark.parametrize("output", ["plain.txt/edited.lib", "plain.txt/deeper/edited.lib"])
+def test_edit_into_a_folder_that_is_a_file_is_refused(tmp_path, capsys, output):
+    (tmp_path / "plain.txt").write_text("a file, not a folder\n")
+    before = sorted(tmp_path.rglob("*"))
+    address = CLOCK_RISE + "[0,1]"
+    assert cli.main(["edit", str(CASES / "corner_a.lib"), address, "0.6", "--output", str(tmp_path / output)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{tmp_path / 'plain.txt'} is not a folder" in error
+    assert sorted(tmp_path.rglob("*")) == before
+    assert (tmp_path / "plain.txt").read_text() == "a file, not a folder\n"
 
 
 def test_commands_write_their_files(tmp_path, capsys):

@@ -422,6 +422,14 @@ def test_build_corner_is_written_as_before(build, capsys):
     assert text.startswith("/* Written by usher-tables (usher scale) for ro_ss. */\nlibrary (usher_ro_ss) {")
 
 
+def test_scale_prints_where_the_die_lies_on_the_ring_axis(build, capsys):
+    assert cli.main(["scale", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert re.search(r"^usher scale: ro_ss at period 646\.5 ps, k = 1\.11\d*, a = 0\.5, calibrated at cal_ss \(mos_ss\)$",
+                     out, re.M)
+
+
 def test_build_corner_is_written_in_the_build_folder_it_is_given(build, tmp_path, capsys):
     build.rename(tmp_path / "other")
     assert cli.main(["scale", "--build", "other", "--period", "646.5ps", "--corner", "ro_ss"]) == 0
@@ -492,6 +500,32 @@ def test_refused_scale_removes_the_library_of_an_earlier_scale(build, capsys, pe
     # Nothing left to remove, nothing said of it
     assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == 1
     assert "removed" not in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("period, status", [("646.5ps", 0), ("7130ps", 1)], ids=["written", "refused"])
+def test_scale_leaves_a_link_in_the_cell_folder(build, tmp_path, capsys, period, status):
+    # The link names a file that begins as the corner's own, so only the link tells it apart
+    (tmp_path / "elsewhere.lib").write_text(f"{EARLIER_RO_SS}}}\n")
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "linked.lib").symlink_to(tmp_path / "elsewhere.lib")
+
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == status
+    print(capsys.readouterr().err)
+    assert (build / "lib" / "ro_ss" / "cells" / "linked.lib").is_symlink()
+    assert (tmp_path / "elsewhere.lib").read_text() == f"{EARLIER_RO_SS}}}\n"
+
+
+@pytest.mark.parametrize("period, status", [("646.5ps", 0), ("7130ps", 1)], ids=["written", "refused"])
+def test_scale_leaves_a_cell_file_that_is_not_utf8(build, capsys, period, status):
+    foreign = b"/* \xe9crit par un autre outil */\nlibrary (other) {\n}\n"
+    (build / "lib" / "ro_ss" / "cells").mkdir(parents=True)
+    (build / "lib" / "ro_ss" / "cells" / "latin.lib").write_bytes(foreign)
+
+    assert cli.main(["scale", "--period", period, "--corner", "ro_ss"]) == status
+    err = capsys.readouterr().err
+    print(err)
+    assert "Traceback" not in err
+    assert (build / "lib" / "ro_ss" / "cells" / "latin.lib").read_bytes() == foreign
 
 
 def test_refused_die_of_your_own_removes_its_earlier_file(build, tmp_path, capsys):
@@ -719,6 +753,24 @@ def test_die_beside_the_build_library_folder_is_written(build, tmp_path, output)
     assert cli.main(["scale", "--period", "642.8ps", "--name", "die42", "--output", output]) == 0
     assert parse_file(tmp_path / output).args == ["usher_die42"]
     assert files_of(build / "lib") == before
+
+
+@pytest.mark.parametrize("rings_words, output, folder", [
+    ([], "build/ring/mos_tt.txt", "build/ring"), ([], "build/ring/die42.lib", "build/ring"),
+    (["--rings", "rings"], "rings/mos_ss.txt", "rings"), ([], "linked_ring.txt", "build/ring"),
+], ids=["reference ring", "ring folder", "rings given", "linked ring"])
+def test_die_over_the_rings_that_the_scale_reads_is_refused(build, tmp_path, capsys, rings_words, output, folder):
+    (tmp_path / "rings").mkdir()
+    (tmp_path / "rings" / "mos_tt.txt").write_bytes((build / "ring" / "mos_tt.txt").read_bytes())
+    (tmp_path / "rings" / "mos_ss.txt").write_bytes((build / "ring" / "mos_ss.txt").read_bytes())
+    (tmp_path / "linked_ring.txt").symlink_to(build / "ring" / "mos_tt.txt")
+    before = files_of(tmp_path)
+
+    assert cli.main(["scale", *rings_words, "--period", "642.8ps", "--name", "die42", "--output", output]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"usher scale: --output {output} lies in {folder}, which holds the rings that the scale reads" in error
+    assert files_of(tmp_path) == before
 
 
 # Wired ring, in ngspice

@@ -88,7 +88,9 @@ def command_kit(arguments):
     direct_corner(arguments.corner)
     path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
 
-    # Refuse a cell that the kit lacks before the lock or the folder is made
+    # Refuse a cell named twice or one that the kit lacks before the lock or the folder is made
+    if len(set(arguments.cells)) != len(arguments.cells):
+        raise UsherError(f"cell list names a cell twice: {', '.join(arguments.cells)}")
     root = kit.Kit.from_env()
     source, library = kit.corner_library(root, arguments.corner)
     refusal = kit.unknown_cells(library, arguments.cells, source)
@@ -286,6 +288,12 @@ def scale_target(arguments):
     if output.resolve().is_relative_to(folder.resolve()):
         raise UsherError(f"--output {output} lies in {folder}, which holds the build's corners; write the die's "
                          f"library outside {folder}, or scale a corner of the build with --corner alone")
+
+    # Keep it off the rings that the scale reads, which a library written there would replace
+    rings = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+    if output.resolve().is_relative_to(rings.resolve()):
+        raise UsherError(f"--output {output} lies in {rings}, which holds the rings that the scale reads; write the "
+                         f"die's library outside {rings}")
     return arguments.name, item.reference if item else "typ", output, None
 
 
