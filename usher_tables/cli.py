@@ -155,28 +155,24 @@ def count(number, noun):
     return f"{number} {noun}{'' if number == 1 else 's'}"
 
 
-def write_library(path, library, verb, summary=None, sources=None, note=None):
-    """Write a library behind its comment line; a file derived from sources keeps their opening comments first."""
-    path = Path(path)
-    if sources is None:
-        opening = f"/* Written by usher-tables (usher {verb}). */\n"
-    else:
-        comments = operations.opening_comments([source for _, source in sources])
-        names = ", ".join(Path(source_path).name for source_path, _ in sources)
-        line = f"Written by usher-tables (usher {verb}) from {names}" + (f": {note}" if note else "")
+def write_library(path, library, verb, sources, summary=None, note=None):
+    """Write a library derived from its sources, behind their opening comments and a line of the operation."""
+    comments = operations.opening_comments([source for _, source in sources])
+    names = ", ".join(Path(source_path).name for source_path, _ in sources)
+    line = f"Written by usher-tables (usher {verb}) from {names}" + (f": {note}" if note else "")
 
-        # Keep a file name or an address of the user's from ending the comment early
-        line = " ".join(line.split()).replace("*/", "* /")
-        opening = "".join(f"{comment}\n" for comment in comments) + f"/* {line}. */\n"
-    files.replace_text(path, opening + write_liberty(library))
+    # Keep a file name or an address of the user's from ending the comment early
+    line = " ".join(line.split()).replace("*/", "* /")
+    opening = "".join(f"{comment}\n" for comment in comments) + f"/* {line}. */\n"
+    files.replace_text(Path(path), opening + write_liberty(library))
     print(f"usher {verb}: {path}, {summary or count(len(cells_of(library)), 'cell')}")
 
 
 def command_edit(arguments):
     source = parse_file(arguments.library)
     library, old, new = operations.edit_report(source, arguments.address, arguments.value)
-    write_library(arguments.output, library, "edit", f"{arguments.address} from {old} to {new}",
-                  [(arguments.library, source)], f"{arguments.address} set to {new}")
+    write_library(arguments.output, library, "edit", [(arguments.library, source)],
+                  f"{arguments.address} from {old} to {new}", f"{arguments.address} set to {new}")
 
 
 def command_subset(arguments):
@@ -219,9 +215,8 @@ def command_scale(arguments):
         source = parse_file(arguments.library)
         library = operations.scale(source, arguments.factor)
         scaled = operations.scaled_cells(library)
-        write_library(arguments.output, library, "scale",
+        write_library(arguments.output, library, "scale", [(arguments.library, source)],
                       f"{len(scaled)} of {len(cells_of(library))} cells scaled by {arguments.factor:g}",
-                      [(arguments.library, source)],
                       f"time tables of {count(len(scaled), 'sequential cell')} scaled by {arguments.factor:g}")
         return
     if arguments.library:
