@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish `.ci/run` within 60 minutes on 2 cores. The figures below come from one run of `.ci/run` on a clean clone of commit e8478d8 with an empty `HOME` and the shared folder beside it, limited to 2 cores with `taskset -c 0,1` on the 8-core machine while other work ran on the other six. It exited 0 after 1227 s with `SIGNOFF PASS`. Later commits were not timed. ngspice runs with one thread, and `make -j "$(nproc)"` measures one cell a core, so 2 cores measure two cells at a time.
+CI must finish `.ci/run` within 60 minutes on 2 cores. The counted transients below come from one run of `.ci/run` on a clean clone of commit e8478d8 with an empty `HOME` and the shared folder beside it, limited to 2 cores with `taskset -c 0,1` on the 8-core machine while other work ran on the other six. It exited 0 after 1227 s with `SIGNOFF PASS`. The CI steps come from a later run, at commit 3e5c41d. ngspice runs with one thread, and `make -j "$(nproc)"` measures one cell a core, so 2 cores measure two cells at a time.
 
 ## Counted transients
 
@@ -17,17 +17,19 @@ Two decks ran at a time on the two cores, so the seconds of one transient are lo
 
 ## CI steps
 
+`.ci/run` builds the sample first, so that make installs the Python environment as on a fresh clone, and then runs the tests. The figures below come from one run of `.ci/run` on a clean clone of commit 3e5c41d with an empty `HOME`, limited to 2 cores with `taskset -c 0,1` on the 8-core machine, with no other build running. It exited 0 after 2346 s with `SIGNOFF PASS`. Its decks ran slower than in the run of e8478d8 above (`usher measure` of `sg13g2_dfrbp_1` took 532 s at `typ` and 557 s at `cal_ss`, `sg13g2_dllr_1` 390 s and 399 s, `sg13g2_slgcp_1` 110 s and 101 s, `sg13g2_inv_1` 14 s and 16 s). `measure.py` and `stimulus.py` changed between the two commits, and the two runs were made on different days, so how much of the slowdown comes from the code and how much from the machine was not measured.
+
 | CI step | ngspice runs | Wall time on 2 cores |
 |---|---|---|
-| install and tests (502 tests) | small decks in the tests: the two second-simulation decks, three rings of the wired-ring test, the plain-device decks | 126 s for the tests |
-| `typ` and `cal_ss` of the sample | 740 transients and 72 operating points | |
+| Python environment, `typ` and `cal_ss` of the sample | 740 transients and 72 operating points | |
 | rings at mos_tt, mos_ss and the halfway die | 3 transients, about 20 s each | |
 | scale to `ro_ss` and `ro_mid_ss` | none | a few seconds |
-| the build as a whole | | ended 881 s after the start of `.ci/run` |
-| signoff without faults | from its report: logic 39 s, arcs 72 s (315 items at `typ`, `ro_ss` and `ro_mid_ss`) | about 2 minutes |
-| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again at `typ`), ns for ps (scale again) | 272 s |
+| the build as a whole | | ended 1180 s after the start of `.ci/run` |
+| tests (1049 passed, 2 expected failures) | small decks in the tests: the two second-simulation decks, three rings of the wired-ring test, the plain-device decks | 590 s |
+| signoff without faults | from its report: logic 59 s, arcs 118 s (315 items at `typ`, `ro_ss` and `ro_mid_ss`) | about 3 minutes |
+| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again at `typ`), ns for ps (scale again) | 455 s |
 | correlation of unseen points, timed paths | not built yet | none |
-| whole `.ci/run` | | 1227 s |
+| whole `.ci/run` | | 2346 s |
 
 The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are.
 
