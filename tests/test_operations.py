@@ -174,6 +174,16 @@ def test_edit_refuses_an_index_that_does_not_rise(corner, index):
     assert value_at(edit(corner, address, "0.01, 0.0101, 1.5"), address) == '"0.01, 0.0101, 1.5"'
 
 
+@pytest.mark.parametrize("index, accepted", [("-1e-9, 0.2, 1.5", False), ("0, 0.2, 1.5", True)])
+def test_edit_refuses_a_negative_index_value(corner, index, accepted):
+    address = "cases_dff/Q/timing[related_pin=CLK]/cell_rise/index_1"
+    if accepted:
+        assert value_at(edit(corner, address, index), address) == f'"{index}"'
+        return
+    with pytest.raises(LibertyError, match="index_1 takes a non-negative number, not '-1e-9'"):
+        edit(corner, address, index)
+
+
 def test_edit_keeps_a_quoted_number_quoted_and_a_logic_constant_a_string():
     text = (CASES / "corner_a.lib").read_text()
     library = parse(text.replace("area : 40.5;", 'area : "40.5";').replace('function : "IQ"', 'function : "1"'))
@@ -528,7 +538,7 @@ def test_commands_write_their_files(tmp_path, capsys):
     assert "has no cell nocell" in capsys.readouterr().err
     assert cli.main(["worst", source, "--output", str(tmp_path / "one.lib")]) == 1
     assert cli.main(["worst", source, source, "--corners", "typ", "--output", str(tmp_path / "two.lib")]) == 1
-    assert "2 libraries but 1 corner names" in capsys.readouterr().err
+    assert "2 libraries but 1 corner name\n" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -151,8 +151,8 @@ def command_merge(arguments):
     print(f"usher merge: {output}, {count(len(cells), 'cell')}")
 
 
-def count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
+def count(number, noun, plural=None):
+    return f"{number} {noun if number == 1 else plural or noun + 's'}"
 
 
 def write_library(path, library, verb, sources, summary=None, note=None):
@@ -193,7 +193,7 @@ def command_worst(arguments):
                                  f"{corner} (from the library name or its default_operating_conditions); "
                                  f"give each input its corner with --corners")
     if len(corners) != len(libraries):
-        raise UsherError(f"{len(libraries)} libraries but {len(corners)} corner names")
+        raise UsherError(f"{count(len(libraries), 'library', 'libraries')} but {count(len(corners), 'corner name')}")
     name = arguments.name or ("worst_early" if arguments.early else "worst")
     library = operations.worst(libraries, corners, f"{write.LIBRARY_PREFIX}_{name}", early=arguments.early)
     mode = "for hold (read_liberty -min)" if arguments.early else "for setup (read_liberty -max)"
@@ -550,7 +550,7 @@ def command_parsers():
     item.add_argument("value", help='new value: a number for an entry, rows such as "1, 2; 3, 4" for a table, '
                                     "and for an attribute a value of the kind that the file holds there (a number, "
                                     "a quoted string or a word); area, the pin capacitances, min_ and max_capacitance, "
-                                    "min_ and max_transition and the transition tables take no negative number")
+                                    "min_ and max_transition, index values and the transition tables take no negative number")
     item.add_argument("--output", required=True, metavar="FILE", help="library that is written")
 
     item = command("subset", "keep the header and the listed cells of any Liberty file",

@@ -32,7 +32,7 @@ KEYS = {
 # Values that edit refuses below zero, and attributes that hold logic even where they read as a number
 NON_NEGATIVE = ("area", "capacitance", "rise_capacitance", "fall_capacitance", "min_capacitance", "max_capacitance",
                 "min_transition", "max_transition", "rise_capacitance_range", "fall_capacitance_range",
-                "rise_transition", "fall_transition")
+                "rise_transition", "fall_transition", "index_1", "index_2", "index_3")
 EXPRESSIONS = ("function", "three_state", "x_function", "when", "sdf_cond", "clocked_on", "next_state",
                "clear", "preset", "enable", "data_in", "related_pin")
 

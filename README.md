@@ -103,7 +103,7 @@ The Liberty operations work on any Liberty file and write a new one.
 
 An address must match exactly one group or attribute, and an entry must lie inside the table, or the command stops and names the address. An address may select a group by the attribute that it sets (`timing[related_pin=CLK,timing_type=rising_edge]/timing_type`).
 
-A new value must be of the kind that the file holds there, or the command stops and names the attribute and the kind it takes. An attribute written as a number, quoted or not, takes a finite number without a unit (`5fF` is refused), and a quoted number stays quoted. `area`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `min_capacitance`, `max_capacitance`, `min_transition`, `max_transition`, the capacitance ranges and the entries of `rise_transition` and `fall_transition` tables take no negative number. Zero is accepted, and `-0` is written as `0`. A quoted string stays quoted, a bare word takes one word, and logic attributes such as `function` and `when` are strings even where they hold `0` or `1`. A negative value is given as it stands (`-0.5`, `-1e-3`).
+A new value must be of the kind that the file holds there, or the command stops and names the attribute and the kind it takes. An attribute written as a number, quoted or not, takes a finite number without a unit (`5fF` is refused), and a quoted number stays quoted. `area`, `capacitance`, `rise_capacitance`, `fall_capacitance`, `min_capacitance`, `max_capacitance`, `min_transition`, `max_transition`, the capacitance ranges, the index values of a table and the entries of `rise_transition` and `fall_transition` tables take no negative number. Zero is accepted, and `-0` is written as `0`. A quoted string stays quoted, a bare word takes one word, and logic attributes such as `function` and `when` are strings even where they hold `0` or `1`. A negative value is given as it stands (`-0.5`, `-1e-3`).
 
 The two worst-case libraries go to OpenSTA together, the setup case as `read_liberty -max usher_worst.lib` and the hold case as `read_liberty -min usher_worst_early.lib`. Both keep the largest constraint entries, because a larger setup or hold requirement is the pessimistic one in either analysis. Internal power and leakage are not timing figures, and both keep their largest value as the conservative one. A capacitance range becomes the widest range over the inputs. The header and operating conditions are those of the first input, and the library comment states the mode and the corners. A corner is named by `--corners`, else by the input's library name after `usher_` (`usher_typ` gives `typ`), else by its `default_operating_conditions`, and two inputs of one name are refused. Where `usher worst` stops on a difference, it names the cell, the group and the first entry that differs, with its value in both corners. The kit's typ, slow and fast libraries differ in the index values of some cells (`sg13g2_ebufn_2`), so you take a subset of the same cells of each before the merge.
 
