@@ -122,13 +122,13 @@ WORST_CORNERS = typ slow fast
 WORST = $(BUILD)/lib/worst/usher_worst.lib
 EARLY = $(BUILD)/lib/worst/usher_worst_early.lib
 
+WORST_INPUTS = $(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
+
 worst: .venv/installed
 	place=0; for corner in $(WORST_CORNERS); do place=$$((place + 1)); \
 		$(MAKE) CORNER=$$corner CORNER_PLACE=$$place RUN_CORNERS=$(words $(WORST_CORNERS)) all || exit 1; done
-	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) \
-		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
-	$(USHER) worst --early --name worst_early --corners $(WORST_CORNERS) --output $(EARLY) \
-		$(foreach corner,$(WORST_CORNERS),$(BUILD)/lib/$(corner)/usher_$(corner).lib)
+	$(USHER) worst --name worst --corners $(WORST_CORNERS) --output $(WORST) $(WORST_INPUTS)
+	$(USHER) worst --early --name worst_early --corners $(WORST_CORNERS) --output $(EARLY) $(WORST_INPUTS)
 	USHER_LIBERTY=$(WORST) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 	USHER_LIBERTY=$(EARLY) sta -no_init -no_splash -exit tests/sta/read_library.tcl
 

@@ -61,12 +61,24 @@ def read_facts(corner, cell=None, build=None):
     return facts
 
 
+def corner_refusal(name, scaled):
+    """Why a corner is not one of the kind a step takes, measured or scaled, or None."""
+    item = kit.CORNERS.get(name)
+    if item is None:
+        return f"unknown corner '{name}'; the {'scaled' if scaled else 'measured'} corners are {corner_names(scaled)}"
+    if item.scaled and not scaled:
+        return (f"corner {name} is scaled from {item.reference} and is not measured; "
+                f"usher scale --corner {name} --period P writes it")
+    if scaled and not item.scaled:
+        return f"corner {name} is characterised directly, not scaled; the scaled corners are {corner_names(True)}"
+    return None
+
+
 def direct_corner(name):
-    item = kit.corner(name)
-    if item.scaled:
-        raise UsherError(f"corner {name} is scaled from {item.reference} and is not measured; "
-                         f"usher scale --corner {name} --period P writes it")
-    return item
+    refusal = corner_refusal(name, False)
+    if refusal:
+        raise UsherError(refusal)
+    return kit.corner(name)
 
 
 def job_for(corner, cell, slews=None, loads=None, run_dir=None, build=None):
@@ -89,13 +101,9 @@ def command_kit(arguments):
     path = Path(arguments.output) if arguments.output else facts_path(arguments.corner, arguments.build)
 
     # Refuse a cell named twice or one that the kit lacks before the lock or the folder is made
-    if len(set(arguments.cells)) != len(arguments.cells):
-        raise UsherError(f"cell list names a cell twice: {', '.join(arguments.cells)}")
     root = kit.Kit.from_env()
     source, library = kit.corner_library(root, arguments.corner)
-    refusal = kit.unknown_cells(library, arguments.cells, source)
-    if refusal:
-        raise UsherError(refusal)
+    kit.check_cells(library, arguments.cells, source)
 
     # Keep the cells that the file holds, so that adding one invalidates no other
     with files.locked(path):
@@ -131,9 +139,7 @@ def command_write(arguments):
 def command_merge(arguments):
     if not arguments.cells:
         raise UsherError("no cell files given")
-    item = kit.corner(arguments.corner)
-    if item.scaled:
-        raise UsherError(f"corner {item.name} is scaled from {item.reference}, and usher scale writes its library")
+    item = direct_corner(arguments.corner)
 
     # Hold each cell file's header against the one usher write gives the corner
     header = write.header_group(read_facts(item.name, build=arguments.build), item.name)
@@ -285,16 +291,20 @@ def scale_target(arguments):
                          f"library outside {folder}, or scale a corner of the build with --corner alone")
 
     # Keep it off the rings that the scale reads, which a library written there would replace
-    rings = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+    rings = rings_folder(arguments)
     if output.resolve().is_relative_to(rings.resolve()):
         raise UsherError(f"--output {output} lies in {rings}, which holds the rings that the scale reads; write the "
                          f"die's library outside {rings}")
     return arguments.name, item.reference if item else "typ", output, None
 
 
+def rings_folder(arguments):
+    return Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+
+
 def scale_to_period(arguments, name, reference):
     """The scaled library of a die and its place on the ring axis."""
-    folder = Path(arguments.rings) if arguments.rings else arguments.build / "ring"
+    folder = rings_folder(arguments)
     rings = {die: ring.read_ring(folder / f"{die}.txt")
              for die in ("mos_tt", "mos_ss", "mos_ff") if (folder / f"{die}.txt").exists()}
 
@@ -333,7 +343,7 @@ def scaled_texts(library, name, output, cells):
             one = header_of(library)
             one.append(cell)
             path = cells / f"{cell.args[0]}.lib"
-            texts[path] = write.cell_file_text(path, one, verb="usher scale", origin=f"for {name}")
+            texts[path] = write.cell_file_text(path, one, scale_mark(name))
     texts[output] = f"{scale_mark(name)}\n{write_liberty(library)}"
     return texts
 
@@ -352,9 +362,7 @@ def written_by_scale(path, name):
 
 def earlier_scale(name, output, cells):
     """The library and cell files that usher scale wrote for the die, through a link given as --output."""
-    found = []
-    if output is not None:
-        found.append(output.resolve() if output.is_symlink() else output)
+    found = [output.resolve() if output.is_symlink() else output]
     if cells is not None:
         found.extend(sorted(cells.glob("*.lib")))
     return [path for path in found if written_by_scale(path, name)]
@@ -477,16 +485,9 @@ def corner_names(scaled):
 def corner_type(scaled):
     """An argument type that takes the corners of corners.toml of one kind, measured or scaled."""
     def corner_name(name):
-        item = kit.CORNERS.get(name)
-        if item is None:
-            kind = "scaled" if scaled else "measured"
-            raise argparse.ArgumentTypeError(f"unknown corner '{name}'; the {kind} corners are {corner_names(scaled)}")
-        if item.scaled and not scaled:
-            raise argparse.ArgumentTypeError(f"corner {name} is scaled from {item.reference} and is not measured; "
-                                             f"usher scale --corner {name} --period P writes it")
-        if scaled and not item.scaled:
-            raise argparse.ArgumentTypeError(f"corner {name} is characterised directly, not scaled; "
-                                             f"the scaled corners are {corner_names(True)}")
+        refusal = corner_refusal(name, scaled)
+        if refusal:
+            raise argparse.ArgumentTypeError(refusal)
         return name
     return corner_name
 

@@ -733,6 +733,15 @@ def corner_library(kit: Kit, corner_name: str) -> tuple[Path, Group]:
     return path, read_liberty(path)
 
 
+def check_cells(library: Group, cells: list[str], source: str | Path) -> None:
+    """Refuse a cell list that names a cell twice or a cell that the kit's library lacks."""
+    if len(set(cells)) != len(cells):
+        raise KitError(f"cell list names a cell twice: {', '.join(cells)}")
+    refusal = unknown_cells(library, cells, source)
+    if refusal:
+        raise KitError(refusal)
+
+
 def unknown_cells(library: Group, cells: list[str], source: str | Path) -> str | None:
     """A refusal that names the cells the kit lacks and the ones it has, or None."""
     names = sorted(unquote(group.args[0]) for group in library.groups("cell") if group.args)
@@ -757,11 +766,7 @@ def kit_facts(kit: Kit, corner_name: str, cells: list[str], library: Group | Non
     if header["library"] != expected:
         raise KitError(f"{path}: library is named {header['library']}, expected {expected}")
 
-    if len(set(cells)) != len(cells):
-        raise KitError(f"cell list names a cell twice: {', '.join(cells)}")
-    refusal = unknown_cells(library, cells, path)
-    if refusal:
-        raise KitError(refusal)
+    check_cells(library, cells, path)
     areas = lef_areas(kit.lef)
     facts = {}
     for cell in cells:

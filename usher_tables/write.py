@@ -13,6 +13,7 @@ from .stimulus import MeasureError, cell_kind
 
 FILE_LIMIT_BYTES = 50_000
 LIBRARY_PREFIX = "usher"
+WRITTEN = "/* Written by usher-tables (usher write) from its own ngspice tables. */"
 
 
 class WriteError(RuntimeError):
@@ -275,16 +276,16 @@ def cell_library(facts, corner, cell_name, tables_dir, slews, loads):
     return library
 
 
-def cell_file_text(path, library, verb="usher write", origin="from its own ngspice tables"):
+def cell_file_text(path, library, first_line=WRITTEN):
     """The text of a cell file, refused at the size limit of a cell file."""
-    text = f"/* Written by usher-tables ({verb}) {origin}. */\n" + write(library)
+    text = f"{first_line}\n" + write(library)
     size = len(text.encode())
     if size >= FILE_LIMIT_BYTES:
         raise WriteError(f"{path}: {size} bytes, over the {FILE_LIMIT_BYTES} byte limit of a cell file")
     return text
 
 
-def write_cell_file(path, library, verb="usher write"):
-    text = cell_file_text(path, library, verb)
+def write_cell_file(path, library):
+    text = cell_file_text(path, library)
     replace_text(path, text)
     return len(text.encode())

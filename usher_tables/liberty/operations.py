@@ -190,18 +190,10 @@ def _table_number(name: str, text: str, address: str) -> float:
 
 
 def _matrix(name: str, text: str, address: str) -> list[list[float]]:
-    rows = []
-    for row in text.split(";"):
-        items = row.replace(",", " ").split()
-        numbers = [_read_number(item) for item in items]
-        if None in numbers:
-            raise LibertyError(f"address {address!r}: table value {text!r} is not rows of numbers")
-        if name in NON_NEGATIVE:
-            for item, number in zip(items, numbers):
-                if number < 0:
-                    raise LibertyError(f"address {address!r}: {name} takes non-negative numbers, not {item!r}")
-        rows.append([number + 0.0 for number in numbers])
-    return rows
+    rows = [row.replace(",", " ").split() for row in text.split(";")]
+    if any(_read_number(item) is None for row in rows for item in row):
+        raise LibertyError(f"address {address!r}: table value {text!r} is not rows of numbers")
+    return [[_table_number(name, item, address) for item in row] for row in rows]
 
 
 def edit(library: Group, address: str, value: str) -> Group:
@@ -214,12 +206,12 @@ def edit_report(library: Group, address: str, value: str) -> tuple[Group, str, s
 
     The new value is read from the edited node itself, because an address that selects
     by the edited attribute no longer matches once the value has changed."""
-    old = value_at(library, address)
     result = library.copy()
     parent, node, entry = resolve(result, address)
     templates = templates_of(result)
     if entry is not None and not isinstance(node, Group):
         raise LibertyError(f"address {address!r}: {node.name} is not a table")
+    old = _shown(node, entry, templates, address)
 
     # simple and complex attributes
     if isinstance(node, Attribute):
@@ -405,12 +397,9 @@ def _merge_tables(tables: list[Group], templates: list[dict], corners: list[str]
 
 
 def _number(text: str, where: str) -> float:
-    try:
-        number = float(unquote(text))
-    except ValueError:
-        raise LibertyError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(number):
-        raise LibertyError(f"{where}: {text!r} is not finite")
+    number = _read_number(unquote(text).strip())
+    if number is None:
+        raise LibertyError(f"{where}: {text!r} is not a number")
     return number
 
 
