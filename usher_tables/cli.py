@@ -1,6 +1,7 @@
 """The usher command"""
 
 import argparse
+import json
 import re
 import sys
 import time
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, grids, kit, measure, ring, scale, write
+from . import correlate, files, grids, kit, measure, ring, scale, write
 from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
 from .liberty import LibertyError, Table, cells_of, header_difference, header_of, join, parse_file
@@ -62,10 +63,14 @@ def read_facts(corner, cell=None, build=None):
 
 
 def corner_refusal(name, scaled):
-    """Why a corner is not one of the kind a step takes, measured or scaled, or None."""
+    """Why a corner is not one of the kind a step takes, measured or scaled (or either, for None), or None."""
     item = kit.CORNERS.get(name)
+    if item is None and scaled is None:
+        return f"unknown corner '{name}'; the corners are {', '.join(kit.CORNERS)}"
     if item is None:
         return f"unknown corner '{name}'; the {'scaled' if scaled else 'measured'} corners are {corner_names(scaled)}"
+    if scaled is None:
+        return None
     if item.scaled and not scaled:
         return (f"corner {name} is scaled from {item.reference} and is not measured; "
                 f"usher scale --corner {name} --period P writes it")
@@ -478,6 +483,100 @@ def grid_misses(job, cache, slews, loads, bound):
     return sorted(failures), worst
 
 
+def correlate_folder(build, corner):
+    return Path(build) / "correlate" / corner
+
+
+def unseen_job(corner, cell, build):
+    """A job on the corner's die over the cell's written grid, with its unseen points and side states."""
+    item = kit.corner(corner)
+    path = Path(build) / "lib" / corner / "cells" / f"{cell}.lib"
+    if not path.exists():
+        raise UsherError(f"no cell file {path}; build {corner} first")
+    tables = correlate.cell_tables(parse_file(path), cell, path)
+    if not tables:
+        raise UsherError(f"{path}: {cell} has no delay or transition table")
+    grid = {(tuple(table.index_1), tuple(table.index_2)) for table in tables.values()}
+    if len(grid) != 1:
+        raise UsherError(f"{path}: the tables of {cell} have {len(grid)} grids, one is simulated")
+    slews, loads = next(iter(grid))
+
+    # Facts and conditions of the reference corner, process of the corner's own die
+    facts = read_facts(item.reference or corner, cell, build)
+    root = kit.Kit.from_env()
+    section, params = kit.die(root, item.process)
+    run_dir = correlate_folder(build, corner) / "runs" / cell
+    job = measure.make_job(facts, cell, section, slews, loads, run_dir, kit.cell_netlist(root, cell), params)
+    sides = None
+    if not item.scaled:
+        sides_path = Path(build) / "tables" / corner / cell / "sides.json"
+        try:
+            sides = json.loads(sides_path.read_text())
+        except (OSError, ValueError) as error:
+            raise UsherError(f"{sides_path}: cannot read the side states of the tables ({error})") from None
+    return job, correlate.unseen_points(slews, loads), sides
+
+
+def simulate_unseen(corner, cell, build):
+    start = time.monotonic()
+    job, points, sides = unseen_job(corner, cell, build)
+    die = kit.corner(corner).process
+    print(f"usher correlate: {cell} at {corner} starts, {len(points)} unseen points on {die}", flush=True)
+    runs = correlate.direct_runs(job, kit.Kit.from_env().root, points, sides)
+    path = correlate_folder(build, corner) / "runs" / f"{cell}.csv"
+    files.replace_text(path, correlate.runs_text(runs))
+    print(f"usher correlate: {cell} at {corner} done in {time.monotonic() - start:.0f} s, {len(runs)} runs in {path}",
+          flush=True)
+
+
+def command_correlate(arguments):
+    """Direct runs at the unseen points of one cell, or the gate over every written cell of a corner."""
+    if arguments.report:
+        return command_report(arguments)
+    if arguments.corner is None:
+        raise UsherError("give --corner, or --report")
+    corner, build = arguments.corner, arguments.build
+    if arguments.cell:
+        simulate_unseen(corner, arguments.cell, build)
+        return
+
+    # Cells with no runs yet are simulated first, a run folder each
+    cell_files = sorted((Path(build) / "lib" / corner / "cells").glob("*.lib"))
+    if not cell_files:
+        raise UsherError(f"no cell files in {Path(build) / 'lib' / corner / 'cells'}; build {corner} first")
+    folder = correlate_folder(build, corner)
+    libraries = [(path, parse_file(path)) for path in cell_files]
+    cells = [(path, library, cell) for path, library in libraries for cell in cells_of(library)]
+    missing = [cell for _, _, cell in cells if not (folder / "runs" / f"{cell}.csv").exists()]
+    if missing:
+        with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            list(pool.map(lambda cell: simulate_unseen(corner, cell, build), missing))
+
+    # Judge every table at every unseen point
+    bound = grids.Bound.from_limits(arguments.limits)
+    points = []
+    for path, library, cell in cells:
+        runs = correlate.read_runs(folder / "runs" / f"{cell}.csv")
+        points += correlate.judge_cell(corner, library, cell, runs, bound, path)
+    errors = folder / "errors.csv"
+    correlate.write_errors(errors, points)
+    misses = sorted((point for point in points if not point.passed), key=correlate.Point.order, reverse=True)
+    for point in misses:
+        print(f"usher correlate: miss {point.text()}")
+    arcs = {(point.arc, point.table) for point in points}
+    print(f"usher correlate: {corner}, {count(len(points), 'point')} of {count(len(arcs), 'table')} in "
+          f"{count(len(cells), 'cell')}, worst {correlate.worst(points).text()}; {errors}")
+    if misses:
+        raise UsherError(f"{count(len(misses), 'unseen point')} of {len(points)} at {corner} miss "
+                         f"max({bound.fraction * 100:g} % of ngspice, {bound.floor_s * 1e12:g} ps)")
+    print(f"usher correlate: every unseen point at {corner} is within "
+          f"max({bound.fraction * 100:g} % of ngspice, {bound.floor_s * 1e12:g} ps)")
+
+
+def command_report(arguments):
+    raise UsherError("the report is not written yet")
+
+
 def corner_names(scaled):
     return ", ".join(name for name, item in kit.CORNERS.items() if item.scaled == scaled)
 
@@ -612,6 +711,20 @@ def command_parsers():
     item.add_argument("--rounds", type=int, default=4, help="most rounds of added points (default: 4)")
     item.add_argument("--limits", type=Path, default=LIMITS, metavar="FILE",
                       help=f"limits file with arc_error_pct and arc_error_ps (default: {LIMITS})")
+
+    item = command("correlate", "simulate the unseen points of a cell, judge a corner's tables at them, or write the report",
+                   "usher correlate --corner typ --cell sg13g2_dfrbp_1", command_correlate)
+    item.epilog = item.epilog.replace("example:", "examples:", 1)
+    item.epilog += ("\n  usher correlate --corner typ\n  usher correlate --report"
+                    "\n\nThe unseen points of a table lie a third of the way, geometrically, from each index value to\n"
+                    "the next in both axes. A scaled corner is simulated on its own die. Without --cell every\n"
+                    "written cell of the corner is judged, and cells with no runs are simulated first.")
+    item.add_argument("--corner", type=corner_type(None), help=f"corner: {', '.join(kit.CORNERS)}")
+    item.add_argument("--cell", help="simulate this cell's unseen points alone, and judge nothing")
+    item.add_argument("--jobs", type=int, default=1, help="cells simulated at a time, one thread each (default: 1)")
+    item.add_argument("--limits", type=Path, default=LIMITS, metavar="FILE",
+                      help=f"limits file with arc_error_pct and arc_error_ps (default: {LIMITS})")
+    item.add_argument("--report", action="store_true", help="write the report from the corners' errors and signoff's run")
     return parser
 
 
@@ -630,7 +743,8 @@ def main(argv=None):
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
-            PreflightError, RenderError, SimulationError, ring.RingError, files.FileError, FileNotFoundError) as error:
+            PreflightError, RenderError, SimulationError, ring.RingError, files.FileError, FileNotFoundError,
+            correlate.CorrelateError) as error:
         print(f"usher {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
