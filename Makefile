@@ -23,7 +23,7 @@ WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher
 LIBRARY = $(BUILD)/lib/$(CORNER)/usher_$(CORNER).lib
 CELL_FILES = $(CELLS:%=$(BUILD)/lib/$(CORNER)/cells/%.lib)
 
-.PHONY: sample all check venv rewrite remeasure rescale signoff signoff-build worst full clean FORCE
+.PHONY: sample all check venv rewrite remeasure rescale signoff signoff-build worst full report clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -101,6 +101,30 @@ $(BUILD)/lib/ro_ss/usher_ro_ss.lib: $(RING)/mos_ss.txt $(SCALE_INPUTS)
 $(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib: $(RING)/mid_ss.txt $(SCALE_INPUTS)
 	$(USHER) scale $(IN_BUILD) --corner ro_mid_ss --period $(call period,$<)
 
+# Direct runs at the unseen points of each cell, typ on mos_tt and ro_mid_ss on its own die, then
+# the gate over each corner's written tables
+CORRELATED = typ ro_mid_ss
+CORRELATE_SOURCES = usher_tables/correlate.py usher_tables/cli.py $(MEASURE_SOURCES)
+GATES = $(CORRELATED:%=$(BUILD)/correlate/%/errors.csv)
+sample: $(GATES)
+
+$(BUILD)/correlate/typ/runs/%.csv: $(BUILD)/lib/typ/cells/%.lib $(CORRELATE_SOURCES)
+	$(USHER) correlate $(IN_BUILD) --corner typ --cell $*
+
+$(BUILD)/correlate/ro_mid_ss/runs/%.csv: $(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib $(CORRELATE_SOURCES)
+	$(USHER) correlate $(IN_BUILD) --corner ro_mid_ss --cell $*
+
+$(BUILD)/correlate/typ/errors.csv: $(CELLS:%=$(BUILD)/correlate/typ/runs/%.csv) $(BUILD)/lib/typ/usher_typ.lib
+$(BUILD)/correlate/ro_mid_ss/errors.csv: $(CELLS:%=$(BUILD)/correlate/ro_mid_ss/runs/%.csv) \
+		$(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib
+
+$(GATES): $(CORRELATE_SOURCES) signoff/usher.limits.toml
+	$(USHER) correlate $(IN_BUILD) --corner $(notdir $(patsubst %/,%,$(dir $@)))
+
+# Report of the gates and of signoff's run, after signoff run signoff/usher.toml
+report: .venv/installed
+	$(USHER) correlate $(IN_BUILD) --report
+
 # Scale again from the rings and libraries as they are
 rescale:
 	$(USHER) scale $(IN_BUILD) --corner ro_ss --period $(call period,$(RING)/mos_ss.txt)
@@ -150,5 +174,5 @@ signoff-build:
 
 # Remove the folders that the steps write, and the build folder once it is empty
 clean:
-	rm -rf $(addprefix $(BUILD)/,kit grids tables runs lib ring grid signoff)
+	rm -rf $(addprefix $(BUILD)/,kit grids tables runs lib ring grid signoff correlate report)
 	if [ -d $(BUILD) ]; then rmdir $(BUILD) 2>/dev/null || echo "$(BUILD) holds other files and is kept"; fi

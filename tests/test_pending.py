@@ -54,8 +54,7 @@ def test_gate_rows_are_found():
 
 @pytest.mark.parametrize("gate", [
     "kit median",
-    pytest.param("unseen points", marks=pytest.mark.xfail(
-        strict=True, reason="usher correlate and its gate are not built yet (issue 17)")),
+    "unseen points",
     pytest.param("timed paths", marks=pytest.mark.xfail(
         strict=True, reason="tests/paths is not built yet (issue 18)")),
 ])

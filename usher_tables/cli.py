@@ -3,6 +3,7 @@
 import argparse
 import json
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,6 +22,7 @@ from .liberty import write as write_liberty
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 LIMITS = ROOT / "signoff" / "usher.limits.toml"
+REPORT_CORNERS = ("typ", "ro_mid_ss")
 
 
 GRID_COMMENT = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
@@ -507,22 +509,25 @@ def unseen_job(corner, cell, build):
     section, params = kit.die(root, item.process)
     run_dir = correlate_folder(build, corner) / "runs" / cell
     job = measure.make_job(facts, cell, section, slews, loads, run_dir, kit.cell_netlist(root, cell), params)
-    sides = None
+
+    # A measured corner runs the side states and windows that made its tables, and a die its own probe
+    sides = windows = None
     if not item.scaled:
-        sides_path = Path(build) / "tables" / corner / cell / "sides.json"
+        tables_dir = Path(build) / "tables" / corner / cell
         try:
-            sides = json.loads(sides_path.read_text())
+            sides = json.loads((tables_dir / "sides.json").read_text())
         except (OSError, ValueError) as error:
-            raise UsherError(f"{sides_path}: cannot read the side states of the tables ({error})") from None
-    return job, correlate.unseen_points(slews, loads), sides
+            raise UsherError(f"{tables_dir / 'sides.json'}: cannot read the side states of the tables ({error})") from None
+        windows = measure.read_windows(tables_dir / "windows.json")
+    return job, correlate.unseen_points(slews, loads), sides, windows
 
 
 def simulate_unseen(corner, cell, build):
     start = time.monotonic()
-    job, points, sides = unseen_job(corner, cell, build)
+    job, points, sides, windows = unseen_job(corner, cell, build)
     die = kit.corner(corner).process
     print(f"usher correlate: {cell} at {corner} starts, {len(points)} unseen points on {die}", flush=True)
-    runs = correlate.direct_runs(job, kit.Kit.from_env().root, points, sides)
+    runs = correlate.direct_runs(job, kit.Kit.from_env().root, points, sides, windows)
     path = correlate_folder(build, corner) / "runs" / f"{cell}.csv"
     files.replace_text(path, correlate.runs_text(runs))
     print(f"usher correlate: {cell} at {corner} done in {time.monotonic() - start:.0f} s, {len(runs)} runs in {path}",
@@ -574,7 +579,18 @@ def command_correlate(arguments):
 
 
 def command_report(arguments):
-    raise UsherError("the report is not written yet")
+    corners = arguments.corners or REPORT_CORNERS
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "not a git checkout"
+    command = "usher " + " ".join(sys.argv[1:] if arguments.words is None else arguments.words)
+    outputs = correlate.report(arguments.build, corners, arguments.signoff, command, commit)
+    folder = Path(arguments.output or Path(arguments.build) / "report")
+    files.replace_texts({folder / name: content for name, content in outputs.items()})
+    print(f"usher correlate: report of {', '.join(corners)} in {folder / 'report.md'}, "
+          f"{count(len(outputs) - 2, 'histogram')}")
 
 
 def corner_names(scaled):
@@ -725,6 +741,11 @@ def command_parsers():
     item.add_argument("--limits", type=Path, default=LIMITS, metavar="FILE",
                       help=f"limits file with arc_error_pct and arc_error_ps (default: {LIMITS})")
     item.add_argument("--report", action="store_true", help="write the report from the corners' errors and signoff's run")
+    item.add_argument("--corners", nargs="+", type=corner_type(None), metavar="CORNER",
+                      help=f"with --report: corners whose errors it reads (default: {' '.join(REPORT_CORNERS)})")
+    item.add_argument("--signoff", default="usher", metavar="NAME",
+                      help="with --report: the signoff run read from DIR/signoff/NAME (default: usher)")
+    item.add_argument("--output", metavar="FOLDER", help="with --report: folder of the report (default: DIR/report)")
     return parser
 
 
@@ -740,6 +761,7 @@ def main(argv=None):
             words.append(word)
 
     arguments = parser.parse_args(words)
+    arguments.words = None if argv is None else list(argv)
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure
+from . import kit, measure, ring
 from .files import replace_text
 from .liberty import LibertyError, Table, parse_file, templates_of
 from .liberty.tree import unquote
@@ -105,7 +105,7 @@ def cell_tables(library, cell_name, source=""):
 
 def time_unit(library, source):
     try:
-        return kit.header_facts(library, source)["si"]["time_unit"]
+        return kit.library_units(library, source)["time_unit"]
     except kit.KitError as error:
         raise CorrelateError(str(error)) from None
 
@@ -126,13 +126,16 @@ def same_sides(first, second):
     return json.dumps(first, sort_keys=True) == json.dumps(second, sort_keys=True)
 
 
-def direct_runs(job, kit_root, points, sides=None):
+def direct_runs(job, kit_root, points, sides=None, windows=None):
     """Every edge at each point in the cell's own timing deck, one transient a point.
 
-    The side states are the probe's own on this die, or where given the ones that
-    made the corner's tables, which the probe must then choose again."""
+    The side states and windows are those that made the corner's tables where both are
+    given, else the probe's own on this die, which must choose the given states again."""
     job.prepare(kit_root)
-    chosen, windows = measure.probe_alone(job)
+    if sides is not None and windows is not None:
+        chosen = sides
+    else:
+        chosen, windows = measure.probe_alone(job)
     if sides is not None and not same_sides(chosen, sides):
         raise CorrelateError(f"{job.cell.name}: the probe chose side states {json.dumps(chosen, sort_keys=True)}, "
                              f"the tables were made with {json.dumps(sides, sort_keys=True)}")
@@ -308,12 +311,14 @@ def read_errors(path):
 
 
 def arc_rows(points):
-    """Per corner and arc: count, the point worst against its bound, and the median of |error| in %."""
-    grouped = {}
+    """Per corner, in the order of the points, and arc: count, the point worst against its bound, and the median
+    of |error| in %."""
+    grouped, corners = {}, {}
     for point in points:
+        corners.setdefault(point.corner, len(corners))
         grouped.setdefault((point.corner, point.arc), []).append(point)
     rows = []
-    for (corner, arc), items in sorted(grouped.items()):
+    for (corner, arc), items in sorted(grouped.items(), key=lambda item: (corners[item[0][0]], item[0][1])):
         rows.append((corner, arc, len(items), worst(items), statistics.median(abs(item.error_pct) for item in items)))
     return rows
 
@@ -340,3 +345,241 @@ def histogram(values, width):
     edges = np.linspace(low, high, int(round((high - low) / width)) + 1)
     counts, _ = np.histogram(values, edges)
     return edges, counts
+
+
+# Report
+
+KIT_PROCESS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+UNSEEN_BIN_PCT = 0.5
+KIT_BIN_PCT = 2.0
+REFERENCE_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+
+
+def kit_compared(item):
+    """Whether the kit ships tables of the corner's own process and conditions."""
+    return not item.scaled and KIT_PROCESS.get(item.kit_corner.split("_")[0]) == item.process
+
+
+def read_signoff(path):
+    """Verdict and version of signoff's report."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+        return str(report["verdict"]), str(report["version"]), str(report["name"])
+    except OSError as error:
+        raise CorrelateError(f"{path}: cannot read signoff's report ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise CorrelateError(f"{path}: not a signoff report with a verdict ({error})") from None
+
+
+def read_reference(path):
+    """signoff's entries of the corner's tables against the kit's, each with its error in %."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CorrelateError(f"{path}: cannot read signoff's reference tables ({error.strerror})") from None
+    reader = csv.reader(io.StringIO(text))
+    if next(reader, None) != list(REFERENCE_COLUMNS):
+        raise CorrelateError(f"{path}: the first line must be {','.join(REFERENCE_COLUMNS)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            if len(row) != len(REFERENCE_COLUMNS):
+                raise ValueError
+            own, kit_value = float(row[5]), float(row[6])
+            if not (np.isfinite(own) and np.isfinite(kit_value)) or kit_value == 0:
+                raise ValueError
+        except ValueError:
+            raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
+        rows.append((*row[:5], own, kit_value, 100 * (own - kit_value) / kit_value))
+    if not rows:
+        raise CorrelateError(f"{path}: no entries")
+    return rows
+
+
+def library_tables(paths):
+    """Delay and transition tables of every cell of the given files, and their time unit in seconds."""
+    tables, units = {}, set()
+    for path in paths:
+        library = parse_file(path)
+        for cell in library.groups("cell"):
+            tables.update(cell_tables(library, unquote(cell.args[0]), path))
+        units.add(time_unit(library, path))
+    if len(units) != 1:
+        raise CorrelateError(f"the libraries have {len(units)} time units")
+    return tables, units.pop()
+
+
+def other_values(points, tables, unit, factor=1.0):
+    """Another model's value in ps at each point whose table it holds, and the tables it lacks."""
+    pairs, lacking = [], set()
+    for point in points:
+        table = tables.get((point.arc, point.table))
+        if table is None:
+            lacking.add((point.arc, point.table))
+            continue
+        pairs.append((point, factor * table.lookup(point.slew, point.load) * unit * 1e12))
+    return pairs, sorted(lacking)
+
+
+def pair_errors(pairs):
+    return [100 * (value - point.ngspice_ps) / point.ngspice_ps for point, value in pairs]
+
+
+def spread_text(errors):
+    worst_error = max(errors, key=lambda error: (abs(error), error))
+    return f"median abs {statistics.median(abs(error) for error in errors):.2f} %, worst {worst_error:+.2f} %"
+
+
+def figure(series, width, title, against="ngspice"):
+    """PNG of the error histograms of one or more series on one pair of axes, and their counts as a table."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    edges, _ = histogram([value for _, values in series for value in values], width)
+    figure_, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
+    for label, values in series:
+        axes.hist(values, bins=edges, histtype="step", linewidth=1.5, label=f"{label} ({len(values)})")
+    axes.set_xlabel(f"error against {against} (%)")
+    axes.set_ylabel("points")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    figure_.tight_layout()
+    buffer = io.BytesIO()
+    figure_.savefig(buffer, format="png", metadata={"Software": None})
+    plt.close(figure_)
+
+    # Counts of the bins that hold a point
+    counts = [np.histogram(values, edges)[0] for _, values in series]
+    lines = ["| From (%) | To (%) | " + " | ".join(label for label, _ in series) + " |",
+             "|---|---|" + "---|" * len(series)]
+    for index in range(len(edges) - 1):
+        if any(count[index] for count in counts):
+            lines.append(f"| {edges[index]:+.1f} | {edges[index + 1]:+.1f} | "
+                         + " | ".join(str(count[index]) for count in counts) + " |")
+    return buffer.getvalue(), "\n".join(lines)
+
+
+def report(build, corners, signoff_name, command, commit, kit_root=None):
+    """report.md, errors.csv and the histograms, as a dict of file name to content."""
+    build = Path(build)
+    signoff = build / "signoff" / signoff_name
+    verdict, version, name = read_signoff(signoff / "report.json")
+
+    # Name files from the folder that holds the build, as the Makefile does
+    def shown(path):
+        return str(Path(path).relative_to(build.parent))
+    outputs = {}
+    lines = ["# Correlation report", "",
+             "Written by usher correlate --report from the errors files of usher correlate and signoff's run.", "",
+             "| Item | Value |", "|---|---|",
+             f"| Commit | {commit} |", f"| Command | `{command}` |",
+             f"| signoff run | `{shown(signoff / 'report.json')}`: {name}, signoff {version}, verdict {verdict} |"]
+    for corner in corners:
+        lines.append(f"| Errors at {corner} | `{shown(build / 'correlate' / corner / 'errors.csv')}` |")
+
+    # Unseen points of every corner
+    points_by_corner = {}
+    for corner in corners:
+        path = build / "correlate" / corner / "errors.csv"
+        points = read_errors(path)
+        strays = sorted({point.corner for point in points} - {corner})
+        if strays:
+            raise CorrelateError(f"{path}: holds points of {', '.join(strays)}, not of {corner} alone")
+        points_by_corner[corner] = points
+    every_point = [point for points in points_by_corner.values() for point in points]
+    outputs["errors.csv"] = errors_text(every_point)
+    lines += ["", "## Unseen points", "",
+              "Each delay and transition table is judged at the point a third of the way, geometrically, from each "
+              "index value to the next in both axes, against a direct ngspice run of the cell's own timing deck. "
+              "A point passes within max(5 % of ngspice, 2 ps).", "",
+              "| Corner | Points | Tables | Misses | Spread | Worst against its bound |", "|---|---|---|---|---|---|"]
+    for corner, points in points_by_corner.items():
+        misses = sum(not point.passed for point in points)
+        tables = len({(point.arc, point.table) for point in points})
+        lines.append(f"| {corner} | {len(points)} | {tables} | {misses} | "
+                     f"{spread_text([point.error_pct for point in points])} | {worst(points).text()} |")
+    lines += ["", arc_table_text(every_point)]
+    for corner, points in points_by_corner.items():
+        image, counts = figure([(corner, [point.error_pct for point in points])], UNSEEN_BIN_PCT,
+                               f"Unseen points at {corner}")
+        outputs[f"unseen_{corner}.png"] = image
+        lines += ["", f"### Histogram at {corner}", "", f"![Unseen points at {corner}](unseen_{corner}.png)", "", counts]
+
+    # The kit's tables, from signoff's own comparison at the grid points
+    for corner in corners:
+        item = kit.corner(corner)
+        if not kit_compared(item):
+            continue
+        path = signoff / "models" / f"reference.{corner}.csv"
+        rows = read_reference(path)
+        errors = [row[7] for row in rows]
+        image, counts = figure([("project", errors)], KIT_BIN_PCT, f"Tables against the kit's at {corner}",
+                               "the kit's tables")
+        outputs[f"kit_reference_{corner}.png"] = image
+        lines += ["", f"## Against the kit's tables at {corner}", "",
+                  f"signoff compared {len(rows)} table entries of the written library with the kit's "
+                  f"{item.kit_corner} tables (`{shown(path)}`): {spread_text(errors)}.", "",
+                  f"![Tables against the kit's at {corner}](kit_reference_{corner}.png)", "", counts]
+
+    # The kit's own tables at the unseen points
+    for corner, points in points_by_corner.items():
+        item = kit.corner(corner)
+        if not kit_compared(item):
+            continue
+        root = kit_root or kit.Kit.from_env()
+        source, library = kit.corner_library(root, corner)
+        kit_cells = sorted({point.arc.cell for point in points})
+        tables = {}
+        for cell in kit_cells:
+            tables.update(cell_tables(library, cell, source))
+        pairs, lacking = other_values(points, tables, time_unit(library, source))
+        if not pairs:
+            raise CorrelateError(f"{source} holds none of the tables judged at {corner}")
+        kit_errors = pair_errors(pairs)
+        own_errors = [point.error_pct for point, _ in pairs]
+        image, counts = figure([("project", own_errors), ("kit", kit_errors)], UNSEEN_BIN_PCT * 2,
+                               f"Project and kit's tables at the unseen points, {corner}")
+        outputs[f"kit_unseen_{corner}.png"] = image
+        lines += ["", f"## The kit's tables at the unseen points of {corner}", "",
+                  f"The kit's {item.kit_corner} tables, interpolated bilinearly, against the same direct runs at "
+                  f"{len(pairs)} points: {spread_text(kit_errors)}, where the project's own give "
+                  f"{spread_text(own_errors)}."]
+        if lacking:
+            lines += ["", f"The kit has no table of {len(lacking)} of them, which are left out of this comparison: "
+                      + ", ".join(f"{arc.text()} {name}" for arc, name in lacking) + "."]
+        lines += ["", f"![Project and kit at {corner}](kit_unseen_{corner}.png)", "", counts]
+
+    # The plain scale on each die
+    for corner, points in points_by_corner.items():
+        item = kit.corner(corner)
+        if not item.scaled:
+            continue
+        rings = {die: ring.read_ring(build / "ring" / f"{die}.txt") for die in ("mos_tt", item.process)}
+        factor = rings[item.process].period / rings["mos_tt"].period
+        reference = build / "lib" / item.reference / "cells"
+        paths = sorted(reference.glob("*.lib"))
+        if not paths:
+            raise CorrelateError(f"no cell files of {item.reference} in {reference} for the plain scale")
+        tables, unit = library_tables(paths)
+        pairs, lacking = other_values(points, tables, unit, factor)
+        if lacking:
+            arc, name = lacking[0]
+            raise CorrelateError(f"{reference} has no {name} of {arc.text()}, which {corner} holds")
+        plain = pair_errors(pairs)
+        sensitivity = [point.error_pct for point, _ in pairs]
+        plain_misses = sum(abs(value - point.ngspice_ps) > point.bound_ps for point, value in pairs)
+        image, counts = figure([("sensitivity scale", sensitivity), (f"plain scale k * D_{item.reference}", plain)],
+                               UNSEEN_BIN_PCT * 2, f"Scales against direct runs on the die of {corner}")
+        outputs[f"scale_{corner}.png"] = image
+        lines += ["", f"## Plain and sensitivity scale at {corner}", "",
+                  f"The die's ring period is {rings[item.process].period * 1e12:.2f} ps against "
+                  f"{rings['mos_tt'].period * 1e12:.2f} ps at mos_tt, so k = {factor:.5f}. At the {len(pairs)} unseen "
+                  f"points the sensitivity scale gives {spread_text(sensitivity)}, and the plain scale "
+                  f"k * D_{item.reference} gives {spread_text(plain)} with {plain_misses} points past the bound.", "",
+                  f"![Scales at {corner}](scale_{corner}.png)", "", counts]
+
+    outputs["report.md"] = "\n".join(lines) + "\n"
+    return outputs

@@ -18,7 +18,7 @@ def replace_text(path, text):
 
 
 def replace_texts(texts):
-    """Write every file beside its target, then rename them all, so that a failed write changes none.
+    """Write every file (text, or bytes) beside its target, then rename them all, so that a failed write changes none.
 
     A symbolic link is followed, so the file that it names is written, and any other
     file that is not a regular one is refused, because a rename would replace it."""
@@ -42,7 +42,10 @@ def replace_texts(texts):
                 path.parent.mkdir(parents=True, exist_ok=True)
                 partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
                 partials.append(partial)
-                partial.write_text(text)
+                if isinstance(text, bytes):
+                    partial.write_bytes(text)
+                else:
+                    partial.write_text(text)
             for partial, (path, _) in zip(partials, targets):
                 os.replace(partial, path)
     except BaseException:

@@ -329,6 +329,11 @@ def _delay_template(library: Group, where: str) -> dict:
     }
 
 
+def library_units(library: Group, source: str | Path | None = None) -> dict:
+    """Units of a library in SI: time, capacitance, leakage and the others of UNITS."""
+    return _units(library, _source(library, source))[1]
+
+
 def _units(library: Group, where: str) -> tuple[dict, dict]:
     given, si = {}, {}
     for name, base in UNITS.items():

@@ -1,6 +1,7 @@
 """Cell measurement with ngspice"""
 
 import csv
+import dataclasses
 import json
 import math
 import re
@@ -562,7 +563,7 @@ def arc_name(related, output, timing_type, when=()):
     return f"{related} to {output} ({timing_type}{condition})"
 
 
-def write_tables(directory, cell, tables, chosen):
+def write_tables(directory, cell, tables, chosen, windows=None):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     for (related, output, timing_type, when), rows in tables.items():
@@ -575,8 +576,28 @@ def write_tables(directory, cell, tables, chosen):
                 edges = " ".join(f"{a}>{b}" for a, b in sorted(row["output_edges"]))
                 sides = "; ".join(f"{edge}: {side}" for edge, side in sorted(row["sides"].items()) if side)
                 writer.writerow([f"{slew:.6g}", f"{load:.6g}", *(f"{row[name]:.6g}" for name in columns), edges, sides])
+    if windows is not None:
+        replace_text(directory / "windows.json", json.dumps(dataclasses.asdict(windows), indent=2) + "\n")
     sides = {pin: states for pin, states in chosen.items()}
     replace_text(directory / "sides.json", json.dumps(sides, indent=2, sort_keys=True) + "\n")
+
+
+def read_windows(path):
+    """Windows of the probe that sized the tables' timing deck, so that other points run the same stimulus."""
+    path = Path(path)
+    try:
+        items = json.loads(path.read_text())
+        windows = Windows(**{name: tuple(tuple(pair) if isinstance(pair, list) else pair for pair in items[name])
+                             for name in ("slews", "loads", "delays", "transitions")})
+        flat = [*windows.slews, *windows.loads, *(value for pair in (*windows.delays, *windows.transitions)
+                                                  for value in pair)]
+        if len(items) != 4 or len(flat) != 12 or not all(isinstance(value, float) and value > 0 for value in flat):
+            raise ValueError("twelve positive times and loads are needed")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: not the windows of a probe ({error})") from None
+    return windows
 
 
 def read_table(path):
@@ -854,5 +875,5 @@ def measure_cell(job, kit_root, tables_dir):
     measured = timing_points(job, points, chosen, windows)
     tables = arc_tables(job.cell, measured, job.conditions)
     write_static(tables_dir, capacitances, leakage, job.conditions)
-    write_tables(tables_dir, job.cell, tables, chosen)
+    write_tables(tables_dir, job.cell, tables, chosen, windows)
     return tables, chosen, windows

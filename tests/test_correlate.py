@@ -1,0 +1,437 @@
+"""Unseen points, the gate and the report"""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from usher_tables import correlate, grids, kit
+from usher_tables.correlate import Arc, CorrelateError, Point
+from usher_tables.liberty import parse_file
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLES = ROOT / "liberty" / "typ"
+BOUND = grids.Bound(0.05, 2e-12)
+
+# A 3 by 4 grid whose unseen points come out round: (8)^(1/3) = 2, (27/8)^(1/3) = 1.5, (64/27)^(1/3) = 4/3
+SLEWS = [0.01, 0.08, 0.27]
+LOADS = [0.001, 0.008, 0.027, 0.064]
+
+
+def rise(slew, load):
+    return 0.02 + 0.5 * slew + 3 * load + 10 * slew * load
+
+
+def rise_transition(slew, load):
+    return 0.01 + 0.3 * slew + 4 * load + 2 * slew * load
+
+
+def fall(slew, load):
+    return 0.03 + 0.4 * slew + 2 * load + 5 * slew * load
+
+
+def rows(function, first, second, swapped=False):
+    values = [[function(*((y, x) if swapped else (x, y))) for y in second] for x in first]
+    return ", \\\n".join('"' + ", ".join(f"{value:.6g}" for value in row) + '"' for row in values)
+
+
+def small_library(tmp_path, extra=""):
+    """One cell whose tables are bilinear in slew and load, so that interpolation is exact off the grid.
+
+    cell_fall uses a template with load first, as some libraries write it."""
+    axis = lambda values: ", ".join(f"{value:g}" for value in values)
+    text = f"""library (cases_small) {{
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  lu_table_template (delay_3x4) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{axis(SLEWS)}");
+    index_2 ("{axis(LOADS)}");
+  }}
+  lu_table_template (load_first_4x3) {{
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("{axis(LOADS)}");
+    index_2 ("{axis(SLEWS)}");
+  }}
+  cell (cases_inv) {{
+    pin (A) {{
+      direction : input;
+      capacitance : 0.002;
+    }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_3x4) {{
+          values ({rows(rise, SLEWS, LOADS)});
+        }}
+        rise_transition (delay_3x4) {{
+          values ({rows(rise_transition, SLEWS, LOADS)});
+        }}
+        cell_fall (load_first_4x3) {{
+          values ({rows(fall, LOADS, SLEWS, swapped=True)});
+        }}
+      }}
+    }}
+  }}
+{extra}}}
+"""
+    path = tmp_path / "small.lib"
+    path.write_text(text)
+    return path
+
+
+ARC = Arc("cases_inv", "A", "Y", "combinational", "")
+FUNCTIONS = {"cell_rise": rise, "rise_transition": rise_transition, "cell_fall": fall}
+
+
+def exact_runs():
+    return {(ARC, name, *correlate.point_key(slew, load)): function(slew, load)
+            for name, function in FUNCTIONS.items() for slew, load in correlate.unseen_points(SLEWS, LOADS)}
+
+
+def point(model_ps, ngspice_ps, arc=ARC, table="cell_rise", slew=0.1, load=0.01):
+    return Point("typ", arc, table, slew, load, model_ps, ngspice_ps, BOUND.allowed(ngspice_ps * 1e-12) * 1e12)
+
+
+# Unseen set
+
+
+def test_unseen_set_of_a_three_by_four_grid_against_a_hand_calculation():
+    points = correlate.unseen_points(SLEWS, LOADS)
+    expected = [(slew, load) for slew in (0.02, 0.12) for load in (0.002, 0.012, 0.036)]
+    print(f"unseen points: {[(round(x, 6), round(y, 6)) for x, y in points]}")
+    assert np.allclose(points, expected, rtol=1e-12)
+
+    # No point lies on a grid value or a midpoint of either axis
+    for slew, load in points:
+        assert not np.isclose(slew, SLEWS).any() and not np.isclose(slew, grids.midpoints(SLEWS)).any()
+        assert not np.isclose(load, LOADS).any() and not np.isclose(load, grids.midpoints(LOADS)).any()
+
+
+def test_unseen_set_of_the_ci_grids_covers_every_interval():
+    for cell, (slews, loads) in grids.load_grids().items():
+        points = correlate.unseen_points(slews, loads)
+        assert len(points) == (len(slews) - 1) * (len(loads) - 1)
+        assert min(x for x, _ in points) > slews[0] and max(x for x, _ in points) > slews[-2]
+        assert min(y for _, y in points) > loads[0] and max(y for _, y in points) > loads[-2]
+    assert len(correlate.unseen_points(*grids.load_grids()["sg13g2_dfrbp_1"])) == 48
+
+
+@pytest.mark.parametrize("axis", [[0.1], [0.1, 0.1], [0.2, 0.1], [0.0, 0.1], [-0.1, 0.1]])
+def test_unseen_axis_refuses_an_axis_that_does_not_rise(axis):
+    with pytest.raises(CorrelateError, match="rising positive"):
+        correlate.unseen_axis(axis)
+
+
+def test_grid_never_reads_the_unseen_set():
+    text = (ROOT / "usher_tables" / "grids.py").read_text() + (ROOT / "usher_tables" / "cli.py").read_text()
+    grid_command = text.split("def command_grid")[1].split("\ndef ")[0] + text.split("def grid_misses")[1].split("\ndef ")[0]
+    assert "unseen" not in grid_command and "correlate" not in grid_command
+
+
+# Tables of a cell
+
+
+def test_tables_are_read_with_slew_first_whatever_the_template_order(tmp_path):
+    library = parse_file(small_library(tmp_path))
+    tables = correlate.cell_tables(library, "cases_inv", "small.lib")
+    assert sorted(name for _, name in tables) == ["cell_fall", "cell_rise", "rise_transition"]
+    for (_, name), table in tables.items():
+        assert table.index_1 == SLEWS and table.index_2 == LOADS
+
+        # Off the grid in both axes, in the first and the last interval
+        for slew, load in ((0.03, 0.002), (0.2, 0.05), (0.27, 0.064)):
+            assert table.lookup(slew, load) == pytest.approx(FUNCTIONS[name](slew, load), rel=1e-9)
+
+
+def test_a_template_of_other_variables_is_refused(tmp_path):
+    path = small_library(tmp_path)
+    path.write_text(path.read_text().replace("variable_2 : input_net_transition", "variable_2 : constrained_pin_transition"))
+    with pytest.raises(CorrelateError, match="template variables"):
+        correlate.cell_tables(parse_file(path), "cases_inv", path)
+
+
+@pytest.mark.slow
+def test_tables_of_the_kit_and_the_samples_are_read():
+    root = kit.Kit.from_env("ihp-sg13g2")
+    source, library = kit.corner_library(root, "typ")
+    for cell in ("sg13g2_dfrbp_1", "sg13g2_dllr_1", "sg13g2_slgcp_1", "sg13g2_inv_1"):
+        own = correlate.cell_tables(parse_file(SAMPLES / f"{cell}.lib"), cell, cell)
+        theirs = correlate.cell_tables(library, cell, source)
+        print(f"{cell}: {len(own)} tables written, {len(theirs)} in the kit, {len(set(own) & set(theirs))} shared")
+        assert own and theirs and set(own) & set(theirs)
+    assert correlate.time_unit(library, source) == pytest.approx(1e-9)
+
+
+# The gate
+
+
+def test_exact_runs_give_no_error_at_any_unseen_point(tmp_path):
+    path = small_library(tmp_path)
+    points = correlate.judge_cell("typ", parse_file(path), "cases_inv", exact_runs(), BOUND, path)
+    assert len(points) == 3 * 6
+    assert max(abs(item.error_ps) for item in points) < 1e-6
+    assert all(item.passed for item in points)
+
+
+@pytest.mark.parametrize("ngspice_ps, error_ps, passed", [
+    (100.0, 5.01, False), (100.0, -5.01, False), (100.0, 4.99, True), (100.0, -4.99, True),
+    (20.0, 2.01, False), (20.0, -2.01, False), (20.0, 2.00, True), (20.0, 1.99, True),
+    (39.0, 1.99, True), (39.0, 2.01, False), (41.0, 2.04, True), (41.0, 2.06, False),
+])
+def test_bound_is_five_percent_or_two_ps_whichever_is_larger(ngspice_ps, error_ps, passed):
+    item = point(ngspice_ps + error_ps, ngspice_ps)
+    print(f"{item.text()}: {'pass' if item.passed else 'miss'}")
+    assert item.passed == passed
+
+
+def test_judge_finds_a_miss_just_past_the_bound(tmp_path):
+    path = small_library(tmp_path)
+    runs = exact_runs()
+    slew, load = correlate.unseen_points(SLEWS, LOADS)[-1]
+    key = (ARC, "cell_rise", *correlate.point_key(slew, load))
+    runs[key] = rise(slew, load) / 1.0501
+    points = correlate.judge_cell("typ", parse_file(path), "cases_inv", runs, BOUND, path)
+    misses = [item for item in points if not item.passed]
+    assert len(misses) == 1 and misses[0].table == "cell_rise" and misses[0].error_pct == pytest.approx(5.01, abs=1e-3)
+
+
+def test_two_misses_give_the_same_worst_in_both_orders():
+    first = point(130.0, 100.0, table="cell_rise")
+    second = point(90.0, 100.0, table="cell_fall")
+    assert correlate.worst([first, second]) is first and correlate.worst([second, first]) is first
+
+    # Equal ratios still pick one point, the same in both orders
+    other = point(70.0, 100.0, table="cell_fall")
+    assert correlate.worst([first, other]) == correlate.worst([other, first])
+
+
+def test_a_missing_run_fails(tmp_path):
+    path = small_library(tmp_path)
+    runs = exact_runs()
+    del runs[next(iter(runs))]
+    with pytest.raises(CorrelateError, match="no direct run"):
+        correlate.judge_cell("typ", parse_file(path), "cases_inv", runs, BOUND, path)
+
+
+def test_a_run_of_a_table_that_the_library_lacks_fails(tmp_path):
+    path = small_library(tmp_path)
+    runs = exact_runs()
+    runs[(ARC, "fall_transition", "0.02", "0.002")] = 0.05
+    with pytest.raises(CorrelateError, match="have no table"):
+        correlate.judge_cell("typ", parse_file(path), "cases_inv", runs, BOUND, path)
+
+
+def test_a_cell_with_no_tables_fails(tmp_path):
+    path = small_library(tmp_path, extra="  cell (cases_tie) {\n    pin (Y) {\n      direction : output;\n"
+                                          "      function : \"1\";\n    }\n  }\n")
+    with pytest.raises(CorrelateError, match="no delay or transition table"):
+        correlate.judge_cell("typ", parse_file(path), "cases_tie", {}, BOUND, path)
+    with pytest.raises(CorrelateError, match="no cell cases_none"):
+        correlate.judge_cell("typ", parse_file(path), "cases_none", {}, BOUND, path)
+
+
+# Files
+
+
+def test_runs_file_reads_back(tmp_path):
+    runs = [correlate.Run(ARC, "cell_rise", 0.02, 0.002, 0.031), correlate.Run(ARC, "cell_fall", 0.12, 0.036, 0.25)]
+    path = tmp_path / "runs.csv"
+    path.write_text(correlate.runs_text(runs))
+    assert correlate.read_runs(path) == {(ARC, "cell_rise", "0.02", "0.002"): 0.031,
+                                         (ARC, "cell_fall", "0.12", "0.036"): 0.25}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,abc", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_middle,0.02,0.002,0.1", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,nan", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.1\ncases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.2",
+     "given twice"),
+])
+def test_garbled_runs_file_fails(tmp_path, line, message):
+    path = tmp_path / "runs.csv"
+    path.write_text(",".join(correlate.RUN_COLUMNS) + "\n" + line + "\n")
+    with pytest.raises(CorrelateError, match=message):
+        correlate.read_runs(path)
+
+
+def test_missing_or_empty_runs_file_fails(tmp_path):
+    with pytest.raises(CorrelateError, match="cannot read"):
+        correlate.read_runs(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text(",".join(correlate.RUN_COLUMNS) + "\n")
+    with pytest.raises(CorrelateError, match="no runs"):
+        correlate.read_runs(tmp_path / "empty.csv")
+
+
+def test_errors_file_reads_back(tmp_path):
+    points = [point(101.0, 100.0), point(30.0, 20.0, table="fall_transition", slew=0.2, load=0.05)]
+    path = tmp_path / "errors.csv"
+    correlate.write_errors(path, points)
+    text = path.read_text()
+    assert text.splitlines()[2].endswith(",miss") and ",fall,transition," in text
+    back = correlate.read_errors(path)
+    assert [(item.table, item.passed, round(item.error_pct, 3)) for item in back] == [
+        ("cell_rise", True, 1.0), ("fall_transition", False, 50.0)]
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: line.replace(",pass", ",miss"),
+    lambda line: line.replace(",rise,delay,", ",fall,delay,"),
+    lambda line: line.replace(",101.0000,", ",1o1.0000,"),
+    lambda line: line.rsplit(",", 1)[0],
+    lambda line: line.replace(",cell_rise,", ",cell_middle,"),
+])
+def test_garbled_errors_line_fails(tmp_path, change):
+    path = tmp_path / "errors.csv"
+    correlate.write_errors(path, [point(101.0, 100.0)])
+    header, line = path.read_text().splitlines()
+    path.write_text(f"{header}\n{change(line)}\n")
+    with pytest.raises(CorrelateError, match=r"errors.csv:2: unreadable line"):
+        correlate.read_errors(path)
+
+
+def test_errors_file_without_points_or_header_fails(tmp_path):
+    path = tmp_path / "errors.csv"
+    path.write_text(",".join(correlate.ERROR_COLUMNS) + "\n")
+    with pytest.raises(CorrelateError, match="no points"):
+        correlate.read_errors(path)
+    path.write_text("corner,cell\n")
+    with pytest.raises(CorrelateError, match="first line"):
+        correlate.read_errors(path)
+
+
+# Summaries and the report
+
+
+def test_histogram_counts_against_a_hand_count():
+    edges, counts = correlate.histogram([-0.6, -0.1, 0.0, 0.2, 0.49, 0.5, 1.2], 0.5)
+    assert list(edges) == [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+    assert list(counts) == [1, 1, 3, 1, 1]
+    with pytest.raises(CorrelateError):
+        correlate.histogram([], 0.5)
+    with pytest.raises(CorrelateError):
+        correlate.histogram([0.1, float("nan")], 0.5)
+
+
+def test_arc_table_gives_count_worst_and_median():
+    other = Arc("cases_inv", "B", "Y", "combinational", "")
+    points = [point(101.0, 100.0), point(97.0, 100.0), point(100.5, 100.0), point(21.0, 20.0, arc=other)]
+    (_, first, count, worst, median), (_, second, *_rest) = correlate.arc_rows(points)
+    assert (first, count, worst.error_pct, median) == (ARC, 3, pytest.approx(-3.0), pytest.approx(1.0))
+    assert second == other
+    assert "| typ | cases_inv A to Y (combinational) | 3 | cell_rise at 0.1, 0.01 | -3.00 %" in correlate.arc_table_text(points)
+
+
+def test_plain_scale_at_one_point_against_a_hand_calculation(tmp_path):
+    tables = correlate.cell_tables(parse_file(small_library(tmp_path)), "cases_inv", "small.lib")
+
+    # At 0.12 ns and 0.036 pF the typ table holds 0.02 + 0.06 + 0.108 + 0.0432 = 0.2312 ns
+    item = point(250.0, 260.0, slew=0.12, load=0.036)
+    pairs, lacking = correlate.other_values([item], tables, 1e-9, factor=1.107)
+    assert not lacking
+    assert pairs[0][1] == pytest.approx(1.107 * 231.2, rel=1e-9)
+    assert correlate.pair_errors(pairs)[0] == pytest.approx(100 * (1.107 * 231.2 - 260) / 260, rel=1e-9)
+
+    # A table that the other library lacks is named, not guessed
+    missing = point(50.0, 50.0, table="fall_transition")
+    assert correlate.other_values([missing], tables, 1e-9)[1] == [(ARC, "fall_transition")]
+
+
+def test_kit_tables_are_compared_at_their_own_process_alone():
+    assert correlate.kit_compared(kit.corner("typ")) and correlate.kit_compared(kit.corner("slow"))
+    assert not correlate.kit_compared(kit.corner("cal_ss")) and not correlate.kit_compared(kit.corner("ro_mid_ss"))
+
+
+def case_build(tmp_path):
+    """A build folder with the sample's typ cells, errors at typ and ro_mid_ss, the rings and signoff's files."""
+    build = tmp_path / "build"
+    cells = build / "lib" / "typ" / "cells"
+    cells.mkdir(parents=True)
+    library = parse_file(SAMPLES / "sg13g2_inv_1.lib")
+    (cells / "sg13g2_inv_1.lib").write_text((SAMPLES / "sg13g2_inv_1.lib").read_text())
+    tables = correlate.cell_tables(library, "sg13g2_inv_1", "inv")
+    for corner, shift in (("typ", 1.01), ("ro_mid_ss", 1.03)):
+        points = []
+        for (arc, name), table in sorted(tables.items()):
+            for slew, load in correlate.unseen_points(table.index_1, table.index_2)[::7]:
+                model = table.lookup(slew, load) * 1e3 * (1.107 if corner == "ro_mid_ss" else 1)
+                points.append(Point(corner, arc, name, slew, load, model, model / shift,
+                                    BOUND.allowed(model / shift * 1e-12) * 1e12))
+        correlate.write_errors(build / "correlate" / corner / "errors.csv", points)
+    for die, period in (("mos_tt", 580.5), ("mid_ss", 642.6)):
+        ring = build / "ring" / f"{die}.txt"
+        ring.parent.mkdir(parents=True, exist_ok=True)
+        ring.write_text(f"die = {die}\ncell = sg13g2_inv_1\nstages = 11\nwire = 0\nperiod = {period}ps\n"
+                        "transition = 20ps\n")
+    signoff = build / "signoff" / "usher"
+    (signoff / "models").mkdir(parents=True)
+    (signoff / "report.json").write_text(json.dumps({"version": "1.6c", "name": "usher", "verdict": "PASS"}))
+    (signoff / "models" / "reference.typ.csv").write_text(
+        ",".join(correlate.REFERENCE_COLUMNS) + "\nsg13g2_inv_1,A-Y,combinational,cell_rise,0 0,10.0,11.0\n"
+        "sg13g2_inv_1,A-Y,combinational,cell_fall,0 0,12.0,10.0\n")
+    return build
+
+
+@pytest.mark.slow
+def test_report_holds_every_section(tmp_path):
+    build = case_build(tmp_path)
+    outputs = correlate.report(build, ["typ", "ro_mid_ss"], "usher", "usher correlate --report", "abc1234")
+    text = outputs["report.md"]
+    print(text)
+    for heading in ("## Unseen points", "## Against the kit's tables at typ", "## The kit's tables at the unseen points of typ",
+                    "## Plain and sensitivity scale at ro_mid_ss", "| Commit | abc1234 |", "verdict PASS"):
+        assert heading in text
+    assert sorted(name for name in outputs if name.endswith(".png")) == [
+        "kit_reference_typ.png", "kit_unseen_typ.png", "scale_ro_mid_ss.png", "unseen_ro_mid_ss.png", "unseen_typ.png"]
+    assert all(outputs[name][:8] == b"\x89PNG\r\n\x1a\n" and len(outputs[name]) < 100_000
+               for name in outputs if name.endswith(".png"))
+
+    # The plain scale is k * D_typ with k from the two rings: 1.107 times typ is exactly the scaled table here
+    assert "k = 1.10698" in text
+    assert "(`build/signoff/usher/models/reference.typ.csv`): median abs 14.55 %, worst +20.00 %" in text
+    assert text.index("| typ | sg13g2_inv_1") < text.index("| ro_mid_ss | sg13g2_inv_1")
+
+
+@pytest.mark.parametrize("remove, message", [
+    ("signoff/usher/models/reference.typ.csv", "reference.typ.csv: cannot read signoff's reference tables"),
+    ("signoff/usher/report.json", "report.json: cannot read signoff's report"),
+    ("correlate/ro_mid_ss/errors.csv", "ro_mid_ss/errors.csv: cannot read"),
+    ("ring/mid_ss.txt", "mid_ss.txt"),
+])
+def test_report_fails_when_an_input_is_missing(tmp_path, remove, message):
+    build = case_build(tmp_path)
+    (build / remove).unlink()
+    with pytest.raises((CorrelateError, Exception), match=message):
+        correlate.report(build, ["typ", "ro_mid_ss"], "usher", "usher correlate --report", "abc1234")
+
+
+@pytest.mark.parametrize("empty, message", [
+    ("signoff/usher/models/reference.typ.csv", "no entries"),
+    ("correlate/typ/errors.csv", "no points"),
+])
+def test_report_fails_when_a_section_is_empty(tmp_path, empty, message):
+    build = case_build(tmp_path)
+    path = build / empty
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+    with pytest.raises(CorrelateError, match=message):
+        correlate.report(build, ["typ", "ro_mid_ss"], "usher", "usher correlate --report", "abc1234")
+
+
+def test_report_fails_on_a_garbled_signoff_report(tmp_path):
+    build = case_build(tmp_path)
+    (build / "signoff" / "usher" / "report.json").write_text("{\"verdict\": ")
+    with pytest.raises(CorrelateError, match="not a signoff report"):
+        correlate.report(build, ["typ"], "usher", "usher correlate --report", "abc1234")
