@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from usher_tables import kit
+from usher_tables import correlate, grids, kit, measure
 from usher_tables.decks.rundir import prepare_run_dir
 from usher_tables.liberty import Table, parse_file, templates_of
 from usher_tables.liberty.operations import resolve
@@ -202,3 +202,57 @@ def test_scan_flip_flop_set_release_against_its_own_deck(tmp_path):
     release = table_entry(sample, "sg13g2_sdfbbp_1/Q/timing[related_pin=SET_B,timing_type=clear,when=!RESET_B]/cell_fall",
                           slew, load)
     assert abs(release - assertion) > 0.02 * release
+
+
+def header_numbers(path, names):
+    """Numbers of the library header, read from the Liberty text itself."""
+    text = path.read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*:\s*([-+\d.eE]+)\s*;", text, re.M)
+        assert match, f"{path} has no {name}"
+        found[name] = float(match.group(1))
+    return found
+
+
+@pytest.mark.slow
+def test_unseen_clk_to_q_against_its_own_deck(tmp_path):
+    # An interior unseen point: a third of the way along the 4th slew and the 5th load interval
+    cell = "sg13g2_dfrbp_1"
+    slews, loads = grids.grid_of(cell)
+    slew, load = correlate.unseen_axis(slews)[3], correlate.unseen_axis(loads)[4]
+    print(f"unseen point of {cell}: {slew:.6g} ns, {load:.6g} pF", flush=True)
+
+    # Direct run of the product
+    root = kit.Kit.from_env("ihp-sg13g2")
+    facts = kit.kit_facts(root, "typ", [cell])
+    job = measure.make_job(facts, cell, "mos_tt", slews, loads, tmp_path / "direct", kit.cell_netlist(root, cell))
+    runs = correlate.direct_runs(job, root.root, [(slew, load)])
+    found = {run.table: run.value * 1e-9 for run in runs
+             if (run.arc.related, run.arc.pin, run.arc.timing_type) == ("CLK", "Q", "rising_edge")}
+    rise, fall = found["cell_rise"], found["cell_fall"]
+
+    # Thresholds and ramp from the kit's typ header
+    header = header_numbers(root.liberty(kit.corner("typ").kit_corner), (
+        "nom_voltage", "input_threshold_pct_rise", "output_threshold_pct_rise", "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "slew_derate_from_library"))
+    vdd = header["nom_voltage"]
+    span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100
+    ramp = slew * 1e-9 / header["slew_derate_from_library"] / span
+
+    # Own deck at the same point
+    measured = run_case(tmp_path / "own", "dfrbp_clk_to_q.sp", {
+        "CLK_RISE_END": f"{4e-9 + ramp:.6e}", "CLK_SECOND_END": f"{12e-9 + ramp:.6e}",
+        "LOAD": f"{load * 1e-12:.6e}",
+        "INPUT_LEVEL": f"{vdd * header['input_threshold_pct_rise'] / 100:.6g}",
+        "OUTPUT_RISE": f"{vdd * header['output_threshold_pct_rise'] / 100:.6g}",
+        "OUTPUT_FALL": f"{vdd * header['output_threshold_pct_fall'] / 100:.6g}"})
+    print(f"CLK ramp {ramp * 1e12:.2f} ps, thresholds at {header['input_threshold_pct_rise']:g} % in and "
+          f"{header['output_threshold_pct_rise']:g} % out")
+    print(f"CLK to Q rise: direct run {rise * 1e12:.2f} ps, own deck {measured['rise'] * 1e12:.2f} ps")
+    print(f"CLK to Q fall: direct run {fall * 1e12:.2f} ps, own deck {measured['fall'] * 1e12:.2f} ps")
+
+    # Within 1 %: rise and fall differ by far more, and a factor of 2 is far outside
+    assert measured["rise"] == pytest.approx(rise, rel=0.01)
+    assert measured["fall"] == pytest.approx(fall, rel=0.01)
+    assert abs(rise - fall) > 0.03 * max(rise, fall)
