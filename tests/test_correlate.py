@@ -435,3 +435,88 @@ def test_report_fails_on_a_garbled_signoff_report(tmp_path):
     (build / "signoff" / "usher" / "report.json").write_text("{\"verdict\": ")
     with pytest.raises(CorrelateError, match="not a signoff report"):
         correlate.report(build, ["typ"], "usher", "usher correlate --report", "abc1234")
+
+
+# The command
+
+
+def gate_build(tmp_path, scale=1.0):
+    """A build with the small cell written at typ and its runs, one of them off by the given ratio."""
+    build = tmp_path / "build"
+    cells = build / "lib" / "typ" / "cells"
+    cells.mkdir(parents=True)
+    small_library(cells)
+    runs = []
+    for (arc, name, slew, load), value in exact_runs().items():
+        last = (slew, load) == correlate.point_key(*correlate.unseen_points(SLEWS, LOADS)[-1])
+        runs.append(correlate.Run(arc, name, float(slew), float(load), value * (scale if last and name == "cell_rise" else 1)))
+    path = build / "correlate" / "typ" / "runs" / "cases_inv.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(correlate.runs_text(runs))
+    return build
+
+
+@pytest.mark.parametrize("scale, status", [(1.0, 0), (1 / 1.0501, 1), (1 / 1.0499, 0)])
+def test_gate_command_exits_on_a_miss_and_names_it(tmp_path, capsys, scale, status):
+    from usher_tables import cli
+    build = gate_build(tmp_path, scale)
+    assert cli.main(["correlate", "--build", str(build), "--corner", "typ"]) == status
+    out, err = capsys.readouterr()
+    print(out, err)
+    errors = (build / "correlate" / "typ" / "errors.csv").read_text()
+    assert errors.count("\n") == 1 + 18
+    if status:
+        assert "usher correlate: miss typ cases_inv A to Y (combinational) cell_rise at 0.12, 0.036" in out
+        assert "1 unseen point of 18 at typ miss" in err and errors.count(",miss") == 1
+    else:
+        assert "every unseen point at typ is within" in out and ",miss" not in errors
+
+
+def test_gate_command_names_a_cell_without_runs(tmp_path, monkeypatch, capsys):
+    from usher_tables import cli
+    build = gate_build(tmp_path)
+    (build / "correlate" / "typ" / "runs" / "cases_inv.csv").write_text(",".join(correlate.RUN_COLUMNS) + "\n")
+    assert cli.main(["correlate", "--build", str(build), "--corner", "typ"]) == 1
+    assert "cases_inv.csv: no runs" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--report", "--corner", "typ"], "takes no --corner"),
+    (["--report", "--cell", "sg13g2_inv_1"], "takes no --cell"),
+    (["--corners", "typ"], "--corners goes with --report"),
+    ([], "give --corner, or --report"),
+])
+def test_correlate_options_that_do_not_go_together_are_refused(tmp_path, capsys, words, message):
+    from usher_tables import cli
+    assert cli.main(["correlate", "--build", str(tmp_path), *words]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_report_command_writes_through_its_folder(tmp_path, capsys):
+    from usher_tables import cli
+    # ro_mid_ss alone needs no kit comparison, so signoff's reference file is not read
+    build = case_build(tmp_path)
+    (build / "signoff" / "usher" / "models" / "reference.typ.csv").unlink()
+    assert cli.main(["correlate", "--build", str(build), "--report", "--corners", "ro_mid_ss"]) == 0
+    text = (build / "report" / "report.md").read_text()
+    assert "| Command | `usher correlate --build" in text and "--corners ro_mid_ss` |" in text
+    assert sorted(path.name for path in (build / "report").iterdir()) == [
+        "errors.csv", "report.md", "scale_ro_mid_ss.png", "unseen_ro_mid_ss.png"]
+
+
+# Windows kept with the tables
+
+
+def test_windows_read_back_and_garbled_windows_fail(tmp_path):
+    from usher_tables import measure
+    windows = measure.Windows((1e-11, 2e-9), (1e-15, 3e-13), ((1e-10, 2e-10), (3e-10, 5e-10)), ((1e-11, 2e-11), (3e-11, 6e-11)))
+    measure.write_tables(tmp_path, None, {}, {"RESET_B": [{"CLK": 0, "D": 1}]}, windows)
+    back = measure.read_windows(tmp_path / "windows.json")
+    assert back == windows and back.settle(1e-10, 1e-14) == windows.settle(1e-10, 1e-14)
+    text = (tmp_path / "windows.json").read_text()
+    for garbled in (text.replace("2e-09", "-2e-09"), text.replace('"loads"', '"load"'), "{", text.replace("5e-10", '"x"')):
+        (tmp_path / "windows.json").write_text(garbled)
+        with pytest.raises(measure.MeasureError, match="windows.json"):
+            measure.read_windows(tmp_path / "windows.json")
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_windows(tmp_path / "none.json")

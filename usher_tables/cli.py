@@ -16,6 +16,7 @@ from .decks.preflight import PreflightError
 from .decks.rundir import RenderError, SimulationError
 from .liberty import LibertyError, Table, cells_of, header_difference, header_of, join, parse_file
 from .liberty import operations
+from .liberty.tree import unquote
 from .liberty import write as write_liberty
 
 # The checkout's own folders, so that every step finds them from any folder
@@ -537,7 +538,13 @@ def simulate_unseen(corner, cell, build):
 def command_correlate(arguments):
     """Direct runs at the unseen points of one cell, or the gate over every written cell of a corner."""
     if arguments.report:
+        given = [option for option, value in (("--corner", arguments.corner), ("--cell", arguments.cell)) if value]
+        if given:
+            raise UsherError(f"--report reads the errors of --corners and takes no {' or '.join(given)}")
         return command_report(arguments)
+    given = [option for option, value in (("--corners", arguments.corners), ("--output", arguments.output)) if value]
+    if given:
+        raise UsherError(f"{' and '.join(given)} {'go' if len(given) > 1 else 'goes'} with --report")
     if arguments.corner is None:
         raise UsherError("give --corner, or --report")
     corner, build = arguments.corner, arguments.build
@@ -551,7 +558,7 @@ def command_correlate(arguments):
         raise UsherError(f"no cell files in {Path(build) / 'lib' / corner / 'cells'}; build {corner} first")
     folder = correlate_folder(build, corner)
     libraries = [(path, parse_file(path)) for path in cell_files]
-    cells = [(path, library, cell) for path, library in libraries for cell in cells_of(library)]
+    cells = [(path, library, unquote(cell.args[0])) for path, library in libraries for cell in library.groups("cell")]
     missing = [cell for _, _, cell in cells if not (folder / "runs" / f"{cell}.csv").exists()]
     if missing:
         with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:

@@ -12,12 +12,13 @@ You need a machine with `ngspice`, `sta` (OpenSTA), `yosys`, `signoff` and `pyth
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core) |
+| `make` | installs the Python environment in `.venv`, then builds the CI sample: `build/lib/typ/usher_typ.lib`, `build/lib/cal_ss/usher_cal_ss.lib`, the rings in `build/ring/` and the scaled libraries `build/lib/ro_ss/usher_ro_ss.lib` and `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` (`make -j4` measures one cell a core). It ends with the gate on the unseen points at `typ` and `ro_mid_ss` (see Correlation), and fails when a point misses |
+| `make report` | after `signoff run signoff/usher.toml`, writes the correlation report `build/report/report.md` with its error histograms |
 | `make check` | installs the Python environment if needed and runs the tests (`pytest`) |
 | `make worst` | builds `typ`, `slow` and `fast`, merges them into the worst-case libraries `build/lib/worst/usher_worst.lib` (setup) and `build/lib/worst/usher_worst_early.lib` (hold), and reads each with OpenSTA (`tests/sta/read_library.tcl`), which fails on any warning |
 | `make full` | `make worst` and the CI sample with `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` added, then `signoff run signoff/full.toml` and `signoff run signoff/sdfbbp_both_asserted.toml` |
 
-`.ci/run` runs the build first (`make -j "$(nproc)"`), so that make installs the Python environment as it does on a fresh clone, then `make check`, then `signoff run signoff/usher.toml`, and prints `signoff/pending`.
+`.ci/run` runs the build first (`make -j "$(nproc)"`, the gate included), so that make installs the Python environment as it does on a fresh clone, then `make check`, then `signoff run signoff/usher.toml` and `make report`, prints the report's table of each arc and `signoff/pending`, and fails when any of them fails.
 
 ## Sign-off
 
@@ -40,10 +41,32 @@ signoff run signoff/usher.toml
 | Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml`, run folders `build/grid/typ/CELL/` |
 | Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
 | Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
+| Unseen points | `usher correlate --corner typ --cell CELL` (also `ro_mid_ss`, simulated on its die) | run folder `build/correlate/typ/runs/CELL/`, runs `build/correlate/typ/runs/CELL.csv` |
+| Gate | `usher correlate --corner typ` | `build/correlate/typ/errors.csv` |
+| Report | `usher correlate --report` | `build/report/report.md`, `errors.csv`, histograms in PNG |
 
 `usher COMMAND --help` lists the options of a step with an example. Every step that reads or writes the build folder takes `--build DIR` (default `build/` in the checkout) and finds the checkout's own files from any folder. `make BUILD=DIR` passes the folder to every step, while `make signoff` and `make full` refuse any folder but `build/`, because the signoff configurations read that one. A physical option takes its value with a unit (`--period 642.8ps`, `--wire 2fF`), and a bare number is refused with an example. A corner that `usher_tables/corners.toml` does not hold, or one of the wrong kind (a scaled corner for a measured step), and a cell that the kit's Liberty file of the corner does not hold are refused before anything is written, and the message names the accepted corners or the kit's cells.
 
 Before it measures a cell, `make` prints the cell and corner that it is on (`== measure sg13g2_dfrbp_1 at typ: cell 2 of 4, corner 1 of 2`). `usher measure` and `usher grid` print a line when a cell starts and when it ends, with its wall time. While ngspice runs a deck, they print a line at most every 10 s as analyses finish, with the analyses done, the time left at the rate so far, and the last grid point in the library's units (`24 of 63 after 52 s, about 84 s left (last sg13g2_dfrbp_1 at input transition 0.0186 ns, load 0.0234 pF)`).
+
+## Correlation
+
+Every written delay and transition table is held to direct ngspice runs at points that the grid never saw. In each cell of a table's grid, the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically (`s_i * (s_i+1 / s_i) ** (1/3)`, and the same for the load). A 7 by 9 grid has 48 such points, which cover every interval of both axes, the last ones included, and none of them is a midpoint that `usher grid` refines on.
+
+`usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
+
+`make` runs the gate at `typ` and `ro_mid_ss`. When it stops on a miss, make removes `errors.csv`, so run `usher correlate --corner CORNER` yourself to keep it. The remedy of a miss is more grid points (`usher grid`), never a wider bound. A cell that still misses is left out of that corner's library and listed in `signoff/pending` by name with its measured error.
+
+`make report` (`usher correlate --report`) runs after `signoff run signoff/usher.toml` and writes `build/report/report.md`, the joined `errors.csv` and these histograms:
+
+| Histogram | Contents |
+|---|---|
+| `unseen_typ.png`, `unseen_ro_mid_ss.png` | errors at the unseen points of each corner |
+| `kit_reference_typ.png` | the written tables against the kit's, from signoff's `build/signoff/usher/models/reference.typ.csv` |
+| `kit_unseen_typ.png` | the kit's own tables and the project's against the same direct runs at the unseen points |
+| `scale_ro_mid_ss.png` | the sensitivity scale and the plain scale `k * D_typ` against the direct runs on the die |
+
+The report holds a table of each arc with its count of points, the worst error and its point, and the median error, and it names the commit, its command and the signoff run that it read. A missing or unreadable signoff report, reference file, errors file or ring, or a section with no entries, stops it with an error that names the file. `doc/correlation_report.md` is a sample, with the run that made it.
 
 ## Characterising another cell
 
