@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings of the design review of the plan and the cases of the second review, with the fix that the project carries and the test or run that covers each. Where the part is not built yet, the entry names the part and the row of ``signoff/pending`` that holds it.
+This document holds the findings of each round of the design review of the plan and the cases of the second review, with the fix that the project carries and the test or run that covers each. Where the part is not built yet, the entry names the part and the row of ``signoff/pending`` that holds it.
 
 Findings of the design review
 -----------------------------
@@ -34,7 +34,7 @@ Findings of the design review
      - high
      - A scaled entry between grid points carries the scale error plus the interpolation error, over 5 %.
      - The grid of a table that feeds a scaled corner must interpolate within the bound less the scale error of that arc.
-     - The grids are refined to the full bound. signoff's between-point items at ``ro_mid_ss`` passed on them in the run of ``signoff run signoff/usher.toml`` on commit b1bf5ec, so no point was added for the scale. The per-point budget is not built, and a miss at a scaled corner would need it.
+     - The grids are refined to the full bound. The gate of ``usher correlate --corner ro_mid_ss`` judges every written table at its unseen points on the halfway die, where both errors add, and CI fails on a miss. In @@RUN@@ no point missed, and the worst used @@MIDWORST@@ of the bound, so no point was added for the scale. The per-point budget is not built, and a miss at a scaled corner would need it.
    * - 5
      - high
      - ``sg13g2_inv_1`` at ``ro_ss`` is unscaled or missing, and the scaled library keeps ``typ`` leakage.
@@ -74,7 +74,7 @@ Findings of the design review
      - medium
      - ``ro_sf`` and ``ro_fs`` miss by up to 31 % and could never leave the pending list.
      - The skewed corners are a study in the correlation report, with no library.
-     - Not built (``plan:correlation:report``).
+     - The report of the CI sample is built (``usher correlate --report``), and the study of the dies off the ring axis belongs to the full build, which is not built (``plan:correlation-full:study``).
 
 Cases of the second review
 --------------------------
@@ -97,8 +97,8 @@ Cases of the second review
      - The plain scale missed the bound on every arc kind at mos_ss or mos_ff (``sg13g2_inv_1`` A to Y rise -28.0 % at mos_ss), and the scale now moves each entry by its own sensitivity, measured at ``cal_ss``. At the halfway dies the sensitivity scale stayed within 1.6 % on every delay and transition of the four cells (``python scripts/scale_figures.py``, commit 24a8ee1; the figures are in ``doc/method.md``).
    * - 3
      - The held-out gate judges the midpoints that the grid was refined on.
-     - still open, listed
-     - ``usher grid`` refines on the midpoints. The gate on unseen points must judge a fixed set that refinement never reads, such as the geometric mean of each interval and points in the last intervals. The rule is in ``plan:unseen-points:gate``.
+     - fixed
+     - ``usher grid`` refines on the midpoints, and the gate judges the point a third of the way, geometrically, across every cell of the grid, the last intervals included (``usher_tables/correlate.py``). ``tests/test_correlate.py::test_unseen_set_of_a_three_by_four_grid_against_a_hand_calculation`` holds the set against a hand calculation and checks that no point is a grid point or a midpoint, and ``test_grid_never_reads_the_unseen_set`` checks that ``usher grid`` does not use it.
    * - 4
      - The ns-for-ps fault is stopped by the range check, so it never tests ``arcs`` at ``ro_ss``.
      - fixed
@@ -129,7 +129,7 @@ Findings of the second design round
      - high
      - The transition table holds the largest transition over the side states, while the method document named the slowest state's own transition.
      - The method document states the rule, with the example at 0.6408 ns and 1 fF.
-     - ``python scripts/method_figures.py transition-rule``. The unseen-point comparison with both definitions waits for ``plan:unseen-points:gate``.
+     - ``python scripts/method_figures.py transition-rule``. The gate compares the transition tables with the largest transition over the same side states at every unseen point. The comparison with the slowest state's own transition is not in the report (``plan:correlation:transition-rule``).
    * - 15
      - medium
      - An error shared by all ring runs cancels in ``k`` and ``a``.
@@ -149,4 +149,67 @@ Findings of the second design round
      - low
      - The lower end of the range of ``a`` is unreachable, and the extrapolation up to 1.1 is not checked.
      - The range is ``a <= 1.1``, stated in picoseconds.
-     - ``tests/test_scale.py::test_range_ends``. The full build's check of a die 1.1 of the way to mos_ss is not built (``plan:correlation:report``).
+     - ``tests/test_scale.py::test_range_ends``. The full build's check of a die 1.1 of the way to mos_ss is not built (``plan:correlation-full:study``).
+
+Findings of the third design round
+----------------------------------
+
+The third round covered the unseen set, the correlation report, the timed paths with the Yosys mapping and the method of the constraint tables. The reviewer found the unseen set and its budget sound. The unseen runs share the characterisation deck, so ``usher correlate`` alone passes the planted netlist fault, which signoff's ``arcs`` catches (``tests/faults/dfrbp_master_length.patch``). The second deck of ``tests/test_second.py::test_unseen_clk_to_q_against_its_own_deck`` holds the direct run itself against a deck written apart from the deck writer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - high
+     - ``synth`` folds the inversions and ``dfflibmap`` takes an odd one from Q_N, so no ``sg13g2_inv_1`` appears, and ``abc -liberty`` refuses a library with one combinational cell class.
+     - Each inversion stage is a ``keep_hierarchy`` module, ``$_NOT_`` is mapped onto ``sg13g2_inv_1`` with a techmap file, and the design is flattened.
+     - Not built (``plan:yosys:mapping``).
+   * - 20
+     - high
+     - OpenSTA's ideal clock leaves out the clock gate's delay and the clock port's transition, so a correct library fails the 10 % path gate by 30 to 65 %.
+     - The path script sets ``set_propagated_clock``.
+     - Not built (``plan:timed:paths``).
+   * - 21
+     - high
+     - The setup criterion taken from the related edge has no meaning for the transparent latch, whose output follows D while GATE_N is low.
+     - For the latch the push-out is measured from the constrained edge, and Q must keep the new value after the closing edge.
+     - Next release (``plan:next-release:constraints``).
+   * - 22
+     - high
+     - Bisection to 1 ps takes 3328 transients a corner for the sample's constraints, and CI comes to about 64.5 minutes.
+     - A secant search from the neighbouring point, at most 5 transients a point on average, and the netlist fault measures the delay deck alone.
+     - Next release (``plan:next-release:constraints``). The unseen set is in CI now, and ``doc/budget.md`` gives its measured share of the run.
+   * - 23
+     - medium
+     - A bracket from the four corners of a table misses an interior extreme (``sg13g2_dllr_1`` D setup fall at ``typ``).
+     - A bracket that lacks a pass or a fail is widened outward, doubling, up to the clock period of the stimulus.
+     - Next release (``plan:next-release:constraints``).
+
+Findings of the probe of the constraint criteria
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - high
+     - Hold taken on an output that stands still is too optimistic, and signoff fails both hold items of the probe's table.
+     - Hold and removal are taken on a switching output with the push-out criterion, at the lightest load of the delay grid.
+     - Next release (``plan:next-release:constraints``).
+   * - 25
+     - medium
+     - ngspice aborts some transients at the end of a ramp ("Timestep too small"), and an abort read as a failing offset gives wrong hold values.
+     - An aborted step is run again with another maximum step and is never read as a failure.
+     - Next release (``plan:next-release:constraints``).

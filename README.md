@@ -55,7 +55,7 @@ Every written delay and transition table is held to direct ngspice runs at point
 
 `usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
 
-`make` runs the gate at `typ` and `ro_mid_ss`. When it stops on a miss, make removes `errors.csv`, so run `usher correlate --corner CORNER` yourself to keep it. The remedy of a miss is more grid points (`usher grid`), never a wider bound. A cell that still misses is left out of that corner's library and listed in `signoff/pending` by name with its measured error.
+`make` runs the gate at `typ` and `ro_mid_ss`. When it stops on a miss, make removes `errors.csv`, so run `usher correlate --corner typ` (or `--corner ro_mid_ss`) yourself to keep it. The remedy of a miss is more grid points (`usher grid`), never a wider bound. A cell that still misses is left out of that corner's library and listed in `signoff/pending` by name with its measured error.
 
 `make report` (`usher correlate --report`) runs after `signoff run signoff/usher.toml` and writes `build/report/report.md`, the joined `errors.csv` and these histograms:
 
