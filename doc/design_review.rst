@@ -129,7 +129,7 @@ Findings of the second design round
      - high
      - The transition table holds the largest transition over the side states, while the method document named the slowest state's own transition.
      - The method document states the rule, with the example at 0.6408 ns and 1 fF.
-     - ``python scripts/method_figures.py transition-rule``. The gate compares the transition tables with the largest transition over the same side states at every unseen point. The comparison with the slowest state's own transition is not in the report (``plan:correlation:transition-rule``).
+     - ``python scripts/method_figures.py transition-rule``. The gate compares the transition tables with the largest transition over the same side states at every unseen point, and the report compares them with the slowest state's own transition too (``tests/test_correlate.py::test_slowest_state_transition_is_that_of_the_largest_delay_in_both_orders``). In @@RUN@@ @@TRANSITIONS@@.
    * - 15
      - medium
      - An error shared by all ring runs cancels in ``k`` and ``a``.

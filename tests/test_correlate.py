@@ -96,7 +96,9 @@ FUNCTIONS = {"cell_rise": rise, "rise_transition": rise_transition, "cell_fall":
 
 
 def exact_runs():
-    return {(ARC, name, *correlate.point_key(slew, load)): function(slew, load)
+    """Runs equal to the tables, with the slowest state's transition 2 % under the largest."""
+    return {(ARC, name, *correlate.point_key(slew, load)):
+            (function(slew, load), 0.98 * function(slew, load) if "transition" in name else None)
             for name, function in FUNCTIONS.items() for slew, load in correlate.unseen_points(SLEWS, LOADS)}
 
 
@@ -201,7 +203,7 @@ def test_judge_finds_a_miss_just_past_the_bound(tmp_path):
     runs = exact_runs()
     slew, load = correlate.unseen_points(SLEWS, LOADS)[-1]
     key = (ARC, "cell_rise", *correlate.point_key(slew, load))
-    runs[key] = rise(slew, load) / 1.0501
+    runs[key] = (rise(slew, load) / 1.0501, None)
     points = correlate.judge_cell("typ", parse_file(path), "cases_inv", runs, BOUND, path)
     misses = [item for item in points if not item.passed]
     assert len(misses) == 1 and misses[0].table == "cell_rise" and misses[0].error_pct == pytest.approx(5.01, abs=1e-3)
@@ -228,7 +230,7 @@ def test_a_missing_run_fails(tmp_path):
 def test_a_run_of_a_table_that_the_library_lacks_fails(tmp_path):
     path = small_library(tmp_path)
     runs = exact_runs()
-    runs[(ARC, "fall_transition", "0.02", "0.002")] = 0.05
+    runs[(ARC, "fall_transition", "0.02", "0.002")] = (0.05, 0.05)
     with pytest.raises(CorrelateError, match="have no table"):
         correlate.judge_cell("typ", parse_file(path), "cases_inv", runs, BOUND, path)
 
@@ -246,19 +248,24 @@ def test_a_cell_with_no_tables_fails(tmp_path):
 
 
 def test_runs_file_reads_back(tmp_path):
-    runs = [correlate.Run(ARC, "cell_rise", 0.02, 0.002, 0.031), correlate.Run(ARC, "cell_fall", 0.12, 0.036, 0.25)]
+    runs = [correlate.Run(ARC, "cell_rise", 0.02, 0.002, 0.031), correlate.Run(ARC, "cell_fall", 0.12, 0.036, 0.25),
+            correlate.Run(ARC, "fall_transition", 0.12, 0.036, 0.05, 0.048)]
     path = tmp_path / "runs.csv"
     path.write_text(correlate.runs_text(runs))
-    assert correlate.read_runs(path) == {(ARC, "cell_rise", "0.02", "0.002"): 0.031,
-                                         (ARC, "cell_fall", "0.12", "0.036"): 0.25}
+    assert correlate.read_runs(path) == {(ARC, "cell_rise", "0.02", "0.002"): (0.031, None),
+                                         (ARC, "cell_fall", "0.12", "0.036"): (0.25, None),
+                                         (ARC, "fall_transition", "0.12", "0.036"): (0.05, 0.048)}
 
 
 @pytest.mark.parametrize("line, message", [
-    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,abc", "unreadable line"),
-    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002", "unreadable line"),
-    ("cases_inv,A,Y,combinational,,cell_middle,0.02,0.002,0.1", "unreadable line"),
-    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,nan", "unreadable line"),
-    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.1\ncases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.2",
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,abc,", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.1", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_middle,0.02,0.002,0.1,", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,nan,", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.1,0.1", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,rise_transition,0.02,0.002,0.1,", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,rise_transition,0.02,0.002,0.1,inf", "unreadable line"),
+    ("cases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.1,\ncases_inv,A,Y,combinational,,cell_rise,0.02,0.002,0.2,",
      "given twice"),
 ])
 def test_garbled_runs_file_fails(tmp_path, line, message):
@@ -278,13 +285,15 @@ def test_missing_or_empty_runs_file_fails(tmp_path):
 
 def test_errors_file_reads_back(tmp_path):
     points = [point(101.0, 100.0), point(30.0, 20.0, table="fall_transition", slew=0.2, load=0.05)]
+    points[1] = Point(*[getattr(points[1], name) for name in ("corner", "arc", "table", "slew", "load", "model_ps",
+                                                               "ngspice_ps", "bound_ps")], slowest_ps=19.5)
     path = tmp_path / "errors.csv"
     correlate.write_errors(path, points)
     text = path.read_text()
     assert text.splitlines()[2].endswith(",miss") and ",fall,transition," in text
     back = correlate.read_errors(path)
-    assert [(item.table, item.passed, round(item.error_pct, 3)) for item in back] == [
-        ("cell_rise", True, 1.0), ("fall_transition", False, 50.0)]
+    assert [(item.table, item.passed, round(item.error_pct, 3), item.slowest_ps) for item in back] == [
+        ("cell_rise", True, 1.0, None), ("fall_transition", False, 50.0, 19.5)]
 
 
 @pytest.mark.parametrize("change", [
@@ -293,6 +302,7 @@ def test_errors_file_reads_back(tmp_path):
     lambda line: line.replace(",101.0000,", ",1o1.0000,"),
     lambda line: line.rsplit(",", 1)[0],
     lambda line: line.replace(",cell_rise,", ",cell_middle,"),
+    lambda line: line.replace(",100.0000,,", ",100.0000,99.0000,"),
 ])
 def test_garbled_errors_line_fails(tmp_path, change):
     path = tmp_path / "errors.csv"
@@ -369,7 +379,8 @@ def case_build(tmp_path):
             for slew, load in correlate.unseen_points(table.index_1, table.index_2)[::7]:
                 model = table.lookup(slew, load) * 1e3 * (1.107 if corner == "ro_mid_ss" else 1)
                 points.append(Point(corner, arc, name, slew, load, model, model / shift,
-                                    BOUND.allowed(model / shift * 1e-12) * 1e12))
+                                    BOUND.allowed(model / shift * 1e-12) * 1e12,
+                                    model / shift / 0.98 if "transition" in name else None))
         correlate.write_errors(build / "correlate" / corner / "errors.csv", points)
     for die, period in (("mos_tt", 580.5), ("mid_ss", 642.6)):
         ring = build / "ring" / f"{die}.txt"
@@ -395,7 +406,8 @@ def test_report_holds_every_section(tmp_path):
                     "## Plain and sensitivity scale at ro_mid_ss", "| Commit | abc1234 |", "verdict PASS"):
         assert heading in text
     assert sorted(name for name in outputs if name.endswith(".png")) == [
-        "kit_reference_typ.png", "kit_unseen_typ.png", "scale_ro_mid_ss.png", "unseen_ro_mid_ss.png", "unseen_typ.png"]
+        "kit_reference_typ.png", "kit_unseen_typ.png", "scale_ro_mid_ss.png", "transition_ro_mid_ss.png",
+        "transition_typ.png", "unseen_ro_mid_ss.png", "unseen_typ.png"]
     assert all(outputs[name][:8] == b"\x89PNG\r\n\x1a\n" and len(outputs[name]) < 100_000
                for name in outputs if name.endswith(".png"))
 
@@ -449,7 +461,8 @@ def gate_build(tmp_path, scale=1.0):
     runs = []
     for (arc, name, slew, load), value in exact_runs().items():
         last = (slew, load) == correlate.point_key(*correlate.unseen_points(SLEWS, LOADS)[-1])
-        runs.append(correlate.Run(arc, name, float(slew), float(load), value * (scale if last and name == "cell_rise" else 1)))
+        runs.append(correlate.Run(arc, name, float(slew), float(load),
+                                  value[0] * (scale if last and name == "cell_rise" else 1), value[1]))
     path = build / "correlate" / "typ" / "runs" / "cases_inv.csv"
     path.parent.mkdir(parents=True)
     path.write_text(correlate.runs_text(runs))
@@ -501,7 +514,7 @@ def test_report_command_writes_through_its_folder(tmp_path, capsys):
     text = (build / "report" / "report.md").read_text()
     assert "| Command | `usher correlate --build" in text and "--corners ro_mid_ss` |" in text
     assert sorted(path.name for path in (build / "report").iterdir()) == [
-        "errors.csv", "report.md", "scale_ro_mid_ss.png", "unseen_ro_mid_ss.png"]
+        "errors.csv", "report.md", "scale_ro_mid_ss.png", "transition_ro_mid_ss.png", "unseen_ro_mid_ss.png"]
 
 
 # Windows kept with the tables
@@ -520,3 +533,36 @@ def test_windows_read_back_and_garbled_windows_fail(tmp_path):
             measure.read_windows(tmp_path / "windows.json")
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_windows(tmp_path / "none.json")
+
+
+# The transition of the slowest side state
+
+
+def edges(*states):
+    return [{"related": "RESET_B", "output": "Q", "timing_type": "clear", "when": (), "output_edge": "fall",
+             "slew": 0.1, "load": 0.01, "delay": delay, "transition": transition, "side": side}
+            for side, delay, transition in states]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_transition_is_that_of_the_largest_delay_in_both_orders(order):
+    # The state with the largest delay has the smaller transition, so the two definitions differ
+    measured = edges(("CLK=0", 10e-12, 5e-12), ("CLK=1", 12e-12, 3e-12))[::order]
+    found = correlate.slowest_state_transitions(measured, 1e-9)
+    assert found == {("RESET_B", "Q", "clear", (), "fall_transition", 0.1, 0.01): pytest.approx(3e-3)}
+
+
+def test_slowest_state_of_equal_delays_is_the_first():
+    measured = edges(("CLK=0", 12e-12, 5e-12), ("CLK=1", 12e-12, 3e-12))
+    assert list(correlate.slowest_state_transitions(measured, 1e-9).values()) == [pytest.approx(5e-3)]
+
+
+@pytest.mark.slow
+def test_report_gives_the_transition_tables_against_both_definitions(tmp_path):
+    # The runs are the table over 1.01, and the slowest state's transition 2 % above that run, so the
+    # tables lie 1.00 % above the largest and 1.01 * 0.98 - 1 = -1.02 % from the slowest state's own
+    outputs = correlate.report(case_build(tmp_path), ["typ"], "usher", "usher correlate --report", "abc1234")
+    text = outputs["report.md"]
+    assert "## Transition tables at typ against both definitions" in text
+    assert ("Against the largest the tables give median abs 1.00 %, worst +1.00 %, and against the slowest "
+            "state's own median abs 1.02 %, worst -1.02 %, with 0 points past the bound.") in text

@@ -19,9 +19,11 @@ THIRD = 1 / 3
 QUANTITIES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "transition"),
               "cell_fall": ("fall", "delay"), "fall_transition": ("fall", "transition")}
 AXES = ("input_net_transition", "total_output_net_capacitance")
-RUN_COLUMNS = ("cell", "related_pin", "pin", "timing_type", "when", "table", "input_transition", "load", "ngspice")
+RUN_COLUMNS = ("cell", "related_pin", "pin", "timing_type", "when", "table", "input_transition", "load", "ngspice",
+               "slowest_state")
 ERROR_COLUMNS = ("corner", "cell", "related_pin", "pin", "timing_type", "when", "table", "edge", "quantity",
-                 "input_transition", "load", "table_ps", "ngspice_ps", "error_pct", "error_ps", "bound_ps", "result")
+                 "input_transition", "load", "table_ps", "ngspice_ps", "slowest_state_ps", "error_pct", "error_ps",
+                 "bound_ps", "result")
 
 
 class CorrelateError(RuntimeError):
@@ -120,6 +122,7 @@ class Run:
     slew: float
     load: float
     value: float  # library time unit
+    slowest: float | None = None  # a transition: that of the side state with the largest delay
 
 
 def same_sides(first, second):
@@ -140,12 +143,30 @@ def direct_runs(job, kit_root, points, sides=None, windows=None):
         raise CorrelateError(f"{job.cell.name}: the probe chose side states {json.dumps(chosen, sort_keys=True)}, "
                              f"the tables were made with {json.dumps(sides, sort_keys=True)}")
     measured = measure.timing_points(job, points, chosen, windows, "unseen.sp")
+    slowest = slowest_state_transitions(measured, job.conditions.time_unit)
     runs = []
     for (related, output, timing_type, when), rows in measure.arc_tables(job.cell, measured, job.conditions).items():
         arc = Arc(job.cell.name, related, output, timing_type, condition_texts(when)[0] if when else "")
         for (slew, load), row in sorted(rows.items()):
-            runs.extend(Run(arc, name, slew, load, row[name]) for name in QUANTITIES if name in row)
+            runs.extend(Run(arc, name, slew, load, row[name], slowest.get((related, output, timing_type, when, name,
+                                                                          slew, load)))
+                        for name in QUANTITIES if name in row)
     return runs
+
+
+def slowest_state_transitions(measured, time_unit):
+    """The transition of the side state whose delay is the largest, by arc, table and point.
+
+    The transition tables hold the largest transition over the states instead, and the
+    report sets the two apart. Of states with equal delays the first is taken, as the
+    delay table takes it."""
+    found = {}
+    for edge in measured:
+        key = (edge["related"], edge["output"], edge["timing_type"], edge["when"], f"{edge['output_edge']}_transition",
+               edge["slew"], edge["load"])
+        if key not in found or edge["delay"] > found[key][0]:
+            found[key] = (edge["delay"], edge["transition"] / time_unit)
+    return {key: transition for key, (_, transition) in found.items()}
 
 
 def runs_text(runs):
@@ -155,12 +176,14 @@ def runs_text(runs):
     for run in runs:
         arc = run.arc
         writer.writerow([arc.cell, arc.related, arc.pin, arc.timing_type, arc.when, run.table,
-                         *point_key(run.slew, run.load), f"{run.value:.6g}"])
+                         *point_key(run.slew, run.load), f"{run.value:.6g}",
+                         "" if run.slowest is None else f"{run.slowest:.6g}"])
     return handle.getvalue()
 
 
 def read_runs(path):
-    """Direct runs by arc, table and point, each line checked."""
+    """Direct runs by arc, table and point, each line checked: the run, and for a transition that of the slowest
+    side state."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -175,15 +198,19 @@ def read_runs(path):
             if len(row) != len(RUN_COLUMNS) or row[5] not in QUANTITIES:
                 raise ValueError
             value = float(row[8])
+            transition = QUANTITIES[row[5]][1] == "transition"
+            slowest = float(row[9]) if transition else None
+            if row[9] and not transition:
+                raise ValueError
             key = point_key(float(row[6]), float(row[7]))
-            if not np.isfinite(value) or not all(np.isfinite(float(item)) for item in key):
+            if not all(np.isfinite([value, *(float(item) for item in key), slowest or 0.0])):
                 raise ValueError
         except ValueError:
             raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
         item = (Arc(*row[:5]), row[5], *key)
         if item in runs:
             raise CorrelateError(f"{path}:{number}: {row[5]} of {item[0].text()} at {key[0]}, {key[1]} is given twice")
-        runs[item] = value
+        runs[item] = (value, slowest)
     if not runs:
         raise CorrelateError(f"{path}: no runs")
     return runs
@@ -202,6 +229,7 @@ class Point:
     model_ps: float
     ngspice_ps: float
     bound_ps: float
+    slowest_ps: float | None = None
 
     @property
     def error_ps(self):
@@ -249,9 +277,11 @@ def judge_cell(corner, library, cell_name, runs, bound, source):
             if key not in runs:
                 raise CorrelateError(f"no direct run of {name} of {arc.text()} at {key[2]}, {key[3]} at {corner}")
             used.add(key)
-            reference = runs[key] * unit
+            value, slowest = runs[key]
+            reference = value * unit
             points.append(Point(corner, arc, name, slew, load, table.lookup(slew, load) * unit * 1e12,
-                                reference * 1e12, bound.allowed(reference) * 1e12))
+                                reference * 1e12, bound.allowed(reference) * 1e12,
+                                None if slowest is None else slowest * unit * 1e12))
     left = sorted(key for key in runs if key not in used)
     if left:
         arc, name, slew, load = left[0]
@@ -269,7 +299,8 @@ def errors_text(points):
         edge, quantity = QUANTITIES[point.table]
         writer.writerow([point.corner, arc.cell, arc.related, arc.pin, arc.timing_type, arc.when, point.table, edge,
                          quantity, *point_key(point.slew, point.load), f"{point.model_ps:.4f}",
-                         f"{point.ngspice_ps:.4f}", f"{point.error_pct:.4f}", f"{point.error_ps:.4f}",
+                         f"{point.ngspice_ps:.4f}", "" if point.slowest_ps is None else f"{point.slowest_ps:.4f}",
+                         f"{point.error_pct:.4f}", f"{point.error_ps:.4f}",
                          f"{point.bound_ps:.4f}", "pass" if point.passed else "miss"])
     return handle.getvalue()
 
@@ -293,11 +324,16 @@ def read_errors(path):
         try:
             if len(row) != len(ERROR_COLUMNS) or row[6] not in QUANTITIES or QUANTITIES[row[6]] != tuple(row[7:9]):
                 raise ValueError
-            slew, load, model, ngspice, _, _, bound = (float(item) for item in row[9:16])
-            point = Point(row[0], Arc(*row[1:6]), row[6], slew, load, model, ngspice, bound)
-            if not all(np.isfinite([slew, load, model, ngspice, bound])) or bound <= 0 or ngspice == 0:
+            slew, load, model, ngspice = (float(item) for item in row[9:13])
+            _, _, bound = (float(item) for item in row[14:17])
+            transition = row[8] == "transition"
+            slowest = float(row[13]) if transition else None
+            if row[13] and not transition:
                 raise ValueError
-            if row[16] != ("pass" if point.passed else "miss"):
+            point = Point(row[0], Arc(*row[1:6]), row[6], slew, load, model, ngspice, bound, slowest)
+            if not all(np.isfinite([slew, load, model, ngspice, bound, slowest or 0.0])) or bound <= 0 or ngspice == 0:
+                raise ValueError
+            if row[17] != ("pass" if point.passed else "miss"):
                 raise ValueError
         except ValueError:
             raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
@@ -507,6 +543,26 @@ def report(build, corners, signoff_name, command, commit, kit_root=None):
                                f"Unseen points at {corner}")
         outputs[f"unseen_{corner}.png"] = image
         lines += ["", f"### Histogram at {corner}", "", f"![Unseen points at {corner}](unseen_{corner}.png)", "", counts]
+
+    # Transition tables against the slowest state's own transition as well
+    for corner, points in points_by_corner.items():
+        transitions = [point for point in points if point.slowest_ps is not None]
+        if not transitions:
+            raise CorrelateError(f"{corner}: no transition of the slowest side state in the errors file")
+        largest = [point.error_pct for point in transitions]
+        own = [100 * (point.model_ps - point.slowest_ps) / point.slowest_ps for point in transitions]
+        past = sum(abs(point.model_ps - point.slowest_ps) > point.bound_ps for point in transitions)
+        differ = sum(point.slowest_ps != point.ngspice_ps for point in transitions)
+        image, counts = figure([("largest over the states", largest), ("slowest state's own", own)], UNSEEN_BIN_PCT,
+                               f"Transition tables at the unseen points of {corner}")
+        outputs[f"transition_{corner}.png"] = image
+        lines += ["", f"## Transition tables at {corner} against both definitions", "",
+                  f"The transition tables hold the largest transition over the side states that the delay is taken "
+                  f"over, and the gate compares them with that. At {differ} of the {len(transitions)} unseen points "
+                  f"the slowest state's own transition differs from the largest. Against the largest the tables give "
+                  f"{spread_text(largest)}, and against the slowest state's own {spread_text(own)}, with {past} "
+                  f"points past the bound.", "",
+                  f"![Transition tables at {corner}](transition_{corner}.png)", "", counts]
 
     # The kit's tables, from signoff's own comparison at the grid points
     for corner in corners:

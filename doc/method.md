@@ -86,7 +86,7 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 
 ## Grid
 
-One grid serves every corner of a cell. `usher grid` starts from the index values of the cell's own tables in the kit (the 7 by 7 delay template for most cells, loads to 600 fF for `sg13g2_dfrbpq_2`) together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points. That gate is not built yet and is listed in `signoff/pending`.
+One grid serves every corner of a cell. `usher grid` starts from the index values of the cell's own tables in the kit (the 7 by 7 delay template for most cells, loads to 600 fF for `sg13g2_dfrbpq_2`) together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points, and the gate of the next section judges other points.
 
 | Cell | Grid | Grown at | Worst between points, last round (share of the bound) |
 |---|---|---|---|
@@ -98,6 +98,19 @@ One grid serves every corner of a cell. `usher grid` starts from the index value
 | `sg13g2_sdfbbp_1` | 7 by 9 | `typ` | 0.61 at `typ`, 0.72 at `cal_ss`, 0.70 at `slow`, 0.76 at `fast` |
 
 The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, for `sg13g2_dfrbpq_2` on commit 1f40b17, and for `sg13g2_sdfbbp_1` on commits 73c4abc (`typ`) and abaaab6 (the other corners).
+
+
+## Correlation
+
+Every written delay and transition table is judged at points that the grid never saw. In each cell of a table's grid the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically, so a 7 by 9 grid gives 48 points and every interval of both axes holds one, the last ones included. `usher grid` measures the grid points and the midpoints between them, so it never runs one of these points.
+
+At `typ` the points run in the cell's own timing deck with the side states (`sides.json`) and timing windows (`windows.json`) that `usher measure` kept with the tables, so the stimulus is that of the grid points. At `ro_mid_ss` they run on the halfway die, and a probe on that die chooses the side states and sizes the windows, so the direct runs follow the die's own slowest states and not those of `typ` or `cal_ss`. Each table is interpolated bilinearly at the point, as OpenSTA does, and compared with the run. The delay is that of the slowest side state and the transition is the largest over the same states, as in the tables. The report also compares the transition tables with the slowest state's own transition.
+
+| Corner | Points | Misses | Worst against the bound | Median of the error |
+|---|---|---|---|---|
+@@CORRELATION_TABLE@@
+
+The figures come from @@RUN@@. The kit's own tables, against the same direct runs at the unseen points of `typ`, give @@KIT_UNSEEN@@. At `ro_mid_ss` the plain scale `k * D_typ` gives @@PLAIN@@, where the sensitivity scale gives @@SENSITIVITY@@.
 
 ## Liberty
 
@@ -123,6 +136,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 | `tests/test_second.py::test_clock_gate_against_its_own_deck` | `slgcp_clk_to_gclk.sp`: each enabling state set while CLK is low | CLK to GCLK rise and fall at 0.3294 ns and 39 fF, the slowest state |
 | `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE, with RESET_B released and with RESET_B held low | SET_B to Q rise at 0.174 ns and 23.4 fF under each `when`, the slowest state of each |
 | `tests/test_second.py::test_scan_flip_flop_set_release_against_its_own_deck` | `sdfbbp_set_release.sp`: SET_B asserted and released with RESET_B held low, in each of the 16 levels of CLK, D, SCD and SCE | SET_B release to Q fall and to Q_N rise at 0.174 ns and 23.4 fF, the slowest state |
+| `tests/test_second.py::test_unseen_clk_to_q_against_its_own_deck` | `dfrbp_clk_to_q.sp`: reset released, D set, then two CLK edges of the point's ramp | the direct run of `usher correlate` for CLK to Q rise and fall of `sg13g2_dfrbp_1` at the unseen point 0.4112 ns and 46.2 fF (416.99 ps and 374.43 ps against 416.96 ps and 374.30 ps in its own deck, run with `pytest -s tests/test_second.py -k unseen` on commit 849d616) |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Ring oscillator and scale
