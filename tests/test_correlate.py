@@ -336,6 +336,17 @@ def test_histogram_counts_against_a_hand_count():
         correlate.histogram([0.1, float("nan")], 0.5)
 
 
+def test_histogram_of_a_small_errors_file_against_a_hand_count(tmp_path):
+    # Errors of +1 %, -0.4 %, +0.2 %, +0.3 % and -6 %: bins of 0.5 % from -6.0 to +1.5 hold 1, 1, 2 and 1
+    path = tmp_path / "errors.csv"
+    correlate.write_errors(path, [point(101.0, 100.0), point(99.6, 100.0), point(100.2, 100.0), point(100.3, 100.0),
+                                  point(94.0, 100.0)])
+    edges, counts = correlate.histogram([item.error_pct for item in correlate.read_errors(path)], 0.5)
+    assert edges[0] == -6.0 and edges[-1] == 1.5 and counts.sum() == 5
+    nonzero = {float(edges[index]): int(count) for index, count in enumerate(counts) if count}
+    assert nonzero == {-6.0: 1, -0.5: 1, 0.0: 2, 1.0: 1}
+
+
 def test_arc_table_gives_count_worst_and_median():
     other = Arc("cases_inv", "B", "Y", "combinational", "")
     points = [point(101.0, 100.0), point(97.0, 100.0), point(100.5, 100.0), point(21.0, 20.0, arc=other)]

@@ -370,14 +370,15 @@ def arc_table_text(points):
 
 
 def histogram(values, width):
-    """Edges on multiples of width that hold every value, and the count in each bin."""
+    """Edges on multiples of width around every value, and the count in each bin from its lower edge up."""
     values = np.asarray(list(values), dtype=float)
     if values.size == 0:
         raise CorrelateError("no values for a histogram")
     if width <= 0 or not np.all(np.isfinite(values)):
         raise CorrelateError(f"histogram of width {width} over values that are not all finite")
+    # Each bin holds its lower edge, the last one too, so the top edge lies above every value
     low = np.floor(values.min() / width) * width
-    high = max(np.ceil(values.max() / width) * width, low + width)
+    high = (np.floor(values.max() / width) + 1) * width
     edges = np.linspace(low, high, int(round((high - low) / width)) + 1)
     counts, _ = np.histogram(values, edges)
     return edges, counts
