@@ -1,12 +1,14 @@
 """Unseen points, the gate and the report"""
 
+import dataclasses
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from usher_tables import correlate, grids, kit
+from usher_tables import correlate, grids, kit, measure
 from usher_tables.correlate import Arc, CorrelateError, Point
 from usher_tables.liberty import parse_file
 
@@ -17,6 +19,10 @@ BOUND = grids.Bound(0.05, 2e-12)
 # A 3 by 4 grid whose unseen points come out round: (8)^(1/3) = 2, (27/8)^(1/3) = 1.5, (64/27)^(1/3) = 4/3
 SLEWS = [0.01, 0.08, 0.27]
 LOADS = [0.001, 0.008, 0.027, 0.064]
+
+# Windows of a probe, as the tables keep them
+WINDOWS = measure.Windows((1e-11, 2e-9), (1e-15, 3e-13), ((1e-10, 2e-10), (3e-10, 5e-10)),
+                          ((1e-11, 2e-11), (3e-11, 6e-11)))
 
 
 def rise(slew, load):
@@ -136,6 +142,13 @@ def test_unseen_axis_refuses_an_axis_that_does_not_rise(axis):
         correlate.unseen_axis(axis)
 
 
+def test_point_key_keeps_every_unseen_point_of_the_ci_grids_to_six_digits():
+    # Six significant digits round to within half a unit of the sixth, 5e-6 of the value
+    for slews, loads in grids.load_grids().values():
+        for slew, load in correlate.unseen_points(slews, loads):
+            assert [float(item) for item in correlate.point_key(slew, load)] == pytest.approx([slew, load], rel=5e-6)
+
+
 def test_grid_never_reads_the_unseen_set():
     text = (ROOT / "usher_tables" / "grids.py").read_text() + (ROOT / "usher_tables" / "cli.py").read_text()
     grid_command = text.split("def command_grid")[1].split("\ndef ")[0] + text.split("def grid_misses")[1].split("\ndef ")[0]
@@ -162,6 +175,40 @@ def test_a_template_of_other_variables_is_refused(tmp_path):
     path.write_text(path.read_text().replace("variable_2 : input_net_transition", "variable_2 : constrained_pin_transition"))
     with pytest.raises(CorrelateError, match="template variables"):
         correlate.cell_tables(parse_file(path), "cases_inv", path)
+
+
+def test_a_table_given_twice_is_refused(tmp_path):
+    path = small_library(tmp_path)
+    text = path.read_text()
+    start, end = text.index("        cell_rise ("), text.index("        rise_transition (")
+    path.write_text(text[:end] + text[start:end] + text[end:])
+    with pytest.raises(CorrelateError, match="cell_rise is given twice"):
+        correlate.cell_tables(parse_file(path), "cases_inv", path)
+
+
+def test_a_table_of_one_index_is_refused(tmp_path):
+    path = small_library(tmp_path, extra="""  lu_table_template (delay_3) {
+    variable_1 : input_net_transition;
+    index_1 ("0.01, 0.08, 0.27");
+  }
+  cell (cases_buf) {
+    pin (A) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay_3) {
+          values ("0.1, 0.2, 0.3");
+        }
+      }
+    }
+  }
+""")
+    with pytest.raises(CorrelateError, match="has 1 indices, two are compared"):
+        correlate.cell_tables(parse_file(path), "cases_buf", path)
 
 
 @pytest.mark.slow
@@ -217,6 +264,23 @@ def test_two_misses_give_the_same_worst_in_both_orders():
     # Equal ratios still pick one point, the same in both orders
     other = point(70.0, 100.0, table="cell_fall")
     assert correlate.worst([first, other]) == correlate.worst([other, first])
+
+
+def test_worst_is_the_point_farthest_past_its_bound_not_the_largest_error():
+    # 3 ps over the 2 ps floor is 1.5 of the bound, and 6 ps over 5 % of 100 ps is 1.2 of it
+    small, large = point(23.0, 20.0), point(106.0, 100.0, table="cell_fall")
+    assert correlate.worst([small, large]) is small and correlate.worst([large, small]) is small
+
+
+def test_judge_gives_the_slowest_state_transition_in_ps(tmp_path):
+    path = small_library(tmp_path)
+    points = correlate.judge_cell("typ", parse_file(path), "cases_inv", exact_runs(), BOUND, path)
+    transitions = [item for item in points if item.table == "rise_transition"]
+    assert len(transitions) == 6
+
+    # exact_runs puts the slowest state's transition 2 % under the run
+    assert all(item.slowest_ps == pytest.approx(0.98 * item.ngspice_ps, rel=1e-12) for item in transitions)
+    assert all(item.slowest_ps is None for item in points if item.table != "rise_transition")
 
 
 def test_a_missing_run_fails(tmp_path):
@@ -283,6 +347,13 @@ def test_missing_or_empty_runs_file_fails(tmp_path):
         correlate.read_runs(tmp_path / "empty.csv")
 
 
+def test_runs_file_with_another_first_line_fails(tmp_path):
+    path = tmp_path / "runs.csv"
+    path.write_text("cell,related_pin,pin\ncases_inv,A,Y\n")
+    with pytest.raises(CorrelateError, match="the first line must be"):
+        correlate.read_runs(path)
+
+
 def test_errors_file_reads_back(tmp_path):
     points = [point(101.0, 100.0), point(30.0, 20.0, table="fall_transition", slew=0.2, load=0.05)]
     points[1] = Point(*[getattr(points[1], name) for name in ("corner", "arc", "table", "slew", "load", "model_ps",
@@ -296,6 +367,17 @@ def test_errors_file_reads_back(tmp_path):
         ("cell_rise", True, 1.0, None), ("fall_transition", False, 50.0, 19.5)]
 
 
+def test_errors_file_gives_each_figure_in_its_own_column(tmp_path):
+    # 30 ps against 20 ps is +50 % and +10 ps, and 5 % of 20 ps is under the 2 ps floor
+    path = tmp_path / "errors.csv"
+    correlate.write_errors(path, [point(30.0, 20.0, slew=0.2, load=0.05)])
+    row = dict(zip(correlate.ERROR_COLUMNS, path.read_text().splitlines()[1].split(",")))
+    assert [row[name] for name in ("input_transition", "load", "table_ps", "ngspice_ps", "error_pct", "error_ps",
+                                   "bound_ps")] == ["0.2", "0.05", "30.0000", "20.0000", "50.0000", "10.0000", "2.0000"]
+    (back,) = correlate.read_errors(path)
+    assert (back.slew, back.load, back.model_ps, back.ngspice_ps, back.bound_ps) == (0.2, 0.05, 30.0, 20.0, 2.0)
+
+
 @pytest.mark.parametrize("change", [
     lambda line: line.replace(",pass", ",miss"),
     lambda line: line.replace(",rise,delay,", ",fall,delay,"),
@@ -303,6 +385,7 @@ def test_errors_file_reads_back(tmp_path):
     lambda line: line.rsplit(",", 1)[0],
     lambda line: line.replace(",cell_rise,", ",cell_middle,"),
     lambda line: line.replace(",100.0000,,", ",100.0000,99.0000,"),
+    lambda line: line.replace(",5.0000,pass", ",0.0000,miss"),
 ])
 def test_garbled_errors_line_fails(tmp_path, change):
     path = tmp_path / "errors.csv"
@@ -334,6 +417,8 @@ def test_histogram_counts_against_a_hand_count():
         correlate.histogram([], 0.5)
     with pytest.raises(CorrelateError):
         correlate.histogram([0.1, float("nan")], 0.5)
+    with pytest.raises(CorrelateError, match="width 0"):
+        correlate.histogram([0.1], 0)
 
 
 def test_arc_table_gives_count_worst_and_median():
@@ -343,6 +428,10 @@ def test_arc_table_gives_count_worst_and_median():
     assert (first, count, worst.error_pct, median) == (ARC, 3, pytest.approx(-3.0), pytest.approx(1.0))
     assert second == other
     assert "| typ | cases_inv A to Y (combinational) | 3 | cell_rise at 0.1, 0.01 | -3.00 %" in correlate.arc_table_text(points)
+
+
+def test_spread_gives_the_positive_worst_of_two_equal_sizes_in_both_orders():
+    assert correlate.spread_text([-2.0, 2.0]) == correlate.spread_text([2.0, -2.0]) == "median abs 2.00 %, worst +2.00 %"
 
 
 def test_plain_scale_at_one_point_against_a_hand_calculation(tmp_path):
@@ -363,6 +452,13 @@ def test_plain_scale_at_one_point_against_a_hand_calculation(tmp_path):
 def test_kit_tables_are_compared_at_their_own_process_alone():
     assert correlate.kit_compared(kit.corner("typ")) and correlate.kit_compared(kit.corner("slow"))
     assert not correlate.kit_compared(kit.corner("cal_ss")) and not correlate.kit_compared(kit.corner("ro_mid_ss"))
+
+
+def test_reference_entry_of_a_zero_kit_value_fails(tmp_path):
+    path = tmp_path / "reference.typ.csv"
+    path.write_text(",".join(correlate.REFERENCE_COLUMNS) + "\nsg13g2_inv_1,A-Y,combinational,cell_rise,0 0,10.0,0\n")
+    with pytest.raises(CorrelateError, match="reference.typ.csv:2: unreadable line"):
+        correlate.read_reference(path)
 
 
 def case_build(tmp_path):
@@ -449,6 +545,44 @@ def test_report_fails_on_a_garbled_signoff_report(tmp_path):
         correlate.report(build, ["typ"], "usher", "usher correlate --report", "abc1234")
 
 
+def test_report_refuses_an_errors_file_of_another_corner(tmp_path):
+    build = case_build(tmp_path)
+    (build / "correlate" / "ro_mid_ss" / "errors.csv").write_text((build / "correlate" / "typ" / "errors.csv").read_text())
+    with pytest.raises(CorrelateError, match="holds points of typ, not of ro_mid_ss alone"):
+        correlate.report(build, ["ro_mid_ss"], "usher", "usher correlate --report", "abc1234")
+
+
+def test_report_counts_the_transitions_past_the_bound_of_the_slowest_state(tmp_path):
+    # Move every third slowest state to twice its bound from the table, and set the others to the run
+    build = case_build(tmp_path)
+    path = build / "correlate" / "ro_mid_ss" / "errors.csv"
+    points = correlate.read_errors(path)
+    transitions = [index for index, item in enumerate(points) if item.slowest_ps is not None]
+    for number, index in enumerate(transitions):
+        item = points[index]
+        points[index] = dataclasses.replace(item, slowest_ps=item.model_ps + 2 * item.bound_ps if number % 3 == 0
+                                            else item.ngspice_ps)
+    correlate.write_errors(path, points)
+    text = correlate.report(build, ["ro_mid_ss"], "usher", "usher correlate --report", "abc1234")["report.md"]
+    section = text.split("## Transition tables at ro_mid_ss")[1].split("\n## ")[0]
+    moved = len(transitions[::3])
+    print(f"{moved} of {len(transitions)} slowest states moved")
+    assert f"At {moved} of the {len(transitions)} unseen points" in section
+    assert f"with {moved} points past the bound" in section
+
+
+def test_report_counts_the_points_that_the_plain_scale_misses(tmp_path):
+    # A ring twice the period of mos_tt gives k = 2, which puts the plain scale 2 * 1.03 / 1.107 - 1 = +86 % from
+    # every run, and 86 % of the smallest run of the build (12.40 ps) is past the 2 ps floor
+    build = case_build(tmp_path)
+    ring = build / "ring" / "mid_ss.txt"
+    ring.write_text(ring.read_text().replace("period = 642.6ps", "period = 1161ps"))
+    text = correlate.report(build, ["ro_mid_ss"], "usher", "usher correlate --report", "abc1234")["report.md"]
+    section = text.split("## Plain and sensitivity scale at ro_mid_ss")[1]
+    assert "k = 2.00000" in section and "At the 64 unseen points" in section
+    assert "with 64 points past the bound" in section
+
+
 # The command
 
 
@@ -517,6 +651,42 @@ def test_report_command_writes_through_its_folder(tmp_path, capsys):
         "errors.csv", "report.md", "scale_ro_mid_ss.png", "transition_ro_mid_ss.png", "unseen_ro_mid_ss.png"]
 
 
+def test_report_command_reads_the_named_signoff_run_and_writes_the_named_folder(tmp_path, capsys):
+    from usher_tables import cli
+    build = case_build(tmp_path)
+    (build / "signoff" / "usher").rename(build / "signoff" / "other")
+    output = tmp_path / "shown"
+    assert cli.main(["correlate", "--build", str(build), "--report", "--corners", "ro_mid_ss", "--signoff", "other",
+                     "--output", str(output)]) == 0
+    assert "`build/signoff/other/report.json`: usher" in (output / "report.md").read_text()
+    assert not (build / "report").exists()
+
+
+def test_gate_command_takes_a_scaled_corner(tmp_path, capsys):
+    from usher_tables import cli
+    assert cli.main(["correlate", "--build", str(tmp_path / "build"), "--corner", "ro_mid_ss"]) == 1
+    assert "no cell files in" in capsys.readouterr().err
+
+
+def test_gate_command_names_the_worst_miss_first(tmp_path, capsys):
+    from usher_tables import cli
+    build = gate_build(tmp_path, 1 / 1.0501)
+
+    # Put the first cell_fall run 20 % under its table as well. The table gives 0.03 + 0.008 + 0.004 + 0.0002 =
+    # 0.0422 ns at 0.02 ns and 0.002 pF, and 42.2 ps against 42.2 / 1.2 = 35.17 ps is 3.5 of the 2 ps floor
+    path = build / "correlate" / "typ" / "runs" / "cases_inv.csv"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if ",cell_fall," in line)
+    row = lines[index].split(",")
+    row[8] = f"{float(row[8]) / 1.2:.6g}"
+    lines[index] = ",".join(row)
+    path.write_text("\n".join(lines) + "\n")
+    assert cli.main(["correlate", "--build", str(build), "--corner", "typ"]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert out.index("cell_fall at 0.02, 0.002") < out.index("cell_rise at 0.12, 0.036")
+
+
 # Windows kept with the tables
 
 
@@ -533,6 +703,19 @@ def test_windows_read_back_and_garbled_windows_fail(tmp_path):
             measure.read_windows(tmp_path / "windows.json")
     with pytest.raises(measure.MeasureError, match="cannot read"):
         measure.read_windows(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda items: {**items, "margins": [1e-12, 1e-12]},
+    lambda items: {**items, "slews": [*items["slews"], 3e-9]},
+    lambda items: {**items, "loads": [0.0, items["loads"][1]]},
+])
+def test_windows_of_another_shape_or_with_a_zero_fail(tmp_path, change):
+    measure.write_tables(tmp_path, None, {}, {}, WINDOWS)
+    path = tmp_path / "windows.json"
+    path.write_text(json.dumps(change(json.loads(path.read_text()))))
+    with pytest.raises(measure.MeasureError, match="windows.json: not the windows of a probe"):
+        measure.read_windows(path)
 
 
 # The transition of the slowest side state
@@ -566,3 +749,117 @@ def test_report_gives_the_transition_tables_against_both_definitions(tmp_path):
     assert "## Transition tables at typ against both definitions" in text
     assert ("Against the largest the tables give median abs 1.00 %, worst +1.00 %, and against the slowest "
             "state's own median abs 1.02 %, worst -1.02 %, with 0 points past the bound.") in text
+
+
+# Direct runs and the steps of the command
+
+
+def direct_parts(monkeypatch, chosen):
+    """A job, and a probe and timing runs that record the side states and windows they are given."""
+    asked = {}
+    job = SimpleNamespace(cell=SimpleNamespace(name="cases_dff"), conditions=SimpleNamespace(time_unit=1e-9),
+                          prepare=lambda root: None)
+    monkeypatch.setattr(measure, "probe_alone", lambda given: asked.setdefault("probe", (chosen, "probe windows")))
+
+    def timing_points(given, points, sides, windows, deck):
+        asked["timing"] = (sides, windows)
+        return [dict(edge, when=(("D", 1),)) for edge in edges(("CLK=0", 10e-12, 5e-12))]
+    monkeypatch.setattr(measure, "timing_points", timing_points)
+    monkeypatch.setattr(measure, "arc_tables", lambda cell, measured, conditions: {
+        ("RESET_B", "Q", "clear", (("D", 1),)): {(0.1, 0.01): {"cell_fall": 0.01, "fall_transition": 0.005}}})
+    return job, asked
+
+
+def test_direct_runs_take_the_side_states_and_windows_of_the_tables(monkeypatch):
+    sides = {"RESET_B": [{"CLK": 0}]}
+    job, asked = direct_parts(monkeypatch, sides)
+    runs = correlate.direct_runs(job, "kit", [(0.1, 0.01)], sides, "table windows")
+    assert asked == {"timing": (sides, "table windows")}
+    arc = Arc("cases_dff", "RESET_B", "Q", "clear", "D")
+    assert [(run.arc, run.table, run.value) for run in runs] == [(arc, "cell_fall", 0.01), (arc, "fall_transition", 0.005)]
+    assert runs[0].slowest is None and runs[1].slowest == pytest.approx(5e-3)
+
+
+def test_direct_runs_stop_when_the_probe_chooses_other_side_states(monkeypatch):
+    job, asked = direct_parts(monkeypatch, {"RESET_B": [{"CLK": 1}]})
+    correlate.direct_runs(job, "kit", [(0.1, 0.01)])
+    assert asked["timing"] == ({"RESET_B": [{"CLK": 1}]}, "probe windows")
+    with pytest.raises(CorrelateError, match="the probe chose side states"):
+        correlate.direct_runs(job, "kit", [(0.1, 0.01)], {"RESET_B": [{"CLK": 0}]})
+
+
+def job_parts(monkeypatch):
+    """Kit facts, dies and netlists that record what unseen_job asks for."""
+    from usher_tables import cli
+    asked = {}
+    monkeypatch.setattr(cli, "read_facts", lambda corner, cell, build: asked.setdefault("facts", corner))
+    monkeypatch.setattr(kit.Kit, "from_env", classmethod(lambda cls, *args: None))
+    monkeypatch.setattr(kit, "die", lambda root, name: (asked.setdefault("die", name), {}))
+    monkeypatch.setattr(kit, "cell_netlist", lambda root, cell: None)
+    monkeypatch.setattr(measure, "make_job", lambda facts, cell, section, slews, loads, run_dir, *rest:
+                        SimpleNamespace(slews=slews, loads=loads, run_dir=run_dir))
+    return asked
+
+
+def written_cell(build, corner):
+    cells = build / "lib" / corner / "cells"
+    cells.mkdir(parents=True)
+    return small_library(cells).rename(cells / "cases_inv.lib")
+
+
+def test_unseen_job_of_a_scaled_corner_runs_its_own_die_with_the_facts_of_its_reference(tmp_path, monkeypatch):
+    from usher_tables import cli
+    asked = job_parts(monkeypatch)
+    build = tmp_path / "build"
+    written_cell(build, "ro_mid_ss")
+    job, points, sides, windows = cli.unseen_job("ro_mid_ss", "cases_inv", build)
+    assert asked == {"facts": "typ", "die": "mid_ss"}
+    assert (job.slews, job.loads, job.run_dir) == (tuple(SLEWS), tuple(LOADS),
+                                                   build / "correlate" / "ro_mid_ss" / "runs" / "cases_inv")
+    assert points == correlate.unseen_points(SLEWS, LOADS) and sides is None and windows is None
+
+
+def test_unseen_job_of_a_measured_corner_runs_the_side_states_and_windows_of_its_tables(tmp_path, monkeypatch):
+    from usher_tables import cli
+    asked = job_parts(monkeypatch)
+    build = tmp_path / "build"
+    written_cell(build, "typ")
+    measure.write_tables(build / "tables" / "typ" / "cases_inv", None, {}, {"A": []}, WINDOWS)
+    _, _, sides, windows = cli.unseen_job("typ", "cases_inv", build)
+    assert asked == {"facts": "typ", "die": "mos_tt"}
+    assert sides == {"A": []} and windows == WINDOWS
+
+
+def test_unseen_job_refuses_tables_on_two_grids(tmp_path):
+    from usher_tables import cli
+    build = tmp_path / "build"
+    path = written_cell(build, "typ")
+    path.write_text(path.read_text().replace('index_1 ("0.001, 0.008, 0.027, 0.064")', 'index_1 ("0.001, 0.008, 0.027, 0.1")'))
+    with pytest.raises(cli.UsherError, match="cases_inv have 2 grids"):
+        cli.unseen_job("typ", "cases_inv", build)
+
+
+def test_simulate_unseen_hands_the_side_states_and_windows_on_and_writes_the_runs_file(tmp_path, monkeypatch):
+    from usher_tables import cli
+    build = tmp_path / "build"
+    monkeypatch.setattr(cli, "unseen_job", lambda corner, cell, build: ("job", [(0.02, 0.002)], {"A": []}, WINDOWS))
+    monkeypatch.setattr(kit.Kit, "from_env", classmethod(lambda cls, *args: SimpleNamespace(root="kit")))
+    asked = []
+
+    def direct_runs(*given):
+        asked.append(given)
+        return [correlate.Run(ARC, "cell_rise", 0.02, 0.002, 0.031)]
+    monkeypatch.setattr(correlate, "direct_runs", direct_runs)
+    cli.simulate_unseen("typ", "cases_inv", build)
+    assert asked == [("job", "kit", [(0.02, 0.002)], {"A": []}, WINDOWS)]
+    assert correlate.read_runs(build / "correlate" / "typ" / "runs" / "cases_inv.csv") == {
+        (ARC, "cell_rise", "0.02", "0.002"): (0.031, None)}
+
+
+def test_correlate_of_one_cell_simulates_it_and_judges_nothing(tmp_path, monkeypatch):
+    from usher_tables import cli
+    build = gate_build(tmp_path)
+    simulated = []
+    monkeypatch.setattr(cli, "simulate_unseen", lambda corner, cell, build: simulated.append((corner, cell)))
+    assert cli.main(["correlate", "--build", str(build), "--corner", "typ", "--cell", "cases_inv"]) == 0
+    assert simulated == [("typ", "cases_inv")] and not (build / "correlate" / "typ" / "errors.csv").exists()
