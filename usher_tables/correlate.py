@@ -158,14 +158,15 @@ def slowest_state_transitions(measured, time_unit):
     """The transition of the side state whose delay is the largest, by arc, table and point.
 
     The transition tables hold the largest transition over the states instead, and the
-    report sets the two apart. Of states with equal delays the first is taken, as the
-    delay table takes it."""
+    report sets the two apart. Delays are compared in the library unit, and of states with
+    equal delays the first is taken, as the delay table takes it."""
     found = {}
     for edge in measured:
         key = (edge["related"], edge["output"], edge["timing_type"], edge["when"], f"{edge['output_edge']}_transition",
                edge["slew"], edge["load"])
-        if key not in found or edge["delay"] > found[key][0]:
-            found[key] = (edge["delay"], edge["transition"] / time_unit)
+        delay = edge["delay"] / time_unit
+        if key not in found or delay > found[key][0]:
+            found[key] = (delay, edge["transition"] / time_unit)
     return {key: transition for key, (_, transition) in found.items()}
 
 
