@@ -24,7 +24,7 @@ Findings of the design review
      - high
      - CI on 2 cores needs 80 to 130 minutes for one edge per transient and full held-out sets.
      - One transient measures every edge of every output at a grid point (the plan had one output per transient). Windows are sized per grid point. The fault builds rewrite from stored tables or measure one cell again.
-     - ``doc/budget.md``, with counted transients and the measured time of ``.ci/run``.
+     - ``doc/budget.md``, with counted transients and the measured time of ```.ci/run```.
    * - 3
      - high
      - ``sg13g2_sdfbbp_1`` needs 80 transients a grid point if the side state is searched at every point.
@@ -34,7 +34,7 @@ Findings of the design review
      - high
      - A scaled entry between grid points carries the scale error plus the interpolation error, over 5 %.
      - The grid of a table that feeds a scaled corner must interpolate within the bound less the scale error of that arc.
-     - The grids are refined to the full bound. The gate of ``usher correlate --corner ro_mid_ss`` judges every written table at its unseen points on the halfway die, where both errors add, and CI fails on a miss. In @@RUN@@ no point missed, and the worst used @@MIDWORST@@ of the bound, so no point was added for the scale. The per-point budget is not built, and a miss at a scaled corner would need it.
+     - The grids are refined to the full bound. The gate of ``usher correlate --corner ro_mid_ss`` judges every written table at its unseen points on the halfway die, where both errors add, and CI fails on a miss. In the run of ``make``, ``signoff run signoff/usher.toml`` and ``make report`` at commit 4a5f6ae, on a copy of the clean-clone build of ``.ci/run`` at commit 682c8c4, whose library sources are those of 4a5f6ae, so make ran only the unseen points again (its report is ``doc/correlation/report.md``) no point missed at ``ro_mid_ss``, and the worst used 0.87 of the bound, so no point was added for the scale. The per-point budget is not built, and a miss at a scaled corner would need it.
    * - 5
      - high
      - ``sg13g2_inv_1`` at ``ro_ss`` is unscaled or missing, and the scaled library keeps ``typ`` leakage.
@@ -124,12 +124,12 @@ Findings of the second design round
      - high
      - Twelve cell corners, direct runs on the halfway die and the netlist fault at two corners do not fit CI on 2 cores.
      - The CI sample is four cells at ``typ`` (``cal_ss`` is not built yet). The netlist fault measures ``sg13g2_dfrbp_1`` alone again (``make remeasure REMEASURE=sg13g2_dfrbp_1``).
-     - ``doc/budget.md``, with the measured ``.ci/run`` on 2 cores. CI builds ``typ`` and ``cal_ss`` of the four cells, the rings at mos_tt, mos_ss and the halfway die, and the scaled corners ``ro_ss`` and ``ro_mid_ss``.
+     - ``doc/budget.md``, with the measured ```.ci/run``` on 2 cores. CI builds ``typ`` and ``cal_ss`` of the four cells, the rings at mos_tt, mos_ss and the halfway die, and the scaled corners ``ro_ss`` and ``ro_mid_ss``.
    * - 14
      - high
      - The transition table holds the largest transition over the side states, while the method document named the slowest state's own transition.
      - The method document states the rule, with the example at 0.6408 ns and 1 fF.
-     - ``python scripts/method_figures.py transition-rule``. The gate compares the transition tables with the largest transition over the same side states at every unseen point, and the report compares them with the slowest state's own transition too (``tests/test_correlate.py::test_slowest_state_transition_is_that_of_the_largest_delay_in_both_orders``). In @@RUN@@ @@TRANSITIONS@@.
+     - ``python scripts/method_figures.py transition-rule``. The gate compares the transition tables with the largest transition over the same side states at every unseen point, and the report compares them with the slowest state's own transition too (``tests/test_correlate.py::test_slowest_state_transition_is_that_of_the_largest_delay_in_both_orders``). In the run of ``make``, ``signoff run signoff/usher.toml`` and ``make report`` at commit 4a5f6ae, on a copy of the clean-clone build of ``.ci/run`` at commit 682c8c4, whose library sources are those of 4a5f6ae, so make ran only the unseen points again (its report is ``doc/correlation/report.md``) the slowest state's own transition differed from the largest at 90 of the 1068 transition points at ``typ``, and the tables missed the bound against it at 18 of them (worst +37.9 %).
    * - 15
      - medium
      - An error shared by all ring runs cancels in ``k`` and ``a``.

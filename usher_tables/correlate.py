@@ -170,50 +170,65 @@ def slowest_state_transitions(measured, time_unit):
     return {key: transition for key, (_, transition) in found.items()}
 
 
-def runs_text(runs):
+def csv_text(columns, rows):
     handle = io.StringIO()
     writer = csv.writer(handle, lineterminator="\n")
-    writer.writerow(RUN_COLUMNS)
-    for run in runs:
-        arc = run.arc
-        writer.writerow([arc.cell, arc.related, arc.pin, arc.timing_type, arc.when, run.table,
-                         *point_key(run.slew, run.load), f"{run.value:.6g}",
-                         "" if run.slowest is None else f"{run.slowest:.6g}"])
+    writer.writerow(columns)
+    writer.writerows(rows)
     return handle.getvalue()
+
+
+def runs_text(runs):
+    return csv_text(RUN_COLUMNS, ([run.arc.cell, run.arc.related, run.arc.pin, run.arc.timing_type, run.arc.when,
+                                   run.table, *point_key(run.slew, run.load), f"{run.value:.6g}",
+                                   "" if run.slowest is None else f"{run.slowest:.6g}"] for run in runs))
+
+
+def csv_items(path, columns, parse, what="", empty="no lines"):
+    """Each line after the header, as (line number, parse(row)); parse raises ValueError on a line that does not read."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CorrelateError(f"{path}: cannot read{what} ({error.strerror})") from None
+    reader = csv.reader(io.StringIO(text))
+    if next(reader, None) != list(columns):
+        raise CorrelateError(f"{path}: the first line must be {','.join(columns)}")
+    items = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            if len(row) != len(columns):
+                raise ValueError
+            items.append((number, parse(row)))
+        except ValueError:
+            raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
+    if not items:
+        raise CorrelateError(f"{path}: {empty}")
+    return items
 
 
 def read_runs(path):
     """Direct runs by arc, table and point, each line checked: the run, and for a transition that of the slowest
     side state."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CorrelateError(f"{path}: cannot read ({error.strerror})") from None
-    reader = csv.reader(io.StringIO(text))
-    if next(reader, None) != list(RUN_COLUMNS):
-        raise CorrelateError(f"{path}: the first line must be {','.join(RUN_COLUMNS)}")
+    def parse(row):
+        if row[5] not in QUANTITIES:
+            raise ValueError
+        value = float(row[8])
+        transition = QUANTITIES[row[5]][1] == "transition"
+        slowest = float(row[9]) if transition else None
+        if row[9] and not transition:
+            raise ValueError
+        key = point_key(float(row[6]), float(row[7]))
+        if not all(np.isfinite([value, *(float(item) for item in key), slowest or 0.0])):
+            raise ValueError
+        return (Arc(*row[:5]), row[5], *key), (value, slowest)
+
     runs = {}
-    for number, row in enumerate(reader, start=2):
-        try:
-            if len(row) != len(RUN_COLUMNS) or row[5] not in QUANTITIES:
-                raise ValueError
-            value = float(row[8])
-            transition = QUANTITIES[row[5]][1] == "transition"
-            slowest = float(row[9]) if transition else None
-            if row[9] and not transition:
-                raise ValueError
-            key = point_key(float(row[6]), float(row[7]))
-            if not all(np.isfinite([value, *(float(item) for item in key), slowest or 0.0])):
-                raise ValueError
-        except ValueError:
-            raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
-        item = (Arc(*row[:5]), row[5], *key)
+    for number, (item, run) in csv_items(path, RUN_COLUMNS, parse, empty="no runs"):
         if item in runs:
-            raise CorrelateError(f"{path}:{number}: {row[5]} of {item[0].text()} at {key[0]}, {key[1]} is given twice")
-        runs[item] = (value, slowest)
-    if not runs:
-        raise CorrelateError(f"{path}: no runs")
+            arc, table, slew, load = item
+            raise CorrelateError(f"{path}:{number}: {table} of {arc.text()} at {slew}, {load} is given twice")
+        runs[item] = run
     return runs
 
 
@@ -292,18 +307,13 @@ def judge_cell(corner, library, cell_name, runs, bound, source):
 
 
 def errors_text(points):
-    handle = io.StringIO()
-    writer = csv.writer(handle, lineterminator="\n")
-    writer.writerow(ERROR_COLUMNS)
-    for point in points:
-        arc = point.arc
-        edge, quantity = QUANTITIES[point.table]
-        writer.writerow([point.corner, arc.cell, arc.related, arc.pin, arc.timing_type, arc.when, point.table, edge,
-                         quantity, *point_key(point.slew, point.load), f"{point.model_ps:.4f}",
-                         f"{point.ngspice_ps:.4f}", "" if point.slowest_ps is None else f"{point.slowest_ps:.4f}",
-                         f"{point.error_pct:.4f}", f"{point.error_ps:.4f}",
-                         f"{point.bound_ps:.4f}", "pass" if point.passed else "miss"])
-    return handle.getvalue()
+    return csv_text(ERROR_COLUMNS, ([point.corner, point.arc.cell, point.arc.related, point.arc.pin,
+                                     point.arc.timing_type, point.arc.when, point.table, *QUANTITIES[point.table],
+                                     *point_key(point.slew, point.load), f"{point.model_ps:.4f}",
+                                     f"{point.ngspice_ps:.4f}",
+                                     "" if point.slowest_ps is None else f"{point.slowest_ps:.4f}",
+                                     f"{point.error_pct:.4f}", f"{point.error_ps:.4f}", f"{point.bound_ps:.4f}",
+                                     "pass" if point.passed else "miss"] for point in points))
 
 
 def write_errors(path, points):
@@ -312,36 +322,23 @@ def write_errors(path, points):
 
 def read_errors(path):
     """Points of an errors file; a line that does not read, or whose result disagrees with its figures, stops."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CorrelateError(f"{path}: cannot read ({error.strerror})") from None
-    reader = csv.reader(io.StringIO(text))
-    if next(reader, None) != list(ERROR_COLUMNS):
-        raise CorrelateError(f"{path}: the first line must be {','.join(ERROR_COLUMNS)}")
-    points = []
-    for number, row in enumerate(reader, start=2):
-        try:
-            if len(row) != len(ERROR_COLUMNS) or row[6] not in QUANTITIES or QUANTITIES[row[6]] != tuple(row[7:9]):
-                raise ValueError
-            slew, load, model, ngspice = (float(item) for item in row[9:13])
-            _, _, bound = (float(item) for item in row[14:17])
-            transition = row[8] == "transition"
-            slowest = float(row[13]) if transition else None
-            if row[13] and not transition:
-                raise ValueError
-            point = Point(row[0], Arc(*row[1:6]), row[6], slew, load, model, ngspice, bound, slowest)
-            if not all(np.isfinite([slew, load, model, ngspice, bound, slowest or 0.0])) or bound <= 0 or ngspice == 0:
-                raise ValueError
-            if row[17] != ("pass" if point.passed else "miss"):
-                raise ValueError
-        except ValueError:
-            raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
-        points.append(point)
-    if not points:
-        raise CorrelateError(f"{path}: no points")
-    return points
+    def parse(row):
+        if row[6] not in QUANTITIES or QUANTITIES[row[6]] != tuple(row[7:9]):
+            raise ValueError
+        slew, load, model, ngspice = (float(item) for item in row[9:13])
+        _, _, bound = (float(item) for item in row[14:17])
+        transition = row[8] == "transition"
+        slowest = float(row[13]) if transition else None
+        if row[13] and not transition:
+            raise ValueError
+        point = Point(row[0], Arc(*row[1:6]), row[6], slew, load, model, ngspice, bound, slowest)
+        if not all(np.isfinite([slew, load, model, ngspice, bound, slowest or 0.0])) or bound <= 0 or ngspice == 0:
+            raise ValueError
+        if row[17] != ("pass" if point.passed else "miss"):
+            raise ValueError
+        return point
+
+    return [point for _, point in csv_items(path, ERROR_COLUMNS, parse, empty="no points")]
 
 
 # Summaries
@@ -412,28 +409,13 @@ def read_signoff(path):
 
 def read_reference(path):
     """signoff's entries of the corner's tables against the kit's, each with its error in %."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CorrelateError(f"{path}: cannot read signoff's reference tables ({error.strerror})") from None
-    reader = csv.reader(io.StringIO(text))
-    if next(reader, None) != list(REFERENCE_COLUMNS):
-        raise CorrelateError(f"{path}: the first line must be {','.join(REFERENCE_COLUMNS)}")
-    rows = []
-    for number, row in enumerate(reader, start=2):
-        try:
-            if len(row) != len(REFERENCE_COLUMNS):
-                raise ValueError
-            own, kit_value = float(row[5]), float(row[6])
-            if not (np.isfinite(own) and np.isfinite(kit_value)) or kit_value == 0:
-                raise ValueError
-        except ValueError:
-            raise CorrelateError(f"{path}:{number}: unreadable line {','.join(row)!r}") from None
-        rows.append((*row[:5], own, kit_value, 100 * (own - kit_value) / kit_value))
-    if not rows:
-        raise CorrelateError(f"{path}: no entries")
-    return rows
+    def parse(row):
+        own, kit_value = float(row[5]), float(row[6])
+        if not (np.isfinite(own) and np.isfinite(kit_value)) or kit_value == 0:
+            raise ValueError
+        return (*row[:5], own, kit_value, 100 * (own - kit_value) / kit_value)
+
+    return [row for _, row in csv_items(path, REFERENCE_COLUMNS, parse, " signoff's reference tables", "no entries")]
 
 
 def library_tables(paths):

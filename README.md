@@ -66,7 +66,7 @@ Every written delay and transition table is held to direct ngspice runs at point
 | `kit_unseen_typ.png` | the kit's own tables and the project's against the same direct runs at the unseen points |
 | `scale_ro_mid_ss.png` | the sensitivity scale and the plain scale `k * D_typ` against the direct runs on the die |
 
-The report holds a table of each arc with its count of points, the worst error and its point, and the median error, and it names the commit, its command and the signoff run that it read. A missing or unreadable signoff report, reference file, errors file or ring, or a section with no entries, stops it with an error that names the file. `doc/correlation_report.md` is a sample, with the run that made it.
+The report holds a table of each arc with its count of points, the worst error and its point, and the median error, and it names the commit, its command and the signoff run that it read. A missing or unreadable signoff report, reference file, errors file or ring, or a section with no entries, stops it with an error that names the file. `doc/correlation/report.md` is a sample with its histograms, and it names the run that made it.
 
 ## Characterising another cell
 

@@ -17,21 +17,26 @@ Two decks ran at a time on the two cores, so the seconds of one transient are lo
 
 ## CI steps
 
-`.ci/run` builds the sample first, so that make installs the Python environment as on a fresh clone, and then runs the tests. The figures below come from one run of `.ci/run` on a clean clone of commit 3e5c41d with an empty `HOME`, limited to 2 cores with `taskset -c 0,1` on the 8-core machine, with no other build running. It exited 0 after 2346 s with `SIGNOFF PASS`. Its decks ran slower than in the run of e8478d8 above (`usher measure` of `sg13g2_dfrbp_1` took 532 s at `typ` and 557 s at `cal_ss`, `sg13g2_dllr_1` 390 s and 399 s, `sg13g2_slgcp_1` 110 s and 101 s, `sg13g2_inv_1` 14 s and 16 s). `measure.py` and `stimulus.py` changed between the two commits, and the two runs were made on different days, so how much of the slowdown comes from the code and how much from the machine was not measured.
+`.ci/run` builds the sample first, so that make installs the Python environment as on a fresh clone, and the build ends with the gate on the unseen points. It then runs the tests, signoff and the report. The figures below come from one run of `.ci/run` on a clean clone of commit 682c8c4 with an empty `HOME`, limited to 2 cores with `taskset -c 0,1` on the 8-core machine, with no other build running. It exited 0 after 2899 s with `SIGNOFF PASS`. The run before the correlation was built, on commit 3e5c41d under the same conditions, took 2346 s, and its build ended after 1180 s.
 
 | CI step | ngspice runs | Wall time on 2 cores |
 |---|---|---|
 | Python environment, `typ` and `cal_ss` of the sample | 740 transients and 72 operating points | |
 | rings at mos_tt, mos_ss and the halfway die | 3 transients, about 20 s each | |
 | scale to `ro_ss` and `ro_mid_ss` | none | a few seconds |
-| the build as a whole | | ended 1180 s after the start of `.ci/run` |
-| tests (1049 passed, 2 expected failures) | small decks in the tests: the two second-simulation decks, three rings of the wired-ring test, the plain-device decks | 590 s |
-| signoff without faults | from its report: logic 59 s, arcs 118 s (315 items at `typ`, `ro_ss` and `ro_mid_ss`) | about 3 minutes |
-| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again at `typ`), ns for ps (scale again) | 455 s |
-| correlation of unseen points, timed paths | not built yet | none |
-| whole `.ci/run` | | 2346 s |
+| unseen points at `typ` | 246 transients, one deck a cell, with the side states and windows kept by `usher measure` | 447 s of one core |
+| unseen points at `ro_mid_ss` | 44 probe transients and 246 unseen transients on the halfway die | 641 s of one core |
+| the build as a whole, the gates included | | ended 1660 s after the start of `.ci/run` |
+| tests (1123 passed, 1 expected failure) | small decks in the tests: the second-simulation decks (with one probe and one unseen point of `sg13g2_dfrbp_1`), three rings of the wired-ring test, the plain-device decks | 709 s |
+| signoff without faults | from its report: logic 50 s, arcs 103 s (315 items at `typ`, `ro_ss` and `ro_mid_ss`) | about 3 minutes |
+| signoff's fault copies | swap and reset sense (rewrite from stored tables), XP8 length (`sg13g2_dfrbp_1` measured again at `typ`), ns for ps (scale again) | 421 s |
+| report | none | a few seconds |
+| timed paths | not built yet | none |
+| whole `.ci/run` | | 2899 s |
 
-The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are.
+The unseen points take one transient each: 108 for `sg13g2_inv_1`, 48 for `sg13g2_dfrbp_1` and for `sg13g2_dllr_1`, and 42 for `sg13g2_slgcp_1`, at each corner. The times of one core are those that `usher correlate` printed for each cell (`sg13g2_dfrbp_1` 221 s at `typ` and 320 s at `ro_mid_ss`, of which 95 s was its probe, `sg13g2_dllr_1` 183 s and 256 s, `sg13g2_slgcp_1` 33 s and 55 s, `sg13g2_inv_1` 10 s and 10 s). At `typ` the decks reuse the probe that sized the tables, and at `ro_mid_ss` a probe on the die chooses the side states. The two corners took 1088 s of one core together, about 544 s of the two cores, and the build ended 480 s later than in the run of 3e5c41d. The design review estimated about 700 s of one core for the set, and the run measured 1088 s. The run ended about 11 minutes inside the 60-minute budget.
+
+The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are. The fault builds do not run the unseen points.
 
 ## Full build
 

@@ -106,11 +106,12 @@ Every written delay and transition table is judged at points that the grid never
 
 At `typ` the points run in the cell's own timing deck with the side states (`sides.json`) and timing windows (`windows.json`) that `usher measure` kept with the tables, so the stimulus is that of the grid points. At `ro_mid_ss` they run on the halfway die, and a probe on that die chooses the side states and sizes the windows, so the direct runs follow the die's own slowest states and not those of `typ` or `cal_ss`. Each table is interpolated bilinearly at the point, as OpenSTA does, and compared with the run. The delay is that of the slowest side state and the transition is the largest over the same states, as in the tables. The report also compares the transition tables with the slowest state's own transition.
 
-| Corner | Points | Misses | Worst against the bound | Median of the error |
+| Corner | Points | Misses | Worst against the bound | Median absolute error |
 |---|---|---|---|---|
-@@CORRELATION_TABLE@@
+| `typ` | 2136 at 40 tables | 0 | 0.77 (`sg13g2_slgcp_1` CLK to GCLK rise transition at 1.587 ns and 2.30 fF, -3.87 %, -2.31 ps) | 0.25 % |
+| `ro_mid_ss` | 2136 at 40 tables | 0 | 0.87 (the same entry, -4.33 %, -2.73 ps) | 0.26 % |
 
-The figures come from @@RUN@@. The kit's own tables, against the same direct runs at the unseen points of `typ`, give @@KIT_UNSEEN@@. At `ro_mid_ss` the plain scale `k * D_typ` gives @@PLAIN@@, where the sensitivity scale gives @@SENSITIVITY@@.
+The figures come from the run of `make`, `signoff run signoff/usher.toml` and `make report` at commit 4a5f6ae, on a copy of the clean-clone build of `.ci/run` at commit 682c8c4, whose library sources are those of 4a5f6ae, so make ran only the unseen points again (its report is `doc/correlation/report.md`). The kit's own tables, against the same direct runs at the unseen points of `typ`, give a median absolute error of 2.25 % and a worst of -26.49 %. At `ro_mid_ss` the plain scale `k * D_typ` gives a median absolute error of 0.67 % and a worst of -14.49 %, with 133 points past the bound, where the sensitivity scale gives 0.26 % and +7.46 % (under the 2 ps floor) with none.
 
 ## Liberty
 
