@@ -459,17 +459,17 @@ def figure(series, width, title, against="ngspice"):
     import matplotlib.pyplot as plt
 
     edges, _ = histogram([value for _, values in series for value in values], width)
-    figure_, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
+    drawing, axes = plt.subplots(figsize=(6, 3.2), dpi=80)
     for label, values in series:
         axes.hist(values, bins=edges, histtype="step", linewidth=1.5, label=f"{label} ({len(values)})")
     axes.set_xlabel(f"error against {against} (%)")
     axes.set_ylabel("points")
     axes.set_title(title, fontsize=10)
     axes.legend(fontsize=8)
-    figure_.tight_layout()
+    drawing.tight_layout()
     buffer = io.BytesIO()
-    figure_.savefig(buffer, format="png", metadata={"Software": None})
-    plt.close(figure_)
+    drawing.savefig(buffer, format="png", metadata={"Software": None})
+    plt.close(drawing)
 
     # Counts of the bins that hold a point
     counts = [np.histogram(values, edges)[0] for _, values in series]

@@ -36,6 +36,8 @@ Two decks ran at a time on the two cores, so the seconds of one transient are lo
 
 The unseen points take one transient each: 108 for `sg13g2_inv_1`, 48 for `sg13g2_dfrbp_1` and for `sg13g2_dllr_1`, and 42 for `sg13g2_slgcp_1`, at each corner. The times of one core are those that `usher correlate` printed for each cell (`sg13g2_dfrbp_1` 221 s at `typ` and 320 s at `ro_mid_ss`, of which 95 s was its probe, `sg13g2_dllr_1` 183 s and 256 s, `sg13g2_slgcp_1` 33 s and 55 s, `sg13g2_inv_1` 10 s and 10 s). At `typ` the decks reuse the probe that sized the tables, and at `ro_mid_ss` a probe on the die chooses the side states. The two corners took 1088 s of one core together, about 544 s of the two cores, and the build ended 480 s later than in the run of 3e5c41d. The design review estimated about 700 s of one core for the set, and the run measured 1088 s. The run ended about 11 minutes inside the 60-minute budget.
 
+A second run under the same conditions, on a clean clone of commit 3a34881, whose decks are those of 682c8c4, exited 0 after 3136 s with `SIGNOFF PASS`. Its build ended after 1729 s, the tests took 784 s and signoff's fault copies 486 s, and the unseen points took 478 s of one core at `typ` and 720 s at `ro_mid_ss`. The two runs differ by 237 s with the same decks, so the time left within the 60 minutes is about 8 to 11 minutes.
+
 The netlist fault measures `sg13g2_dfrbp_1` again, capacitance and leakage included, because one transient holds the CLK and RESET_B edges together. `make remeasure REMEASURE=sg13g2_dfrbp_1` leaves the other cells' tables as they are. The fault builds do not run the unseen points.
 
 ## Full build
