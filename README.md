@@ -53,7 +53,7 @@ Before it measures a cell, `make` prints the cell and corner that it is on (`== 
 
 Every written delay and transition table is held to direct ngspice runs at points that the grid never saw. In each cell of a table's grid, the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically (`s_i * (s_i+1 / s_i) ** (1/3)`, and the same for the load). A 7 by 9 grid has 48 such points, which cover every interval of both axes, the last ones included, and none of them is a midpoint that `usher grid` refines on.
 
-`usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
+`usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point, all in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die in a session of its own, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`, and for a transition also the transition of the side state with the largest delay. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
 
 `make` runs the gate at `typ` and `ro_mid_ss`. When it stops on a miss, make removes `errors.csv`, so run `usher correlate --corner typ` (or `--corner ro_mid_ss`) yourself to keep it. The remedy of a miss is more grid points (`usher grid`), never a wider bound. A cell that still misses is left out of that corner's library and listed in `signoff/pending` by name with its measured error.
 
@@ -65,6 +65,7 @@ Every written delay and transition table is held to direct ngspice runs at point
 | `kit_reference_typ.png` | the written tables against the kit's, from signoff's `build/signoff/usher/models/reference.typ.csv` |
 | `kit_unseen_typ.png` | the kit's own tables and the project's against the same direct runs at the unseen points |
 | `scale_ro_mid_ss.png` | the sensitivity scale and the plain scale `k * D_typ` against the direct runs on the die |
+| `transition_typ.png`, `transition_ro_mid_ss.png` | the transition tables against the largest transition over the side states, which the gate uses, and against the transition of the slowest state |
 
 The report holds a table of each arc with its count of points, the worst error and its point, and the median error, and it names the commit, its command and the signoff run that it read. A missing or unreadable signoff report, reference file, errors file or ring, or a section with no entries, stops it with an error that names the file. `doc/correlation/report.md` is a sample with its histograms, and it names the run that made it.
 
