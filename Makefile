@@ -118,8 +118,8 @@ $(BUILD)/correlate/typ/errors.csv: $(CELLS:%=$(BUILD)/correlate/typ/runs/%.csv) 
 $(BUILD)/correlate/ro_mid_ss/errors.csv: $(CELLS:%=$(BUILD)/correlate/ro_mid_ss/runs/%.csv) \
 		$(BUILD)/lib/ro_mid_ss/usher_ro_mid_ss.lib
 
-$(GATES): $(CORRELATE_SOURCES) signoff/usher.limits.toml
-	$(USHER) correlate $(IN_BUILD) --corner $(notdir $(patsubst %/,%,$(dir $@)))
+$(GATES): $(BUILD)/correlate/%/errors.csv: $(CORRELATE_SOURCES) signoff/usher.limits.toml
+	$(USHER) correlate $(IN_BUILD) --corner $*
 
 # Report of the gates and of signoff's run, after signoff run signoff/usher.toml
 report: .venv/installed

@@ -90,14 +90,18 @@ def direct_corner(name):
 
 
 def job_for(corner, cell, slews=None, loads=None, run_dir=None, build=None):
-    item = direct_corner(corner)
-    facts = read_facts(corner, cell, build)
+    return die_job(direct_corner(corner), cell, slews, loads, run_dir, build)
+
+
+def die_job(item, cell, slews=None, loads=None, run_dir=None, build=None):
+    """A job on the corner's own die, with the facts and conditions of the corner, or of its reference if scaled."""
+    facts = read_facts(item.reference or item.name, cell, build)
     if slews is None:
-        slews, loads = grids.grid_of(cell, corner=corner, build=other_build(build))
+        slews, loads = grids.grid_of(cell, corner=item.name, build=other_build(build))
     root = kit.Kit.from_env()
     netlist = kit.cell_netlist(root, cell)
     section, params = kit.die(root, item.process)
-    run_dir = run_dir or Path(build or BUILD) / "runs" / corner / cell
+    run_dir = run_dir or Path(build or BUILD) / "runs" / item.name / cell
     return facts, measure.make_job(facts, cell, section, slews, loads, run_dir, netlist, params)
 
 
@@ -503,13 +507,7 @@ def unseen_job(corner, cell, build):
     if len(grid) != 1:
         raise UsherError(f"{path}: the tables of {cell} have {len(grid)} grids, one is simulated")
     slews, loads = next(iter(grid))
-
-    # Facts and conditions of the reference corner, process of the corner's own die
-    facts = read_facts(item.reference or corner, cell, build)
-    root = kit.Kit.from_env()
-    section, params = kit.die(root, item.process)
-    run_dir = correlate_folder(build, corner) / "runs" / cell
-    job = measure.make_job(facts, cell, section, slews, loads, run_dir, kit.cell_netlist(root, cell), params)
+    _, job = die_job(item, cell, slews, loads, correlate_folder(build, corner) / "runs" / cell, build)
 
     # A measured corner runs the side states and windows that made its tables, and a die its own probe
     sides = windows = None
@@ -592,7 +590,7 @@ def command_report(arguments):
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "not a git checkout"
-    command = "usher " + " ".join(sys.argv[1:] if arguments.words is None else arguments.words)
+    command = "usher " + " ".join(arguments.words)
     outputs = correlate.report(arguments.build, corners, arguments.signoff, command, commit)
     folder = Path(arguments.output or Path(arguments.build) / "report")
     files.replace_texts({folder / name: content for name, content in outputs.items()})
@@ -768,7 +766,7 @@ def main(argv=None):
             words.append(word)
 
     arguments = parser.parse_args(words)
-    arguments.words = None if argv is None else list(argv)
+    arguments.words = words
     try:
         arguments.handler(arguments)
     except (UsherError, kit.KitError, measure.MeasureError, write.WriteError, grids.GridError, LibertyError,
