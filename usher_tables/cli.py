@@ -414,20 +414,22 @@ def command_ring(arguments):
 
 
 def command_grid(arguments):
-    """Grid points are added where a table misses the bound halfway between points."""
+    """Grid points are added where a table can miss the bound between points."""
     bound = grids.Bound.from_limits(arguments.limits)
+    check = grids.Check.from_file(arguments.check)
     facts = read_facts(arguments.corner, arguments.cell, arguments.build)
     start_time = time.monotonic()
 
-    # The cell's own index values in the kit, else the delay template's
+    # The cell's own index values in the kit, else the delay template's, with every interval wider
+    # than the scans covered split first
     template = facts["delay_template"]
     index = facts["cells"][arguments.cell].get("index") or {}
     start = (index.get("index_1") or template["index_1"], index.get("index_2") or template["index_2"])
-    slews, loads = grids.starting_grid(arguments.cell, start)
+    slews, loads = check.split(*grids.starting_grid(arguments.cell, start))
     workers = max(1, arguments.jobs)
     base = arguments.build / "grid" / arguments.corner / arguments.cell
     print(f"usher grid: {arguments.cell} at {arguments.corner} starts from {len(slews)} by {len(loads)} points, "
-          f"{workers} ngspice runs at a time", flush=True)
+          f"{workers} ngspice runs at a time, target {check.target:.2f} of the bound", flush=True)
     _, job = job_for(arguments.corner, arguments.cell, slews, loads, base / "probe", arguments.build)
     job.prepare(kit.Kit.from_env().root)
     chosen, windows = measure.probe_alone(job)
@@ -435,25 +437,15 @@ def command_grid(arguments):
     cache = {}
     for round_number in range(1, arguments.rounds + 1):
         on_grid = [point for point in ((slew, load) for slew in slews for load in loads) if point not in cache]
-        between = [point for point in grids.between_points(slews, loads) if point not in cache]
-        missing = on_grid + between
+        between = [point for point in grids.checked_points(slews, loads) if point not in cache]
         print(f"usher grid: round {round_number} of at most {arguments.rounds}, {len(slews)} by {len(loads)}, "
               f"{len(on_grid)} grid points and {len(between)} between them to run", flush=True)
-        chunks = [missing[index::workers] for index in range(workers)]
+        run_points(job, arguments, on_grid + between, chosen, windows, base, slews, loads, cache)
 
-        def run_chunk(index):
-            _, worker = job_for(arguments.corner, arguments.cell, slews, loads, base / f"worker{index}", arguments.build)
-            worker.prepare(kit.Kit.from_env().root)
-            return measure.timing_points(worker, chunks[index], chosen, windows)
-
-        with ThreadPoolExecutor(workers) as pool:
-            for edges in pool.map(run_chunk, [index for index, chunk in enumerate(chunks) if chunk]):
-                for edge in edges:
-                    cache.setdefault((edge.pop("slew"), edge.pop("load")), []).append(edge)
-
-        failures, (ratio, key, point) = grid_misses(job, cache, slews, loads, bound)
-        print(f"usher grid: worst between points {ratio:.2f} of the bound ({' '.join(key)} at "
-              f"{measure.point_text(job.conditions, *point)}), {len(failures)} points miss", flush=True)
+        failures, (ratio, key, point) = grid_misses(job, cache, slews, loads, bound, check.target)
+        print(f"usher grid: worst checked point {ratio:.2f} of the bound ({' '.join(key)} at "
+              f"{measure.point_text(job.conditions, *point)}), {len(failures)} points past "
+              f"{check.target:.2f}", flush=True)
         if not failures:
             break
         slews, loads = grids.refine(slews, loads, failures)
@@ -465,28 +457,52 @@ def command_grid(arguments):
           f"written to {grids.GRIDS_FILE}", flush=True)
 
 
-def grid_misses(job, cache, slews, loads, bound):
-    """Between points where bilinear interpolation of the grid table misses the bound."""
+def run_points(job, arguments, points, chosen, windows, base, slews, loads, cache):
+    """Every edge at each point, the points shared among the workers, into the cache by point."""
+    workers = max(1, arguments.jobs)
+    chunks = [points[index::workers] for index in range(workers)]
+
+    def run_chunk(index):
+        _, worker = job_for(arguments.corner, arguments.cell, slews, loads, base / f"worker{index}", arguments.build)
+        worker.prepare(kit.Kit.from_env().root)
+        return measure.timing_points(worker, chunks[index], chosen, windows)
+
+    with ThreadPoolExecutor(workers) as pool:
+        for edges in pool.map(run_chunk, [index for index, chunk in enumerate(chunks) if chunk]):
+            for edge in edges:
+                cache.setdefault((edge.pop("slew"), edge.pop("load")), []).append(edge)
+
+
+def point_ratios(job, cache, slews, loads, points):
+    """Each table of the grid, bilinear, against the run at each point: (arc, column) to the
+    error at every point as (model - ngspice, ngspice) in seconds."""
     time_unit = job.conditions.time_unit
     measured = [{"slew": point[0], "load": point[1], **edge} for point, edges in cache.items() for edge in edges]
     tables = measure.arc_tables(job.cell, measured, job.conditions)
-    failures = set()
-    worst = (0.0, None, None)
-    between = grids.between_points(slews, loads)
+    errors = {}
     for (related, output, timing_type, when), rows in tables.items():
+        arc = measure.arc_name(related, output, timing_type, when)
         for column in measure.TABLE_COLUMNS:
             if column not in rows[(slews[0], loads[0])]:
                 continue
             grid = np.array([[rows[(slew, load)][column] for load in loads] for slew in slews])
             table = Table(list(slews), list(loads), grid)
-            for point in between:
-                reference = rows[point][column] * time_unit
-                model = table.lookup(*point) * time_unit
-                ratio = abs(model - reference) / bound.allowed(reference)
-                arc = measure.arc_name(related, output, timing_type, when)
-                worst = max(worst, (ratio, (arc, column), point), key=lambda item: item[0])
-                if bound.misses(model, reference):
-                    failures.add(point)
+            errors[(arc, column)] = {point: ((table.lookup(*point) - rows[point][column]) * time_unit,
+                                             rows[point][column] * time_unit) for point in points}
+    return errors
+
+
+def grid_misses(job, cache, slews, loads, bound, target=1.0):
+    """Checked points where bilinear interpolation of a grid table passes the target share of the bound."""
+    failures = set()
+    worst = (0.0, None, None)
+    errors = point_ratios(job, cache, slews, loads, grids.checked_points(slews, loads))
+    for key, by_point in errors.items():
+        for point, (error, reference) in by_point.items():
+            ratio = abs(error) / bound.allowed(reference)
+            worst = max(worst, (ratio, key, point), key=lambda item: item[0])
+            if ratio > target:
+                failures.add(point)
     return sorted(failures), worst
 
 
@@ -724,7 +740,7 @@ def command_parsers():
     item.add_argument("--output", metavar="FILE", help="ring file (default: DIR/ring/DIE.txt)")
     item.add_argument("--check", metavar="LIBRARY", help="typ library of the ring's cell, to hold the period against")
 
-    item = command("grid", "add grid points to one cell where its tables miss the bound between points",
+    item = command("grid", "add grid points to one cell where its tables can miss the bound between points",
                    "usher grid --corner typ --cell sg13g2_dfrbp_2 --jobs 4", command_grid)
     corner_option(item, direct)
     item.add_argument("--cell", required=True, help="kit cell, with kit facts of the corner")
@@ -732,6 +748,8 @@ def command_parsers():
     item.add_argument("--rounds", type=int, default=4, help="most rounds of added points (default: 4)")
     item.add_argument("--limits", type=Path, default=LIMITS, metavar="FILE",
                       help=f"limits file with arc_error_pct and arc_error_ps (default: {LIMITS})")
+    item.add_argument("--check", type=Path, default=grids.CHECK_FILE, metavar="FILE",
+                      help=f"target share of the bound and widest scanned intervals (default: {grids.CHECK_FILE})")
 
     item = command("correlate", "simulate the unseen points of a cell, judge a corner's tables at them, or write the report",
                    "usher correlate --corner typ --cell sg13g2_dfrbp_1", command_correlate)

@@ -1,7 +1,9 @@
 """Characterisation grids per cell"""
 
+import math
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,7 @@ import numpy as np
 from .files import replace_text, update_text
 
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
+CHECK_FILE = Path(__file__).with_name("grid_check.toml")
 
 
 class GridError(ValueError):
@@ -108,17 +111,33 @@ class Bound:
         return abs(model_s - reference_s) > self.allowed(reference_s)
 
 
-def midpoints(axis):
-    return [(a + b) / 2 for a, b in zip(axis, axis[1:])]
+def middles(low, high):
+    """The arithmetic and the geometric middle of an interval."""
+    return (low + high) / 2, math.sqrt(low * high)
 
 
-def between_points(slews, loads):
-    """Points halfway between grid points along either axis or both."""
-    slew_mid, load_mid = midpoints(slews), midpoints(loads)
-    points = [(slew, load) for slew in slew_mid for load in loads]
-    points += [(slew, load) for slew in slews for load in load_mid]
-    points += [(slew, load) for slew in slew_mid for load in load_mid]
+def check_values(axis):
+    return [value for low, high in zip(axis, axis[1:]) for value in middles(low, high)]
+
+
+def checked_points(slews, loads):
+    """Points between grid points that the grid check simulates: both middles of every
+    interval, along either axis or both."""
+    slew_checks, load_checks = check_values(slews), check_values(loads)
+    points = [(slew, load) for slew in slew_checks for load in loads]
+    points += [(slew, load) for slew in slews for load in load_checks]
+    points += [(slew, load) for slew in slew_checks for load in load_checks]
     return points
+
+
+def interval_of(axis, value):
+    """Index of the interval that holds the value strictly inside, or None on a grid value."""
+    if position(axis, value) is not None:
+        return None
+    for index, (low, high) in enumerate(zip(axis, axis[1:])):
+        if low < value < high:
+            return index
+    raise GridError(f"{value:g} lies outside the grid from {axis[0]:g} to {axis[-1]:g}")
 
 
 def position(axis, value):
@@ -129,28 +148,74 @@ def position(axis, value):
     return None
 
 
-def refine(slews, loads, failures):
-    """Axes with the midpoint of each interval that holds a failed point added.
+def split_value(low, high):
+    """The geometric middle of an interval, to four significant digits where that stays inside."""
+    exact = math.sqrt(low * high)
+    rounded = float(f"{exact:.4g}")
+    return rounded if low < rounded < high else exact
 
-    A failed point halfway in both axes adds only the axis whose edge midpoints
-    beside it fail too, and both axes when neither does."""
-    slew_mid, load_mid = midpoints(slews), midpoints(loads)
+
+def split_wide(axis, widest):
+    """The axis with every interval whose ends differ by more than the ratio widest split at its middle."""
+    axis = sorted(axis)
+    while True:
+        wide = [(low, high) for low, high in zip(axis, axis[1:]) if high / low > widest]
+        if not wide:
+            return axis
+        axis = sorted(set(axis) | {split_value(low, high) for low, high in wide})
+
+
+def refine(slews, loads, failures):
+    """Axes with each interval that holds a failed point split at its geometric middle.
+
+    A failed point inside a grid cell in both axes splits only the axis whose
+    points on the cell's edges (the same value at the grid values around it) fail
+    too, and both axes when neither does."""
     failed = set(failures)
     new_slews, new_loads = set(slews), set(loads)
     for slew, load in failed:
-        slew_index, load_index = position(slew_mid, slew), position(load_mid, load)
+        slew_index, load_index = interval_of(slews, slew), interval_of(loads, load)
         if slew_index is not None and load_index is not None:
             slew_edges = any((slew, value) in failed for value in loads[load_index:load_index + 2])
             load_edges = any((value, load) in failed for value in slews[slew_index:slew_index + 2])
             if slew_edges or not load_edges:
-                new_slews.add(slew)
+                new_slews.add(split_value(*slews[slew_index:slew_index + 2]))
             if load_edges or not slew_edges:
-                new_loads.add(load)
+                new_loads.add(split_value(*loads[load_index:load_index + 2]))
         elif slew_index is not None:
-            new_slews.add(slew)
+            new_slews.add(split_value(*slews[slew_index:slew_index + 2]))
         elif load_index is not None:
-            new_loads.add(load)
+            new_loads.add(split_value(*loads[load_index:load_index + 2]))
     return sorted(new_slews), sorted(new_loads)
+
+
+@dataclass(frozen=True)
+class Check:
+    """Share of the bound that a checked point may reach, and the widest intervals that the scans covered."""
+
+    target: float
+    widest_slew: float
+    widest_load: float
+
+    @classmethod
+    def from_file(cls, path=CHECK_FILE):
+        path = Path(path)
+        try:
+            table = tomllib.loads(path.read_text())
+            check = cls(float(table["target"]), float(table["widest_input_transition"]), float(table["widest_load"]))
+        except OSError as error:
+            raise GridError(f"{path}: cannot read ({error.strerror})") from None
+        except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+            raise GridError(f"{path}: no target, widest_input_transition and widest_load ({error})") from None
+        if not 0 < check.target <= 1 or not math.isfinite(check.target):
+            raise GridError(f"{path}: target {check.target:g} is not a share of the bound above 0 and at most 1")
+        for name, value in (("widest_input_transition", check.widest_slew), ("widest_load", check.widest_load)):
+            if not 1 < value < math.inf:
+                raise GridError(f"{path}: {name} {value:g} is not a ratio of interval ends above 1")
+        return check
+
+    def split(self, slews, loads):
+        return split_wide(slews, self.widest_slew), split_wide(loads, self.widest_load)
 
 
 # Copy one cell's grid for make: python -m usher_tables.grids CELL CORNER OUTPUT BUILD
