@@ -164,6 +164,27 @@ def widest(compared):
             max(item["loads"][1] / item["loads"][0] for item in compared))
 
 
+def worst_checked(rows, bound):
+    """The largest share of the bound over every checked point of every table, with its row."""
+    checked = [(abs(row["model_s"] - row["ngspice_s"]) / bound.allowed(row["ngspice_s"]), row)
+               for row in rows if row["kind"] == "checked"]
+    if not checked:
+        raise ScanError("no checked points")
+    return max(checked, key=lambda item: item[0])
+
+
+def within(compared, widest_slew=math.inf, widest_load=math.inf):
+    """The scanned tables whose grid cell is no wider than the given ratios of interval ends."""
+    return [item for item in compared if item["slews"][1] / item["slews"][0] <= widest_slew * (1 + 1e-9)
+            and item["loads"][1] / item["loads"][0] <= widest_load * (1 + 1e-9)]
+
+
+def admitted_text(arguments):
+    limits = [f"--{name} {value:g}" for name, value in (("widest-input-transition", arguments.widest_slew),
+                                                       ("widest-load", arguments.widest_load)) if value < math.inf]
+    return f" ({' '.join(limits)})" if limits else ""
+
+
 # Commands
 
 
@@ -208,13 +229,19 @@ def command_run(arguments):
 
 def command_summary(arguments):
     bound = grids.Bound.from_limits(cli.LIMITS)
-    compared = []
+    compared, verdicts = [], []
     for folder in arguments.folders:
         cell, slews, loads = read_grid(folder / "grid.toml")
-        for item in compare(read_rows(folder / "points.csv"), slews, loads, bound):
+        rows = read_rows(folder / "points.csv")
+        for item in compare(rows, slews, loads, bound):
             compared.append({"cell": cell, **item})
-    ratio, target, largest = target_of(compared)
-    widest_slew, widest_load = widest(compared)
+        verdicts.append((cell, len(slews), len(loads), worst_checked(rows, bound)))
+    admitted = within(compared, arguments.widest_slew, arguments.widest_load)
+    if not admitted:
+        raise ScanError(f"no scanned grid cell lies within {arguments.widest_slew:g} and {arguments.widest_load:g}")
+    ratio, target, largest = target_of(admitted)
+    widest_slew, widest_load = widest(admitted)
+    wider = [item for item in compared if item not in admitted]
 
     # Tables of the grid cells that reach the significant share, largest ratio first
     print("| Cell | Arc | Table | Grid cell (ns, pF) | Worst checked | Worst | Ratio |")
@@ -222,47 +249,71 @@ def command_summary(arguments):
     counted = sorted((item for item in compared if item["worst"] >= SIGNIFICANT),
                      key=lambda item: -item["worst"] / item["checked"])
     for item in counted[:arguments.rows]:
+        if item in wider:
+            print(f"| `{item['cell']}` | {item['arc']} | `{item['table']}` | {item['slews'][0]:g} to {item['slews'][1]:g}, "
+                  f"{item['loads'][0]:g} to {item['loads'][1]:g} (wider, split first) | {item['checked']:.3f} | "
+                  f"{item['worst']:.3f} at {item['worst_point'][0]:.4g}, {item['worst_point'][1]:.4g} | "
+                  f"{item['worst'] / item['checked']:.3f} |")
+            continue
         print(f"| `{item['cell']}` | {item['arc']} | `{item['table']}` | {item['slews'][0]:g} to {item['slews'][1]:g}, "
               f"{item['loads'][0]:g} to {item['loads'][1]:g} | {item['checked']:.3f} | {item['worst']:.3f} at "
               f"{item['worst_point'][0]:.4g}, {item['worst_point'][1]:.4g} | {item['worst'] / item['checked']:.3f} |")
+    # The grid check's first round on each scanned grid
+    for cell, slew_count, load_count, (ratio_checked, row) in verdicts:
+        print(f"{cell} on {slew_count} by {load_count}: worst checked point {ratio_checked:.3f} of the bound "
+              f"({row['arc']} {row['table']} at {row['slew']:.4g} ns, {row['load']:.4g} pF)")
     everything = max(compared, key=lambda item: item["worst"] / item["checked"] if item["checked"] > 0 else math.inf)
-    print(f"{len(compared)} tables in scanned grid cells, {len(counted)} at {SIGNIFICANT} of the bound or more; "
+    print(f"{len(compared)} tables in scanned grid cells, {len(wider)} of them wider than the admitted intervals, "
+          f"{len(counted)} at {SIGNIFICANT} of the bound or more; "
           f"largest ratio {ratio:.3f} ({largest['cell']} {largest['arc']} {largest['table']}), target {target:.2f}; "
           f"largest ratio of any table {everything['worst'] / everything['checked']:.3f} at worst "
           f"{everything['worst']:.3f}; widest intervals {widest_slew:.4g} and {widest_load:.4g}")
-    if arguments.output:
+    if arguments.check:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         folders = " ".join(str(folder) for folder in arguments.folders)
         text = (f"# Grid check of usher grid. Written by scripts/grid_scan.py summary from the scans of commit {commit}\n"
                 f"# ({folders}).\n"
                 f"# target: largest ratio {ratio:.3f} of a grid cell's worst point to its worst checked point, over the\n"
-                f"# tables at {SIGNIFICANT} of the bound or more. widest_*: the widest scanned intervals, as the ratio\n"
-                f"# of their ends; usher grid splits a wider one before the target applies.\n"
+                f"# tables at {SIGNIFICANT} of the bound or more in grid cells no wider than widest_*, the widest scanned\n"
+                f"# intervals admitted{admitted_text(arguments)}, as the ratio of their ends (rounded up at the sixth\n"
+                f"# decimal); usher grid splits a wider one before the target applies.\n"
                 f"target = {target:.2f}\n"
-                f"widest_input_transition = {math.floor(widest_slew * 1000) / 1000:g}\n"
-                f"widest_load = {math.floor(widest_load * 1000) / 1000:g}\n")
-        files.replace_text(arguments.output, text)
-        print(f"grid_scan: {arguments.output} written")
+                f"widest_input_transition = {math.ceil(widest_slew * 1e6) / 1e6:.6f}\n"
+                f"widest_load = {math.ceil(widest_load * 1e6) / 1e6:.6f}\n")
+        files.replace_text(arguments.check, text)
+        print(f"grid_scan: {arguments.check} written")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Dense scans of grid cells against the points that usher grid checks.")
-    commands = parser.add_subparsers(dest="command", required=True)
-    item = commands.add_parser("run", help="simulate a cell's grid, checked points and dense scans")
-    item.add_argument("--cell", required=True)
-    item.add_argument("--corner", default="typ")
-    item.add_argument("--jobs", type=int, default=1)
-    item.add_argument("--build", type=Path, default=ROOT / "build")
-    item.add_argument("--worst", type=int, default=2, help="grid cells scanned a table kind (default: 2)")
-    item.add_argument("--output", type=Path, required=True, help="folder of the scans, one folder a cell")
-    item = commands.add_parser("summary", help="the ratio, target and widest intervals of scanned cells")
-    item.add_argument("folders", type=Path, nargs="+", help="folders that run wrote, one a cell")
-    item.add_argument("--rows", type=int, default=20, help="table rows to print (default: 20)")
-    item.add_argument("--output", type=Path, help="grid check file to write")
+    parser = argparse.ArgumentParser(
+        description="Dense scans of grid cells against the points that usher grid checks. With --cell, simulate the "
+                    "cell's grid, checked points and scans into OUTPUT/CELL; with --summary, measure the ratio, "
+                    "target and widest intervals over every cell folder in OUTPUT.")
+    parser.add_argument("output", type=Path, help="folder of the scans, one folder a cell")
+    action = parser.add_mutually_exclusive_group(required=True)
+    action.add_argument("--cell", help="kit cell to scan, with kit facts and a grid")
+    action.add_argument("--summary", action="store_true", help="summarise the scanned cells")
+    parser.add_argument("--corner", default="typ", help="measured corner (default: typ)")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time (default: 1)")
+    parser.add_argument("--worst", type=int, default=2, help="grid cells scanned a table kind (default: 2)")
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder (default: build/)")
+    parser.add_argument("--rows", type=int, default=20, help="summary rows to print (default: 20)")
+    parser.add_argument("--check", type=Path, help="grid check file that --summary writes")
+    parser.add_argument("--widest-input-transition", dest="widest_slew", type=float, default=math.inf,
+                        help="widest ratio of slew interval ends admitted to the target (default: every scan)")
+    parser.add_argument("--widest-load", type=float, default=math.inf,
+                        help="widest ratio of load interval ends admitted to the target (default: every scan)")
     arguments = parser.parse_args(argv)
     try:
-        (command_run if arguments.command == "run" else command_summary)(arguments)
+        if arguments.summary:
+            arguments.folders = sorted(path for path in arguments.output.iterdir() if (path / "points.csv").exists()) \
+                if arguments.output.is_dir() else []
+            if not arguments.folders:
+                raise ScanError(f"{arguments.output} holds no scanned cell")
+            command_summary(arguments)
+        else:
+            command_run(arguments)
     except (ScanError, grids.GridError, cli.UsherError, measure.MeasureError, kit.KitError,
             SimulationError) as error:
         sys.exit(f"grid_scan: {error}")

@@ -121,10 +121,10 @@ def test_unseen_set_of_a_three_by_four_grid_against_a_hand_calculation():
     print(f"unseen points: {[(round(x, 6), round(y, 6)) for x, y in points]}")
     assert np.allclose(points, expected, rtol=1e-12)
 
-    # No point lies on a grid value or a midpoint of either axis
+    # No point lies on a grid value or on a middle that the grid check simulates
     for slew, load in points:
-        assert not np.isclose(slew, SLEWS).any() and not np.isclose(slew, grids.midpoints(SLEWS)).any()
-        assert not np.isclose(load, LOADS).any() and not np.isclose(load, grids.midpoints(LOADS)).any()
+        assert not np.isclose(slew, SLEWS).any() and not np.isclose(slew, grids.check_values(SLEWS)).any()
+        assert not np.isclose(load, LOADS).any() and not np.isclose(load, grids.check_values(LOADS)).any()
 
 
 def test_unseen_set_of_the_ci_grids_covers_every_interval():
@@ -151,7 +151,8 @@ def test_point_key_keeps_every_unseen_point_of_the_ci_grids_to_six_digits():
 
 def test_grid_never_reads_the_unseen_set():
     text = (ROOT / "usher_tables" / "grids.py").read_text() + (ROOT / "usher_tables" / "cli.py").read_text()
-    grid_command = text.split("def command_grid")[1].split("\ndef ")[0] + text.split("def grid_misses")[1].split("\ndef ")[0]
+    grid_command = "".join(text.split(f"def {name}")[1].split("\ndef ")[0]
+                           for name in ("command_grid", "run_points", "point_ratios", "grid_misses"))
     assert "unseen" not in grid_command and "correlate" not in grid_command
 
 

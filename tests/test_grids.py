@@ -37,28 +37,101 @@ def test_bound_from_limits(tmp_path):
         grids.Bound.from_limits(tmp_path / "missing.toml")
 
 
-def test_between_points_count():
-    points = grids.between_points([1, 2, 4], [10, 20, 30, 40])
-    # 2 slew midpoints by 4 loads, 3 slews by 3 load midpoints, 2 by 3 centres
-    assert len(points) == 8 + 9 + 6
+def test_checked_points_count():
+    points = grids.checked_points([1, 2, 4], [10, 20, 30, 40])
+    # 4 slew middles by 4 loads, 3 slews by 6 load middles, 4 by 6 inside
+    assert len(points) == 16 + 18 + 24
     assert (1.5, 10) in points and (4, 35) in points and (3, 35) in points
+    assert (pytest.approx(2 ** 0.5), 10) in points and (4, pytest.approx(1200 ** 0.5)) in points
+    assert (pytest.approx(8 ** 0.5), pytest.approx(600 ** 0.5)) in points
 
 
-def test_refine_adds_only_failed_intervals():
+def test_middles_of_an_interval_against_a_hand_calculation():
+    assert grids.middles(1.263, 2.5074) == (pytest.approx(1.8852), pytest.approx(1.779563, rel=1e-6))
+    assert grids.middles(0.001, 0.0122) == (pytest.approx(0.0066), pytest.approx(0.003492850, rel=1e-6))
+
+
+def test_refine_splits_failed_intervals_at_the_geometric_middle():
+    # A failure at the arithmetic middle of an interval splits it at its geometric middle
     slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(3, 10), (1, 25)])
-    assert slews == [1, 2, 3, 4]
-    assert loads == [10, 20, 25, 30]
+    assert slews == [1, 2, 2.828, 4]
+    assert loads == [10, 20, 24.49, 30]
     slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15)])
-    assert slews == [1, 1.5, 2, 4] and loads == [10, 15, 20, 30]
+    assert slews == [1, 1.414, 2, 4] and loads == [10, 14.14, 20, 30]
+
+    # The case of the clock gate: a failure at the geometric middle of 1 to 12.2 fF
+    slews, loads = grids.refine([1.263, 2.5074], [0.001, 0.0122], [(1.263, 0.001 * 12.2 ** 0.5)])
+    assert slews == [1.263, 2.5074] and loads == [0.001, 0.003493, 0.0122]
 
 
 def test_refine_centre_follows_its_edges():
-    # The load midpoint beside the centre fails too: only the load axis grows
+    # The load middle beside the centre fails too: only the load axis grows
     slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15), (1, 15)])
-    assert slews == [1, 2, 4] and loads == [10, 15, 20, 30]
-    # The slew midpoint beside it fails: only the slew axis grows
+    assert slews == [1, 2, 4] and loads == [10, 14.14, 20, 30]
+    # The slew middle beside it fails: only the slew axis grows
     slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15), (1.5, 20)])
-    assert slews == [1, 1.5, 2, 4] and loads == [10, 20, 30]
+    assert slews == [1, 1.414, 2, 4] and loads == [10, 20, 30]
+    # The same at the geometric middles
+    slews, loads = grids.refine([1, 2, 4], [10, 20, 30], [(2 ** 0.5, 200 ** 0.5), (2 ** 0.5, 10)])
+    assert slews == [1, 1.414, 2, 4] and loads == [10, 20, 30]
+
+
+def test_refine_of_a_point_outside_the_grid_fails():
+    with pytest.raises(grids.GridError, match="outside the grid"):
+        grids.refine([1, 2, 4], [10, 20, 30], [(5, 15)])
+
+
+def test_split_value_stays_inside_its_interval():
+    assert grids.split_value(1, 4) == 2
+    # Four digits would land on an end, so the exact middle is kept
+    assert grids.split_value(1.0, 1.0001) == pytest.approx(1.0001 ** 0.5, rel=1e-12)
+    assert 1.0 < grids.split_value(1.0, 1.0001) < 1.0001
+
+
+def test_an_interval_wider_than_the_scans_is_split_first():
+    # 1 to 46.8 against 12.2 scanned: split once at the geometric middle
+    assert grids.split_wide([0.001, 0.0468, 0.078], 12.2) == [0.001, 0.006841, 0.0468, 0.078]
+    # Just past the widest ratio it is split, at it it is not
+    assert grids.split_wide([1.0, 12.21], 12.2) == [1.0, 3.494, 12.21]
+    assert grids.split_wide([1.0, 12.2], 12.2) == [1.0, 12.2]
+    # A ratio of 200 against 3 takes three rounds of splits
+    axis = grids.split_wide([1.0, 200.0], 3.0)
+    assert axis[:3] == [1.0, 1.939, 3.76] and len(axis) == 9
+    assert all(high / low <= 3.0 for low, high in zip(axis, axis[1:]))
+
+
+def test_check_file_of_the_project_reads():
+    check = grids.Check.from_file()
+    assert 0 < check.target < 1
+    assert check.widest_slew > 1 and check.widest_load > 1
+    # Every interval of the committed grids lies within the scanned widths
+    for slews, loads in grids.load_grids().values():
+        assert check.split(slews, loads) == (slews, loads)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("target = 0\nwidest_input_transition = 5\nwidest_load = 12\n", "target 0 is not"),
+    ("target = 1.01\nwidest_input_transition = 5\nwidest_load = 12\n", "target 1.01 is not"),
+    ("target = -0.5\nwidest_input_transition = 5\nwidest_load = 12\n", "target -0.5 is not"),
+    ("target = 0.9\nwidest_input_transition = 1\nwidest_load = 12\n", "widest_input_transition 1 is not"),
+    ("target = 0.9\nwidest_input_transition = 5\nwidest_load = 0.5\n", "widest_load 0.5 is not"),
+    ("target = 0.9\nwidest_input_transition = 5\n", "no target"),
+    ("target = 'high'\nwidest_input_transition = 5\nwidest_load = 12\n", "no target"),
+    ("target = \n", "no target"),
+])
+def test_garbled_check_file_fails(tmp_path, text, message):
+    path = tmp_path / "grid_check.toml"
+    path.write_text(text)
+    with pytest.raises(grids.GridError, match=message):
+        grids.Check.from_file(path)
+
+
+def test_check_file_at_its_limits(tmp_path):
+    path = tmp_path / "grid_check.toml"
+    path.write_text("target = 1\nwidest_input_transition = 1.001\nwidest_load = 1.001\n")
+    assert grids.Check.from_file(path).target == 1
+    with pytest.raises(grids.GridError, match="cannot read"):
+        grids.Check.from_file(tmp_path / "missing.toml")
 
 
 def test_grids_file(tmp_path):
@@ -123,7 +196,7 @@ def test_grid_misses_finds_the_point_off_the_plane():
 
     # Delay is a plane in slew and load except at one between point, 10 % high
     slews, loads = [0.1, 0.3], [0.01, 0.03]
-    points = [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads)
+    points = [(s, l) for s in slews for l in loads] + grids.checked_points(slews, loads)
     cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",), ())])
     job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
     cache = {}
@@ -147,7 +220,7 @@ def test_grid_misses_reports_the_worst_of_two(larger):
     from usher_tables import cli
 
     slews, loads = [0.1, 0.3], [0.01, 0.03]
-    points = [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads)
+    points = [(s, l) for s in slews for l in loads] + grids.checked_points(slews, loads)
     cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",), ()), ("B", "Y", "combinational", ("rise",), ())])
     job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
     misses = {("A", (0.2, 0.01)): 1.10, ("B", (0.1, 0.02)): 1.20}
@@ -188,6 +261,27 @@ def test_saved_grid_keeps_points_of_the_file(tmp_path):
     assert grids.save_grid("cell_c", ([0.1, 0.2], [1.0, 2.0]), "test grid", path) == ([0.1, 0.2], [1.0, 2.0])
 
 
+def test_saved_grid_waits_for_a_run_that_holds_the_file(tmp_path):
+    import threading
+
+    from usher_tables.files import locked
+
+    path = tmp_path / "grids.toml"
+    path.write_text(grids.format_grids({"cell_a": ([0.1, 0.2], [1.0, 2.0])}, "test grid"))
+    saver = threading.Thread(target=grids.save_grid, args=("cell_b", ([0.1, 0.2], [1.0, 3.0]), "test grid", path))
+    with locked(path):
+        saver.start()
+        saver.join(0.3)
+        assert saver.is_alive()
+
+        # Another run writes its cell while this one waits
+        path.write_text(grids.format_grids({"cell_a": ([0.1, 0.2], [1.0, 2.0]), "cell_c": ([0.1, 0.3], [1.0, 2.0])},
+                                           "test grid"))
+    saver.join(5)
+    assert not saver.is_alive()
+    assert sorted(grids.load_grids(path)) == ["cell_a", "cell_b", "cell_c"]
+
+
 def test_grid_misses_names_the_when_of_the_arc():
     from types import SimpleNamespace
 
@@ -199,10 +293,58 @@ def test_grid_misses_names_the_when_of_the_arc():
     cell = SimpleNamespace(arcs=lambda: [("SET_B", "Q", "preset", ("rise",), when)])
     job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
     cache = {}
-    for slew, load in [(s, l) for s in slews for l in loads] + grids.between_points(slews, loads):
+    for slew, load in [(s, l) for s in slews for l in loads] + grids.checked_points(slews, loads):
         delay = (100 + 200 * slew + 1000 * load) * 1e-12 * (1.10 if (slew, load) == (0.2, 0.02) else 1.0)
         cache[(slew, load)] = [{"related": "SET_B", "output": "Q", "timing_type": "preset", "input_edge": "fall",
                                 "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": when}]
     failures, (_, key, point) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12))
     assert failures == [(0.2, 0.02)]
     assert key == ("SET_B to Q (preset when RESET_B=0)", "cell_rise")
+
+
+def log_shaped_job(scale_s):
+    """A fake cell whose delay grows with the logarithm of the load, flat in slew."""
+    from types import SimpleNamespace
+
+    import numpy as np
+
+    slews, loads = [1.263, 2.5074], [0.001, 0.0122]
+    cell = SimpleNamespace(arcs=lambda: [("CLK", "GCLK", "combinational", ("rise",), ())])
+    job = SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
+    cache = {}
+    for slew, load in [(s, l) for s in slews for l in loads] + grids.checked_points(slews, loads):
+        delay = 100e-12 + scale_s * np.log(load / 0.001)
+        cache[(slew, load)] = [{"related": "CLK", "output": "GCLK", "timing_type": "combinational", "input_edge": "rise",
+                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": ()}]
+    return job, cache, slews, loads
+
+
+def test_grid_check_of_a_logarithmic_cell_stops_at_the_geometric_middle():
+    from usher_tables import cli
+
+    # 7.5 ps a unit of ln(load): 4.18 % at the arithmetic middle, 4.76 % at the geometric middle
+    job, cache, slews, loads = log_shaped_job(7.5e-12)
+    bound = grids.Bound(0.05, 2e-12)
+    failures, (ratio, key, point) = cli.grid_misses(job, cache, slews, loads, bound, 0.92)
+    print(f"worst checked point {ratio:.3f} of the bound at {point}")
+    assert ratio == pytest.approx(0.952, abs=0.002)
+    assert point[1] == pytest.approx(0.001 * 12.2 ** 0.5)
+    assert {load for _, load in failures} == {point[1]}
+
+    # The arithmetic middle alone stands at 0.84, inside even the target
+    errors = cli.point_ratios(job, cache, slews, loads, [(1.263, 0.0066)])
+    error, reference = errors[("CLK to GCLK (combinational)", "cell_rise")][(1.263, 0.0066)]
+    assert abs(error) / bound.allowed(reference) == pytest.approx(0.836, abs=0.002)
+
+    # The refined grid splits the load interval where the check failed
+    assert grids.refine(slews, loads, failures) == (slews, [0.001, 0.003493, 0.0122])
+
+
+@pytest.mark.parametrize("target, fails", [(0.951, True), (0.953, False), (1.0, False)])
+def test_grid_check_target_just_either_side_of_a_point(target, fails):
+    from usher_tables import cli
+
+    job, cache, slews, loads = log_shaped_job(7.5e-12)
+    failures, (ratio, _, _) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12), target)
+    assert 0.951 < ratio < 0.953
+    assert bool(failures) == fails

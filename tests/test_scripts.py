@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPTS = ["both_asserted_points", "method_figures", "scale_figures", "scale_study", "session_cost"]
+SCRIPTS = ["both_asserted_points", "grid_scan", "method_figures", "scale_figures", "scale_study", "session_cost"]
 
 
 def run_script(name, arguments, folder):

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -32,10 +33,13 @@ def run_case(tmp_path, deck, values):
     return {name: float(value) for name, value in (item.split("=") for item in found.group(1).split())}
 
 
-def table_entry(path, address, slew, load):
+def table_of(path, address):
     library = parse_file(path)
-    table = Table.from_group(resolve(library, address)[1], templates_of(library))
-    return table.lookup(slew, load)
+    return Table.from_group(resolve(library, address)[1], templates_of(library))
+
+
+def table_entry(path, address, slew, load):
+    return table_of(path, address).lookup(slew, load)
 
 
 @pytest.mark.slow
@@ -256,3 +260,87 @@ def test_unseen_clk_to_q_against_its_own_deck(tmp_path):
     assert measured["rise"] == pytest.approx(rise, rel=0.01)
     assert measured["fall"] == pytest.approx(fall, rel=0.01)
     assert abs(rise - fall) > 0.03 * max(rise, fall)
+
+
+GATE_STATES = ("SCE alone", "GATE alone", "GATE and SCE")
+GATE_QUANTITIES = {"cell_rise": "rise", "rise_transition": "rise_transition", "cell_fall": "fall",
+                   "fall_transition": "fall_transition"}
+HEADER_NAMES = ("nom_voltage", "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+                "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
+
+
+def clock_gate_edges(tmp_path, slew, load, header):
+    """CLK to GCLK delays and GCLK transitions of sg13g2_slgcp_1 in s, the largest over the enabling states."""
+    vdd, derate = header["nom_voltage"], header["slew_derate_from_library"]
+
+    def ramp(edge):
+        span = (header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]) / 100
+        return slew * 1e-9 / derate / span
+
+    rise_ramp, fall_ramp = ramp("rise"), ramp("fall")
+    period = rise_ramp + fall_ramp + 8e-9
+
+    def level(name):
+        return f"{vdd * header[name] / 100:.6g}"
+
+    measured = run_case(tmp_path, "slgcp_gclk_transition.sp", {
+        "VDD": f"{vdd:g}", "RISE_RAMP": f"{rise_ramp:.6e}", "FALL_RAMP": f"{fall_ramp:.6e}", "PERIOD": f"{period:.6e}",
+        "STOP": f"{3 * period:.6e}", "LOAD": f"{load * 1e-12:.6e}", "DERATE": f"{derate:g}",
+        "INPUT_RISE": level("input_threshold_pct_rise"), "INPUT_FALL": level("input_threshold_pct_fall"),
+        "OUTPUT_RISE": level("output_threshold_pct_rise"), "OUTPUT_FALL": level("output_threshold_pct_fall"),
+        "RISE_LOW": level("slew_lower_threshold_pct_rise"), "RISE_HIGH": level("slew_upper_threshold_pct_rise"),
+        "FALL_HIGH": level("slew_upper_threshold_pct_fall"), "FALL_LOW": level("slew_lower_threshold_pct_fall")})
+    for number, state in enumerate(GATE_STATES, start=1):
+        print(f"  {state}: " + ", ".join(f"{name} {measured[f'{key}{number}'] * 1e12:.3f} ps"
+                                          for name, key in GATE_QUANTITIES.items()))
+
+    # Take the largest over the states, as the tables do. GATE high gives the larger rise transition and SCE
+    # alone the larger rise delay, by less than 0.3 % at the points of this test.
+    return {name: max(measured[f"{key}{number}"] for number in (1, 2, 3)) for name, key in GATE_QUANTITIES.items()}
+
+
+def enclosing(index, value):
+    lower = max(position for position, item in enumerate(index[:-1]) if item <= value)
+    return index[lower], index[lower + 1]
+
+
+@pytest.mark.slow
+def test_clock_gate_transition_between_grid_points(tmp_path):
+    # A point between grid points of the written table: 1.9 ns and 4.4 fF, where the rise transition bends with
+    # the CLK slew
+    slew, load = 1.9, 0.0044
+    sample = ROOT / "liberty" / "typ" / "sg13g2_slgcp_1.lib"
+    tables = {name: table_of(sample, f"sg13g2_slgcp_1/GCLK/timing[related_pin=CLK]/{name}") for name in GATE_QUANTITIES}
+    header = header_numbers(sample, HEADER_NAMES)
+    limits = tomllib.loads((ROOT / "signoff" / "usher.limits.toml").read_text())["limits"]
+    fraction, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+
+    # Check the deck at the two grid points at the ends of the cell's diagonal
+    slews = enclosing(list(tables["rise_transition"].index_1), slew)
+    loads = enclosing(list(tables["rise_transition"].index_2), load)
+    for corner in ((slews[0], loads[0]), (slews[1], loads[1])):
+        print(f"CLK to GCLK at the grid point {corner[0]:g} ns and {corner[1]:g} pF", flush=True)
+        measured = clock_gate_edges(tmp_path / f"grid_{corner[0]:g}_{corner[1]:g}", *corner, header)
+        for name, table in tables.items():
+            expected = table.lookup(*corner) * 1e-9
+            print(f"  {name}: table {expected * 1e12:.2f} ps, own deck {measured[name] * 1e12:.2f} ps, "
+                  f"{100 * (measured[name] - expected) / expected:+.2f} %")
+
+        # Within 1 %, or the figure between the points says nothing about the table
+        for name, table in tables.items():
+            assert measured[name] == pytest.approx(table.lookup(*corner) * 1e-9, rel=0.01), f"{name} at {corner}"
+
+    # Judge the point between them against the arc limit
+    print(f"CLK to GCLK between grid points at {slew:g} ns and {load:g} pF", flush=True)
+    measured = clock_gate_edges(tmp_path / "between", slew, load, header)
+    misses = []
+    for name, table in tables.items():
+        model, reference = table.lookup(slew, load) * 1e-9, measured[name]
+        error, bound = model - reference, max(fraction * abs(reference), floor)
+        print(f"  {name}: table {model * 1e12:.2f} ps, ngspice {reference * 1e12:.2f} ps, "
+              f"{100 * error / reference:+.2f} % ({error * 1e12:+.2f} ps, {abs(error) / bound:.2f} of bound "
+              f"{bound * 1e12:.2f} ps)")
+        if abs(error) > bound:
+            misses.append(f"{name} {100 * error / reference:+.2f} %")
+    assert not misses, f"past the arc limit at {slew:g} ns and {load:g} pF: {', '.join(misses)}"

@@ -28,8 +28,9 @@ REPORT_CORNERS = ("typ", "ro_mid_ss")
 
 GRID_COMMENT = ("Characterisation grids (input transition in the library time unit, load in its capacitance unit).\n"
                 "Written by usher grid (usher grid --corner CORNER --cell CELL): the index values of the cell's own\n"
-                "tables in the kit and its points from earlier corners, with a midpoint added to every interval\n"
-                "where a table misses the arc limits of signoff/usher.limits.toml halfway between points.\n"
+                "tables in the kit and its points from earlier corners, with an interval split at its geometric\n"
+                "middle where a table passes the target of usher_tables/grid_check.toml, a share of the arc limits\n"
+                "of signoff/usher.limits.toml, at the arithmetic or the geometric middle of an interval.\n"
                 "One grid serves every corner.")
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .files import replace_text, update_text
+from .files import locked, replace_text, update_text
 
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
 CHECK_FILE = Path(__file__).with_name("grid_check.toml")
@@ -61,10 +61,13 @@ def starting_grid(cell, template, path=GRIDS_FILE):
 
 
 def save_grid(cell, grid, comment, path=GRIDS_FILE):
-    """Write the cell's grid with the points that the file holds now, so a run at another corner keeps its own."""
-    grids = load_grids(path) if Path(path).exists() else {}
-    grids[cell] = union(grid, grids[cell]) if cell in grids else grid
-    replace_text(path, format_grids(grids, comment))
+    """Write the cell's grid with the points that the file holds now, so a run at another corner keeps its own.
+
+    The file is read and written under a lock, because two usher grid runs of other cells may end together."""
+    with locked(path):
+        grids = load_grids(path) if Path(path).exists() else {}
+        grids[cell] = union(grid, grids[cell]) if cell in grids else grid
+        replace_text(path, format_grids(grids, comment))
     return grids[cell]
 
 

@@ -51,7 +51,7 @@ Before it measures a cell, `make` prints the cell and corner that it is on (`== 
 
 ## Correlation
 
-Every written delay and transition table is held to direct ngspice runs at points that the grid never saw. In each cell of a table's grid, the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically (`s_i * (s_i+1 / s_i) ** (1/3)`, and the same for the load). A 7 by 9 grid has 48 such points, which cover every interval of both axes, the last ones included, and none of them is a midpoint that `usher grid` refines on.
+Every written delay and transition table is held to direct ngspice runs at points that the grid never saw. In each cell of a table's grid, the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically (`s_i * (s_i+1 / s_i) ** (1/3)`, and the same for the load). A 7 by 9 grid has 48 such points, which cover every interval of both axes, the last ones included, and none of them is a middle that `usher grid` checks.
 
 `usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point, all in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die in a session of its own, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`, and for a transition also the transition of the side state with the largest delay. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
 
@@ -82,7 +82,7 @@ make CELLS=sg13g2_dfrbp_2 build/lib/typ/cells/sg13g2_dfrbp_2.lib
 USHER_LIBERTY=build/lib/typ/dfrbp_2.lib sta -no_init -no_splash -exit tests/sta/read_library.tcl
 ```
 
-`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit, adds midpoints where a table misses 5 % or 2 ps halfway between points, and adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
+`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit and simulates the arithmetic and the geometric middle of every interval, along either axis and both. Where a table passes the target of `usher_tables/grid_check.toml` at one of them, it splits that interval at its geometric middle and runs again. The target is a share of the 5 % or 2 ps limit, measured by dense scans of grid cells (see `doc/method.md`), because the worst point of a grid cell can lie above every point that the check simulates. An interval wider than the scans covered is split before the check. `usher grid` adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
 
 In a run of the grid and measurement steps at commit da16980, on the 8-core machine with other jobs running, `usher grid` took 297 s in three rounds and added two loads to the kit's seven, and the measurement took 343 s.
 
