@@ -213,3 +213,38 @@ Findings of the probe of the constraint criteria
      - ngspice aborts some transients at the end of a ramp ("Timestep too small"), and an abort read as a failing offset gives wrong hold values.
      - An aborted step is run again with another maximum step and is never read as a failure.
      - Next release (``plan:next-release:constraints``).
+
+Findings of the fifth design round: the grid check
+--------------------------------------------------
+
+The fifth round reviewed the landed main (124a8ef) with second simulations in decks of its own and dense scans of grid cells, and then worked cases through the plan. The rows below are those of the grid check. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 35
+     - high
+     - ``sg13g2_slgcp_1`` CLK to GCLK ``rise_transition`` at ``typ`` misses at 1.9 ns and 4.4 fF (73.83 ps in ngspice, 69.99 ps in the table, -5.20 %), while the arithmetic midpoint that ``usher grid`` checked stood at 0.915 of the bound.
+     - ``usher grid`` checks the arithmetic and the geometric middle of every interval, along either axis and both, against a target of 0.92 of the bound measured by dense scans (``usher_tables/grid_check.toml``). The grid of ``sg13g2_slgcp_1`` grows to 8 by 9 (1.78 ns and 3.493 fF added).
+     - ``tests/test_second.py::test_clock_gate_transition_between_grid_points`` runs a deck of its own at the point (73.07 ps in the new table against 73.83 ps, -1.03 %, 0.21 of the bound), after checking the deck at two grid corners of the cell within 1 %. ``tests/test_grids.py::test_grid_check_of_a_logarithmic_cell_stops_at_the_geometric_middle``. The dense scan of the new grid in ``doc/method.md`` (worst 0.44 of the bound in seven grid cells).
+   * - 40
+     - high
+     - A scan miss written as a listed miss while the cell stays in the library breaks either the rule that a missing cell is left out or the rule that no accuracy gate stands on the list.
+     - The grid is mended in the change that adds the case. The scans also found a miss of ``sg13g2_dfrbpq_2`` at ``typ`` (CLK to Q ``rise_transition``, 1.085 of the bound at 2.368 ns and 17.9 fF), mended in the same change by the split of its 1 to 46.8 fF interval.
+     - The case test of finding 35, which fails on the landed grid and passes on the new one. The dense scan of the new grid of ``sg13g2_dfrbpq_2`` in ``doc/method.md``. No row was added to ``signoff/pending``.
+   * - 41
+     - high
+     - A target measured on the sample's widest load interval (1 to 12.2 fF) does not bound ``sg13g2_dfrbpq_2``'s 1 to 46.8 fF.
+     - The scans took the widest interval of each of the six cells. 1 to 46.8 fF reached a ratio of 1.33 of worst point to worst checked point, against at most 1.078 on intervals up to 12.2, so the check admits load intervals up to 12.2 and splits a wider one at its geometric middle before the target applies.
+     - The scan run in ``doc/method.md`` (section Grid). ``tests/test_grids.py::test_an_interval_wider_than_the_scans_is_split_first``, ``test_check_file_of_the_project_reads`` (every committed grid lies within the scanned widths), ``tests/test_grid_scan.py::test_summary_leaves_a_wider_interval_out_of_the_target``.
+   * - 50
+     - low
+     - The new check simulates 412 points a round on a 7 by 9 grid instead of 158.
+     - The cost is given in ``doc/budget.md``. ``usher grid`` is not part of CI, and the check runs on the corner given, not on the halfway die.
+     - ``doc/budget.md``, section Grid check, from the grid runs of this change.

@@ -101,6 +101,34 @@ def test_chosen_cells_are_the_widest_and_the_worst_of_each_kind(first):
     assert grid_scan.chosen_cells(slews, loads, checked, 2)[(1, 0)] == "worst fall_transition"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_chosen_cells_take_the_worst_arc_of_a_grid_cell(order):
+    # Arc A reaches 0.9 and arc B 0.1 in grid cell (1, 1), against 0.5 in (2, 0)
+    slews, loads = [0.0186, 0.0966, 0.174, 0.3294, 1.263], [0.001, 0.0122, 0.0234]
+    checked = [(("A", "cell_rise", (1, 1)), (0.9, None)), (("B", "cell_rise", (1, 1)), (0.1, None)),
+               (("A", "cell_rise", (2, 0)), (0.5, None))]
+    chosen = grid_scan.chosen_cells(slews, loads, dict(checked[::order]))
+    assert chosen[(1, 1)] == "worst cell_rise" and (2, 0) not in chosen
+
+
+def test_a_widest_cell_that_is_also_the_worst_keeps_its_first_reason():
+    slews, loads = [0.0186, 0.0966, 0.174, 0.3294, 1.263], [0.001, 0.0122, 0.0234]
+    checked = {("A", "cell_rise", (0, 0)): (0.9, None), ("A", "fall_transition", (1, 1)): (0.7, None),
+               ("A", "cell_fall", (1, 1)): (0.8, None)}
+    chosen = grid_scan.chosen_cells(slews, loads, checked)
+    print(f"chosen {chosen}")
+    assert chosen == {(0, 0): "widest", (3, 0): "widest", (1, 1): "worst cell_fall"}
+
+
+def test_rows_hold_the_model_and_the_ngspice_value():
+    # An error of -2 ps at 40 ps and of 3 ps at 50 ps
+    errors = {("A", "cell_rise"): {(1.5, 0.005): (-2e-12, 40e-12), (2.0, 0.008): (3e-12, 50e-12)}}
+    rows = grid_scan.rows_of(errors, [(1.5, 0.005), (2.0, 0.008)], "scan")
+    assert [(row["model_s"], row["ngspice_s"]) for row in rows] == [(pytest.approx(38e-12), 40e-12),
+                                                                      (pytest.approx(53e-12), 50e-12)]
+    assert rows[1] == {**rows[1], "arc": "A", "table": "cell_rise", "slew": 2.0, "load": 0.008, "kind": "scan"}
+
+
 # Ratio and target
 
 
@@ -179,6 +207,33 @@ def test_worst_checked_point_of_a_grid_in_either_order(order):
         grid_scan.worst_checked([row(1.7, 0.004, 0.9, "scan")], BOUND)
 
 
+def test_worst_checked_point_leaves_out_grid_and_scan_points():
+    rows = [row(1.263, 0.001, 0.9, "grid"), row(1.5, 0.005, 0.4, "checked"), row(1.7, 0.004, 0.8, "scan")]
+    ratio, found = grid_scan.worst_checked(rows, BOUND)
+    assert ratio == pytest.approx(0.4) and found["kind"] == "checked"
+
+
+def test_within_admits_a_slew_interval_at_the_widest_ratio_and_not_past_it():
+    # The widest ratio with its relative allowance of 1e-9 is admitted, the next step up is not
+    edge = 2.0 * (1 + 1e-9)
+    at = {**items((0.8, 0.84))[0], "slews": (1.0, edge)}
+    past = {**items((0.7, 0.94))[0], "slews": (1.0, edge * (1 + 1e-12))}
+    assert grid_scan.within([at, past], widest_slew=2.0) == [at]
+    assert grid_scan.within([past, at], widest_slew=2.0) == [at]
+
+
+@pytest.mark.parametrize("slew, load, text", [
+    (math.inf, math.inf, ""),
+    (math.inf, 12.2, " (--widest-load 12.2)"),
+    (5.2, math.inf, " (--widest-input-transition 5.2)"),
+    (5.2, 12.2, " (--widest-input-transition 5.2 --widest-load 12.2)"),
+])
+def test_admitted_text_names_only_the_limits_given(slew, load, text):
+    from types import SimpleNamespace
+
+    assert grid_scan.admitted_text(SimpleNamespace(widest_slew=slew, widest_load=load)) == text
+
+
 def test_summary_leaves_a_wider_interval_out_of_the_target(tmp_path, capsys):
     # The wide cell's ratio (1.09 over 46.8) would lower the target; at --widest-load 12.2 it is only reported
     for name, loads in (("cases_narrow", [0.001, 0.0122]), ("cases_wide", [0.001, 0.0468])):
@@ -216,6 +271,15 @@ def test_points_file_reads_back(tmp_path):
     back = grid_scan.read_rows(tmp_path / "points.csv")
     assert len(back) == len(rows)
     assert back[0]["slew"] == pytest.approx(rows[0]["slew"]) and back[0]["model_s"] == pytest.approx(rows[0]["model_s"])
+
+
+def test_grid_file_of_one_cell_reads_and_of_two_fails(tmp_path):
+    path = tmp_path / "grid.toml"
+    path.write_text(grids.format_grids({"cases_gate": (SLEWS, LOADS)}, "test grid"))
+    assert grid_scan.read_grid(path) == ("cases_gate", SLEWS, LOADS)
+    path.write_text(grids.format_grids({"cases_gate": (SLEWS, LOADS), "cases_inv": (SLEWS, LOADS)}, "test grid"))
+    with pytest.raises(grid_scan.ScanError, match="must hold the grid of one cell"):
+        grid_scan.read_grid(path)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -258,3 +322,32 @@ def test_summary_writes_a_check_file_that_usher_grid_reads(tmp_path, capsys):
     assert read.target == 0.96
     assert read.widest_slew == pytest.approx(1.985, abs=0.001) and read.widest_load == pytest.approx(12.2)
     assert check.read_text().startswith("# Grid check of usher grid. Written by scripts/grid_scan.py")
+
+
+def test_check_file_keeps_the_scanned_intervals_whole(tmp_path, capsys):
+    # 2.5074 / 1.263 = 1.98527316 and 12.2 (12.200000000000001 in floating point) are rounded up, never down
+    folder = tmp_path / "scans" / "cases_gate"
+    folder.mkdir(parents=True)
+    (folder / "grid.toml").write_text(grids.format_grids({"cases_gate": (SLEWS, LOADS)}, "test grid"))
+    grid_scan.write_rows(folder / "points.csv", logarithmic_rows(SLEWS, LOADS, (1, 0)))
+    check = tmp_path / "check.toml"
+    grid_scan.main([str(tmp_path / "scans"), "--summary", "--check", str(check)])
+    print(capsys.readouterr().out)
+    read = grids.Check.from_file(check)
+    assert read.widest_slew >= 2.5074 / 1.263 and read.widest_load >= 0.0122 / 0.001
+    assert read.split(SLEWS[1:], LOADS[:2]) == (SLEWS[1:], LOADS[:2])
+
+
+def test_summary_passes_over_a_folder_without_points(tmp_path, capsys):
+    # A scan that stopped early leaves its grid without points
+    for name, rows in (("cases_gate", logarithmic_rows(SLEWS, LOADS, (1, 0))), ("cases_stopped", None)):
+        folder = tmp_path / "scans" / name
+        folder.mkdir(parents=True)
+        (folder / "grid.toml").write_text(grids.format_grids({name: (SLEWS, LOADS)}, "test grid"))
+        if rows:
+            grid_scan.write_rows(folder / "points.csv", rows)
+    (tmp_path / "scans" / "notes.txt").write_text("scans of the clock gate\n")
+    grid_scan.main([str(tmp_path / "scans"), "--summary"])
+    output = capsys.readouterr().out
+    print(output)
+    assert "cases_gate on 3 by 3" in output and "cases_stopped" not in output

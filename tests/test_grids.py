@@ -76,6 +76,17 @@ def test_refine_centre_follows_its_edges():
     assert slews == [1, 1.414, 2, 4] and loads == [10, 20, 30]
 
 
+@pytest.mark.parametrize("edge, slews, loads", [
+    ((1, 15), [1, 2, 4], [10, 14.14, 20, 30]),
+    ((2, 15), [1, 2, 4], [10, 14.14, 20, 30]),
+    ((1.5, 10), [1, 1.414, 2, 4], [10, 20, 30]),
+    ((1.5, 20), [1, 1.414, 2, 4], [10, 20, 30]),
+])
+def test_refine_centre_follows_either_edge(edge, slews, loads):
+    # A failed edge on the low or the high side of the grid cell counts alike
+    assert grids.refine([1, 2, 4], [10, 20, 30], [(1.5, 15), edge]) == (slews, loads)
+
+
 def test_refine_of_a_point_outside_the_grid_fails():
     with pytest.raises(grids.GridError, match="outside the grid"):
         grids.refine([1, 2, 4], [10, 20, 30], [(5, 15)])
@@ -98,6 +109,11 @@ def test_an_interval_wider_than_the_scans_is_split_first():
     axis = grids.split_wide([1.0, 200.0], 3.0)
     assert axis[:3] == [1.0, 1.939, 3.76] and len(axis) == 9
     assert all(high / low <= 3.0 for low, high in zip(axis, axis[1:]))
+
+
+def test_an_axis_out_of_order_is_sorted_before_it_is_split():
+    assert grids.split_wide([0.0468, 0.001, 0.078], 12.2) == [0.001, 0.006841, 0.0468, 0.078]
+    assert grids.split_wide([12.2, 1.0], 12.2) == [1.0, 12.2]
 
 
 def test_check_file_of_the_project_reads():
@@ -348,3 +364,124 @@ def test_grid_check_target_just_either_side_of_a_point(target, fails):
     failures, (ratio, _, _) = cli.grid_misses(job, cache, slews, loads, grids.Bound(0.05, 2e-12), target)
     assert 0.951 < ratio < 0.953
     assert bool(failures) == fails
+
+
+@pytest.mark.parametrize("target, split", [(0.92, True), (0.96, False)])
+def test_grid_command_splits_at_the_target_of_its_check_file(target, split, tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
+    import numpy as np
+
+    from usher_tables import cli, measure
+
+    # The logarithmic cell reaches 0.952 of the bound at the geometric middle of 1 to 12.2 fF
+    job, _, slews, loads = log_shaped_job(7.5e-12)
+    job.conditions.capacitance_unit = 1e-12
+    job.prepare = lambda root: None
+    check = tmp_path / "grid_check.toml"
+    check.write_text(f"target = {target}\nwidest_input_transition = 5\nwidest_load = 13\n")
+
+    def run_points(job, arguments, points, chosen, windows, base, slews, loads, cache):
+        for slew, load in points:
+            cache[(slew, load)] = [{"related": "CLK", "output": "GCLK", "timing_type": "combinational",
+                                    "input_edge": "rise", "output_edge": "rise", "side": "", "when": (),
+                                    "delay": 100e-12 + 7.5e-12 * np.log(load / 0.001), "transition": 50e-12}]
+
+    saved = []
+    facts = {"delay_template": {"index_1": slews, "index_2": loads}, "cells": {"cases_gate": {}}}
+    monkeypatch.setattr(cli, "read_facts", lambda corner, cell, build: facts)
+    monkeypatch.setattr(cli, "job_for", lambda *words: (facts, job))
+    monkeypatch.setattr(measure, "probe_alone", lambda job: (None, None))
+    monkeypatch.setattr(cli, "run_points", run_points)
+    monkeypatch.setattr(grids, "save_grid", lambda cell, grid, comment: saved.append(grid) or grid)
+    arguments = SimpleNamespace(corner="typ", cell="cases_gate", build=tmp_path, jobs=1, rounds=4,
+                                limits=cli.LIMITS, check=check)
+    cli.command_grid(arguments)
+    output = capsys.readouterr().out
+    print(output)
+
+    # Check the target in the progress and the load axis that was saved
+    assert f"target {target:.2f} of the bound" in output
+    assert saved == [(slews, [0.001, 0.003493, 0.0122] if split else loads)]
+
+
+@pytest.mark.parametrize("jobs", [0, 1, 3])
+def test_run_points_keeps_every_edge_of_each_point(jobs, tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from usher_tables import cli, measure
+
+    runs = []
+
+    def timing_points(worker, points, chosen, windows):
+        runs.extend(points)
+        return [{"slew": slew, "load": load, "output_edge": edge} for slew, load in points for edge in ("rise", "fall")]
+
+    monkeypatch.setattr(cli, "job_for", lambda *words: (None, SimpleNamespace(prepare=lambda root: None)))
+    monkeypatch.setattr(measure, "timing_points", timing_points)
+    points = [(0.1, 0.01), (0.2, 0.01), (0.3, 0.01), (0.1, 0.03), (0.3, 0.03)]
+    arguments = SimpleNamespace(corner="typ", cell="cases_gate", build=tmp_path, jobs=jobs)
+    cache = {}
+    cli.run_points(None, arguments, points, None, None, tmp_path, [0.1, 0.3], [0.01, 0.03], cache)
+    print(f"{jobs} jobs ran {len(runs)} points")
+
+    # Check that each point ran once and kept both its edges
+    assert sorted(runs) == sorted(points)
+    assert cache == {point: [{"output_edge": "rise"}, {"output_edge": "fall"}] for point in points}
+
+
+def plane_cache(slews, loads, factors):
+    """Edges of a delay plane in slew and load, off the plane by a factor at some points."""
+    cache = {}
+    for slew, load in [(s, l) for s in slews for l in loads] + grids.checked_points(slews, loads):
+        delay = (100 + 200 * slew + 1000 * load) * 1e-12 * factors.get((slew, load), 1.0)
+        cache[(slew, load)] = [{"related": "A", "output": "Y", "timing_type": "combinational", "input_edge": "rise",
+                                "output_edge": "rise", "delay": delay, "transition": 50e-12, "side": "", "when": ()}]
+    return cache
+
+
+def plane_job():
+    from types import SimpleNamespace
+
+    cell = SimpleNamespace(arcs=lambda: [("A", "Y", "combinational", ("rise",), ())])
+    return SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
+
+
+def test_point_ratios_give_the_model_less_ngspice():
+    from usher_tables import cli
+
+    # The plane gives 160 ps at (0.2, 0.02) and 150 ps at (0.2, 0.01): ngspice 10 % high at one, 10 % low at the other
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    cache = plane_cache(slews, loads, {(0.2, 0.02): 1.10, (0.2, 0.01): 0.90})
+    errors = cli.point_ratios(plane_job(), cache, slews, loads, [(0.2, 0.02), (0.2, 0.01)])
+    by_point = errors[("A to Y (combinational)", "cell_rise")]
+    print(f"errors {by_point}")
+    assert by_point[(0.2, 0.02)] == (pytest.approx(-16e-12), pytest.approx(176e-12))
+    assert by_point[(0.2, 0.01)] == (pytest.approx(15e-12), pytest.approx(135e-12))
+
+
+def test_grid_misses_judges_every_checked_point():
+    from usher_tables import cli
+
+    slews, loads = [0.1, 0.3], [0.01, 0.03]
+    points = grids.checked_points(slews, loads)
+    assert len(points) == 12
+    for point in points:
+        print(f"off the plane at {point}")
+        failures, (_, _, worst) = cli.grid_misses(plane_job(), plane_cache(slews, loads, {point: 1.10}), slews, loads,
+                                                  grids.Bound(0.05, 2e-12))
+        assert failures == [point] and worst == point
+
+
+def test_checked_point_exactly_at_the_target_passes():
+    from usher_tables import cli
+
+    job, cache, slews, loads = log_shaped_job(7.5e-12)
+    bound = grids.Bound(0.05, 2e-12)
+    _, (ratio, _, point) = cli.grid_misses(job, cache, slews, loads, bound, 1.0)
+    print(f"worst checked point {ratio!r} of the bound at {point}")
+
+    # At the target it passes, just under it the point fails
+    assert cli.grid_misses(job, cache, slews, loads, bound, ratio)[0] == []
+    failures, _ = cli.grid_misses(job, cache, slews, loads, bound, ratio * (1 - 1e-9))
+    assert {load for _, load in failures} == {point[1]}

@@ -26,11 +26,11 @@ library (usher_fast) {
     voltage : 1.32;
   }
   default_operating_conditions : sg13g2_stdcell_fast_1p32V_m40C;
-  lu_table_template (delay_sg13g2_dfrbpq_2_7x7) {
+  lu_table_template (delay_sg13g2_dfrbpq_2_7x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (sg13g2_dfrbpq_2) {
     area : 50.8032;
@@ -91,56 +91,56 @@ library (usher_fast) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_rise (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.103768, 0.149496, 0.176975, 0.222142, 0.297809, 0.424227, 0.634038", \
-            "0.132044, 0.177781, 0.205274, 0.250528, 0.326254, 0.45288, 0.661186", \
-            "0.151539, 0.197284, 0.22477, 0.26999, 0.345574, 0.471146, 0.681452", \
-            "0.179936, 0.225677, 0.253168, 0.298345, 0.374152, 0.500522, 0.710012", \
-            "0.22009, 0.265888, 0.29337, 0.338592, 0.414183, 0.54055, 0.750102", \
-            "0.275053, 0.321067, 0.348552, 0.39377, 0.469311, 0.594759, 0.805126", \
-            "0.349292, 0.395818, 0.423264, 0.468454, 0.543993, 0.66954, 0.879741" \
+            "0.103768, 0.112036, 0.149496, 0.176975, 0.222142, 0.297809, 0.424227, 0.634038", \
+            "0.132044, 0.140315, 0.177781, 0.205274, 0.250528, 0.326254, 0.45288, 0.661186", \
+            "0.151539, 0.159815, 0.197284, 0.22477, 0.26999, 0.345574, 0.471146, 0.681452", \
+            "0.179936, 0.188224, 0.225677, 0.253168, 0.298345, 0.374152, 0.500522, 0.710012", \
+            "0.22009, 0.228431, 0.265888, 0.29337, 0.338592, 0.414183, 0.54055, 0.750102", \
+            "0.275053, 0.283546, 0.321067, 0.348552, 0.39377, 0.469311, 0.594759, 0.805126", \
+            "0.349292, 0.358112, 0.395818, 0.423264, 0.468454, 0.543993, 0.66954, 0.879741" \
           );
         }
-        rise_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        rise_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0117195, 0.0660749, 0.10563, 0.171543, 0.282111, 0.466522, 0.773877", \
-            "0.0117333, 0.0660877, 0.105627, 0.171567, 0.282143, 0.466562, 0.773857", \
-            "0.0117598, 0.0660814, 0.105635, 0.171532, 0.282114, 0.466521, 0.773849", \
-            "0.0118197, 0.0660935, 0.105633, 0.171536, 0.282156, 0.466547, 0.773881", \
-            "0.0120307, 0.0661317, 0.105654, 0.171562, 0.282117, 0.466544, 0.773898", \
-            "0.0125575, 0.0662115, 0.105698, 0.17155, 0.282164, 0.466508, 0.773888", \
-            "0.0136108, 0.0664343, 0.105791, 0.171603, 0.282199, 0.46651, 0.773904" \
+            "0.0117195, 0.0181337, 0.0660749, 0.10563, 0.171543, 0.282111, 0.466522, 0.773877", \
+            "0.0117333, 0.0181433, 0.0660877, 0.105627, 0.171567, 0.282143, 0.466562, 0.773857", \
+            "0.0117598, 0.0181687, 0.0660814, 0.105635, 0.171532, 0.282114, 0.466521, 0.773849", \
+            "0.0118197, 0.0182206, 0.0660935, 0.105633, 0.171536, 0.282156, 0.466547, 0.773881", \
+            "0.0120307, 0.0183935, 0.0661317, 0.105654, 0.171562, 0.282117, 0.466544, 0.773898", \
+            "0.0125575, 0.0188514, 0.0662115, 0.105698, 0.17155, 0.282164, 0.466508, 0.773888", \
+            "0.0136108, 0.0198377, 0.0664343, 0.105791, 0.171603, 0.282199, 0.46651, 0.773904" \
           );
         }
-        cell_fall (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.102604, 0.143274, 0.166459, 0.204443, 0.267958, 0.373971, 0.550203", \
-            "0.130925, 0.1716, 0.194803, 0.23288, 0.296234, 0.402773, 0.57731", \
-            "0.149486, 0.190148, 0.213338, 0.251362, 0.314858, 0.420015, 0.596634", \
-            "0.175729, 0.216389, 0.239583, 0.277558, 0.340995, 0.447015, 0.622726", \
-            "0.211397, 0.252041, 0.27523, 0.31317, 0.376727, 0.482415, 0.658633", \
-            "0.258596, 0.299209, 0.322384, 0.360319, 0.423876, 0.529478, 0.705018", \
-            "0.321045, 0.361632, 0.384806, 0.422765, 0.485997, 0.591652, 0.767238" \
+            "0.102604, 0.11028, 0.143274, 0.166459, 0.204443, 0.267958, 0.373971, 0.550203", \
+            "0.130925, 0.138599, 0.1716, 0.194803, 0.23288, 0.296234, 0.402773, 0.57731", \
+            "0.149486, 0.157159, 0.190148, 0.213338, 0.251362, 0.314858, 0.420015, 0.596634", \
+            "0.175729, 0.183401, 0.216389, 0.239583, 0.277558, 0.340995, 0.447015, 0.622726", \
+            "0.211397, 0.219065, 0.252041, 0.27523, 0.31317, 0.376727, 0.482415, 0.658633", \
+            "0.258596, 0.266248, 0.299209, 0.322384, 0.360319, 0.423876, 0.529478, 0.705018", \
+            "0.321045, 0.328688, 0.361632, 0.384806, 0.422765, 0.485997, 0.591652, 0.767238" \
           );
         }
-        fall_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0104658, 0.0544079, 0.0855234, 0.137675, 0.225508, 0.371879, 0.615937", \
-            "0.0104642, 0.054397, 0.085536, 0.137674, 0.225551, 0.371954, 0.615931", \
-            "0.0104629, 0.0544108, 0.0855407, 0.137675, 0.225501, 0.371835, 0.615993", \
-            "0.0104599, 0.0543954, 0.0855214, 0.137687, 0.225509, 0.371872, 0.615918", \
-            "0.0104455, 0.0544049, 0.0855267, 0.137693, 0.225434, 0.371939, 0.615962", \
-            "0.0104091, 0.0544018, 0.0855179, 0.137733, 0.225429, 0.371874, 0.615897", \
-            "0.0104329, 0.0543675, 0.0855224, 0.137713, 0.225521, 0.371898, 0.61589" \
+            "0.0104658, 0.0161694, 0.0544079, 0.0855234, 0.137675, 0.225508, 0.371879, 0.615937", \
+            "0.0104642, 0.0161646, 0.054397, 0.085536, 0.137674, 0.225551, 0.371954, 0.615931", \
+            "0.0104629, 0.0161656, 0.0544108, 0.0855407, 0.137675, 0.225501, 0.371835, 0.615993", \
+            "0.0104599, 0.0161608, 0.0543954, 0.0855214, 0.137687, 0.225509, 0.371872, 0.615918", \
+            "0.0104455, 0.0161523, 0.0544049, 0.0855267, 0.137693, 0.225434, 0.371939, 0.615962", \
+            "0.0104091, 0.0161129, 0.0544018, 0.0855179, 0.137733, 0.225429, 0.371874, 0.615897", \
+            "0.0104329, 0.0161138, 0.0543675, 0.0855224, 0.137713, 0.225521, 0.371898, 0.61589" \
           );
         }
       }
@@ -148,30 +148,30 @@ library (usher_fast) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.142926, 0.183417, 0.206608, 0.244513, 0.308075, 0.41375, 0.589391", \
-            "0.174359, 0.214858, 0.238057, 0.276091, 0.339322, 0.445528, 0.621135", \
-            "0.203118, 0.243619, 0.266815, 0.304787, 0.368196, 0.473675, 0.64989", \
-            "0.247155, 0.287665, 0.310861, 0.348874, 0.41211, 0.518016, 0.693661", \
-            "0.308202, 0.348751, 0.371952, 0.409911, 0.473426, 0.578711, 0.754544", \
-            "0.390674, 0.431272, 0.454463, 0.492462, 0.55573, 0.661092, 0.837331", \
-            "0.502978, 0.543646, 0.566844, 0.604828, 0.668251, 0.773455, 0.949269" \
+            "0.142926, 0.150525, 0.183417, 0.206608, 0.244513, 0.308075, 0.41375, 0.589391", \
+            "0.174359, 0.181959, 0.214858, 0.238057, 0.276091, 0.339322, 0.445528, 0.621135", \
+            "0.203118, 0.210715, 0.243619, 0.266815, 0.304787, 0.368196, 0.473675, 0.64989", \
+            "0.247155, 0.254759, 0.287665, 0.310861, 0.348874, 0.41211, 0.518016, 0.693661", \
+            "0.308202, 0.315822, 0.348751, 0.371952, 0.409911, 0.473426, 0.578711, 0.754544", \
+            "0.390674, 0.398316, 0.431272, 0.454463, 0.492462, 0.55573, 0.661092, 0.837331", \
+            "0.502978, 0.51065, 0.543646, 0.566844, 0.604828, 0.668251, 0.773455, 0.949269" \
           );
         }
-        fall_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.010266, 0.0543116, 0.0855033, 0.137656, 0.225436, 0.371878, 0.615905", \
-            "0.0102672, 0.054326, 0.0854795, 0.13766, 0.225458, 0.371902, 0.615932", \
-            "0.0102733, 0.0543263, 0.0854764, 0.13766, 0.225547, 0.371905, 0.615951", \
-            "0.010308, 0.0543123, 0.0854754, 0.137659, 0.225509, 0.371962, 0.615895", \
-            "0.010385, 0.0543407, 0.0855113, 0.13766, 0.225432, 0.371836, 0.615895", \
-            "0.0105013, 0.054361, 0.0855087, 0.137729, 0.225512, 0.371861, 0.615954", \
-            "0.010672, 0.0544235, 0.08552, 0.137673, 0.225445, 0.371837, 0.615898" \
+            "0.010266, 0.0159686, 0.0543116, 0.0855033, 0.137656, 0.225436, 0.371878, 0.615905", \
+            "0.0102672, 0.0159714, 0.054326, 0.0854795, 0.13766, 0.225458, 0.371902, 0.615932", \
+            "0.0102733, 0.015983, 0.0543263, 0.0854764, 0.13766, 0.225547, 0.371905, 0.615951", \
+            "0.010308, 0.0160033, 0.0543123, 0.0854754, 0.137659, 0.225509, 0.371962, 0.615895", \
+            "0.010385, 0.0160697, 0.0543407, 0.0855113, 0.13766, 0.225432, 0.371836, 0.615895", \
+            "0.0105013, 0.0161705, 0.054361, 0.0855087, 0.137729, 0.225512, 0.371861, 0.615954", \
+            "0.010672, 0.0163197, 0.0544235, 0.08552, 0.137673, 0.225445, 0.371837, 0.615898" \
           );
         }
       }

@@ -26,11 +26,11 @@ library (usher_slow) {
     voltage : 1.08;
   }
   default_operating_conditions : sg13g2_stdcell_slow_1p08V_125C;
-  lu_table_template (delay_sg13g2_dfrbpq_2_7x7) {
+  lu_table_template (delay_sg13g2_dfrbpq_2_7x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
   }
   cell (sg13g2_dfrbpq_2) {
     area : 50.8032;
@@ -91,56 +91,56 @@ library (usher_slow) {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
-        cell_rise (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_rise (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.241563, 0.351309, 0.419014, 0.530617, 0.716734, 1.02844, 1.54563", \
-            "0.276279, 0.386128, 0.453793, 0.565355, 0.75189, 1.06201, 1.58023", \
-            "0.309476, 0.41931, 0.486965, 0.598625, 0.785035, 1.09611, 1.61299", \
-            "0.363892, 0.473728, 0.54143, 0.653015, 0.839477, 1.14995, 1.66815", \
-            "0.444023, 0.553866, 0.621538, 0.733132, 0.919912, 1.23056, 1.74804", \
-            "0.55686, 0.666745, 0.734397, 0.845999, 1.03274, 1.34309, 1.86078", \
-            "0.709289, 0.819559, 0.887208, 0.998726, 1.18529, 1.4963, 2.01356" \
+            "0.241563, 0.260773, 0.351309, 0.419014, 0.530617, 0.716734, 1.02844, 1.54563", \
+            "0.276279, 0.295499, 0.386128, 0.453793, 0.565355, 0.75189, 1.06201, 1.58023", \
+            "0.309476, 0.328701, 0.41931, 0.486965, 0.598625, 0.785035, 1.09611, 1.61299", \
+            "0.363892, 0.383121, 0.473728, 0.54143, 0.653015, 0.839477, 1.14995, 1.66815", \
+            "0.444023, 0.463269, 0.553866, 0.621538, 0.733132, 0.919912, 1.23056, 1.74804", \
+            "0.55686, 0.576185, 0.666745, 0.734397, 0.845999, 1.03274, 1.34309, 1.86078", \
+            "0.709289, 0.728935, 0.819559, 0.887208, 0.998726, 1.18529, 1.4963, 2.01356" \
           );
         }
-        rise_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        rise_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0267498, 0.158347, 0.254064, 0.413186, 0.679796, 1.1245, 1.86565", \
-            "0.0267665, 0.15834, 0.254063, 0.413193, 0.679814, 1.12446, 1.86563", \
-            "0.0267739, 0.158358, 0.254136, 0.413214, 0.679852, 1.12452, 1.86564", \
-            "0.0268002, 0.158361, 0.254058, 0.413132, 0.679867, 1.12446, 1.86566", \
-            "0.0268885, 0.158346, 0.254074, 0.413188, 0.679874, 1.12452, 1.86563", \
-            "0.0272201, 0.158393, 0.254099, 0.413204, 0.679895, 1.12447, 1.86566", \
-            "0.0283834, 0.158513, 0.254203, 0.413139, 0.679873, 1.12447, 1.86566" \
+            "0.0267498, 0.0415515, 0.158347, 0.254064, 0.413186, 0.679796, 1.1245, 1.86565", \
+            "0.0267665, 0.0415528, 0.15834, 0.254063, 0.413193, 0.679814, 1.12446, 1.86563", \
+            "0.0267739, 0.0415677, 0.158358, 0.254136, 0.413214, 0.679852, 1.12452, 1.86564", \
+            "0.0268002, 0.0415719, 0.158361, 0.254058, 0.413132, 0.679867, 1.12446, 1.86566", \
+            "0.0268885, 0.0416411, 0.158346, 0.254074, 0.413188, 0.679874, 1.12452, 1.86563", \
+            "0.0272201, 0.041883, 0.158393, 0.254099, 0.413204, 0.679895, 1.12447, 1.86566", \
+            "0.0283834, 0.0427343, 0.158513, 0.254203, 0.413139, 0.679873, 1.12447, 1.86566" \
           );
         }
-        cell_fall (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.235381, 0.333948, 0.391863, 0.486906, 0.645497, 0.910326, 1.34983", \
-            "0.27044, 0.369103, 0.42695, 0.522019, 0.680799, 0.944583, 1.38523", \
-            "0.304119, 0.40277, 0.460617, 0.555712, 0.714149, 0.979035, 1.41826", \
-            "0.357579, 0.456226, 0.514077, 0.609306, 0.767721, 1.03188, 1.47224", \
-            "0.433831, 0.532457, 0.590346, 0.685513, 0.844036, 1.10839, 1.54843", \
-            "0.536253, 0.634878, 0.692673, 0.78784, 0.946198, 1.21071, 1.65057", \
-            "0.668427, 0.766989, 0.824788, 0.919929, 1.0787, 1.34259, 1.78289" \
+            "0.235381, 0.253475, 0.333948, 0.391863, 0.486906, 0.645497, 0.910326, 1.34983", \
+            "0.27044, 0.288537, 0.369103, 0.42695, 0.522019, 0.680799, 0.944583, 1.38523", \
+            "0.304119, 0.322215, 0.40277, 0.460617, 0.555712, 0.714149, 0.979035, 1.41826", \
+            "0.357579, 0.375675, 0.456226, 0.514077, 0.609306, 0.767721, 1.03188, 1.47224", \
+            "0.433831, 0.451928, 0.532457, 0.590346, 0.685513, 0.844036, 1.10839, 1.54843", \
+            "0.536253, 0.554348, 0.634878, 0.692673, 0.78784, 0.946198, 1.21071, 1.65057", \
+            "0.668427, 0.686496, 0.766989, 0.824788, 0.919929, 1.0787, 1.34259, 1.78289" \
           );
         }
-        fall_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0240266, 0.130933, 0.20674, 0.333273, 0.545859, 0.900264, 1.49094", \
-            "0.0240211, 0.130926, 0.206748, 0.333274, 0.54581, 0.900236, 1.49092", \
-            "0.0240171, 0.130949, 0.206729, 0.333285, 0.545904, 0.900257, 1.4909", \
-            "0.0240153, 0.130958, 0.206719, 0.333345, 0.545861, 0.9002, 1.49094", \
-            "0.0240296, 0.130926, 0.206719, 0.333395, 0.545806, 0.900195, 1.49093", \
-            "0.0240219, 0.130933, 0.206748, 0.333375, 0.54591, 0.900197, 1.49092", \
-            "0.0239755, 0.130915, 0.206765, 0.3333, 0.545804, 0.900244, 1.49093" \
+            "0.0240266, 0.0375857, 0.130933, 0.20674, 0.333273, 0.545859, 0.900264, 1.49094", \
+            "0.0240211, 0.037587, 0.130926, 0.206748, 0.333274, 0.54581, 0.900236, 1.49092", \
+            "0.0240171, 0.0375837, 0.130949, 0.206729, 0.333285, 0.545904, 0.900257, 1.4909", \
+            "0.0240153, 0.037589, 0.130958, 0.206719, 0.333345, 0.545861, 0.9002, 1.49094", \
+            "0.0240296, 0.0375864, 0.130926, 0.206719, 0.333395, 0.545806, 0.900195, 1.49093", \
+            "0.0240219, 0.037587, 0.130933, 0.206748, 0.333375, 0.54591, 0.900197, 1.49092", \
+            "0.0239755, 0.0375508, 0.130915, 0.206765, 0.3333, 0.545804, 0.900244, 1.49093" \
           );
         }
       }
@@ -148,30 +148,30 @@ library (usher_slow) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
-        cell_fall (delay_sg13g2_dfrbpq_2_7x7) {
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.338891, 0.437238, 0.495184, 0.590291, 0.749408, 1.01383, 1.45366", \
-            "0.374137, 0.47255, 0.530461, 0.625515, 0.78444, 1.04838, 1.48868", \
-            "0.409681, 0.508096, 0.566071, 0.66116, 0.81985, 1.08456, 1.52453", \
-            "0.480376, 0.578774, 0.636713, 0.731878, 0.890605, 1.15497, 1.59506", \
-            "0.604132, 0.702572, 0.760544, 0.855759, 1.01463, 1.27905, 1.7191", \
-            "0.784889, 0.883429, 0.941455, 1.03672, 1.19596, 1.46035, 1.90051", \
-            "1.03074, 1.12944, 1.18748, 1.28282, 1.44197, 1.70645, 2.14698" \
+            "0.338891, 0.356821, 0.437238, 0.495184, 0.590291, 0.749408, 1.01383, 1.45366", \
+            "0.374137, 0.39207, 0.47255, 0.530461, 0.625515, 0.78444, 1.04838, 1.48868", \
+            "0.409681, 0.427613, 0.508096, 0.566071, 0.66116, 0.81985, 1.08456, 1.52453", \
+            "0.480376, 0.498308, 0.578774, 0.636713, 0.731878, 0.890605, 1.15497, 1.59506", \
+            "0.604132, 0.622068, 0.702572, 0.760544, 0.855759, 1.01463, 1.27905, 1.7191", \
+            "0.784889, 0.802855, 0.883429, 0.941455, 1.03672, 1.19596, 1.46035, 1.90051", \
+            "1.03074, 1.04876, 1.12944, 1.18748, 1.28282, 1.44197, 1.70645, 2.14698" \
           );
         }
-        fall_transition (delay_sg13g2_dfrbpq_2_7x7) {
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0234856, 0.13076, 0.206712, 0.333264, 0.545803, 0.90019, 1.49093", \
-            "0.0234889, 0.130768, 0.206643, 0.333264, 0.545795, 0.900208, 1.49094", \
-            "0.0234849, 0.130747, 0.206696, 0.333262, 0.545828, 0.900228, 1.4909", \
-            "0.0234902, 0.13076, 0.206649, 0.33326, 0.545905, 0.900251, 1.49091", \
-            "0.0235243, 0.130761, 0.206724, 0.333324, 0.545797, 0.900234, 1.49094", \
-            "0.0236643, 0.130776, 0.206647, 0.333368, 0.545802, 0.900239, 1.49094", \
-            "0.0239499, 0.130814, 0.206705, 0.33336, 0.545847, 0.900201, 1.49091" \
+            "0.0234856, 0.0371218, 0.13076, 0.206712, 0.333264, 0.545803, 0.90019, 1.49093", \
+            "0.0234889, 0.0371128, 0.130768, 0.206643, 0.333264, 0.545795, 0.900208, 1.49094", \
+            "0.0234849, 0.0371226, 0.130747, 0.206696, 0.333262, 0.545828, 0.900228, 1.4909", \
+            "0.0234902, 0.0371155, 0.13076, 0.206649, 0.33326, 0.545905, 0.900251, 1.49091", \
+            "0.0235243, 0.0371502, 0.130761, 0.206724, 0.333324, 0.545797, 0.900234, 1.49094", \
+            "0.0236643, 0.037246, 0.130776, 0.206647, 0.333368, 0.545802, 0.900239, 1.49094", \
+            "0.0239499, 0.0374721, 0.130814, 0.206705, 0.33336, 0.545847, 0.900201, 1.49091" \
           );
         }
       }

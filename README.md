@@ -38,7 +38,7 @@ signoff run signoff/usher.toml
 | Measurement | `usher measure --corner typ --cell CELL` | run folder `build/runs/typ/CELL/`, tables `build/tables/typ/CELL/*.csv` |
 | Liberty | `usher write --corner typ --cell CELL` | `build/lib/typ/cells/CELL.lib` |
 | Merge | `usher merge --corner typ --output LIB FILES` (refuses a cell file whose header is not the corner's, naming the file and the first attribute that differs) | `build/lib/typ/usher_typ.lib` |
-| Grid | `usher grid --corner typ --cell CELL --jobs N` | `usher_tables/grids.toml`, run folders `build/grid/typ/CELL/` |
+| Grid | `usher grid --corner typ --cell CELL --jobs N` (reads the target of `usher_tables/grid_check.toml`) | `usher_tables/grids.toml`, run folders `build/grid/typ/CELL/` |
 | Ring | `usher ring --die mos_tt` (also `mos_ss`, `mos_ff`, `mos_sf`, `mos_fs`, `mid_ss`, `mid_ff`; `--stages`, `--cell` and `--wire 2fF` set the ring) | `build/ring/DIE.txt` |
 | Scale | `usher scale --period 642.8ps --corner ro_mid_ss` | `build/lib/ro_mid_ss/cells/CELL.lib`, `build/lib/ro_mid_ss/usher_ro_mid_ss.lib` |
 | Unseen points | `usher correlate --corner typ --cell CELL` (also `ro_mid_ss`, simulated on its die) | run folder `build/correlate/typ/runs/CELL/`, runs `build/correlate/typ/runs/CELL.csv` |
@@ -84,7 +84,7 @@ USHER_LIBERTY=build/lib/typ/dfrbp_2.lib sta -no_init -no_splash -exit tests/sta/
 
 `usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit and simulates the arithmetic and the geometric middle of every interval, along either axis and both. Where a table passes the target of `usher_tables/grid_check.toml` at one of them, it splits that interval at its geometric middle and runs again. The target is a share of the 5 % or 2 ps limit, measured by dense scans of grid cells (see `doc/method.md`), because the worst point of a grid cell can lie above every point that the check simulates. An interval wider than the scans covered is split before the check. `usher grid` adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
 
-In a run of the grid and measurement steps at commit da16980, on the 8-core machine with other jobs running, `usher grid` took 297 s in three rounds and added two loads to the kit's seven, and the measurement took 343 s.
+One round of the check simulates 475 transients on a 7 by 9 grid. At commit c861b90, on the 8-core machine with other jobs running, a round of `sg13g2_dfrbp_1` took 601 s on two cores and one of `sg13g2_slgcp_1` 240 s on one core (`doc/budget.md`). The target and the widest intervals in `usher_tables/grid_check.toml` come from dense scans of grid cells by `scripts/grid_scan.py`. A cell of a new kind, or one whose intervals are all narrow, is still bounded by them only as far as its shapes resemble the scanned ones, so scan the new cell's widest grid cells the same way (`python scripts/grid_scan.py build/scans --cell CELL --jobs 4`) and check that no point passes the limit.
 
 To put the cell into the corner's library, name it in `CELLS` with the others (`make CELLS="sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfrbp_2" all`). `signoff/usher.toml` judges its listed cells alone and refuses a library that holds another, so a library with the new cell needs a signoff configuration of its own, with every corner of the limits file that it includes. One grid serves every corner, so another corner needs only `usher kit` and `make` with `CORNER` set.
 

@@ -53,6 +53,23 @@ The full build adds `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` and the corners `slo
 
 These are the times that `usher measure --corner CORNER --cell sg13g2_sdfbbp_1` printed at commit 4648277, with the four corners measured side by side and up to four other ngspice runs sharing the 8 cores, so one corner of this cell takes about 35 minutes of one core. The timing transient holds 3 to 5 states of SET_B and 7 to 12 measured edges (12 at `fast`). The other five cells take at most about 6 minutes a corner (see the table above), so the full build on 8 cores is bounded by `sg13g2_sdfbbp_1`.
 
+## Grid check
+
+`usher grid` is not part of CI. One round now simulates the grid and the arithmetic and geometric middle of every interval, along either axis and both, which is 475 transients on a 7 by 9 grid against 221 with the arithmetic midpoints alone. The figures below are the first round of each cell at `typ`, as `usher grid` printed it in the working tree that became commit 4bb8076, and for `sg13g2_dfrbp_1` and `sg13g2_sdfbbp_1` as `scripts/grid_scan.py` printed it on commit c861b90 (the same probe, points and code), with up to eleven ngspice runs sharing the 8 cores, so a transient took longer than on an idle core. A round also runs the probe of the cell once.
+
+| Cell | Grid | Transients a round | Probe | Timing decks, seconds of one core | Wall time |
+|---|---|---|---|---|---|
+| `sg13g2_inv_1` | 13 by 10 | 1036 | 0.7 s | 49 | 50 s on one core |
+| `sg13g2_slgcp_1` | 8 by 9 | 550 | 13 s | 227 | 240 s on one core |
+| `sg13g2_dllr_1` | 7 by 9 | 475 | 35 s | 862 | 470 s on two cores |
+| `sg13g2_dfrbp_1` | 7 by 9 | 475 | 42 s | 1109 | 601 s on two cores (scan run) |
+| `sg13g2_dfrbpq_2` | 7 by 8 | 418 | 51 s | 602 | 365 s on two cores |
+| `sg13g2_sdfbbp_1` | 7 by 9 | 475 | 661 s | 2507 | 1308 s on four cores (scan run) |
+
+A round that adds points runs only the new grid points and the checked points around them (`sg13g2_slgcp_1` ran 210 more in its second round). The check runs on the corner given, so a cell checked at `typ` and `cal_ss` costs two such rounds. It does not run on the halfway die, whose cost the design review put at about 2.9 hours of one core a round for `sg13g2_sdfbbp_1` with both.
+
+The new grid points add to CI through `sg13g2_slgcp_1` alone, whose grid grows from 7 by 8 to 8 by 9. Its timing deck gains 16 transients at `typ` and 16 at `cal_ss`, and its unseen set grows from 42 to 56 points at `typ` and at `ro_mid_ss`, 28 transients more. At about 0.6 s a transient that is some 36 s of one core. `tests/test_second.py::test_clock_gate_transition_between_grid_points` adds three short decks to the tests (38 s of one core in its own run). signoff judges each table at one grid point and one point between, so its runs do not change. The grid of `sg13g2_dfrbpq_2` gains a load column, which the full build measures at each corner and CI does not.
+
 ## One session against one process a point
 
 `scripts/session_cost.py` runs the timing transients of the `sg13g2_dfrbp_1` grid (63 points, every edge of both outputs) once in one ngspice session and once as one ngspice process a grid point, after one shared probe, in one run. The table comes from `python scripts/session_cost.py build/figures/session_cost`, run on commit 63cde29 on the 8-core machine while other builds shared it, so both times are longer than the timing deck in the CI table.

@@ -86,23 +86,67 @@ Leakage is measured in two steps, because a storing cell is bistable and a plain
 
 ## Grid
 
-One grid serves every corner of a cell. `usher grid` starts from the index values of the cell's own tables in the kit (the 7 by 7 delay template for most cells, loads to 600 fF for `sg13g2_dfrbpq_2`) together with the points that the cell already has in `usher_tables/grids.toml`, measures the grid and the points halfway between grid points in either axis and both, and adds the midpoint of every interval in which bilinear interpolation of any table misses the arc limits of `signoff/usher.limits.toml` (5 % or 2 ps). It repeats until nothing misses, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners. The midpoints that refine the grid are not a test of unseen points, and the gate of the next section judges other points.
+One grid serves every corner of a cell. `usher grid` starts from the index values of the cell's own tables in the kit (the 7 by 7 delay template for most cells, loads to 600 fF for `sg13g2_dfrbpq_2`) together with the points that the cell already has in `usher_tables/grids.toml`. It first splits every interval wider than the dense scans below covered. It then measures the grid and the checked points, and splits each interval in which bilinear interpolation of any table passes the target at a checked point. It repeats until no checked point passes the target, at most four rounds, and writes the result to `usher_tables/grids.toml`, keeping the points of the other corners.
 
-| Cell | Grid | Grown at | Worst between points, last round (share of the bound) |
+The checked points are the arithmetic and the geometric middle of every interval, along either axis and both, which is 412 points on a 7 by 9 grid. A failed interval is split at its geometric middle, rounded to four significant digits, because the kit's index values are spaced geometrically and the error across a load interval is close to logarithmic in shape. A failed point inside a grid cell in both axes splits only the axis whose points on the edges of the cell (the same value at the grid values around it) fail too, and both axes when neither does. None of the checked points is an unseen point of the gate in the next section.
+
+| Setting of `usher_tables/grid_check.toml` | Value |
+|---|---|
+| `target`, share of the arc limit (5 % or 2 ps) that a checked point may reach | 0.92 |
+| `widest_load`, widest load interval, as the ratio of its ends | 12.2 |
+| `widest_input_transition`, widest input-transition interval, as the ratio of its ends | 5.194 |
+
+### Target
+
+The worst point of a grid cell can lie above every checked point. In `sg13g2_slgcp_1` CLK to GCLK `rise_transition` at `typ`, the grid cell from 1.263 to 2.5074 ns and 1 to 12.2 fF reached 1.006 of the bound at its worst checked point and 1.046 at 1.884 ns and 4.30 fF, while the arithmetic midpoint that the earlier check ran stood at 0.915. A checked point must therefore stay below the arc limit divided by the largest ratio of a grid cell's worst point to its worst checked point.
+
+`scripts/grid_scan.py` measures that ratio. For each cell it runs the probe, the grid and the checked points, and then 6 by 6 points inside each chosen grid cell, spaced geometrically at 1/12, 3/12 and so on to 11/12 of each interval. The chosen grid cells are the widest load interval at the widest input-transition interval by ratio (0.0186 to 0.0966 ns) and by span (the last one), and the grid cells of each table kind (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) whose checked points came nearest the bound. For every table in a scanned grid cell, the ratio is its worst point, scan and checked points together, over its worst checked point. The target counts only the tables whose worst point reaches 0.5 of the bound, because a ratio of two small errors says nothing about a point near the limit (the largest such ratio was 2.74, at 0.11 of the bound).
+
+| Cell | Grid scanned | Grid cells scanned | Tables at 0.5 or more | Largest ratio there | Worst point of the scans |
+|---|---|---|---|---|---|
+| `sg13g2_dfrbp_1` | 7 by 9 | 5 | 10 of 60 | 1.046, RESET_B to Q_N `rise_transition` | 0.632, CLK to Q_N `fall_transition` |
+| `sg13g2_dllr_1` | 7 by 9 | 4 | 4 of 80 | 1.054, RESET_B to Q_N `rise_transition` | 0.780, RESET_B to Q `fall_transition` |
+| `sg13g2_slgcp_1` | 7 by 8 | 4 | 10 of 16 | 1.039, CLK to GCLK `rise_transition` | 1.046, CLK to GCLK `rise_transition` |
+| `sg13g2_inv_1` | 13 by 10 | 6 | 10 of 24 | 1.025, A to Y `fall_transition` | 0.686, A to Y `rise_transition` |
+| `sg13g2_sdfbbp_1` | 7 by 9 | 3 | 10 of 72 | 1.078, SET_B to Q `rise_transition` (RESET_B=1) | 0.797, SET_B to Q_N `fall_transition` (RESET_B=1) |
+| `sg13g2_dfrbpq_2` | 7 by 7 | 3 | none within 12.2 | 1.327 over 1 to 46.8 fF, CLK to Q `rise_transition` | 1.085, CLK to Q `rise_transition` at 2.368 ns and 17.9 fF |
+
+The ratio grows with the width of the interval. Over load intervals of up to 12.2 it stayed at or below 1.078, so the target is 0.92 (100 / 1.078, rounded down). The one wider interval scanned, 1 to 46.8 fF of `sg13g2_dfrbpq_2`, reached 1.33, because the rise transition of its output stage bends sharply near 18 fF, between the two middles at 6.8 and 23.9 fF. That grid cell also held a miss of the landed grid at `typ` (1.085 of the bound). Rather than lower the target for every cell, the check admits load intervals up to 12.2, the widest interval that the admitted scans covered, and splits a wider one at its geometric middle before the target applies. Every grid cell that the scans chose lay in the lightest load interval of its cell, where the checked points of every table kind came nearest the bound.
+
+The scans ran at `typ` on commit c861b90, one command a cell, with `--worst 1` for `sg13g2_sdfbbp_1` and `sg13g2_dfrbpq_2`, `--worst 2` for `sg13g2_dfrbp_1` and `sg13g2_dllr_1`, and `--worst 3` for `sg13g2_slgcp_1` and `sg13g2_inv_1`:
+
+```
+python scripts/grid_scan.py build/scans --cell sg13g2_slgcp_1 --jobs 1 --worst 3
+python scripts/grid_scan.py build/scans --summary --widest-load 12.2 --check usher_tables/grid_check.toml
+```
+
+The summary wrote `usher_tables/grid_check.toml`. The scans took 216 s (`sg13g2_slgcp_1`, one core) to 1516 s (`sg13g2_sdfbbp_1`, four cores) and are not part of CI.
+
+### Grids
+
+| Cell | Grid | Points added by this check | Worst checked point at `typ`, last round | At `cal_ss` |
+|---|---|---|---|---|
+| `sg13g2_dfrbp_1` | 7 by 9 | none | 0.62, CLK to Q_N `fall_transition` | 0.65, CLK to Q_N `fall_transition` |
+| `sg13g2_dllr_1` | 7 by 9 | none | 0.77, RESET_B to Q `fall_transition` | 0.77, RESET_B to Q `fall_transition` |
+| `sg13g2_slgcp_1` | 8 by 9 | 1.78 ns, 3.493 fF | 0.44, CLK to GCLK `cell_fall` | 0.43, CLK to GCLK `cell_fall` |
+| `sg13g2_inv_1` | 13 by 10 | none | 0.68, A to Y `rise_transition` | 0.78, A to Y `rise_transition` |
+| `sg13g2_dfrbpq_2` | 7 by 8, loads to 600 fF | 6.841 fF (the split of 1 to 46.8 fF) | 0.68, CLK to Q `rise_transition` | not run |
+| `sg13g2_sdfbbp_1` | 7 by 9 | none | 0.75, SET_B to Q_N `rise_transition` (RESET_B=0), from the scan run | not run |
+
+The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N` on the working trees of commits c861b90 and 4bb8076. `sg13g2_slgcp_1` and `sg13g2_inv_1` at `typ` and `cal_ss` and `sg13g2_dfrbp_1` at `typ` ran with the target of 0.92. `sg13g2_dllr_1` and `sg13g2_dfrbpq_2` ran with 0.94, the target of the first five scans, and their worst checked points lie below 0.92, so the final target adds no point to them. `usher grid` was not run on `sg13g2_sdfbbp_1`. Its figure is the first round of the check taken from its scan run, which simulates the same probe, grid and checked points with the same code, and it stands below the target. The corners `slow` and `fast`, and `cal_ss` where the table says so, were checked with the earlier rule only (the arithmetic midpoint against the full limit, with the figures of commits 5054903 to abaaab6: at most 0.89 for `sg13g2_slgcp_1` at `slow`, 0.85 for `sg13g2_dfrbpq_2` at `cal_ss`).
+
+Dense scans of the new grids of the two cells that changed, at `typ` on commit 4bb8076 (`python scripts/grid_scan.py build/scans_after --cell CELL`, `--worst 3` and `--worst 2`), found no point past the limit:
+
+| Cell | Grid cells scanned | Tables | Worst point of the scans |
 |---|---|---|---|
-| `sg13g2_dfrbp_1` | 7 by 9 | `typ` | 0.62 at `slow`, 0.51 at `fast` |
-| `sg13g2_dllr_1` | 7 by 9 | `typ` | 0.76 at `typ`, 0.74 at `slow`, 0.77 at `fast` |
-| `sg13g2_slgcp_1` | 7 by 8 | `fast` | 0.99 at `typ` on 7 by 7, 0.89 at `slow`, 0.85 at `fast` |
-| `sg13g2_inv_1` | 13 by 10 | `typ` | 0.68 at `typ`, 0.82 at `slow`, 0.65 at `fast` |
-| `sg13g2_dfrbpq_2` | 7 by 7, loads to 600 fF | none | 0.84 at `typ`, 0.85 at `cal_ss`, 0.80 at `slow`, 0.74 at `fast` |
-| `sg13g2_sdfbbp_1` | 7 by 9 | `typ` | 0.61 at `typ`, 0.72 at `cal_ss`, 0.70 at `slow`, 0.76 at `fast` |
+| `sg13g2_slgcp_1` | 7, the grid cell of the miss above (1.78 to 2.5074 ns, 3.493 to 12.2 fF) among them | 28 | 0.439, CLK to GCLK `cell_fall` at a checked point |
+| `sg13g2_dfrbpq_2` | 4, both halves of the split 1 to 46.8 fF interval among them | 24 | 0.682, CLK to Q `rise_transition` at a checked point |
 
-The figures are the last lines of `usher grid --corner CORNER --cell CELL --jobs N`, run in the working trees that became commits 5054903 to ab8022e, for `sg13g2_dfrbpq_2` on commit 1f40b17, and for `sg13g2_sdfbbp_1` on commits 73c4abc (`typ`) and abaaab6 (the other corners).
-
+In both scans no scan point lay above the worst checked point of its grid cell.
 
 ## Correlation
 
-Every written delay and transition table is judged at points that the grid never saw. In each cell of a table's grid the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically, so a 7 by 9 grid gives 48 points and every interval of both axes holds one, the last ones included. `usher grid` measures the grid points and the midpoints between them, so it never runs one of these points.
+Every written delay and transition table is judged at points that the grid never saw. In each cell of a table's grid the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically, so a 7 by 9 grid gives 48 points and every interval of both axes holds one, the last ones included. `usher grid` measures the grid points and the arithmetic and geometric middles of the intervals, so it never runs one of these points.
 
 At `typ` the points run in the cell's own timing deck with the side states (`sides.json`) and timing windows (`windows.json`) that `usher measure` kept with the tables, so the stimulus is that of the grid points. At `ro_mid_ss` they run on the halfway die, and a probe on that die chooses the side states and sizes the windows, so the direct runs follow the die's own slowest states and not those of `typ` or `cal_ss`. Each table is interpolated bilinearly at the point, as OpenSTA does, and compared with the run. The delay is that of the slowest side state and the transition is the largest over the same states, as in the tables. The report also compares the transition tables with the slowest state's own transition.
 
@@ -138,6 +182,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 | `tests/test_second.py::test_scan_flip_flop_set_against_its_own_deck` | `sdfbbp_set_to_q.sp`: SET_B asserted in each of the 16 levels of CLK, D, SCD and SCE, with RESET_B released and with RESET_B held low | SET_B to Q rise at 0.174 ns and 23.4 fF under each `when`, the slowest state of each |
 | `tests/test_second.py::test_scan_flip_flop_set_release_against_its_own_deck` | `sdfbbp_set_release.sp`: SET_B asserted and released with RESET_B held low, in each of the 16 levels of CLK, D, SCD and SCE | SET_B release to Q fall and to Q_N rise at 0.174 ns and 23.4 fF, the slowest state |
 | `tests/test_second.py::test_unseen_clk_to_q_against_its_own_deck` | `dfrbp_clk_to_q.sp`: reset released, D set, then two CLK edges of the point's ramp | the direct run of `usher correlate` for CLK to Q rise and fall of `sg13g2_dfrbp_1` at the unseen point 0.4112 ns and 46.2 fF (416.99 ps and 374.43 ps against 416.96 ps and 374.30 ps in its own deck, run with `pytest -s tests/test_second.py -k unseen` on commit 849d616) |
+| `tests/test_second.py::test_clock_gate_transition_between_grid_points` | `slgcp_gclk_transition.sp`: each enabling state set while CLK is low, 1 ps step | CLK to GCLK delays and transitions of the written `typ` table at 1.9 ns and 4.4 fF, between grid points, against the arc limit, after the deck is held to the table within 1 % at two grid corners of the cell (73.83 ps in ngspice against 73.07 ps in the table for `rise_transition`, -1.03 %; 69.99 ps and -5.20 % on the grid of commit 124a8ef) |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Ring oscillator and scale
