@@ -152,10 +152,10 @@ At `typ` the points run in the cell's own timing deck with the side states (`sid
 
 | Corner | Points | Misses | Worst against the bound | Median absolute error |
 |---|---|---|---|---|
-| `typ` | 2136 at 40 tables | 0 | 0.77 (`sg13g2_slgcp_1` CLK to GCLK rise transition at 1.587 ns and 2.30 fF, -3.87 %, -2.31 ps) | 0.25 % |
-| `ro_mid_ss` | 2136 at 40 tables | 0 | 0.87 (the same entry, -4.33 %, -2.73 ps) | 0.26 % |
+| `typ` | 2192 at 40 tables | 0 | 0.62 (`sg13g2_dllr_1` RESET_B to Q fall transition at 1.587 ns and 1.88 fF, -3.08 %, -1.97 ps) | 0.26 % |
+| `ro_mid_ss` | 2192 at 40 tables | 0 | 0.75 (the same entry, -3.73 %, -2.52 ps) | 0.26 % |
 
-The figures come from the run of `make`, `signoff run signoff/usher.toml` and `make report` at commit 4a5f6ae, on a copy of the clean-clone build of `.ci/run` at commit 682c8c4, whose library sources are those of 4a5f6ae, so make ran only the unseen points again (its report is `doc/correlation/report.md`). The kit's own tables, against the same direct runs at the unseen points of `typ`, give a median absolute error of 2.25 % and a worst of -26.49 %. At `ro_mid_ss` the plain scale `k * D_typ` gives a median absolute error of 0.67 % and a worst of -14.49 %, with 133 points past the bound, where the sensitivity scale gives 0.26 % and +7.46 % (under the 2 ps floor) with none.
+The figures come from the run of `make -j4`, `signoff run signoff/usher.toml` (`SIGNOFF PASS`) and `make report` on the working tree of commit 4bb8076, whose report names commit 8347315 with the same library sources (its report is `doc/correlation/report.md`). Before the grid check of that commit, the worst point at both corners was `sg13g2_slgcp_1` CLK to GCLK rise transition at 1.587 ns and 2.30 fF (0.77 and 0.87 of the bound, in the run at commit 4a5f6ae). The kit's own tables, against the same direct runs at the unseen points of `typ`, give a median absolute error of 2.26 % and a worst of -26.49 %. At `ro_mid_ss` the plain scale `k * D_typ` gives a median absolute error of 0.70 % and a worst of -14.49 %, with 137 points past the bound, where the sensitivity scale gives 0.26 % and +7.46 % (under the 2 ps floor) with none.
 
 ## Liberty
 

@@ -4,7 +4,7 @@ Written by usher correlate --report from the errors files of usher correlate and
 
 | Item | Value |
 |---|---|
-| Commit | 4a5f6ae |
+| Commit | 8347315 |
 | Command | `usher correlate --build build --report` |
 | signoff run | `build/signoff/usher/report.json`: usher, signoff 1.6c, verdict PASS |
 | Errors at typ | `build/correlate/typ/errors.csv` |
@@ -16,8 +16,8 @@ Each delay and transition table is judged at the point a third of the way, geome
 
 | Corner | Points | Tables | Misses | Spread | Worst against its bound |
 |---|---|---|---|---|---|
-| typ | 2136 | 40 | 0 | median abs 0.25 %, worst +5.59 % | typ sg13g2_slgcp_1 CLK to GCLK (combinational) rise_transition at 1.58736, 0.00230208: table 57.43 ps, ngspice 59.75 ps, -3.87 % (-2.31 ps, bound 2.99 ps) |
-| ro_mid_ss | 2136 | 40 | 0 | median abs 0.26 %, worst +7.46 % | ro_mid_ss sg13g2_slgcp_1 CLK to GCLK (combinational) rise_transition at 1.58736, 0.00230208: table 60.29 ps, ngspice 63.02 ps, -4.33 % (-2.73 ps, bound 3.15 ps) |
+| typ | 2192 | 40 | 0 | median abs 0.26 %, worst +5.59 % | typ sg13g2_dllr_1 RESET_B to Q (clear) fall_transition at 1.58736, 0.00187578: table 62.08 ps, ngspice 64.05 ps, -3.08 % (-1.97 ps, bound 3.20 ps) |
+| ro_mid_ss | 2192 | 40 | 0 | median abs 0.26 %, worst +7.46 % | ro_mid_ss sg13g2_dllr_1 RESET_B to Q (clear) fall_transition at 1.58736, 0.00187578: table 65.11 ps, ngspice 67.63 ps, -3.73 % (-2.52 ps, bound 3.38 ps) |
 
 | Corner | Arc | Points | Worst (table, point) | Worst error | Median abs error |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Each delay and transition table is judged at the point a third of the way, geome
 | typ | sg13g2_dllr_1 RESET_B to Q (clear) | 96 | fall_transition at 1.587, 0.001876 | -3.08 % (-1.97 ps, 0.62 of bound) | 0.45 % |
 | typ | sg13g2_dllr_1 RESET_B to Q_N (preset) | 96 | rise_transition at 1.587, 0.001876 | -3.13 % (-0.96 ps, 0.48 of bound) | 0.23 % |
 | typ | sg13g2_inv_1 A to Y (combinational) | 432 | rise_transition at 0.02711, 0.004568 | +4.48 % (+1.12 ps, 0.56 of bound) | 0.84 % |
-| typ | sg13g2_slgcp_1 CLK to GCLK (combinational) | 168 | rise_transition at 1.587, 0.002302 | -3.87 % (-2.31 ps, 0.77 of bound) | 0.30 % |
+| typ | sg13g2_slgcp_1 CLK to GCLK (combinational) | 224 | cell_fall at 0.8034, 0.0053 | -1.89 % (-4.62 ps, 0.38 of bound) | 0.31 % |
 | ro_mid_ss | sg13g2_dfrbp_1 CLK to Q (rising_edge) | 192 | cell_fall at 0.4112, 0.001876 | -0.94 % (-2.84 ps, 0.19 of bound) | 0.19 % |
 | ro_mid_ss | sg13g2_dfrbp_1 CLK to Q_N (rising_edge) | 192 | fall_transition at 0.1175, 0.001876 | -2.25 % (-0.88 ps, 0.44 of bound) | 0.33 % |
 | ro_mid_ss | sg13g2_dfrbp_1 RESET_B to Q (clear) | 96 | cell_fall at 0.8034, 0.001876 | -1.26 % (-6.77 ps, 0.25 of bound) | 0.16 % |
@@ -44,7 +44,7 @@ Each delay and transition table is judged at the point a third of the way, geome
 | ro_mid_ss | sg13g2_dllr_1 RESET_B to Q (clear) | 96 | fall_transition at 1.587, 0.001876 | -3.73 % (-2.52 ps, 0.75 of bound) | 0.54 % |
 | ro_mid_ss | sg13g2_dllr_1 RESET_B to Q_N (preset) | 96 | rise_transition at 1.587, 0.001876 | -3.57 % (-1.15 ps, 0.58 of bound) | 0.24 % |
 | ro_mid_ss | sg13g2_inv_1 A to Y (combinational) | 432 | rise_transition at 0.02711, 0.00156 | +7.23 % (+1.09 ps, 0.54 of bound) | 0.97 % |
-| ro_mid_ss | sg13g2_slgcp_1 CLK to GCLK (combinational) | 168 | rise_transition at 1.587, 0.002302 | -4.33 % (-2.73 ps, 0.87 of bound) | 0.30 % |
+| ro_mid_ss | sg13g2_slgcp_1 CLK to GCLK (combinational) | 224 | rise_transition at 0.8034, 0.001517 | -2.24 % (-0.95 ps, 0.45 of bound) | 0.26 % |
 
 ### Histogram at typ
 
@@ -52,17 +52,17 @@ Each delay and transition table is judged at the point a third of the way, geome
 
 | From (%) | To (%) | typ |
 |---|---|---|
-| -4.0 | -3.5 | 2 |
-| -3.5 | -3.0 | 4 |
-| -3.0 | -2.5 | 6 |
-| -2.5 | -2.0 | 15 |
-| -2.0 | -1.5 | 52 |
-| -1.5 | -1.0 | 186 |
-| -1.0 | -0.5 | 426 |
-| -0.5 | +0.0 | 661 |
-| +0.0 | +0.5 | 704 |
-| +0.5 | +1.0 | 54 |
-| +1.0 | +1.5 | 18 |
+| -4.0 | -3.5 | 1 |
+| -3.5 | -3.0 | 3 |
+| -3.0 | -2.5 | 2 |
+| -2.5 | -2.0 | 10 |
+| -2.0 | -1.5 | 57 |
+| -1.5 | -1.0 | 192 |
+| -1.0 | -0.5 | 442 |
+| -0.5 | +0.0 | 681 |
+| +0.0 | +0.5 | 725 |
+| +0.5 | +1.0 | 51 |
+| +1.0 | +1.5 | 20 |
 | +1.5 | +2.0 | 3 |
 | +2.0 | +2.5 | 1 |
 | +4.0 | +4.5 | 1 |
@@ -75,19 +75,18 @@ Each delay and transition table is judged at the point a third of the way, geome
 
 | From (%) | To (%) | ro_mid_ss |
 |---|---|---|
-| -4.5 | -4.0 | 1 |
-| -4.0 | -3.5 | 3 |
+| -4.0 | -3.5 | 2 |
 | -3.5 | -3.0 | 2 |
-| -3.0 | -2.5 | 5 |
-| -2.5 | -2.0 | 24 |
-| -2.0 | -1.5 | 75 |
-| -1.5 | -1.0 | 190 |
-| -1.0 | -0.5 | 350 |
-| -0.5 | +0.0 | 750 |
-| +0.0 | +0.5 | 641 |
-| +0.5 | +1.0 | 45 |
-| +1.0 | +1.5 | 32 |
-| +1.5 | +2.0 | 13 |
+| -3.0 | -2.5 | 2 |
+| -2.5 | -2.0 | 20 |
+| -2.0 | -1.5 | 83 |
+| -1.5 | -1.0 | 198 |
+| -1.0 | -0.5 | 352 |
+| -0.5 | +0.0 | 758 |
+| +0.0 | +0.5 | 675 |
+| +0.5 | +1.0 | 48 |
+| +1.0 | +1.5 | 35 |
+| +1.5 | +2.0 | 12 |
 | +2.0 | +2.5 | 1 |
 | +3.0 | +3.5 | 1 |
 | +4.5 | +5.0 | 1 |
@@ -95,23 +94,22 @@ Each delay and transition table is judged at the point a third of the way, geome
 
 ## Transition tables at typ against both definitions
 
-The transition tables hold the largest transition over the side states that the delay is taken over, and the gate compares them with that. At 90 of the 1068 unseen points the slowest state's own transition differs from the largest. Against the largest the tables give median abs 0.12 %, worst +5.59 %, and against the slowest state's own median abs 0.15 %, worst +37.91 %, with 18 points past the bound.
+The transition tables hold the largest transition over the side states that the delay is taken over, and the gate compares them with that. At 90 of the 1096 unseen points the slowest state's own transition differs from the largest. Against the largest the tables give median abs 0.13 %, worst +5.59 %, and against the slowest state's own median abs 0.15 %, worst +37.91 %, with 18 points past the bound.
 
 ![Transition tables at typ](transition_typ.png)
 
 | From (%) | To (%) | largest over the states | slowest state's own |
 |---|---|---|---|
-| -4.0 | -3.5 | 1 | 1 |
-| -3.5 | -3.0 | 3 | 2 |
-| -3.0 | -2.5 | 4 | 3 |
+| -3.5 | -3.0 | 2 | 1 |
+| -3.0 | -2.5 | 2 | 1 |
 | -2.5 | -2.0 | 5 | 4 |
-| -2.0 | -1.5 | 15 | 11 |
-| -1.5 | -1.0 | 49 | 48 |
-| -1.0 | -0.5 | 98 | 97 |
-| -0.5 | +0.0 | 200 | 185 |
-| +0.0 | +0.5 | 613 | 589 |
-| +0.5 | +1.0 | 54 | 60 |
-| +1.0 | +1.5 | 18 | 24 |
+| -2.0 | -1.5 | 18 | 14 |
+| -1.5 | -1.0 | 51 | 50 |
+| -1.0 | -0.5 | 106 | 105 |
+| -0.5 | +0.0 | 199 | 184 |
+| +0.0 | +0.5 | 634 | 610 |
+| +0.5 | +1.0 | 51 | 57 |
+| +1.0 | +1.5 | 20 | 26 |
 | +1.5 | +2.0 | 3 | 6 |
 | +2.0 | +2.5 | 1 | 5 |
 | +2.5 | +3.0 | 0 | 1 |
@@ -140,25 +138,23 @@ The transition tables hold the largest transition over the side states that the 
 
 ## Transition tables at ro_mid_ss against both definitions
 
-The transition tables hold the largest transition over the side states that the delay is taken over, and the gate compares them with that. At 88 of the 1068 unseen points the slowest state's own transition differs from the largest. Against the largest the tables give median abs 0.12 %, worst +7.46 %, and against the slowest state's own median abs 0.14 %, worst +39.07 %, with 16 points past the bound.
+The transition tables hold the largest transition over the side states that the delay is taken over, and the gate compares them with that. At 88 of the 1096 unseen points the slowest state's own transition differs from the largest. Against the largest the tables give median abs 0.13 %, worst +7.46 %, and against the slowest state's own median abs 0.15 %, worst +39.07 %, with 16 points past the bound.
 
 ![Transition tables at ro_mid_ss](transition_ro_mid_ss.png)
 
 | From (%) | To (%) | largest over the states | slowest state's own |
 |---|---|---|---|
-| -4.5 | -4.0 | 1 | 1 |
-| -4.0 | -3.5 | 3 | 2 |
+| -4.0 | -3.5 | 2 | 1 |
 | -3.5 | -3.0 | 2 | 1 |
-| -3.0 | -2.5 | 2 | 2 |
-| -2.5 | -2.0 | 13 | 9 |
-| -2.0 | -1.5 | 28 | 27 |
-| -1.5 | -1.0 | 56 | 56 |
-| -1.0 | -0.5 | 60 | 58 |
-| -0.5 | +0.0 | 247 | 225 |
-| +0.0 | +0.5 | 561 | 547 |
-| +0.5 | +1.0 | 45 | 52 |
-| +1.0 | +1.5 | 32 | 39 |
-| +1.5 | +2.0 | 13 | 18 |
+| -2.5 | -2.0 | 15 | 11 |
+| -2.0 | -1.5 | 31 | 30 |
+| -1.5 | -1.0 | 61 | 61 |
+| -1.0 | -0.5 | 63 | 61 |
+| -0.5 | +0.0 | 246 | 224 |
+| +0.0 | +0.5 | 576 | 562 |
+| +0.5 | +1.0 | 48 | 55 |
+| +1.0 | +1.5 | 35 | 42 |
+| +1.5 | +2.0 | 12 | 17 |
 | +2.0 | +2.5 | 1 | 1 |
 | +2.5 | +3.0 | 0 | 2 |
 | +3.0 | +3.5 | 1 | 2 |
@@ -182,7 +178,7 @@ The transition tables hold the largest transition over the side states that the 
 
 ## Against the kit's tables at typ
 
-signoff compared 2760 table entries of the written library with the kit's typ_1p20V_25C tables (`build/signoff/usher/models/reference.typ.csv`): median abs 2.24 %, worst +34.62 %.
+signoff compared 2824 table entries of the written library with the kit's typ_1p20V_25C tables (`build/signoff/usher/models/reference.typ.csv`): median abs 2.25 %, worst +34.62 %.
 
 ![Tables against the kit's at typ](kit_reference_typ.png)
 
@@ -195,15 +191,15 @@ signoff compared 2760 table entries of the written library with the kit's typ_1p
 | -14.0 | -12.0 | 25 |
 | -12.0 | -10.0 | 32 |
 | -10.0 | -8.0 | 61 |
-| -8.0 | -6.0 | 91 |
-| -6.0 | -4.0 | 349 |
-| -4.0 | -2.0 | 655 |
-| -2.0 | +0.0 | 1171 |
-| +0.0 | +2.0 | 107 |
-| +2.0 | +4.0 | 50 |
-| +4.0 | +6.0 | 28 |
-| +6.0 | +8.0 | 23 |
-| +8.0 | +10.0 | 25 |
+| -8.0 | -6.0 | 95 |
+| -6.0 | -4.0 | 351 |
+| -4.0 | -2.0 | 663 |
+| -2.0 | +0.0 | 1186 |
+| +0.0 | +2.0 | 118 |
+| +2.0 | +4.0 | 61 |
+| +4.0 | +6.0 | 36 |
+| +6.0 | +8.0 | 27 |
+| +8.0 | +10.0 | 26 |
 | +10.0 | +12.0 | 15 |
 | +12.0 | +14.0 | 26 |
 | +14.0 | +16.0 | 19 |
@@ -220,7 +216,7 @@ signoff compared 2760 table entries of the written library with the kit's typ_1p
 
 ## The kit's tables at the unseen points of typ
 
-The kit's typ_1p20V_25C tables, interpolated bilinearly, against the same direct runs at 2136 points: median abs 2.25 %, worst -26.49 %, where the project's own give median abs 0.25 %, worst +5.59 %.
+The kit's typ_1p20V_25C tables, interpolated bilinearly, against the same direct runs at 2192 points: median abs 2.26 %, worst -26.49 %, where the project's own give median abs 0.26 %, worst +5.59 %.
 
 ![Project and kit at typ](kit_unseen_typ.png)
 
@@ -243,24 +239,24 @@ The kit's typ_1p20V_25C tables, interpolated bilinearly, against the same direct
 | -12.0 | -11.0 | 0 | 7 |
 | -11.0 | -10.0 | 0 | 9 |
 | -10.0 | -9.0 | 0 | 19 |
-| -9.0 | -8.0 | 0 | 16 |
-| -8.0 | -7.0 | 0 | 13 |
-| -7.0 | -6.0 | 0 | 20 |
-| -6.0 | -5.0 | 0 | 20 |
-| -5.0 | -4.0 | 0 | 9 |
-| -4.0 | -3.0 | 6 | 13 |
-| -3.0 | -2.0 | 21 | 28 |
-| -2.0 | -1.0 | 238 | 30 |
-| -1.0 | +0.0 | 1087 | 72 |
-| +0.0 | +1.0 | 758 | 423 |
-| +1.0 | +2.0 | 21 | 446 |
-| +2.0 | +3.0 | 1 | 297 |
-| +3.0 | +4.0 | 0 | 227 |
-| +4.0 | +5.0 | 1 | 163 |
-| +5.0 | +6.0 | 3 | 67 |
-| +6.0 | +7.0 | 0 | 38 |
-| +7.0 | +8.0 | 0 | 26 |
-| +8.0 | +9.0 | 0 | 28 |
+| -9.0 | -8.0 | 0 | 17 |
+| -8.0 | -7.0 | 0 | 16 |
+| -7.0 | -6.0 | 0 | 21 |
+| -6.0 | -5.0 | 0 | 23 |
+| -5.0 | -4.0 | 0 | 13 |
+| -4.0 | -3.0 | 4 | 14 |
+| -3.0 | -2.0 | 12 | 33 |
+| -2.0 | -1.0 | 249 | 38 |
+| -1.0 | +0.0 | 1123 | 74 |
+| +0.0 | +1.0 | 776 | 431 |
+| +1.0 | +2.0 | 23 | 452 |
+| +2.0 | +3.0 | 1 | 300 |
+| +3.0 | +4.0 | 0 | 232 |
+| +4.0 | +5.0 | 1 | 165 |
+| +5.0 | +6.0 | 3 | 66 |
+| +6.0 | +7.0 | 0 | 41 |
+| +7.0 | +8.0 | 0 | 27 |
+| +8.0 | +9.0 | 0 | 29 |
 | +9.0 | +10.0 | 0 | 13 |
 | +10.0 | +11.0 | 0 | 11 |
 | +11.0 | +12.0 | 0 | 11 |
@@ -280,7 +276,7 @@ The kit's typ_1p20V_25C tables, interpolated bilinearly, against the same direct
 
 ## Plain and sensitivity scale at ro_mid_ss
 
-The die's ring period is 642.74 ps against 580.43 ps at mos_tt, so k = 1.10734. At the 2136 unseen points the sensitivity scale gives median abs 0.26 %, worst +7.46 %, and the plain scale k * D_typ gives median abs 0.67 %, worst -14.49 % with 133 points past the bound.
+The die's ring period is 642.74 ps against 580.43 ps at mos_tt, so k = 1.10734. At the 2192 unseen points the sensitivity scale gives median abs 0.26 %, worst +7.46 %, and the plain scale k * D_typ gives median abs 0.70 %, worst -14.49 % with 137 points past the bound.
 
 ![Scales at ro_mid_ss](scale_ro_mid_ss.png)
 
@@ -291,20 +287,20 @@ The die's ring period is 642.74 ps against 580.43 ps at mos_tt, so k = 1.10734. 
 | -11.0 | -10.0 | 0 | 1 |
 | -10.0 | -9.0 | 0 | 2 |
 | -9.0 | -8.0 | 0 | 3 |
-| -8.0 | -7.0 | 0 | 4 |
+| -8.0 | -7.0 | 0 | 3 |
 | -7.0 | -6.0 | 0 | 5 |
-| -6.0 | -5.0 | 0 | 10 |
-| -5.0 | -4.0 | 1 | 22 |
-| -4.0 | -3.0 | 5 | 33 |
-| -3.0 | -2.0 | 29 | 88 |
-| -2.0 | -1.0 | 265 | 177 |
-| -1.0 | +0.0 | 1100 | 427 |
-| +0.0 | +1.0 | 686 | 862 |
-| +1.0 | +2.0 | 45 | 215 |
-| +2.0 | +3.0 | 1 | 96 |
-| +3.0 | +4.0 | 1 | 41 |
-| +4.0 | +5.0 | 1 | 33 |
-| +5.0 | +6.0 | 0 | 26 |
+| -6.0 | -5.0 | 0 | 9 |
+| -5.0 | -4.0 | 0 | 25 |
+| -4.0 | -3.0 | 4 | 39 |
+| -3.0 | -2.0 | 22 | 97 |
+| -2.0 | -1.0 | 281 | 176 |
+| -1.0 | +0.0 | 1110 | 434 |
+| +0.0 | +1.0 | 723 | 872 |
+| +1.0 | +2.0 | 47 | 218 |
+| +2.0 | +3.0 | 1 | 97 |
+| +3.0 | +4.0 | 1 | 46 |
+| +4.0 | +5.0 | 1 | 40 |
+| +5.0 | +6.0 | 0 | 34 |
 | +6.0 | +7.0 | 0 | 34 |
 | +7.0 | +8.0 | 2 | 34 |
 | +8.0 | +9.0 | 0 | 17 |
