@@ -217,7 +217,7 @@ Findings of the probe of the constraint criteria
 Findings of the fifth design round: the grid check
 --------------------------------------------------
 
-The fifth round reviewed the landed main (124a8ef) with second simulations in decks of its own and dense scans of grid cells, and then worked cases through the plan. The rows below are those of the grid check. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
+In the fifth round, a review of the landed main (124a8ef) ran second simulations in decks of its own and dense scans of grid cells, and a reviewer then worked cases through the plan. The rows below are those of the grid check. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
 
 .. list-table::
    :header-rows: 1

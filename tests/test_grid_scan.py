@@ -323,17 +323,8 @@ def test_summary_writes_a_check_file_that_usher_grid_reads(tmp_path, capsys):
     assert read.widest_slew == pytest.approx(1.985, abs=0.001) and read.widest_load == pytest.approx(12.2)
     assert check.read_text().startswith("# Grid check of usher grid. Written by scripts/grid_scan.py")
 
-
-def test_check_file_keeps_the_scanned_intervals_whole(tmp_path, capsys):
-    # 2.5074 / 1.263 = 1.98527316 and 12.2 (12.200000000000001 in floating point) are rounded up, never down
-    folder = tmp_path / "scans" / "cases_gate"
-    folder.mkdir(parents=True)
-    (folder / "grid.toml").write_text(grids.format_grids({"cases_gate": (SLEWS, LOADS)}, "test grid"))
-    grid_scan.write_rows(folder / "points.csv", logarithmic_rows(SLEWS, LOADS, (1, 0)))
-    check = tmp_path / "check.toml"
-    grid_scan.main([str(tmp_path / "scans"), "--summary", "--check", str(check)])
-    print(capsys.readouterr().out)
-    read = grids.Check.from_file(check)
+    # Keep the scanned intervals whole: 2.5074 / 1.263 = 1.98527316 and 12.2 (12.200000000000001 in floating
+    # point) are rounded up, never down
     assert read.widest_slew >= 2.5074 / 1.263 and read.widest_load >= 0.0122 / 0.001
     assert read.split(SLEWS[1:], LOADS[:2]) == (SLEWS[1:], LOADS[:2])
 

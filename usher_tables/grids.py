@@ -210,7 +210,7 @@ class Check:
             raise GridError(f"{path}: cannot read ({error.strerror})") from None
         except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
             raise GridError(f"{path}: no target, widest_input_transition and widest_load ({error})") from None
-        if not 0 < check.target <= 1 or not math.isfinite(check.target):
+        if not 0 < check.target <= 1:
             raise GridError(f"{path}: target {check.target:g} is not a share of the bound above 0 and at most 1")
         for name, value in (("widest_input_transition", check.widest_slew), ("widest_load", check.widest_load)):
             if not 1 < value < math.inf:
