@@ -1,7 +1,6 @@
 """Dense scans of grid cells against the grid check"""
 
 import argparse
-import csv
 import math
 import subprocess
 import sys
@@ -9,7 +8,7 @@ import time
 from pathlib import Path
 from types import SimpleNamespace
 
-from usher_tables import cli, files, grids, kit, measure
+from usher_tables import cli, correlate, files, grids, kit, measure
 from usher_tables.decks.rundir import SimulationError
 
 # Geometric shares of an interval at which a scan runs, six a side
@@ -47,13 +46,18 @@ def cells_holding(slews, loads, point):
     return [(across, down) for across in intervals(slews, point[0]) for down in intervals(loads, point[1])]
 
 
+def share(row, bound):
+    """|model - ngspice| as a share of the bound at the run's value."""
+    return abs(row["model_s"] - row["ngspice_s"]) / bound.allowed(row["ngspice_s"])
+
+
 def worst_by_cell(rows, slews, loads, bound, kind):
     """The largest share of the bound in each grid cell of each table, over the rows of one kind."""
     worst = {}
     for row in rows:
         if row["kind"] != kind:
             continue
-        ratio = abs(row["model_s"] - row["ngspice_s"]) / bound.allowed(row["ngspice_s"])
+        ratio = share(row, bound)
         point = (row["slew"], row["load"])
         for cell in cells_holding(slews, loads, point):
             key = (row["arc"], row["table"], cell)
@@ -90,34 +94,23 @@ def rows_of(errors, points, kind):
 
 
 def write_rows(path, rows):
-    lines = [",".join(COLUMNS)]
-    for row in rows:
-        lines.append(",".join([row["arc"], row["table"], f"{row['slew']:.9g}", f"{row['load']:.9g}",
-                               f"{row['model_s']:.6e}", f"{row['ngspice_s']:.6e}", row["kind"]]))
-    files.replace_text(path, "\n".join(lines) + "\n")
+    files.replace_text(path, correlate.csv_text(COLUMNS, ([row["arc"], row["table"], f"{row['slew']:.9g}",
+                                                         f"{row['load']:.9g}", f"{row['model_s']:.6e}",
+                                                         f"{row['ngspice_s']:.6e}", row["kind"]] for row in rows)))
 
 
 def read_rows(path):
-    path = Path(path)
+    def parse(row):
+        arc, table, *numbers, kind = row
+        values = dict(zip(("slew", "load", "model_s", "ngspice_s"), map(float, numbers)))
+        if kind not in ("grid", "checked", "scan") or not all(map(math.isfinite, values.values())):
+            raise ValueError
+        return {"arc": arc, "table": table, "kind": kind, **values}
+
     try:
-        with path.open(newline="") as stream:
-            reader = csv.DictReader(stream)
-            if tuple(reader.fieldnames or ()) != COLUMNS:
-                raise ScanError(f"{path}: columns {reader.fieldnames} are not {', '.join(COLUMNS)}")
-            rows = []
-            for number, row in enumerate(reader, 2):
-                try:
-                    values = {name: float(row[name]) for name in ("slew", "load", "model_s", "ngspice_s")}
-                except (TypeError, ValueError):
-                    raise ScanError(f"{path}, line {number}: a value is not a number") from None
-                if row["kind"] not in ("grid", "checked", "scan") or not all(map(math.isfinite, values.values())):
-                    raise ScanError(f"{path}, line {number}: not a grid, checked or scan point with finite values")
-                rows.append({"arc": row["arc"], "table": row["table"], "kind": row["kind"], **values})
-    except OSError as error:
-        raise ScanError(f"{path}: cannot read ({error.strerror})") from None
-    if not rows:
-        raise ScanError(f"{path}: no points")
-    return rows
+        return [row for _, row in correlate.csv_items(path, COLUMNS, parse, empty="no points")]
+    except correlate.CorrelateError as error:
+        raise ScanError(str(error)) from None
 
 
 def read_grid(path):
@@ -166,8 +159,7 @@ def widest(compared):
 
 def worst_checked(rows, bound):
     """The largest share of the bound over every checked point of every table, with its row."""
-    checked = [(abs(row["model_s"] - row["ngspice_s"]) / bound.allowed(row["ngspice_s"]), row)
-               for row in rows if row["kind"] == "checked"]
+    checked = [(share(row, bound), row) for row in rows if row["kind"] == "checked"]
     if not checked:
         raise ScanError("no checked points")
     return max(checked, key=lambda item: item[0])
@@ -208,7 +200,7 @@ def command_run(arguments):
           f"{time.monotonic() - start:.0f} s", flush=True)
     cache = {}
     cli.run_points(job, settings, on_grid + checked, chosen, windows, base, slews, loads, cache)
-    rows = rows_of(cli.point_ratios(job, cache, slews, loads, checked), checked, "checked")
+    rows = rows_of(cli.point_errors(job, cache, slews, loads, checked), checked, "checked")
     cells = chosen_cells(slews, loads, worst_by_cell(rows, slews, loads, bound, "checked"), arguments.worst)
 
     # Dense scans of the chosen grid cells
@@ -216,7 +208,7 @@ def command_run(arguments):
     print(f"grid_scan: {cell}, scans of {len(cells)} grid cells ({len(scan)} points) after "
           f"{time.monotonic() - start:.0f} s: " + ", ".join(f"{why} {index}" for index, why in cells.items()), flush=True)
     cli.run_points(job, settings, scan, chosen, windows, base, slews, loads, cache)
-    rows += rows_of(cli.point_ratios(job, cache, slews, loads, scan), scan, "scan")
+    rows += rows_of(cli.point_errors(job, cache, slews, loads, scan), scan, "scan")
 
     output.mkdir(parents=True, exist_ok=True)
     files.replace_text(output / "grid.toml", grids.format_grids({cell: (slews, loads)}, f"Grid of {cell} that was scanned"))
@@ -249,15 +241,11 @@ def command_summary(arguments):
     counted = sorted((item for item in compared if item["worst"] >= SIGNIFICANT),
                      key=lambda item: -item["worst"] / item["checked"])
     for item in counted[:arguments.rows]:
-        if item in wider:
-            print(f"| `{item['cell']}` | {item['arc']} | `{item['table']}` | {item['slews'][0]:g} to {item['slews'][1]:g}, "
-                  f"{item['loads'][0]:g} to {item['loads'][1]:g} (wider, split first) | {item['checked']:.3f} | "
-                  f"{item['worst']:.3f} at {item['worst_point'][0]:.4g}, {item['worst_point'][1]:.4g} | "
-                  f"{item['worst'] / item['checked']:.3f} |")
-            continue
+        note = " (wider, split first)" if item in wider else ""
         print(f"| `{item['cell']}` | {item['arc']} | `{item['table']}` | {item['slews'][0]:g} to {item['slews'][1]:g}, "
-              f"{item['loads'][0]:g} to {item['loads'][1]:g} | {item['checked']:.3f} | {item['worst']:.3f} at "
+              f"{item['loads'][0]:g} to {item['loads'][1]:g}{note} | {item['checked']:.3f} | {item['worst']:.3f} at "
               f"{item['worst_point'][0]:.4g}, {item['worst_point'][1]:.4g} | {item['worst'] / item['checked']:.3f} |")
+
     # The grid check's first round on each scanned grid
     for cell, slew_count, load_count, (ratio_checked, row) in verdicts:
         print(f"{cell} on {slew_count} by {load_count}: worst checked point {ratio_checked:.3f} of the bound "
@@ -269,8 +257,8 @@ def command_summary(arguments):
           f"largest ratio of any table {everything['worst'] / everything['checked']:.3f} at worst "
           f"{everything['worst']:.3f}; widest intervals {widest_slew:.4g} and {widest_load:.4g}")
     if arguments.check:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True).stdout.strip() or "not a git checkout"
         folders = " ".join(str(folder) for folder in arguments.folders)
         text = (f"# Grid check of usher grid. Written by scripts/grid_scan.py summary from the scans of commit {commit}\n"
                 f"# ({folders}).\n"

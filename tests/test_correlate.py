@@ -152,7 +152,7 @@ def test_point_key_keeps_every_unseen_point_of_the_ci_grids_to_six_digits():
 def test_grid_never_reads_the_unseen_set():
     text = (ROOT / "usher_tables" / "grids.py").read_text() + (ROOT / "usher_tables" / "cli.py").read_text()
     grid_command = "".join(text.split(f"def {name}")[1].split("\ndef ")[0]
-                           for name in ("command_grid", "run_points", "point_ratios", "grid_misses"))
+                           for name in ("command_grid", "run_points", "point_errors", "grid_misses"))
     assert "unseen" not in grid_command and "correlate" not in grid_command
 
 

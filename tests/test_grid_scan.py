@@ -272,6 +272,11 @@ def test_points_file_reads_back(tmp_path):
     assert len(back) == len(rows)
     assert back[0]["slew"] == pytest.approx(rows[0]["slew"]) and back[0]["model_s"] == pytest.approx(rows[0]["model_s"])
 
+    # An arc name that holds a comma reads back whole
+    arc = "SET_B to Q (preset when RESET_B=0, SCE=1)"
+    grid_scan.write_rows(tmp_path / "points.csv", [row(1.5, 0.005, 0.3, "scan", arc=arc)])
+    assert grid_scan.read_rows(tmp_path / "points.csv")[0]["arc"] == arc
+
 
 def test_grid_file_of_one_cell_reads_and_of_two_fails(tmp_path):
     path = tmp_path / "grid.toml"
@@ -283,13 +288,13 @@ def test_grid_file_of_one_cell_reads_and_of_two_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "columns"),
-    ("arc,table,slew,load,model_s,ngspice_s\n", "columns"),
+    ("", "the first line must be arc,table"),
+    ("arc,table,slew,load,model_s,ngspice_s\n", "the first line must be arc,table"),
     ("arc,table,slew,load,model_s,ngspice_s,kind\n", "no points"),
-    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,x,1e-10,1e-10,scan\n", "line 2: a value"),
-    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,1e-10,1e-10,unseen\n", "line 2: not a grid"),
-    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,nan,1e-10,scan\n", "line 2: not a grid"),
-    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,1e-10\n", "line 2: a value"),
+    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,x,1e-10,1e-10,scan\n", ":2: unreadable line"),
+    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,1e-10,1e-10,unseen\n", ":2: unreadable line"),
+    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,nan,1e-10,scan\n", ":2: unreadable line"),
+    ("arc,table,slew,load,model_s,ngspice_s,kind\nA,cell_rise,0.1,0.01,1e-10\n", ":2: unreadable line"),
 ])
 def test_garbled_points_file_fails(tmp_path, text, message):
     path = tmp_path / "points.csv"

@@ -348,7 +348,7 @@ def test_grid_check_of_a_logarithmic_cell_stops_at_the_geometric_middle():
     assert {load for _, load in failures} == {point[1]}
 
     # The arithmetic middle alone stands at 0.84, inside even the target
-    errors = cli.point_ratios(job, cache, slews, loads, [(1.263, 0.0066)])
+    errors = cli.point_errors(job, cache, slews, loads, [(1.263, 0.0066)])
     error, reference = errors[("CLK to GCLK (combinational)", "cell_rise")][(1.263, 0.0066)]
     assert abs(error) / bound.allowed(reference) == pytest.approx(0.836, abs=0.002)
 
@@ -447,13 +447,13 @@ def plane_job():
     return SimpleNamespace(cell=cell, conditions=SimpleNamespace(time_unit=1e-9))
 
 
-def test_point_ratios_give_the_model_less_ngspice():
+def test_point_errors_give_the_model_less_ngspice():
     from usher_tables import cli
 
     # The plane gives 160 ps at (0.2, 0.02) and 150 ps at (0.2, 0.01): ngspice 10 % high at one, 10 % low at the other
     slews, loads = [0.1, 0.3], [0.01, 0.03]
     cache = plane_cache(slews, loads, {(0.2, 0.02): 1.10, (0.2, 0.01): 0.90})
-    errors = cli.point_ratios(plane_job(), cache, slews, loads, [(0.2, 0.02), (0.2, 0.01)])
+    errors = cli.point_errors(plane_job(), cache, slews, loads, [(0.2, 0.02), (0.2, 0.01)])
     by_point = errors[("A to Y (combinational)", "cell_rise")]
     print(f"errors {by_point}")
     assert by_point[(0.2, 0.02)] == (pytest.approx(-16e-12), pytest.approx(176e-12))

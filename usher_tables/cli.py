@@ -474,7 +474,7 @@ def run_points(job, arguments, points, chosen, windows, base, slews, loads, cach
                 cache.setdefault((edge.pop("slew"), edge.pop("load")), []).append(edge)
 
 
-def point_ratios(job, cache, slews, loads, points):
+def point_errors(job, cache, slews, loads, points):
     """Each table of the grid, bilinear, against the run at each point: (arc, column) to the
     error at every point as (model - ngspice, ngspice) in seconds."""
     time_unit = job.conditions.time_unit
@@ -497,7 +497,7 @@ def grid_misses(job, cache, slews, loads, bound, target=1.0):
     """Checked points where bilinear interpolation of a grid table passes the target share of the bound."""
     failures = set()
     worst = (0.0, None, None)
-    errors = point_ratios(job, cache, slews, loads, grids.checked_points(slews, loads))
+    errors = point_errors(job, cache, slews, loads, grids.checked_points(slews, loads))
     for key, by_point in errors.items():
         for point, (error, reference) in by_point.items():
             ratio = abs(error) / bound.allowed(reference)
