@@ -344,3 +344,110 @@ def test_clock_gate_transition_between_grid_points(tmp_path):
         if abs(error) > bound:
             misses.append(f"{name} {100 * error / reference:+.2f} %")
     assert not misses, f"past the arc limit at {slew:g} ns and {load:g} pF: {', '.join(misses)}"
+
+
+RESET_STATES = [{"CLK": clock, "D": data} for clock in (0, 1) for data in (0, 1)]
+
+
+def reset_sources(vdd, period, ramp):
+    """Sources of one sg13g2_dfrbpq_2 state a period: a clock pulse stores Q = 1, CLK and D take the state's
+    levels, RESET_B falls at 3 ns over the ramp and rises at 5 ns, then CLK and D return low."""
+    sources = {"RESET_B": [(0, 0)], "CLK": [(0, 0)], "D": [(0, 0)]}
+
+    def move(name, time, level, length=20e-12):
+        sources[name] += [(time, sources[name][-1][1]), (time + length, level)]
+
+    move("RESET_B", 0.2e-9, vdd)
+    for index, state in enumerate(RESET_STATES):
+        start = index * period
+        move("D", start + 0.5e-9, vdd)
+        move("CLK", start + 1.0e-9, vdd)
+        move("CLK", start + 1.5e-9, 0)
+        if state["CLK"]:
+            move("CLK", start + 2.0e-9, vdd)
+        if not state["D"]:
+            move("D", start + 2.5e-9, 0)
+        move("RESET_B", start + 3e-9, 0, ramp)
+        move("RESET_B", start + 5e-9, vdd)
+        if state["CLK"]:
+            move("CLK", start + 5.5e-9, 0)
+        if state["D"]:
+            move("D", start + 5.5e-9, 0)
+    return sources
+
+
+def reset_tables(path, name):
+    """Tables of every RESET_B to Q clear arc of sg13g2_dfrbpq_2 in the library, by their when ("" for none)."""
+    library = parse_file(path)
+    pin = resolve(library, "sg13g2_dfrbpq_2/Q")[1]
+    templates = templates_of(library)
+    return {timing.value("when") or "": Table.from_group(timing.find(name), templates)
+            for timing in pin.groups("timing")
+            if timing.value("related_pin") == "RESET_B" and timing.value("timing_type") == "clear"}
+
+
+def allows(when, state):
+    """Whether a when of CLK alone, or none, allows the state."""
+    if not when:
+        return True
+    assert when in ("CLK", "!CLK"), f"unexpected when {when!r}"
+    return state["CLK"] == (when == "CLK")
+
+
+@pytest.mark.slow
+def test_reset_transition_holds_every_clock_level(tmp_path):
+    # A grid point of the slow library, 18.6 ps and 1 fF, where CLK low gives a slower Q fall than CLK high
+    slew, load = 0.0186, 0.001
+    sample = ROOT / "liberty" / "slow" / "sg13g2_dfrbpq_2.lib"
+    header = header_numbers(sample, HEADER_NAMES + ("nom_temperature",))
+    limits = tomllib.loads((ROOT / "signoff" / "usher.limits.toml").read_text())["limits"]
+    fraction, floor = limits["arc_error_pct"] / 100, limits["arc_error_ps"] * 1e-12
+    vdd, derate, period = header["nom_voltage"], header["slew_derate_from_library"], 7e-9
+    span = (header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]) / 100
+    ramp = slew * 1e-9 / derate / span
+
+    def level(name):
+        return f"{vdd * header[name] / 100:.6g}"
+
+    # Delay from RESET_B to Q and the Q fall transition of each state
+    measures = []
+    for index in range(len(RESET_STATES)):
+        start = f"{index * period + 2.9e-9:.6e}"
+        measures += [f"meas tran d{index} trig v(RESET_B) val={level('input_threshold_pct_fall')} td={start} fall=1 "
+                     f"targ v(Q) val={level('output_threshold_pct_fall')} td={start} fall=1",
+                     f"meas tran t{index} trig v(Q) val={level('slew_upper_threshold_pct_fall')} td={start} fall=1 "
+                     f"targ v(Q) val={level('slew_lower_threshold_pct_fall')} td={start} fall=1"]
+    measured = run_case(tmp_path, "dfrbpq_reset_to_q.sp", {
+        **{name: pwl(points) for name, points in reset_sources(vdd, period, ramp).items()},
+        "PROCESS": kit.corner("slow").process, "TEMP": f"{header['nom_temperature']:g}", "VDD": f"{vdd:g}",
+        "LOAD": f"{load * 1e-12:.6e}", "STOP": f"{len(RESET_STATES) * period:.6e}", "MEASURES": "\n".join(measures),
+        "ECHOES": " ".join(f"d{index}=$&d{index} t{index}=$&t{index}" for index in range(len(RESET_STATES)))})
+    transitions = [measured[f"t{index}"] * derate for index in range(len(RESET_STATES))]
+    for index, state in enumerate(RESET_STATES):
+        print(f"  CLK={state['CLK']} D={state['D']}: delay {measured[f'd{index}'] * 1e12:.2f} ps, "
+              f"fall transition {transitions[index] * 1e12:.2f} ps")
+
+    # The deck against the delay table: the delay table holds the slowest state that its when allows
+    delays = reset_tables(sample, "cell_fall")
+    for when, table in delays.items():
+        slowest = max(measured[f"d{index}"] for index, state in enumerate(RESET_STATES) if allows(when, state))
+        print(f"RESET_B to Q when {when or '(none)'}: cell_fall {table.lookup(slew, load) * 1e3:.2f} ps, "
+              f"slowest state {slowest * 1e12:.2f} ps")
+        assert slowest == pytest.approx(table.lookup(slew, load) * 1e-9, rel=0.01)
+
+    # Each transition table within the bound of the largest over the states that its when allows, and the
+    # largest of the tables within the bound of the largest of the four states
+    misses = []
+    tables = reset_tables(sample, "fall_transition")
+    written = {when: table.lookup(slew, load) * 1e-9 for when, table in tables.items()}
+    cases = [(when, max(transition for transition, state in zip(transitions, RESET_STATES) if allows(when, state)))
+             for when in written]
+    cases.append(("any", max(transitions)))
+    for when, largest in cases:
+        model = max(written.values()) if when == "any" else written[when]
+        error, bound = model - largest, max(fraction * largest, floor)
+        print(f"fall_transition when {when or '(none)'}: table {model * 1e12:.2f} ps, largest over its states "
+              f"{largest * 1e12:.2f} ps, {100 * error / largest:+.2f} % ({abs(error) / bound:.2f} of the bound)")
+        if abs(error) > bound:
+            misses.append(f"when {when or '(none)'} {100 * error / largest:+.2f} %")
+    assert not misses, f"RESET_B to Q fall_transition past the arc limit: {', '.join(misses)}"
