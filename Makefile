@@ -16,7 +16,7 @@ FULL_CELLS = sg13g2_inv_1 sg13g2_dfrbp_1 sg13g2_dllr_1 sg13g2_slgcp_1 sg13g2_dfr
 CORNER ?= typ
 
 MEASURE_SOURCES = usher_tables/measure.py usher_tables/stimulus.py usher_tables/logic.py usher_tables/kit.py \
-	usher_tables/corners.toml usher_tables/grids.py \
+	usher_tables/corners.toml usher_tables/grids.py usher_tables/arcs.toml \
 	$(wildcard usher_tables/decks/*.py usher_tables/decks/templates/*.sp)
 WRITE_SOURCES = usher_tables/write.py $(wildcard usher_tables/liberty/*.py usher_tables/liberty/*.lark)
 

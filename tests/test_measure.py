@@ -84,21 +84,21 @@ def test_dfrbp_arcs_and_states(dff):
     assert all(stored == 0 for inputs, stored in states if inputs["RESET_B"] == 0)
 
 
-def test_slowest_states_in_both_orders():
-    assert measure.slowest_states([[1.0, 5.0], [2.0, 4.0]]) == [0, 1]
-    assert measure.slowest_states([[2.0, 4.0], [1.0, 5.0]]) == [0, 1]
-    assert measure.slowest_states([[1.0, 2.0], [3.0, 4.0]]) == [1]
-    assert measure.slowest_states([[3.0, 4.0], [1.0, 2.0]]) == [0]
+def test_largest_states_in_both_orders():
+    assert measure.largest_states([[1.0, 5.0], [2.0, 4.0]]) == [0, 1]
+    assert measure.largest_states([[2.0, 4.0], [1.0, 5.0]]) == [0, 1]
+    assert measure.largest_states([[1.0, 2.0], [3.0, 4.0]]) == [1]
+    assert measure.largest_states([[3.0, 4.0], [1.0, 2.0]]) == [0]
     with pytest.raises(measure.MeasureError):
-        measure.slowest_states([])
+        measure.largest_states([])
 
 
-def test_slowest_states_tolerance():
+def test_largest_states_tolerance():
     # The second state is slower at the second corner by less than 0.2 %, so it is not run
-    assert measure.slowest_states([[5.0, 10.0], [4.0, 10.01]]) == [0]
-    assert measure.slowest_states([[4.0, 10.01], [5.0, 10.0]]) == [1]
+    assert measure.largest_states([[5.0, 10.0], [4.0, 10.01]]) == [0]
+    assert measure.largest_states([[4.0, 10.01], [5.0, 10.0]]) == [1]
     # By more than 0.2 % it is
-    assert measure.slowest_states([[5.0, 10.0], [4.0, 10.03]]) == [0, 1]
+    assert measure.largest_states([[5.0, 10.0], [4.0, 10.03]]) == [0, 1]
 
 
 def test_windows_interpolate_between_corners():

@@ -24,7 +24,7 @@ def facts():
 
 @pytest.fixture(scope="module")
 def dff(facts):
-    return stimulus.FlipFlop.from_logic("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+    return stimulus.cell_kind("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
 
 
 # Senses

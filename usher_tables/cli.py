@@ -22,7 +22,7 @@ from .liberty import write as write_liberty
 # The checkout's own folders, so that every step finds them from any folder
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-LIMITS = ROOT / "signoff" / "usher.limits.toml"
+LIMITS = grids.LIMITS_FILE
 REPORT_CORNERS = ("typ", "ro_mid_ss")
 
 

@@ -12,6 +12,7 @@ from .files import locked, replace_text, update_text
 
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
 CHECK_FILE = Path(__file__).with_name("grid_check.toml")
+LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "usher.limits.toml"
 
 
 class GridError(ValueError):

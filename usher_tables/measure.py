@@ -14,7 +14,8 @@ from .decks.rundir import prepare_run_dir, render, run_ngspice
 from .files import replace_text
 from .kit import PREFIXES, param_lines
 from .logic import assignments, when_text
-from .stimulus import QUIET_S, MeasureError, Sequence, cell_kind, cell_sequence, leakage_states, side_states
+from .grids import LIMITS_FILE, Bound
+from .stimulus import ARCS_FILE, QUIET_S, MeasureError, Sequence, cell_kind, cell_sequence, leakage_states, side_states
 
 TEMPLATES = Path(__file__).parent / "decks" / "templates"
 RESULT_LINE = re.compile(r"^USHER (\S+)(.*)$")
@@ -410,21 +411,47 @@ class CellJob:
         return f"* {self.cell.name} {what} at {self.conditions.process}, {self.conditions.vdd:g} V, {self.conditions.temp:g} C"
 
 
-def slowest_states(delays_by_state, tolerance=SIDE_STATE_TOLERANCE):
-    """Indices of the side states that are slowest at one or more grid corners.
+def largest_states(values_by_state, tolerance=SIDE_STATE_TOLERANCE, chosen=()):
+    """Indices of the side states whose delay or transition is the largest at one or more grid corners,
+    added to those already chosen.
 
     A state joins only where no state already chosen comes within the tolerance
-    of the slowest at that corner, so states that tie are run once."""
-    if not delays_by_state or not delays_by_state[0]:
+    of the largest at that corner, so states that tie are run once."""
+    if not values_by_state or not values_by_state[0]:
         raise MeasureError("no side state was measured")
-    chosen = []
-    for corner in range(len(delays_by_state[0])):
-        column = [delays[corner] for delays in delays_by_state]
-        slowest = max(column)
-        if any(column[index] >= slowest * (1 - tolerance) for index in chosen):
+    chosen = list(chosen)
+    for corner in range(len(values_by_state[0])):
+        column = [values[corner] for values in values_by_state]
+        largest = max(column)
+        if any(column[index] >= largest * (1 - tolerance) for index in chosen):
             continue
         chosen.append(max(range(len(column)), key=lambda index: (column[index], -index)))
     return sorted(chosen)
+
+
+def slowest_state_gaps(delays_by_state, transitions_by_state, bound, tolerance=SIDE_STATE_TOLERANCE):
+    """At each grid corner, the largest transition over the states, the least transition of the states
+    within the tolerance of the slowest delay, and whether the two differ by more than the bound of the latter."""
+    gaps = []
+    for corner in range(len(delays_by_state[0])):
+        delays = [values[corner] for values in delays_by_state]
+        transitions = [values[corner] for values in transitions_by_state]
+        slowest = max(delays)
+        own = min(transition for delay, transition in zip(delays, transitions) if delay >= slowest * (1 - tolerance))
+        largest = max(transitions)
+        gaps.append((largest, own, bound.misses(largest, own)))
+    return gaps
+
+
+def split_advice(job, pin, name, output_edge, corner, largest, own):
+    """Why a transition table cannot hold both the largest transition and the slowest state's, and the remedy."""
+    cell = job.cell
+    remedy = (f"split the arcs of {pin} by the level of {cell.clock} in {ARCS_FILE.name}"
+              if pin in getattr(cell, "asynchronous", {}) and pin not in cell.clock_level
+              else "no split of its arcs is known to part them")
+    return (f"{cell.name} probe: {name} {output_edge}_transition at {point_text(job.conditions, *corner)} is "
+            f"{largest * 1e12:.2f} ps at the largest over the side states and {own * 1e12:.2f} ps in the slowest "
+            f"state, past the arc limit, so one table cannot hold both; {remedy}")
 
 
 def grid_corners(job):
@@ -449,16 +476,21 @@ def probe(job):
     return runs
 
 
-def probe_alone(job):
+def probe_alone(job, bound=None):
     """Side states and windows from a deck that holds the probe and nothing else."""
     runs = probe(job)
     analyses = [run for _, _, run in runs]
     text = deck_text(job.cell, job.ports, job.conditions, analyses, job.title("probe"))
-    return probe_results(job, runs, run_deck(job.run_dir, "probe.sp", text, analyses))
+    return probe_results(job, runs, run_deck(job.run_dir, "probe.sp", text, analyses), bound)
 
 
-def probe_results(job, runs, results):
-    """Side states slowest at any grid corner for each asynchronous pin, and window sizes."""
+def probe_results(job, runs, results, bound=None):
+    """Candidate side states of each pin that has them, and window sizes.
+
+    A state is a candidate where its delay or one of its transitions is the largest of an arc at a grid
+    corner. The arc limit (from the limits file unless given) bounds how far the largest transition may
+    lie above that of the slowest state, because a table holds the one and signoff judges the other."""
+    bound = bound or Bound.from_limits(LIMITS_FILE)
     conditions = job.conditions
     corners = grid_corners(job)
     states = side_states(job.cell)
@@ -477,19 +509,39 @@ def probe_results(job, runs, results):
         arcs = sorted({(edge["output"], edge["timing_type"], edge["when"]) for seen in edges.values() for edge in seen
                        if edge["related"] == pin})
         for output, timing_type, when in arcs:
-            delays, having = [], []
+            name = arc_name(pin, output, timing_type, when)
+            having, measured = [], []
             for state_index in range(count):
-                found = [[edge["delay"] for edge in edges[(state_index, corner_index)] if edge["related"] == pin
+                found = [[edge for edge in edges[(state_index, corner_index)] if edge["related"] == pin
                           and edge["output"] == output and edge["timing_type"] == timing_type and edge["when"] == when]
                          for corner_index in range(len(corners))]
                 if not any(found):
                     continue
                 if not all(found):
-                    raise MeasureError(f"{job.cell.name} probe: {arc_name(pin, output, timing_type, when)} in side state "
+                    raise MeasureError(f"{job.cell.name} probe: {name} in side state "
                                        f"{state_index} is measured at some grid corners and not at others")
                 having.append(state_index % len(states[pin]))
-                delays.append([max(delays_at) for delays_at in found])
-            indices.update(having[index] for index in slowest_states(delays))
+                measured.append(found)
+            delays = [[max(edge["delay"] for edge in seen) for seen in found] for found in measured]
+            picked_here = largest_states(delays)
+
+            # Candidates by the transition of each output edge too. A table holds the largest transition,
+            # which must stay within the arc limit of the slowest state's own, the one that signoff judges.
+            output_edges = sorted({edge["output_edge"] for found in measured for seen in found for edge in seen})
+            for output_edge in output_edges:
+                delays, transitions = [], []
+                for found in measured:
+                    picked = [[edge for edge in seen if edge["output_edge"] == output_edge] for seen in found]
+                    if not all(picked):
+                        raise MeasureError(f"{job.cell.name} probe: {name} {output_edge} is measured in some side "
+                                           f"states or grid corners and not in others")
+                    delays.append([max(edge["delay"] for edge in seen) for seen in picked])
+                    transitions.append([max(edge["transition"] for edge in seen) for seen in picked])
+                picked_here = largest_states(transitions, chosen=picked_here)
+                for corner_index, (largest, own, misses) in enumerate(slowest_state_gaps(delays, transitions, bound)):
+                    if misses:
+                        raise MeasureError(split_advice(job, pin, name, output_edge, corners[corner_index], largest, own))
+            indices.update(having[index] for index in picked_here)
         chosen[pin] = [states[pin][index] for index in sorted(indices)]
 
     # Window sizes from the slowest edge of any output at each grid corner

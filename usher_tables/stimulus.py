@@ -1,11 +1,14 @@
 """Cell kinds and their stimulus"""
 
 import math
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .logic import Expression, LogicError, assignments
 
 QUIET_S = 0.5e-9
+ARCS_FILE = Path(__file__).with_name("arcs.toml")
 STATE_VALUES = ("L", "H", "N", "T", "X")
 
 # ngspice's alter takes fewer than 1000 values, so a PWL holds 400 points at most
@@ -102,6 +105,7 @@ class Storage:
     clock_edge: str
     data: Expression
     asynchronous: dict  # pin -> (active level, state value it forces)
+    clock_level: tuple = ()  # asynchronous pins whose arcs also carry the clock's level in their when
 
     group = None
     clock_attribute = None
@@ -214,10 +218,21 @@ class Storage:
         when the pin is released."""
         return [other for other in self.overridden(pin) if side.get(other) == self.asynchronous[other][0]]
 
+    def when_pins(self, pin):
+        """Pins whose levels make the when of an asynchronous pin's arcs: those it overrides, and the
+        clock where the pin is split by its level."""
+        return self.overridden(pin) + ([self.clock] if pin in self.clock_level else [])
+
     def condition(self, pin, side):
-        """The when of an asynchronous pin's arcs in a side state: the levels of the pins it overrides,
-        as (pin, level) pairs, empty where it overrides none."""
-        return tuple((other, side[other]) for other in self.overridden(pin))
+        """The when of an asynchronous pin's arcs in a side state, as (pin, level) pairs, empty where
+        it has none."""
+        return tuple((other, side[other]) for other in self.when_pins(pin))
+
+    def when_levels(self, pin):
+        """Levels of the when pins that some side state of the pin holds, one arc each."""
+        states = self.side_states(pin)
+        return [levels for levels in assignments(self.when_pins(pin))
+                if any(all(side[other] == level for other, level in levels.items()) for side in states)]
 
     writes_combinational = True
 
@@ -317,10 +332,10 @@ class Storage:
             for pin, (_, forced) in self.asynchronous.items():
                 value = forced if polarity > 0 else 1 - forced
                 timing_type = "preset" if value else "clear"
-                overridden = self.overridden(pin)
-                for levels in assignments(overridden):
+                levels_of_arcs = self.when_levels(pin)
+                for levels in levels_of_arcs:
                     arcs.append((pin, output, timing_type, ("rise" if value else "fall",), self.condition(pin, levels)))
-                for levels in assignments(overridden):
+                for levels in levels_of_arcs:
                     if self.asserted_with(pin, levels):
                         arcs.append((pin, output, "clear" if value else "preset", ("fall" if value else "rise",),
                                      self.condition(pin, levels)))
@@ -623,18 +638,45 @@ class Combinational:
         return sequence
 
 
-def cell_kind(name, logic):
+def clock_level_pins(name, path=ARCS_FILE):
+    """Asynchronous pins of a cell whose arcs are split by the clock's level, from the arcs file."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: not TOML ({error})") from None
+    entry = table.get(name, {})
+    pins = entry.get("clock_level", []) if isinstance(entry, dict) else None
+    if (not isinstance(entry, dict) or set(entry) - {"clock_level"} or not isinstance(pins, list)
+            or not all(isinstance(pin, str) for pin in pins) or len(set(pins)) != len(pins)):
+        raise MeasureError(f"{path}: {name} must hold clock_level alone, a list of distinct pin names")
+    return pins
+
+
+def cell_kind(name, logic, arcs_file=ARCS_FILE):
     """The stimulus class of a cell, from the storage group of its logic."""
     present = [group for group in ("ff", "latch", "statetable") if logic.get(group)]
     if len(present) > 1:
         raise MeasureError(f"{name}: more than one storage group ({', '.join(present)})")
     if not present:
-        return Combinational.from_logic(name, logic)
-    if present[0] == "statetable":
+        cell = Combinational.from_logic(name, logic)
+    elif present[0] == "statetable":
         if not logic.get("clock_gating_integrated_cell"):
             raise MeasureError(f"{name}: cells with a statetable group other than clock gates are not characterised yet")
-        return ClockGate.from_logic(name, logic)
-    return {"ff": FlipFlop, "latch": Latch}[present[0]].from_logic(name, logic)
+        cell = ClockGate.from_logic(name, logic)
+    else:
+        cell = {"ff": FlipFlop, "latch": Latch}[present[0]].from_logic(name, logic)
+
+    # Split the arcs of the listed asynchronous pins by the clock's level
+    pins = clock_level_pins(name, arcs_file)
+    unknown = [pin for pin in pins if pin not in getattr(cell, "asynchronous", {})]
+    if unknown:
+        raise MeasureError(f"{arcs_file}: {', '.join(unknown)} of {name} is not an asynchronous pin of the cell")
+    if pins:
+        cell.clock_level = tuple(pins)
+    return cell
 
 
 def cell_sequence(cell, conditions, slew, load, fast, sides, windows):
