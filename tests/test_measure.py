@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from usher_tables import kit, measure, stimulus, write
+from usher_tables import grids, kit, measure, stimulus, write
 
 CASES = Path(__file__).parent / "cases" / "measure"
 HEADER = Path(__file__).parent / "cases" / "kit" / "header.lib"
@@ -500,6 +500,94 @@ def test_probe_keeps_the_slowest_side_state(tmp_path, conditions, dff, slow):
                                      lambda corner: 250e-12, lambda related, corner: 20e-12)
     chosen, _ = measure.probe_results(job, runs, results)
     assert chosen == {"RESET_B": [states[slow]]}
+
+
+def state_probe(job, delay, transition):
+    """Probe results whose RESET_B delay and transition follow delay(state, corner) and transition(state, corner)."""
+    runs = measure.probe(job)
+    results = {}
+    for state, corner, run in runs:
+        results[run.label] = probe_values(
+            run, lambda measured, output: delay(state, corner) if measured[0] == "RESET_B" else 250e-12,
+            lambda related, output: transition(state, corner) if related == "RESET_B" else 20e-12, job.conditions.vdd)
+    return runs, results
+
+
+BOUND = grids.Bound(0.05, 2e-12)
+
+
+@pytest.mark.parametrize("slow, wide", [(1, 2), (2, 1)])
+def test_probe_adds_the_state_of_the_largest_transition(tmp_path, conditions, dff, slow, wide):
+    # One state is slowest and another has the largest transition, 1.99 ps above, within the 2 ps floor
+    job = probe_job(dff, conditions, tmp_path)
+    states = measure.side_states(dff)["RESET_B"]
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == slow else 200e-12,
+                                lambda state, corner: 21.99e-12 if state == wide else 20e-12)
+    chosen, _ = measure.probe_results(job, runs, results, BOUND)
+    assert chosen == {"RESET_B": sorted([states[slow], states[wide]], key=states.index)}
+
+
+def test_probe_keeps_one_state_where_the_transitions_tie(tmp_path, conditions, dff):
+    # Another state's transition is larger by less than 0.2 %, so the slowest state stands for it
+    job = probe_job(dff, conditions, tmp_path)
+    states = measure.side_states(dff)["RESET_B"]
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == 1 else 200e-12,
+                                lambda state, corner: 20.03e-12 if state == 2 else 20e-12)
+    chosen, _ = measure.probe_results(job, runs, results, BOUND)
+    assert chosen == {"RESET_B": [states[1]]}
+
+
+@pytest.mark.parametrize("own, largest, misses", [
+    (20e-12, 22.01e-12, True), (20e-12, 21.99e-12, False),
+    (100e-12, 105.01e-12, True), (100e-12, 104.99e-12, False)])
+def test_probe_stops_a_transition_past_the_limit_of_the_slowest_state(tmp_path, conditions, dff, own, largest, misses):
+    # Past max(5 %, 2 ps) of the slowest state's own transition at one grid corner, the arc cannot be written
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == 3 else 200e-12,
+                                lambda state, corner: largest if (state, corner) == (0, 2) else own)
+    if not misses:
+        measure.probe_results(job, runs, results, BOUND)
+        return
+    with pytest.raises(measure.MeasureError, match=r"RESET_B to Q \(clear\) fall_transition at input transition 2\.5074 ns, "
+                       r"load 0\.001 pF .* split the arcs of RESET_B by the level of CLK in arcs\.toml"):
+        measure.probe_results(job, runs, results, BOUND)
+
+
+def test_probe_of_a_split_cell_parts_the_clock_levels(tmp_path, conditions, facts):
+    # The clock-low states have transitions 30 % above the slowest, clock-high, state; split by CLK,
+    # each level takes its own slowest state and nothing stops
+    cell = stimulus.cell_kind("sg13g2_dfrbp_1", facts["cells"]["sg13g2_dfrbp_1"]["logic"])
+    job = probe_job(cell, conditions, tmp_path)
+    states = measure.side_states(cell)["RESET_B"]
+    runs, results = state_probe(job, lambda state, corner: 300e-12 + states[state]["CLK"] * 50e-12 + states[state]["D"] * 1e-12,
+                                lambda state, corner: 20e-12 if states[state]["CLK"] else 26e-12)
+    chosen, _ = measure.probe_results(job, runs, results, BOUND)
+    assert chosen == {"RESET_B": [{"CLK": 0, "D": 1}, {"CLK": 1, "D": 1}]}
+
+    # Within one level no split parts them
+    runs, results = state_probe(job, lambda state, corner: 300e-12 + states[state]["D"] * 1e-12,
+                                lambda state, corner: 26e-12 if states[state]["D"] == 0 else 20e-12)
+    with pytest.raises(measure.MeasureError, match="no split of its arcs is known to part them"):
+        measure.probe_results(job, runs, results, BOUND)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_state_gaps_take_the_least_transition_of_tied_states(order):
+    # Two states within 0.2 % of the slowest delay: the gap is taken from the shorter transition of the two
+    delays = [[300e-12], [299.9e-12], [200e-12]]
+    transitions = [[20e-12], [21e-12], [24e-12]]
+    gaps = measure.slowest_state_gaps(delays[::order], transitions[::order], BOUND)
+    assert gaps == [(pytest.approx(24e-12), pytest.approx(20e-12), True)]
+
+
+def test_probe_reads_the_arc_limit_from_the_limits_file(tmp_path, conditions, dff, monkeypatch):
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == 3 else 200e-12,
+                                lambda state, corner: 21.99e-12 if state == 0 else 20e-12)
+    assert len(measure.probe_results(job, runs, results)[0]["RESET_B"]) == 2
+    monkeypatch.setattr(measure, "LIMITS_FILE", tmp_path / "missing.toml")
+    with pytest.raises(grids.GridError, match="cannot read"):
+        measure.probe_results(job, runs, results)
 
 
 def test_probe_keeps_a_state_for_each_corner(tmp_path, conditions, dff):

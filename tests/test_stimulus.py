@@ -95,6 +95,81 @@ def test_flip_flop_sequence_follows_the_logic(facts, conditions):
     assert kinds == [("CLK", "rise"), ("CLK", "rise")] + [("RESET_B", "fall")] * 4
 
 
+def test_reset_arcs_split_by_the_clock_level(facts, conditions):
+    # The arcs file splits RESET_B of sg13g2_dfrbp_1 by CLK: one arc a level and output, and each
+    # measured reset edge carries the level of its side state
+    cell = stimulus.cell_kind("sg13g2_dfrbp_1", logic_of(facts, "sg13g2_dfrbp_1"))
+    assert cell.clock_level == ("RESET_B",)
+    resets = sorted((output, timing_type, when) for related, output, timing_type, _, when in cell.arcs()
+                    if related == "RESET_B")
+    assert resets == [("Q", "clear", (("CLK", 0),)), ("Q", "clear", (("CLK", 1),)),
+                      ("Q_N", "preset", (("CLK", 0),)), ("Q_N", "preset", (("CLK", 1),))]
+    sides = stimulus.side_states(cell)
+    measured = checked_sequence(cell, conditions, sides)
+    whens = [(side, when) for related, _, _, side, when in measured if related == "RESET_B"]
+    assert whens == [(stimulus.side_text(side), (("CLK", side["CLK"]),)) for side in sides["RESET_B"]]
+
+
+def test_unsplit_flip_flop_has_no_when(facts):
+    cell = stimulus.FlipFlop.from_logic("sg13g2_dfrbp_1", logic_of(facts, "sg13g2_dfrbp_1"))
+    assert cell.clock_level == ()
+    assert {when for related, _, _, _, when in cell.arcs() if related == "RESET_B"} == {()}
+
+
+def test_scan_flip_flop_is_not_split(facts):
+    cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic_of(facts, "sg13g2_sdfbbp_1"))
+    assert cell.clock_level == ()
+    assert all("CLK" not in dict(when) for _, _, _, _, when in cell.arcs())
+
+
+def test_clock_level_pins_from_the_arcs_file(tmp_path):
+    path = tmp_path / "arcs.toml"
+    path.write_text('[cell_a]\nclock_level = ["RESET_B"]\n')
+    assert stimulus.clock_level_pins("cell_a", path) == ["RESET_B"]
+    assert stimulus.clock_level_pins("cell_b", path) == []
+    assert stimulus.clock_level_pins("sg13g2_dfrbpq_2") == ["RESET_B"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[cell_a]\nclock_level = "RESET_B"\n', "a list of distinct pin names"),
+    ('[cell_a]\nclock_level = ["RESET_B", "RESET_B"]\n', "a list of distinct pin names"),
+    ('[cell_a]\nclock_level = [1]\n', "a list of distinct pin names"),
+    ('[cell_a]\nclock_levels = ["RESET_B"]\n', "must hold clock_level alone"),
+    ('cell_a = ["RESET_B"]\n', "must hold clock_level alone"),
+    ('[cell_a\nclock_level = ["RESET_B"]\n', "not TOML"),
+])
+def test_garbled_arcs_file_fails(tmp_path, text, message):
+    path = tmp_path / "arcs.toml"
+    path.write_text(text)
+    with pytest.raises(stimulus.MeasureError, match=message):
+        stimulus.clock_level_pins("cell_a", path)
+
+
+def test_missing_arcs_file_fails(tmp_path, facts):
+    with pytest.raises(stimulus.MeasureError, match="cannot read"):
+        stimulus.cell_kind("sg13g2_dfrbp_1", logic_of(facts, "sg13g2_dfrbp_1"), tmp_path / "arcs.toml")
+
+
+@pytest.mark.parametrize("name, pin", [("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_1", "CLK"), ("sg13g2_inv_1", "A")])
+def test_arcs_file_naming_no_asynchronous_pin_fails(tmp_path, facts, name, pin):
+    path = tmp_path / "arcs.toml"
+    path.write_text(f'[{name}]\nclock_level = ["{pin}"]\n')
+    with pytest.raises(stimulus.MeasureError, match=f"{pin} of {name} is not an asynchronous pin"):
+        stimulus.cell_kind(name, logic_of(facts, name), path)
+
+
+def test_latch_split_keeps_the_levels_with_side_states(tmp_path, facts):
+    # With GATE_N low the latch is open and only D high keeps Q at 1, so that level has one state
+    path = tmp_path / "arcs.toml"
+    path.write_text('[sg13g2_dllr_1]\nclock_level = ["RESET_B"]\n')
+    cell = stimulus.cell_kind("sg13g2_dllr_1", logic_of(facts, "sg13g2_dllr_1"), path)
+    assert cell.when_levels("RESET_B") == [{"GATE_N": 0}, {"GATE_N": 1}]
+    assert [side for side in cell.side_states("RESET_B") if side["GATE_N"] == 0] == [{"D": 1, "GATE_N": 0}]
+    cell.side_states = lambda pin: [{"D": 0, "GATE_N": 1}]
+    assert cell.when_levels("RESET_B") == [{"GATE_N": 1}]
+    assert {when for related, _, _, _, when in cell.arcs() if related == "RESET_B"} == {(("GATE_N", 1),)}
+
+
 def test_scan_flip_flop_with_clear_and_set(facts, conditions):
     cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic_of(facts, "sg13g2_sdfbbp_1"))
     assert cell.asynchronous == {"RESET_B": (0, 0), "SET_B": (0, 1)}

@@ -148,30 +148,65 @@ library (usher_slow) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.338891, 0.356821, 0.437238, 0.495184, 0.590291, 0.749408, 1.01383, 1.45366", \
-            "0.374137, 0.39207, 0.47255, 0.530461, 0.625515, 0.78444, 1.04838, 1.48868", \
-            "0.409681, 0.427613, 0.508096, 0.566071, 0.66116, 0.81985, 1.08456, 1.52453", \
-            "0.480376, 0.498308, 0.578774, 0.636713, 0.731878, 0.890605, 1.15497, 1.59506", \
-            "0.604132, 0.622068, 0.702572, 0.760544, 0.855759, 1.01463, 1.27905, 1.7191", \
-            "0.784889, 0.802855, 0.883429, 0.941455, 1.03672, 1.19596, 1.46035, 1.90051", \
-            "1.03074, 1.04876, 1.12944, 1.18748, 1.28282, 1.44197, 1.70645, 2.14698" \
+            "0.331576, 0.35013, 0.431082, 0.488905, 0.584125, 0.743161, 1.00663, 1.44664", \
+            "0.366061, 0.384617, 0.465654, 0.52358, 0.618643, 0.777049, 1.04141, 1.48152", \
+            "0.40056, 0.419121, 0.500167, 0.558046, 0.653055, 0.811692, 1.07573, 1.51533", \
+            "0.45943, 0.477992, 0.559026, 0.616902, 0.711916, 0.870578, 1.13475, 1.57476", \
+            "0.546332, 0.564896, 0.645923, 0.703772, 0.798773, 0.957405, 1.22135, 1.66098", \
+            "0.668326, 0.686904, 0.767947, 0.825793, 0.92082, 1.07958, 1.34335, 1.78351", \
+            "0.834866, 0.853467, 0.934524, 0.992384, 1.08739, 1.24612, 1.51004, 1.95003" \
           );
         }
         fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0234856, 0.0371218, 0.13076, 0.206712, 0.333264, 0.545803, 0.90019, 1.49093", \
-            "0.0234889, 0.0371128, 0.130768, 0.206643, 0.333264, 0.545795, 0.900208, 1.49094", \
-            "0.0234849, 0.0371226, 0.130747, 0.206696, 0.333262, 0.545828, 0.900228, 1.4909", \
-            "0.0234902, 0.0371155, 0.13076, 0.206649, 0.33326, 0.545905, 0.900251, 1.49091", \
-            "0.0235243, 0.0371502, 0.130761, 0.206724, 0.333324, 0.545797, 0.900234, 1.49094", \
-            "0.0236643, 0.037246, 0.130776, 0.206647, 0.333368, 0.545802, 0.900239, 1.49094", \
-            "0.0239499, 0.0374721, 0.130814, 0.206705, 0.33336, 0.545847, 0.900201, 1.49091" \
+            "0.0258306, 0.0391327, 0.131487, 0.207032, 0.333478, 0.545845, 0.900262, 1.49095", \
+            "0.0258318, 0.0391344, 0.131476, 0.207028, 0.333489, 0.545938, 0.900237, 1.49094", \
+            "0.025834, 0.0391348, 0.131508, 0.207035, 0.3335, 0.545896, 0.90027, 1.49093", \
+            "0.0258375, 0.0391319, 0.131486, 0.207041, 0.33341, 0.545903, 0.900238, 1.49092", \
+            "0.0258414, 0.0391341, 0.131492, 0.207031, 0.33341, 0.545835, 0.900215, 1.49095", \
+            "0.0259181, 0.0391853, 0.131523, 0.207029, 0.333428, 0.545832, 0.90026, 1.49095", \
+            "0.0260737, 0.0393151, 0.131512, 0.207049, 0.333409, 0.545839, 0.900244, 1.49096" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.338891, 0.356821, 0.437238, 0.495184, 0.590291, 0.749408, 1.01383, 1.45366", \
+            "0.374137, 0.392069, 0.47255, 0.530461, 0.625515, 0.78444, 1.04838, 1.48868", \
+            "0.409681, 0.427612, 0.508098, 0.566071, 0.66116, 0.81985, 1.08456, 1.52453", \
+            "0.480378, 0.498306, 0.578779, 0.636712, 0.731878, 0.890605, 1.15497, 1.59506", \
+            "0.604132, 0.622072, 0.702573, 0.760545, 0.855759, 1.01463, 1.27905, 1.7191", \
+            "0.78489, 0.802857, 0.883436, 0.941455, 1.03672, 1.19596, 1.46035, 1.90051", \
+            "1.03074, 1.04875, 1.12942, 1.18748, 1.28282, 1.44197, 1.70645, 2.14698" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0234853, 0.0371312, 0.13076, 0.206712, 0.333264, 0.545803, 0.90019, 1.49093", \
+            "0.0234887, 0.0371134, 0.130768, 0.206643, 0.333264, 0.545795, 0.900208, 1.49094", \
+            "0.0234895, 0.0371129, 0.130762, 0.206696, 0.333262, 0.545828, 0.900228, 1.4909", \
+            "0.0234888, 0.0371142, 0.13075, 0.206649, 0.33326, 0.545905, 0.900251, 1.49091", \
+            "0.0235243, 0.0371517, 0.130759, 0.206724, 0.333324, 0.545797, 0.900234, 1.49094", \
+            "0.0236707, 0.0372468, 0.130774, 0.206647, 0.333369, 0.545802, 0.900239, 1.49094", \
+            "0.0239752, 0.0374646, 0.130822, 0.206705, 0.33336, 0.545847, 0.900201, 1.49091" \
           );
         }
       }
