@@ -572,12 +572,18 @@ def test_probe_of_a_split_cell_parts_the_clock_levels(tmp_path, conditions, fact
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slowest_state_gaps_take_the_least_transition_of_tied_states(order):
-    # Two states within 0.2 % of the slowest delay: the gap is taken from the shorter transition of the two
-    delays = [[300e-12], [299.9e-12], [200e-12]]
-    transitions = [[20e-12], [21e-12], [24e-12]]
+def test_slowest_state_gaps_take_the_transition_of_the_slowest_state(order):
+    # The slowest state leads another by 0.03 %: its own transition is the one that signoff reads
+    delays = [[300e-12, 299.9e-12], [299.9e-12, 300e-12], [200e-12, 200e-12]]
+    transitions = [[20e-12, 20e-12], [21e-12, 21e-12], [22.5e-12, 22.01e-12]]
     gaps = measure.slowest_state_gaps(delays[::order], transitions[::order], BOUND)
-    assert gaps == [(pytest.approx(24e-12), pytest.approx(20e-12), True)]
+    assert gaps == [(pytest.approx(22.5e-12), pytest.approx(20e-12), True),
+                    (pytest.approx(22.01e-12), pytest.approx(21e-12), False)]
+
+
+def test_slowest_state_gaps_of_equal_delays_take_the_first():
+    gaps = measure.slowest_state_gaps([[300e-12], [300e-12]], [[20e-12], [23e-12]], BOUND)
+    assert gaps == [(pytest.approx(23e-12), pytest.approx(20e-12), True)]
 
 
 def test_probe_reads_the_arc_limit_from_the_limits_file(tmp_path, conditions, dff, monkeypatch):

@@ -429,15 +429,15 @@ def largest_states(values_by_state, tolerance=SIDE_STATE_TOLERANCE, chosen=()):
     return sorted(chosen)
 
 
-def slowest_state_gaps(delays_by_state, transitions_by_state, bound, tolerance=SIDE_STATE_TOLERANCE):
-    """At each grid corner, the largest transition over the states, the least transition of the states
-    within the tolerance of the slowest delay, and whether the two differ by more than the bound of the latter."""
+def slowest_state_gaps(delays_by_state, transitions_by_state, bound):
+    """At each grid corner, the largest transition over the states, the transition of the state with the
+    largest delay (the first of equal ones), and whether the two differ by more than the bound of the latter."""
     gaps = []
     for corner in range(len(delays_by_state[0])):
         delays = [values[corner] for values in delays_by_state]
         transitions = [values[corner] for values in transitions_by_state]
-        slowest = max(delays)
-        own = min(transition for delay, transition in zip(delays, transitions) if delay >= slowest * (1 - tolerance))
+        slowest = max(range(len(delays)), key=lambda index: (delays[index], -index))
+        own = transitions[slowest]
         largest = max(transitions)
         gaps.append((largest, own, bound.misses(largest, own)))
     return gaps
