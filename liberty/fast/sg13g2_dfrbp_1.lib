@@ -148,17 +148,19 @@ library (usher_fast) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.158995, 0.166705, 0.174921, 0.191339, 0.214183, 0.251974, 0.315485, 0.420253, 0.597269", \
             "0.187583, 0.195296, 0.203517, 0.219944, 0.242833, 0.280649, 0.343845, 0.449857, 0.624425", \
-            "0.211259, 0.220136, 0.228632, 0.245246, 0.268201, 0.305982, 0.369263, 0.474746, 0.650122", \
-            "0.255489, 0.264353, 0.272852, 0.289468, 0.312388, 0.350269, 0.413237, 0.518998, 0.694695", \
-            "0.317027, 0.325859, 0.334344, 0.350953, 0.373888, 0.411721, 0.475254, 0.580456, 0.75601", \
-            "0.400415, 0.409194, 0.417661, 0.434257, 0.457189, 0.495021, 0.558317, 0.663535, 0.839268", \
-            "0.514132, 0.522833, 0.531279, 0.547859, 0.570777, 0.608531, 0.671922, 0.777245, 0.952674" \
+            "0.207422, 0.215132, 0.223352, 0.239784, 0.262647, 0.300461, 0.363724, 0.46867, 0.64501", \
+            "0.236109, 0.24382, 0.252034, 0.268468, 0.291291, 0.329125, 0.392271, 0.497545, 0.67359", \
+            "0.277043, 0.284743, 0.292958, 0.309374, 0.332216, 0.369933, 0.43328, 0.538398, 0.71414", \
+            "0.335503, 0.343196, 0.351402, 0.367807, 0.39065, 0.428402, 0.491503, 0.596981, 0.772201", \
+            "0.42052, 0.428161, 0.436343, 0.452729, 0.47557, 0.513283, 0.576643, 0.682054, 0.857773" \
           );
         }
         fall_transition (delay_sg13g2_dfrbp_1_7x9) {
@@ -166,12 +168,45 @@ library (usher_fast) {
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.012454, 0.0216265, 0.0319039, 0.0537533, 0.0849793, 0.137136, 0.224775, 0.371148, 0.615223", \
-            "0.0124419, 0.0216304, 0.0318987, 0.0537365, 0.0849767, 0.137143, 0.224796, 0.371232, 0.615204", \
-            "0.0124468, 0.0216215, 0.0319214, 0.053744, 0.0849943, 0.137124, 0.224793, 0.371122, 0.615219", \
+            "0.0124419, 0.0216304, 0.0318987, 0.0537365, 0.0849767, 0.137143, 0.224796, 0.371232, 0.615201", \
+            "0.0124468, 0.0216215, 0.0319214, 0.053744, 0.0849943, 0.137124, 0.224793, 0.371122, 0.615194", \
             "0.0124606, 0.0216303, 0.0319161, 0.0537325, 0.08501, 0.137138, 0.224788, 0.371133, 0.615238", \
             "0.0124887, 0.0216425, 0.0319068, 0.0537648, 0.0849946, 0.13719, 0.224852, 0.37114, 0.615224", \
-            "0.0125165, 0.0216664, 0.0319274, 0.0537652, 0.0850031, 0.137165, 0.224793, 0.371149, 0.615189", \
+            "0.0125165, 0.0216664, 0.0319274, 0.0537652, 0.0850031, 0.137165, 0.224793, 0.371149, 0.615155", \
             "0.0126156, 0.0217289, 0.0319705, 0.0538043, 0.0849975, 0.137161, 0.224829, 0.371129, 0.615244" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.151127, 0.159999, 0.1685, 0.1851, 0.208023, 0.245786, 0.309231, 0.415172, 0.590361", \
+            "0.182542, 0.191418, 0.19992, 0.216529, 0.239487, 0.277284, 0.34036, 0.446417, 0.622301", \
+            "0.211268, 0.220146, 0.228643, 0.245256, 0.268211, 0.305993, 0.369272, 0.474758, 0.650132", \
+            "0.255489, 0.264349, 0.272853, 0.289469, 0.31239, 0.35027, 0.41324, 0.519001, 0.694698", \
+            "0.317015, 0.325849, 0.334339, 0.350947, 0.373883, 0.411716, 0.47525, 0.580452, 0.756006", \
+            "0.400401, 0.409182, 0.417651, 0.434247, 0.457182, 0.49501, 0.558308, 0.663526, 0.839259", \
+            "0.514116, 0.522818, 0.531264, 0.547844, 0.570762, 0.608517, 0.671906, 0.777232, 0.95266" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0103762, 0.0204027, 0.0310717, 0.0531928, 0.0846243, 0.136898, 0.22476, 0.371136, 0.615194", \
+            "0.0103784, 0.0204044, 0.0310674, 0.0531987, 0.0846089, 0.136912, 0.224674, 0.371203, 0.615203", \
+            "0.0103945, 0.0204201, 0.0310665, 0.0532242, 0.0846134, 0.13694, 0.224681, 0.371117, 0.615219", \
+            "0.0104178, 0.0204235, 0.0310933, 0.0532021, 0.0846403, 0.136922, 0.224702, 0.371104, 0.615148", \
+            "0.0104951, 0.0204845, 0.0311134, 0.0532353, 0.084612, 0.136946, 0.224713, 0.37112, 0.615179", \
+            "0.0106189, 0.0205703, 0.0311714, 0.0532738, 0.0846542, 0.13694, 0.224682, 0.371108, 0.615189", \
+            "0.0107856, 0.0206497, 0.0312514, 0.0533079, 0.0846679, 0.136907, 0.224691, 0.371093, 0.615148" \
           );
         }
       }
@@ -241,17 +276,19 @@ library (usher_fast) {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_rise (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.129203, 0.151842, 0.168281, 0.193786, 0.223963, 0.270559, 0.347076, 0.472609, 0.683283", \
-            "0.158274, 0.180431, 0.196873, 0.222377, 0.252602, 0.299222, 0.375391, 0.501509, 0.710651", \
-            "0.186998, 0.204577, 0.217932, 0.242208, 0.272415, 0.318983, 0.395237, 0.521328, 0.73177", \
-            "0.231131, 0.248766, 0.262127, 0.2845, 0.312891, 0.358528, 0.434285, 0.560201, 0.770274", \
-            "0.292431, 0.310245, 0.323655, 0.346064, 0.374455, 0.420036, 0.495891, 0.622012, 0.831607", \
-            "0.375436, 0.393556, 0.407056, 0.4295, 0.457895, 0.503505, 0.579296, 0.705378, 0.915424", \
-            "0.488631, 0.507175, 0.520808, 0.543328, 0.571753, 0.617341, 0.693122, 0.819212, 1.02893" \
+            "0.157789, 0.180431, 0.196873, 0.222377, 0.252602, 0.299222, 0.375391, 0.501509, 0.710651", \
+            "0.177626, 0.200262, 0.2167, 0.242208, 0.272415, 0.318983, 0.395237, 0.521328, 0.73177", \
+            "0.206297, 0.228943, 0.245371, 0.270859, 0.301046, 0.347617, 0.423759, 0.549738, 0.75944", \
+            "0.247172, 0.269849, 0.286289, 0.311786, 0.341978, 0.388519, 0.464628, 0.590677, 0.80079", \
+            "0.305551, 0.328266, 0.344702, 0.370191, 0.40038, 0.446944, 0.523045, 0.6491, 0.859072", \
+            "0.390286, 0.413185, 0.429682, 0.455237, 0.485477, 0.532063, 0.60815, 0.734261, 0.944166" \
           );
         }
         rise_transition (delay_sg13g2_dfrbp_1_7x9) {
@@ -265,6 +302,39 @@ library (usher_fast) {
             "0.0243751, 0.0422889, 0.0557279, 0.0802828, 0.115533, 0.177691, 0.285961, 0.469366, 0.77656", \
             "0.0247025, 0.0425189, 0.0559059, 0.0804042, 0.115618, 0.177744, 0.285953, 0.469349, 0.77646", \
             "0.025508, 0.0431435, 0.0564278, 0.080799, 0.11596, 0.17793, 0.286077, 0.469452, 0.776546" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.126875, 0.144459, 0.157823, 0.180209, 0.208598, 0.254151, 0.329967, 0.456027, 0.665586", \
+            "0.158288, 0.175872, 0.189237, 0.211623, 0.240031, 0.285628, 0.361355, 0.487348, 0.697334", \
+            "0.187008, 0.204588, 0.217942, 0.240326, 0.268731, 0.31432, 0.39009, 0.516095, 0.725774", \
+            "0.231131, 0.248768, 0.262128, 0.284502, 0.312893, 0.35853, 0.434288, 0.560205, 0.770278", \
+            "0.292419, 0.310235, 0.32365, 0.346059, 0.37445, 0.420032, 0.495887, 0.622009, 0.831603", \
+            "0.375422, 0.393543, 0.407045, 0.42949, 0.457886, 0.503494, 0.579286, 0.70537, 0.915415", \
+            "0.488615, 0.50716, 0.520793, 0.543313, 0.571739, 0.617327, 0.693108, 0.819198, 1.02892" \
+          );
+        }
+        rise_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0171835, 0.0324741, 0.045652, 0.0714909, 0.108886, 0.173302, 0.283209, 0.467465, 0.77481", \
+            "0.0171945, 0.0324865, 0.0456515, 0.0714945, 0.10889, 0.173272, 0.283195, 0.467465, 0.774869", \
+            "0.0172364, 0.0325309, 0.045684, 0.0715111, 0.108895, 0.173328, 0.283276, 0.467487, 0.774793", \
+            "0.0175357, 0.0327614, 0.04585, 0.0716152, 0.108944, 0.173308, 0.283223, 0.467475, 0.774796", \
+            "0.018148, 0.033227, 0.0461985, 0.0717975, 0.109022, 0.173302, 0.28318, 0.46749, 0.774801", \
+            "0.0190972, 0.0339589, 0.0467717, 0.0721397, 0.109193, 0.173358, 0.283178, 0.467466, 0.774693", \
+            "0.0203655, 0.034967, 0.0475153, 0.0726135, 0.109502, 0.173513, 0.283326, 0.467456, 0.774744" \
           );
         }
       }

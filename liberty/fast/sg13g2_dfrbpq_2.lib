@@ -148,30 +148,65 @@ library (usher_fast) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.142926, 0.150525, 0.183417, 0.206608, 0.244513, 0.308075, 0.41375, 0.589391", \
-            "0.174359, 0.181959, 0.214858, 0.238057, 0.276091, 0.339322, 0.445528, 0.621135", \
-            "0.203118, 0.210715, 0.243619, 0.266815, 0.304787, 0.368196, 0.473675, 0.64989", \
-            "0.247155, 0.254759, 0.287665, 0.310861, 0.348874, 0.41211, 0.518016, 0.693661", \
-            "0.308202, 0.315822, 0.348751, 0.371952, 0.409911, 0.473426, 0.578711, 0.754544", \
-            "0.390674, 0.398316, 0.431272, 0.454463, 0.492462, 0.55573, 0.661092, 0.837331", \
-            "0.502978, 0.51065, 0.543646, 0.566844, 0.604828, 0.668251, 0.773455, 0.949269" \
+            "0.138779, 0.146645, 0.179865, 0.203072, 0.241066, 0.304701, 0.410226, 0.586328", \
+            "0.167102, 0.17497, 0.208206, 0.231419, 0.26944, 0.332655, 0.438435, 0.613622", \
+            "0.186863, 0.194731, 0.227963, 0.251175, 0.289186, 0.352558, 0.458054, 0.633932", \
+            "0.21558, 0.223448, 0.256677, 0.279895, 0.317875, 0.381223, 0.487117, 0.662492", \
+            "0.256508, 0.264385, 0.297626, 0.320829, 0.358754, 0.422275, 0.528053, 0.703433", \
+            "0.314546, 0.322431, 0.355668, 0.378881, 0.41683, 0.480098, 0.585298, 0.761218", \
+            "0.397818, 0.405728, 0.438986, 0.462194, 0.500087, 0.563481, 0.668562, 0.844532" \
           );
         }
         fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.010266, 0.0159686, 0.0543116, 0.0855033, 0.137656, 0.225436, 0.371878, 0.615905", \
-            "0.0102672, 0.0159714, 0.054326, 0.0854795, 0.13766, 0.225458, 0.371902, 0.615932", \
-            "0.0102733, 0.015983, 0.0543263, 0.0854764, 0.13766, 0.225547, 0.371905, 0.615951", \
-            "0.010308, 0.0160033, 0.0543123, 0.0854754, 0.137659, 0.225509, 0.371962, 0.615895", \
-            "0.010385, 0.0160697, 0.0543407, 0.0855113, 0.13766, 0.225432, 0.371836, 0.615895", \
-            "0.0105013, 0.0161705, 0.054361, 0.0855087, 0.137729, 0.225512, 0.371861, 0.615954", \
-            "0.010672, 0.0163197, 0.0544235, 0.08552, 0.137673, 0.225445, 0.371837, 0.615898" \
+            "0.011241, 0.0168571, 0.0546967, 0.0857094, 0.137826, 0.225471, 0.371862, 0.615941", \
+            "0.0112395, 0.0168559, 0.0546949, 0.0856948, 0.137815, 0.225467, 0.371964, 0.61593", \
+            "0.0112437, 0.0168604, 0.0546912, 0.0857058, 0.137763, 0.225472, 0.371839, 0.615902", \
+            "0.011255, 0.0168662, 0.0546999, 0.0857298, 0.137766, 0.225492, 0.371849, 0.616003", \
+            "0.01129, 0.0168958, 0.0547004, 0.0857031, 0.13783, 0.225452, 0.371864, 0.615882", \
+            "0.011347, 0.0169425, 0.0547083, 0.0857117, 0.13778, 0.225486, 0.371879, 0.615899", \
+            "0.0114742, 0.0170519, 0.054745, 0.0857441, 0.137784, 0.225565, 0.371873, 0.615943" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.142926, 0.150525, 0.183416, 0.206595, 0.244528, 0.308075, 0.41375, 0.589391", \
+            "0.174359, 0.181959, 0.21486, 0.238057, 0.276091, 0.339322, 0.445528, 0.621135", \
+            "0.203117, 0.210714, 0.243621, 0.266815, 0.304778, 0.368196, 0.473675, 0.64989", \
+            "0.247155, 0.254757, 0.287667, 0.310848, 0.348842, 0.41211, 0.518016, 0.693661", \
+            "0.308203, 0.315821, 0.348752, 0.371945, 0.409927, 0.473425, 0.578711, 0.754544", \
+            "0.390674, 0.398316, 0.43127, 0.454482, 0.492443, 0.55573, 0.661092, 0.837331", \
+            "0.502977, 0.51065, 0.543643, 0.566847, 0.60481, 0.668251, 0.773454, 0.949269" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0102635, 0.0159673, 0.0543014, 0.0854845, 0.137665, 0.225436, 0.371878, 0.615905", \
+            "0.0102681, 0.0159701, 0.054326, 0.0854795, 0.13766, 0.225458, 0.371902, 0.615932", \
+            "0.0102746, 0.0159826, 0.0543256, 0.0854764, 0.13766, 0.225547, 0.371905, 0.615951", \
+            "0.0103099, 0.0160029, 0.0543166, 0.0854735, 0.137662, 0.225509, 0.371962, 0.615895", \
+            "0.0103868, 0.0160718, 0.0543379, 0.0854872, 0.137661, 0.225432, 0.371836, 0.615895", \
+            "0.0105012, 0.0161634, 0.0543568, 0.085493, 0.137719, 0.225512, 0.371861, 0.615954", \
+            "0.0106762, 0.0163235, 0.0544139, 0.0855152, 0.137685, 0.225445, 0.371837, 0.615898" \
           );
         }
       }

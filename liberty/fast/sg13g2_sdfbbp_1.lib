@@ -457,26 +457,26 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0799694, 0.0898548, 0.0996086, 0.119224, 0.146541, 0.191706, 0.267, 0.393535, 0.60193", \
-            "0.110947, 0.12081, 0.130544, 0.150152, 0.177451, 0.222618, 0.29801, 0.424941, 0.634263", \
-            "0.137204, 0.146478, 0.156029, 0.175496, 0.202762, 0.247859, 0.323094, 0.449201, 0.658522", \
-            "0.174647, 0.18295, 0.19212, 0.211285, 0.238393, 0.283393, 0.358915, 0.4842, 0.694919", \
-            "0.225172, 0.232331, 0.240956, 0.259578, 0.286364, 0.331113, 0.406557, 0.532198, 0.741822", \
-            "0.291243, 0.297239, 0.305269, 0.323059, 0.349327, 0.393784, 0.468705, 0.594078, 0.803672", \
-            "0.375479, 0.380278, 0.387893, 0.404761, 0.430244, 0.47406, 0.548677, 0.673801, 0.883303" \
+            "0.0799782, 0.0898641, 0.0996185, 0.119236, 0.146555, 0.191723, 0.267019, 0.393559, 0.601962", \
+            "0.110959, 0.120823, 0.130558, 0.150167, 0.177468, 0.222638, 0.298035, 0.424978, 0.634307", \
+            "0.137226, 0.146501, 0.156054, 0.175523, 0.202791, 0.247891, 0.323172, 0.449245, 0.658566", \
+            "0.174693, 0.182998, 0.192172, 0.211338, 0.238449, 0.283455, 0.358985, 0.484282, 0.695017", \
+            "0.22527, 0.232436, 0.241063, 0.259688, 0.286478, 0.331233, 0.406686, 0.53235, 0.741985", \
+            "0.291432, 0.297448, 0.305485, 0.323278, 0.349552, 0.394015, 0.468944, 0.594329, 0.803965", \
+            "0.375803, 0.380647, 0.388272, 0.405154, 0.430646, 0.474472, 0.549109, 0.674237, 0.883771" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0114631, 0.0240189, 0.0376731, 0.0659933, 0.105831, 0.171823, 0.282465, 0.466784, 0.774106", \
-            "0.01153, 0.0240519, 0.0377134, 0.065982, 0.105812, 0.171828, 0.282423, 0.466855, 0.774157", \
-            "0.012201, 0.0243951, 0.0379114, 0.0660783, 0.105863, 0.171889, 0.282445, 0.466777, 0.774108", \
-            "0.0138047, 0.0253009, 0.0384053, 0.0663199, 0.105988, 0.171901, 0.282425, 0.46678, 0.77418", \
-            "0.0165603, 0.0271402, 0.0394413, 0.0667622, 0.106206, 0.172075, 0.282539, 0.466784, 0.774158", \
-            "0.0203852, 0.0303885, 0.0414375, 0.0676659, 0.106651, 0.172328, 0.282742, 0.46689, 0.774151", \
-            "0.0255, 0.03558, 0.0452668, 0.0695686, 0.107651, 0.172946, 0.283091, 0.467176, 0.774172" \
+            "0.0114723, 0.0240189, 0.0376736, 0.0659934, 0.105831, 0.171823, 0.282465, 0.466784, 0.774106", \
+            "0.0115321, 0.024052, 0.0377143, 0.065982, 0.105812, 0.171828, 0.282423, 0.466855, 0.774158", \
+            "0.0122013, 0.0243961, 0.0379084, 0.0660787, 0.105864, 0.171889, 0.282445, 0.466777, 0.774108", \
+            "0.0138064, 0.0253049, 0.0384091, 0.0663215, 0.105988, 0.171901, 0.282433, 0.46678, 0.77418", \
+            "0.0165587, 0.0271424, 0.039449, 0.0667597, 0.106206, 0.172078, 0.282539, 0.466784, 0.774158", \
+            "0.0203868, 0.03039, 0.0414382, 0.0676587, 0.106655, 0.172329, 0.282742, 0.466892, 0.774153", \
+            "0.0255019, 0.03558, 0.0452739, 0.0695717, 0.107651, 0.172946, 0.283091, 0.467176, 0.774172" \
           );
         }
       }
@@ -490,11 +490,11 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0781199, 0.0880326, 0.0978229, 0.117437, 0.144723, 0.189869, 0.265313, 0.391774, 0.599942", \
-            "0.108818, 0.118699, 0.128459, 0.148067, 0.175351, 0.220511, 0.295862, 0.42255, 0.631865", \
-            "0.134112, 0.14339, 0.152954, 0.172402, 0.199631, 0.244699, 0.319938, 0.445995, 0.655616", \
-            "0.169461, 0.177789, 0.187012, 0.206188, 0.233272, 0.278194, 0.35365, 0.478892, 0.689515", \
-            "0.214345, 0.221897, 0.23078, 0.249668, 0.276576, 0.321477, 0.396599, 0.521774, 0.731483", \
+            "0.0781204, 0.0880335, 0.0978229, 0.117437, 0.144727, 0.189869, 0.265314, 0.391794, 0.599952", \
+            "0.108818, 0.118699, 0.128459, 0.148068, 0.175344, 0.220514, 0.29586, 0.422401, 0.631875", \
+            "0.134112, 0.143391, 0.152955, 0.172411, 0.199665, 0.2447, 0.319939, 0.445996, 0.655616", \
+            "0.169462, 0.177788, 0.187019, 0.206194, 0.233273, 0.278193, 0.353651, 0.478892, 0.689515", \
+            "0.214346, 0.221896, 0.230785, 0.249662, 0.276553, 0.321477, 0.396585, 0.521774, 0.731473", \
             "0.271022, 0.277439, 0.28566, 0.303789, 0.330255, 0.374748, 0.449785, 0.575671, 0.784488", \
             "0.340959, 0.345709, 0.353276, 0.370445, 0.396282, 0.440263, 0.514955, 0.640234, 0.849256" \
           );
@@ -503,8 +503,8 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0113526, 0.0239952, 0.0376599, 0.0659426, 0.105757, 0.171762, 0.282406, 0.466759, 0.774111", \
-            "0.0114051, 0.0240202, 0.0376662, 0.0659643, 0.105748, 0.171749, 0.282388, 0.466841, 0.774168", \
+            "0.0113526, 0.0239921, 0.0376599, 0.0659426, 0.105757, 0.171762, 0.282406, 0.466759, 0.774111", \
+            "0.0114025, 0.0240202, 0.0376662, 0.0659643, 0.105748, 0.171749, 0.282377, 0.466841, 0.774168", \
             "0.0120566, 0.0243546, 0.0378415, 0.0660313, 0.105781, 0.171767, 0.282421, 0.466756, 0.774104", \
             "0.0135232, 0.0251326, 0.0382862, 0.0662289, 0.105854, 0.17181, 0.282361, 0.466787, 0.774166", \
             "0.0159193, 0.0266788, 0.0391402, 0.0666012, 0.106043, 0.171898, 0.282421, 0.466788, 0.774114", \
@@ -523,26 +523,26 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.103181, 0.112048, 0.120552, 0.137203, 0.160161, 0.198161, 0.26166, 0.36746, 0.542725", \
-            "0.125535, 0.134398, 0.142897, 0.15953, 0.182514, 0.220398, 0.283779, 0.388791, 0.564811", \
-            "0.146481, 0.155102, 0.163533, 0.180103, 0.203052, 0.240861, 0.304293, 0.409667, 0.584757", \
-            "0.179472, 0.187486, 0.195747, 0.212192, 0.235057, 0.27279, 0.336084, 0.441516, 0.617448", \
-            "0.228129, 0.235082, 0.243014, 0.259182, 0.281891, 0.31949, 0.38273, 0.488176, 0.663657", \
-            "0.296857, 0.302219, 0.309668, 0.325302, 0.347695, 0.385139, 0.448006, 0.552848, 0.728756", \
-            "0.389861, 0.392894, 0.399833, 0.414804, 0.436537, 0.473507, 0.536153, 0.640879, 0.816195" \
+            "0.103182, 0.112049, 0.120552, 0.137203, 0.160165, 0.198161, 0.261669, 0.367462, 0.542725", \
+            "0.125536, 0.134398, 0.142897, 0.15953, 0.182509, 0.220398, 0.283781, 0.38878, 0.564816", \
+            "0.146481, 0.155103, 0.163533, 0.180107, 0.203047, 0.24086, 0.304294, 0.409667, 0.584757", \
+            "0.179472, 0.187486, 0.195748, 0.212192, 0.235061, 0.27279, 0.336084, 0.44152, 0.617449", \
+            "0.228131, 0.23508, 0.243014, 0.259182, 0.281881, 0.3195, 0.38273, 0.488176, 0.663657", \
+            "0.296859, 0.302217, 0.30967, 0.325305, 0.347693, 0.385123, 0.448006, 0.552848, 0.728756", \
+            "0.389861, 0.392899, 0.399833, 0.414799, 0.436544, 0.473521, 0.536153, 0.640879, 0.816195" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0115781, 0.0215686, 0.0320353, 0.0539942, 0.0853145, 0.137527, 0.225267, 0.371763, 0.615734", \
-            "0.0115891, 0.0215666, 0.0320534, 0.053997, 0.0853123, 0.137555, 0.225311, 0.371651, 0.615658", \
-            "0.0119367, 0.021793, 0.032205, 0.0540996, 0.0853281, 0.137543, 0.225386, 0.371751, 0.615726", \
-            "0.0129802, 0.0224831, 0.0326791, 0.0543629, 0.0854876, 0.137662, 0.225395, 0.371687, 0.615702", \
-            "0.0151615, 0.0239848, 0.0336802, 0.0549951, 0.0858915, 0.137836, 0.225415, 0.371781, 0.615754", \
-            "0.0190091, 0.0270371, 0.0358372, 0.056284, 0.086738, 0.138462, 0.225725, 0.37185, 0.615708", \
-            "0.0248546, 0.0323992, 0.0400073, 0.0587394, 0.0882751, 0.139428, 0.226535, 0.372307, 0.615885" \
+            "0.0115807, 0.0215693, 0.0320353, 0.0539942, 0.0853146, 0.137527, 0.225267, 0.371763, 0.615734", \
+            "0.0115941, 0.0215666, 0.0320534, 0.053997, 0.0853123, 0.137555, 0.225311, 0.371651, 0.615658", \
+            "0.0119368, 0.0217927, 0.032205, 0.0540996, 0.0853287, 0.137539, 0.225386, 0.371751, 0.615726", \
+            "0.0129784, 0.0224831, 0.0326877, 0.0543754, 0.0854876, 0.137662, 0.225395, 0.371687, 0.615702", \
+            "0.015171, 0.0239801, 0.0336818, 0.0549951, 0.0859016, 0.13784, 0.225416, 0.371781, 0.615754", \
+            "0.0190277, 0.027062, 0.0358372, 0.056284, 0.0867384, 0.138462, 0.225725, 0.37185, 0.615708", \
+            "0.0248858, 0.0324339, 0.0400092, 0.0587394, 0.0882751, 0.139434, 0.226535, 0.372307, 0.615885" \
           );
         }
       }
@@ -649,26 +649,26 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0539888, 0.0690159, 0.0804701, 0.100454, 0.126207, 0.165636, 0.229646, 0.33521, 0.510756", \
-            "0.084921, 0.0998477, 0.111307, 0.131456, 0.157178, 0.196545, 0.260549, 0.366074, 0.541607", \
-            "0.108419, 0.125352, 0.137547, 0.158345, 0.183862, 0.222891, 0.28674, 0.392272, 0.568039", \
-            "0.140914, 0.161303, 0.175345, 0.197969, 0.224014, 0.263259, 0.326987, 0.432429, 0.608037", \
-            "0.184441, 0.209551, 0.226828, 0.252401, 0.279662, 0.319417, 0.383287, 0.488923, 0.664579", \
-            "0.241713, 0.272541, 0.294182, 0.324319, 0.35434, 0.395763, 0.460193, 0.56588, 0.741539", \
-            "0.315618, 0.353056, 0.379417, 0.415904, 0.451112, 0.496712, 0.563744, 0.670959, 0.847674" \
+            "0.0539939, 0.0690253, 0.0804813, 0.100471, 0.126222, 0.165636, 0.229646, 0.33521, 0.510756", \
+            "0.0849288, 0.0998607, 0.111322, 0.131476, 0.157196, 0.196545, 0.260549, 0.366074, 0.541607", \
+            "0.108436, 0.125374, 0.137572, 0.158374, 0.183888, 0.222917, 0.28674, 0.392272, 0.568039", \
+            "0.140957, 0.161351, 0.175396, 0.19802, 0.22406, 0.263306, 0.327039, 0.432489, 0.608109", \
+            "0.184549, 0.209654, 0.226934, 0.252492, 0.279744, 0.319498, 0.383372, 0.489021, 0.66469", \
+            "0.241954, 0.272751, 0.294372, 0.324476, 0.354478, 0.395897, 0.460332, 0.566029, 0.741703", \
+            "0.316075, 0.353442, 0.37974, 0.416166, 0.451344, 0.496929, 0.56396, 0.671183, 0.847912" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0138848, 0.0262329, 0.0378266, 0.0608189, 0.092052, 0.142936, 0.22806, 0.372224, 0.615718", \
-            "0.014687, 0.0266679, 0.0382439, 0.0609393, 0.0920799, 0.142861, 0.227937, 0.372301, 0.615802", \
-            "0.0184165, 0.0301325, 0.0411098, 0.0624283, 0.0927172, 0.142993, 0.227777, 0.372151, 0.615704", \
-            "0.0245362, 0.0371394, 0.0478063, 0.0676193, 0.0963587, 0.145044, 0.228514, 0.372358, 0.61582", \
-            "0.0337784, 0.0484638, 0.0590038, 0.0772958, 0.103512, 0.14951, 0.23084, 0.373701, 0.616539", \
-            "0.0468871, 0.0645613, 0.0756198, 0.0949268, 0.117914, 0.159046, 0.235708, 0.375778, 0.617895", \
-            "0.0646406, 0.0858166, 0.10143, 0.123996, 0.144262, 0.179155, 0.248467, 0.383559, 0.622386" \
+            "0.0138898, 0.0262368, 0.0378299, 0.0608197, 0.0920557, 0.142936, 0.22806, 0.372224, 0.615718", \
+            "0.0146928, 0.0266727, 0.03825, 0.0609393, 0.0920799, 0.142861, 0.227951, 0.372301, 0.615802", \
+            "0.018428, 0.0301423, 0.0411149, 0.0624515, 0.0927172, 0.142993, 0.227777, 0.372151, 0.615704", \
+            "0.0245581, 0.0371495, 0.0478179, 0.0676193, 0.0963587, 0.145044, 0.228514, 0.372358, 0.61582", \
+            "0.0338193, 0.0484706, 0.0590077, 0.0772958, 0.103512, 0.14951, 0.23084, 0.373701, 0.616539", \
+            "0.04691, 0.064564, 0.0756208, 0.0949332, 0.117914, 0.159046, 0.235708, 0.375778, 0.617895", \
+            "0.0646394, 0.0858007, 0.10144, 0.124008, 0.144262, 0.179169, 0.248467, 0.383559, 0.622387" \
           );
         }
       }
@@ -682,12 +682,12 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0524388, 0.0672186, 0.0784701, 0.0975938, 0.122179, 0.160773, 0.224082, 0.329404, 0.504884", \
-            "0.0830752, 0.0977659, 0.108992, 0.128064, 0.152739, 0.191353, 0.254662, 0.359911, 0.535302", \
-            "0.105692, 0.122302, 0.134146, 0.153388, 0.177981, 0.216495, 0.279861, 0.385162, 0.560877", \
-            "0.136653, 0.156402, 0.169273, 0.189833, 0.214738, 0.253249, 0.316549, 0.42197, 0.597246", \
+            "0.0524392, 0.0672194, 0.0784701, 0.0975938, 0.122179, 0.160773, 0.224082, 0.329404, 0.504884", \
+            "0.0830751, 0.097766, 0.108993, 0.128064, 0.152739, 0.191353, 0.254662, 0.359911, 0.535302", \
+            "0.105694, 0.122302, 0.134147, 0.153388, 0.177981, 0.216495, 0.279861, 0.385162, 0.560877", \
+            "0.136652, 0.1564, 0.169276, 0.189833, 0.214738, 0.253249, 0.316549, 0.42197, 0.597246", \
             "0.177181, 0.200221, 0.215068, 0.23857, 0.263783, 0.302113, 0.365323, 0.470759, 0.646312", \
-            "0.227454, 0.253425, 0.273492, 0.299552, 0.325017, 0.363104, 0.425996, 0.530915, 0.706815", \
+            "0.227453, 0.253425, 0.273492, 0.299552, 0.325017, 0.363104, 0.425996, 0.530915, 0.706815", \
             "0.284726, 0.319659, 0.343325, 0.371005, 0.39642, 0.434098, 0.496509, 0.60136, 0.776676" \
           );
         }
@@ -695,11 +695,11 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013576, 0.0257925, 0.0370686, 0.058854, 0.088758, 0.139099, 0.225217, 0.370885, 0.614762", \
-            "0.0145512, 0.0262594, 0.0373397, 0.0588823, 0.0886447, 0.139, 0.225207, 0.370796, 0.614867", \
-            "0.0181261, 0.0295635, 0.0398937, 0.0601546, 0.0890567, 0.138877, 0.225048, 0.370755, 0.614782", \
-            "0.0237786, 0.0358059, 0.0456831, 0.0640868, 0.0911037, 0.139694, 0.225261, 0.370874, 0.614841", \
-            "0.0315501, 0.04557, 0.0551401, 0.0705472, 0.0943895, 0.140743, 0.225874, 0.371265, 0.615131", \
+            "0.0135761, 0.0257925, 0.0370686, 0.058854, 0.088758, 0.139099, 0.225217, 0.370885, 0.614762", \
+            "0.0145514, 0.0262594, 0.0373397, 0.0588823, 0.0886447, 0.139, 0.225207, 0.370796, 0.614867", \
+            "0.0181243, 0.0295635, 0.0398937, 0.0601546, 0.0890567, 0.138877, 0.225048, 0.370755, 0.614782", \
+            "0.0237779, 0.0358059, 0.0456831, 0.0640868, 0.0911037, 0.139694, 0.225261, 0.370874, 0.614841", \
+            "0.0315516, 0.04557, 0.0551401, 0.0705472, 0.0943895, 0.140743, 0.225874, 0.371265, 0.615131", \
             "0.0415588, 0.0588542, 0.0676992, 0.0790922, 0.0984564, 0.142054, 0.226204, 0.371481, 0.615533", \
             "0.0564583, 0.0756644, 0.0821902, 0.0883672, 0.102714, 0.14337, 0.226564, 0.371687, 0.615646" \
           );
@@ -715,26 +715,26 @@ library (usher_fast) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0733796, 0.0916709, 0.105659, 0.129497, 0.158933, 0.205882, 0.282438, 0.408553, 0.61806", \
-            "0.0957991, 0.113968, 0.127896, 0.151695, 0.181159, 0.227953, 0.304499, 0.430512, 0.640493", \
-            "0.115289, 0.13454, 0.148874, 0.172797, 0.202174, 0.248944, 0.32547, 0.451454, 0.661217", \
-            "0.144896, 0.166558, 0.182213, 0.207433, 0.23724, 0.28395, 0.360353, 0.486316, 0.696023", \
-            "0.187419, 0.213333, 0.231698, 0.259628, 0.290505, 0.33701, 0.413647, 0.53972, 0.749394", \
-            "0.246742, 0.278837, 0.301944, 0.335804, 0.369816, 0.417419, 0.494033, 0.620099, 0.8298", \
-            "0.327669, 0.366903, 0.396514, 0.440489, 0.481942, 0.534145, 0.613715, 0.741594, 0.952369" \
+            "0.0733801, 0.091671, 0.105659, 0.129497, 0.158933, 0.205882, 0.282438, 0.408553, 0.61806", \
+            "0.0957991, 0.113968, 0.127897, 0.151695, 0.181157, 0.227953, 0.304506, 0.430512, 0.640493", \
+            "0.115289, 0.134541, 0.148874, 0.172797, 0.202174, 0.248944, 0.32547, 0.451454, 0.661217", \
+            "0.144896, 0.166557, 0.182213, 0.207432, 0.237247, 0.283952, 0.360367, 0.486316, 0.696023", \
+            "0.187419, 0.213333, 0.231698, 0.259627, 0.290503, 0.337011, 0.413647, 0.53972, 0.749395", \
+            "0.246743, 0.278837, 0.301948, 0.335806, 0.369816, 0.417423, 0.494033, 0.620099, 0.8298", \
+            "0.327669, 0.366906, 0.396514, 0.440489, 0.48194, 0.53415, 0.613715, 0.741594, 0.952369" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0179311, 0.0337326, 0.0478074, 0.0744153, 0.112898, 0.176976, 0.285449, 0.467793, 0.774349", \
-            "0.0180326, 0.0338096, 0.0478731, 0.074453, 0.112883, 0.17696, 0.285404, 0.467759, 0.774365", \
-            "0.020077, 0.0357627, 0.0493042, 0.0751402, 0.113132, 0.176941, 0.285325, 0.467743, 0.77435", \
-            "0.0240275, 0.040607, 0.0540374, 0.0786123, 0.115431, 0.178072, 0.28564, 0.46768, 0.774406", \
-            "0.0312192, 0.0499726, 0.0635478, 0.086228, 0.120509, 0.181036, 0.287172, 0.468439, 0.774667", \
-            "0.0427809, 0.0658319, 0.0813245, 0.102683, 0.132532, 0.188529, 0.29076, 0.4699, 0.775525", \
-            "0.0604615, 0.0895608, 0.109435, 0.132869, 0.158767, 0.208281, 0.303186, 0.477204, 0.77978" \
+            "0.0179311, 0.0337343, 0.0478074, 0.0744153, 0.112898, 0.176976, 0.285449, 0.467793, 0.774349", \
+            "0.0180329, 0.0338099, 0.0478768, 0.0744524, 0.112887, 0.17696, 0.285404, 0.467759, 0.774365", \
+            "0.0200773, 0.0357623, 0.0493042, 0.0751409, 0.113132, 0.176941, 0.285325, 0.467743, 0.77435", \
+            "0.0240289, 0.0406071, 0.0540374, 0.0786231, 0.115462, 0.178072, 0.285651, 0.46768, 0.774406", \
+            "0.0312168, 0.0499759, 0.0635493, 0.0862477, 0.120509, 0.181044, 0.287172, 0.468439, 0.774667", \
+            "0.0427809, 0.0658326, 0.0813245, 0.102683, 0.132532, 0.188573, 0.29076, 0.4699, 0.775525", \
+            "0.0604667, 0.0895723, 0.109435, 0.132881, 0.158767, 0.208299, 0.303187, 0.477204, 0.779781" \
           );
         }
       }

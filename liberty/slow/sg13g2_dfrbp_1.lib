@@ -148,30 +148,65 @@ library (usher_slow) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.381544, 0.399831, 0.420019, 0.4608, 0.51813, 0.612692, 0.770967, 1.03444, 1.4749", \
-            "0.416216, 0.434531, 0.454726, 0.495619, 0.552768, 0.647373, 0.805644, 1.06956, 1.50952", \
-            "0.450979, 0.469288, 0.489502, 0.530389, 0.587629, 0.682185, 0.840277, 1.10457, 1.54387", \
-            "0.510139, 0.528451, 0.548646, 0.589547, 0.646713, 0.741106, 0.899547, 1.16332, 1.60329", \
-            "0.624876, 0.646295, 0.667259, 0.708662, 0.766115, 0.860841, 1.01951, 1.28396, 1.72399", \
-            "0.806569, 0.827915, 0.84887, 0.890275, 0.947771, 1.04252, 1.20162, 1.4659, 1.90582", \
-            "1.05476, 1.07596, 1.09688, 1.13831, 1.19585, 1.29082, 1.44997, 1.71419, 2.15464" \
+            "0.381544, 0.399831, 0.420023, 0.460812, 0.518164, 0.612692, 0.770967, 1.03444, 1.4749", \
+            "0.416217, 0.434533, 0.454726, 0.495627, 0.552766, 0.647373, 0.805644, 1.06956, 1.50952", \
+            "0.450979, 0.469284, 0.489494, 0.530384, 0.58763, 0.682185, 0.840277, 1.10457, 1.54387", \
+            "0.510139, 0.528452, 0.54865, 0.589527, 0.646685, 0.741106, 0.899547, 1.16332, 1.60329", \
+            "0.597076, 0.615377, 0.635571, 0.676466, 0.73358, 0.82812, 0.98668, 1.25013, 1.6901", \
+            "0.71897, 0.737251, 0.757451, 0.798289, 0.85547, 0.950026, 1.10841, 1.37238, 1.81192", \
+            "0.885818, 0.904059, 0.924227, 0.965066, 1.02221, 1.11662, 1.27523, 1.53854, 1.9786" \
           );
         }
         fall_transition (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0289083, 0.05133, 0.076583, 0.129852, 0.205631, 0.332025, 0.544322, 0.898628, 1.48937", \
-            "0.0288857, 0.0513237, 0.076571, 0.129792, 0.20563, 0.332046, 0.544421, 0.898621, 1.48935", \
-            "0.0288892, 0.0513698, 0.0765539, 0.129795, 0.205628, 0.332043, 0.544334, 0.898656, 1.48933", \
-            "0.0288885, 0.0513459, 0.0765636, 0.129822, 0.205644, 0.332018, 0.544338, 0.898619, 1.48934", \
-            "0.0289423, 0.0513713, 0.0765646, 0.129799, 0.20563, 0.332023, 0.544413, 0.898652, 1.48935", \
-            "0.0289749, 0.0513719, 0.0765733, 0.129848, 0.205635, 0.332037, 0.544372, 0.898648, 1.48936", \
-            "0.0290489, 0.0514395, 0.0766218, 0.129837, 0.205695, 0.332039, 0.544397, 0.898652, 1.48935" \
+            "0.0289135, 0.0513712, 0.0765882, 0.129858, 0.205633, 0.332028, 0.544322, 0.898617, 1.48937", \
+            "0.0288981, 0.0513273, 0.0765716, 0.129793, 0.20563, 0.332046, 0.544421, 0.898621, 1.48934", \
+            "0.0288892, 0.051371, 0.0765574, 0.129797, 0.20563, 0.332042, 0.544334, 0.898658, 1.48933", \
+            "0.028891, 0.0513389, 0.0765648, 0.129858, 0.205662, 0.332018, 0.544338, 0.89862, 1.48933", \
+            "0.0289486, 0.0513737, 0.0765679, 0.1298, 0.205633, 0.332023, 0.544414, 0.898652, 1.48933", \
+            "0.0289861, 0.0513799, 0.0766081, 0.129854, 0.205638, 0.332041, 0.544372, 0.898648, 1.48936", \
+            "0.0290748, 0.0514612, 0.0766533, 0.12988, 0.205694, 0.332042, 0.5444, 0.898652, 1.48935" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.359653, 0.381054, 0.401999, 0.443308, 0.500722, 0.595414, 0.754368, 1.01859, 1.45859", \
+            "0.394905, 0.416325, 0.437286, 0.478694, 0.536051, 0.630654, 0.789664, 1.05343, 1.4935", \
+            "0.430438, 0.451854, 0.472812, 0.514214, 0.571652, 0.666276, 0.824593, 1.08941, 1.52952", \
+            "0.501098, 0.522519, 0.543478, 0.584862, 0.642333, 0.737022, 0.895368, 1.15967, 1.59975", \
+            "0.624883, 0.646304, 0.667266, 0.708662, 0.766146, 0.860851, 1.01953, 1.28397, 1.724", \
+            "0.806557, 0.827913, 0.848866, 0.89028, 0.947739, 1.04252, 1.20161, 1.4659, 1.90582", \
+            "1.05474, 1.07595, 1.09686, 1.13826, 1.19583, 1.2908, 1.44995, 1.71417, 2.15462" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0239601, 0.0485626, 0.0746733, 0.128689, 0.204904, 0.331637, 0.544216, 0.898628, 1.48936", \
+            "0.0239545, 0.0485983, 0.0746814, 0.128648, 0.204885, 0.331627, 0.544237, 0.898589, 1.48935", \
+            "0.0239633, 0.0485645, 0.0746772, 0.128631, 0.204917, 0.331626, 0.544165, 0.898589, 1.48932", \
+            "0.0239699, 0.0485771, 0.074687, 0.128652, 0.204903, 0.331698, 0.544186, 0.898609, 1.48934", \
+            "0.0239837, 0.0485931, 0.0746879, 0.128627, 0.204889, 0.331619, 0.544215, 0.898627, 1.48935", \
+            "0.0241338, 0.0486675, 0.0747414, 0.128661, 0.20488, 0.331638, 0.544238, 0.898629, 1.48936", \
+            "0.0244305, 0.0488416, 0.0748298, 0.12871, 0.204914, 0.331726, 0.544222, 0.898576, 1.48932" \
           );
         }
       }
@@ -241,30 +276,65 @@ library (usher_slow) {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_rise (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.310294, 0.365103, 0.40364, 0.463357, 0.535881, 0.649446, 0.837034, 1.1475, 1.66599", \
-            "0.344966, 0.399805, 0.438343, 0.498179, 0.570514, 0.684138, 0.871247, 1.18294, 1.70081", \
-            "0.379728, 0.434558, 0.473114, 0.532945, 0.605347, 0.718969, 0.906257, 1.2174, 1.73508", \
-            "0.444632, 0.493719, 0.532251, 0.592084, 0.664449, 0.777947, 0.965519, 1.27674, 1.79479", \
-            "0.568347, 0.609104, 0.640232, 0.693338, 0.762399, 0.874641, 1.06169, 1.37275, 1.89089", \
-            "0.74954, 0.790702, 0.821926, 0.875058, 0.944159, 1.05644, 1.24365, 1.55489, 2.07333", \
-            "0.996675, 1.03878, 1.07025, 1.12351, 1.19265, 1.30501, 1.49236, 1.80385, 2.32214" \
+            "0.310295, 0.365106, 0.403641, 0.463374, 0.53588, 0.649446, 0.837034, 1.1475, 1.66599", \
+            "0.344967, 0.399805, 0.438342, 0.498183, 0.570513, 0.684138, 0.871247, 1.18294, 1.70081", \
+            "0.379728, 0.43456, 0.473113, 0.532944, 0.605342, 0.71897, 0.906257, 1.2174, 1.73509", \
+            "0.438891, 0.493721, 0.532254, 0.592067, 0.664412, 0.777947, 0.965519, 1.27674, 1.79479", \
+            "0.525786, 0.580638, 0.619167, 0.67897, 0.751311, 0.864863, 1.05226, 1.36346, 1.88126", \
+            "0.647503, 0.702498, 0.741061, 0.800853, 0.87319, 0.98675, 1.17409, 1.48535, 2.00322", \
+            "0.813982, 0.869272, 0.907907, 0.967733, 1.04007, 1.15364, 1.34106, 1.65218, 2.17006" \
           );
         }
         rise_transition (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0579002, 0.0985216, 0.129247, 0.187555, 0.273577, 0.425471, 0.688474, 1.13196, 1.87295", \
-            "0.0578965, 0.0985163, 0.129247, 0.187565, 0.273631, 0.425444, 0.688493, 1.13196, 1.87294", \
-            "0.057902, 0.098515, 0.129261, 0.18754, 0.273554, 0.425461, 0.688435, 1.13199, 1.87296", \
-            "0.0579011, 0.0985188, 0.12929, 0.187564, 0.273664, 0.42544, 0.688434, 1.13196, 1.87295", \
-            "0.0579847, 0.0986217, 0.12934, 0.187604, 0.273594, 0.42553, 0.688481, 1.13196, 1.87294", \
-            "0.0583234, 0.0988427, 0.12952, 0.187724, 0.273575, 0.425397, 0.688351, 1.13193, 1.87296", \
-            "0.0592798, 0.0994757, 0.130005, 0.188037, 0.273815, 0.425467, 0.688348, 1.13174, 1.87275" \
+            "0.0579211, 0.0985381, 0.129256, 0.187567, 0.273579, 0.425471, 0.688478, 1.13196, 1.87294", \
+            "0.0579111, 0.0985219, 0.129276, 0.187565, 0.273633, 0.425444, 0.688493, 1.13196, 1.87294", \
+            "0.0579175, 0.0985269, 0.129267, 0.187544, 0.273555, 0.425468, 0.688436, 1.13199, 1.87296", \
+            "0.0579185, 0.0985346, 0.129292, 0.187563, 0.273667, 0.425443, 0.688435, 1.13196, 1.87295", \
+            "0.0580358, 0.0986463, 0.129355, 0.187611, 0.273608, 0.425531, 0.688481, 1.13196, 1.87294", \
+            "0.0584408, 0.0989215, 0.129571, 0.187748, 0.273584, 0.4254, 0.688351, 1.13193, 1.87296", \
+            "0.0594548, 0.0996148, 0.130107, 0.188092, 0.273837, 0.425483, 0.688353, 1.13174, 1.87275" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.303214, 0.343917, 0.37505, 0.428079, 0.497188, 0.609382, 0.7964, 1.1075, 1.62528", \
+            "0.338467, 0.379187, 0.410325, 0.463452, 0.532474, 0.644605, 0.831554, 1.14253, 1.66034", \
+            "0.373996, 0.414713, 0.445852, 0.498965, 0.568051, 0.680203, 0.867091, 1.17815, 1.69631", \
+            "0.444655, 0.48537, 0.516495, 0.569594, 0.638656, 0.750857, 0.937722, 1.24899, 1.76682", \
+            "0.568353, 0.609114, 0.64024, 0.693338, 0.762433, 0.874653, 1.0617, 1.37276, 1.8909", \
+            "0.749529, 0.790699, 0.821925, 0.875047, 0.944143, 1.05644, 1.24364, 1.55488, 2.07332", \
+            "0.996652, 1.03876, 1.07024, 1.12349, 1.19263, 1.30499, 1.49234, 1.80383, 2.32213" \
+          );
+        }
+        rise_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0391237, 0.074645, 0.105896, 0.168563, 0.260074, 0.416721, 0.68267, 1.12725, 1.86842", \
+            "0.0391136, 0.0746568, 0.105905, 0.168577, 0.260001, 0.416754, 0.682764, 1.12729, 1.86845", \
+            "0.0391129, 0.0746401, 0.105945, 0.168572, 0.260108, 0.416768, 0.682667, 1.12724, 1.86844", \
+            "0.0391508, 0.0746574, 0.105929, 0.168613, 0.260053, 0.416779, 0.682686, 1.12728, 1.8684", \
+            "0.0394868, 0.0748826, 0.106064, 0.168668, 0.260104, 0.4167, 0.682692, 1.12722, 1.86842", \
+            "0.0407366, 0.0757468, 0.10665, 0.168936, 0.260086, 0.41667, 0.68269, 1.12721, 1.86838", \
+            "0.0432764, 0.0774777, 0.10786, 0.169589, 0.26038, 0.416739, 0.68255, 1.12711, 1.86828" \
           );
         }
       }

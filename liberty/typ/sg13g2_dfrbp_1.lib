@@ -148,30 +148,65 @@ library (usher_typ) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.236608, 0.248064, 0.260354, 0.284961, 0.319164, 0.375731, 0.470728, 0.628483, 0.892123", \
-            "0.2697, 0.281168, 0.293471, 0.318083, 0.35227, 0.408875, 0.503867, 0.66138, 0.9243", \
-            "0.298378, 0.309842, 0.322139, 0.346752, 0.381045, 0.437503, 0.532492, 0.690281, 0.953562", \
-            "0.355909, 0.369176, 0.381881, 0.406733, 0.441102, 0.497735, 0.592317, 0.751177, 1.01408", \
-            "0.44727, 0.460506, 0.473207, 0.498057, 0.532416, 0.589102, 0.684543, 0.841978, 1.10545", \
-            "0.572816, 0.585981, 0.598659, 0.623529, 0.657902, 0.714625, 0.809779, 0.967492, 1.23112", \
-            "0.739941, 0.752978, 0.765621, 0.790468, 0.824842, 0.881517, 0.976193, 1.13464, 1.3984" \
+            "0.236607, 0.248065, 0.260353, 0.284961, 0.319159, 0.375731, 0.470728, 0.628483, 0.892123", \
+            "0.269702, 0.281168, 0.293472, 0.318077, 0.35227, 0.408875, 0.503867, 0.661474, 0.9243", \
+            "0.298377, 0.309844, 0.322138, 0.346753, 0.381045, 0.437503, 0.532493, 0.690188, 0.953562", \
+            "0.341106, 0.352569, 0.364874, 0.389473, 0.423686, 0.48037, 0.575344, 0.733352, 0.996314", \
+            "0.401681, 0.413127, 0.425426, 0.450027, 0.484248, 0.540826, 0.635372, 0.793767, 1.0567", \
+            "0.485807, 0.497237, 0.509522, 0.534101, 0.568309, 0.624905, 0.719642, 0.87779, 1.14069", \
+            "0.602594, 0.613972, 0.62623, 0.650795, 0.684985, 0.741515, 0.836299, 0.994497, 1.25719" \
           );
         }
         fall_transition (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0178873, 0.0314997, 0.0466333, 0.0786108, 0.124222, 0.20039, 0.328306, 0.541887, 0.898045", \
-            "0.0178857, 0.0315148, 0.0466506, 0.0786091, 0.124227, 0.200411, 0.328317, 0.541928, 0.898006", \
-            "0.0178749, 0.0314931, 0.0466286, 0.0786319, 0.124222, 0.20043, 0.328373, 0.541874, 0.898003", \
-            "0.0178836, 0.0314926, 0.0466411, 0.0786107, 0.124286, 0.200475, 0.32832, 0.541975, 0.898034", \
-            "0.0178967, 0.0315142, 0.0466355, 0.0786336, 0.124278, 0.200358, 0.328327, 0.541988, 0.898058", \
-            "0.0179427, 0.0315408, 0.0466989, 0.0786245, 0.124282, 0.200362, 0.328426, 0.541874, 0.898016", \
-            "0.0180484, 0.0316529, 0.0467331, 0.0786573, 0.124275, 0.200373, 0.328427, 0.541914, 0.898014" \
+            "0.0178883, 0.031501, 0.0466376, 0.0786108, 0.124223, 0.20039, 0.328306, 0.541874, 0.897995", \
+            "0.0178914, 0.0315167, 0.0466549, 0.0786115, 0.124227, 0.200412, 0.328317, 0.54193, 0.897999", \
+            "0.0178786, 0.031495, 0.04663, 0.0786317, 0.124222, 0.200431, 0.328374, 0.541874, 0.898003", \
+            "0.0178873, 0.0314951, 0.0466429, 0.0786116, 0.124286, 0.200476, 0.32832, 0.541975, 0.898034", \
+            "0.0179233, 0.0315219, 0.0466399, 0.0786416, 0.124281, 0.200358, 0.32833, 0.541988, 0.89803", \
+            "0.0179602, 0.0315482, 0.0467078, 0.0786284, 0.124282, 0.200368, 0.328427, 0.541874, 0.898017", \
+            "0.01807, 0.0316629, 0.0467437, 0.0786646, 0.124271, 0.200383, 0.328428, 0.541914, 0.898016" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.227824, 0.241087, 0.253781, 0.278619, 0.312895, 0.36961, 0.464852, 0.62285, 0.885708", \
+            "0.261505, 0.274772, 0.287478, 0.312312, 0.346665, 0.403396, 0.498823, 0.656115, 0.919736", \
+            "0.29509, 0.308359, 0.321062, 0.345929, 0.380288, 0.437017, 0.532441, 0.69028, 0.953376", \
+            "0.355908, 0.369176, 0.381881, 0.406732, 0.441096, 0.497735, 0.592316, 0.751177, 1.01408", \
+            "0.447266, 0.460505, 0.473202, 0.498056, 0.532409, 0.589101, 0.684542, 0.841977, 1.10545", \
+            "0.572805, 0.585968, 0.598649, 0.623519, 0.657892, 0.714582, 0.80977, 0.967482, 1.23111", \
+            "0.739923, 0.752963, 0.765604, 0.790451, 0.824824, 0.8815, 0.976176, 1.13462, 1.39839" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0149653, 0.0298057, 0.0454455, 0.0778415, 0.123762, 0.200068, 0.32821, 0.541887, 0.898045", \
+            "0.0149816, 0.0298134, 0.045453, 0.0778579, 0.123765, 0.200122, 0.328206, 0.541872, 0.898006", \
+            "0.0149826, 0.0298031, 0.0454573, 0.0778447, 0.123704, 0.20015, 0.328261, 0.541849, 0.897993", \
+            "0.014979, 0.0298239, 0.0454681, 0.0778379, 0.123744, 0.200081, 0.328209, 0.541855, 0.898001", \
+            "0.0150503, 0.0298588, 0.0454892, 0.0778435, 0.123767, 0.200082, 0.328277, 0.541872, 0.898058", \
+            "0.0151872, 0.0299406, 0.0455364, 0.0778873, 0.123798, 0.200115, 0.328213, 0.541838, 0.897991", \
+            "0.0154548, 0.0301087, 0.0456381, 0.077927, 0.123776, 0.200076, 0.328208, 0.541862, 0.898013" \
           );
         }
       }
@@ -241,30 +276,65 @@ library (usher_typ) {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
         timing_type : preset;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_rise (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.192212, 0.226276, 0.250587, 0.288709, 0.334879, 0.407355, 0.527273, 0.725386, 1.05668", \
-            "0.225767, 0.259379, 0.283704, 0.321842, 0.368014, 0.440499, 0.560198, 0.758852, 1.08896", \
-            "0.25935, 0.288049, 0.312368, 0.350489, 0.39673, 0.469206, 0.58883, 0.787088, 1.11822", \
-            "0.320144, 0.346074, 0.365967, 0.399974, 0.444127, 0.515784, 0.635059, 0.833765, 1.16423", \
-            "0.411262, 0.437378, 0.457308, 0.491325, 0.535439, 0.607121, 0.726654, 0.925152, 1.25567", \
-            "0.536287, 0.562845, 0.582888, 0.616963, 0.661111, 0.732795, 0.85225, 1.05083, 1.38146", \
-            "0.702546, 0.729857, 0.750104, 0.784276, 0.82844, 0.900133, 1.01958, 1.21838, 1.54922" \
+            "0.192211, 0.226277, 0.250586, 0.288709, 0.334876, 0.407355, 0.527273, 0.725386, 1.05668", \
+            "0.225308, 0.25938, 0.283704, 0.321836, 0.368014, 0.440499, 0.560198, 0.758861, 1.08896", \
+            "0.253982, 0.288051, 0.312368, 0.350491, 0.39673, 0.469206, 0.588831, 0.787098, 1.11822", \
+            "0.296696, 0.330773, 0.355087, 0.3932, 0.439393, 0.511957, 0.631649, 0.830348, 1.16094", \
+            "0.357191, 0.391324, 0.415649, 0.453754, 0.499911, 0.572423, 0.692038, 0.890737, 1.22145", \
+            "0.441151, 0.475409, 0.499762, 0.537879, 0.584049, 0.656569, 0.776161, 0.974752, 1.30526", \
+            "0.557575, 0.592111, 0.616513, 0.654652, 0.70083, 0.773336, 0.89293, 1.0916, 1.42211" \
           );
         }
         rise_transition (delay_sg13g2_dfrbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0354968, 0.0617066, 0.0819064, 0.120147, 0.176108, 0.274522, 0.444781, 0.731684, 1.21105", \
-            "0.0354904, 0.0617123, 0.0819146, 0.120156, 0.176153, 0.274534, 0.444716, 0.731632, 1.21106", \
-            "0.0354895, 0.0617079, 0.0819127, 0.120147, 0.176123, 0.274537, 0.444693, 0.731684, 1.21104", \
-            "0.0355414, 0.0617655, 0.0819302, 0.120176, 0.176129, 0.274581, 0.444719, 0.731648, 1.21107", \
-            "0.0356669, 0.0618638, 0.0820319, 0.120211, 0.176114, 0.274512, 0.444669, 0.731629, 1.21104", \
-            "0.0360699, 0.0621482, 0.0822635, 0.12039, 0.176286, 0.274507, 0.444579, 0.731575, 1.21099", \
-            "0.037077, 0.0628008, 0.082714, 0.120617, 0.176342, 0.274584, 0.444639, 0.731544, 1.21089" \
+            "0.0355137, 0.0617174, 0.0819141, 0.120149, 0.176108, 0.274524, 0.444781, 0.731684, 1.21105", \
+            "0.0355073, 0.0617234, 0.0819204, 0.120158, 0.176155, 0.274535, 0.444716, 0.731632, 1.21106", \
+            "0.0355119, 0.0617204, 0.0819199, 0.12015, 0.176125, 0.274538, 0.444693, 0.731684, 1.21104", \
+            "0.0355773, 0.0617891, 0.0819448, 0.120182, 0.176132, 0.274582, 0.44472, 0.731648, 1.21107", \
+            "0.0357403, 0.0619151, 0.0820616, 0.120228, 0.176119, 0.274513, 0.444671, 0.731631, 1.21104", \
+            "0.0361793, 0.0622317, 0.0823221, 0.120419, 0.176299, 0.274575, 0.44458, 0.731577, 1.21099", \
+            "0.0371709, 0.0628913, 0.0827854, 0.120667, 0.176409, 0.274592, 0.444639, 0.731544, 1.21089" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : preset;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_rise (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.192085, 0.218013, 0.237912, 0.271928, 0.316013, 0.387652, 0.507056, 0.705555, 1.03595", \
+            "0.225767, 0.251697, 0.271605, 0.305633, 0.349774, 0.421414, 0.540857, 0.739221, 1.06983", \
+            "0.25935, 0.285281, 0.305182, 0.339213, 0.383355, 0.454994, 0.574502, 0.772827, 1.10338", \
+            "0.320143, 0.346074, 0.365968, 0.399973, 0.444123, 0.515784, 0.635059, 0.833765, 1.16423", \
+            "0.411259, 0.437377, 0.457306, 0.491321, 0.535439, 0.60712, 0.726654, 0.925152, 1.25567", \
+            "0.536276, 0.562832, 0.582878, 0.616952, 0.661102, 0.73275, 0.85224, 1.05082, 1.38145", \
+            "0.702529, 0.72984, 0.750088, 0.784259, 0.828423, 0.900116, 1.01956, 1.21836, 1.54921" \
+          );
+        }
+        rise_transition (delay_sg13g2_dfrbp_1_7x9) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0247586, 0.0477273, 0.0680638, 0.108805, 0.168047, 0.26935, 0.441346, 0.728955, 1.20849", \
+            "0.0247691, 0.0477252, 0.0680651, 0.108815, 0.168018, 0.26929, 0.441351, 0.729002, 1.20852", \
+            "0.0247772, 0.0477267, 0.0680726, 0.10883, 0.167981, 0.269295, 0.441372, 0.729002, 1.20852", \
+            "0.0249033, 0.0478297, 0.0681319, 0.108857, 0.168012, 0.269298, 0.44134, 0.728991, 1.20852", \
+            "0.0255259, 0.0482776, 0.068447, 0.10897, 0.168061, 0.269289, 0.441383, 0.72898, 1.20847", \
+            "0.0267837, 0.0491474, 0.0690709, 0.109336, 0.168245, 0.269339, 0.44124, 0.728875, 1.20844", \
+            "0.0288075, 0.0505598, 0.0700896, 0.109874, 0.168471, 0.269443, 0.441307, 0.728843, 1.20836" \
           );
         }
       }

@@ -148,30 +148,65 @@ library (usher_typ) {
         related_pin : "RESET_B";
         timing_sense : positive_unate;
         timing_type : clear;
+        when : "!CLK";
+        sdf_cond : "CLK == 1'b0";
         cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.21585, 0.227155, 0.276195, 0.310874, 0.36776, 0.463162, 0.621603, 0.884403", \
-            "0.249539, 0.260844, 0.309919, 0.344669, 0.401645, 0.496928, 0.654452, 0.918023", \
-            "0.283137, 0.294441, 0.343514, 0.378281, 0.435135, 0.530604, 0.688576, 0.951714", \
-            "0.343974, 0.35528, 0.404361, 0.43911, 0.496045, 0.590861, 0.749699, 1.01251", \
-            "0.434886, 0.446205, 0.495312, 0.530061, 0.58709, 0.682418, 0.840091, 1.10372", \
-            "0.559315, 0.570661, 0.619806, 0.654575, 0.711515, 0.806549, 0.964768, 1.2278", \
-            "0.72436, 0.735742, 0.784954, 0.819746, 0.876724, 0.971874, 1.1298, 1.39382" \
+            "0.207157, 0.218824, 0.268275, 0.302973, 0.359893, 0.455177, 0.612986, 0.876295", \
+            "0.240025, 0.251694, 0.301182, 0.335931, 0.39281, 0.487868, 0.645465, 0.908708", \
+            "0.268505, 0.280174, 0.329663, 0.364385, 0.42133, 0.516217, 0.674282, 0.937546", \
+            "0.311167, 0.32284, 0.372319, 0.407083, 0.463982, 0.558998, 0.716853, 0.980126", \
+            "0.371758, 0.383434, 0.432918, 0.467654, 0.524535, 0.619398, 0.777209, 1.04079", \
+            "0.455772, 0.467461, 0.516955, 0.551687, 0.608577, 0.703387, 0.861849, 1.12445", \
+            "0.571297, 0.58301, 0.632518, 0.667258, 0.724115, 0.818977, 0.977218, 1.23996" \
           );
         }
         fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0150235, 0.0234034, 0.079637, 0.125224, 0.201398, 0.329496, 0.543149, 0.899284", \
-            "0.0150201, 0.0234041, 0.0796199, 0.125188, 0.201397, 0.329529, 0.543245, 0.899271", \
-            "0.0150218, 0.0234104, 0.0796424, 0.125193, 0.20142, 0.329506, 0.543161, 0.899315", \
-            "0.0150371, 0.023415, 0.079644, 0.125197, 0.201475, 0.329498, 0.54316, 0.899295", \
-            "0.0151037, 0.0234727, 0.0796436, 0.125186, 0.201473, 0.329527, 0.543247, 0.899319", \
-            "0.0152586, 0.0235773, 0.0796685, 0.125263, 0.201406, 0.329609, 0.543241, 0.899276", \
-            "0.0154831, 0.0237794, 0.0797097, 0.125221, 0.201413, 0.3295, 0.543208, 0.899306" \
+            "0.0163619, 0.0245877, 0.0801245, 0.125464, 0.201605, 0.32953, 0.54318, 0.899335", \
+            "0.016361, 0.0245815, 0.0801069, 0.125496, 0.201524, 0.329529, 0.543161, 0.89928", \
+            "0.0163617, 0.0245796, 0.0801103, 0.125485, 0.201547, 0.329543, 0.543178, 0.899309", \
+            "0.0163762, 0.0245853, 0.0800999, 0.125474, 0.201523, 0.329544, 0.543256, 0.899334", \
+            "0.0163996, 0.0246162, 0.0801318, 0.125459, 0.201512, 0.329636, 0.543258, 0.899314", \
+            "0.0164648, 0.0246645, 0.0801669, 0.125477, 0.201543, 0.329529, 0.543152, 0.89928", \
+            "0.016593, 0.024762, 0.080178, 0.125489, 0.201559, 0.32955, 0.543185, 0.899321" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        when : "CLK";
+        sdf_cond : "CLK == 1'b1";
+        cell_fall (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.21585, 0.227156, 0.276199, 0.310905, 0.36776, 0.463161, 0.621603, 0.884403", \
+            "0.249539, 0.260845, 0.309924, 0.344668, 0.401645, 0.496928, 0.654452, 0.918023", \
+            "0.283137, 0.294442, 0.343514, 0.378283, 0.435135, 0.530604, 0.688576, 0.951714", \
+            "0.343976, 0.35528, 0.404365, 0.439118, 0.496046, 0.590861, 0.749699, 1.01251", \
+            "0.434886, 0.446205, 0.495312, 0.530078, 0.58709, 0.682418, 0.840092, 1.10372", \
+            "0.559315, 0.570662, 0.619806, 0.654563, 0.711515, 0.806549, 0.964769, 1.2278", \
+            "0.724359, 0.73574, 0.784955, 0.819731, 0.876724, 0.971874, 1.1298, 1.39382" \
+          );
+        }
+        fall_transition (delay_sg13g2_dfrbpq_2_7x8) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.006841, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+          values ( \
+            "0.0150214, 0.0234034, 0.0796311, 0.125202, 0.201398, 0.329496, 0.543149, 0.899284", \
+            "0.0150222, 0.0234042, 0.079621, 0.125188, 0.201396, 0.329529, 0.543245, 0.899271", \
+            "0.0150236, 0.0234115, 0.0796424, 0.125193, 0.20142, 0.329506, 0.543161, 0.899315", \
+            "0.0150381, 0.0234166, 0.079644, 0.125197, 0.201475, 0.329499, 0.54316, 0.899295", \
+            "0.0151057, 0.0234654, 0.079642, 0.125187, 0.201473, 0.329527, 0.543247, 0.899319", \
+            "0.0152586, 0.0235787, 0.0796625, 0.125212, 0.201406, 0.329609, 0.543241, 0.899276", \
+            "0.0154872, 0.0237776, 0.0797234, 0.125221, 0.201414, 0.3295, 0.543208, 0.899307" \
           );
         }
       }

@@ -457,26 +457,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.119962, 0.134842, 0.150019, 0.180812, 0.223752, 0.294865, 0.413658, 0.612359, 0.941801", \
-            "0.15307, 0.167984, 0.183173, 0.213982, 0.256999, 0.328112, 0.44736, 0.645625, 0.976147", \
-            "0.18563, 0.200414, 0.215556, 0.246331, 0.289331, 0.36037, 0.480123, 0.677847, 1.00843", \
-            "0.23983, 0.253341, 0.268069, 0.298555, 0.341402, 0.412338, 0.531051, 0.730058, 1.06023", \
-            "0.316006, 0.327516, 0.34143, 0.371269, 0.413774, 0.48443, 0.603451, 0.801314, 1.13107", \
-            "0.41697, 0.426282, 0.439056, 0.467756, 0.509678, 0.580064, 0.698381, 0.896524, 1.22613", \
-            "0.546245, 0.55355, 0.565228, 0.59235, 0.633258, 0.702976, 0.820923, 1.01847, 1.34827" \
+            "0.119962, 0.134844, 0.150023, 0.180812, 0.223752, 0.294865, 0.413658, 0.612359, 0.941802", \
+            "0.15307, 0.167985, 0.183173, 0.213982, 0.256999, 0.328112, 0.44736, 0.645625, 0.976147", \
+            "0.185631, 0.200416, 0.215556, 0.246333, 0.289332, 0.36037, 0.480123, 0.677848, 1.00843", \
+            "0.23983, 0.253344, 0.268069, 0.298563, 0.341415, 0.412339, 0.531051, 0.730058, 1.06023", \
+            "0.31601, 0.327519, 0.341437, 0.371271, 0.413793, 0.484432, 0.603452, 0.801314, 1.13107", \
+            "0.416971, 0.426285, 0.439068, 0.467763, 0.509678, 0.580067, 0.698383, 0.896527, 1.22614", \
+            "0.546258, 0.553554, 0.565233, 0.59235, 0.633258, 0.702979, 0.820927, 1.01847, 1.34827" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0168686, 0.0367673, 0.0583172, 0.102653, 0.164849, 0.267854, 0.440474, 0.728072, 1.20758", \
-            "0.0168971, 0.0367821, 0.0583168, 0.102659, 0.16485, 0.267905, 0.440466, 0.728068, 1.20759", \
-            "0.0170273, 0.0368351, 0.0583637, 0.102669, 0.164851, 0.267944, 0.44039, 0.728045, 1.20758", \
-            "0.0184262, 0.0374963, 0.0587254, 0.102813, 0.164914, 0.267918, 0.440476, 0.728114, 1.2076", \
-            "0.0216632, 0.0392353, 0.0596189, 0.103211, 0.165164, 0.268032, 0.44043, 0.728133, 1.20756", \
-            "0.0271364, 0.042872, 0.0616375, 0.104072, 0.165605, 0.268278, 0.440587, 0.728103, 1.20757", \
-            "0.0344277, 0.0491362, 0.0655313, 0.105727, 0.166447, 0.268933, 0.441018, 0.728275, 1.20759" \
+            "0.0168687, 0.0367673, 0.0583267, 0.102653, 0.164849, 0.267854, 0.440474, 0.728072, 1.20758", \
+            "0.0168972, 0.0367828, 0.0583192, 0.102659, 0.164858, 0.267905, 0.440466, 0.728068, 1.20759", \
+            "0.0170277, 0.0368351, 0.0583639, 0.102669, 0.164858, 0.267944, 0.44039, 0.728045, 1.20758", \
+            "0.0184274, 0.0375014, 0.0587254, 0.102813, 0.164914, 0.267918, 0.440476, 0.728114, 1.2076", \
+            "0.0216761, 0.0392353, 0.0596233, 0.103211, 0.165164, 0.268032, 0.44043, 0.728133, 1.20756", \
+            "0.0271364, 0.042892, 0.0616375, 0.104072, 0.165605, 0.268278, 0.440587, 0.728103, 1.20757", \
+            "0.0344298, 0.0491362, 0.0655313, 0.105779, 0.166447, 0.268933, 0.441018, 0.728275, 1.20759" \
           );
         }
       }
@@ -523,26 +523,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.149702, 0.16301, 0.175725, 0.200615, 0.235054, 0.291859, 0.386991, 0.544939, 0.807851", \
-            "0.176161, 0.189513, 0.202237, 0.227164, 0.261588, 0.318471, 0.413312, 0.571651, 0.835088", \
-            "0.201893, 0.215176, 0.227881, 0.252778, 0.287189, 0.343898, 0.438568, 0.596572, 0.859952", \
-            "0.248227, 0.260939, 0.273496, 0.298301, 0.332662, 0.389365, 0.483972, 0.64197, 0.905449", \
-            "0.318726, 0.330136, 0.34235, 0.366888, 0.40109, 0.457655, 0.552292, 0.709869, 0.9729", \
-            "0.418332, 0.427559, 0.439136, 0.463111, 0.49703, 0.55341, 0.647753, 0.805723, 1.06802", \
-            "0.553691, 0.559941, 0.570684, 0.593738, 0.627012, 0.683064, 0.777183, 0.934606, 1.19726" \
+            "0.149702, 0.16301, 0.175726, 0.200615, 0.235054, 0.291859, 0.386991, 0.544939, 0.807851", \
+            "0.176199, 0.189514, 0.202239, 0.227164, 0.261596, 0.318471, 0.413312, 0.571651, 0.835088", \
+            "0.201893, 0.215176, 0.227881, 0.252778, 0.287199, 0.343898, 0.438568, 0.596572, 0.859952", \
+            "0.248228, 0.260939, 0.273496, 0.298301, 0.332662, 0.389365, 0.483973, 0.641972, 0.905449", \
+            "0.318726, 0.330136, 0.34235, 0.366888, 0.401098, 0.457656, 0.552292, 0.709869, 0.9729", \
+            "0.418332, 0.427559, 0.439138, 0.463116, 0.49704, 0.553411, 0.647754, 0.805723, 1.06802", \
+            "0.553692, 0.559941, 0.570684, 0.593738, 0.627012, 0.683064, 0.777183, 0.934606, 1.19726" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0166617, 0.0314882, 0.0469082, 0.0791, 0.124826, 0.20109, 0.329169, 0.542864, 0.89884", \
-            "0.016666, 0.0315042, 0.0469221, 0.0790722, 0.124874, 0.201087, 0.329256, 0.542779, 0.898856", \
+            "0.0166617, 0.0314882, 0.0469082, 0.0791042, 0.124826, 0.20109, 0.329169, 0.542864, 0.89884", \
+            "0.016666, 0.0315042, 0.0469221, 0.0790725, 0.124874, 0.201087, 0.329256, 0.542779, 0.898856", \
             "0.0166875, 0.0315273, 0.0469209, 0.0790736, 0.124824, 0.201083, 0.329178, 0.542806, 0.898907", \
-            "0.0174643, 0.0319962, 0.0472429, 0.0792862, 0.124921, 0.201215, 0.329233, 0.54277, 0.898877", \
-            "0.0195691, 0.0333318, 0.0481704, 0.0798249, 0.125255, 0.201288, 0.329234, 0.542833, 0.898866", \
-            "0.0241709, 0.0364735, 0.0504046, 0.0811641, 0.126102, 0.201807, 0.329434, 0.542969, 0.898897", \
-            "0.0320485, 0.0426334, 0.0547617, 0.0837748, 0.127891, 0.203, 0.330275, 0.543185, 0.898951" \
+            "0.0174643, 0.0319962, 0.047243, 0.0792862, 0.12494, 0.201215, 0.329233, 0.54277, 0.898877", \
+            "0.0195714, 0.0333752, 0.0481707, 0.0798249, 0.125267, 0.201288, 0.329234, 0.542833, 0.898866", \
+            "0.0241709, 0.0364735, 0.0504051, 0.0811641, 0.126118, 0.201807, 0.329434, 0.542969, 0.898897", \
+            "0.0320604, 0.0426334, 0.0547915, 0.083838, 0.127892, 0.203001, 0.330275, 0.543185, 0.898951" \
           );
         }
       }
@@ -649,26 +649,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0802335, 0.102753, 0.120006, 0.150058, 0.188626, 0.247778, 0.343586, 0.50163, 0.764774", \
-            "0.113477, 0.135787, 0.153038, 0.183214, 0.22185, 0.281001, 0.376822, 0.535015, 0.798131", \
-            "0.145425, 0.168124, 0.185468, 0.215888, 0.254366, 0.313315, 0.409219, 0.567259, 0.830585", \
-            "0.193619, 0.220588, 0.239646, 0.271587, 0.309812, 0.368108, 0.463484, 0.621664, 0.884858", \
-            "0.259103, 0.293535, 0.316497, 0.351831, 0.391192, 0.450077, 0.54572, 0.703815, 0.966869", \
-            "0.345054, 0.38983, 0.419306, 0.460398, 0.502572, 0.562828, 0.658669, 0.816908, 1.08038", \
-            "0.456861, 0.513285, 0.551088, 0.601272, 0.649481, 0.713648, 0.810952, 0.969322, 1.23252" \
+            "0.0802335, 0.102753, 0.120006, 0.150059, 0.188628, 0.247778, 0.343586, 0.50163, 0.764774", \
+            "0.113477, 0.135789, 0.153038, 0.183215, 0.22185, 0.281001, 0.376822, 0.535015, 0.798131", \
+            "0.145426, 0.168125, 0.185469, 0.21589, 0.254368, 0.313315, 0.409219, 0.567259, 0.830585", \
+            "0.193619, 0.22059, 0.239647, 0.271589, 0.309818, 0.368109, 0.463484, 0.621664, 0.884858", \
+            "0.259103, 0.293536, 0.3165, 0.351834, 0.391194, 0.450079, 0.545722, 0.703817, 0.966871", \
+            "0.345055, 0.389832, 0.419314, 0.460405, 0.502575, 0.562831, 0.658672, 0.816911, 1.08039", \
+            "0.456869, 0.513287, 0.551092, 0.601277, 0.649481, 0.713652, 0.810955, 0.969325, 1.23253" \
           );
         }
         fall_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0205005, 0.0389844, 0.056195, 0.0897874, 0.135282, 0.209372, 0.333239, 0.543586, 0.899024", \
-            "0.0204817, 0.0391242, 0.0563409, 0.0898127, 0.135299, 0.209392, 0.33319, 0.543643, 0.899059", \
-            "0.0223623, 0.0400284, 0.0570537, 0.0900425, 0.135384, 0.20933, 0.333138, 0.543543, 0.89899", \
-            "0.0295402, 0.047203, 0.0633241, 0.0936152, 0.137182, 0.209725, 0.332816, 0.543515, 0.899018", \
-            "0.0417438, 0.0613797, 0.0765435, 0.103978, 0.144843, 0.214586, 0.335035, 0.544363, 0.899181", \
-            "0.0605242, 0.0840064, 0.0984711, 0.123923, 0.159958, 0.224244, 0.339926, 0.54688, 0.900776", \
-            "0.0870493, 0.114762, 0.130102, 0.159332, 0.189766, 0.2449, 0.35067, 0.551448, 0.903127" \
+            "0.0205006, 0.0389848, 0.056195, 0.0897886, 0.135282, 0.209372, 0.333239, 0.543586, 0.899024", \
+            "0.0204817, 0.0391244, 0.0563436, 0.0898148, 0.135299, 0.209392, 0.33319, 0.543643, 0.899059", \
+            "0.0223623, 0.0400295, 0.0570546, 0.0900436, 0.135384, 0.20933, 0.333138, 0.543543, 0.89899", \
+            "0.0295434, 0.047203, 0.0633241, 0.0936152, 0.137182, 0.209725, 0.332816, 0.543515, 0.899018", \
+            "0.0417438, 0.0613797, 0.0765491, 0.103978, 0.144843, 0.214586, 0.335035, 0.544363, 0.899181", \
+            "0.0605306, 0.0840094, 0.0984755, 0.123923, 0.159958, 0.224244, 0.339926, 0.54688, 0.900776", \
+            "0.0870493, 0.114765, 0.130125, 0.159332, 0.189766, 0.2449, 0.35067, 0.551448, 0.903127" \
           );
         }
       }
@@ -715,26 +715,26 @@ library (usher_typ) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.106044, 0.132833, 0.153621, 0.189763, 0.235555, 0.308658, 0.428957, 0.627599, 0.957776", \
-            "0.132543, 0.159312, 0.180062, 0.216211, 0.262047, 0.335183, 0.455495, 0.654208, 0.985064", \
-            "0.158229, 0.184916, 0.205626, 0.241729, 0.287521, 0.360638, 0.481017, 0.679508, 1.01007", \
-            "0.201179, 0.230446, 0.252166, 0.288891, 0.334559, 0.407597, 0.527858, 0.726427, 1.05689", \
-            "0.264303, 0.299011, 0.323525, 0.362767, 0.409335, 0.48217, 0.602447, 0.800925, 1.13144", \
-            "0.350729, 0.394955, 0.425449, 0.470602, 0.519374, 0.592029, 0.712055, 0.91069, 1.24115", \
-            "0.467776, 0.524582, 0.565105, 0.622888, 0.678381, 0.753663, 0.873214, 1.07141, 1.4017" \
+            "0.106044, 0.132834, 0.153621, 0.189763, 0.235555, 0.308658, 0.428957, 0.627599, 0.957776", \
+            "0.132581, 0.159313, 0.180063, 0.216211, 0.26205, 0.335183, 0.455495, 0.654208, 0.985064", \
+            "0.158229, 0.184916, 0.205626, 0.241729, 0.287529, 0.360638, 0.481017, 0.679508, 1.01007", \
+            "0.201179, 0.230446, 0.252166, 0.288892, 0.334561, 0.407597, 0.527858, 0.726427, 1.05689", \
+            "0.264303, 0.299012, 0.323527, 0.362767, 0.409341, 0.48217, 0.602447, 0.800925, 1.13144", \
+            "0.350729, 0.394955, 0.425449, 0.470609, 0.519376, 0.592029, 0.712055, 0.91069, 1.24115", \
+            "0.467776, 0.524583, 0.565105, 0.622901, 0.678381, 0.753663, 0.873214, 1.07141, 1.4017" \
           );
         }
         rise_transition (delay_sg13g2_sdfbbp_1_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257519, 0.0492861, 0.0710987, 0.113182, 0.173625, 0.274499, 0.444453, 0.729315, 1.20789", \
-            "0.0257163, 0.0492873, 0.0710965, 0.113211, 0.173614, 0.274501, 0.444487, 0.72934, 1.20789", \
+            "0.0257519, 0.0492884, 0.0710987, 0.113183, 0.173625, 0.274499, 0.444453, 0.729315, 1.20789", \
+            "0.0257163, 0.0492886, 0.0710965, 0.113211, 0.173614, 0.274501, 0.444487, 0.72934, 1.20789", \
             "0.0262874, 0.0495141, 0.0712352, 0.113256, 0.173619, 0.2745, 0.44438, 0.729297, 1.20785", \
             "0.0303522, 0.0537443, 0.0746767, 0.114984, 0.174398, 0.274444, 0.444327, 0.729289, 1.20788", \
-            "0.0385064, 0.0636214, 0.0840115, 0.121903, 0.178779, 0.276863, 0.44515, 0.729461, 1.20784", \
-            "0.0526112, 0.0829866, 0.103868, 0.137619, 0.188831, 0.282613, 0.44803, 0.730747, 1.20857", \
-            "0.0740729, 0.114162, 0.139529, 0.171133, 0.213026, 0.297484, 0.454729, 0.733238, 1.21" \
+            "0.0385064, 0.0636233, 0.0840115, 0.121903, 0.178779, 0.276863, 0.44515, 0.729461, 1.20784", \
+            "0.0526112, 0.0829866, 0.103871, 0.137619, 0.188831, 0.282613, 0.44803, 0.730747, 1.20857", \
+            "0.0740729, 0.114162, 0.139532, 0.171147, 0.213026, 0.297484, 0.454729, 0.733238, 1.21" \
           );
         }
       }
