@@ -217,7 +217,7 @@ Findings of the probe of the constraint criteria
 Findings of the fifth design round: the grid check
 --------------------------------------------------
 
-In the fifth round, a review of the landed main (124a8ef) ran second simulations in decks of its own and dense scans of grid cells, and a reviewer then worked cases through the plan. The rows below are those of the grid check. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
+In the fifth round, a review of the landed main (124a8ef) ran second simulations in decks of its own and dense scans of grid cells, and a reviewer then worked cases through the plan. The rows below are those of the grid check, and row 51 is a later finding on side states. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +248,8 @@ In the fifth round, a review of the landed main (124a8ef) ran second simulations
      - The new check simulates 412 points a round on a 7 by 9 grid instead of 158.
      - The cost is given in ``doc/budget.md``. ``usher grid`` is not part of CI, and the check runs on the corner given, not on the halfway die.
      - ``doc/budget.md``, section Grid check, from the grid runs of this change.
+   * - 51
+     - high
+     - ``sg13g2_dfrbpq_2`` RESET_B to Q ``fall_transition`` at ``slow`` is 9.1 % short with CLK low.
+     - Side states are chosen by transition too, and RESET_B arcs are split by the level of CLK.
+     - ``tests/test_second.py::test_reset_transition_holds_every_clock_level``.

@@ -82,7 +82,7 @@ make CELLS=sg13g2_dfrbp_2 build/lib/typ/cells/sg13g2_dfrbp_2.lib
 USHER_LIBERTY=build/lib/typ/dfrbp_2.lib sta -no_init -no_splash -exit tests/sta/read_library.tcl
 ```
 
-`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit and simulates the arithmetic and the geometric middle of every interval, along either axis and both. Where a table passes the target of `usher_tables/grid_check.toml` at one of them, it splits that interval at its geometric middle and runs again. The target is a share of the 5 % or 2 ps limit, measured by dense scans of grid cells (see `doc/method.md`), because the worst point of a grid cell can lie above every point that the check simulates. An interval wider than the scans covered is split before the check. `usher grid` adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run.
+`usher kit` adds the cell's logic, area and ports to `build/kit/typ.json` and keeps the cells that the file holds. `usher grid` starts from the cell's own index values in the kit and simulates the arithmetic and the geometric middle of every interval, along either axis and both. Where a table passes the target of `usher_tables/grid_check.toml` at one of them, it splits that interval at its geometric middle and runs again. The target is a share of the 5 % or 2 ps limit, measured by dense scans of grid cells (see `doc/method.md`), because the worst point of a grid cell can lie above every point that the check simulates. An interval wider than the scans covered is split before the check. `usher grid` adds the grid to `usher_tables/grids.toml`. Commit that file, because every build reads the grids from it. `make` measures a cell again only when its own grid changes, so the other cells stay as they are. `make` then measures the new cell and writes its file. The merge gives a library of that cell alone, named `usher_typ` like the corner's own, which OpenSTA reads with no warning. A cell whose grid is missing stops `make` with the `usher grid` command to run. The probe also stops a cell where an arc's largest transition over its side states passes the arc limit of the slowest state's own, and names the pin to add to `usher_tables/arcs.toml`, which splits that pin's arcs by the level of the clock (see `doc/method.md`, section Side states). Commit that file as well.
 
 One round of the check simulates 475 transients on a 7 by 9 grid. At commit c861b90, on the 8-core machine with other jobs running, a round of `sg13g2_dfrbp_1` took 601 s on two cores and one of `sg13g2_slgcp_1` 240 s on one core (`doc/budget.md`). The target and the widest intervals in `usher_tables/grid_check.toml` come from dense scans of grid cells by `scripts/grid_scan.py`. A cell of a new kind, or one whose intervals are all narrow, is still bounded by them only as far as its shapes resemble the scanned ones, so scan the new cell's widest grid cells the same way (`python scripts/grid_scan.py build/scans --cell CELL --jobs 4`) and check that no point passes the limit.
 

@@ -33,7 +33,7 @@ The stimulus of a cell follows from its kind, which is read from the storage gro
 
 | Kind | Cells | Arcs | Stimulus of one transient |
 |---|---|---|---|
-| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`), under a `when` for each level of a pin that it overrides, and its release while that pin is asserted | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state, and its release where the state holds the other pin asserted |
+| flip-flop (`ff`) | `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1` | clock to each output (`rising_edge`), each clear or preset pin (`clear`, `preset`), under a `when` for each level of a pin that it overrides and, where `usher_tables/arcs.toml` names the pin, of the clock, and its release while an overridden pin is asserted | clear, store 0 with one clock edge, clock in 1 and then 0 in each candidate data path, then each asynchronous edge from the opposite stored value in each candidate side state, and its release where the state holds the other pin asserted |
 | latch (`latch`) | `sg13g2_dllr_1` | data to each output (`combinational`), enable to each output (`falling_edge` for an active-low enable), clear and preset | as the flip-flop, with the enable in place of the clock, and before the enable edges the latch is opened and D rises and falls |
 | clock gate (`statetable` with `clock_gating_integrated_cell`) | `sg13g2_slgcp_1` | CLK to GCLK (no `timing_type`) | in each enabling side state of GATE and SCE, set while CLK is low, CLK rises and falls |
 | combinational (no storage group) | `sg13g2_inv_1` | each input to each output that its function names | in each side state that lets the input move the output, the input rises and falls |
@@ -68,13 +68,15 @@ A `meas` that fails, an output that never crosses, a transition of zero or less,
 
 ## Side states
 
-The delay of an asynchronous arc depends on the clock and data levels, and the delay of the clock gate on which of GATE and SCE enables it. The probe runs every side state at the four grid corners, and each state that is slowest at one corner becomes a candidate, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point, and the table takes the slowest, with its transition. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
+The delay of an asynchronous arc depends on the clock and data levels, and the delay of the clock gate on which of GATE and SCE enables it. The probe runs every side state at the four grid corners. A state becomes a candidate where its delay, or its transition of one output edge, is the largest of an arc at one corner, unless a state already chosen is within 0.2 % there. Every candidate is measured at every grid point. The plan measured the smallest and the largest grid corner and kept the one state with the largest delay summed over the two. For RESET_B to Q_N that rule keeps CLK=1 D=0, which at 18.6 ps and 180 fF is 2.7 % faster than the slowest state, CLK=0 D=1. These delays come from `python scripts/method_figures.py side-state`, run on commit 63cde29.
 
 The pick is made for each arc and `when` on its own, among the states that make its edge. SET_B of `sg13g2_sdfbbp_1` has 32 side states (CLK, D, SCD and SCE, with RESET_B high or low). Its assertion under `when : "RESET_B"` is picked among the 16 with RESET_B high, and its assertion and release under `when : "!RESET_B"` among the 16 with RESET_B low. The release on Q is slower than the assertion, so a pick over all edges of the pin would keep only the slowest release state.
 
 A side state is a candidate only if it keeps the stored value that the measured edge must change. For the reset of `sg13g2_dllr_1` the open latch with D low is left out, because it would lose the stored 1 before RESET_B falls, so three of the four states are candidates.
 
-The delay table holds the delay of the slowest candidate, and the transition table holds the largest transition over the same candidates, so that both are the worst case of the arc and a table has no step where two states cross. The two need not come from one state. At 0.6408 ns and 1 fF, RESET_B to Q fall of `sg13g2_dfrbp_1` is slowest with CLK high (447.27 ps, transition 15.05 ps), while with CLK low it is faster (401.6 ps) with a transition of 17.92 ps, and the table holds 447.27 ps and 17.92 ps (`python scripts/method_figures.py transition-rule`, run on commit ab881cb).
+The delay table holds the delay of the slowest candidate, and the transition table holds the largest transition over the candidates, so that both are the worst case of the arc and a table has no step where two states cross. The two need not come from one state, while signoff's arcs check judges a transition in the slowest state that the arc's `when` allows. The probe therefore stops a cell where, at a grid corner, an arc's largest transition lies above the slowest state's own by more than the arc limit (5 % or 2 ps), and it names the remedy. The pin's arcs are then split by the level of the clock in `usher_tables/arcs.toml`, one timing group a level (`when : "CLK"` and `when : "!CLK"`), because the output switches through other devices with the clock high and low. At 0.6408 ns and 1 fF, RESET_B to Q fall of `sg13g2_dfrbp_1` is slowest with CLK high (447.27 ps, transition 15.05 ps), while with CLK low it is faster (401.6 ps) with a transition of 17.92 ps (`python scripts/method_figures.py transition-rule`, run on commit 6745ea5). The group under `when : "CLK"` holds 447.27 ps and 15.05 ps, and the one under `when : "!CLK"` 401.6 ps and 17.92 ps.
+
+RESET_B of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` is split so. RESET_B of `sg13g2_dllr_1` and RESET_B and SET_B of `sg13g2_sdfbbp_1` stay whole. The probe's check reads the transition of the state with the largest delay, as signoff's arcs check and the correlation report do. In the probes of commit 3fc37a5 at `typ`, `slow`, `fast` and `cal_ss` (`python scripts/transition_gaps.py CELL CORNER OUTPUT`), the split arcs stay within 0.01 of the limit. Of the arcs left whole, the closest is SET_B to Q_N fall of `sg13g2_sdfbbp_1` under `when : "RESET_B"` at `typ`, 2.5074 ns and 1 fF, at 0.94 of the limit (74.50 ps against 71.15 ps in the slowest state), and RESET_B of `sg13g2_dllr_1` reaches 0.65 at `cal_ss`. Note that a state within 0.2 % of the slowest delay can hold a much shorter transition. At `slow`, 2.5074 ns and 1 fF, SET_B to Q of `sg13g2_sdfbbp_1` under `when : "RESET_B"` is slowest with CLK low, and the CLK-high states come within 0.2 % of its delay with a transition of 33.37 ps against 44.34 ps (the message of `usher measure` at commit 9cca462, whose check took the least transition within 0.2 % of the slowest delay). A signoff deck that ranked those states the other way would read 33.37 ps against the table's 44.34 ps. SET_B is not split by CLK because its six timing groups of about 2.2 KB each would take the 37.8 KB cell file of `sg13g2_sdfbbp_1` at `fast` past the 50 KB limit (an estimate from the sizes of the written groups, with no such file written).
 
 A state that is slowest only between the grid corners is not a candidate. The clock gate is an example: at 0.3294 ns and 39 fF the table holds 269.66 ps for CLK to GCLK rise, while its own deck (see Second simulations) gives 272.13 ps with SCE alone enabling it and 270.29 ps with GATE, 0.9 % above the table and within the arc bound (`pytest -s tests/test_second.py`, run on commit ab881cb).
 
@@ -183,6 +185,7 @@ Figures that signoff does not simulate again, and one arc of each new kind, are 
 | `tests/test_second.py::test_scan_flip_flop_set_release_against_its_own_deck` | `sdfbbp_set_release.sp`: SET_B asserted and released with RESET_B held low, in each of the 16 levels of CLK, D, SCD and SCE | SET_B release to Q fall and to Q_N rise at 0.174 ns and 23.4 fF, the slowest state |
 | `tests/test_second.py::test_unseen_clk_to_q_against_its_own_deck` | `dfrbp_clk_to_q.sp`: reset released, D set, then two CLK edges of the point's ramp | the direct run of `usher correlate` for CLK to Q rise and fall of `sg13g2_dfrbp_1` at the unseen point 0.4112 ns and 46.2 fF (416.99 ps and 374.43 ps against 416.96 ps and 374.30 ps in its own deck, run with `pytest -s tests/test_second.py -k unseen` on commit 849d616) |
 | `tests/test_second.py::test_clock_gate_transition_between_grid_points` | `slgcp_gclk_transition.sp`: each enabling state set while CLK is low, 1 ps step | CLK to GCLK delays and transitions of the written `typ` table at 1.9 ns and 4.4 fF, between grid points, against the arc limit, after the deck is held to the table within 1 % at two grid corners of the cell (73.83 ps in ngspice against 73.07 ps in the table for `rise_transition`, -1.03 %; 69.99 ps and -5.20 % on the grid of commit 124a8ef) |
+| `tests/test_second.py::test_reset_transition_holds_every_clock_level` | `dfrbpq_reset_to_q.sp`: Q stored high, then RESET_B falls in each of the four levels of CLK and D, at `slow` | RESET_B to Q of the written `slow` library of `sg13g2_dfrbpq_2` at 18.6 ps and 1 fF: each delay table within 1 % of the slowest state that its `when` allows, and each `fall_transition` within the arc limit of the largest over those states (25.83 ps under `when : "!CLK"` against 25.84 ps, and 23.49 ps under `when : "CLK"` against 23.49 ps; the library of commit 6c5ca27, with no `when`, held 23.49 ps against 25.84 ps, -9.10 %) |
 | `tests/test_measure.py::test_capacitance_of_each_edge` | `tests/cases/measure/cap_and_res.sp`: 2 fF and 1 Mohm | rise and fall capacitance against a hand calculation |
 
 ## Ring oscillator and scale
