@@ -101,6 +101,17 @@ def test_largest_states_tolerance():
     assert measure.largest_states([[5.0, 10.0], [4.0, 10.03]]) == [0, 1]
 
 
+def test_largest_states_of_equal_values_take_the_first():
+    assert measure.largest_states([[2.0, 1.0], [2.0, 1.0]]) == [0]
+    # With no tolerance a state equal to the largest still stands for it
+    assert measure.largest_states([[1.0, 2.0], [2.0, 2.0]], tolerance=0) == [1]
+
+
+def test_largest_states_without_a_corner_fail():
+    with pytest.raises(measure.MeasureError, match="no side state"):
+        measure.largest_states([[], []])
+
+
 def test_windows_interpolate_between_corners():
     windows = measure.Windows((1.0, 3.0), (10.0, 30.0), ((1.0, 2.0), (3.0, 5.0)), ((0.1, 0.2), (0.3, 0.6)))
     # halfway in both: mean of the four corners
@@ -553,6 +564,15 @@ def test_probe_stops_a_transition_past_the_limit_of_the_slowest_state(tmp_path, 
         measure.probe_results(job, runs, results, BOUND)
 
 
+def test_probe_stop_gives_both_transitions(tmp_path, conditions, dff):
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == 3 else 200e-12,
+                                lambda state, corner: 22.5e-12 if (state, corner) == (0, 2) else 20e-12)
+    with pytest.raises(measure.MeasureError, match=r"is 22\.50 ps at the largest over the side states and 20\.00 ps "
+                       r"in the slowest state"):
+        measure.probe_results(job, runs, results, BOUND)
+
+
 def test_probe_of_a_split_cell_parts_the_clock_levels(tmp_path, conditions, facts):
     # The clock-low states have transitions 30 % above the slowest, clock-high, state; split by CLK,
     # each level takes its own slowest state and nothing stops
@@ -594,6 +614,41 @@ def test_probe_reads_the_arc_limit_from_the_limits_file(tmp_path, conditions, df
     monkeypatch.setattr(measure, "LIMITS_FILE", tmp_path / "missing.toml")
     with pytest.raises(grids.GridError, match="cannot read"):
         measure.probe_results(job, runs, results)
+
+
+def test_probe_takes_the_arc_limit_given(tmp_path, conditions, dff, monkeypatch):
+    # 1.99 ps above the slowest state's 20 ps is within the limits file's bound and past a 1 ps floor
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = state_probe(job, lambda state, corner: 300e-12 if state == 3 else 200e-12,
+                                lambda state, corner: 21.99e-12 if state == 0 else 20e-12)
+    tight = grids.Bound(0.05, 1e-12)
+    with pytest.raises(measure.MeasureError, match="past the arc limit"):
+        measure.probe_results(job, runs, results, tight)
+
+    # Run the probe on the same results through probe_alone
+    monkeypatch.setattr(measure, "run_deck", lambda run_dir, name, text, analyses: results)
+    assert len(measure.probe_alone(job)[0]["RESET_B"]) == 2
+    with pytest.raises(measure.MeasureError, match="past the arc limit"):
+        measure.probe_alone(job, tight)
+
+
+def test_probe_output_edge_at_some_corners_only_fails(tmp_path, conditions, dff, monkeypatch):
+    # At one grid corner the reset edge of Q in state 0 is read as a rise, so its fall is missing there
+    job = probe_job(dff, conditions, tmp_path)
+    runs, results = state_probe(job, lambda state, corner: 300e-12, lambda state, corner: 20e-12)
+    label = next(run.label for state, corner, run in runs if (state, corner) == (0, 2))
+    edges_of_run = measure.edges_of_run
+
+    def relabelled(run, values, conditions, where):
+        found = edges_of_run(run, values, conditions, where)
+        if run.label != label:
+            return found
+        return [{**edge, "output_edge": "rise"} if (edge["related"], edge["output"]) == ("RESET_B", "Q") else edge
+                for edge in found]
+
+    monkeypatch.setattr(measure, "edges_of_run", relabelled)
+    with pytest.raises(measure.MeasureError, match=r"RESET_B to Q \(clear\) fall is measured in some side states or grid corners"):
+        measure.probe_results(job, runs, results, BOUND)
 
 
 def test_probe_keeps_a_state_for_each_corner(tmp_path, conditions, dff):
@@ -762,6 +817,54 @@ def test_probe_ranks_clock_paths_by_their_slower_edge(tmp_path, conditions, scan
     runs, results = scan_probe(job, delay_of)
     chosen, _ = measure.probe_results(job, runs, results)
     assert [stimulus.side_text(path) for path in chosen["CLK"]] == [uneven]
+
+
+def edge_probe(job, delay_of, transition_of):
+    """Probe results whose delays and transitions follow delay_of(side text, related, output edge) and
+    transition_of(side text, related, output edge)."""
+    runs = measure.probe(job)
+    results = {}
+    for _, _, run in runs:
+        values = probe_values(run, lambda measured, output: delay_of(measured[3], measured[0], measured[2][output][1]),
+                              lambda related, output: 0.0, job.conditions.vdd)
+        for name, (kind, _, _, output, step) in run.names.items():
+            if kind == "transition":
+                values[name] = transition_of(step.measured[3], step.measured[0], step.measured[2][output][1])
+        results[run.label] = values
+    return runs, results
+
+
+def test_probe_takes_each_output_edge_of_a_clock_arc(tmp_path, conditions, scan):
+    # Path 0 is slowest by its rising output and path 1 by its falling one, which has the largest fall
+    # transition. Path 2 has the largest rise transition, 1.9 ps above path 0's, and joins as a candidate.
+    # Each output edge is judged against its own slowest path, so nothing stops
+    job = scan_job(scan, conditions, tmp_path)
+    paths = measure.side_states(scan)["CLK"]
+    texts = [stimulus.side_text(path) for path in paths]
+    delays = {(texts[0], "rise"): 300e-12, (texts[0], "fall"): 100e-12,
+              (texts[1], "rise"): 200e-12, (texts[1], "fall"): 250e-12}
+    transitions = {(texts[1], "fall"): 23e-12, (texts[2], "rise"): 21.9e-12}
+
+    def delay_of(side, related, edge):
+        return delays.get((side, edge), 150e-12) if related == "CLK" else 250e-12
+
+    def transition_of(side, related, edge):
+        return transitions.get((side, edge), 20e-12) if related == "CLK" else 20e-12
+
+    runs, results = edge_probe(job, delay_of, transition_of)
+    chosen, _ = measure.probe_results(job, runs, results, BOUND)
+    assert chosen["CLK"] == paths[:3]
+
+
+def test_split_advice_gives_both_transitions_and_the_remedy(tmp_path, conditions, scan):
+    # An asynchronous pin not yet split is sent to the arcs file, and a clock path has no split to offer
+    job = scan_job(scan, conditions, tmp_path)
+    corner = (2.5074, 0.001)
+    advice = measure.split_advice(job, "SET_B", "SET_B to Q (preset when RESET_B=1)", "rise", corner, 23e-12, 20e-12)
+    assert "is 23.00 ps at the largest over the side states and 20.00 ps in the slowest state" in advice
+    assert advice.endswith("split the arcs of SET_B by the level of CLK in arcs.toml")
+    advice = measure.split_advice(job, "CLK", "CLK to Q (rising_edge)", "rise", corner, 23e-12, 20e-12)
+    assert advice.endswith("no split of its arcs is known to part them")
 
 
 # Mark sources of a deck

@@ -137,6 +137,8 @@ def test_clock_level_pins_from_the_arcs_file(tmp_path):
     ('[cell_a]\nclock_levels = ["RESET_B"]\n', "must hold clock_level alone"),
     ('cell_a = ["RESET_B"]\n', "must hold clock_level alone"),
     ('[cell_a\nclock_level = ["RESET_B"]\n', "not TOML"),
+    ('[cell_a]\nclock_level = "SET_B"\n', "a list of distinct pin names"),
+    ('cell_a = 1\n', "must hold clock_level alone"),
 ])
 def test_garbled_arcs_file_fails(tmp_path, text, message):
     path = tmp_path / "arcs.toml"
@@ -145,12 +147,19 @@ def test_garbled_arcs_file_fails(tmp_path, text, message):
         stimulus.clock_level_pins("cell_a", path)
 
 
+def test_clock_level_pins_of_two_pins_from_a_path_text(tmp_path):
+    path = tmp_path / "arcs.toml"
+    path.write_text('[cell_a]\nclock_level = ["RESET_B", "SET_B"]\n')
+    assert stimulus.clock_level_pins("cell_a", str(path)) == ["RESET_B", "SET_B"]
+
+
 def test_missing_arcs_file_fails(tmp_path, facts):
     with pytest.raises(stimulus.MeasureError, match="cannot read"):
         stimulus.cell_kind("sg13g2_dfrbp_1", logic_of(facts, "sg13g2_dfrbp_1"), tmp_path / "arcs.toml")
 
 
-@pytest.mark.parametrize("name, pin", [("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_1", "CLK"), ("sg13g2_inv_1", "A")])
+@pytest.mark.parametrize("name, pin", [("sg13g2_dfrbp_1", "D"), ("sg13g2_dfrbp_1", "CLK"), ("sg13g2_inv_1", "A"),
+                                       ("sg13g2_slgcp_1", "GATE")])
 def test_arcs_file_naming_no_asynchronous_pin_fails(tmp_path, facts, name, pin):
     path = tmp_path / "arcs.toml"
     path.write_text(f'[{name}]\nclock_level = ["{pin}"]\n')
@@ -168,6 +177,18 @@ def test_latch_split_keeps_the_levels_with_side_states(tmp_path, facts):
     cell.side_states = lambda pin: [{"D": 0, "GATE_N": 1}]
     assert cell.when_levels("RESET_B") == [{"GATE_N": 1}]
     assert {when for related, _, _, _, when in cell.arcs() if related == "RESET_B"} == {(("GATE_N", 1),)}
+
+
+def test_split_pin_that_overrides_another_keeps_both_in_its_when(tmp_path, facts):
+    # SET_B overrides RESET_B and is split by CLK as well, so its when names RESET_B and then CLK. Its
+    # release with RESET_B held low has an arc in each level of CLK
+    path = tmp_path / "arcs.toml"
+    path.write_text('[sg13g2_sdfbbp_1]\nclock_level = ["RESET_B", "SET_B"]\n')
+    cell = stimulus.cell_kind("sg13g2_sdfbbp_1", logic_of(facts, "sg13g2_sdfbbp_1"), path)
+    assert cell.clock_level == ("RESET_B", "SET_B")
+    sets = {(timing_type, when) for related, output, timing_type, _, when in cell.arcs() if (related, output) == ("SET_B", "Q")}
+    assert sets == ({("preset", (("RESET_B", reset), ("CLK", clock))) for reset in (0, 1) for clock in (0, 1)}
+                    | {("clear", (("RESET_B", 0), ("CLK", clock))) for clock in (0, 1)})
 
 
 def test_scan_flip_flop_with_clear_and_set(facts, conditions):
