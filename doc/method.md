@@ -74,9 +74,9 @@ The pick is made for each arc and `when` on its own, among the states that make 
 
 A side state is a candidate only if it keeps the stored value that the measured edge must change. For the reset of `sg13g2_dllr_1` the open latch with D low is left out, because it would lose the stored 1 before RESET_B falls, so three of the four states are candidates.
 
-The delay table holds the delay of the slowest candidate, and the transition table holds the largest transition over the candidates, so that both are the worst case of the arc and a table has no step where two states cross. The two need not come from one state, while signoff's arcs check judges a transition in the slowest state that the arc's `when` allows. The probe therefore stops a cell where, at a grid corner, an arc's largest transition lies above the slowest state's own by more than the arc limit (5 % or 2 ps), and it names the remedy. The pin's arcs are then split by the level of the clock in `usher_tables/arcs.toml`, one timing group a level (`when : "CLK"` and `when : "!CLK"`), because the output switches through other devices with the clock high and low. At 0.6408 ns and 1 fF, RESET_B to Q fall of `sg13g2_dfrbp_1` is slowest with CLK high (447.27 ps, transition 15.05 ps), while with CLK low it is faster (401.6 ps) with a transition of 17.92 ps (`python scripts/method_figures.py transition-rule`, run on commit 6745ea5). The group under `when : "CLK"` holds 447.27 ps and 15.05 ps, and the one under `when : "!CLK"` 401.6 ps and 17.92 ps.
+The delay table holds the delay of the slowest candidate, and the transition table holds the largest transition over the candidates, so that both are the worst case of the arc and a table has no step where two states cross. The two need not come from one state, and the table must also stay within the arc limit (5 % or 2 ps) of the slowest state's own transition, which the correlation report compares too. The probe therefore stops a cell where, at a grid corner, an arc's largest transition lies above the slowest state's own by more than the arc limit, and it names the remedy. signoff's arcs check is looser here: in the full run of `doc/results.md` at commit 5b51c00, each of its slew items gave the range over the side states that it ran (82.08 to 94.53 ps for SET_B to Q_N fall of `sg13g2_sdfbbp_1` between points at `typ`, where the table gives 93.51 ps). The pin's arcs are then split by the level of the clock in `usher_tables/arcs.toml`, one timing group a level (`when : "CLK"` and `when : "!CLK"`), because the output switches through other devices with the clock high and low. At 0.6408 ns and 1 fF, RESET_B to Q fall of `sg13g2_dfrbp_1` is slowest with CLK high (447.27 ps, transition 15.05 ps), while with CLK low it is faster (401.6 ps) with a transition of 17.92 ps (`python scripts/method_figures.py transition-rule`, run on commit 6745ea5). The group under `when : "CLK"` holds 447.27 ps and 15.05 ps, and the one under `when : "!CLK"` 401.6 ps and 17.92 ps.
 
-RESET_B of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` is split so. RESET_B of `sg13g2_dllr_1` and RESET_B and SET_B of `sg13g2_sdfbbp_1` stay whole. The probe's check reads the transition of the state with the largest delay, as signoff's arcs check and the correlation report do. In the probes of commit 3fc37a5 at `typ`, `slow`, `fast` and `cal_ss` (`python scripts/transition_gaps.py CELL CORNER OUTPUT`), the split arcs stay within 0.01 of the limit. Of the arcs left whole, the closest is SET_B to Q_N fall of `sg13g2_sdfbbp_1` under `when : "RESET_B"` at `typ`, 2.5074 ns and 1 fF, at 0.94 of the limit (74.50 ps against 71.15 ps in the slowest state), and RESET_B of `sg13g2_dllr_1` reaches 0.65 at `cal_ss`. Note that a state within 0.2 % of the slowest delay can hold a much shorter transition. At `slow`, 2.5074 ns and 1 fF, SET_B to Q of `sg13g2_sdfbbp_1` under `when : "RESET_B"` is slowest with CLK low, and the CLK-high states come within 0.2 % of its delay with a transition of 33.37 ps against 44.34 ps (the message of `usher measure` at commit 9cca462, whose check took the least transition within 0.2 % of the slowest delay). A signoff deck that ranked those states the other way would read 33.37 ps against the table's 44.34 ps. SET_B is not split by CLK because its six timing groups of about 2.2 KB each would take the 37.8 KB cell file of `sg13g2_sdfbbp_1` at `fast` past the 50 KB limit (an estimate from the sizes of the written groups, with no such file written).
+RESET_B of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` is split so. RESET_B of `sg13g2_dllr_1` and RESET_B and SET_B of `sg13g2_sdfbbp_1` stay whole. The probe's check reads the transition of the state with the largest delay over every probed state, and the correlation report that of the slowest candidate. In the probes of commit 3fc37a5 at `typ`, `slow`, `fast` and `cal_ss` (`python scripts/transition_gaps.py CELL CORNER OUTPUT`), the split arcs stay within 0.01 of the limit. Of the arcs left whole, the closest is SET_B to Q_N fall of `sg13g2_sdfbbp_1` under `when : "RESET_B"` at `typ`, 2.5074 ns and 1 fF, at 0.94 of the limit (74.50 ps against 71.15 ps in the slowest state), and RESET_B of `sg13g2_dllr_1` reaches 0.65 at `cal_ss`. Note that a state within 0.2 % of the slowest delay can hold a much shorter transition. At `slow`, 2.5074 ns and 1 fF, SET_B to Q of `sg13g2_sdfbbp_1` under `when : "RESET_B"` is slowest with CLK low, and the CLK-high states come within 0.2 % of its delay with a transition of 33.37 ps against 44.34 ps (the message of `usher measure` at commit 9cca462, whose check took the least transition within 0.2 % of the slowest delay). A deck that ranked those states the other way would read 33.37 ps against the table's 44.34 ps. SET_B is not split by CLK because its six timing groups of about 2.2 KB each would take the 37.8 KB cell file of `sg13g2_sdfbbp_1` at `fast` past the 50 KB limit (an estimate from the sizes of the written groups, with no such file written).
 
 A state that is slowest only between the grid corners is not a candidate. The clock gate is an example: at 0.3294 ns and 39 fF the table holds 269.66 ps for CLK to GCLK rise, while its own deck (see Second simulations) gives 272.13 ps with SCE alone enabling it and 270.29 ps with GATE, 0.9 % above the table and within the arc bound (`pytest -s tests/test_second.py`, run on commit ab881cb).
 

@@ -2,6 +2,24 @@
 
 The full build characterises the cells of `FULL_CELLS` in the Makefile at `typ`, `slow`, `fast` and `cal_ss`, scales `typ` to `ro_ss` and `ro_mid_ss`, and is judged by `signoff run signoff/full.toml`. You run it with `make full`, or step by step with `make CELLS="..." worst sample` and `signoff run signoff/full.toml`. The runs below are the latest first.
 
+## Run of commit 5b51c00
+
+This run follows the side states chosen by transition as well as by delay and the RESET_B arcs of `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2` split by the level of CLK (`doc/method.md`, section Side states). All six cells were measured afresh from an empty build folder with `make CORNER=CORNER CELLS="..." all -j2` for `typ`, `slow`, `fast` and `cal_ss` side by side on 8 cores, on the tree of commit 9cca462. `sg13g2_sdfbbp_1` took 1118 to 1286 s a corner. At `slow` the probe's check of that commit stopped `sg13g2_sdfbbp_1` (SET_B to Q rise under `when : "RESET_B"`, 44.34 ps against 33.37 ps at 2.5074 ns and 1 fF), because it took the least transition of the states within 0.2 % of the slowest delay. Commit 5b51c00 reads the slowest state's own transition instead, which changes no table, so the other tables were kept, `make` was told so by touching their `sides.json`, and `sg13g2_sdfbbp_1` was measured again at `slow` (1165 s). `make -j6 full` then ran on the tree of 5b51c00 with the samples of this build in `liberty/`. The ring periods were 580.433 ps (mos_tt), 712.855 ps (mos_ss) and 642.737 ps (halfway to ss). `make worst` merged the six cells, and OpenSTA read both merged libraries with no warning.
+
+The cell files of `sg13g2_inv_1`, `sg13g2_dllr_1` and `sg13g2_slgcp_1`, and that of `sg13g2_sdfbbp_1` at `slow`, were byte-identical to the samples committed at 6c5ca27. Those of `sg13g2_sdfbbp_1` at `typ` and `fast` gained candidates by transition, and no entry moved by more than 0.15 %.
+
+| Check of `signoff/full.toml` | Result |
+|---|---|
+| lock | 2 of 2 passed |
+| rebuilt | 18 of 18 passed |
+| logic | 45 of 45 passed |
+| arcs | 887 of 887 passed, at `typ`, `slow`, `fast`, `ro_ss` and `ro_mid_ss` |
+| reference | 3 of 3 passed (`typ`, `slow` and `fast`) |
+| faults | 3 of 3 caught |
+| liberty | 110 of 112 passed; the 2 failures are the corners `ro_ff` and `ro_mid_ff`, which have no library yet and stand on their pending rows |
+
+The verdict was `SIGNOFF OPEN`, with every failed item on a row of `signoff/pending`. The medians against the kit were 2.49 % at `typ`, 2.28 % at `slow` and 2.58 % at `fast` (bound 25 %). `signoff run signoff/sdfbbp_both_asserted.toml` gave `SIGNOFF OPEN` with lock, logic (20 of 20), reference (3 of 3) and arcs (170 of 170) passed, and liberty failed only on the corners `ro_ff` and `ro_mid_ff`. The gate on the unseen points of the six cells passed at `typ` (3872 points of 76 tables, worst 0.73 of the bound) and at `ro_mid_ss` (worst 0.92 of the bound, SET_B to Q_N fall transition of `sg13g2_sdfbbp_1` under `when : "RESET_B"` at 0.8034 ns and 1.876 fF, 49.46 ps against 51.85 ps).
+
 ## Run of commit ab69c51
 
 All six cells were measured afresh at `typ`, `cal_ss`, `slow` and `fast` from an empty build folder on the tree of commit 188f55b, with `make CORNER=CORNER CELLS="..." all -j2` for the four corners side by side on 8 cores, and then `make CELLS="..." worst sample -j4`. The four corners took 1796 s of wall time, bounded by `sg13g2_sdfbbp_1`, and the rest 18 s. Every table file and every committed sample in `liberty/` was byte-identical to those of a build of commit 1aded07 made the same way, although 188f55b adds the last fine time mark of some edges. The ring periods were 580.43 ps (mos_tt), 712.86 ps (mos_ss) and 642.74 ps (halfway to ss). On the tree of ab69c51, whose only later change to the build's sources is the message of a refused scale, `make` scaled `ro_ss` and `ro_mid_ss` again.
