@@ -461,6 +461,21 @@ def test_plain_scale_at_one_point_against_a_hand_calculation(tmp_path):
     assert correlate.other_values([missing], tables, 1e-9)[1] == [(ARC, "fall_transition")]
 
 
+@pytest.mark.parametrize("when", ["CLK", "!CLK"])
+def test_arc_under_a_when_takes_the_whole_arc_of_another_model(tmp_path, when):
+    # The small library has A to Y with no when; a table split by a when reads it only when asked to
+    tables = correlate.cell_tables(parse_file(small_library(tmp_path)), "cases_inv", "small.lib")
+    split = Arc("cases_inv", "A", "Y", "combinational", when)
+    item = point(250.0, 260.0, arc=split, slew=0.12, load=0.036)
+    pairs, lacking = correlate.other_values([item], tables, 1e-9, whole=True)
+    assert not lacking and pairs[0][1] == pytest.approx(231.2, rel=1e-9)
+    assert correlate.other_values([item], tables, 1e-9) == ([], [(split, "cell_rise")])
+
+    # An arc of another pin is still lacking
+    other = point(250.0, 260.0, arc=Arc("cases_inv", "B", "Y", "combinational", when))
+    assert correlate.other_values([other], tables, 1e-9, whole=True)[1] == [(other.arc, "cell_rise")]
+
+
 def test_kit_tables_are_compared_at_their_own_process_alone():
     assert correlate.kit_compared(kit.corner("typ")) and correlate.kit_compared(kit.corner("slow"))
     assert not correlate.kit_compared(kit.corner("cal_ss")) and not correlate.kit_compared(kit.corner("ro_mid_ss"))

@@ -1,6 +1,7 @@
 """Correlation at unseen points"""
 
 import csv
+import dataclasses
 import io
 import json
 import statistics
@@ -431,11 +432,16 @@ def library_tables(paths):
     return tables, units.pop()
 
 
-def other_values(points, tables, unit, factor=1.0):
-    """Another model's value in ps at each point whose table it holds, and the tables it lacks."""
+def other_values(points, tables, unit, factor=1.0, whole=False):
+    """Another model's value in ps at each point whose table it holds, and the tables it lacks.
+
+    With whole, an arc under a when that the other model does not split takes its table of the arc
+    with no when, which serves every state."""
     pairs, lacking = [], set()
     for point in points:
         table = tables.get((point.arc, point.table))
+        if table is None and whole and point.arc.when:
+            table = tables.get((dataclasses.replace(point.arc, when=""), point.table))
         if table is None:
             lacking.add((point.arc, point.table))
             continue
@@ -575,7 +581,7 @@ def report(build, corners, signoff_name, command, commit, kit_root=None):
         tables = {}
         for cell in kit_cells:
             tables.update(cell_tables(library, cell, source))
-        pairs, lacking = other_values(points, tables, time_unit(library, source))
+        pairs, lacking = other_values(points, tables, time_unit(library, source), whole=True)
         if not pairs:
             raise CorrelateError(f"{source} holds none of the tables judged at {corner}")
         kit_errors = pair_errors(pairs)
@@ -587,6 +593,10 @@ def report(build, corners, signoff_name, command, commit, kit_root=None):
                   f"The kit's {item.kit_corner} tables, interpolated bilinearly, against the same direct runs at "
                   f"{len(pairs)} points: {spread_text(kit_errors)}, where the project's own give "
                   f"{spread_text(own_errors)}."]
+        whole = sum(1 for point, _ in pairs if point.arc.when and (point.arc, point.table) not in tables)
+        if whole:
+            lines += ["", f"At {whole} of the points the written table lies under a `when` that the kit does not "
+                      f"split, and the kit's table of the arc with no `when` stands for it."]
         if lacking:
             lines += ["", f"The kit has no table of {len(lacking)} of them, which are left out of this comparison: "
                       + ", ".join(f"{arc.text()} {name}" for arc, name in lacking) + "."]
