@@ -154,10 +154,10 @@ At `typ` the points run in the cell's own timing deck with the side states (`sid
 
 | Corner | Points | Misses | Worst against the bound | Median absolute error |
 |---|---|---|---|---|
-| `typ` | 2192 at 40 tables | 0 | 0.62 (`sg13g2_dllr_1` RESET_B to Q fall transition at 1.587 ns and 1.88 fF, -3.08 %, -1.97 ps) | 0.26 % |
-| `ro_mid_ss` | 2192 at 40 tables | 0 | 0.75 (the same entry, -3.73 %, -2.52 ps) | 0.26 % |
+| `typ` | 2384 at 44 tables | 0 | 0.62 (`sg13g2_dllr_1` RESET_B to Q fall transition at 1.587 ns and 1.88 fF, -3.08 %, -1.97 ps) | 0.25 % |
+| `ro_mid_ss` | 2384 at 44 tables | 0 | 0.75 (the same entry, -3.73 %, -2.52 ps) | 0.26 % |
 
-The figures come from the run of `make -j4`, `signoff run signoff/usher.toml` (`SIGNOFF PASS`) and `make report` on the working tree of commit 4bb8076, whose report names commit 8347315 with the same library sources (its report is `doc/correlation/report.md`). Before the grid check of that commit, the worst point at both corners was `sg13g2_slgcp_1` CLK to GCLK rise transition at 1.587 ns and 2.30 fF (0.77 and 0.87 of the bound, in the run at commit 4a5f6ae). The kit's own tables, against the same direct runs at the unseen points of `typ`, give a median absolute error of 2.26 % and a worst of -26.49 %. At `ro_mid_ss` the plain scale `k * D_typ` gives a median absolute error of 0.70 % and a worst of -14.49 %, with 137 points past the bound, where the sensitivity scale gives 0.26 % and +7.46 % (under the 2 ps floor) with none.
+The figures come from the run of `make -j3`, `signoff run signoff/usher.toml` (`SIGNOFF PASS`) and `make report` on a clone of commit dd7ec1b, whose report was written again with `usher correlate --report` at commit d7e46e0, which changes only the report's comparison with the kit (its report is `doc/correlation/report.md`). The split of RESET_B of `sg13g2_dfrbp_1` by CLK gives that cell four tables more than in the run of commit 8347315. Before the grid check of that commit, the worst point at both corners was `sg13g2_slgcp_1` CLK to GCLK rise transition at 1.587 ns and 2.30 fF (0.77 and 0.87 of the bound, in the run at commit 4a5f6ae). The kit's own tables, against the same direct runs at the unseen points of `typ`, give a median absolute error of 2.35 % and a worst of -26.52 %, where a table under a `when` that the kit does not split is compared with the kit's table of the arc with no `when`. At `ro_mid_ss` the plain scale `k * D_typ` gives a median absolute error of 0.69 % and a worst of -14.49 %, with 137 points past the bound, where the sensitivity scale gives 0.26 % and +7.46 % (under the 2 ps floor) with none.
 
 ## Liberty
 
