@@ -1,6 +1,7 @@
 """Transition gaps of the side states"""
 
 import argparse
+import sys
 from pathlib import Path
 
 from usher_tables import cli, grids, kit, measure
@@ -41,8 +42,11 @@ def main():
     parser.add_argument("--build", type=Path, default=cli.BUILD, help="build folder with the corner's kit facts")
     arguments = parser.parse_args()
     print(f"transition gaps: {arguments.cell} at {arguments.corner}", flush=True)
-    _, job = cli.job_for(arguments.corner, arguments.cell, run_dir=arguments.output / arguments.corner / arguments.cell,
-                         build=arguments.build)
+    try:
+        _, job = cli.job_for(arguments.corner, arguments.cell,
+                             run_dir=arguments.output / arguments.corner / arguments.cell, build=arguments.build)
+    except (cli.UsherError, kit.KitError, measure.MeasureError) as error:
+        sys.exit(f"transition gaps: {error}")
     job.prepare(kit.Kit.from_env().root)
     bound = grids.Bound.from_limits(grids.LIMITS_FILE)
     corners = measure.grid_corners(job)

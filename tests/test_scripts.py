@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPTS = ["both_asserted_points", "grid_scan", "method_figures", "scale_figures", "scale_study", "session_cost"]
+SCRIPTS = ["both_asserted_points", "grid_scan", "method_figures", "scale_figures", "scale_study", "session_cost",
+           "transition_gaps"]
 
 
 def run_script(name, arguments, folder):
@@ -53,4 +54,14 @@ def test_study_without_a_folder_is_a_usage_error(tmp_path):
     assert result.returncode == 2, result.stderr
     assert "required: output" in result.stderr
     assert "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# Transition gaps
+
+
+def test_transition_gaps_of_an_unknown_corner_fail(tmp_path):
+    result = run_script("transition_gaps", ["sg13g2_dfrbp_1", "nocorner", str(tmp_path / "runs")], tmp_path)
+    assert result.returncode == 1, result.stderr
+    assert "unknown corner" in result.stderr and "Traceback" not in result.stderr
     assert list(tmp_path.iterdir()) == []
