@@ -32,7 +32,9 @@ def read_with_sta(path):
 def test_sta_reads_the_typ_sample():
     status, output = read_with_sta(sample("typ"))
     assert status == 0, output
-    assert "usher cell usher_typ/sg13g2_dfrbp_1 arcs 4" in output
+
+    # CLK to Q and Q_N, and RESET_B to each under when CLK and when !CLK
+    assert "usher cell usher_typ/sg13g2_dfrbp_1 arcs 6" in output
 
 
 def test_sta_script_fails_on_a_warning(tmp_path):
@@ -57,7 +59,7 @@ def test_worst_of_the_samples_reads_in_sta(tmp_path):
                      "--output", str(merged)]) == 0
     status, output = read_with_sta(merged)
     assert status == 0, output
-    assert "usher cell usher_worst/sg13g2_dfrbp_1 arcs 4" in output
+    assert "usher cell usher_worst/sg13g2_dfrbp_1 arcs 6" in output
 
 
 def test_worst_entry_is_the_larger_of_typ_and_slow(tmp_path):
