@@ -489,7 +489,7 @@ def probe_results(job, runs, results, bound=None):
 
     A state is a candidate where its delay or one of its transitions is the largest of an arc at a grid
     corner. The arc limit (from the limits file unless given) bounds how far the largest transition may
-    lie above that of the slowest state, because a table holds the one and signoff judges the other."""
+    lie above that of the slowest state, so that a table that holds the one stays within the limit of the other."""
     bound = bound or Bound.from_limits(LIMITS_FILE)
     conditions = job.conditions
     corners = grid_corners(job)
@@ -522,11 +522,10 @@ def probe_results(job, runs, results, bound=None):
                                        f"{state_index} is measured at some grid corners and not at others")
                 having.append(state_index % len(states[pin]))
                 measured.append(found)
-            delays = [[max(edge["delay"] for edge in seen) for seen in found] for found in measured]
-            picked_here = largest_states(delays)
+            picked_here = largest_states([[max(edge["delay"] for edge in seen) for seen in found] for found in measured])
 
             # Candidates by the transition of each output edge too. A table holds the largest transition,
-            # which must stay within the arc limit of the slowest state's own, the one that signoff judges.
+            # which must also stay within the arc limit of the slowest state's own.
             output_edges = sorted({edge["output_edge"] for found in measured for seen in found for edge in seen})
             for output_edge in output_edges:
                 delays, transitions = [], []
