@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from usher_tables import cli, grids, kit, measure
-from usher_tables.stimulus import side_states
 
 
 def arc_gaps(job, bound):
@@ -13,23 +12,14 @@ def arc_gaps(job, bound):
     runs = measure.probe(job)
     analyses = [run for _, _, run in runs]
     text = measure.deck_text(job.cell, job.ports, job.conditions, analyses, job.title("probe"))
-    results = measure.run_deck(job.run_dir, "probe.sp", text, analyses)
-    states = side_states(job.cell)
-    found = {}
-    for state, corner, run in runs:
-        for edge in measure.edges_of_run(run, results[run.label], job.conditions, run.where):
-            if edge["related"] not in states:
-                continue
-            key = (edge["related"], edge["output"], edge["timing_type"], edge["when"], edge["output_edge"])
-            found.setdefault(key, {}).setdefault(state, {})[corner] = edge
+    edges = measure.probe_edges(job, runs, measure.run_deck(job.run_dir, "probe.sp", text, analyses))
     gaps = {}
-    for key, by_state in found.items():
-        complete = [by_corner for by_corner in by_state.values() if len(by_corner) == 4]
-        delays = [[by_corner[corner]["delay"] for corner in range(4)] for by_corner in complete]
-        transitions = [[by_corner[corner]["transition"] for corner in range(4)] for by_corner in complete]
-        shares = [((largest - own) / bound.allowed(own), corner, largest, own) for corner, (largest, own, _)
-                  in enumerate(measure.slowest_state_gaps(delays, transitions, bound))]
-        gaps[key] = max(shares)
+    for pin, arc, name, _, measured in measure.probe_arcs(job, edges):
+        for output_edge in measure.output_edges(measured):
+            delays, transitions = measure.edge_series(job, name, measured, output_edge)
+            gaps[(pin, *arc, output_edge)] = max(
+                ((largest - own) / bound.allowed(own), corner, largest, own)
+                for corner, (largest, own, _) in enumerate(measure.slowest_state_gaps(delays, transitions, bound)))
     return gaps
 
 

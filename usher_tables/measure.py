@@ -484,28 +484,23 @@ def probe_alone(job, bound=None):
     return probe_results(job, runs, run_deck(job.run_dir, "probe.sp", text, analyses), bound)
 
 
-def probe_results(job, runs, results, bound=None):
-    """Candidate side states of each pin that has them, and window sizes.
-
-    A state is a candidate where its delay or one of its transitions is the largest of an arc at a grid
-    corner. The arc limit (from the limits file unless given) bounds how far the largest transition may
-    lie above that of the slowest state, so that a table that holds the one stays within the limit of the other."""
-    bound = bound or Bound.from_limits(LIMITS_FILE)
-    conditions = job.conditions
-    corners = grid_corners(job)
-    states = side_states(job.cell)
-    count = max((len(options) for options in states.values()), default=1)
+def probe_edges(job, runs, results):
+    """Measured edges of each probe run, by side state number and grid corner."""
     edges = {}
     for state_index, corner_index, run in runs:
         if run.label not in results:
             raise MeasureError(f"{run.where}: no results")
-        edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], conditions, run.where)
+        edges[(state_index, corner_index)] = edges_of_run(run, results[run.label], job.conditions, run.where)
+    return edges
 
-    # Candidate side states of each pin that has them, over every arc of the pin, each arc
-    # among the states that make its edge under its when
-    chosen = {}
+
+def probe_arcs(job, edges):
+    """Each arc of a pin with side states, among the states that make its edge under its when: the pin, the
+    arc's key and name, the state number of each of those states, and each state's edges at each grid corner."""
+    states = side_states(job.cell)
+    count = max((len(options) for options in states.values()), default=1)
+    corners = range(len(grid_corners(job)))
     for pin in states:
-        indices = set()
         arcs = sorted({(edge["output"], edge["timing_type"], edge["when"]) for seen in edges.values() for edge in seen
                        if edge["related"] == pin})
         for output, timing_type, when in arcs:
@@ -514,7 +509,7 @@ def probe_results(job, runs, results, bound=None):
             for state_index in range(count):
                 found = [[edge for edge in edges[(state_index, corner_index)] if edge["related"] == pin
                           and edge["output"] == output and edge["timing_type"] == timing_type and edge["when"] == when]
-                         for corner_index in range(len(corners))]
+                         for corner_index in corners]
                 if not any(found):
                     continue
                 if not all(found):
@@ -522,26 +517,52 @@ def probe_results(job, runs, results, bound=None):
                                        f"{state_index} is measured at some grid corners and not at others")
                 having.append(state_index % len(states[pin]))
                 measured.append(found)
-            picked_here = largest_states([[max(edge["delay"] for edge in seen) for seen in found] for found in measured])
+            yield pin, (output, timing_type, when), name, having, measured
 
-            # Candidates by the transition of each output edge too. A table holds the largest transition,
-            # which must also stay within the arc limit of the slowest state's own.
-            output_edges = sorted({edge["output_edge"] for found in measured for seen in found for edge in seen})
-            for output_edge in output_edges:
-                delays, transitions = [], []
-                for found in measured:
-                    picked = [[edge for edge in seen if edge["output_edge"] == output_edge] for seen in found]
-                    if not all(picked):
-                        raise MeasureError(f"{job.cell.name} probe: {name} {output_edge} is measured in some side "
-                                           f"states or grid corners and not in others")
-                    delays.append([max(edge["delay"] for edge in seen) for seen in picked])
-                    transitions.append([max(edge["transition"] for edge in seen) for seen in picked])
-                picked_here = largest_states(transitions, chosen=picked_here)
-                for corner_index, (largest, own, misses) in enumerate(slowest_state_gaps(delays, transitions, bound)):
-                    if misses:
-                        raise MeasureError(split_advice(job, pin, name, output_edge, corners[corner_index], largest, own))
-            indices.update(having[index] for index in picked_here)
-        chosen[pin] = [states[pin][index] for index in sorted(indices)]
+
+def edge_series(job, name, measured, output_edge):
+    """Delays and transitions of one output edge of an arc, by state and grid corner."""
+    delays, transitions = [], []
+    for found in measured:
+        picked = [[edge for edge in seen if edge["output_edge"] == output_edge] for seen in found]
+        if not all(picked):
+            raise MeasureError(f"{job.cell.name} probe: {name} {output_edge} is measured in some side "
+                               f"states or grid corners and not in others")
+        delays.append([max(edge["delay"] for edge in seen) for seen in picked])
+        transitions.append([max(edge["transition"] for edge in seen) for seen in picked])
+    return delays, transitions
+
+
+def output_edges(measured):
+    return sorted({edge["output_edge"] for found in measured for seen in found for edge in seen})
+
+
+def probe_results(job, runs, results, bound=None):
+    """Candidate side states of each pin that has them, and window sizes.
+
+    A state is a candidate where its delay or one of its transitions is the largest of an arc at a grid
+    corner. The arc limit (from the limits file unless given) bounds how far the largest transition may
+    lie above that of the slowest state, so that a table that holds the one stays within the limit of the other."""
+    bound = bound or Bound.from_limits(LIMITS_FILE)
+    corners = grid_corners(job)
+    states = side_states(job.cell)
+    edges = probe_edges(job, runs, results)
+
+    # Candidate side states of each pin that has them, over every arc of the pin
+    indices = {pin: set() for pin in states}
+    for pin, _, name, having, measured in probe_arcs(job, edges):
+        picked_here = largest_states([[max(edge["delay"] for edge in seen) for seen in found] for found in measured])
+
+        # Candidates by the transition of each output edge too. A table holds the largest transition,
+        # which must also stay within the arc limit of the slowest state's own.
+        for output_edge in output_edges(measured):
+            delays, transitions = edge_series(job, name, measured, output_edge)
+            picked_here = largest_states(transitions, chosen=picked_here)
+            for corner_index, (largest, own, misses) in enumerate(slowest_state_gaps(delays, transitions, bound)):
+                if misses:
+                    raise MeasureError(split_advice(job, pin, name, output_edge, corners[corner_index], largest, own))
+        indices[pin].update(having[index] for index in picked_here)
+    chosen = {pin: [states[pin][index] for index in sorted(found)] for pin, found in indices.items()}
 
     # Window sizes from the slowest edge of any output at each grid corner
     delays, transitions = [], []
