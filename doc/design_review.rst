@@ -217,7 +217,7 @@ Findings of the probe of the constraint criteria
 Findings of the fifth design round: the grid check
 --------------------------------------------------
 
-In the fifth round, a review of the landed main (124a8ef) ran second simulations in decks of its own and dense scans of grid cells, and a reviewer then worked cases through the plan. The rows below are those of the grid check, and row 51 is a later finding on side states. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
+In the fifth round, a review of the landed main (124a8ef) ran second simulations in decks of its own and dense scans of grid cells, and a reviewer then worked cases through the plan. The rows below are those of the grid check, and rows 51 and 52 are later findings, on side states and on the documents. Findings 36 to 39 and 42 to 49, on the scale's corners, the budget and the latch and clock-gate constraints, belong to other parts and are not listed here yet.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +253,8 @@ In the fifth round, a review of the landed main (124a8ef) ran second simulations
      - ``sg13g2_dfrbpq_2`` RESET_B to Q ``fall_transition`` at ``slow`` is 9.1 % short with CLK low.
      - Side states are chosen by transition too, and RESET_B arcs are split by the level of CLK.
      - ``tests/test_second.py::test_reset_transition_holds_every_clock_level``.
+   * - 52
+     - low
+     - The README stated no condition on the other output's load or the ring's supply and temperature, and offered short paths that fail.
+     - The README states each; ``plan:timed:paths`` says short paths already fail.
+     - Documents only, no test.

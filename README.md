@@ -4,7 +4,7 @@ usher-tables characterises the sequential cells of the IHP SG13G2 standard-cell 
 
 This release characterises four cells, one of each kind: the flip-flop `sg13g2_dfrbp_1`, the latch `sg13g2_dllr_1`, the clock gate `sg13g2_slgcp_1` and the inverter `sg13g2_inv_1`, the ring stage. `make` builds them at the typical corner (`typ`: mos_tt, 1.2 V, 25 °C) and at the calibration corner `cal_ss` (mos_ss, 1.2 V, 25 °C), simulates the ring oscillator, and scales `typ` to the ring period of two dies: `ro_ss` (mos_ss) and `ro_mid_ss` (a die halfway between mos_tt and mos_ss, which the scale never saw). The full build adds the double-drive flip-flop `sg13g2_dfrbpq_2`, the scan flip-flop with clear and set `sg13g2_sdfbbp_1`, and the corners `slow` (mos_ss, 1.08 V, 125 °C) and `fast` (mos_ff, 1.32 V, -40 °C). The other cells, corners and parts of the plan are listed in `signoff/pending` with the reason each is open.
 
-This release writes no setup, hold, recovery, removal or minimum pulse width tables. OpenSTA therefore reports every register-to-register path of a design timed with these libraries as unconstrained, and its slack reads as met. The delays and transitions can be used for path delays, but a library for timing sign-off needs the constraint tables of the next release.
+This release writes no setup, hold, recovery, removal or minimum pulse width tables. OpenSTA therefore reports every register-to-register path of a design timed with these libraries as unconstrained, and its slack reads as met. The delays and transitions can be used for path delays, but whole paths are not yet held to ngspice, and short paths, such as one inverter driving another, fail the 10 % bound, because each written pin capacitance is the charge of a whole edge, which loads a driver more than its delay shows. A library for timing sign-off also needs the constraint tables of the next release.
 
 ## Quick start
 
@@ -53,7 +53,7 @@ Before it measures a cell, `make` prints the cell and corner that it is on (`== 
 
 Every written delay and transition table is held to direct ngspice runs at points that the grid never saw. In each cell of a table's grid, the unseen point lies a third of the way from the lower index value to the upper one in both axes, taken geometrically (`s_i * (s_i+1 / s_i) ** (1/3)`, and the same for the load). A 7 by 9 grid has 48 such points, which cover every interval of both axes, the last ones included, and none of them is a middle that `usher grid` checks.
 
-`usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point, all in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die in a session of its own, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`, and for a transition also the transition of the side state with the largest delay. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
+`usher correlate --corner typ --cell CELL` simulates the unseen points of one cell with its own timing deck, with the side states and timing windows that made its tables, one transient a point, all in one ngspice session. At a scaled corner the same points run on the corner's own die (the halfway die `mid_ss` for `ro_mid_ss`), after a probe of the side states on that die in a session of its own, so the scaled tables are judged at points that neither the grid nor the scale saw. `usher correlate --corner typ` then interpolates every table bilinearly at its unseen points, as OpenSTA does, and writes `build/correlate/typ/errors.csv` with one line a table and point: the table value, the run, the error in % and in ps, the bound and `pass` or `miss`, and for a transition also the transition of the side state with the largest delay. A point passes when `|table - ngspice| <= max(5 % of ngspice, 2 ps)`, the arc limits of `signoff/usher.limits.toml`. The tables are measured and judged with every output of the cell at the point's load. With another output open or much more heavily loaded, a delay or transition can differ from the table by more than this bound. Each miss is printed with its cell, arc, table and point, and the command then exits with status 1. Cells of the corner with no runs yet are simulated first (`--jobs N` at a time).
 
 `make` runs the gate at `typ` and `ro_mid_ss`. When it stops on a miss, make removes `errors.csv`, so run `usher correlate --corner typ` (or `--corner ro_mid_ss`) yourself to keep it. The remedy of a miss is more grid points (`usher grid`), never a wider bound. A cell that still misses is left out of that corner's library and listed in `signoff/pending` by name with its measured error.
 
@@ -90,7 +90,7 @@ To put the cell into the corner's library, name it in `CELLS` with the others (`
 
 ## Scaling to a die
 
-You measure the period of the ring oscillator on the die and give it with its unit (`642.8ps`, `0.6428ns` or `6.428e-10s`). `usher scale` divides it by the period of the same ring simulated at mos_tt to get `k`, and places the die at `a = (k - 1) / (k_ss - 1)` along the ring axis, where `k_ss` is the ratio of the ring at mos_ss (a fast die uses mos_ff and `cal_ff`). Each table entry is then `D_typ + a (D_cal_ss - D_typ)`, leakage is `L_typ (L_cal_ss / L_typ) ** a`, and pin capacitance is that of `typ`. The ring transition is measured between the slew thresholds of the kit header, and the period at its output threshold. The reference ring must carry the die ring's wiring, so give `usher ring` the die ring's stages, cell and `--wire` capacitance a stage, and `usher scale` refuses rings of unequal wiring.
+You measure the period of the ring oscillator on the die and give it with its unit (`642.8ps`, `0.6428ns` or `6.428e-10s`). `usher scale` divides it by the period of the same ring simulated at mos_tt to get `k`, and places the die at `a = (k - 1) / (k_ss - 1)` along the ring axis, where `k_ss` is the ratio of the ring at mos_ss (a fast die uses mos_ff and `cal_ff`). Each table entry is then `D_typ + a (D_cal_ss - D_typ)`, leakage is `L_typ (L_cal_ss / L_typ) ** a`, and pin capacitance is that of `typ`. The ring transition is measured between the slew thresholds of the kit header, and the period at its output threshold. Measure the period at 1.2 V and 25 °C, the conditions of the simulated rings, because the scale reads any change of the period as a shift of process. The reference ring must carry the die ring's wiring, so give `usher ring` the die ring's stages, cell and `--wire` capacitance a stage, and `usher scale` refuses rings of unequal wiring.
 
 To scale a die of your own, you name it and its library file.
 
