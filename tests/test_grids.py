@@ -133,7 +133,7 @@ def test_check_file_of_the_project_reads():
     ("target = 0.9\nwidest_input_transition = 5\nwidest_load = 0.5\n", "widest_load 0.5 is not"),
     ("target = 0.9\nwidest_input_transition = 5\n", "no target"),
     ("target = 'high'\nwidest_input_transition = 5\nwidest_load = 12\n", "no target"),
-    ("target = \n", "no target"),
+    ("target = \n", "not TOML"),
 ])
 def test_garbled_check_file_fails(tmp_path, text, message):
     path = tmp_path / "grid_check.toml"

@@ -4,6 +4,7 @@ import fcntl
 import os
 import signal
 import threading
+import tomllib
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -12,6 +13,16 @@ class FileError(RuntimeError):
     pass
 
 
+
+def read_toml(path, error):
+    """The table of a TOML file; a file that cannot be read or parsed raises error, naming the file."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as problem:
+        raise error(f"{path}: cannot read ({problem.strerror})") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"{path}: not TOML ({problem})") from None
 def replace_text(path, text):
     """Write beside the target and rename, so that no reader sees half a file."""
     replace_texts({path: text})

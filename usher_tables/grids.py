@@ -2,13 +2,12 @@
 
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .files import locked, replace_text, update_text
+from .files import locked, read_toml, replace_text, update_text
 
 GRIDS_FILE = Path(__file__).with_name("grids.toml")
 CHECK_FILE = Path(__file__).with_name("grid_check.toml")
@@ -21,12 +20,7 @@ class GridError(ValueError):
 
 def load_grids(path=GRIDS_FILE):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise GridError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise GridError(f"{path}: {error}") from None
+    table = read_toml(path, GridError)
     grids = {}
     for cell, entry in table.items():
         unknown = set(entry) - {"input_transition", "load"}
@@ -100,12 +94,11 @@ class Bound:
     @classmethod
     def from_limits(cls, path):
         path = Path(path)
+        table = read_toml(path, GridError)
         try:
-            limits = tomllib.loads(path.read_text())["limits"]
+            limits = table["limits"]
             return cls(float(limits["arc_error_pct"]) / 100, float(limits["arc_error_ps"]) * 1e-12)
-        except OSError as error:
-            raise GridError(f"{path}: cannot read ({error.strerror})") from None
-        except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError) as error:
             raise GridError(f"{path}: no arc_error_pct and arc_error_ps in [limits] ({error})") from None
 
     def allowed(self, reference_s):
@@ -204,12 +197,10 @@ class Check:
     @classmethod
     def from_file(cls, path=CHECK_FILE):
         path = Path(path)
+        table = read_toml(path, GridError)
         try:
-            table = tomllib.loads(path.read_text())
             check = cls(float(table["target"]), float(table["widest_input_transition"]), float(table["widest_load"]))
-        except OSError as error:
-            raise GridError(f"{path}: cannot read ({error.strerror})") from None
-        except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError) as error:
             raise GridError(f"{path}: no target, widest_input_transition and widest_load ({error})") from None
         if not 0 < check.target <= 1:
             raise GridError(f"{path}: target {check.target:g} is not a share of the bound above 0 and at most 1")

@@ -7,12 +7,11 @@ import json
 import math
 import os
 import re
-import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from usher_tables.files import update_text
+from usher_tables.files import read_toml, update_text
 from usher_tables.liberty import Group, LibertyError, Table, parse_file, templates_of, unquote
 
 SUPPORTED_KITS = ("ihp-sg13g2",)
@@ -187,10 +186,7 @@ class Corner:
 
 def load_corners(path: str | Path | None = None) -> dict[str, Corner]:
     path = Path(path) if path else Path(__file__).with_name("corners.toml")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{path}: cannot read corner table ({error})") from None
+    table = read_toml(path, KitError)
 
     corners = {}
     for name, entry in table.items():

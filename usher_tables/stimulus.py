@@ -1,10 +1,10 @@
 """Cell kinds and their stimulus"""
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .files import read_toml
 from .logic import Expression, LogicError, assignments
 
 QUIET_S = 0.5e-9
@@ -641,12 +641,7 @@ class Combinational:
 def clock_level_pins(name, path=ARCS_FILE):
     """Asynchronous pins of a cell whose arcs are split by the clock's level, from the arcs file."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: not TOML ({error})") from None
+    table = read_toml(path, MeasureError)
     entry = table.get(name, {})
     pins = entry.get("clock_level", []) if isinstance(entry, dict) else None
     if (not isinstance(entry, dict) or set(entry) - {"clock_level"} or not isinstance(pins, list)
